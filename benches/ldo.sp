@@ -1,0 +1,89 @@
+ldo short bench: start-up, dc ratio, load step, 20 mhz supply rejection, quiescent current
+
+* supply with a 20 mhz, 50 mv peak-to-peak tone from 12.5 us
+vsupply supply 0 sin({vdd} 25m 20meg 12.5u)
+rsupply supply vdd18 0.1
+
+* enable from the control logic, bias current sunk by the bias cell; both turn off at 21 us
+venable enable 0 pwl(0 0 100n 0 101n {vdd} 21u {vdd} 21.001u 0)
+renable enable en 1k
+ibias ibias 0 pwl(0 10u 21u 10u 21.001u 0)
+
+xldo en ibias vreg vdd18 0 ldo
+
+* load: 0.5 ma resistive share plus a stepped current source
+vsense vreg load 0
+rload load 0 {vring/0.5m}
+iload load 0 pwl(0 0 2.5u 0 2.6u 0.5m 5.5u 0.5m 5.6u 0 7.5u 0 7.501u 4.5m 10u 4.5m 10.001u 0 15u 0 15.1u 4.5m 21u 4.5m 21.001u 0)
+
+.options method=trap
+.tran 0.1n 24u 0 0.25n
+
+.control
+run
+
+* start-up, 2 us after enable
+meas tran start_vreg find v(vreg) at=2.1u
+
+* dc at 1 ma load
+meas tran vreg_v avg v(vreg) from=5u to=5.5u
+meas tran vdd_avg avg v(vdd18) from=5u to=5.5u
+meas tran supply_avg avg i(vsupply) from=5u to=5.5u
+meas tran load_avg avg i(vsense) from=5u to=5.5u
+let ratio = vreg_v/vdd_avg
+let ratio_error_pct = 100*(ratio*6/5 - 1)
+let quiescent_ua = 1e6*(-supply_avg - load_avg)
+let quiescent_mw = 1e3*(-supply_avg - load_avg)*vdd_avg
+echo "ratio = $&ratio"
+echo "ratio_error_pct = $&ratio_error_pct"
+echo "quiescent_ua = $&quiescent_ua"
+echo "quiescent_mw = $&quiescent_mw"
+
+* load step 0.5 to 5 ma at 7.5 us, back to 0.5 ma at 10 us
+meas tran low_before avg v(vreg) from=7.3u to=7.5u
+meas tran step_min min v(vreg) from=7.5u to=10u
+meas tran high_final avg v(vreg) from=9.8u to=10u
+meas tran step_max max v(vreg) from=10u to=12.5u
+meas tran low_final avg v(vreg) from=12.3u to=12.5u
+let start_error_mv = 1000*abs(start_vreg - low_final)
+echo "start_error_mv = $&start_error_mv"
+let undershoot_mv = 1000*(low_before - step_min)
+let overshoot_mv = 1000*(step_max - high_final)
+let load_regulation_mv = 1000*(low_final - high_final)
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+echo "load_regulation_mv = $&load_regulation_mv"
+
+* settling into 5 mv of the final level
+let deviation_up = abs(v(vreg) - high_final)
+let deviation_down = abs(v(vreg) - low_final)
+meas tran settled_up when deviation_up=5m cross=last from=7.5u to=10u
+meas tran settled_down when deviation_down=5m cross=last from=10u to=12.5u
+let settle_up_ns = 1e9*(settled_up - 7.5u)
+let settle_down_ns = 1e9*(settled_down - 10u)
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
+
+* supply rejection at 20 mhz, 0.5 ma and 5 ma
+meas tran supply_pp pp v(vdd18) from=14u to=15u
+meas tran ripple_light pp v(vreg) from=14u to=15u
+meas tran ripple_heavy pp v(vreg) from=20u to=21u
+let ripple_light_mv = 1000*ripple_light
+let ripple_heavy_mv = 1000*ripple_heavy
+let ripple_worst = ripple_light*(ripple_light ge ripple_heavy) + ripple_heavy*(ripple_light lt ripple_heavy)
+let ripple_mv = 1000*ripple_worst
+let rejection_db = 20*log10(supply_pp/ripple_worst)
+let supply_pp_mv = 1000*supply_pp
+echo "supply_pp_mv = $&supply_pp_mv"
+echo "ripple_light_mv = $&ripple_light_mv"
+echo "ripple_heavy_mv = $&ripple_heavy_mv"
+echo "ripple_mv = $&ripple_mv"
+echo "rejection_db = $&rejection_db"
+
+* shut down by en
+meas tran off_supply avg i(vsupply) from=23.5u to=24u
+let off_current_ua = -1e6*off_supply
+echo "off_current_ua = $&off_current_ua"
+meas tran off_vreg find v(vreg) at=24u
+.endc
+.end

@@ -1,0 +1,406 @@
+import os
+import resource
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from milregmdll import measure, model, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+F_REF = 100e6
+T_REF = 1 / F_REF
+N_LOOP = 7
+NSEL = {5: (0, 0), 6: (1, 0), 7: (0, 1)}
+BANDS = range(8)
+SWEEP_VOLTS = np.round(np.arange(0.3, 1.201, 0.15), 2)
+SWEEP_START = 12e-9
+SWEEP_STEP = 15e-9
+SWEEP_SETTLE = 4e-9
+SWEEP_MAX_STEP = 20e-12
+START_ERROR = 150e-12
+SETTLED_ERROR = 2e-12
+HOLD_CYCLES = 20
+TRIM_CODES = range(32)
+TRIM_CYCLES = 3
+GAIN_SKEW = 40e-12
+I_CP_PLAN = 90e-6
+PUMP_DELAY_CYCLES = 4
+LAUNCH = 10e-9
+STEPS_PER_PERIOD = 200
+# logic power is not simulated yet: its budget stands in until the routed logic's power exists
+LOGIC_BUDGET_W = 1.0e-3
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vring = float(os.environ["SIGNOFF_VRING"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"loop: ${missing.args[0]} is not set; run under signoff")
+
+
+def logic(name, level):
+    return f"v{name} {name}_drive 0 {level}\nr{name} {name}_drive {name} 1k\n"
+
+
+def logic_pwl(name, points):
+    text = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    return f"v{name} {name}_drive 0 pwl({text})\nr{name} {name}_drive {name} 1k\n"
+
+
+def bits(name, count, code):
+    return [(f"{name}{bit}", (code >> bit) & 1) for bit in range(count)]
+
+
+def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves):
+    """Whole analog top at the corner; controls maps a logic input to a level or a pwl."""
+    nsel0, nsel1 = NSEL[n]
+    levels = dict(bits("b", 3, band) + bits("t", 5, trim))
+    levels.update(nsel0=nsel0, nsel1=nsel1, en=1, acq_up=0, acq_dn=0, preset=0)
+    levels.update(controls)
+    lines = [title, spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"',
+             f'.include "{ROOT / "blocks" / "mdll.sp"}"']
+    lines += [
+        "* supplies, the ring rail with its regulator's output capacitance",
+        "vdd vdd_pin 0 {vdd}",
+        "rvdd vdd_pin vdd18 0.5",
+        "vring vring_pin 0 {vring}",
+        "rring vring_pin vreg 0.5",
+        "cring vreg 0 200p",
+        "* reference, real edges through a source impedance",
+        f"vref ref_drive 0 pulse(0 {{vdd}} {LAUNCH:.4e} 100p 100p 4.9n {T_REF:.4e})",
+        "rref ref_drive ref_in 50",
+        "* logic outputs",
+    ]
+    for name, level in levels.items():
+        if isinstance(level, list):
+            lines.append(logic_pwl(name, [(t, v * corner.vdd) for t, v in level]))
+        else:
+            lines.append(logic(name, level * corner.vdd))
+    lines += [
+        "xmdll ref_in clk_out early div b0 b1 b2 t0 t1 t2 t3 t4 nsel0 nsel1 align inj_en cp_en preset",
+        "+ acq_up acq_dn en vctrl ibias_ldo vreg vdd18 0 mdll",
+        "vibias ibias_ldo vdd18 0",
+        "cload clk_out 0 300f",
+        extra,
+        ".options method=trap",
+        f".save {' '.join(saves)}",
+        tran,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_sweep_deck(corner, band):
+    points = [(0, SWEEP_VOLTS[0])]
+    for index, volts in enumerate(SWEEP_VOLTS):
+        start = SWEEP_START + index * SWEEP_STEP
+        points += [(start + 0.2e-9, volts), (start + SWEEP_STEP, volts)]
+    held = " ".join(f"{t:.4e} {v:.3f}" for t, v in points)
+    extra = f"vhold hold 0 pwl({held})\nrhold hold vctrl 100"
+    stop = SWEEP_START + len(SWEEP_VOLTS) * SWEEP_STEP
+    # align stops the ring and the first reference edge starts it; injection stays off
+    return mdll_deck(
+        corner, f"ring sweep band {band}", band=band, n=N_LOOP, trim=16,
+        controls=dict(align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)], inj_en=0, cp_en=0), extra=extra,
+        tran=f".tran {SWEEP_MAX_STEP:.1e} {stop:.4e} 0 {SWEEP_MAX_STEP:.1e}",
+        saves=["v(xmdll.ph0)", "v(div)", "v(vctrl)"],
+    )
+
+
+def sweep_table(raw, vring):
+    t, ph0 = raw["time"], raw["v(xmdll.ph0)"]
+    edges = measure.crossings(t, ph0, vring / 2, "rise")
+    hertz = []
+    for index, volts in enumerate(SWEEP_VOLTS):
+        start = SWEEP_START + index * SWEEP_STEP
+        inside = edges[(edges >= start + SWEEP_SETTLE) & (edges <= start + SWEEP_STEP)]
+        if len(inside) < 4:
+            raise SystemExit(f"loop: ring gave {len(inside)} edges at vctrl {volts} V")
+        hertz.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(hertz)
+
+
+def trim_deck(corner, v_lock, code, skew=0.0):
+    """Detector and pump with the feedback edge skew after the reference, vctrl held at the lock point."""
+    fb_at = 2e-9 + skew
+    lines = [
+        f"pump and detector, trim {code}, skew {skew * 1e12:.0f} ps",
+        spice.preamble(),
+        "vdd vdd_pin 0 {vdd}",
+        "rvdd vdd_pin vdd18 0.5",
+        "vring vreg 0 {vring}",
+        f"vin inp_drive 0 pulse(0 {{vring}} 2n 60p 60p 4.94n {T_REF:.4e})",
+        f"vinb inn_drive 0 pulse({{vring}} 0 2n 60p 60p 4.94n {T_REF:.4e})",
+        f"vfb fbp_drive 0 pulse(0 {{vring}} {fb_at:.4e} 60p 60p 4.94n {T_REF:.4e})",
+        f"vfbb fbn_drive 0 pulse({{vring}} 0 {fb_at:.4e} 60p 60p 4.94n {T_REF:.4e})",
+        "rrp inp_drive inp 100", "rrn inn_drive inn 100",
+        "rfp fbp_drive fbp 100", "rfn fbn_drive fbn 100",
+        "xtapref inp inn reftap vreg 0 tapbuf",
+        "xtapfb fbp fbn fbtap vreg 0 tapbuf",
+        "xpfd reftap fbtap en_v up upb dn dnb vreg 0 pfd",
+        "xpump dn dnb up upb en t0 t1 t2 t3 t4 acq_up acq_dn ibias vctrl vdd18 0 cpump",
+        "xbias en ibias ibias_ldo vmid vdd18 0 bias",
+        "vibias ibias_ldo vdd18 0",
+        "ven_v en_v 0 {vring}",
+        f"vhold vctrl 0 {v_lock:.4f}",
+    ]
+    levels = dict(bits("t", 5, code), en=1, acq_up=0, acq_dn=0)
+    for name, level in levels.items():
+        lines.append(logic(name, level * corner.vdd))
+    stop = TRIM_CYCLES * T_REF + 1e-9
+    lines += [".options method=trap", ".save i(vhold)", f".tran 2p {stop:.4e} 0 5p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_dc_deck(corner, v_lock, direction):
+    up, dn = (1, 0) if direction == "up" else (0, 1)
+    lines = [
+        f"pump {direction} current",
+        spice.preamble(),
+        "vdd vdd18 0 {vdd}",
+        f"vup up 0 {up * corner.vring}", f"vupb upb 0 {(1 - up) * corner.vring}",
+        f"vdn dn 0 {dn * corner.vring}", f"vdnb dnb 0 {(1 - dn) * corner.vring}",
+        "xpump up upb dn dnb en t0 t1 t2 t3 t4 acq_up acq_dn ibias vctrl vdd18 0 cpump",
+        "xbias en ibias ibias_ldo vmid vdd18 0 bias",
+        "vibias ibias_ldo vdd18 0",
+        f"vhold vctrl 0 {v_lock:.4f}",
+    ]
+    levels = dict(bits("t", 5, 16), en=1, acq_up=0, acq_dn=0)
+    for name, level in levels.items():
+        lines.append(logic(name, level * corner.vdd))
+    lines += [".save i(vhold)", ".tran 0.1n 20n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_deck():
+    return "\n".join([
+        "loop capacitor",
+        spice.preamble(),
+        "vdd vdd18 0 {vdd}",
+        "vpreset preset 0 0",
+        "vmid vmid 0 0.75",
+        "icharge 0 vctrl pulse(0 10u 1n 10p 10p 20n 100n)",
+        "xfilter vctrl preset vmid 0 lfilter",
+        ".ic v(vctrl)=0.3",
+        ".save v(vctrl)",
+        ".tran 10p 25n",
+        ".end",
+    ]) + "\n"
+
+
+class Characterisation:
+    def __init__(self, corner):
+        self.corner = corner
+        folder = corner.folder / "blocks"
+        jobs = [(ring_sweep_deck(corner, band), folder, f"ring_band{band}") for band in BANDS]
+        jobs += [(filter_deck(), folder, "filter")]
+        raws = spice.run_many(jobs, workers=4)
+        self.rings, self.div_error = {}, {}
+        for band, raw_path in zip(BANDS, raws):
+            raw = spice.read_raw(raw_path)
+            hertz = sweep_table(raw, corner.vring)
+            self.rings[band] = model.Ring(SWEEP_VOLTS, hertz)
+            self.div_error[band] = div_count_error(raw, corner.vring)
+        charge = spice.read_raw(raws[-1])
+        t, v = charge["time"], charge["v(vctrl)"]
+        self.c = 10e-6 * 20e-9 / (np.interp(22e-9, t, v) - np.interp(1e-9, t, v))
+
+        self.band = choose_band(self.rings, N_LOOP)
+        self.v_lock = model.lock_point(self.params(N_LOOP, self.band, I_CP_PLAN))
+        up, dn = spice.run_many([
+            (pump_dc_deck(corner, self.v_lock, "up"), folder, "pump_up"),
+            (pump_dc_deck(corner, self.v_lock, "dn"), folder, "pump_dn"),
+        ], workers=2)
+        self.i_up = steady(spice.read_raw(up), "i(vhold)")
+        self.i_dn = -steady(spice.read_raw(dn), "i(vhold)")
+        if not (self.i_up > 0 and self.i_dn > 0):
+            raise SystemExit(f"loop: pump currents have the wrong sign, up {self.i_up:g} A, dn {self.i_dn:g} A")
+
+        jobs = [(trim_deck(corner, self.v_lock, code), folder, f"trim{code}") for code in TRIM_CODES]
+        self.trim_charge = np.array([trim_charge(spice.read_raw(raw)) for raw in spice.run_many(jobs)])
+        self.trim = int(TRIM_CODES[np.argmin(np.abs(self.trim_charge))])
+
+        # pump current as the loop sees it: charge per cycle against detector error
+        late, early = (spice.read_raw(raw) for raw in spice.run_many([
+            (trim_deck(corner, self.v_lock, self.trim, GAIN_SKEW), folder, "gain_late"),
+            (trim_deck(corner, self.v_lock, self.trim, -GAIN_SKEW), folder, "gain_early"),
+        ], workers=2))
+        self.i_cp = (trim_charge(early) - trim_charge(late)) / (2 * GAIN_SKEW)
+        if not self.i_cp > 0:
+            raise SystemExit(f"loop: detector and pump give charge of the wrong sign, {self.i_cp:g} A")
+
+    def params(self, n, band, i_cp=None):
+        return model.LoopParams(n=n, f_ref=F_REF, i_cp=self.i_cp if i_cp is None else i_cp, c=self.c,
+                                ring=self.rings[band])
+
+
+def steady(raw, name):
+    t, values = raw["time"], raw[name]
+    late = t >= t[-1] / 2
+    return float(np.mean(values[late]))
+
+
+def div_count_error(raw, vring):
+    """Ring cycles between div edges with injection off, largest distance from N."""
+    t = raw["time"]
+    ring_edges = measure.crossings(t, raw["v(xmdll.ph0)"], vring / 2, "rise")
+    div_edges = measure.crossings(t, raw["v(div)"], vring / 2, "rise")
+    div_edges = div_edges[div_edges > SWEEP_START + SWEEP_SETTLE]
+    if len(div_edges) < 3:
+        raise SystemExit(f"loop: {len(div_edges)} div edges with injection off, the counter does not count")
+    counts = np.diff(np.searchsorted(ring_edges, div_edges))
+    return int(np.max(np.abs(counts - N_LOOP)))
+
+
+def trim_charge(raw):
+    """Net pump charge per reference cycle, positive into vctrl, over the cycles after the first."""
+    t, current = raw["time"], raw["i(vhold)"]
+    start, stop = T_REF, TRIM_CYCLES * T_REF
+    return measure.average_power(t, current, 1.0, start, stop) * T_REF
+
+
+def choose_band(rings, n):
+    """The band whose lock point lies nearest mid-range, as the band search leaves it."""
+    best = None
+    for band, ring in rings.items():
+        try:
+            v = model.lock_point(model.LoopParams(n=n, ring=ring))
+        except ValueError:
+            continue
+        if best is None or abs(v - 0.75) < abs(best[1] - 0.75):
+            best = (band, v)
+    if best is None:
+        raise SystemExit(f"loop: no band reaches {n * F_REF / 1e6:.0f} MHz within 0.3 .. 1.2 V")
+    return best[0]
+
+
+def lock_points(blocks):
+    """Every (N, band, vctrl) the loop can lock at."""
+    found = []
+    for n in NSEL:
+        for band in BANDS:
+            try:
+                found.append((n, band, model.lock_point(blocks.params(n, band))))
+            except ValueError:
+                continue
+    return found
+
+
+def closed_loop(corner, blocks):
+    params = blocks.params(N_LOOP, blocks.band)
+    ring = params.ring
+    v_start = ring.volts_at(N_LOOP / (T_REF + START_ERROR))
+    g = model.gain(params, blocks.v_lock)
+    settle = model.cycles_to_settle(g, START_ERROR, SETTLED_ERROR)
+    compared = settle + HOLD_CYCLES
+    pump_on = LAUNCH + PUMP_DELAY_CYCLES * T_REF - T_REF / 2
+    stop = LAUNCH + (PUMP_DELAY_CYCLES + compared) * T_REF + 2e-9
+    step = 1 / (ring.frequency(blocks.v_lock) * STEPS_PER_PERIOD)
+    controls = dict(
+        align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)],
+        inj_en=1,
+        cp_en=[(0, 0), (pump_on, 0), (pump_on + 0.1e-9, 1)],
+    )
+    saves = ["v(xmdll.reftap)", "v(xmdll.ph0)", "v(vctrl)", "v(clk_out)", "i(vdd)", "i(vring)",
+             "v(xmdll.sel)", "v(xmdll.fbwin)"]
+    deck = mdll_deck(corner, "closed loop", band=blocks.band, n=N_LOOP, trim=blocks.trim, controls=controls,
+                     extra=f".ic v(vctrl)={v_start:.5f}", tran=f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                     saves=saves)
+    raw = spice.read_raw(spice.run(deck, corner.folder, "loop"))
+    return raw, params, v_start, g, compared
+
+
+def loop_figures(corner, blocks, raw, params, v_start, compared):
+    t = raw["time"]
+    half = corner.vring / 2
+    ref_edges = measure.crossings(t, raw["v(xmdll.reftap)"], half, "rise")
+    fb_edges = measure.crossings(t, raw["v(xmdll.ph0)"], half, "rise")
+    period = 1 / params.ring.frequency(blocks.v_lock)
+    first = int(np.searchsorted(ref_edges, LAUNCH + PUMP_DELAY_CYCLES * T_REF - T_REF / 4))
+    compared_edges = ref_edges[first:]
+    compared_errors = measure.phase_errors(compared_edges, fb_edges, period / 2)
+    if len(compared_errors) < HOLD_CYCLES + 1:
+        raise SystemExit(f"loop: {len(compared_errors)} compared reference edges, too few")
+
+    vctrl_before = compared_edges - 2e-9
+    vctrl = np.interp(vctrl_before, t, raw["v(vctrl)"])
+    last_ten = compared_edges[-11:] - 2e-9
+    hold_from = compared_edges[-HOLD_CYCLES - 1]
+    out_edges = measure.crossings(t, raw["v(clk_out)"], corner.vdd / 2, "rise")
+    supply = -(raw["i(vdd)"] + raw["i(vring)"])
+    analog = measure.average_power(t, supply, corner.vdd, hold_from, compared_edges[-1])
+
+    # same step in the model: its settled offset and first error are the transistors'
+    fitted = replace(params, offset=compared_errors[-1])
+    v_first = fitted.ring.volts_at(N_LOOP / (T_REF + compared_errors[0] - fitted.offset))
+    trajectory = model.simulate(fitted, v_first, len(compared_errors))
+    step_error = np.max(np.abs(trajectory.e - compared_errors)) / np.max(np.abs(compared_errors))
+
+    table = np.column_stack([np.arange(len(compared_errors)), compared_edges * 1e9, compared_errors * 1e12,
+                             vctrl, trajectory.e * 1e12])
+    np.savetxt(corner.folder / "lock.csv", table, delimiter=",", fmt="%.6g",
+               header="cycle,t_ref_ns,error_ps,vctrl_v,model_error_ps", comments="")
+    return {
+        "lock_error_ps": np.max(np.abs(compared_errors[-10:])) * 1e12,
+        "start_error_ps": compared_errors[0] * 1e12,
+        "vctrl_drift_mv": measure.drift(t, raw["v(vctrl)"], last_ten) * 1e3,
+        "period_spread_ps": measure.period_spread(out_edges, hold_from) * 1e12,
+        "power_mw": (analog + LOGIC_BUDGET_W) * 1e3,
+        "power_analog_mw": analog * 1e3,
+        "step_error_pct": step_error * 100,
+    }
+
+
+def model_figures(blocks):
+    points = lock_points(blocks)
+    if not points:
+        raise SystemExit("loop: no lock point at any N")
+    bandwidths = [model.bandwidth_3db_hz(model.gain(blocks.params(n, band), v), F_REF) for n, band, v in points]
+    return {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6}
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SystemExit(f"loop: {name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+def main(bench):
+    corner = Corner()
+    blocks = Characterisation(corner)
+    figures = {
+        "band": blocks.band,
+        "vctrl_lock_v": blocks.v_lock,
+        "i_cp_ua": blocks.i_cp * 1e6,
+        "pump_mismatch_pct": (blocks.i_up - blocks.i_dn) / (blocks.i_up + blocks.i_dn) * 200,
+        "trim_code": blocks.trim,
+        "filter_pf": blocks.c * 1e12,
+        "div_count_error": max(blocks.div_error.values()),
+    }
+    if bench == "model":
+        figures.update(model_figures(blocks))
+    else:
+        raw, params, v_start, g, compared = closed_loop(corner, blocks)
+        figures.update(loop_gain=g, cycles=compared)
+        figures.update(loop_figures(corner, blocks, raw, params, v_start, compared))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (corner.folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    report(figures)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        raise SystemExit("usage: loop.py model|loop")
+    try:
+        main(sys.argv[1])
+    except (spice.SpiceError, ValueError) as error:
+        raise SystemExit(f"loop: {error}")

@@ -1,0 +1,63 @@
+ring stop under sel with the reference low, and restart on the reference edge
+.include ../blocks/ring.sp
+
+* supplies
+vring vring_pin 0 {vring}
+rring vring_pin vreg 0.5
+vlogic logic 0 {vdd}
+
+* band 2 near 700 mhz at typical
+rb0 0 b0 100
+rb1 logic b1 100
+rb2 0 b2 100
+vctrl vctrl 0 0.73
+
+* reference rises at 22 ns; sel holds stage one from 12 ns to a quarter period after that edge
+vrefp refp_drive 0 pwl(0 0 22n 0 22.05n {vring})
+rrefp refp_drive refp 100
+vrefn refn_drive 0 pwl(0 {vring} 22n {vring} 22.05n 0)
+rrefn refn_drive refn 100
+vsel sel_drive 0 pwl(0 0 12n 0 12.05n {vring} 22.36n {vring} 22.41n 0)
+rsel sel_drive sel 100
+
+xring refp refn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vreg 0 ring
+cload0 ph0 0 20f
+cload1 ph1 0 20f
+cload2 ph2 0 20f
+cload3 ph3 0 20f
+cload4 ph4 0 20f
+cload5 ph5 0 20f
+cload6 ph6 0 20f
+cload7 ph7 0 20f
+.ic v(xring.out1_p)={vring} v(xring.out1_n)=0
+
+.options method=trap
+.tran 5p 34n
+
+* free running
+.meas tran free_start when v(ph0)={vring/2} rise=2
+.meas tran free_end when v(ph0)={vring/2} rise=5
+.meas tran free_mhz param='3/(free_end-free_start)/1e6'
+* a free period that reaches into the hold would be no free period
+.meas tran free_margin_ns param='(12e-9-free_end)*1e9'
+.meas tran ring_supply avg i(vring) from=4n to=12n
+.meas tran ring_ma param='-1000*ring_supply'
+
+* stages two to four at rest at the end of the hold
+.meas tran stop2 pp par('v(xring.out2_p)-v(xring.out2_n)') from=20n to=22n
+.meas tran stop2_mv param='1000*stop2'
+.meas tran stop3 pp par('v(xring.out3_p)-v(xring.out3_n)') from=20n to=22n
+.meas tran stop3_mv param='1000*stop3'
+.meas tran stop4 pp par('v(xring.out4_p)-v(xring.out4_n)') from=20n to=22n
+.meas tran stop4_mv param='1000*stop4'
+.meas tran held_fb_v min v(xring.out4_n) from=20n to=22n
+
+* restart on the reference edge
+.meas tran launch when v(refp)={vring/2} rise=1
+.meas tran tap1 when v(ph1)={vring/2} rise=1 td=22n
+.meas tran edge1 when v(ph0)={vring/2} rise=1 td=22n
+.meas tran edge3 when v(ph0)={vring/2} rise=3 td=22n
+.meas tran launch_ps param='(tap1-launch)*1e12'
+.meas tran first_ps param='(edge1-launch)*1e12'
+.meas tran restart_mhz param='2/(edge3-edge1)/1e6'
+.end

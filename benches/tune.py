@@ -1,0 +1,120 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from milregmdll import measure, spice, tune  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BANDS = range(8)
+VOLTS = np.round(np.arange(0.3, 1.201, 0.1), 2)
+TAP_LOAD = "20f"
+STEPS_PER_PERIOD = 50
+# slowest and fastest ring expected in a band, with room for the corners
+SLOWEST_HZ = 450e6
+FASTEST_HZ = 1.8e9
+# fewer parallel runs on a shared machine: TUNE_WORKERS=2
+WORKERS = int(os.environ.get("TUNE_WORKERS", "4"))
+SETTLE_CYCLES = 3
+MEASURED_CYCLES = 4
+# the last periods of a settled ring agree far better than this
+STEADY = 2e-3
+# ngspice reads this from its working folder; without it, expanding the kit's device
+# wrappers of eight rings takes minutes before the run starts
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def expected(band):
+    scale = 1 + 0.12 * band
+    return SLOWEST_HZ / scale, FASTEST_HZ / scale
+
+
+def deck(band):
+    slowest, fastest = expected(band)
+    stop = (SETTLE_CYCLES + MEASURED_CYCLES + 1) / slowest
+    lines = [f"tune band {band}", spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"']
+    lines += [
+        "vring vring_pin 0 {vring}",
+        "rring vring_pin vreg 0.5",
+        "vlogic logic 0 {vdd}",
+        "vlow low 0 0",
+        "rrefp low refp 100",
+        "rrefn vreg refn 100",
+        "rsel low sel 100",
+    ]
+    band_bits = [("logic" if (band >> bit) & 1 else "low") for bit in range(3)]
+    for bit, level in enumerate(band_bits):
+        lines.append(f"rb{bit} {level} b{bit} 100")
+    saves = []
+    for index, volts in enumerate(VOLTS):
+        taps = " ".join(f"ph{k}_{index}" for k in range(8))
+        lines.append(f"vctrl{index} vctrl{index} 0 {volts}")
+        lines.append(f"xring{index} refp refn sel b0 b1 b2 vctrl{index} {taps} vreg 0 ring")
+        lines += [f"cload{k}_{index} ph{k}_{index} 0 {TAP_LOAD}" for k in range(8)]
+        # a differential kick on stage one starts every ring the same way
+        lines.append(f".ic v(xring{index}.out1_p)={{vring}} v(xring{index}.out1_n)=0")
+        saves += [f"v(xring{index}.out4_n)", f"v(xring{index}.out4_p)"]
+    lines += [
+        ".options method=trap klu",
+        f".save {' '.join(saves)}",
+        f".tran {1 / (STEPS_PER_PERIOD * fastest):.4e} {stop:.4e}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def frequency(t, positive, negative, name):
+    edges = measure.crossings(t, positive - negative, 0.0, "rise")
+    if len(edges) < SETTLE_CYCLES + MEASURED_CYCLES + 1:
+        raise SystemExit(
+            f"tune: {name} made {len(edges)} rising edges, {SETTLE_CYCLES + MEASURED_CYCLES + 1} are needed"
+            " (no oscillation, or slower than the run allows)"
+        )
+    periods = measure.periods(edges[-MEASURED_CYCLES - 1:])
+    if np.ptp(periods) > STEADY * periods.mean():
+        raise SystemExit(f"tune: {name} has not settled, its last periods spread {np.ptp(periods) * 1e12:.2f} ps")
+    return 1 / periods.mean()
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("tune: $SIGNOFF_DIR is not set; run under signoff")
+    folder = Path(folder).resolve()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    os.chdir(folder)
+    try:
+        jobs = [(deck(band), folder, f"tune_band{band}") for band in BANDS]
+        raws = spice.run_many(jobs, workers=WORKERS)
+    except spice.SpiceError as error:
+        raise SystemExit(f"tune: {error}")
+
+    frequencies = []
+    for band, raw in zip(BANDS, raws):
+        try:
+            plot = spice.read_raw(raw)
+            t = plot["time"]
+            row = [
+                frequency(t, plot[f"v(xring{index}.out4_n)"], plot[f"v(xring{index}.out4_p)"],
+                          f"band {band} at {volts:.1f} V")
+                for index, volts in enumerate(VOLTS)
+            ]
+        except (spice.RawError, KeyError, ValueError) as error:
+            raise SystemExit(f"tune: band {band}: unreadable result ({error})")
+        frequencies.append(np.array(row) / 1e6)
+
+    values = tune.table(frequencies)
+    for band, row in zip(BANDS, values):
+        print(f"band {band}: " + " ".join(f"{f:7.1f}" for f in row) + " MHz")
+    print(f"f_low_mhz = {tune.f_low(values):.1f}")
+    print(f"f_high_mhz = {tune.f_high(values):.1f}")
+    print(f"overlap_min_pct = {tune.overlap_min_pct(values):.1f}")
+    print(f"wrong_steps = {tune.wrong_steps(values)}")
+    print(f"gain_spread = {tune.gain_spread(values):.3f}")
+
+
+if __name__ == "__main__":
+    main()

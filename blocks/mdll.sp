@@ -1,0 +1,21 @@
+.subckt mdll ref_in clk_out early div b0 b1 b2 t0 t1 t2 t3 t4 nsel0 nsel1 align inj_en cp_en preset
++ acq_up acq_dn en vctrl ibias_ldo vreg vdd18 vss
+* reference path
+xref ref_in refp refn vreg vss refbuf
+xtapref refp refn reftap vreg vss tapbuf
+
+* delay line
+xring refp refn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vreg vss ring
+xcount ph3 ph6 ph2 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
+
+* detector and sampler, both on the mux feedback tap
+xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd
+xsample reftap ph0 early vreg vss bbsampler
+
+* ring gain is negative: reference first (pfd up) discharges vctrl to speed the ring
+xpump dn dnb up upb cp_en t0 t1 t2 t3 t4 acq_up acq_dn ibias_cp vctrl vdd18 vss cpump
+xfilter vctrl preset vmid vss lfilter
+xbias en ibias_cp ibias_ldo vmid vdd18 vss bias
+
+xout ph4 clk_out vreg vdd18 vss outbuf
+.ends mdll

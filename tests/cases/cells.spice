@@ -1,0 +1,3 @@
+.subckt load a vss
+r1 a vss 1k
+.ends

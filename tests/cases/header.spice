@@ -1,0 +1,1 @@
+.param vdd=1.5

@@ -1,0 +1,113 @@
+import math
+
+import numpy as np
+import pytest
+
+from milregmdll import tune
+
+# three bands of straight lines: steps of -100, -70 and -50 MHz
+LINES = [
+    [1000, 900, 800, 700],
+    [850, 780, 710, 640],
+    [720, 670, 620, 570],
+]
+
+
+def test_range_known_answer():
+    assert tune.f_high(LINES) == 1000
+    assert tune.f_low(LINES) == 570
+
+
+def test_range_takes_the_end_bands():
+    # a middle band reaching past either end is not the range
+    table = [[900, 800], [950, 500], [700, 600]]
+    assert tune.f_high(table) == 900
+    assert tune.f_low(table) == 600
+
+
+def test_overlap_known_answer():
+    # pair 0-1: 150 of 210; pair 1-2: 80 of 150
+    assert tune.overlap_pct(LINES[0], LINES[1]) == pytest.approx(100 * 150 / 210)
+    assert tune.overlap_pct(LINES[1], LINES[2]) == pytest.approx(100 * 80 / 150)
+    assert tune.overlap_min_pct(LINES) == pytest.approx(53.333, abs=1e-3)
+
+
+def test_overlap_is_symmetric_in_the_pair():
+    assert tune.overlap_pct(LINES[1], LINES[0]) == pytest.approx(tune.overlap_pct(LINES[0], LINES[1]))
+
+
+def test_overlap_worst_pair_in_either_order():
+    first_worst = [[1000, 800], [820, 600], [700, 500]]
+    last_worst = [[1000, 800], [900, 700], [720, 500]]
+    assert tune.overlap_min_pct(first_worst) == pytest.approx(10)
+    assert tune.overlap_min_pct(last_worst) == pytest.approx(10)
+    assert tune.overlap_min_pct(first_worst[::-1]) == pytest.approx(10)
+
+
+def test_gap_is_negative():
+    assert tune.overlap_min_pct([[1000, 900], [850, 750]]) == pytest.approx(-50)
+
+
+def test_wrong_steps_counts_zero_and_rising():
+    table = [[1000, 900, 900, 950, 800], [700, 650, 600, 550, 500]]
+    assert tune.wrong_steps(table) == 2
+    assert tune.wrong_steps(LINES) == 0
+    rising = [row[::-1] for row in LINES]
+    assert tune.wrong_steps(rising) == 9
+
+
+def test_gain_spread_known_answer():
+    assert tune.gain_spread(LINES) == pytest.approx(2.0)
+
+
+def test_gain_spread_worst_in_either_order():
+    high_first = [[1000, 880, 800], [700, 660, 620]]
+    high_last = [[700, 660, 620], [1000, 880, 800]]
+    assert tune.gain_spread(high_first) == pytest.approx(3.0)
+    assert tune.gain_spread(high_last) == pytest.approx(3.0)
+    within = [[1000, 990, 960], [900, 880, 860]]
+    assert tune.gain_spread(within) == pytest.approx(3.0)
+    assert tune.gain_spread([row[::-1] for row in within]) == pytest.approx(3.0)
+
+
+def test_gain_spread_counts_a_wrong_step_by_size():
+    assert tune.gain_spread([[1000, 900, 960], [800, 780, 760]]) == pytest.approx(5.0)
+
+
+def test_flat_step_is_infinite_spread():
+    assert math.isinf(tune.gain_spread([[1000, 900, 900], [800, 700, 600]]))
+
+
+@pytest.mark.parametrize(
+    "table",
+    [
+        None,
+        "1000 900",
+        [1000, 900, 800],
+        [[1000, 900]],
+        [[1000], [900]],
+        [[1000, 900], [800]],
+        [[1000, "fast"], [800, 700]],
+        [[1000, float("nan")], [800, 700]],
+        [[1000, float("inf")], [800, 700]],
+        [[1000, 900], [0, -700]],
+        [],
+    ],
+)
+def test_garbled_table_raises(table):
+    for figure in (tune.f_low, tune.f_high, tune.overlap_min_pct, tune.wrong_steps, tune.gain_spread):
+        with pytest.raises(ValueError):
+            figure(table)
+
+
+def test_band_without_span_raises():
+    with pytest.raises(ValueError):
+        tune.overlap_min_pct([[1000, 1000], [900, 800]])
+
+
+def test_table_is_not_changed():
+    table = np.array(LINES, dtype=float)
+    kept = table.copy()
+    tune.gain_spread(table)
+    tune.overlap_min_pct(table)
+    assert np.array_equal(table, kept)
