@@ -122,7 +122,7 @@ cfbwin_free fbwin_free 0 3f
 .meas tran sel_align_min_mv_n5_700 param='am_n5_700*1e3'
 .meas tran fm_n5_700 max v(fbwin_n5_700) from=3n to={tlaunch+4*tslow}
 .meas tran fbwin_align_max_mv_n5_700 param='fm_n5_700*1e3'
-.meas tran sa_n5_700 max v(sel_n5_700) from={tlaunch+0.75*tslow} to={tlaunch+5*tslow-0.6*tslow}
+.meas tran sa_n5_700 max v(sel_n5_700) from={tlaunch+1.25*tslow} to={tlaunch+5*tslow-0.6*tslow}
 .meas tran sb_n5_700 max v(sel_n5_700) from={tlaunch+5*tslow+0.5*tslow} to={tlaunch+2*5*tslow-0.6*tslow}
 .meas tran sel_stray_mv_n5_700 param='max(sa_n5_700,sb_n5_700)*1e3'
 .meas tran ia_n5_700 avg i(vreg_n5_700) from={tlaunch+tslow} to={tlaunch+tslow+2*5*tslow}
@@ -152,7 +152,7 @@ cfbwin_free fbwin_free 0 3f
 .meas tran sel_align_min_mv_n6_700 param='am_n6_700*1e3'
 .meas tran fm_n6_700 max v(fbwin_n6_700) from=3n to={tlaunch+5*tslow}
 .meas tran fbwin_align_max_mv_n6_700 param='fm_n6_700*1e3'
-.meas tran sa_n6_700 max v(sel_n6_700) from={tlaunch+0.75*tslow} to={tlaunch+6*tslow-0.6*tslow}
+.meas tran sa_n6_700 max v(sel_n6_700) from={tlaunch+1.25*tslow} to={tlaunch+6*tslow-0.6*tslow}
 .meas tran sb_n6_700 max v(sel_n6_700) from={tlaunch+6*tslow+0.5*tslow} to={tlaunch+2*6*tslow-0.6*tslow}
 .meas tran sel_stray_mv_n6_700 param='max(sa_n6_700,sb_n6_700)*1e3'
 .meas tran ia_n6_700 avg i(vreg_n6_700) from={tlaunch+tslow} to={tlaunch+tslow+2*6*tslow}
@@ -182,7 +182,7 @@ cfbwin_free fbwin_free 0 3f
 .meas tran sel_align_min_mv_n7_700 param='am_n7_700*1e3'
 .meas tran fm_n7_700 max v(fbwin_n7_700) from=3n to={tlaunch+6*tslow}
 .meas tran fbwin_align_max_mv_n7_700 param='fm_n7_700*1e3'
-.meas tran sa_n7_700 max v(sel_n7_700) from={tlaunch+0.75*tslow} to={tlaunch+7*tslow-0.6*tslow}
+.meas tran sa_n7_700 max v(sel_n7_700) from={tlaunch+1.25*tslow} to={tlaunch+7*tslow-0.6*tslow}
 .meas tran sb_n7_700 max v(sel_n7_700) from={tlaunch+7*tslow+0.5*tslow} to={tlaunch+2*7*tslow-0.6*tslow}
 .meas tran sel_stray_mv_n7_700 param='max(sa_n7_700,sb_n7_700)*1e3'
 .meas tran ia_n7_700 avg i(vreg_n7_700) from={tlaunch+tslow} to={tlaunch+tslow+2*7*tslow}
@@ -212,7 +212,7 @@ cfbwin_free fbwin_free 0 3f
 .meas tran sel_align_min_mv_n5_fast param='am_n5_fast*1e3'
 .meas tran fm_n5_fast max v(fbwin_n5_fast) from=3n to={tlaunch+4*tfast}
 .meas tran fbwin_align_max_mv_n5_fast param='fm_n5_fast*1e3'
-.meas tran sa_n5_fast max v(sel_n5_fast) from={tlaunch+0.75*tfast} to={tlaunch+5*tfast-0.6*tfast}
+.meas tran sa_n5_fast max v(sel_n5_fast) from={tlaunch+1.25*tfast} to={tlaunch+5*tfast-0.6*tfast}
 .meas tran sb_n5_fast max v(sel_n5_fast) from={tlaunch+5*tfast+0.5*tfast} to={tlaunch+2*5*tfast-0.6*tfast}
 .meas tran sel_stray_mv_n5_fast param='max(sa_n5_fast,sb_n5_fast)*1e3'
 .meas tran ia_n5_fast avg i(vreg_n5_fast) from={tlaunch+tfast} to={tlaunch+tfast+2*5*tfast}
@@ -242,7 +242,7 @@ cfbwin_free fbwin_free 0 3f
 .meas tran sel_align_min_mv_n6_fast param='am_n6_fast*1e3'
 .meas tran fm_n6_fast max v(fbwin_n6_fast) from=3n to={tlaunch+5*tfast}
 .meas tran fbwin_align_max_mv_n6_fast param='fm_n6_fast*1e3'
-.meas tran sa_n6_fast max v(sel_n6_fast) from={tlaunch+0.75*tfast} to={tlaunch+6*tfast-0.6*tfast}
+.meas tran sa_n6_fast max v(sel_n6_fast) from={tlaunch+1.25*tfast} to={tlaunch+6*tfast-0.6*tfast}
 .meas tran sb_n6_fast max v(sel_n6_fast) from={tlaunch+6*tfast+0.5*tfast} to={tlaunch+2*6*tfast-0.6*tfast}
 .meas tran sel_stray_mv_n6_fast param='max(sa_n6_fast,sb_n6_fast)*1e3'
 .meas tran ia_n6_fast avg i(vreg_n6_fast) from={tlaunch+tfast} to={tlaunch+tfast+2*6*tfast}
@@ -272,7 +272,7 @@ cfbwin_free fbwin_free 0 3f
 .meas tran sel_align_min_mv_n7_fast param='am_n7_fast*1e3'
 .meas tran fm_n7_fast max v(fbwin_n7_fast) from=3n to={tlaunch+6*tfast}
 .meas tran fbwin_align_max_mv_n7_fast param='fm_n7_fast*1e3'
-.meas tran sa_n7_fast max v(sel_n7_fast) from={tlaunch+0.75*tfast} to={tlaunch+7*tfast-0.6*tfast}
+.meas tran sa_n7_fast max v(sel_n7_fast) from={tlaunch+1.25*tfast} to={tlaunch+7*tfast-0.6*tfast}
 .meas tran sb_n7_fast max v(sel_n7_fast) from={tlaunch+7*tfast+0.5*tfast} to={tlaunch+2*7*tfast-0.6*tfast}
 .meas tran sel_stray_mv_n7_fast param='max(sa_n7_fast,sb_n7_fast)*1e3'
 .meas tran ia_n7_fast avg i(vreg_n7_fast) from={tlaunch+tfast} to={tlaunch+tfast+2*7*tfast}

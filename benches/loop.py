@@ -123,7 +123,7 @@ def sweep_table(raw, vring):
         start = SWEEP_START + index * SWEEP_STEP
         inside = edges[(edges >= start + SWEEP_SETTLE) & (edges <= start + SWEEP_STEP)]
         if len(inside) < 4:
-            raise SystemExit(f"loop: ring gave {len(inside)} edges at vctrl {volts} V")
+            raise ValueError(f"ring gave {len(inside)} edges at vctrl {volts} V")
         hertz.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return np.array(hertz)
 
@@ -222,7 +222,7 @@ class Characterisation:
         self.i_up = steady(spice.read_raw(up), "i(vhold)")
         self.i_dn = -steady(spice.read_raw(dn), "i(vhold)")
         if not (self.i_up > 0 and self.i_dn > 0):
-            raise SystemExit(f"loop: pump currents have the wrong sign, up {self.i_up:g} A, dn {self.i_dn:g} A")
+            raise ValueError(f"pump currents have the wrong sign, up {self.i_up:g} A, dn {self.i_dn:g} A")
 
         jobs = [(trim_deck(corner, self.v_lock, code), folder, f"trim{code}") for code in TRIM_CODES]
         self.trim_charge = np.array([trim_charge(spice.read_raw(raw)) for raw in spice.run_many(jobs)])
@@ -235,7 +235,7 @@ class Characterisation:
         ], workers=2))
         self.i_cp = (trim_charge(early) - trim_charge(late)) / (2 * GAIN_SKEW)
         if not self.i_cp > 0:
-            raise SystemExit(f"loop: detector and pump give charge of the wrong sign, {self.i_cp:g} A")
+            raise ValueError(f"detector and pump give charge of the wrong sign, {self.i_cp:g} A")
 
     def params(self, n, band, i_cp=None):
         return model.LoopParams(n=n, f_ref=F_REF, i_cp=self.i_cp if i_cp is None else i_cp, c=self.c,
@@ -255,7 +255,7 @@ def div_count_error(raw, vring):
     div_edges = measure.crossings(t, raw["v(div)"], vring / 2, "rise")
     div_edges = div_edges[div_edges > SWEEP_START + SWEEP_SETTLE]
     if len(div_edges) < 3:
-        raise SystemExit(f"loop: {len(div_edges)} div edges with injection off, the counter does not count")
+        raise ValueError(f"{len(div_edges)} div edges with injection off, the counter does not count")
     counts = np.diff(np.searchsorted(ring_edges, div_edges))
     return int(np.max(np.abs(counts - N_LOOP)))
 
@@ -278,7 +278,7 @@ def choose_band(rings, n):
         if best is None or abs(v - 0.75) < abs(best[1] - 0.75):
             best = (band, v)
     if best is None:
-        raise SystemExit(f"loop: no band reaches {n * F_REF / 1e6:.0f} MHz within 0.3 .. 1.2 V")
+        raise ValueError(f"no band reaches {n * F_REF / 1e6:.0f} MHz within 0.3 .. 1.2 V")
     return best[0]
 
 
@@ -318,17 +318,17 @@ def closed_loop(corner, blocks):
     return raw, params, v_start, g, compared
 
 
-def loop_figures(corner, blocks, raw, params, v_start, compared):
+def loop_figures(corner, raw, params, v_lock):
     t = raw["time"]
     half = corner.vring / 2
     ref_edges = measure.crossings(t, raw["v(xmdll.reftap)"], half, "rise")
     fb_edges = measure.crossings(t, raw["v(xmdll.ph0)"], half, "rise")
-    period = 1 / params.ring.frequency(blocks.v_lock)
+    period = 1 / params.ring.frequency(v_lock)
     first = int(np.searchsorted(ref_edges, LAUNCH + PUMP_DELAY_CYCLES * T_REF - T_REF / 4))
     compared_edges = ref_edges[first:]
     compared_errors = measure.phase_errors(compared_edges, fb_edges, period / 2)
     if len(compared_errors) < HOLD_CYCLES + 1:
-        raise SystemExit(f"loop: {len(compared_errors)} compared reference edges, too few")
+        raise ValueError(f"{len(compared_errors)} compared reference edges, too few")
 
     vctrl_before = compared_edges - 2e-9
     vctrl = np.interp(vctrl_before, t, raw["v(vctrl)"])
@@ -350,7 +350,7 @@ def loop_figures(corner, blocks, raw, params, v_start, compared):
                header="cycle,t_ref_ns,error_ps,vctrl_v,model_error_ps", comments="")
     return {
         "lock_error_ps": np.max(np.abs(compared_errors[-10:])) * 1e12,
-        "start_error_ps": compared_errors[0] * 1e12,
+        "start_error_ps": abs(compared_errors[0]) * 1e12,
         "vctrl_drift_mv": measure.drift(t, raw["v(vctrl)"], last_ten) * 1e3,
         "period_spread_ps": measure.period_spread(out_edges, hold_from) * 1e12,
         "power_mw": (analog + LOGIC_BUDGET_W) * 1e3,
@@ -362,7 +362,7 @@ def loop_figures(corner, blocks, raw, params, v_start, compared):
 def model_figures(blocks):
     points = lock_points(blocks)
     if not points:
-        raise SystemExit("loop: no lock point at any N")
+        raise ValueError("no lock point at any N")
     bandwidths = [model.bandwidth_3db_hz(model.gain(blocks.params(n, band), v), F_REF) for n, band, v in points]
     return {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6}
 
@@ -370,7 +370,7 @@ def model_figures(blocks):
 def report(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
-            raise SystemExit(f"loop: {name} is not a number")
+            raise ValueError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
 
 
@@ -391,7 +391,7 @@ def main(bench):
     else:
         raw, params, v_start, g, compared = closed_loop(corner, blocks)
         figures.update(loop_gain=g, cycles=compared)
-        figures.update(loop_figures(corner, blocks, raw, params, v_start, compared))
+        figures.update(loop_figures(corner, raw, params, blocks.v_lock))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     (corner.folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     report(figures)

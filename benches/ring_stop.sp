@@ -10,7 +10,8 @@ vlogic logic 0 {vdd}
 rb0 0 b0 100
 rb1 logic b1 100
 rb2 0 b2 100
-vctrl vctrl 0 0.73
+vctrl vctrl_drive 0 0.73
+rctrl vctrl_drive vctrl 100
 
 * reference rises at 22 ns; sel holds stage one from 12 ns to a quarter period after that edge
 vrefp refp_drive 0 pwl(0 0 22n 0 22.05n {vring})

@@ -51,7 +51,8 @@ def deck(band):
     saves = []
     for index, volts in enumerate(VOLTS):
         taps = " ".join(f"ph{k}_{index}" for k in range(8))
-        lines.append(f"vctrl{index} vctrl{index} 0 {volts}")
+        lines.append(f"vctrl{index} vctrl_drive{index} 0 {volts}")
+        lines.append(f"rctrl{index} vctrl_drive{index} vctrl{index} 100")
         lines.append(f"xring{index} refp refn sel b0 b1 b2 vctrl{index} {taps} vreg 0 ring")
         lines += [f"cload{k}_{index} ph{k}_{index} 0 {TAP_LOAD}" for k in range(8)]
         # a differential kick on stage one starts every ring the same way

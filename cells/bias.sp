@@ -15,7 +15,7 @@ xmp1 nbias pgate vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32
 xmp2 pgate pgate vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to mp1
 
 * start-up, quiet once nbias is up
-xmpst start enb vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+xmpst start enb vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
 xmnsense start nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers pull-up
 xmnstoff start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hold low when off
 xmnkick pgate start nbias vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start-up injector

@@ -1,7 +1,7 @@
 .subckt dcell inp inn sinp sinn outp outn vctrl vreg vss
 * primary input pair
-xmin1 outp inn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets pull-down delay
-xmin2 outn inp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets pull-down delay
+xmin1 outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low vt, speed at slow cold
+xmin2 outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low vt, speed at slow cold
 
 * secondary pull-ups, one stage early
 xmsec1 outp sinn vreg vreg sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weaker than primary pull-down
