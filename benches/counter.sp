@@ -21,7 +21,7 @@ vph2_fast ph2_fast 0 pwl(0 0 {2n+2*tfast/8-edge/2} 0 {2n+2*tfast/8+edge/2} {vrin
 vph4_fast ph4_fast 0 pwl(0 0 {2n+4*tfast/8-edge/2} 0 {2n+4*tfast/8+edge/2} {vring} {7n+4*tfast/8-edge/2} {vring} {7n+4*tfast/8+edge/2} 0 {12n+4*tfast/8-edge/2} 0 {12n+4*tfast/8+edge/2} {vring} {17n+4*tfast/8-edge/2} {vring} {17n+4*tfast/8+edge/2} 0 {tlaunch} 0 {tlaunch+tfast/16} 0 {tlaunch+4*tfast/8-edge/2} 0 {tlaunch+4*tfast/8+edge/2} {vring} {tlaunch+4*tfast/8+tfast/2-edge/2} {vring} {tlaunch+4*tfast/8+tfast/2+edge/2} 0 {tlaunch+tfast+tfast/16} 0) r={tlaunch+tfast/16}
 vph0_fast ph0_fast 0 pwl(0 {vring} {2n+4*tfast/8-edge/2} {vring} {2n+4*tfast/8+edge/2} 0 {7n+4*tfast/8-edge/2} 0 {7n+4*tfast/8+edge/2} {vring} {12n+4*tfast/8-edge/2} {vring} {12n+4*tfast/8+edge/2} 0 {17n+4*tfast/8-edge/2} 0 {17n+4*tfast/8+edge/2} {vring} {tlaunch} {vring} {tlaunch+tfast/16} {vring} {tlaunch+4*tfast/8-edge/2} {vring} {tlaunch+4*tfast/8+edge/2} 0 {tlaunch+4*tfast/8+tfast/2-edge/2} 0 {tlaunch+4*tfast/8+tfast/2+edge/2} {vring} {tlaunch+tfast+tfast/16} {vring}) r={tlaunch+tfast/16}
 
-* self-start without align: free-running taps from t = 0 at 700 mhz
+* band search: no align, injection off, free-running taps from t = 0 at 700 mhz
 vph2_free ph2_free 0 pulse(0 {vring} {2*tslow/8-edge/2} edge edge {tslow/2-edge} {tslow})
 vph4_free ph4_free 0 pulse(0 {vring} {4*tslow/8-edge/2} edge edge {tslow/2-edge} {tslow})
 vph0_free ph0_free 0 pulse({vring} 0 {4*tslow/8-edge/2} edge edge {tslow/2-edge} {tslow})
@@ -32,7 +32,7 @@ rreg_n5_700 rail_n5_700 vreg_n5_700 2
 rclk_n5_700 ph2_slow clk_n5_700 300
 rearly_n5_700 ph4_slow early_n5_700 300
 rlate_n5_700 ph0_slow late_n5_700 300
-xn5_700 clk_n5_700 early_n5_700 late_n5_700 low low align sel_n5_700 fbwin_n5_700 div_n5_700 vreg_n5_700 0 tspc_counter
+xn5_700 clk_n5_700 early_n5_700 late_n5_700 low low align high sel_n5_700 fbwin_n5_700 div_n5_700 vreg_n5_700 0 tspc_counter
 csel_n5_700 sel_n5_700 0 15f $ mux select gates
 cfbwin_n5_700 fbwin_n5_700 0 3f $ detector enable
 cdiv_n5_700 div_n5_700 0 5f $ level shifter input
@@ -41,7 +41,7 @@ rreg_n6_700 rail_n6_700 vreg_n6_700 2
 rclk_n6_700 ph2_slow clk_n6_700 300
 rearly_n6_700 ph4_slow early_n6_700 300
 rlate_n6_700 ph0_slow late_n6_700 300
-xn6_700 clk_n6_700 early_n6_700 late_n6_700 high low align sel_n6_700 fbwin_n6_700 div_n6_700 vreg_n6_700 0 tspc_counter
+xn6_700 clk_n6_700 early_n6_700 late_n6_700 high low align high sel_n6_700 fbwin_n6_700 div_n6_700 vreg_n6_700 0 tspc_counter
 csel_n6_700 sel_n6_700 0 15f $ mux select gates
 cfbwin_n6_700 fbwin_n6_700 0 3f $ detector enable
 cdiv_n6_700 div_n6_700 0 5f $ level shifter input
@@ -50,7 +50,7 @@ rreg_n7_700 rail_n7_700 vreg_n7_700 2
 rclk_n7_700 ph2_slow clk_n7_700 300
 rearly_n7_700 ph4_slow early_n7_700 300
 rlate_n7_700 ph0_slow late_n7_700 300
-xn7_700 clk_n7_700 early_n7_700 late_n7_700 low high align sel_n7_700 fbwin_n7_700 div_n7_700 vreg_n7_700 0 tspc_counter
+xn7_700 clk_n7_700 early_n7_700 late_n7_700 low high align high sel_n7_700 fbwin_n7_700 div_n7_700 vreg_n7_700 0 tspc_counter
 csel_n7_700 sel_n7_700 0 15f $ mux select gates
 cfbwin_n7_700 fbwin_n7_700 0 3f $ detector enable
 cdiv_n7_700 div_n7_700 0 5f $ level shifter input
@@ -59,7 +59,7 @@ rreg_n5_fast rail_n5_fast vreg_n5_fast 2
 rclk_n5_fast ph2_fast clk_n5_fast 300
 rearly_n5_fast ph4_fast early_n5_fast 300
 rlate_n5_fast ph0_fast late_n5_fast 300
-xn5_fast clk_n5_fast early_n5_fast late_n5_fast low low align sel_n5_fast fbwin_n5_fast div_n5_fast vreg_n5_fast 0 tspc_counter
+xn5_fast clk_n5_fast early_n5_fast late_n5_fast low low align high sel_n5_fast fbwin_n5_fast div_n5_fast vreg_n5_fast 0 tspc_counter
 csel_n5_fast sel_n5_fast 0 15f $ mux select gates
 cfbwin_n5_fast fbwin_n5_fast 0 3f $ detector enable
 cdiv_n5_fast div_n5_fast 0 5f $ level shifter input
@@ -68,7 +68,7 @@ rreg_n6_fast rail_n6_fast vreg_n6_fast 2
 rclk_n6_fast ph2_fast clk_n6_fast 300
 rearly_n6_fast ph4_fast early_n6_fast 300
 rlate_n6_fast ph0_fast late_n6_fast 300
-xn6_fast clk_n6_fast early_n6_fast late_n6_fast high low align sel_n6_fast fbwin_n6_fast div_n6_fast vreg_n6_fast 0 tspc_counter
+xn6_fast clk_n6_fast early_n6_fast late_n6_fast high low align high sel_n6_fast fbwin_n6_fast div_n6_fast vreg_n6_fast 0 tspc_counter
 csel_n6_fast sel_n6_fast 0 15f $ mux select gates
 cfbwin_n6_fast fbwin_n6_fast 0 3f $ detector enable
 cdiv_n6_fast div_n6_fast 0 5f $ level shifter input
@@ -77,7 +77,7 @@ rreg_n7_fast rail_n7_fast vreg_n7_fast 2
 rclk_n7_fast ph2_fast clk_n7_fast 300
 rearly_n7_fast ph4_fast early_n7_fast 300
 rlate_n7_fast ph0_fast late_n7_fast 300
-xn7_fast clk_n7_fast early_n7_fast late_n7_fast low high align sel_n7_fast fbwin_n7_fast div_n7_fast vreg_n7_fast 0 tspc_counter
+xn7_fast clk_n7_fast early_n7_fast late_n7_fast low high align high sel_n7_fast fbwin_n7_fast div_n7_fast vreg_n7_fast 0 tspc_counter
 csel_n7_fast sel_n7_fast 0 15f $ mux select gates
 cfbwin_n7_fast fbwin_n7_fast 0 3f $ detector enable
 cdiv_n7_fast div_n7_fast 0 5f $ level shifter input
@@ -86,7 +86,7 @@ rreg_free rail_free vreg_free 2
 rclk_free ph2_free clk_free 300
 rearly_free ph4_free early_free 300
 rlate_free ph0_free late_free 300
-xfree clk_free early_free late_free low high low sel_free fbwin_free div_free vreg_free 0 tspc_counter
+xfree clk_free early_free late_free low high low low sel_free fbwin_free div_free vreg_free 0 tspc_counter
 cdiv_free div_free 0 5f
 csel_free sel_free 0 15f
 cfbwin_free fbwin_free 0 3f
@@ -280,4 +280,8 @@ cfbwin_free fbwin_free 0 3f
 .meas tran free_d1 when v(div_free)={vring/2} rise=3
 .meas tran free_d2 when v(div_free)={vring/2} rise=4
 .meas tran free_div_cycles param='(free_d2-free_d1)/tslow'
+.meas tran free_sel_max max v(sel_free) from=5n to={tstop}
+.meas tran free_sel_max_mv param='free_sel_max*1e3'
+.meas tran free_fbwin_max max v(fbwin_free) from=5n to={tstop}
+.meas tran free_fbwin_max_mv param='free_fbwin_max*1e3'
 .end

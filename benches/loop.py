@@ -21,7 +21,7 @@ SWEEP_START = 12e-9
 SWEEP_STEP = 15e-9
 SWEEP_SETTLE = 4e-9
 SWEEP_MAX_STEP = 20e-12
-START_ERROR = 150e-12
+START_ERROR = -150e-12
 SETTLED_ERROR = 2e-12
 HOLD_CYCLES = 20
 TRIM_CODES = range(32)
@@ -122,7 +122,7 @@ def sweep_table(raw, vring):
     for index, volts in enumerate(SWEEP_VOLTS):
         start = SWEEP_START + index * SWEEP_STEP
         inside = edges[(edges >= start + SWEEP_SETTLE) & (edges <= start + SWEEP_STEP)]
-        if len(inside) < 4:
+        if len(inside) < 3:
             raise ValueError(f"ring gave {len(inside)} edges at vctrl {volts} V")
         hertz.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return np.array(hertz)

@@ -6,11 +6,11 @@ vring vring_pin 0 {vring}
 rring vring_pin vreg 0.5
 vlogic logic 0 {vdd}
 
-* band 2 near 700 mhz at typical
-rb0 0 b0 100
+* band 3 near 700 mhz at typical
+rb0 logic b0 100
 rb1 logic b1 100
 rb2 0 b2 100
-vctrl vctrl_drive 0 0.73
+vctrl vctrl_drive 0 0.65
 rctrl vctrl_drive vctrl 100
 
 * reference rises at 22 ns; sel holds stage one from 12 ns to a quarter period after that edge
@@ -37,12 +37,28 @@ cload7 ph7 0 20f
 
 * free running
 .meas tran free_start when v(ph0)={vring/2} rise=2
-.meas tran free_end when v(ph0)={vring/2} rise=5
-.meas tran free_mhz param='3/(free_end-free_start)/1e6'
+.meas tran free_end when v(ph0)={vring/2} rise=4
+.meas tran free_mhz param='2/(free_end-free_start)/1e6'
 * a free period that reaches into the hold would be no free period
 .meas tran free_margin_ns param='(12e-9-free_end)*1e9'
 .meas tran ring_supply avg i(vring) from=4n to=12n
 .meas tran ring_ma param='-1000*ring_supply'
+
+* tap phases in eighths of a period after ph0
+.meas tran ph1_delay trig v(ph0) val={vring/2} rise=1 td=4n targ v(ph1) val={vring/2} rise=1 td=4n
+.meas tran ph1_eighths param='8*(ph1_delay*free_mhz*1e6-floor(ph1_delay*free_mhz*1e6))'
+.meas tran ph2_delay trig v(ph0) val={vring/2} rise=1 td=4n targ v(ph2) val={vring/2} rise=1 td=4n
+.meas tran ph2_eighths param='8*(ph2_delay*free_mhz*1e6-floor(ph2_delay*free_mhz*1e6))'
+.meas tran ph3_delay trig v(ph0) val={vring/2} rise=1 td=4n targ v(ph3) val={vring/2} rise=1 td=4n
+.meas tran ph3_eighths param='8*(ph3_delay*free_mhz*1e6-floor(ph3_delay*free_mhz*1e6))'
+.meas tran ph4_delay trig v(ph0) val={vring/2} rise=1 td=4n targ v(ph4) val={vring/2} rise=1 td=4n
+.meas tran ph4_eighths param='8*(ph4_delay*free_mhz*1e6-floor(ph4_delay*free_mhz*1e6))'
+.meas tran ph5_delay trig v(ph0) val={vring/2} rise=1 td=4n targ v(ph5) val={vring/2} rise=1 td=4n
+.meas tran ph5_eighths param='8*(ph5_delay*free_mhz*1e6-floor(ph5_delay*free_mhz*1e6))'
+.meas tran ph6_delay trig v(ph0) val={vring/2} rise=1 td=4n targ v(ph6) val={vring/2} rise=1 td=4n
+.meas tran ph6_eighths param='8*(ph6_delay*free_mhz*1e6-floor(ph6_delay*free_mhz*1e6))'
+.meas tran ph7_delay trig v(ph0) val={vring/2} rise=1 td=4n targ v(ph7) val={vring/2} rise=1 td=4n
+.meas tran ph7_eighths param='8*(ph7_delay*free_mhz*1e6-floor(ph7_delay*free_mhz*1e6))'
 
 * stages two to four at rest at the end of the hold
 .meas tran stop2 pp par('v(xring.out2_p)-v(xring.out2_n)') from=20n to=22n

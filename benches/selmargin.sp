@@ -4,9 +4,9 @@ sel window against the reference edge: counter, injection mux and ring at n of 7
 * launches the ring; windows 1 to 5 are due at the edges of 42 to 82 ns
 .param edge=50p tlaunch=32n trelease=29n
 * band and vctrl for about 700 mhz, so seven ring periods come close to 10 ns: band 2 at
-* 0.75 v at typical, band 0 at 0.82 v at ss, band 7 at 0.68 v at ff
+* 0.845 v at typical, band 0 at 0.875 v at ss, band 7 at 0.77 v at ff
 .param fast={vring > 1.55} slow={vring < 1.45}
-.param vhold={fast ? 0.68 : (slow ? 0.82 : 0.75)}
+.param vhold={fast ? 0.77 : (slow ? 0.875 : 0.845)}
 
 vsupply rail 0 {vring}
 rsupply rail vreg 0.2
@@ -25,12 +25,13 @@ vband2 band2 0 {fast ? vdd : 0}
 xref ref_in refp refn vreg 0 refbuf
 xring refp refn sel band0 band1 band2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vreg 0 ring
 xtapref refp refn reftap vreg 0 tapbuf
-* the tap buffers and the counter together delay sel by 270 ps at typical and 560 ps at ss
-* behind the ring nodes, so the counter takes its taps a quarter period early: clk ph2,
-* early tap ph4, late tap ph0. A second counter on the quarter-period taps of the plan
-* (ph3, ph6, ph2) drives a dummy load, for comparison.
-xcount ph2 ph4 ph0 low high align sel fbwin div vreg 0 tspc_counter
-xplan ph3 ph6 ph2 low high align sel_plan fbwin_plan div_plan vreg 0 tspc_counter
+* the tap buffers and the counter together delay sel by about 270 ps at typical and 600 ps
+* at ss behind the ring nodes, so the counter takes its taps an eighth of a period early, as
+* the analog top does: clk ph2, early tap ph5, late tap ph1. ph4 would be earlier still, but a
+* stopped ring holds ph4 low and would close sel before the launching edge. A second counter on
+* the quarter-period taps of the plan (ph3, ph6, ph2) drives a dummy load, for comparison.
+xcount ph2 ph5 ph1 low high align high sel fbwin div vreg 0 tspc_counter
+xplan ph3 ph6 ph2 low high align high sel_plan fbwin_plan div_plan vreg 0 tspc_counter
 
 * the other loads on the taps: detector and sampler on ph0 and reftap, output buffer on ph4
 cph0 ph0 0 10f
@@ -82,6 +83,11 @@ echo "restart_ph0_delay_ps = $&restart_ph0"
 meas tran launch_close when v(sel)=$&half fall=1 td=31n > /dev/null
 let launch_close = (launch_close - launch_ref)*1e12
 echo "launch_sel_close_ps = $&launch_close"
+* free-running period between the launch and window 1, for the vctrl setting
+meas tran free_start when v(ph0)=$&half rise=2 td=32.5n > /dev/null
+meas tran free_end when v(ph0)=$&half rise=6 td=32.5n > /dev/null
+let free_period = (free_end - free_start)/4*1e12
+echo "free_period_ps = $&free_period"
 
 * windows 1 to 5: margins of sel and of the comparison counter, fbwin around the compared
 * ph0 and reftap edges, and ph0 rises per window

@@ -32,9 +32,9 @@ def expected(band):
     return SLOWEST_HZ / scale, FASTEST_HZ / scale
 
 
-def deck(band):
+def deck(band, length=1):
     slowest, fastest = expected(band)
-    stop = (SETTLE_CYCLES + MEASURED_CYCLES + 1) / slowest
+    stop = length * (SETTLE_CYCLES + MEASURED_CYCLES + 1) / slowest
     lines = [f"tune band {band}", spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"']
     lines += [
         "vring vring_pin 0 {vring}",
@@ -67,17 +67,41 @@ def deck(band):
     return "\n".join(lines) + "\n"
 
 
+class ShortRun(Exception):
+    pass
+
+
 def frequency(t, positive, negative, name):
     edges = measure.crossings(t, positive - negative, 0.0, "rise")
     if len(edges) < SETTLE_CYCLES + MEASURED_CYCLES + 1:
-        raise SystemExit(
-            f"tune: {name} made {len(edges)} rising edges, {SETTLE_CYCLES + MEASURED_CYCLES + 1} are needed"
+        raise ShortRun(
+            f"{name} made {len(edges)} rising edges, {SETTLE_CYCLES + MEASURED_CYCLES + 1} are needed"
             " (no oscillation, or slower than the run allows)"
         )
     periods = measure.periods(edges[-MEASURED_CYCLES - 1:])
     if np.ptp(periods) > STEADY * periods.mean():
         raise SystemExit(f"tune: {name} has not settled, its last periods spread {np.ptp(periods) * 1e12:.2f} ps")
     return 1 / periods.mean()
+
+
+def band_row(band, raw):
+    try:
+        plot = spice.read_raw(raw)
+        t = plot["time"]
+        return [
+            frequency(t, plot[f"v(xring{index}.out4_n)"], plot[f"v(xring{index}.out4_p)"],
+                      f"band {band} at {volts:.1f} V")
+            for index, volts in enumerate(VOLTS)
+        ]
+    except (spice.RawError, KeyError, ValueError) as error:
+        raise SystemExit(f"tune: band {band}: unreadable result ({error})")
+
+
+def simulate(jobs):
+    try:
+        return spice.run_many(jobs, workers=WORKERS)
+    except spice.SpiceError as error:
+        raise SystemExit(f"tune: {error}")
 
 
 def main():
@@ -87,26 +111,23 @@ def main():
     folder = Path(folder).resolve()
     (folder / ".spiceinit").write_text(SPICEINIT)
     os.chdir(folder)
-    try:
-        jobs = [(deck(band), folder, f"tune_band{band}") for band in BANDS]
-        raws = spice.run_many(jobs, workers=WORKERS)
-    except spice.SpiceError as error:
-        raise SystemExit(f"tune: {error}")
-
-    frequencies = []
+    raws = simulate([(deck(band), folder, f"tune_band{band}") for band in BANDS])
+    rows, short = {}, []
     for band, raw in zip(BANDS, raws):
         try:
-            plot = spice.read_raw(raw)
-            t = plot["time"]
-            row = [
-                frequency(t, plot[f"v(xring{index}.out4_n)"], plot[f"v(xring{index}.out4_p)"],
-                          f"band {band} at {volts:.1f} V")
-                for index, volts in enumerate(VOLTS)
-            ]
-        except (spice.RawError, KeyError, ValueError) as error:
-            raise SystemExit(f"tune: band {band}: unreadable result ({error})")
-        frequencies.append(np.array(row) / 1e6)
+            rows[band] = band_row(band, raw)
+        except ShortRun:
+            short.append(band)
 
+    # a band slower than expected (a corner crossing) runs once more at twice the length
+    raws = simulate([(deck(band, 2), folder, f"tune_band{band}_long") for band in short])
+    for band, raw in zip(short, raws):
+        try:
+            rows[band] = band_row(band, raw)
+        except ShortRun as error:
+            raise SystemExit(f"tune: {error}")
+
+    frequencies = [np.array(rows[band]) / 1e6 for band in BANDS]
     values = tune.table(frequencies)
     for band, row in zip(BANDS, values):
         print(f"band {band}: " + " ".join(f"{f:7.1f}" for f in row) + " MHz")

@@ -6,7 +6,7 @@ xtapref refp refn reftap vreg vss tapbuf
 
 * delay line
 xring refp refn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vreg vss ring
-xcount ph3 ph6 ph2 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
+xcount ph2 ph5 ph1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
 
 * detector and sampler, both on the mux feedback tap
 xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd

@@ -10,7 +10,7 @@ xmn2a pgate nbias rsource vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 xmn2b pgate nbias rsource vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 2 of 4
 xmn2c pgate nbias rsource vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 3 of 4
 xmn2d pgate nbias rsource vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 4 of 4
-xrs rsource vss vss sky130_fd_pr__res_high_po w=1 l=26 $ sets 10 uA
+xrs rsource vss vss sky130_fd_pr__res_high_po w=1 l=26 $ sets 10 ua
 xmp1 nbias pgate vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom
 xmp2 pgate pgate vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to mp1
 

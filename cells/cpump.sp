@@ -176,7 +176,8 @@ xmpnorupa norupmid uplsb vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 
 xmpnorupb upgate enb norupmid vdd18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch driver
 xmnnorupa upgate uplsb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switch driver
 xmnnorupb upgate enb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switch driver
-xmpiup upsel upgate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch driver
+* the output inverters are skewed so that up and dn deliver equal charge for 150 ps pulses
+xmpiup upsel upgate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switch driver
 xmniup upsel upgate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch driver
 xmntgup upselb vdd18 upgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay match
 xmptgup upselb vss upgate vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay match
@@ -184,16 +185,16 @@ xmpnanddna dngate dnls vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as
 xmpnanddnb dngate en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch driver
 xmnnanddna dngate dnls nanddnmid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch driver
 xmnnanddnb nanddnmid en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch driver
-xmpidn dnsel dngate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch driver
-xmnidn dnsel dngate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch driver
+xmpidn dnsel dngate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ switch driver
+xmnidn dnsel dngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch driver
 xmntgdn dnselb vdd18 dngate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay match
 xmptgdn dnselb vss dngate vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay match
 
 * acquisition current, i_cp / 32 each way
-xmpacq vctrl gacqup vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1.25 up units
+xmpacq vctrl gacqup vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ i_cp / 32
 xmnacqpassup gacqup acq_up vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmpacqoff gacqup acq_up vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pull-up
-xmnacq vctrl gacqdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a dn unit
+xmnacq vctrl gacqdn vss vss sky130_fd_pr__nfet_01v8 w=2.05 l=1 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 $ i_cp / 32
 xmnacqpassdn gacqdn acq_dn vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmpiacq acqdnb acq_dn vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
 xmniacq acqdnb acq_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size

@@ -1,4 +1,4 @@
-.subckt tspc_counter clk early_tap late_tap nsel0 nsel1 align sel fbwin div vreg vss
+.subckt tspc_counter clk early_tap late_tap nsel0 nsel1 align inj_en sel fbwin div vreg vss
 * control inputs
 xmpalignb alignb align vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ align inverse
 xmnalignb alignb align vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ align inverse
@@ -148,8 +148,14 @@ xmnkeepba keepb align vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xmnkeepbb keepb hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sel forced while low
 * sel = bit0 and early and not late, or keep; bit0 moves only while the early tap is low
 * and the late tap high, so a stray edge of it never reaches sel
-xmpenable enable bit0b vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit0, counted state
-xmnenable enable bit0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit0, counted state
+* injection enable, moved by the logic only while align holds sel, so sel never glitches
+xmpinjb inj_enb inj_en vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inj_en inverse
+xmninjb inj_enb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inj_en inverse
+* enable, counted state with injection on
+xmpenablea enable_s bit0b vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up, twice the inverter
+xmpenableb enable inj_enb enable_s vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up, twice the inverter
+xmnenablea enable bit0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit0 clear
+xmnenableb enable inj_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection off
 xmnearlya early_s0 enable vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, first stage
 xmnearlyb earlyb early_tap early_s0 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, first stage
 xmpearlya earlyb enable vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ opening edge, first stage
@@ -163,7 +169,9 @@ xmnselb sel earlyb sel_t vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 xmnselc sel_t keepb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keep foot
 * outputs
 xmpfbwinb fbwinb window vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fbwin first stage
-xmnfbwinb fbwinb window vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ fbwin first stage
+xmpfbwinc fbwinb inj_en vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ no detector without injection
+xmnfbwinb fbwinb window fbwin_s vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ series pull-down, twice the inverter
+xmnfbwinc fbwin_s inj_en vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ series pull-down, twice the inverter
 xmpfbwin fbwin fbwinb vreg vreg sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fbwin driver
 xmnfbwin fbwin fbwinb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fbwin driver
 xmpdivb divb window vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div first stage

@@ -21,3 +21,33 @@ The first ring sweep in the analog top, with injection off, gave no ring edges a
 transient starts from the operating point, which for a ring is the balanced state, and with
 injection off nothing disturbed it. The sweep now holds align for the first reference low half
 and lets the first reference edge start the ring, as the closed-loop run does.
+
+Launch lost with the sel taps moved early
+-----------------------------------------
+
+Because the tap buffers and the sel gate delay sel by about 270 ps at typical and 560 ps at ss,
+the counter taps were moved a quarter period early (early tap ph4, late tap ph0). The first
+closed-loop run with them missed the reference in the first three windows and started the pump
+427 ps off. A ring stopped with stage one held low settles with ph0 to ph3 at 1, 0, 0, 0 and ph4
+to ph7 at 0, 1, 1, 1, so with ph4 as the early tap sel fell as soon as align was released and the
+ring ran free before the launching edge. The early tap must be one of ph5 to ph7 and the late tap
+one of ph1 to ph3. The counter now takes clk ph2, early tap ph5 and late tap ph1, which keeps sel
+open while the ring is stopped and places the window an eighth of a period earlier than planned.
+
+Loop gain under-estimated from the pump's DC current
+----------------------------------------------------
+
+The first model used the pump's DC current (88 uA) and predicted G = 0.28, while the transistor
+loop settled with G between 0.33 and 0.45. Short detector pulses deliver more charge than the DC
+current gives, from switch charge and the pulse shaping of the detector and level shifters. The
+loop bench now measures the pump current as the charge per cycle against a 40 ps skew of the
+detector inputs either way (121 uA at typical), which is the gain that the loop sees.
+
+Offset of the detector and pump far outside the trim reach
+----------------------------------------------------------
+
+With coincident detector inputs the first pump gave a net discharge equal to about 100 ps of
+phase error at trim code 16 and 44 ps at code 31, so no code nulled it. The up and down pulses
+reached the switches with unequal widths through the level shifters. The pump's output inverters
+are now sized so that 150 ps pulses give equal charge (0.6 ps of offset at typical on the pump
+bench), and the loop bench finds a null code near the middle of the range.
