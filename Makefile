@@ -2,7 +2,7 @@ CONFIG := signoff/milregmdll.toml
 TT := tt_027C_1v80
 SIGNOFF_OUT := build/signoff/milregmdll
 
-.PHONY: check test signoff lock lock-plot tune
+.PHONY: check test signoff lock tune
 
 # the test command: unit tests, then the whole sign-off run
 check: test signoff
@@ -14,7 +14,7 @@ signoff:
 	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	python3 scripts/bench_cpu.py $(SIGNOFF_OUT)
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # main job: closed loop at the typical corner and its lock-transient plot
 lock:

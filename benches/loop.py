@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -33,6 +32,8 @@ LAUNCH = 10e-9
 STEPS_PER_PERIOD = 200
 # logic power is not simulated yet: its budget stands in until the routed logic's power exists
 LOGIC_BUDGET_W = 1.0e-3
+# a run of the whole top takes about 0.55 GB, and signoff runs loop, model and tune side by side
+WORKERS = 2
 
 
 class Corner:
@@ -202,7 +203,7 @@ class Characterisation:
         folder = corner.folder / "blocks"
         jobs = [(ring_sweep_deck(corner, band), folder, f"ring_band{band}") for band in BANDS]
         jobs += [(filter_deck(), folder, "filter")]
-        raws = spice.run_many(jobs, workers=4)
+        raws = spice.run_many(jobs, workers=WORKERS)
         self.rings, self.div_error = {}, {}
         for band, raw_path in zip(BANDS, raws):
             raw = spice.read_raw(raw_path)
@@ -225,7 +226,7 @@ class Characterisation:
             raise ValueError(f"pump currents have the wrong sign, up {self.i_up:g} A, dn {self.i_dn:g} A")
 
         jobs = [(trim_deck(corner, self.v_lock, code), folder, f"trim{code}") for code in TRIM_CODES]
-        self.trim_charge = np.array([trim_charge(spice.read_raw(raw)) for raw in spice.run_many(jobs)])
+        self.trim_charge = np.array([trim_charge(spice.read_raw(raw)) for raw in spice.run_many(jobs, WORKERS)])
         self.trim = int(TRIM_CODES[np.argmin(np.abs(self.trim_charge))])
 
         # pump current as the loop sees it: charge per cycle against detector error
@@ -376,6 +377,13 @@ def report(figures):
 
 def main(bench):
     corner = Corner()
+    try:
+        measure_corner(bench, corner)
+    finally:
+        spice.record_cpu(corner.folder)
+
+
+def measure_corner(bench, corner):
     blocks = Characterisation(corner)
     figures = {
         "band": blocks.band,
@@ -392,8 +400,6 @@ def main(bench):
         raw, params, v_start, g, compared = closed_loop(corner, blocks)
         figures.update(loop_gain=g, cycles=compared)
         figures.update(loop_figures(corner, raw, params, blocks.v_lock))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (corner.folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     report(figures)
 
 

@@ -16,8 +16,8 @@ STEPS_PER_PERIOD = 50
 # slowest and fastest ring expected in a band, with room for the corners
 SLOWEST_HZ = 450e6
 FASTEST_HZ = 1.8e9
-# fewer parallel runs on a shared machine: TUNE_WORKERS=2
-WORKERS = int(os.environ.get("TUNE_WORKERS", "4"))
+# each band runs ten rings in about 1.6 GB, and signoff runs the corners side by side
+WORKERS = int(os.environ.get("TUNE_WORKERS", "2"))
 SETTLE_CYCLES = 3
 MEASURED_CYCLES = 4
 # the last periods of a settled ring agree far better than this
@@ -139,4 +139,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        if os.environ.get("SIGNOFF_DIR"):
+            spice.record_cpu(os.environ["SIGNOFF_DIR"])

@@ -42,9 +42,11 @@ Pending entries also stand in ``signoff/pending``.
      - Realignment: align holds sel open with the count at zero while the reference is low, so
        the ring stops, and the next reference edge launches ring and count together. The pump is
        enabled four cycles later and never without injection.
-     - ``selmargin`` bench (typical): the ring stops under align and restarts on the reference
-       edge. ``loop`` bench: every closed-loop run starts this way. Pending: injection enabled at
-       16 start phases in the model and logic bench.
+     - ``selmargin`` bench at every corner: no feedback edge while align holds the ring
+       (``align_stop``), and the ring restarts on the reference edge. ``loop`` bench: every
+       closed-loop run starts this way. Still open: sel stays open about 940 ps after the
+       launching edge, so the first windows after align miss the reference (``sel_open``).
+       Pending: injection enabled at 16 start phases in the model and logic bench.
    * - 4
      - Loss of lock on 16 equal sampler votes trips every few microseconds on trim residual and
        jitter alone.
@@ -59,16 +61,18 @@ Pending entries also stand in ``signoff/pending``.
      - serious
      - sel is half a ring period wide, from a quarter period before to a quarter period after the
        expected edge, formed from two taps.
-     - ``selmargin`` bench prints both margins (typical). ``loop`` bench at every corner. Pending:
-       the margins at ss and ff.
+     - ``selmargin`` bench prints both margins at every corner (rows ``sel_open`` and
+       ``sel_close``, at least 100 ps). Still open: the open margin misses at every corner (the
+       launch window, and at ss every window, because sel lags the ring nodes by about 600 ps).
    * - 6
      - The detector compared the reference with a counter output, 150 to 300 ps after the edge
        that the mux sees, beyond the trim reach.
      - serious
      - The detector's feedback input is the mux feedback node through a tapbuf, and its reference
        input passes an identical tapbuf. fbwin only enables.
-     - ``loop`` bench: the detector and the measured error use exactly these taps at every corner.
-       Pending: ``offset`` bench with refbuf and both tapbufs.
+     - ``loop`` bench: the detector, the sampler and the measured error use exactly these taps at
+       every corner, and the trim code that nulls the detector and pump charge is found through
+       the same tapbufs. Pending: ``offset`` bench with refbuf, both tapbufs and mismatch.
    * - 7
      - A switched load scales one tuning curve, so the gain spread is the bank ratio times the
        in-band spread: 4.5 at typical and 4.8 at ss.
@@ -86,22 +90,24 @@ Pending entries also stand in ``signoff/pending``.
      - serious
      - Constant pump current, so G does not depend on N or band. The run lasts until the
        measured G brings the start error below 2 ps, plus 20 cycles.
-     - ``loop`` bench: the run length comes from the gain measured at the corner.
-       ``model.bw_min_mhz`` and ``model.bw_max_mhz`` at every corner.
+     - ``loop`` bench: the run length comes from the gain measured at the corner (ring sweep in
+       the analog top, detector and pump charge against input skew). ``model.bw_min_mhz`` and
+       ``model.bw_max_mhz`` at every corner; the upper one still misses (pending).
    * - R1
      - The regulator's reference filter (1.6 us) is at 72 % when the band search starts, so the
        ring reads slow and the top band bit is set wrongly.
      - serious
      - Bypass the filter resistor during start-up and open the bypass before the band search.
-     - Pending: regulator start at every corner, with its settling in the lock-time model
-       (regulator step).
+     - The regulator bypasses its reference filter resistor for about 1.4 us after en, and the
+       ``ldo`` bench reads vreg within 2.1 mV (typical) 2 us after en. Pending: regulator start at
+       every corner in the lock-time model (model step).
    * - R2
      - inj_en reached no analog block, so the counter opened sel during band search and
        acquisition, and the injected ring counted exactly N per reference for a wrong band.
      - serious
      - inj_en is a port of tspc_counter, forcing sel and fbwin low while it is low.
      - ``loop`` and ``model`` benches count div with injection off and the reference running in
-       every band (``div_error_pct``).
+       every band (row ``div_count``).
    * - R3
      - Changing N while locked kept lock high on a wrong clock, because the count under injection
        is exactly N per reference.

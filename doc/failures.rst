@@ -51,3 +51,39 @@ phase error at trim code 16 and 44 ps at code 31, so no code nulled it. The up a
 reached the switches with unequal widths through the level shifters. The pump's output inverters
 are now sized so that 150 ps pulses give equal charge (0.6 ps of offset at typical on the pump
 bench), and the loop bench finds a null code near the middle of the range.
+
+Tune runs killed for memory in the whole sign-off run
+------------------------------------------------------
+
+The first whole sign-off run lost every tune run to the kernel's out-of-memory killer. Each tune
+run holds ten rings in about 1.6 GB, and the tune, loop and model benches of all three corners ran
+side by side with four ngspice processes each. The tune bench now runs two bands at a time and
+the loop and model benches two decks at a time, about 16 GB at the peak.
+
+No lock at ss (open)
+--------------------
+
+At ss_125C_1v71 the closed loop does not lock. The tap buffers (about 430 ps) and the sel gate
+put sel about 600 ps behind the ring nodes, so with the early tap ph5 every window opens after the
+reference edge (``sel_open`` -495 ps) and the reference is never injected. The early tap cannot
+move to ph4, which a stopped ring holds low. A faster path from the ring nodes to sel, or faster
+tap buffers, is needed. The row stands in ``signoff/pending``.
+
+First windows after align miss the reference (open)
+---------------------------------------------------
+
+The counter's hold register keeps sel open until the first clk edge of the launched ring, about
+940 ps after the launching edge at typical, longer than half a ring period. The ring's first cycle
+is stretched and the first window after align comes late (``sel_open`` -120 ps at typical). At
+typical and ff the loop still locks once the error has drifted into a window, but the first
+compared error is 628 and 266 ps instead of the 150 ps that the bench sets, and the run is no
+clean phase step for the model comparison. It stands in ``signoff/pending``.
+
+The injected cycle differs from the free-running ones (open)
+------------------------------------------------------------
+
+In lock at typical the ph0 period that contains the injected edge is about 58 ps longer and the
+one before it about 20 ps shorter than the other five (1481 and 1403 against 1422 ps), and the
+output period spread is 26.4 ps at typical and 38.6 ps at ff against 30.
+During injection both input pairs of stage one take the reference at once, so the stage loses the
+lead of its secondary pair. The plan's budget for this mux asymmetry is 8 ps.

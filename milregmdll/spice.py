@@ -1,4 +1,5 @@
 import os
+import resource
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -168,3 +169,9 @@ def read_raw(path, plot=None):
     if len(chosen) != 1:
         raise RawError(f"{path} holds {len(chosen)} plots named {plot!r}, not one")
     return chosen[0]
+
+
+def record_cpu(folder):
+    """CPU time of every finished ngspice child, for the CI's bench-time report."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (Path(folder) / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")

@@ -9,11 +9,13 @@ def seconds(run):
     recorded = run / "cpu_seconds"
     if recorded.is_file():
         return float(recorded.read_text()), "cpu of its ngspice runs"
-    log = run / "run.log"
+    log, deck = run / "run.log", run / "run.sp"
     if log.is_file():
         found = ELAPSED.findall(log.read_text(errors="replace"))
         if found:
             return sum(map(float, found)), "ngspice elapsed, one thread"
+        if deck.is_file():
+            return log.stat().st_mtime - deck.stat().st_mtime, "deck to log file times, one thread"
     return None, "no time recorded"
 
 

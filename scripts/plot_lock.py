@@ -12,7 +12,9 @@ def main(csv_path, png_path):
     if data.size == 0:
         raise SystemExit(f"{csv_path}: no cycles")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    top.plot(data["cycle"], data["error_ps"], "o-", markersize=3)
+    top.plot(data["cycle"], data["error_ps"], "o-", markersize=3, label="transistors")
+    top.plot(data["cycle"], data["model_error_ps"], "--", color="grey", label="model, same step")
+    top.legend(frameon=False)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("detector error (ps)")
     bottom.plot(data["cycle"], 1e3 * data["vctrl_v"], "o-", markersize=3, color="tab:red")

@@ -25,10 +25,19 @@ coincide.
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet) and names the bench and corner
-that made it. Rows not met are listed with their reasons in `signoff/pending`.
+The loop locks on transistors at the typical corner: every leaf block is a first-cut transistor
+circuit on the kit's devices, and the closed-loop run at N = 7 starts from preset band and trim
+codes with a phase error and settles to under 1 ps of detector error. Every figure below comes from
+the schematic (no layout is drawn yet). RESULTS_RUN Rows that are not met, and every part of the
+specification not built yet, are listed with their reasons in `signoff/pending`.
 
 RESULTS_TABLE
+
+![lock transient](doc/lock_transient.png)
+
+`doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the `loop`
+bench at tt_027C_1v80 (schematic). It shows the per-cycle detector error of the transistor run
+and of the model started from the same error, and vctrl before each reference edge.
 
 ## Commands
 
@@ -46,6 +55,37 @@ ngspice and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
 `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI accepts it at this
 stage of the work. `.ci/run` installs the Python packages (numpy, scipy, pytest, cocotb,
 matplotlib) in `build/venv` and runs `make check`.
+
+## Analog top
+
+`blocks/mdll.sp` holds every analog block but the regulator, which has its own bench until it
+feeds the ring. The benches drive the logic inputs through 1 kohm from sources with real edges.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| ref_in | in | vdd18 | 100 MHz reference |
+| clk_out | out | vdd18 | output clock, 300 fF load |
+| early | out | vreg | sampler vote, feedback edge before the reference |
+| div | out | vreg | ring divided by N, for the band search |
+| b0, b1, b2 | in | vdd18 | band code, 0 fastest |
+| t0 .. t4 | in | vdd18 | pump trim code, 16 nominal |
+| nsel0, nsel1 | in | vdd18 | N = 5 + code (3 gives 7) |
+| align | in | vdd18 | holds sel open and the count in its window state |
+| inj_en | in | vdd18 | injection and detector window on; moved only while align is high |
+| cp_en | in | vdd18 | detector drives the pump |
+| preset | in | vdd18 | vctrl to vmid |
+| acq_up, acq_dn | in | vdd18 | acquisition current I_cp / 32 |
+| en | in | vdd18 | bias enable |
+| vctrl | inout | analog | control voltage, 0.3 to 1.2 V |
+| ibias_ldo | out | analog | 10 uA sink for the regulator |
+| vreg | supply | 1.5 V | ring rail (the bench rail vring until the regulator feeds it) |
+| vdd18, vss | supply | 1.8 V | pin supply and ground |
+
+The counter is clocked from ph2 and forms sel from ph5 and ph1, an eighth of a period earlier
+than the plan's ph3, ph6 and ph2, because the tap buffers and the sel gate delay sel by about
+270 ps at typical. tspc_counter carries an inj_en port that the plan's port table lacks: with
+inj_en low, sel and fbwin stay low while div keeps counting, so the band search sees a free
+ring. See `doc/failures.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
