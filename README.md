@@ -16,7 +16,7 @@ coincide.
                    +-> tapbuf -> pfd <- tapbuf <- fb                                               |
                    |              +-> cpump (level shifters, trim) -> lfilter (vctrl) -> dcells, capbank x8
                    +-> bbsampler <-------------- fb                                                |
- tspc_counter <- tapbufs (ph0, ph2, ph6) <-------------------------------------------------------+
+ tspc_counter <- tapbufs (clk ph2, early ph5, late ph1) <----------------------------------------+
    +-> sel, fbwin, div                                                                              |
  outbuf <- tapbuf (ph4) <-------------------------------------------------------------------------+
    +-> clk_out (300 fF)             bias -> cpump, ldo, lfilter (vmid)
@@ -28,16 +28,47 @@ coincide.
 The loop locks on transistors at the typical corner: every leaf block is a first-cut transistor
 circuit on the kit's devices, and the closed-loop run at N = 7 starts from preset band and trim
 codes with a phase error and settles to under 1 ps of detector error. Every figure below comes from
-the schematic (no layout is drawn yet). RESULTS_RUN Rows that are not met, and every part of the
-specification not built yet, are listed with their reasons in `signoff/pending`.
+the schematic (no layout is drawn yet) in the clean-clone CI run of commit d1dc6be (`make check`,
+2026-12-21). Rows that are not met, and every part of the specification not built yet, are listed
+with their reasons in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench | Status |
+|---|---|---|---|---|---|---|
+| lock_typical, detector error, last 10 cycles | at most 50 ps | 0.79 ps | | | loop | met |
+| lock_corners | at most 50 ps | 0.79 ps | no lock | 1.33 ps | loop | pending |
+| lock_start, error at the first compared edge | at least 100 ps | 628 ps | no lock | 266 ps | loop | pending (launch windows miss) |
+| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.029 mV | no lock | 0.012 mV | loop | pending |
+| period_spread, last 20 cycles | at most 30 ps | 26.4 ps | no lock | 38.6 ps | loop | pending |
+| power at 700 MHz (analog measured plus 1.0 mW logic budget) | at most 12 mW | 6.01 mW | | | loop | met |
+| model_agreement | at most 20 % | 35.7 % | no lock | 111 % | loop | pending |
+| range_low | at most 500 MHz | 339.6 | 263.2 | 473.3 | tune | met |
+| range_high | at least 700 MHz | 1162.3 | 837.9 | 1628.7 | tune | met |
+| band_overlap | at least 10 % | 73.4 | 60.9 | 80.1 | tune | met |
+| monotonic, wrong steps | 0 | 0 | 0 | 0 | tune | met |
+| gain_spread | at most 4 | 3.66 | 3.38 | 3.55 | tune | met |
+| bandwidth_low (model, every lock point at N = 5, 6, 7) | at least 1 MHz | 4.53 | 3.08 | 7.58 | model | met |
+| bandwidth_high (same) | at most 8 MHz | 10.1 | 6.79 | 15.5 | model | pending |
+| div_count, injection off, every band | 0 | 0 | no value | 0 | loop | pending at ss |
+| sel_open, least over the windows after align | at least 100 ps | -120 | -495 | -50 | selmargin | pending |
+| sel_close | at least 100 ps | 509 | 1056 | 456 | selmargin | met |
+| align_stop, feedback edges under align | 0 | 0 | 0 | 0 | selmargin | met |
+| window count at N = 7 | 7 | 7 | 7 | 7 | selmargin | met |
+| ldo_rejection, 20 MHz tone | at least 30 dB | 33.8 | 32.7 | 34.5 | ldo | met |
+| ldo phase margin, 0.5 and 5 mA | at least 45 deg | 61.7, 75.4 | 63.7, 77.0 | 59.3, 74.0 | ldo_pm | met |
+
+The rows from div_count on are the project's own, from the design review and the architecture's
+budgets. Offset, supply jitter, random jitter, lock time, the logic bench and the flow are not
+built yet. At typical the loop locks in band 3 at vctrl 0.671 V with trim code 14, an effective
+pump current of 115 uA and a loop gain of 0.30 per cycle (4.8 MHz from G f_ref / 2 pi).
+The ring rows are schematic figures; an extracted ring is expected to run slower.
 
 ![lock transient](doc/lock_transient.png)
 
 `doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the `loop`
-bench at tt_027C_1v80 (schematic). It shows the per-cycle detector error of the transistor run
-and of the model started from the same error, and vctrl before each reference edge.
+bench at tt_027C_1v80 in the same CI run (schematic). It shows the per-cycle detector error of the
+transistor run from the first cycle with the pump on, the model started from the same error, and
+vctrl before each reference edge. The first windows after align miss the reference, so the run
+starts 628 ps off rather than at the 150 ps that the bench sets (see `doc/failures.rst`).
 
 ## Commands
 
