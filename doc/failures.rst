@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures are from schematic runs at the
-typical corner unless the entry says otherwise.
+Each entry gives what failed, its cause and its fix. Figures of fixed entries are from
+schematic runs of the decks named in the entry (through ``signoff sim``, or the loop bench's own
+decks run by hand on the same corner files), made while the fault was open, at the typical corner
+unless the entry says otherwise. Figures of the open entries are from
+the clean-clone CI run of commit d1dc6be (schematic).
 
 Counter window one ring cycle late after align
 ----------------------------------------------
