@@ -6,7 +6,8 @@ plan. Each finding below was worked through with the plan's own numbers and the 
 A second reading of the fixed plan added findings R1 to R5. The last column names the bench or run
 that covers each case, or says that it is still pending and in which step it will be covered.
 Pending entries also stand in ``signoff/pending``. Figures are from the schematic in the
-clean-clone CI run of commit d1dc6be.
+clean-clone CI run of commit a100c3c, except the sel delay at ss (about 600 ps), which comes from
+the counter and ring benches run while designing (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +102,7 @@ clean-clone CI run of commit d1dc6be.
      - Bypass the filter resistor during start-up and open the bypass before the band search.
      - The regulator bypasses its reference filter resistor for about 1.4 us after en, and the
        ``ldo`` bench reads vreg within 2.1 mV at typical, 1.2 mV at ss and 1.4 mV at ff of its
-       final value 2 us after en (schematic, CI run of commit d1dc6be). Pending: regulator start at
+       final value 2 us after en (schematic, CI run of commit a100c3c). Pending: regulator start at
        every corner in the lock-time model (model step).
    * - R2
      - inj_en reached no analog block, so the counter opened sel during band search and

@@ -4,8 +4,9 @@ Design failures
 Each entry gives what failed, its cause and its fix. Figures of fixed entries are from
 schematic runs of the decks named in the entry (through ``signoff sim``, or the loop bench's own
 decks run by hand on the same corner files), made while the fault was open, at the typical corner
-unless the entry says otherwise. Figures of the open entries are from
-the clean-clone CI run of commit d1dc6be (schematic).
+unless the entry says otherwise. Figures of the open entries are from the clean-clone CI run of
+commit a100c3c (schematic), except the tap buffer and sel delays, which come from the ring,
+counter and selmargin benches run while designing (schematic).
 
 Counter window one ring cycle late after align
 ----------------------------------------------
@@ -76,7 +77,7 @@ First windows after align miss the reference (open)
 ---------------------------------------------------
 
 The counter's hold register keeps sel open until the first clk edge of the launched ring, about
-940 ps after the launching edge at typical, longer than half a ring period. The ring's first cycle
+940 ps after the launching edge at typical (``launch_sel_close_ps`` of the selmargin bench), longer than half a ring period. The ring's first cycle
 is stretched and the first window after align comes late (``sel_open`` -120 ps at typical). At
 typical and ff the loop still locks once the error has drifted into a window, but the first
 compared error is 628 and 266 ps instead of the 150 ps that the bench sets, and the run is no

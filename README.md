@@ -28,7 +28,7 @@ coincide.
 The loop locks on transistors at the typical corner: every leaf block is a first-cut transistor
 circuit on the kit's devices, and the closed-loop run at N = 7 starts from preset band and trim
 codes with a phase error and settles to under 1 ps of detector error. Every figure below comes from
-the schematic (no layout is drawn yet) in the clean-clone CI run of commit d1dc6be (`make check`,
+the schematic (no layout is drawn yet) in the clean-clone CI run of commit a100c3c (`make check`,
 2026-12-21). Rows that are not met, and every part of the specification not built yet, are listed
 with their reasons in `signoff/pending`.
 
@@ -114,7 +114,7 @@ feeds the ring. The benches drive the logic inputs through 1 kohm from sources w
 
 The counter is clocked from ph2 and forms sel from ph5 and ph1, an eighth of a period earlier
 than the plan's ph3, ph6 and ph2, because the tap buffers and the sel gate delay sel by about
-270 ps at typical. tspc_counter carries an inj_en port that the plan's port table lacks: with
+270 ps at typical (counter and selmargin benches, schematic, run while designing). tspc_counter carries an inj_en port that the plan's port table lacks: with
 inj_en low, sel and fbwin stay low while div keeps counting, so the band search sees a free
 ring. See `doc/failures.rst` and `doc/design_review.rst`.
 
