@@ -1,25 +1,40 @@
 CONFIG := signoff/milregmdll.toml
 TT := tt_027C_1v80
 SIGNOFF_OUT := build/signoff/milregmdll
+VENV := $(abspath build/venv)
+PACKAGES := numpy scipy matplotlib pytest cocotb
 
-.PHONY: check test signoff lock tune
+# every target runs the project's own python environment, so a fresh clone needs nothing else
+export PATH := $(VENV)/bin:$(PATH)
+export MPLBACKEND := Agg
+export MPLCONFIGDIR := $(abspath build/mpl)
+
+.PHONY: check test signoff lock tune venv
 
 # the test command: unit tests, then the whole sign-off run
 check: test signoff
 
-test:
+venv: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	mkdir -p build/mpl
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+test: venv
 	python3 -m pytest -q
 
-signoff:
+signoff: venv
 	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	python3 scripts/bench_cpu.py $(SIGNOFF_OUT)
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # main job: closed loop at the typical corner and its lock-transient plot
-lock:
+lock: venv
 	signoff sim $(CONFIG) loop --corner $(TT)
 	python3 scripts/plot_lock.py build/signoff/milregmdll.sim.loop/spec/loop/$(TT)/lock.csv doc/lock_transient.png
 
-tune:
+tune: venv
 	signoff sim $(CONFIG) tune --corner $(TT)

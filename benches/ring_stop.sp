@@ -21,7 +21,7 @@ rrefn refn_drive refn 100
 vsel sel_drive 0 pwl(0 0 12n 0 12.05n {vring} 22.36n {vring} 22.41n 0)
 rsel sel_drive sel 100
 
-xring refp refn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vreg 0 ring
+xring refp refn refp refn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stage1 fbp fbn vreg 0 ring
 cload0 ph0 0 20f
 cload1 ph1 0 20f
 cload2 ph2 0 20f
@@ -30,7 +30,7 @@ cload4 ph4 0 20f
 cload5 ph5 0 20f
 cload6 ph6 0 20f
 cload7 ph7 0 20f
-.ic v(xring.out1_p)={vring} v(xring.out1_n)=0
+.ic v(stage1)={vring} v(xring.out1_n)=0
 
 .options method=trap
 .tran 5p 34n
@@ -65,9 +65,9 @@ cload7 ph7 0 20f
 .meas tran stop2_mv param='1000*stop2'
 .meas tran stop3 pp par('v(xring.out3_p)-v(xring.out3_n)') from=20n to=22n
 .meas tran stop3_mv param='1000*stop3'
-.meas tran stop4 pp par('v(xring.out4_p)-v(xring.out4_n)') from=20n to=22n
+.meas tran stop4 pp par('v(fbn)-v(fbp)') from=20n to=22n
 .meas tran stop4_mv param='1000*stop4'
-.meas tran held_fb_v min v(xring.out4_n) from=20n to=22n
+.meas tran held_fb_v min v(fbp) from=20n to=22n
 
 * restart on the reference edge
 .meas tran launch when v(refp)={vring/2} rise=1

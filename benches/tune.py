@@ -53,11 +53,12 @@ def deck(band, length=1):
         taps = " ".join(f"ph{k}_{index}" for k in range(8))
         lines.append(f"vctrl{index} vctrl_drive{index} 0 {volts}")
         lines.append(f"rctrl{index} vctrl_drive{index} vctrl{index} 100")
-        lines.append(f"xring{index} refp refn sel b0 b1 b2 vctrl{index} {taps} vreg 0 ring")
+        lines.append(f"xring{index} refp refn refp refn sel b0 b1 b2 vctrl{index} {taps} s1_{index} fbp_{index} fbn_{index}"
+                     " vreg 0 ring")
         lines += [f"cload{k}_{index} ph{k}_{index} 0 {TAP_LOAD}" for k in range(8)]
         # a differential kick on stage one starts every ring the same way
-        lines.append(f".ic v(xring{index}.out1_p)={{vring}} v(xring{index}.out1_n)=0")
-        saves += [f"v(xring{index}.out4_n)", f"v(xring{index}.out4_p)"]
+        lines.append(f".ic v(s1_{index})={{vring}} v(xring{index}.out1_n)=0")
+        saves += [f"v(fbp_{index})", f"v(fbn_{index})"]
     lines += [
         ".options method=trap klu",
         f".save {' '.join(saves)}",
@@ -89,7 +90,7 @@ def band_row(band, raw):
         plot = spice.read_raw(raw)
         t = plot["time"]
         return [
-            frequency(t, plot[f"v(xring{index}.out4_n)"], plot[f"v(xring{index}.out4_p)"],
+            frequency(t, plot[f"v(fbp_{index})"], plot[f"v(fbn_{index})"],
                       f"band {band} at {volts:.1f} V")
             for index, volts in enumerate(VOLTS)
         ]

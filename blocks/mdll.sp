@@ -1,12 +1,12 @@
 .subckt mdll ref_in clk_out early div b0 b1 b2 t0 t1 t2 t3 t4 nsel0 nsel1 align inj_en cp_en preset
 + acq_up acq_dn en vctrl ibias_ldo vreg vdd18 vss
 * reference path
-xref ref_in refp refn vreg vss refbuf
+xref ref_in refp refn srefp srefn vreg vss refbuf
 xtapref refp refn reftap vreg vss tapbuf
 
 * delay line
-xring refp refn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vreg vss ring
-xcount ph2 ph5 ph1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
+xring refp refn srefp srefn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stage1 fbp fbn vreg vss ring
+xcount ph2 ph5 ph1 stage1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
 
 * detector and sampler, both on the mux feedback tap
 xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd

@@ -1,21 +1,21 @@
-.subckt ring refp refn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vreg vss
+.subckt ring refp refn srefp srefn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 out1_p out4_n out4_p vreg vss
 * stage k drives outk_p/outk_n; each stage's primary input is the stage before,
 * its secondary input the stage two back, with the crossing at the wrap.
 * mux feedback node: out4_n/out4_p, which feeds stage one's primary input as fbp/fbn,
 * so injection on a rising refp replaces the rising edge of out4_n.
 
 * stage one, injection
-xmux1 out4_n out4_p out3_n out3_p refp refn sel in1_p in1_n sin1_p sin1_n vreg vss injmux
+xmux1 out4_n out4_p out3_n out3_p refp refn srefp srefn sel in1_p in1_n sin1_p sin1_n vreg vss injmux
 xcell1 in1_p in1_n sin1_p sin1_n out1_p out1_n vctrl vreg vss dcell
 
 * stages two to four, dummy muxes
 * dummy reference inputs sit at vss, a quiet level like the idle reference, so the
 * open gates load each ring node as in stage one and no reference edge reaches them.
-xmux2 out1_p out1_n out4_n out4_p vss vss vss in2_p in2_n sin2_p sin2_n vreg vss injmux
+xmux2 out1_p out1_n out4_n out4_p vss vss vss vss vss in2_p in2_n sin2_p sin2_n vreg vss injmux
 xcell2 in2_p in2_n sin2_p sin2_n out2_p out2_n vctrl vreg vss dcell
-xmux3 out2_p out2_n out1_p out1_n vss vss vss in3_p in3_n sin3_p sin3_n vreg vss injmux
+xmux3 out2_p out2_n out1_p out1_n vss vss vss vss vss in3_p in3_n sin3_p sin3_n vreg vss injmux
 xcell3 in3_p in3_n sin3_p sin3_n out3_p out3_n vctrl vreg vss dcell
-xmux4 out3_p out3_n out2_p out2_n vss vss vss in4_p in4_n sin4_p sin4_n vreg vss injmux
+xmux4 out3_p out3_n out2_p out2_n vss vss vss vss vss in4_p in4_n sin4_p sin4_n vreg vss injmux
 xcell4 in4_p in4_n sin4_p sin4_n out4_p out4_n vctrl vreg vss dcell
 
 * band capacitors

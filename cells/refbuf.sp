@@ -1,4 +1,4 @@
-.subckt refbuf ref_in refp refn vreg vss
+.subckt refbuf ref_in refp refn srefp srefn vreg vss
 * receiver, the vdd18 swing reaches its gates only
 xrxp ref_bar ref_in vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the 50 ohm line
 xrxn ref_bar ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the 50 ohm line
@@ -29,6 +29,13 @@ xxa2p n3 p2 vreg vreg sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=
 xxa2n n3 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ a quarter of the stage
 xxb2p p2 n3 vreg vreg sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ a quarter of the stage
 xxb2n p2 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ a quarter of the stage
+* copy for the secondary pair, to be moved one stage earlier
+xs3p srefp p2 vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the refp driver
+xs3n srefp p2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the refp driver
+xs4p srefn n3 vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the refn driver
+xs4n srefn n3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the refn driver
 cw_refp refp vss 5f $ wire estimate
 cw_refn refn vss 5f $ wire estimate
+cw_srefp srefp vss 5f $ wire estimate
+cw_srefn srefn vss 5f $ wire estimate
 .ends

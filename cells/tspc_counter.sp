@@ -1,4 +1,4 @@
-.subckt tspc_counter clk early_tap late_tap nsel0 nsel1 align inj_en sel fbwin div vreg vss
+.subckt tspc_counter clk early_tap late_tap start nsel0 nsel1 align inj_en sel fbwin div vreg vss
 * control inputs
 xmpalignb alignb align vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ align inverse
 xmnalignb alignb align vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ align inverse
