@@ -9,7 +9,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(abspath build/mpl)
 
-.PHONY: check test signoff lock tune venv
+.PHONY: check test signoff lock tune venv loop-n
 
 # the test command: unit tests, then the whole sign-off run
 check: test signoff
@@ -38,3 +38,9 @@ lock: venv
 
 tune: venv
 	signoff sim $(CONFIG) tune --corner $(TT)
+
+# closed loop at n of 5 and 6 at every corner, outside the whole run; the table records misses too
+loop-n: venv
+	-signoff sim $(CONFIG) loop_n5 --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89 --out build/sweep/n5
+	-signoff sim $(CONFIG) loop_n6 --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89 --out build/sweep/n6
+	python3 scripts/loop_table.py build/sweep doc/loop_n5_n6.rst

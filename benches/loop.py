@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import os
 import sys
 from dataclasses import replace
@@ -8,6 +10,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from milregmdll import measure, model, spice  # noqa: E402
+
+logic_spec = importlib.util.spec_from_file_location("logic", Path(__file__).resolve().parent / "logic.py")
+logic = importlib.util.module_from_spec(logic_spec)
+logic_spec.loader.exec_module(logic)
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 100e6
@@ -23,13 +29,19 @@ SWEEP_MAX_STEP = 20e-12
 START_ERROR = -150e-12
 SETTLED_ERROR = 2e-12
 HOLD_CYCLES = 20
-TRIM_CODES = range(32)
 TRIM_CYCLES = 3
 GAIN_SKEW = 40e-12
 I_CP_PLAN = 90e-6
 PUMP_DELAY_CYCLES = 4
+VMID = 0.75
+WINDOW_CYCLES = 64
 LAUNCH = 10e-9
+REGULATOR_EN = 0.1e-6
+REGULATOR_STOP = 5e-6
+REGULATOR_BAND = 2e-3
 STEPS_PER_PERIOD = 200
+# ring, counter and taps as the regulator sees them
+RING_LOAD = 2.5e-3
 # logic power is not simulated yet: its budget stands in until the routed logic's power exists
 LOGIC_BUDGET_W = 1.0e-3
 # a run of the whole top takes about 0.55 GB, and signoff runs loop, model and tune side by side
@@ -181,6 +193,38 @@ def pump_dc_deck(corner, v_lock, direction):
     return "\n".join(lines) + "\n"
 
 
+def regulator_deck(load_amps):
+    """Regulator and bias from en, loaded as the ring loads it; vreg settling for the lock-time model."""
+    return "\n".join([
+        "regulator start-up",
+        spice.preamble(),
+        "vdd vdd_pin 0 {vdd}",
+        "rvdd vdd_pin vdd18 0.5",
+        f"ven en_drive 0 pwl(0 0 {REGULATOR_EN:.3e} 0 {REGULATOR_EN + 100e-12:.4e} {{vdd}})",
+        "ren en_drive en 1k",
+        "xbias en ibias_cp ibias_ldo vmid vdd18 0 bias",
+        "vibias ibias_cp vdd18 0",
+        "xldo en ibias_ldo vreg vdd18 0 ldo",
+        f"rload vreg 0 {{vring / {load_amps:.4e}}}",
+        ".options method=trap",
+        ".save v(vreg)",
+        f".tran 1n {REGULATOR_STOP:.3e} 0 2n",
+        ".end",
+    ]) + "\n"
+
+
+def regulator_settle(raw, vring):
+    """Time from en until vreg stays within REGULATOR_BAND of its final value, and that final value."""
+    t, v = raw["time"], raw["v(vreg)"]
+    final = float(np.mean(v[t >= REGULATOR_STOP - 0.5e-6]))
+    if not abs(final - vring) < 0.05 * vring:
+        raise ValueError(f"regulator settles at {final:.3f} V, not near {vring:.3f} V")
+    outside = np.flatnonzero(np.abs(v - final) > REGULATOR_BAND)
+    if len(outside) == 0 or t[outside[-1]] < REGULATOR_EN:
+        raise ValueError("vreg never left its final value, so the regulator did not start from en")
+    return t[outside[-1]] - REGULATOR_EN, final
+
+
 def filter_deck():
     return "\n".join([
         "loop capacitor",
@@ -198,12 +242,13 @@ def filter_deck():
 
 
 class Characterisation:
-    def __init__(self, corner):
-        self.corner = corner
+    def __init__(self, corner, n=N_LOOP):
+        self.corner, self.n = corner, n
         folder = corner.folder / "blocks"
         jobs = [(ring_sweep_deck(corner, band), folder, f"ring_band{band}") for band in BANDS]
-        jobs += [(filter_deck(), folder, "filter")]
+        jobs += [(filter_deck(), folder, "filter"), (regulator_deck(RING_LOAD), folder, "regulator")]
         raws = spice.run_many(jobs, workers=WORKERS)
+        self.regulator_settle, self.vreg = regulator_settle(spice.read_raw(raws.pop()), corner.vring)
         self.rings, self.div_error = {}, {}
         for band, raw_path in zip(BANDS, raws):
             raw = spice.read_raw(raw_path)
@@ -214,8 +259,8 @@ class Characterisation:
         t, v = charge["time"], charge["v(vctrl)"]
         self.c = 10e-6 * 20e-9 / (np.interp(22e-9, t, v) - np.interp(1e-9, t, v))
 
-        self.band = choose_band(self.rings, N_LOOP)
-        self.v_lock = model.lock_point(self.params(N_LOOP, self.band, I_CP_PLAN))
+        self.band = choose_band(self.rings, n)
+        self.v_lock = model.lock_point(self.params(n, self.band, I_CP_PLAN))
         up, dn = spice.run_many([
             (pump_dc_deck(corner, self.v_lock, "up"), folder, "pump_up"),
             (pump_dc_deck(corner, self.v_lock, "dn"), folder, "pump_dn"),
@@ -225,9 +270,10 @@ class Characterisation:
         if not (self.i_up > 0 and self.i_dn > 0):
             raise ValueError(f"pump currents have the wrong sign, up {self.i_up:g} A, dn {self.i_dn:g} A")
 
-        jobs = [(trim_deck(corner, self.v_lock, code), folder, f"trim{code}") for code in TRIM_CODES]
-        self.trim_charge = np.array([trim_charge(spice.read_raw(raw)) for raw in spice.run_many(jobs, WORKERS)])
-        self.trim = int(TRIM_CODES[np.argmin(np.abs(self.trim_charge))])
+        def charge(code):
+            return trim_charge(spice.read_raw(spice.run(trim_deck(corner, self.v_lock, code), folder, f"trim{code}")))
+
+        self.trim, self.trim_charge = trim_search(charge)
 
         # pump current as the loop sees it: charge per cycle against detector error
         late, early = (spice.read_raw(raw) for raw in spice.run_many([
@@ -237,6 +283,8 @@ class Characterisation:
         self.i_cp = (trim_charge(early) - trim_charge(late)) / (2 * GAIN_SKEW)
         if not self.i_cp > 0:
             raise ValueError(f"detector and pump give charge of the wrong sign, {self.i_cp:g} A")
+        # residual charge of the trimmed pump, as the detector error it stands for
+        self.offset = -self.trim_charge / self.i_cp
 
     def params(self, n, band, i_cp=None):
         return model.LoopParams(n=n, f_ref=F_REF, i_cp=self.i_cp if i_cp is None else i_cp, c=self.c,
@@ -268,26 +316,68 @@ def trim_charge(raw):
     return measure.average_power(t, current, 1.0, start, stop) * T_REF
 
 
+def trim_search(charge, bits=5):
+    """Successive approximation on the residual charge, which rises with the code; the code nearer zero of the last two."""
+    code, measured = 0, {}
+
+    def at(trial):
+        if trial not in measured:
+            measured[trial] = charge(trial)
+            if not np.isfinite(measured[trial]):
+                raise ValueError(f"trim code {trial} gives no charge reading")
+        return measured[trial]
+
+    for bit in reversed(range(bits)):
+        if at(code + (1 << bit)) <= 0:
+            code += 1 << bit
+    top = (1 << bits) - 1
+    if code < top and abs(at(code + 1)) < abs(at(code)):
+        code += 1
+    return code, at(code)
+
+
+def band_search(rings, n, vmid=VMID):
+    """Band bits from the sign of the count error at vmid, then the final code against its slower neighbour."""
+    def error(band):
+        return WINDOW_CYCLES * rings[band].frequency(vmid) / (n * F_REF) - WINDOW_CYCLES
+
+    code = 0
+    for bit in (4, 2, 1):
+        if error(code + bit) >= 0:
+            code += bit
+    measured = [code] if code == max(BANDS) else [code, code + 1]
+    chosen = min(measured, key=lambda band: abs(error(band)))
+    return chosen, measured
+
+
 def choose_band(rings, n):
-    """The band whose lock point lies nearest mid-range, as the band search leaves it."""
-    best = None
-    for band, ring in rings.items():
-        try:
-            v = model.lock_point(model.LoopParams(n=n, ring=ring))
-        except ValueError:
-            continue
-        if best is None or abs(v - 0.75) < abs(best[1] - 0.75):
-            best = (band, v)
-    if best is None:
-        raise ValueError(f"no band reaches {n * F_REF / 1e6:.0f} MHz within 0.3 .. 1.2 V")
-    return best[0]
+    """The band the search leaves, or the neighbour that acquisition moves to when the control range runs out."""
+    chosen, _ = band_search(rings, n)
+    target = n * F_REF
+    ring = rings[chosen]
+    if ring.hertz[-1] <= target <= ring.hertz[0]:
+        candidates = [chosen]
+    else:
+        candidates = [chosen + 1 if target < ring.hertz[-1] else chosen - 1]
+    for band in candidates:
+        if band in rings:
+            try:
+                model.lock_point(model.LoopParams(n=n, ring=rings[band]))
+                return band
+            except ValueError:
+                pass
+    raise ValueError(f"neither band {chosen} nor the neighbour that acquisition tries locks at"
+                     f" {target / 1e6:.0f} MHz within 0.3 .. 1.2 V")
 
 
 def lock_points(blocks):
-    """Every (N, band, vctrl) the loop can lock at."""
+    """Every (N, band, vctrl) the band search can leave: the band it chose and its neighbours, where they lock."""
     found = []
     for n in NSEL:
-        for band in BANDS:
+        chosen, _ = band_search(blocks.rings, n)
+        for band in (chosen - 1, chosen, chosen + 1):
+            if band not in blocks.rings:
+                continue
             try:
                 found.append((n, band, model.lock_point(blocks.params(n, band))))
             except ValueError:
@@ -296,9 +386,10 @@ def lock_points(blocks):
 
 
 def closed_loop(corner, blocks):
-    params = blocks.params(N_LOOP, blocks.band)
+    n = blocks.n
+    params = blocks.params(n, blocks.band)
     ring = params.ring
-    v_start = ring.volts_at(N_LOOP / (T_REF + START_ERROR))
+    v_start = ring.volts_at(n / (T_REF + START_ERROR))
     g = model.gain(params, blocks.v_lock)
     settle = model.cycles_to_settle(g, START_ERROR, SETTLED_ERROR)
     compared = settle + HOLD_CYCLES
@@ -312,11 +403,11 @@ def closed_loop(corner, blocks):
     )
     saves = ["v(xmdll.reftap)", "v(xmdll.ph0)", "v(vctrl)", "v(clk_out)", "i(vdd)", "i(vring)",
              "v(xmdll.sel)", "v(xmdll.fbwin)"]
-    deck = mdll_deck(corner, "closed loop", band=blocks.band, n=N_LOOP, trim=blocks.trim, controls=controls,
+    deck = mdll_deck(corner, f"closed loop, n of {n}", band=blocks.band, n=n, trim=blocks.trim, controls=controls,
                      extra=f".ic v(vctrl)={v_start:.5f}", tran=f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
                      saves=saves)
     raw = spice.read_raw(spice.run(deck, corner.folder, "loop"))
-    return raw, params, v_start, g, compared
+    return raw, params, g, compared
 
 
 def loop_figures(corner, raw, params, v_lock):
@@ -341,7 +432,7 @@ def loop_figures(corner, raw, params, v_lock):
 
     # same step in the model: its settled offset and first error are the transistors'
     fitted = replace(params, offset=compared_errors[-1])
-    v_first = fitted.ring.volts_at(N_LOOP / (T_REF + compared_errors[0] - fitted.offset))
+    v_first = fitted.ring.volts_at(params.n / (T_REF + compared_errors[0] - fitted.offset))
     trajectory = model.simulate(fitted, v_first, len(compared_errors))
     step_error = np.max(np.abs(trajectory.e - compared_errors)) / np.max(np.abs(compared_errors))
 
@@ -360,12 +451,31 @@ def loop_figures(corner, raw, params, v_lock):
     }
 
 
-def model_figures(blocks):
+def model_figures(blocks, fit_path):
     points = lock_points(blocks)
     if not points:
         raise ValueError("no lock point at any N")
     bandwidths = [model.bandwidth_3db_hz(model.gain(blocks.params(n, band), v), F_REF) for n, band, v in points]
-    return {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6}
+    # cold start of the logic around the fitted model, worst over N
+    lock_times = {n: logic.lock_time_us(fit_path, n) for n in NSEL}
+    figures = {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6,
+               "lock_points": len(points), "lock_time_us": max(lock_times.values())}
+    figures.update({f"lock_time_n{n}_us": value for n, value in lock_times.items()})
+    return figures
+
+
+def write_fit(blocks, path):
+    """The corner's fitted model in the logic bench's fit format, for the lock-time run and the record."""
+    fit = {
+        "corner": blocks.corner.name,
+        "bands": [{"vctrl": list(map(float, blocks.rings[band].volts)),
+                   "frequency": list(map(float, blocks.rings[band].hertz))} for band in BANDS],
+        "i_cp": float(blocks.i_cp),
+        "c": float(blocks.c),
+        "offset": float(blocks.offset),
+        "settle": float(blocks.regulator_settle),
+    }
+    path.write_text(json.dumps(fit, indent=1) + "\n")
 
 
 def report(figures):
@@ -375,16 +485,18 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main(bench):
+def main(bench, n):
     corner = Corner()
     try:
-        measure_corner(bench, corner)
+        measure_corner(bench, corner, n)
     finally:
         spice.record_cpu(corner.folder)
 
 
-def measure_corner(bench, corner):
-    blocks = Characterisation(corner)
+def measure_corner(bench, corner, n):
+    blocks = Characterisation(corner, n)
+    fit_path = corner.folder / "fit.json"
+    write_fit(blocks, fit_path)
     figures = {
         "band": blocks.band,
         "vctrl_lock_v": blocks.v_lock,
@@ -393,20 +505,22 @@ def measure_corner(bench, corner):
         "trim_code": blocks.trim,
         "filter_pf": blocks.c * 1e12,
         "div_count_error": max(blocks.div_error.values()),
+        "static_offset_ps": blocks.offset * 1e12,
+        "regulator_settle_us": blocks.regulator_settle * 1e6,
     }
     if bench == "model":
-        figures.update(model_figures(blocks))
+        figures.update(model_figures(blocks, fit_path))
     else:
-        raw, params, v_start, g, compared = closed_loop(corner, blocks)
+        raw, params, g, compared = closed_loop(corner, blocks)
         figures.update(loop_gain=g, cycles=compared)
         figures.update(loop_figures(corner, raw, params, blocks.v_lock))
     report(figures)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        raise SystemExit("usage: loop.py model|loop")
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("model", "loop") or sys.argv[2:] not in ([], ["5"], ["6"], ["7"]):
+        raise SystemExit("usage: loop.py model|loop [5|6|7]")
     try:
-        main(sys.argv[1])
-    except (spice.SpiceError, ValueError) as error:
+        main(sys.argv[1], int(sys.argv[2]) if len(sys.argv) == 3 else N_LOOP)
+    except (spice.SpiceError, logic.BenchError, ValueError) as error:
         raise SystemExit(f"loop: {error}")

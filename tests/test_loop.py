@@ -99,15 +99,85 @@ def linear_ring(f_at_mid):
     return model.Ring(volts, f_at_mid * (1 - 0.5 * (volts - 0.75)))
 
 
-def test_choose_band_takes_lock_point_nearest_mid_range():
-    rings = {0: linear_ring(600e6), 1: linear_ring(690e6), 2: linear_ring(760e6)}
-    assert loop.choose_band(rings, 7) == 1
-    assert loop.choose_band(dict(reversed(list(rings.items()))), 7) == 1
+def bank(*megahertz):
+    return {band: linear_ring(f * 1e6) for band, f in enumerate(megahertz)}
+
+
+BANK = (1000, 900, 800, 720, 650, 590, 530, 480)
+
+
+def test_band_search_keeps_the_nearer_of_final_code_and_neighbour():
+    assert loop.band_search(bank(*BANK), 7) == (3, [3, 4])
+    assert loop.band_search(bank(1000, 900, 800, 760, 690, 590, 530, 480), 7) == (4, [3, 4])
+
+
+def test_band_search_at_other_n():
+    assert loop.band_search(bank(*BANK), 5) == (7, [6, 7])
+    assert loop.band_search(bank(*BANK), 6) == (5, [4, 5])
+
+
+def test_band_search_never_fails_on_a_slow_bank():
+    assert loop.band_search(bank(*(f / 3 for f in BANK)), 7) == (0, [0, 1])
+
+
+def test_choose_band_takes_the_search_result():
+    assert loop.choose_band(bank(*BANK), 7) == 3
+
+
+def test_choose_band_falls_back_to_a_neighbour_that_locks():
+    rings = bank(*BANK)
+    # band 3 runs too fast over the whole control range, so acquisition moves to the slower band
+    rings[3] = model.Ring(loop.SWEEP_VOLTS, np.linspace(715e6, 702e6, len(loop.SWEEP_VOLTS)))
+    assert loop.band_search(rings, 7)[0] == 3
+    assert loop.choose_band(rings, 7) == 4
+    # and too slow everywhere, so it moves to the faster one
+    rings = bank(*BANK)
+    rings[3] = model.Ring(loop.SWEEP_VOLTS, np.linspace(698e6, 690e6, len(loop.SWEEP_VOLTS)))
+    rings[4] = linear_ring(600e6)
+    assert loop.band_search(rings, 7)[0] == 3
+    assert loop.choose_band(rings, 7) == 2
 
 
 def test_choose_band_fails_when_no_band_reaches():
-    with pytest.raises(ValueError, match="no band reaches 700 MHz"):
-        loop.choose_band({0: linear_ring(300e6)}, 7)
+    with pytest.raises(ValueError, match="locks at 700 MHz"):
+        loop.choose_band(bank(*(f / 3 for f in BANK)), 7)
+
+
+def test_trim_search_known_answers():
+    calls = []
+
+    def charge(null):
+        def at(code):
+            calls.append(code)
+            return (code - null) * 1e-15
+        return at
+
+    assert loop.trim_search(charge(13.3)) == (13, pytest.approx(-0.3e-15))
+    assert len(calls) <= 7
+    assert loop.trim_search(charge(13.7))[0] == 14
+    assert loop.trim_search(charge(-4))[0] == 0
+    assert loop.trim_search(charge(40))[0] == 31
+
+
+def test_trim_search_fails_on_a_missing_reading():
+    with pytest.raises(ValueError, match="no charge reading"):
+        loop.trim_search(lambda code: float("nan"))
+
+
+class Blocks:
+    def __init__(self, rings):
+        self.rings = rings
+
+    def params(self, n, band):
+        return model.LoopParams(n=n, ring=self.rings[band])
+
+
+def test_lock_points_are_the_chosen_band_and_its_neighbours():
+    points = loop.lock_points(Blocks(bank(*BANK)))
+    at_seven = sorted(band for n, band, v in points if n == 7)
+    assert at_seven == [2, 3, 4]
+    for n, band, v in points:
+        assert 0.3 <= v <= 1.2
 
 
 class Corner:
@@ -175,3 +245,25 @@ def test_loop_figures_fail_when_feedback_is_lost(tmp_path):
     raw["v(xmdll.ph0)"] = np.zeros_like(raw["time"])
     with pytest.raises(ValueError, match="no feedback edge"):
         loop.loop_figures(Corner(tmp_path), raw, locked_params(), 0.75)
+
+
+def regulator_raw(tau, final, step=2e-9):
+    t = np.arange(0, loop.REGULATOR_STOP + step, step)
+    after = np.clip(t - loop.REGULATOR_EN, 0, None)
+    return {"time": t, "v(vreg)": final * (1 - np.exp(-after / tau))}
+
+
+@pytest.mark.parametrize("tau", [0.2e-6, 0.4e-6])
+def test_regulator_settle_known_answer(tau):
+    settle, final = loop.regulator_settle(regulator_raw(tau, 1.5), 1.5)
+    assert final == pytest.approx(1.5, abs=1e-4)
+    assert settle == pytest.approx(tau * np.log(1.5 / loop.REGULATOR_BAND), rel=0.02)
+
+
+def test_regulator_settle_fails_off_target_or_without_start():
+    with pytest.raises(ValueError, match="not near"):
+        loop.regulator_settle(regulator_raw(0.2e-6, 1.2), 1.5)
+    flat = regulator_raw(0.2e-6, 1.5)
+    flat["v(vreg)"] = np.full_like(flat["time"], 1.5)
+    with pytest.raises(ValueError, match="did not start"):
+        loop.regulator_settle(flat, 1.5)

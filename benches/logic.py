@@ -1,0 +1,140 @@
+import json
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "benches" / "logic"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "mdll_ctrl"
+IVERILOG = os.environ.get("IVERILOG", "iverilog")
+VVP = os.environ.get("VVP", "vvp")
+
+
+class BenchError(Exception):
+    pass
+
+
+def build_root():
+    folder = os.environ.get("SIGNOFF_DIR")
+    root = Path(folder) / "logic" if folder else ROOT / "build" / "logic"
+    root.mkdir(parents=True, exist_ok=True)
+    return root
+
+
+def runner(build_dir):
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError:
+        try:
+            from cocotb.runner import get_runner
+        except ImportError as error:
+            raise BenchError(f"cocotb runner not importable: {error}") from error
+    if not RTL:
+        raise BenchError("no SystemVerilog under rtl/")
+    sim = get_runner("icarus")
+    sim.build(sources=RTL, hdl_toplevel=TOP, build_dir=build_dir, always=True, timescale=("1ps", "1ps"),
+              log_file=build_dir / "build.log")
+    return sim
+
+
+def results(xml_path):
+    """(cases, failures, names of failed cases) from cocotb's JUnit file."""
+    if not Path(xml_path).is_file():
+        raise BenchError(f"cocotb wrote no results file {xml_path}")
+    try:
+        tree = ElementTree.parse(xml_path)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"results file {xml_path} is garbled: {error}") from error
+    cases, failed = 0, []
+    for case in tree.iter("testcase"):
+        if case.find("skipped") is not None:
+            raise BenchError(f"case {case.get('name')} was skipped")
+        cases += 1
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(case.get("name"))
+    if cases == 0:
+        raise BenchError(f"results file {xml_path} holds no cases")
+    return cases, len(failed), failed
+
+
+def run_cocotb(build_dir, module, extra_env=None, testcase=None):
+    sim = runner(build_dir)
+    env = dict(extra_env or {})
+    env["PYTHONPATH"] = os.pathsep.join([str(LOGIC), str(ROOT)] + [p for p in [os.environ.get("PYTHONPATH")] if p])
+    xml = build_dir / f"{module}.xml"
+    xml.unlink(missing_ok=True)
+    # the runner judges results itself under pytest; hide pytest so that it behaves as on the command line
+    pytest_test = os.environ.pop("PYTEST_CURRENT_TEST", None)
+    try:
+        sim.test(test_module=module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=LOGIC, results_xml=str(xml),
+                 extra_env=env, testcase=testcase, timescale=("1ps", "1ps"), log_file=build_dir / f"{module}.log")
+    except SystemExit as stop:
+        raise BenchError(f"simulator exited {stop.code}; see {build_dir / (module + '.log')}") from stop
+    finally:
+        if pytest_test is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = pytest_test
+    return results(xml)
+
+
+def reset_test(build_dir):
+    """Icarus reset test: the number of output bits ever unknown after reset."""
+    build_dir.mkdir(parents=True, exist_ok=True)
+    image = build_dir / "reset.vvp"
+    compile_run = subprocess.run([IVERILOG, "-g2012", "-s", "reset_tb", "-o", str(image), *map(str, RTL),
+                                  str(LOGIC / "reset_tb.sv")], capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog failed: {compile_run.stderr.strip()}")
+    sim_run = subprocess.run([VVP, "-n", str(image)], capture_output=True, text=True)
+    (build_dir / "reset.log").write_text(sim_run.stdout + sim_run.stderr)
+    return parse_reset(sim_run.stdout, sim_run.returncode)
+
+
+def parse_reset(text, returncode=0):
+    if returncode != 0:
+        raise BenchError(f"vvp exited {returncode}")
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.MULTILINE)
+    if len(found) != 1 or "$finish" not in text:
+        raise BenchError("reset test printed no single unknown_outputs line")
+    return int(found[0])
+
+
+def lock_time_us(fit_file, n):
+    """Cold start with the fit at N; microseconds from reset to lock (model plant, RTL logic)."""
+    fit_file = Path(fit_file).resolve()
+    if not fit_file.is_file():
+        raise BenchError(f"no fit file {fit_file}")
+    if n not in (5, 6, 7):
+        raise BenchError(f"N is 5, 6 or 7, not {n}")
+    build_dir = build_root() / f"cold_start_{fit_file.stem}_n{n}"
+    build_dir.mkdir(parents=True, exist_ok=True)
+    answer = build_dir / "lock_time.json"
+    answer.unlink(missing_ok=True)
+    cases, failures, _ = run_cocotb(build_dir, "cold_start",
+                                    {"LOGIC_FIT": str(fit_file), "LOGIC_N": str(n), "LOGIC_ANSWER": str(answer)})
+    if failures or not answer.is_file():
+        raise BenchError(f"no lock with {fit_file.name} at N {n}; see {build_dir / 'cold_start.log'}")
+    return json.loads(answer.read_text())["lock_time_us"]
+
+
+def main():
+    root = build_root()
+    try:
+        cases, failures, failed = run_cocotb(root / "cocotb", "test_logic")
+        unknown = reset_test(root / "reset")
+    except (BenchError, OSError, subprocess.SubprocessError, RuntimeError, ValueError) as error:
+        print(f"logic: the bench could not run: {error}", file=sys.stderr)
+        return 2
+    for name in failed:
+        print(f"failed: {name}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases + 1}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

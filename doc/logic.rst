@@ -1,0 +1,231 @@
+Control logic
+=============
+
+``mdll_ctrl`` (``rtl/``) starts the analog top, picks the band, acquires frequency, realigns the ring,
+trims the pump offset and watches lock. It runs on the reference clock; only a 9-bit Gray counter
+runs on div, and its value reaches the reference domain through two-flop synchronisers. ``early``
+passes two flops as well. Every flop has an asynchronous reset from ``rst_n``, released through a
+two-flop reset synchroniser in each clock domain.
+
+Files: ``rtl/mdll_ctrl.sv`` (registers, sequencer), ``rtl/mdll_cdc.sv`` (synchronisers, div counter,
+Gray decoder), ``rtl/mdll_windows.sv`` (64-cycle count window, 32-vote window). The RTL builds with
+``iverilog -g2012`` and with ``yosys -p "read_slang rtl/*.sv; synth -top mdll_ctrl"``; mapped to
+sky130_fd_sc_hd (ss_100C_1v60 Liberty, Yosys ``dfflibmap`` and ``abc``, no placement) it takes
+about 10,800 um² with 215 flops.
+
+Ports
+-----
+
+=========== ===== ===== ===========================================================================
+Port        Dir   Width Function
+=========== ===== ===== ===========================================================================
+ref_clk     in    1     100 MHz reference, clocks everything but the div counter
+rst_n       in    1     asynchronous reset, active low
+div         in    1     ring divided by N from the analog top; clocks the Gray counter
+early       in    1     sampler vote, feedback edge before the reference; synchronised
+addr        in    4     register address
+wdata       in    8     register write data
+we          in    1     write strobe, sampled on the reference edge
+rdata       out   8     register read data, registered: the register at addr one edge earlier
+en          out   1     bias and regulator enable; 0 in reset, 1 from the third edge after rst_n rises
+band        out   3     b2..b0, band code, 0 fastest
+trim        out   5     t4..t0, pump trim code, 16 nominal; a higher code adds up current
+nsel        out   2     nsel1, nsel0: 00 for N = 5, 01 for 6, 10 for 7
+align       out   1     holds sel and the count; high for three whole reference cycles
+inj_en      out   1     injection and detector window; moved only while align is high
+cp_en       out   1     detector drives the pump; four reference edges after the launch
+preset      out   1     vctrl to vmid (0.75 V); 1 in reset
+acq_up      out   1     acquisition current up (vctrl rises, the ring slows)
+acq_dn      out   1     acquisition current down
+lock        out   1     locked
+band_err    out   1     acquisition failed in the chosen band and its neighbour
+=========== ===== ===== ===========================================================================
+
+Registers
+---------
+
+Writes are taken from the third reference edge after ``rst_n`` rises (reset synchroniser).
+
+==== ======== ====== ===== =======================================================================
+Addr Name     Bits   Reset Function
+==== ======== ====== ===== =======================================================================
+0x0  n        [2:0]  5     N, read and write; a write of a value other than 5, 6 or 7 is ignored.
+                           A new N restarts the sequence at band search and reaches nsel only
+                           once injection is off
+0x1  control  [0]    0     hold: park in the hold state (injection and pump off, preset on,
+                           count windows back to back); clearing it restarts at band search
+\    \        [1]    0     restart: write 1 to restart at band search; reads 0
+\    \        [2]    0     clear: write 1 to clear lost and slip; reads 0
+0x2  status   [0]    0     lock
+\    \        [1]    0     band_err
+\    \        [2]    0     lost, sticky: loss of lock (count error or one-sided window at trim 0 or 31)
+\    \        [3]    0     slip, sticky: restart after four one-sided windows the same way
+\    \        [7:4]  0     state (table below)
+0x3  band     [2:0]  0     band code in use
+0x4  trim     [4:0]  16    trim code in use
+0x5  count    [7:0]  0     div edges in the last 64-cycle window, low byte
+0x6  count_hi [0]    0     same, bit 8
+0x7  votes    [5:0]  0     early votes in the last 32-vote window
+0x8  restarts [7:0]  0     restarts at band search, saturating
+0x9  windows  [7:0]  0     count windows finished, wrapping
+0xa  —        —      0     0xa to 0xf read 0
+==== ======== ====== ===== =======================================================================
+
+Sequence
+--------
+
+===== ======== =============================================================================== ================
+Code  State    Action                                                                          Cycles
+===== ======== =============================================================================== ================
+0     start    en high, preset on, wait for the regulator and bias                             200
+8     stop     cp_en off; align up, inj_en off, align down; load N into nsel                   4
+1     band     preset on. Three windows set b2, b1, b0 from the sign of the count error        5 × 72
+               against 64 (a count above 64 sets the bit, a slower band). The final code is
+               measured, then its neighbour on the side of the error; the nearer is kept
+2     acquire  preset off. A window; if the error is at most 1, done. Else acq_up (count       3 + 64 + drive
+               high) or acq_dn for two cycles a count, at most 32. A step limit (more than 48      a step
+               cycles net) or a count that does not improve with the same sign in two
+               successive windows means vctrl is at 0.3 or 1.2 V: the adjacent band in the
+               direction of the error is tried once (preset for 16 cycles), then band_err
+9     error    band_err, preset on, injection off, until N changes, restart or hold            —
+3     align    align up; inj_en up a cycle later; align down on the launching edge             4
+4     settle   cp_en four edges after the launch, then 60 cycles for the loop                  64
+5     trim     binary search from the top bit: 16 cycles to settle, 32 votes; more than 16     5 × 48
+               early votes keeps the bit (an early edge wants a higher code)
+6     check    two successive count windows within 1 give lock; two windows above 2 give       ≥ 128
+               lost and a restart
+7     lock     count window above 2 twice in a row: lost, restart. Vote window of 28 or more   —
+               equal votes moves trim one code; all 32 equal with trim at 31 or 0: lost,
+               restart. Four successive all-equal windows the same way: slip, restart
+10    hold     preset on, injection off, windows back to back (bench and test use)             —
+===== ======== =============================================================================== ================
+
+Every restart passes through stop, so inj_en falls only under align and the pump is off first. The
+div counter leaves reset on its second edge, so the first count window after div starts reads
+short; the band search waits 8 cycles after every band change and the windows begin after the
+200-cycle start.
+
+Without jitter, a locked loop whose balance lies between two trim codes moves trim every vote
+window (each window is one-sided the other way). With the jitter of the architecture's budget
+(3 ps rms) a half-step residual moves it a few times in 10,000 cycles, as the bench shows.
+
+Plant model
+-----------
+
+``milregmdll.plant.Plant`` is the analog top as the logic sees it, one reference edge at a time,
+built on ``milregmdll.model.Ring``. At edge k it takes the logic's outputs for the coming cycle and
+returns the cycle's div edges and the sampler vote.
+
+- The ring's Nth edge after the last injection, launch or count wrap is the feedback edge. sel is
+  open a quarter ring period either side of it. With inj_en on and the reference edge inside sel,
+  the reference replaces the edge, the ring restarts from it, and with cp_en the pump moves
+  vctrl by −I_cp·(τ + offset − (trim − 16)·3.75 ps)/C, τ being the feedback edge less the
+  reference edge. A reference edge outside sel is dropped: no injection, no pump.
+- The sampler vote is the feedback node's level at the reference edge: high for the half ring
+  period after a ring edge, so τ < 0 on an injected edge, and a walking pattern on a free ring.
+- align stops the ring at the low half of the cycle in which it rises; the edge at which it falls
+  launches ring and count, the first div edge N ring periods later.
+- preset sets vctrl to 0.75 V; acq_up and acq_dn move it ±I_cp/32 · 10 ns / C (14.06 mV at 90 uA and
+  2 pF) a cycle; vctrl is held within 0.3 to 1.2 V.
+- The ring runs from the regulator settle time after en; div follows each feedback edge by 2 ns.
+- With noise on, each feedback edge gets Gaussian jitter of the fit's rms value from a fixed seed.
+- For the bench, the offset can drift linearly and the ring frequency can step from a given time.
+- It counts protocol faults: inj_en moved without align, pump without injection, pump with preset
+  or acquisition, N moved with injection on, reference edges dropped with injection on.
+
+Fit file
+--------
+
+JSON, read by ``milregmdll.plant.load_fit``. Missing or malformed fields fail.
+
+=========== ========= ===================================================================================
+Key         Unit      Meaning
+=========== ========= ===================================================================================
+bands       —         list of 8 objects, band 0 first, each {"vctrl": [V], "frequency": [Hz]}; frequency
+                      falls as vctrl rises; the table spans at least 0.3 to 1.2 V
+i_cp        A         pump current
+c           F         loop capacitor
+offset      s         static offset at trim 16, as ``model.LoopParams.offset``
+settle      s         regulator and bias settle time after en; no div edges before it
+jitter      s rms     optional, per reference cycle, default 3 ps
+corner      —         optional, corner name
+synthetic   —         optional, true for a fit that no simulation made
+=========== ========= ===================================================================================
+
+``tests/cases/logic_fit_tt.json``, ``logic_fit_ss.json`` and ``logic_fit_ff.json`` are synthetic: no
+ring sweep of the loop bench was on disk when they were written. They hold one typical curve (band 0
+at 1.25 GHz at 0.3 V, falling linearly by 1.7 to 1.2 V; band 7 2.5 times slower) scaled 0.6 (ss),
+1.0 (tt) and 1.45 (ff), with I_cp 90 uA, C 2 pF, offset 20 ps, settle 1.5 us and jitter 3 ps. The
+model bench's fits replace them.
+
+Bench
+-----
+
+``python3 benches/logic.py`` builds the RTL with Icarus through cocotb's Python runner
+(``cocotb_tools.runner``), runs the cases of ``benches/logic/test_logic.py`` around the plant, then
+the reset test ``benches/logic/reset_tb.sv`` in Icarus alone. Builds go under ``$SIGNOFF_DIR/logic``,
+else ``build/logic``. It prints ``failures``, ``cases`` (the cocotb cases plus the reset test) and
+``unknown_outputs`` (output bits seen x or z at any checked edge from reset on), and exits 2 if the
+simulator, cocotb or a results file is missing or unreadable. ``lock_time_us(fit_file, n)`` in the
+same file runs the cold-start case with a fit and returns the time from reset to lock.
+
+Every cold start checks: lock within 20 us; the band kept by the search against the search rule on
+the plant's counts at vmid; the ring within 0.2 % of N·100 MHz in lock; the mean phase error of the
+last 32 cycles within a trim step; no protocol fault; no reference dropped with injection on; cp_en
+four cycles after the launch; the pump never at the compliance.
+
+========================== ===========================================================================
+Case                       Checks
+========================== ===========================================================================
+lock (9)                   N = 5, 6, 7 with the tt, ss and ff fits; lock held 300 cycles
+band_unreachable           ring ×0.3 at N = 5 and ×3 at N = 7: band_err, vctrl driven to a compliance end,
+                           injection, pump and lock never on, band_err held 500 cycles
+acquisition_neighbour      band 3 made narrow (630 to 660 MHz) at N = 6: search keeps 3, acquisition
+                           fails in it and locks in band 4
+start_phases               tt, N = 6, ring phase at align 0, 1/16 .. 15/16 of a div period: all lock clean
+div_at_reference           hold, div at 100 MHz at 16 phases: 64 in every window
+div_off_reference (3)      hold, div at 84, 116 and 300 MHz: within 1 of 53.76, 74.24, 192 a window, and
+                           the sum of six windows within 1
+lock_held_with_noise (2)   ss and ff at N = 7, 3 ps jitter, offset 20.625 ps (half a trim step from a
+                           code): lock, lost and slip clean for 10,000 cycles
+drift_loses_lock           tt, N = 7, offset drifting 3.75 ps/us after lock: trim reaches 31, lost set,
+                           restart at band search
+fast_drift_restarts        the same at 37.5 ps/us: slip set before trim reaches 31, restart
+frequency_step_loses_lock  tt, N = 7, ring 10 % fast from a cycle in lock: references dropped, lost
+                           set from the count (not slip), restart, relock at 700 MHz
+n_change_restarts          tt, lock at N = 6, N written to 7: band search within 10 cycles, lock at
+                           700 MHz, restart count up by one
+reset test                 Icarus: 4,000 cycles with register traffic and a second reset; any x or z on
+                           an output bit from the first checked edge in reset on counts
+========================== ===========================================================================
+
+Results
+-------
+
+``python3 benches/logic.py`` on 2026-12-22, RTL logic around the plant model with the synthetic fits:
+failures = 0, cases = 23, unknown_outputs = 0, about 22 CPU-seconds.
+
+====== ======= ==== ===== ======= ============
+Fit    N       Band Trim  vctrl   Lock time
+====== ======= ==== ===== ======= ============
+tt     5       5    22    0.675 V 11.64 us
+tt     6       3    22    0.763 V 10.90 us
+tt     7       2    22    0.738 V 10.90 us
+ss     5       1    22    0.717 V 10.90 us
+ss     6       0    22    0.738 V 10.16 us
+ss     7       0    22    0.446 V 11.78 us
+ff     5       7    22    0.979 V 11.80 us
+ff     6       6    22    0.832 V 11.68 us
+ff     7       5    22    0.738 V 10.90 us
+====== ======= ==== ===== ======= ============
+
+Band and trim are read 300 cycles after lock (trim dithers between 21 and 22 without noise).
+The neighbour case locks in 16.48 us, over the 16.1 us budget and under the 20 us limit. With noise
+the trim moved 3 times (ss) and 2 times (ff) in 10,000 cycles. The slow drift lost lock 1026 cycles
+after it began, with trim at 31; the fast one slipped after 130 cycles with trim at 24. The
+frequency step lost lock from the count 127 cycles after the step, and the loop relocked in band
+3 in 9.69 us. After the change of N the loop locked at N = 7 in 8.95 us.
+
+``tests/faults/band_sign.patch`` sets the band bits from the wrong sign; with it the bench gives
+failures = 17 of 23 cases: every case that needs a lock fails (band_err or a band the search rule
+would not keep); the four div counts, band_unreachable and the reset test pass.

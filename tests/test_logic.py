@@ -1,0 +1,83 @@
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+JUNIT = """<testsuites><testsuite name="all">
+<testcase name="lock/corner=tt/n=5" classname="test_logic"/>
+<testcase name="band_unreachable" classname="test_logic"><failure message="no"/></testcase>
+<testcase name="div_at_reference" classname="test_logic"><error message="crash"/></testcase>
+</testsuite></testsuites>
+"""
+
+
+def test_results_counts_failures_and_errors(tmp_path):
+    xml = tmp_path / "results.xml"
+    xml.write_text(JUNIT)
+    assert logic.results(xml) == (3, 2, ["band_unreachable", "div_at_reference"])
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "no results file"),
+        ("<testsuites><testsuite", "garbled"),
+        ("<testsuites><testsuite/></testsuites>", "no cases"),
+        ('<testsuites><testsuite><testcase name="a"><skipped/></testcase></testsuite></testsuites>', "skipped"),
+    ],
+)
+def test_results_missing_or_garbled_fail(tmp_path, text, message):
+    xml = tmp_path / "results.xml"
+    if text is not None:
+        xml.write_text(text)
+    with pytest.raises(logic.BenchError, match=message):
+        logic.results(xml)
+
+
+def test_parse_reset_known_answer():
+    assert logic.parse_reset("unknown_samples = 9\nunknown_outputs = 3\nreset_tb.sv:65: $finish called\n") == 3
+    assert logic.parse_reset("unknown_outputs = 0\n$finish called\n") == 0
+
+
+@pytest.mark.parametrize(
+    "text, code",
+    [("", 0), ("unknown_outputs = x\n$finish", 0), ("unknown_outputs = 1\nunknown_outputs = 0\n$finish", 0),
+     ("unknown_outputs = 0\n$finish", 1)],
+)
+def test_parse_reset_garbled_fails(text, code):
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(text, code)
+
+
+def test_lock_time_rejects_bad_inputs(tmp_path):
+    with pytest.raises(logic.BenchError, match="no fit file"):
+        logic.lock_time_us(tmp_path / "missing.json", 7)
+    with pytest.raises(logic.BenchError, match="N is 5, 6 or 7"):
+        logic.lock_time_us(ROOT / "tests" / "cases" / "logic_fit_tt.json", 8)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_lock_time_known_fit(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = logic.lock_time_us(ROOT / "tests" / "cases" / "logic_fit_tt.json", 7)
+    # 200 start cycles, five band windows and three acquisition windows come first
+    assert 8.0 < t < 16.1
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_lock_time_fails_without_lock(tmp_path, monkeypatch):
+    data = json.loads((ROOT / "tests" / "cases" / "logic_fit_tt.json").read_text())
+    for band in data["bands"]:
+        band["frequency"] = [f * 0.3 for f in band["frequency"]]
+    slow = tmp_path / "slow.json"
+    slow.write_text(json.dumps(data))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(logic.BenchError, match="no lock"):
+        logic.lock_time_us(slow, 5)
