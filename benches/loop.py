@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from milregmdll import measure, model, spice  # noqa: E402
+from milregmdll import measure, model, noise, spice  # noqa: E402
 
 logic_spec = importlib.util.spec_from_file_location("logic", Path(__file__).resolve().parent / "logic.py")
 logic = importlib.util.module_from_spec(logic_spec)
@@ -464,7 +464,7 @@ def model_figures(blocks, fit_path):
     return figures
 
 
-def write_fit(blocks, path):
+def write_fit(blocks, path, **measured):
     """The corner's fitted model in the logic bench's fit format, for the lock-time run and the record."""
     fit = {
         "corner": blocks.corner.name,
@@ -475,7 +475,30 @@ def write_fit(blocks, path):
         "offset": float(blocks.offset),
         "settle": float(blocks.regulator_settle),
     }
+    fit.update(measured)
     path.write_text(json.dumps(fit, indent=1) + "\n")
+
+
+def noise_figures(corner, blocks):
+    """Random jitter (an estimate from .noise and the impulse sensitivity through the model) and the rail sensitivity."""
+    folder = corner.folder / "noise"
+    hertz = blocks.n * F_REF
+    ring = noise.isf(folder, band=blocks.band, vctrl=blocks.v_lock, hertz=hertz)
+    sources = noise.noise_sources(folder, ring, band=blocks.band, vctrl=blocks.v_lock, trim=blocks.trim)
+    estimate = noise.jitter_estimate(blocks.params(blocks.n, blocks.band), blocks.v_lock, ring, sources)
+    supply = noise.supply_sensitivity(folder, band=blocks.band, vctrl=blocks.v_lock, hertz=hertz)
+    figures = {
+        "rj_rms_ps": estimate["rms_ps"],
+        "rj_ring_white_ps": estimate["ring_white_ps"],
+        "rj_ring_flicker_ps": estimate["ring_flicker_ps"],
+        "rj_pump_ps": estimate["pump_ps"],
+        "rj_accumulated_ps": estimate["accumulated_ps"],
+        "isf_rms": estimate["gamma_rms"],
+        "vreg_sensitivity_per_v": supply["per_volt"],
+        "vreg_sensitivity_mhz_per_v": supply["hertz_per_volt"] / 1e6,
+    }
+    measured = {"jitter": estimate["accumulated_ps"] * 1e-12, "vreg_per_volt": supply["per_volt"]}
+    return figures, measured
 
 
 def report(figures):
@@ -496,7 +519,6 @@ def main(bench, n):
 def measure_corner(bench, corner, n):
     blocks = Characterisation(corner, n)
     fit_path = corner.folder / "fit.json"
-    write_fit(blocks, fit_path)
     figures = {
         "band": blocks.band,
         "vctrl_lock_v": blocks.v_lock,
@@ -509,8 +531,12 @@ def measure_corner(bench, corner, n):
         "regulator_settle_us": blocks.regulator_settle * 1e6,
     }
     if bench == "model":
+        jitter, measured = noise_figures(corner, blocks)
+        write_fit(blocks, fit_path, **measured)
+        figures.update(jitter)
         figures.update(model_figures(blocks, fit_path))
     else:
+        write_fit(blocks, fit_path)
         raw, params, g, compared = closed_loop(corner, blocks)
         figures.update(loop_gain=g, cycles=compared)
         figures.update(loop_figures(corner, raw, params, blocks.v_lock))
