@@ -1,4 +1,4 @@
-bbsampler time offset and metastability
+bbsampler time offset and metastability on ring-node edges
 .param delta=0
 
 * regulated rail
@@ -6,21 +6,16 @@ vsupply supply 0 {vring}
 rsupply supply vreg 0.5
 creg vreg 0 20p
 
-* reference and feedback taps through equal tap buffers
-vclkp clk_pos 0 pulse(0 {vring} 0.5n 50p 50p 1.5n 2.5n)
-vclkn clk_neg 0 pulse({vring} 0 0.5n 50p 50p 1.5n 2.5n)
-rclkp clk_pos clk_inp 100
-rclkn clk_neg clk_inn 100
-xtapclk clk_inp clk_inn clk vreg 0 tapbuf
-vdp d_pos 0 pulse(0 {vring} {3n+delta} 50p 50p 0.6n 10n)
-vdn d_neg 0 pulse({vring} 0 {3n+delta} 50p 50p 0.6n 10n)
-rdp d_pos d_inp 100
-rdn d_neg d_inn 100
-xtapd d_inp d_inn d vreg 0 tapbuf
+* reference and feedback nodes at a ring node's edge rate (20 to 80 percent in about 230 ps
+* rising and 135 ps falling at typical) through a cell's output resistance
+vclk clk_source 0 pulse(0 {vring} 0.5n 340p 200p 1.3n 2.5n)
+rclk clk_source clk 1k
+vd d_source 0 pulse(0 {vring} {3n+delta} 340p 200p 0.6n 10n)
+rd d_source d 1k
 
-* the detector inputs on the same taps
-cpfdclk clk 0 6f
-cpfdd d 0 6f
+* both nodes also carry two tap buffer inputs, the mux and the wire
+cclk clk 0 20f
+cd d 0 20f
 
 xdut clk d early vreg 0 bbsampler
 

@@ -11,9 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from milregmdll import measure, model, noise, spice  # noqa: E402
 
-logic_spec = importlib.util.spec_from_file_location("logic", Path(__file__).resolve().parent / "logic.py")
-logic = importlib.util.module_from_spec(logic_spec)
-logic_spec.loader.exec_module(logic)
+logic_spec = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parent / "logic.py")
+logic_bench = importlib.util.module_from_spec(logic_spec)
+logic_spec.loader.exec_module(logic_bench)
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 100e6
@@ -173,8 +173,9 @@ def trim_deck(corner, v_lock, code, skew=0.0):
     return "\n".join(lines) + "\n"
 
 
-def pump_dc_deck(corner, v_lock, direction):
-    up, dn = (1, 0) if direction == "up" else (0, 1)
+def pump_dc_deck(corner, v_lock, direction, acquisition=False):
+    on = (int(direction == "up"), int(direction == "dn"))
+    (up, dn), (acq_up, acq_dn) = ((0, 0), on) if acquisition else (on, (0, 0))
     lines = [
         f"pump {direction} current",
         spice.preamble(),
@@ -186,7 +187,7 @@ def pump_dc_deck(corner, v_lock, direction):
         "vibias ibias_ldo vdd18 0",
         f"vhold vctrl 0 {v_lock:.4f}",
     ]
-    levels = dict(bits("t", 5, 16), en=1, acq_up=0, acq_dn=0)
+    levels = dict(bits("t", 5, 16), en=1, acq_up=acq_up, acq_dn=acq_dn)
     for name, level in levels.items():
         lines.append(logic(name, level * corner.vdd))
     lines += [".save i(vhold)", ".tran 0.1n 20n", ".end"]
@@ -261,14 +262,21 @@ class Characterisation:
 
         self.band = choose_band(self.rings, n)
         self.v_lock = model.lock_point(self.params(n, self.band, I_CP_PLAN))
-        up, dn = spice.run_many([
+        up, dn, acq_up, acq_dn = spice.run_many([
             (pump_dc_deck(corner, self.v_lock, "up"), folder, "pump_up"),
             (pump_dc_deck(corner, self.v_lock, "dn"), folder, "pump_dn"),
+            (pump_dc_deck(corner, self.v_lock, "up", acquisition=True), folder, "acquire_up"),
+            (pump_dc_deck(corner, self.v_lock, "dn", acquisition=True), folder, "acquire_dn"),
         ], workers=2)
         self.i_up = steady(spice.read_raw(up), "i(vhold)")
         self.i_dn = -steady(spice.read_raw(dn), "i(vhold)")
         if not (self.i_up > 0 and self.i_dn > 0):
             raise ValueError(f"pump currents have the wrong sign, up {self.i_up:g} A, dn {self.i_dn:g} A")
+        # acquisition moves vctrl up with acq_up; the pump's own up discharges it (negative ring gain)
+        self.i_acq_up = steady(spice.read_raw(acq_up), "i(vhold)")
+        self.i_acq_dn = -steady(spice.read_raw(acq_dn), "i(vhold)")
+        if not (self.i_acq_up > 0 and self.i_acq_dn > 0):
+            raise ValueError(f"acquisition currents have the wrong sign, up {self.i_acq_up:g} A, dn {self.i_acq_dn:g} A")
 
         def charge(code):
             return trim_charge(spice.read_raw(spice.run(trim_deck(corner, self.v_lock, code), folder, f"trim{code}")))
@@ -385,11 +393,21 @@ def lock_points(blocks):
     return found
 
 
+def start_point(ring, n):
+    """vctrl that puts the first compared edge START_ERROR off, early where the band reaches it, else late."""
+    for error in (START_ERROR, -START_ERROR):
+        try:
+            return ring.volts_at(n / (T_REF + error))
+        except ValueError:
+            continue
+    raise ValueError(f"the band reaches neither start error of {abs(START_ERROR) * 1e12:.0f} ps at N = {n}")
+
+
 def closed_loop(corner, blocks):
     n = blocks.n
     params = blocks.params(n, blocks.band)
     ring = params.ring
-    v_start = ring.volts_at(n / (T_REF + START_ERROR))
+    v_start = start_point(ring, n)
     g = model.gain(params, blocks.v_lock)
     settle = model.cycles_to_settle(g, START_ERROR, SETTLED_ERROR)
     compared = settle + HOLD_CYCLES
@@ -457,7 +475,7 @@ def model_figures(blocks, fit_path):
         raise ValueError("no lock point at any N")
     bandwidths = [model.bandwidth_3db_hz(model.gain(blocks.params(n, band), v), F_REF) for n, band, v in points]
     # cold start of the logic around the fitted model, worst over N
-    lock_times = {n: logic.lock_time_us(fit_path, n) for n in NSEL}
+    lock_times = {n: logic_bench.lock_time_us(fit_path, n) for n in NSEL}
     figures = {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6,
                "lock_points": len(points), "lock_time_us": max(lock_times.values())}
     figures.update({f"lock_time_n{n}_us": value for n, value in lock_times.items()})
@@ -474,6 +492,7 @@ def write_fit(blocks, path, **measured):
         "c": float(blocks.c),
         "offset": float(blocks.offset),
         "settle": float(blocks.regulator_settle),
+        "i_acq": float(min(blocks.i_acq_up, blocks.i_acq_dn)),
     }
     fit.update(measured)
     path.write_text(json.dumps(fit, indent=1) + "\n")
@@ -528,6 +547,8 @@ def measure_corner(bench, corner, n):
         "filter_pf": blocks.c * 1e12,
         "div_count_error": max(blocks.div_error.values()),
         "static_offset_ps": blocks.offset * 1e12,
+        "i_acq_up_ua": blocks.i_acq_up * 1e6,
+        "i_acq_dn_ua": blocks.i_acq_dn * 1e6,
         "regulator_settle_us": blocks.regulator_settle * 1e6,
     }
     if bench == "model":
@@ -548,5 +569,5 @@ if __name__ == "__main__":
         raise SystemExit("usage: loop.py model|loop [5|6|7]")
     try:
         main(sys.argv[1], int(sys.argv[2]) if len(sys.argv) == 3 else N_LOOP)
-    except (spice.SpiceError, logic.BenchError, ValueError) as error:
+    except (spice.SpiceError, logic_bench.BenchError, ValueError) as error:
         raise SystemExit(f"loop: {error}")

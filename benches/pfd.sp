@@ -21,10 +21,6 @@ rfbp fb_pos fb_inp 100
 rfbn fb_neg fb_inn 100
 xtapfb fb_inp fb_inn fb vreg 0 tapbuf
 
-* sampler inputs on the same taps
-csampleref ref 0 3f
-csamplefb fb 0 3f
-
 * counter window, opens 400 ps or more before either edge
 ven en_source 0 pulse(0 {enable} {tref-700p} 50p 50p 1.7n 10n)
 ren en_source en 200

@@ -9,7 +9,20 @@ creg vreg 0 20p
 vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rref ref_source ref_in 50
 
-xdut ref_in refp refn vreg 0 refbuf
+* control voltage and band 3, near the 700 mhz lock point at typical
+vcontrol control_source 0 0.675
+rcontrol control_source vctrl 1k
+cfilter vctrl 0 2p
+vlogic logic 0 {vdd}
+rband0 logic b0 100
+rband1 logic b1 100
+rband2 0 b2 100
+
+xdut ref_in refp refn srefp srefn vctrl b0 b1 b2 vreg 0 refbuf
+
+* stage one's secondary pair behind the mux pass gates
+cmuxsp srefp 0 10f
+cmuxsn srefn 0 10f
 
 * mux pass gates and dcell inputs, then one tap buffer input each
 cmuxp refp 0 15f
@@ -34,6 +47,10 @@ xtapbn tapn refn 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1
 .meas tran delay_fall_ps param='(cross_fall - in_fall) * 1e12'
 .meas tran skew_rise_ps param='(refp_rise - refn_fall) * 1e12'
 .meas tran skew_fall_ps param='(refp_fall - refn_rise) * 1e12'
+.meas tran early_rise when v(srefp)=v(srefn) rise=2
+.meas tran early_fall when v(srefp)=v(srefn) fall=2
+.meas tran lead_rise_ps param='(cross_rise - early_rise) * 1e12'
+.meas tran lead_fall_ps param='(cross_fall - early_fall) * 1e12'
 .meas tran cross_rise_v find v(refp) when v(refp)=v(refn) rise=2
 .meas tran cross_fall_v find v(refp) when v(refp)=v(refn) fall=2
 .meas tran refp_rise_time trig v(refp) val={0.1*vring} rise=2 targ v(refp) val={0.9*vring} rise=2

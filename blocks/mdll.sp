@@ -1,16 +1,18 @@
 .subckt mdll ref_in clk_out early div b0 b1 b2 t0 t1 t2 t3 t4 nsel0 nsel1 align inj_en cp_en preset
 + acq_up acq_dn en vctrl ibias_ldo vreg vdd18 vss
 * reference path
-xref ref_in refp refn srefp srefn vreg vss refbuf
+xref ref_in refp refn srefp srefn vctrl b0 b1 b2 vreg vss refbuf
 xtapref refp refn reftap vreg vss tapbuf
 
 * delay line
 xring refp refn srefp srefn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stage1 fbp fbn vreg vss ring
 xcount ph2 ph5 ph1 stage1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
 
-* detector and sampler, both on the mux feedback tap
+* detector on the taps; sampler where the mux sees the edges (refp and out4_n), ahead of the
+* tap buffers, so the trim search nulls their skew; its dummy keeps refn loaded as refp
 xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd
-xsample reftap ph0 early vreg vss bbsampler
+xsample refp fbp early vreg vss bbsampler
+xsamplerefn refn vss early_refn vreg vss bbsampler
 
 * ring gain is negative: reference first (pfd up) discharges vctrl to speed the ring
 xpump dn dnb up upb cp_en t0 t1 t2 t3 t4 acq_up acq_dn ibias_cp vctrl vdd18 vss cpump

@@ -31,7 +31,11 @@ xmndn13 ndn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmndn14 ndn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dn unit
 xmndn15 ndn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dn unit
 
-* up source, 24 fixed units of 2.25 ua plus trim
+* up source, 28.5 fixed units of 2.25 ua plus the trim in half units (1.125 ua, 1.25 percent),
+* all mirrors of vbp, so the trim stays a fixed share of the pump current. The detector and
+* pump favour up by about 3.5 units (30 ps of lock skew in the offset bench at every corner),
+* so code 16 gives 82 ua against dn's 90 ua and the trim keeps its reach on both sides; a half
+* unit moves the lock by about 4 ps
 xmpupfix0 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmpupfix1 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmpupfix2 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
@@ -56,45 +60,50 @@ xmpupfix20 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 xmpupfix21 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmpupfix22 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmpupfix23 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim0u0 pup gtrim0 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmpupfix24 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmpupfix25 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmpupfix26 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmpupfix27 pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmpupfixhalf pup vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, centres the trim
+xmptrim0u0 pup gtrim0 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
 xmntrimpass0 gtrim0 t0 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmptrimoff0 gtrim0 t0 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pull-up
-xmptrim1u0 pup gtrim1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim1u1 pup gtrim1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmptrim1u0 pup gtrim1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim1u1 pup gtrim1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
 xmntrimpass1 gtrim1 t1 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmptrimoff1 gtrim1 t1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pull-up
-xmptrim2u0 pup gtrim2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim2u1 pup gtrim2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim2u2 pup gtrim2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim2u3 pup gtrim2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmptrim2u0 pup gtrim2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim2u1 pup gtrim2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim2u2 pup gtrim2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim2u3 pup gtrim2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
 xmntrimpass2 gtrim2 t2 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmptrimoff2 gtrim2 t2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pull-up
-xmptrim3u0 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim3u1 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim3u2 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim3u3 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim3u4 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim3u5 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim3u6 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim3u7 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmptrim3u0 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim3u1 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim3u2 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim3u3 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim3u4 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim3u5 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim3u6 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim3u7 pup gtrim3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
 xmntrimpass3 gtrim3 t3 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmptrimoff3 gtrim3 t3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pull-up
-xmptrim4u0 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u1 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u2 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u3 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u4 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u5 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u6 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u7 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u8 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u9 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u10 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u11 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u12 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u13 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u14 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmptrim4u15 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmptrim4u0 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u1 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u2 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u3 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u4 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u5 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u6 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u7 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u8 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u9 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u10 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u11 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u12 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u13 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u14 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
+xmptrim4u15 pup gtrim4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim half unit
 xmntrimpass4 gtrim4 t4 vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmptrimoff4 gtrim4 t4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pull-up
 
@@ -105,7 +114,7 @@ xmpswdum dummy upselb pup pup sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=
 xmnswout vctrl dnsel ndn vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ dn from vctrl
 xmnswdum dummy dnselb ndn vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ dn from dummy
 
-* replica of the pump at code 16, one eighth scale
+* replica of a balanced pump (40 up units), one eighth scale
 xmprepsrc0 prep vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmprepsrc1 prep vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmprepsrc2 prep vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
@@ -190,11 +199,11 @@ xmnidn dnsel dngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xmntgdn dnselb vdd18 dngate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay match
 xmptgdn dnselb vss dngate vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay match
 
-* acquisition current, i_cp / 32 each way
-xmpacq vctrl gacqup vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ i_cp / 32
+* acquisition current, 3 i_cp / 32 each way, about 14 mv a cycle on the loop capacitor
+xmpacq vctrl gacqup vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=8.1 l=1 ad=2.349 as=2.349 pd=17.58 ps=17.58 $ 3 i_cp / 32
 xmnacqpassup gacqup acq_up vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmpacqoff gacqup acq_up vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pull-up
-xmnacq vctrl gacqdn vss vss sky130_fd_pr__nfet_01v8 w=2.05 l=1 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 $ i_cp / 32
+xmnacq vctrl gacqdn vss vss sky130_fd_pr__nfet_01v8 w=6.15 l=1 ad=1.7835 as=1.7835 pd=13.58 ps=13.58 $ 3 i_cp / 32
 xmnacqpassdn gacqdn acq_dn vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmpiacq acqdnb acq_dn vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
 xmniacq acqdnb acq_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size

@@ -8,7 +8,8 @@ xmnskip6a skip6 nsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xmnskip6b skip6 nsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high when n is 5
 xmpskip7 skip7 nsel1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ high when n is below 7
 xmnskip7 skip7 nsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high when n is below 7
-* one-hot shift, held at bit0 under align
+* one-hot shift, held at bit0 under align: align sets the d inputs for the next clk edge and forces
+* the register outputs too, so the aligned state holds even when the ring has not moved under align
 xmnany0a any0_s0 bit0b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bits 0 to 2 set
 xmnany0b any0_s1 bit1b any0_s0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bits 0 to 2 set
 xmnany0c any0 bit2b any0_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bits 0 to 2 set
@@ -62,6 +63,7 @@ xmnbit03 bit0_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xmpbit04 bit0b bit0_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnbit04 bit0b clk bit0_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnbit05 bit0_n bit0_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
+xmnbit06 bit0b align vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit0 set under align, with no clk edge needed
 * count bit 1, active low
 xmpbit11 bit1_p d1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
 xmpbit12 bit1_x clk bit1_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
@@ -72,6 +74,7 @@ xmnbit13 bit1_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xmpbit14 bit1b bit1_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnbit14 bit1b clk bit1_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnbit15 bit1_n bit1_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
+xmpbit16 bit1b alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 clear under align, with no clk edge needed
 * count bit 2, active low
 xmpbit21 bit2_p d2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
 xmpbit22 bit2_x clk bit2_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
@@ -82,6 +85,7 @@ xmnbit23 bit2_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xmpbit24 bit2b bit2_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnbit24 bit2b clk bit2_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnbit25 bit2_n bit2_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
+xmpbit26 bit2b alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 clear under align, with no clk edge needed
 * count bit 3, active low
 xmpbit31 bit3_p d3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
 xmpbit32 bit3_x clk bit3_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
@@ -92,6 +96,7 @@ xmnbit33 bit3_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xmpbit34 bit3b bit3_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnbit34 bit3b clk bit3_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnbit35 bit3_n bit3_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
+xmpbit36 bit3b alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 clear under align, with no clk edge needed
 * count bit 4, active low
 xmpbit41 bit4_p d4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
 xmpbit42 bit4_x clk bit4_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
@@ -102,6 +107,7 @@ xmnbit43 bit4_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xmpbit44 bit4b bit4_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnbit44 bit4b clk bit4_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnbit45 bit4_n bit4_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
+xmpbit46 bit4b alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 clear under align, with no clk edge needed
 * count bit 5, active low
 xmpbit51 bit5_p d5 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
 xmpbit52 bit5_x clk bit5_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
@@ -112,6 +118,7 @@ xmnbit53 bit5_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xmpbit54 bit5b bit5_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnbit54 bit5b clk bit5_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnbit55 bit5_n bit5_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
+xmpbit56 bit5b alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 clear under align, with no clk edge needed
 * counted window, a one-cycle pulse, so its dynamic output never holds high
 xmpwakea wake_s0 any0 vreg vreg sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next state is bit0
 xmpwakeb wake_s1 any1 wake_s0 vreg sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next state is bit0
@@ -131,31 +138,43 @@ xmnwindow3 window_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 
 xmpwindow4 window window_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnwindow4 window clk window_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnwindow5 window_n window_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
-* align register: holds sel after align falls, until the first clk edge of the launched ring
-* hold register, high only under align and one cycle after
-xmphold1 hold_p alignb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
-xmphold2 hold_x clk hold_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
-xmnhold1 hold_x alignb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch data pull-down
-xmphold3 hold_y clk vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge
-xmnhold2 hold_y hold_x hold_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ evaluate, fast y discharge
-xmnhold3 hold_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ evaluate clock foot
-xmphold4 hold hold_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
-xmnhold4 hold clk hold_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
-xmnhold5 hold_n hold_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
-xmpkeepba keepb_s0 align vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sel forced while low
-xmpkeepbb keepb hold keepb_s0 vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sel forced while low
-xmnkeepba keepb align vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sel forced while low
-xmnkeepbb keepb hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sel forced while low
-* sel = bit0 and early and not late, or keep; bit0 moves only while the early tap is low
-* and the late tap high, so a stray edge of it never reaches sel
+xmnwindow6 window align vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no window under align, with no clk edge needed
+* first-cycle register, high under align and until the first clk edge of the launched ring: it masks
+* the counted window in the launch cycle, whose early and late taps still show the stopped ring
+xmpfirst1 first_p alignb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
+xmpfirst2 first_x clk first_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
+xmnfirst1 first_x alignb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch data pull-down
+xmpfirst3 first_y clk vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge
+xmnfirst2 first_y first_x first_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ evaluate, fast y discharge
+xmnfirst3 first_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ evaluate clock foot
+xmpfirst4 first first_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
+xmnfirst4 first clk first_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
+xmnfirst5 first_n first_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
+xmpfirst6 first alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ set under align, with no clk edge needed
+* launch latch: hold = align or not (start or keepb), keepb = not hold. align sets it (sel open);
+* after align falls it holds until the first rise of stage one (start, a raw ring node), which
+* resets it and releases sel two gates later, long before the ring's first feedback edge at T/2
+xmpholda hold alignb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set under align
+xmpholdb hold_s0 keepb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the set state, keepb at the rail side
+xmpholdc hold start hold_s0 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the set state until stage one rises
+xmnholda hold_t alignb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ no reset under align
+xmnholdb hold start hold_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset by stage one, small ring load
+xmnholdc hold keepb hold_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the reset state
+xmpkeepb keepb hold vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast release
+xmnkeepb keepb hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sel forced while low
+* sel = enable and early and not late, or keep (align or the launch latch), where enable is bit0
+* with injection on outside the launch cycle; bit0 and first move only while the early tap is low
+* and the late tap high, so a stray edge of them never reaches sel
 * injection enable, moved by the logic only while align holds sel, so sel never glitches
 xmpinjb inj_enb inj_en vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inj_en inverse
 xmninjb inj_enb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inj_en inverse
-* enable, counted state with injection on
+* enable, counted state with injection on, outside the launch cycle
 xmpenablea enable_s bit0b vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up, twice the inverter
-xmpenableb enable inj_enb enable_s vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up, twice the inverter
+xmpenableb enable_t inj_enb enable_s vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up, twice the inverter
+xmpenablec enable first enable_t vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up, masked in the launch cycle
 xmnenablea enable bit0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit0 clear
 xmnenableb enable inj_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection off
+xmnenablec enable first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ launch cycle
 xmnearlya early_s0 enable vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, first stage
 xmnearlyb earlyb early_tap early_s0 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, first stage
 xmpearlya earlyb enable vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ opening edge, first stage
@@ -166,7 +185,8 @@ xmpselb sel earlyb sel_s vreg sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.
 xmpselc sel keepb vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds sel under align
 xmnsela sel late_tap sel_t vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closing edge
 xmnselb sel earlyb sel_t vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closes outside the window
-xmnselc sel_t keepb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keep foot
+xmnseld sel first sel_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases sel in the launch cycle
+xmnselc sel_t keepb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keep foot
 * outputs
 xmpfbwinb fbwinb window vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fbwin first stage
 xmpfbwinc fbwinb inj_en vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ no detector without injection

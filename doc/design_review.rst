@@ -4,10 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Each finding below was worked through with the plan's own numbers and the plan was changed.
 A second reading of the fixed plan added findings R1 to R5. The last column names the bench or run
-that covers each case, or says that it is still pending and in which step it will be covered.
-Pending entries also stand in ``signoff/pending``. Figures are from the schematic in the
-clean-clone CI run of commit a100c3c, except the sel delay at ss (about 600 ps), which comes from
-the counter and ring benches run while designing (schematic).
+that covers each case, or says that it is still pending. Pending entries also stand in
+``signoff/pending``. Figures in the findings are from the schematic runs that showed them.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +24,17 @@ the counter and ring benches run while designing (schematic).
      - Each band bit is set from the sign of the count error, the final code and its neighbour
        are measured and the nearer is kept. band_err only when acquisition runs out of range in
        the chosen band and its neighbour.
-     - Pending: logic bench cases with the ss fit at N = 7 and the ff fit at N = 5, and
-       ``model.lock_time_us`` at every corner (logic and model step).
+     - ``logic`` bench: lock at N = 5, 6 and 7 with each corner's fit, the ss fit at N = 7
+       locking in band 0 and the ff fit at N = 5 in band 7, and a band search that cannot succeed
+       and raises band_err; ``model.lock_time_us`` at every corner.
    * - 2
      - div counted on the reference clock aliases: in lock every sample is equal, and 84 and
        116 MHz look alike. A binary count read across clock domains can return any value.
      - serious
      - Gray-coded counter clocked by div, two-flop synchronisers into the reference domain, and
        div timed as a second clock (2.8 ns) in the flow.
-     - Pending: logic bench at f_ref with swept phase, at 84 and 116 MHz and at 3 f_ref; flow
-       timing of both clocks (logic step).
+     - ``logic`` bench: div at f_ref at 16 phases, at 84 and 116 MHz and at 3 f_ref. Pending:
+       flow timing of both clocks.
    * - 3
      - Injection enabled at a random counter phase with the pump on puts the reference edge
        outside sel (up to 5 ns of detector error), and without injection the ring and the single
@@ -47,16 +46,15 @@ the counter and ring benches run while designing (schematic).
      - ``selmargin`` bench at every corner: no feedback edge while align holds the ring
        (``align_stop``), and the ring restarts on the reference edge. ``loop`` bench: every
        closed-loop run starts this way. Still open: sel stays open about 940 ps after the
-       launching edge, so the first windows after align miss the reference (``sel_open``).
-       Pending: injection enabled at 16 start phases in the model and logic bench.
+       launching edge (fixed by L1). ``logic`` bench: injection enabled at 16 start phases.
    * - 4
      - Loss of lock on 16 equal sampler votes trips every few microseconds on trim residual and
        jitter alone.
      - serious
      - Loss of lock only on a count error above 2 in two successive windows or a one-sided window
        with trim at an end. In lock, 28 of 32 equal votes move trim one code.
-     - Pending: logic bench with the noisy model holding lock for 10,000 cycles at ss and ff, and
-       a drift case that must flag (logic step).
+     - ``logic`` bench: the noisy model with a half-step residual holds lock for 10,000 cycles
+       at the ss and ff fits, and a slow drift flags loss of lock.
    * - 5
      - A full-period sel opened from the feedback tap could open while fb is high and the
        reference low, so injection became a race.
@@ -74,7 +72,8 @@ the counter and ring benches run while designing (schematic).
        input passes an identical tapbuf. fbwin only enables.
      - ``loop`` bench: the detector, the sampler and the measured error use exactly these taps at
        every corner, and the trim code that nulls the detector and pump charge is found through
-       the same tapbufs. Pending: ``offset`` bench with refbuf, both tapbufs and mismatch.
+       the same tapbufs. ``offset`` bench with refbuf, both tapbufs, detector, pump and sampler
+       under mismatch (see L3).
    * - 7
      - A switched load scales one tuning curve, so the gain spread is the bank ratio times the
        in-band spread: 4.5 at typical and 4.8 at ss.
@@ -102,8 +101,8 @@ the counter and ring benches run while designing (schematic).
      - Bypass the filter resistor during start-up and open the bypass before the band search.
      - The regulator bypasses its reference filter resistor for about 1.4 us after en, and the
        ``ldo`` bench reads vreg within 2.1 mV at typical, 1.2 mV at ss and 1.4 mV at ff of its
-       final value 2 us after en (schematic, CI run of commit a100c3c). Pending: regulator start at
-       every corner in the lock-time model (model step).
+       final value 2 us after en (schematic, CI run of commit a100c3c). The model bench measures
+       the regulator's start at every corner and the lock-time run starts from it.
    * - R2
      - inj_en reached no analog block, so the counter opened sel during band search and
        acquisition, and the injected ring counted exactly N per reference for a wrong band.
@@ -117,19 +116,87 @@ the counter and ring benches run while designing (schematic).
      - serious
      - Clear lock and restart at band search whenever N changes, and after successive one-sided
        windows.
-     - Pending: logic bench case (logic step).
+     - ``logic`` bench: a change of N while locked restarts at band search and relocks.
    * - R4
      - 500 and 600 MHz were never run on transistors.
      - serious
      - Run the transistor loop at N = 5 and 6 too, at every corner, and report the worst figures
        over N.
-     - Pending: the closed-loop transistor run at N = 5 and 6.
+     - ``make loop-n`` runs the transistor loop at N = 5 and 6 at every corner outside CI
+       (``doc/loop_n5_n6.rst``); N = 7 runs in CI.
    * - R5
      - The power figure left out the control logic, 1.0 mW in the budget.
      - moderate
      - Add the routed logic's power to ``loop.power_mw``.
      - ``loop.power_mw`` adds the logic's 1.0 mW budget until the flow's power figure exists;
        pending: the routed logic's own figure (logic step).
+
+The first loop that locked on transistors (at tt and ff, not at ss) was reviewed again by reading
+its netlists and benches and by its ``selmargin``, ``outbuf`` and whole sign-off runs (schematic,
+CI run of commit e74015b). Findings L1 to L6 and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - No lock at ss_125C_1v71. After align, sel stayed open 1102 ps after the launching edge
+       (936 at tt, 812 at ff) while the ring's first feedback edge returns to the mux 714 ps
+       after it, so the ring restarted about 400 ps late and was never injected. The same late
+       release gave the -120 ps launch window and the 628 ps start error at tt and 111 % model
+       disagreement at ff. The sel delay was not the cause.
+     - serious
+     - A set-reset latch in tspc_counter, set by align and reset by the first rise of stage one
+       (the raw node out1_p), releases sel; no clocked tap is in that path. Each ring node carries
+       the same start-gate load.
+     - ``selmargin`` (a command bench that takes band and lock voltage from the corner's own
+       ring sweep) gives each margin against the reference edge and against the ring's own
+       feedback edge, and counts uninjected windows; ``loop`` at every corner.
+   * - L2
+     - The upper range would not survive extraction: 838 MHz at ss with 1 fF of wire a node,
+       380 to 670 MHz once drawn.
+     - serious
+     - Wire estimates from a floor plan (``doc/floorplan.rst``, 81 um a node at 0.2 fF/um),
+       delay cell and bank re-sized.
+     - ``tune`` at every corner. Still open: band 0 at 0.3 V reaches about 706 MHz at ss with
+       these loads, against the 800 MHz that extraction needs (pending).
+   * - L3
+     - The trim could not see the tap-buffer skew (about 14 ps sigma), which stayed as static
+       offset at the mux, 42 ps at 3 sigma against 15. The tap buffer's latch was stronger than
+       its input device.
+     - serious
+     - The sampler compares refp with the feedback node out4_n ahead of any tap buffer, so the
+       trim search nulls the tap skew with the pump's offset; the latch is a quarter of the input
+       drive.
+     - ``offset`` bench, 12 mismatch samples at every corner with the trim search in the deck.
+       Still open at ff (pending).
+   * - L4
+     - The cycle that the reference starts was about 58 ps longer than the others (period spread
+       38.6 ps at ff), because stage one lost its secondary lead under injection.
+     - serious
+     - refbuf ends in two replica ring stages, so the secondary pair takes a copy of the
+       reference one stage delay before the primary pair, with a ring node's edge; each mux
+       switches a copy of stage one's input load onto its feedback nodes while sel is high.
+     - ``inject`` bench at every corner (while designing); ``loop.period_spread_ps`` at every
+       corner.
+   * - L5
+     - Loop bandwidth up to 10.1 MHz at tt and 15.5 MHz at ff, from 110 to 131 uA of effective
+       pump current.
+     - serious
+     - Loop capacitor 6.2 pF; acquisition current 3 I_cp / 32. The model counts every lock point
+       that the band search can leave: the chosen band and both neighbours, at N = 5, 6 and 7.
+     - ``model.bw_min_mhz`` and ``model.bw_max_mhz`` at every corner; fault ``loop_cap_quarter``.
+   * - L6
+     - ``make lock`` on a fresh clone failed with "No module named 'scipy'".
+     - moderate
+     - Every make target depends on a ``venv`` target that builds the environment in
+       ``build/``; ``.ci/run`` calls ``make check``.
+     - ``make lock`` and ``make check`` on a clean clone with an empty HOME.
 
 Lesser findings were fixed in the plan without a run of their own: power restated at the vdd18
 pin, a CPU budget for each bench, at least 200 pF on vreg, the detector and sampler placed on vreg

@@ -1,12 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures of fixed entries are from
-schematic runs of the decks named in the entry (through ``signoff sim``, or the loop bench's own
-decks run by hand on the same corner files), made while the fault was open, at the typical corner
-unless the entry says otherwise. Figures of the open entries are from the clean-clone CI run of
-commit a100c3c (schematic), except the tap buffer and sel delays, which come from the ring,
-counter and selmargin benches run while designing (schematic).
+Each entry gives what failed, its cause and its fix. Every figure is from a schematic run of the
+bench named in the entry, through ``signoff sim`` at one corner while designing, at the typical
+corner unless the entry says otherwise. Entries marked open are not fixed yet and stand in
+``signoff/pending``.
 
 Counter window one ring cycle late after align
 ----------------------------------------------
@@ -64,30 +62,129 @@ run holds ten rings in about 1.6 GB, and the tune, loop and model benches of all
 side by side with four ngspice processes each. The tune bench now runs two bands at a time and
 the loop and model benches two decks at a time, about 16 GB at the peak.
 
-No lock at ss (open)
---------------------
+No lock at ss: the launch after align, not the sel delay
+--------------------------------------------------------
 
-At ss_125C_1v71 the closed loop does not lock. The tap buffers (about 430 ps) and the sel gate
-put sel about 600 ps behind the ring nodes, so with the early tap ph5 every window opens after the
-reference edge (``sel_open`` -495 ps) and the reference is never injected. The early tap cannot
-move to ph4, which a stopped ring holds low. A faster path from the ring nodes to sel, or faster
-tap buffers, is needed. The row stands in ``signoff/pending``.
+At ss_125C_1v71 the first closed loop never locked, and this was first put down to sel lagging
+the ring nodes by about 600 ps. The cause was the launch. After align fell, a hold register
+clocked by ph2 kept sel open until the first clk edge of the launched ring, 1102 ps after the
+launching edge at ss (936 at tt, 812 at ff), while the ring's first feedback edge returns to the
+mux half a ring period (714 ps) after it. Stage one was still held on the reference when that
+edge arrived, so the ring restarted about 400 ps late and was never injected. Measured against
+the ring's own feedback edge the ss window opened 142 ps before and closed 513 ps after it. The
+same release gave the -120 ps launch window and the 628 ps start error at tt. The hold register
+is now a set-reset latch, set by align and reset by the first rise of stage one (the raw node
+out1_p, port start of the counter), which releases sel two gates after stage one has taken the
+edge. The selmargin bench now gives every margin against the ring's own feedback edge too, and
+counts the windows in which the ring was not injected.
 
-First windows after align miss the reference (open)
----------------------------------------------------
+The injected cycle longer than the others
+-----------------------------------------
 
-The counter's hold register keeps sel open until the first clk edge of the launched ring, about
-940 ps after the launching edge at typical (``launch_sel_close_ps`` of the selmargin bench), longer than half a ring period. The ring's first cycle
-is stretched and the first window after align comes late (``sel_open`` -120 ps at typical). At
-typical and ff the loop still locks once the error has drifted into a window, but the first
-compared error is 628 and 266 ps instead of the 150 ps that the bench sets, and the run is no
-clean phase step for the model comparison. It stands in ``signoff/pending``.
+In lock the ring cycle that the reference starts was about 58 ps longer than the others, and the
+output period spread was 26.4 ps at tt and 38.6 ps at ff. Both input pairs of stage one took the
+same reference edge, so the stage lost the lead of its secondary pair, and the reference edge was
+steeper than a ring edge. refbuf now ends in two replica ring stages (a dcell with its bank load
+each, on the ring's vctrl and band bits): the first gives srefp/srefn for the secondary pair, the
+second delays it by about one ring stage to refp/refn for the primary pair. A single replica fed
+from the CMOS edge delayed it only 76 ps against a ring stage's 172 ps, because a dcell switches
+fast from a full-swing edge, and a second replica fed on its secondary pair from the CMOS edge
+gave 136 ps. Feeding srefp to both pairs of the second replica gave 144 to 167 ps at tt and ff,
+and the injected cycle came within 8 ps of the steady cycles at every corner (inject bench).
 
-The injected cycle differs from the free-running ones (open)
-------------------------------------------------------------
+The cycle before injection short
+--------------------------------
 
-In lock at typical the ph0 period that contains the injected edge is about 58 ps longer and the
-one before it about 20 ps shorter than the other five (1481 and 1403 against 1422 ps), and the
-output period spread is 26.4 ps at typical and 38.6 ps at ff against 30.
-During injection both input pairs of stage one take the reference at once, so the stage loses the
-lead of its secondary pair. The plan's budget for this mux asymmetry is 8 ps.
+With the injected cycle mended, the inject bench still gave a period spread of 37.1 ps at tt and
+39.1 ps at ss, because the ring cycle ended by the ring's own edge as sel opens was 21 to 31 ps
+short. When sel opens, mux1's feedback pass gates turn off, so out4 and out3 lose stage one's
+input-gate load (8 to 16 fF) and switch early, and the sel edge kicks them by 20 to 30 mV. Each
+mux input now switches a copy of that load onto the feedback node while sel is high, through pass
+gates of opposite phase whose kicks cancel, and the copies are held at the reference level while
+sel is low so that no charge is shared when sel opens. The spread fell to 15.0, 14.0 and 13.7 ps
+at tt, ss and ff (inject bench), at a cost of about 0.7 fF per ring node.
+
+Sampler behind the tap buffers
+------------------------------
+
+The detector and the sampler both compared reftap with ph0 through the same two tap buffers, so
+their skew (about 14 ps sigma in the detector bench's 12-sample run) was nulled by the trim search
+and left as static offset at the mux. The sampler now takes refp and the feedback node out4_n
+directly; its input pair compares the two node voltages while both edges rise. A first version
+with small inverters on the nodes gave 5.2 ps sigma (bbsampler bench, 12 samples), because ring
+edges are slow (230 ps from 20 to 80 %), and its tail first fired 190 ps after the reference
+mid-point, on the flat tops; a low-threshold clock inverter now fires it about 100 ps after. An
+idle sampler on each of the other seven ring nodes keeps them equally loaded. The tap buffer's
+latch was stronger than the input device it fights; it is now about a quarter of it, and the
+input inverters grew so that the tap delay did not.
+
+Trim step and centre off
+------------------------
+
+The offset bench found a trim step of 6.8 ps against the planned 3.75 ps, because the up switch
+is on for about 280 ps, not 150, and the detector and pump favoured up by about 30 ps at code 16.
+The trim now steps in half units (about 4.1 ps a code), and 28.5 fixed up units put code 16 at the
+typical lock. The bench's feedback edge was first a pulse source, whose edge shape differs from a
+ring node's, which gave 28 to 40 ps of false sampler offset; a second refbuf now drives it.
+
+Offset after trim at ff (open)
+------------------------------
+
+``offset.trimmed_ps`` is 20.5 ps at ff_n40C_1v89 (9 of 12 samples over 15 ps) and 12.7 and
+14.0 ps at tt and ss (offset bench, 12 samples). The sampler compares single-ended refp against
+out4_n, while the mux switches at the differential crossings, and the gap between the two views
+differs between the refbuf pair and the ring pair. At nominal ff the sampler balances at -0.7 ps
+of single-ended skew where the differential skew is -14.4 ps. A 2/0.3 pair, a 3/0.3 pair and equal
+RC delays on both inputs were tried. A differential sampler that compares refp with fbn against
+refn with fbp is the next step.
+
+Ring upper range with floor-plan wire loads (open)
+--------------------------------------------------
+
+With the floor plan's wire (81 um a node at 0.2 fF/um, 16.2 fF), the idle sampler and the
+counter's start gates on every node, band 0 at 0.3 V at ss reached 748 MHz at best against the
+800 MHz that an extracted ring needs (tune bench). A load PMOS of 12.5 um against a 3 um pull-down
+stopped the ring at ss, because the swing collapsed. Pushing speed with a wider load PMOS gave
+789 MHz with a gain spread of 5.85, and a crossing pair halved to 2.5 um gave 748 MHz with 4.37,
+because the narrower pair no longer carried the gain at high vctrl. The crossing pair is back at
+5 um, which keeps the gain spread within 4 at every corner and reaches about 706 MHz at ss. The
+mux pass gates and the fixed node loads set the floor on the stage delay.
+
+Tune bench without the sampler cell
+-----------------------------------
+
+Once the ring carried idle samplers on its nodes, the tune bench stopped with an unknown subckt,
+because its cell list lacked bbsampler. The list now names it.
+
+Loop bandwidth up to 21 MHz at ff
+---------------------------------
+
+Counted over the lock points that the band search can leave (the chosen band and its neighbours
+at N = 5, 6 and 7), the 2 pF capacitor gave 4.2 MHz at ss and up to 21 MHz at ff, a ratio of 5
+over the corners. Scaling the pump down would have tripled its switch charge in picoseconds of
+offset, so the loop capacitor is 6.2 pF instead and the acquisition current 3 I_cp / 32, which
+keeps its 14 mV a cycle.
+
+make lock on a fresh clone
+--------------------------
+
+``make lock`` on a fresh clone failed with "No module named 'scipy'", because only ``.ci/run``
+built the Python environment. Every make target now depends on a ``venv`` target that builds it
+under ``build/``.
+
+Logic bench
+-----------
+
+The first register writes after reset were lost, so the loop locked at 500 MHz instead of 600,
+because the register block leaves reset two edges after rst_n through its synchroniser; the
+bench writes from the fourth cycle. The first count window after div started read 63, because the
+div-domain reset synchroniser uses the first two div edges; the bench waits three windows. The
+plant first voted 0 when no edge was injected, so a ring that lost injection raised a slip rather
+than loss of lock; it now reads the feedback level at each reference edge.
+
+Pump noise above its white level
+--------------------------------
+
+A white-plus-flicker fit of the pump's .noise spectrum under-estimated its part of the random
+jitter by 15 times, because the spectrum rises to 30 times its white level between 1 and 10 MHz,
+inside the loop bandwidth. The estimate now uses the measured spectrum.

@@ -6,7 +6,7 @@ from scipy.interpolate import PchipInterpolator, make_interp_spline
 from scipy.optimize import brentq
 
 VCTRL_RANGE = (0.3, 1.2)
-ACQUISITION_SHARE = 1 / 32
+ACQUISITION_SHARE = 3 / 32
 
 
 class Ring:

@@ -28,6 +28,12 @@ class Fit:
     jitter: float = JITTER_DEFAULT
     corner: str = ""
     synthetic: bool = False
+    i_acq: float = 0.0
+
+    @property
+    def acquisition(self):
+        """Acquisition current as measured, or its design share of the pump current."""
+        return self.i_acq if self.i_acq > 0 else ACQUISITION_SHARE * self.i_cp
 
 
 def positive(data, key):
@@ -67,6 +73,7 @@ def fit_from_dict(data):
         rings=tuple(rings), i_cp=positive(data, "i_cp"), c=positive(data, "c"), offset=float(offset),
         settle=positive(data, "settle"), jitter=float(jitter), corner=str(data.get("corner", "")),
         synthetic=bool(data.get("synthetic", False)),
+        i_acq=positive(data, "i_acq") if "i_acq" in data else 0.0,
     )
 
 
@@ -246,7 +253,7 @@ class Plant:
         if controls.preset:
             self.vctrl = VMID
         else:
-            self.vctrl += (controls.acq_up - controls.acq_dn) * ACQUISITION_SHARE * self.fit.i_cp * self.t_ref / self.fit.c
+            self.vctrl += (controls.acq_up - controls.acq_dn) * self.fit.acquisition * self.t_ref / self.fit.c
         low, high = VCTRL_RANGE
         if not low <= self.vctrl <= high:
             self.clamped += 1

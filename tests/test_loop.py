@@ -267,3 +267,26 @@ def test_regulator_settle_fails_off_target_or_without_start():
     flat["v(vreg)"] = np.full_like(flat["time"], 1.5)
     with pytest.raises(ValueError, match="did not start"):
         loop.regulator_settle(flat, 1.5)
+
+
+def test_start_point_early_where_the_band_reaches():
+    ring = linear_ring(700e6)
+    v = loop.start_point(ring, 7)
+    assert 7 / ring.frequency(v) - loop.T_REF == pytest.approx(loop.START_ERROR, abs=1e-14)
+
+
+def test_start_point_late_where_the_band_tops_out():
+    ring = model.Ring(loop.SWEEP_VOLTS, np.linspace(705e6, 600e6, len(loop.SWEEP_VOLTS)))
+    v = loop.start_point(ring, 7)
+    assert 7 / ring.frequency(v) - loop.T_REF == pytest.approx(-loop.START_ERROR, abs=1e-14)
+
+
+def test_start_point_fails_on_a_narrow_band():
+    ring = model.Ring(loop.SWEEP_VOLTS, np.linspace(701e6, 699e6, len(loop.SWEEP_VOLTS)))
+    with pytest.raises(ValueError, match="neither start error"):
+        loop.start_point(ring, 7)
+
+
+def test_logic_bench_is_reachable_from_the_model_bench():
+    assert callable(loop.logic_bench.lock_time_us)
+    assert issubclass(loop.logic_bench.BenchError, Exception)

@@ -143,15 +143,15 @@ def test_simulation_from_far_settles_as_predicted():
 
 
 def test_acquisition_steps():
-    loop = params(exponential_ring(0.5))
-    step = 90e-6 / 32 * 10e-9 / 2e-12
-    assert step == pytest.approx(14.0625e-3)
+    loop = replace(params(exponential_ring(0.5)), c=6.2e-12)
+    step = 3 * 90e-6 / 32 * 10e-9 / 6.2e-12
+    assert step == pytest.approx(13.61e-3, rel=1e-3)
     _, up = model.simulate(loop, 0.6, 11, acquire=1, detector=False)
     assert np.diff(up) == pytest.approx(np.full(10, step))
     _, down = model.simulate(loop, 0.6, 11, acquire=-1, detector=False)
     assert np.diff(down) == pytest.approx(np.full(10, -step))
     change = 1 - loop.ring.frequency(up[1]) / loop.ring.frequency(up[0])
-    assert change == pytest.approx(0.007, rel=0.01)
+    assert change == pytest.approx(0.0068, rel=0.01)
     _, held = model.simulate(loop, 0.6, 5, acquire=[0, 1, 0, -1, 0], detector=False)
     assert held == pytest.approx([0.6, 0.6, 0.6 + step, 0.6 + step, 0.6])
 

@@ -8,7 +8,7 @@ from milregmdll import model, plant
 from milregmdll.plant import Controls, Plant
 
 T_REF = 1e-8
-STEP = 90e-6 / 32 * T_REF / 2e-12
+STEP = 3 * 90e-6 / 32 * T_REF / 2e-12
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
@@ -80,7 +80,14 @@ def test_acquisition_step(up, dn, sign):
     run(p, 2, en=1, preset=1)
     p.edge(Controls(en=1, preset=0, acq_up=up, acq_dn=dn))
     assert p.vctrl == pytest.approx(0.75 + sign * STEP, abs=1e-12)
-    assert STEP == pytest.approx(14.0625e-3)
+    assert STEP == pytest.approx(42.1875e-3)
+
+
+def test_measured_acquisition_current_replaces_the_share():
+    p = Plant(plant.fit_from_dict(fit_data(i_acq=2.8e-6)))
+    run(p, 2, en=1, preset=1)
+    p.edge(Controls(en=1, preset=0, acq_up=1, acq_dn=0))
+    assert p.vctrl == pytest.approx(0.75 + 2.8e-6 * T_REF / 2e-12, abs=1e-12)
 
 
 def test_preset_and_compliance():
@@ -211,6 +218,7 @@ def test_project_fits_load():
         ({"bands": [{"vctrl": [0.3, 1.2]}] * 8}, "needs vctrl and frequency"),
         ({"i_cp": -90e-6}, "'i_cp' must be a positive number"),
         ({"c": "2p"}, "'c' must be a positive number"),
+        ({"i_acq": -1e-6}, "'i_acq' must be a positive number"),
         ({"offset": None}, "'offset' must be a number"),
         ({"jitter": -1e-12}, "'jitter'"),
     ],

@@ -1,0 +1,109 @@
+Ring floor plan
+===============
+
+Paper floor plan of the delay line: the four stages (injmux over dcell), the eight capbanks and
+the eight tap buffers. It sets the wire loads of the ring nodes (``cw_`` lines of dcell) and of
+the mux outputs (``cw_`` lines of injmux) until the ring is drawn and extracted. Wire capacitance
+is taken at 0.2 fF/um, the upper end of 0.15 to 0.2 fF/um, because every ring node runs beside
+its complement and a neighbouring node for most of its length.
+
+Placement
+---------
+
+The stages sit in a 2 by 2 quad around a cross-shaped routing channel, in ring order around the
+quad, so that every stage's next stage is an edge neighbour and the stage two ahead is the
+diagonal one. Each stage's two banks sit on its outer side, with the two tap buffers of its
+nodes beyond them.
+
+::
+
+      tap1n tap1p                                      tap2p tap2n
+    +-------+-------+------------+    +------------+-------+-------+
+    | bank  | bank  |  injmux 1  |    |  injmux 2  | bank  | bank  |
+    |  1n   |  1p   |  dcell 1   | ch |  dcell 2   |  2p   |  2n   |
+    +-------+-------+------------+    +------------+-------+-------+
+                        channel (6 um), all ring nodes
+    +-------+-------+------------+    +------------+-------+-------+
+    | bank  | bank  |  dcell 4   | ch |  dcell 3   | bank  | bank  |
+    |  4n   |  4p   |  injmux 4  |    |  injmux 3  |  3p   |  3n   |
+    +-------+-------+------------+    +------------+-------+-------+
+      tap4n tap4p                                      tap3p tap3n
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Count
+     - Size (um)
+     - Place
+   * - stage tile (injmux over dcell)
+     - 4
+     - 16 x 16
+     - quad, ring order 1, 2, 3, 4 clockwise; dcell output pins face the channel
+   * - capbank
+     - 8
+     - 11 x 16
+     - two beside each stage on the quad's outer side, p inner, n outer
+   * - tapbuf
+     - 8
+     - 5 x 6
+     - outer edge, above or below the bank of its node
+   * - channel
+     - 1
+     - 6 wide
+     - cross between the tiles; eight node tracks and the vctrl and band lines
+
+The quad is 38 x 38 um and the whole delay line about 82 x 50 um. Stage pitch is 22 um in both
+directions, so the step to the next stage is the same for 1 to 2, 2 to 3, 3 to 4 and 4 to 1.
+
+Ring nodes
+----------
+
+Every node outK_p and outK_n (K = 1 to 4) takes the same route: from dcell K into the channel,
+along it to the primary input of mux K+1, on to the secondary input of mux K+2, and back out
+across its own tile to its bank and its tap buffer. Stage K+2 is the diagonal tile for every K,
+so the eight routes differ only by the polarity swap of out4 and out3 at the wrap, which is a jog
+of both tracks of a pair.
+
+.. list-table:: Route of one ring node
+   :header-rows: 1
+
+   * - Segment
+     - Length (um)
+   * - dcell output to the channel
+     - 3
+   * - channel to the primary input of the next stage's mux
+     - 22
+   * - on to the secondary input of the mux two stages ahead
+     - 22
+   * - across the own tile to the own bank
+     - 16
+   * - top-plate strap over the bank's seven units
+     - 10
+   * - bank to tap buffer
+     - 6
+   * - jog at the wrap (every pair gets the same jog, so the lengths stay equal)
+     - 2
+   * - total
+     - 81
+
+.. list-table:: Wire loads at 0.2 fF/um
+   :header-rows: 1
+
+   * - Net
+     - Length (um)
+     - Wire (fF)
+     - In
+   * - each ring node outK_p, outK_n
+     - 81
+     - 16.2
+     - dcell ``cw_`` lines
+   * - each mux output (outp, outn, soutp, soutn) to its dcell's gates
+     - 5
+     - 1.0
+     - injmux ``cw_`` lines
+
+The sense gates on the ring nodes (an idle sampler's input and the counter's start gates, equal
+on every node) are devices of the ring netlist, so they carry no budget line here; they were
+planned at about 3 fF a node. The route lengths are estimates from this plan; the drawn ring
+replaces them by its extracted capacitance.

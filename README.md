@@ -5,21 +5,25 @@ core-clock IP of a many-core processor. It multiplies a 100 MHz reference by N =
 500, 600 or 700 MHz from a 1.8 V ±5 % supply over -40 to 125 °C. A four-stage pseudo-differential
 ring with a dual-delay path runs at N times the reference. Every N ring cycles a counter opens the
 injection mux in stage one and the reference edge replaces the ring's own edge, so ring phase noise
-is reset each reference cycle. A phase-frequency detector compares the reference with the ring edge
-that it replaces, and a charge pump and a single capacitor set the control voltage until the two
-coincide.
+is reset each reference cycle. The reference reaches the mux through two replica ring stages, so
+the injected edge has a ring edge's shape and stage one's secondary pair gets it one stage early,
+as it gets a ring edge. A phase-frequency detector compares the reference with the ring edge that
+it replaces, and a charge pump and a single capacitor set the control voltage until the two
+coincide. A sampler ahead of every tap buffer votes on the same two edges for the pump's offset
+trim. The control logic `mdll_ctrl` starts the blocks, searches the band, acquires frequency,
+realigns the ring, trims the pump and watches lock.
 
 ```
- ref_in -> refbuf -+------------------------------> injmux -> dcell1 -> dcell2 -> dcell3 -> dcell4 -+
-                   |                                 ^ sel                                          |
-                   |                                 +-- fb (mux feedback node) <------------------+
-                   +-> tapbuf -> pfd <- tapbuf <- fb                                               |
-                   |              +-> cpump (level shifters, trim) -> lfilter (vctrl) -> dcells, capbank x8
-                   +-> bbsampler <-------------- fb                                                |
- tspc_counter <- tapbufs (clk ph2, early ph5, late ph1) <----------------------------------------+
-   +-> sel, fbwin, div                                                                              |
- outbuf <- tapbuf (ph4) <-------------------------------------------------------------------------+
+ ref_in -> refbuf (receiver, replica stage -> srefp, replica stage -> refp) -> injmux -> dcell1 .. dcell4 -+
+                   |        |                                                ^ sel                        |
+                   |        +-> bbsampler (refp against fb) -> early         +-- fb (out4_n) <------------+
+                   +-> tapbuf -> pfd <- tapbuf <- fb                                                      |
+                   |            +-> cpump (level shifters, trim, acquisition) -> lfilter (vctrl, 6.2 pF)   |
+ tspc_counter <- taps ph2, ph5, ph1 and stage one (launch latch) <---------------------------------------+
+   +-> sel, fbwin, div                                                                                    |
+ outbuf <- tapbuf (ph4) <--------------------------------------------------------------------------------+
    +-> clk_out (300 fF)             bias -> cpump, ldo, lfilter (vmid)
+ mdll_ctrl (rtl/, reference clock, Gray div counter): band, trim, nsel, align, inj_en, cp_en, preset, acq <- div, early
  ldo: vdd18 -> vreg = 5/6 vdd18 (not yet feeding the ring: the loop runs from the bench rail vring)
 ```
 
@@ -81,11 +85,18 @@ The test command runs the unit tests and then the whole sign-off run:
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, installed on the machine, together with
-ngspice and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off.
-`SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI accepts it at this
-stage of the work. `.ci/run` installs the Python packages (numpy, scipy, pytest, cocotb,
-matplotlib) in `build/venv` and runs `make check`.
+Both build their own Python environment in `build/venv` on first use (numpy, scipy, matplotlib,
+pytest, cocotb from the package registry), so a fresh clone with an empty HOME needs nothing
+else. They need `signoff`, the project's sign-off tool, installed on the machine, together with
+ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
+means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI
+accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
+if it is missing and runs `make check`.
+
+| Target | Does |
+|---|---|
+| `make loop-n` | closed transistor loop at N = 5 and 6 at every corner, outside the whole run; writes `doc/loop_n5_n6.rst` |
+| `make tune` | tuning curves at the typical corner |
 
 ## Analog top
 
@@ -96,27 +107,52 @@ feeds the ring. The benches drive the logic inputs through 1 kohm from sources w
 |---|---|---|---|
 | ref_in | in | vdd18 | 100 MHz reference |
 | clk_out | out | vdd18 | output clock, 300 fF load |
-| early | out | vreg | sampler vote, feedback edge before the reference |
+| early | out | vreg | sampler vote, feedback edge before the reference at the mux |
 | div | out | vreg | ring divided by N, for the band search |
 | b0, b1, b2 | in | vdd18 | band code, 0 fastest |
-| t0 .. t4 | in | vdd18 | pump trim code, 16 nominal |
-| nsel0, nsel1 | in | vdd18 | N = 5 + code (3 gives 7) |
+| t0 .. t4 | in | vdd18 | pump trim code, 16 nominal, about 4.1 ps a code |
+| nsel0, nsel1 | in | vdd18 | 00 for N = 5, nsel0 for 6, nsel1 for 7 |
 | align | in | vdd18 | holds sel open and the count in its window state |
 | inj_en | in | vdd18 | injection and detector window on; moved only while align is high |
 | cp_en | in | vdd18 | detector drives the pump |
 | preset | in | vdd18 | vctrl to vmid |
-| acq_up, acq_dn | in | vdd18 | acquisition current I_cp / 32 |
+| acq_up, acq_dn | in | vdd18 | acquisition current 3 I_cp / 32, about 14 mV a cycle |
 | en | in | vdd18 | bias enable |
 | vctrl | inout | analog | control voltage, 0.3 to 1.2 V |
 | ibias_ldo | out | analog | 10 uA sink for the regulator |
 | vreg | supply | 1.5 V | ring rail (the bench rail vring until the regulator feeds it) |
 | vdd18, vss | supply | 1.8 V | pin supply and ground |
 
-The counter is clocked from ph2 and forms sel from ph5 and ph1, an eighth of a period earlier
-than the plan's ph3, ph6 and ph2, because the tap buffers and the sel gate delay sel by about
-270 ps at typical (counter and selmargin benches, schematic, run while designing). tspc_counter carries an inj_en port that the plan's port table lacks: with
-inj_en low, sel and fbwin stay low while div keeps counting, so the band search sees a free
-ring. See `doc/failures.rst` and `doc/design_review.rst`.
+Ports that the plan's block table lacks: refbuf has `ref_in refp refn srefp srefn vctrl b0 b1 b2
+vreg vss` (its two replica stages follow the ring's vctrl and band), injmux takes `srefp srefn` for
+stage one's secondary pair, tspc_counter takes `inj_en` and `start` (stage one's raw node out1_p,
+which releases sel after align through a set-reset latch), and the ring brings out `out1_p`,
+`out4_n` and `out4_p`. Every ring node carries the same sense loads: an idle sampler input where
+the real one is not, and the counter's start gates. The counter is clocked from ph2 and forms sel
+from ph5 and ph1.
+
+## Control logic
+
+`mdll_ctrl` (`rtl/`) is synthesisable SystemVerilog on the reference clock, with a Gray-coded
+div counter in the div domain and two-flop synchronisers. `doc/logic.rst` gives its ports, its
+sequence and the fit format of its bench. Its register block:
+
+| Addr | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0x0 | n | [2:0] | 5 | N (5, 6 or 7); a new N restarts at band search |
+| 0x1 | control | [0] hold, [1] restart, [2] clear | 0 | park, restart at band search, clear sticky flags |
+| 0x2 | status | [0] lock, [1] band_err, [2] lost, [3] slip, [7:4] state | 0 | |
+| 0x3 | band | [2:0] | 0 | band in use |
+| 0x4 | trim | [4:0] | 16 | trim code in use |
+| 0x5, 0x6 | count | [8:0] | 0 | div edges in the last 64-cycle window |
+| 0x7 | votes | [5:0] | 0 | early votes in the last 32-vote window |
+| 0x8 | restarts | [7:0] | 0 | restarts at band search, saturating |
+| 0x9 | windows | [7:0] | 0 | count windows finished |
+
+The `logic` bench runs it in Icarus under cocotb around the edge-by-edge plant model
+(`milregmdll/plant.py`, built on `milregmdll/model.py`), self-checking, and the reset test fails on
+any unknown output. Its corner fits in `tests/cases/logic_fit_*.json` are written by
+`scripts/save_fits.py` from the model bench's fits, or say in their note that they are synthetic.
 
 ## Layout of the repository
 
@@ -124,9 +160,10 @@ ring. See `doc/failures.rst` and `doc/design_review.rst`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each leaf block |
 | `blocks/` | levels above the leaves: `ring` and the analog top `mdll` |
-| `benches/` | ngspice decks and the Python command benches `tune` and `loop` |
-| `milregmdll/` | Python: ngspice runs and raw files, measurements, the loop model |
+| `rtl/` | the control logic `mdll_ctrl` |
+| `benches/` | ngspice decks, the Python command benches (`tune`, `loop`, `selmargin`, `logic`) and the cocotb bench `benches/logic/` |
+| `milregmdll/` | Python: ngspice runs and raw files, measurements, the loop model, the plant for the logic bench, the noise estimate |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `doc/` | design review, design failures, plots |
+| `doc/` | design review, design failures, floor plan, logic, noise method, plots |
 | `scripts/` | plot and report helpers |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
