@@ -199,7 +199,7 @@ xmnidn dnsel dngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xmntgdn dnselb vdd18 dngate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay match
 xmptgdn dnselb vss dngate vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay match
 
-* acquisition current, 3 i_cp / 32 each way, about 14 mv a cycle on the loop capacitor
+* acquisition current, 3 i_cp / 32 each way, 10 to 15 mv a cycle on the loop capacitor
 xmpacq vctrl gacqup vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=8.1 l=1 ad=2.349 as=2.349 pd=17.58 ps=17.58 $ 3 i_cp / 32
 xmnacqpassup gacqup acq_up vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pass
 xmpacqoff gacqup acq_up vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate pull-up

@@ -191,6 +191,7 @@ CI run of commit e74015b). Findings L1 to L6 and their fixes follow.
      - Loop capacitor 6.2 pF; acquisition current 3 I_cp / 32. The model counts every lock point
        that the band search can leave: the chosen band and both neighbours, at N = 5, 6 and 7.
      - ``model.bw_min_mhz`` and ``model.bw_max_mhz`` at every corner; fault ``loop_cap_quarter``.
+       Still open: 0.89 MHz at ss (pending); 4.6 pF is the next step.
    * - L6
      - ``make lock`` on a fresh clone failed with "No module named 'scipy'".
      - moderate

@@ -156,14 +156,18 @@ Tune bench without the sampler cell
 Once the ring carried idle samplers on its nodes, the tune bench stopped with an unknown subckt,
 because its cell list lacked bbsampler. The list now names it.
 
-Loop bandwidth up to 21 MHz at ff
----------------------------------
+Loop bandwidth up to 21 MHz at ff, then under 1 MHz at ss (open)
+----------------------------------------------------------------
 
 Counted over the lock points that the band search can leave (the chosen band and its neighbours
 at N = 5, 6 and 7), the 2 pF capacitor gave 4.2 MHz at ss and up to 21 MHz at ff, a ratio of 5
 over the corners. Scaling the pump down would have tripled its switch charge in picoseconds of
-offset, so the loop capacitor is 6.2 pF instead and the acquisition current 3 I_cp / 32, which
-keeps its 14 mV a cycle.
+offset, so the capacitor is 6.2 pF instead and the acquisition current 3 I_cp / 32. The model
+bench then gave 0.89 to 2.26 MHz at ss, 2.27 to 3.30 at tt and 2.92 to 4.27 at ff, so the upper
+end is met with margin but the low end misses 1 MHz at ss (open), where band 0 locks at 0.32 V on
+the flat top of its curve. The spread over the corners (4.8) fits within 1 to 8 MHz: the same
+fits with a 4.6 pF capacitor give about 1.2 to 6.1 MHz (model equations on the measured fits, not
+a bench run), which is the next step.
 
 make lock on a fresh clone
 --------------------------
@@ -180,7 +184,10 @@ because the register block leaves reset two edges after rst_n through its synchr
 bench writes from the fourth cycle. The first count window after div started read 63, because the
 div-domain reset synchroniser uses the first two div edges; the bench waits three windows. The
 plant first voted 0 when no edge was injected, so a ring that lost injection raised a slip rather
-than loss of lock; it now reads the feedback level at each reference edge.
+than loss of lock; it now reads the feedback level at each reference edge. With the 6.2 pF loop
+capacitor an acquisition cycle moves vctrl 10 to 15 mV instead of 14, and the unreachable-band case
+found that 48 cycles of net drive no longer carried vctrl to a compliance end before the logic gave
+up; the drive limit is 96 cycles.
 
 Pump noise above its white level
 --------------------------------

@@ -83,7 +83,7 @@ Code  State    Action                                                           
                against 64 (a count above 64 sets the bit, a slower band). The final code is
                measured, then its neighbour on the side of the error; the nearer is kept
 2     acquire  preset off. A window; if the error is at most 1, done. Else acq_up (count       3 + 64 + drive
-               high) or acq_dn for two cycles a count, at most 32. A step limit (more than 48      a step
+               high) or acq_dn for two cycles a count, at most 32. A step limit (more than 96      a step
                cycles net) or a count that does not improve with the same sign in two
                successive windows means vctrl is at 0.3 or 1.2 V: the adjacent band in the
                direction of the error is tried once (preset for 16 cycles), then band_err

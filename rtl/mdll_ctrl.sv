@@ -44,7 +44,7 @@ module mdll_ctrl (
   localparam logic [7:0] PUMP_DELAY    = 8'd3;
   localparam logic [7:0] LOOP_SETTLE   = 8'd59;
   localparam logic [7:0] TRIM_WAIT     = 8'd15;
-  localparam logic [6:0] DRIVE_LIMIT   = 7'd48;
+  localparam logic [6:0] DRIVE_LIMIT   = 7'd96;
   localparam logic [5:0] DRIVE_MAX     = 6'd32;
   localparam logic [5:0] VOTE_MOVE     = 6'd28;
   localparam logic [5:0] VOTE_HALF     = 6'd16;

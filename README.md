@@ -116,7 +116,7 @@ feeds the ring. The benches drive the logic inputs through 1 kohm from sources w
 | inj_en | in | vdd18 | injection and detector window on; moved only while align is high |
 | cp_en | in | vdd18 | detector drives the pump |
 | preset | in | vdd18 | vctrl to vmid |
-| acq_up, acq_dn | in | vdd18 | acquisition current 3 I_cp / 32, about 14 mV a cycle |
+| acq_up, acq_dn | in | vdd18 | acquisition current 3 I_cp / 32, 10 to 15 mV a cycle |
 | en | in | vdd18 | bias enable |
 | vctrl | inout | analog | control voltage, 0.3 to 1.2 V |
 | ibias_ldo | out | analog | 10 uA sink for the regulator |
