@@ -62,8 +62,8 @@ that covers each case, or says that it is still pending. Pending entries also st
      - sel is half a ring period wide, from a quarter period before to a quarter period after the
        expected edge, formed from two taps.
      - ``selmargin`` bench prints both margins at every corner (rows ``sel_open`` and
-       ``sel_close``, at least 100 ps). Still open: the open margin misses at every corner (the
-       launch window, and at ss every window, because sel lags the ring nodes by about 600 ps).
+       ``sel_close``, at least 100 ps). Still open: the open margin is 88 ps at tt and the ss
+       window opens after the ring's own feedback edge (see L1).
    * - 6
      - The detector compared the reference with a counter output, 150 to 300 ps after the edge
        that the mux sees, beyond the trim reach.
@@ -93,7 +93,7 @@ that covers each case, or says that it is still pending. Pending entries also st
        measured G brings the start error below 2 ps, plus 20 cycles.
      - ``loop`` bench: the run length comes from the gain measured at the corner (ring sweep in
        the analog top, detector and pump charge against input skew). ``model.bw_min_mhz`` and
-       ``model.bw_max_mhz`` at every corner; the upper one still misses (pending).
+       ``model.bw_max_mhz`` at every corner; the lower one misses at ss (see L5).
    * - R1
      - The regulator's reference filter (1.6 us) is at 72 % when the band search starts, so the
        ring reads slow and the top band bit is set wrongly.
@@ -156,7 +156,10 @@ CI run of commit e74015b). Findings L1 to L6 and their fixes follow.
        the same start-gate load.
      - ``selmargin`` (a command bench that takes band and lock voltage from the corner's own
        ring sweep) gives each margin against the reference edge and against the ring's own
-       feedback edge, and counts uninjected windows; ``loop`` at every corner.
+       feedback edge, and counts uninjected windows (row ``sel_injected``); ``loop`` at every
+       corner. The release now comes 348 to 392 ps after the launching edge at every corner and
+       crossing. Still open: with the slower ring of the floor-plan loads the ss window opens
+       29 ps after the ring's own edge (pending); counter taps an eighth earlier are next.
    * - L2
      - The upper range would not survive extraction: 838 MHz at ss with 1 fF of wire a node,
        380 to 670 MHz once drawn.

@@ -29,50 +29,69 @@ realigns the ring, trims the pump and watches lock.
 
 ## Results
 
-The loop locks on transistors at the typical corner: every leaf block is a first-cut transistor
-circuit on the kit's devices, and the closed-loop run at N = 7 starts from preset band and trim
-codes with a phase error and settles to under 1 ps of detector error. Every figure below comes from
-the schematic (no layout is drawn yet) in the clean-clone CI run of commit a100c3c (`make check`,
-2026-12-21). Rows that are not met, and every part of the specification not built yet, are listed
-with their reasons in `signoff/pending`.
+Every figure comes from the schematic (no layout is drawn yet) and was made with `signoff sim`,
+one bench at one corner, on the circuits of this commit while the design was closed; the whole
+sign-off run of this commit was not made before it was submitted, so CI's run is the first. Each
+column names its run below the table. Rows that are not met, and every part of the specification
+not built yet, stand with their reasons in `signoff/pending`.
 
-| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench | Status |
+| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench (run) | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, detector error, last 10 cycles | at most 50 ps | 0.79 ps | | | loop | met |
-| lock_corners | at most 50 ps | 0.79 ps | no lock | 1.33 ps | loop | pending |
-| lock_start, error at the first compared edge | at least 100 ps | 628 ps | no lock | 266 ps | loop | pending (launch windows miss) |
-| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.029 mV | no lock | 0.012 mV | loop | pending |
-| period_spread, last 20 cycles | at most 30 ps | 26.4 ps | no lock | 38.6 ps | loop | pending |
-| power at 700 MHz (analog measured plus 1.0 mW logic budget) | at most 12 mW | 6.01 mW | | | loop | met |
-| model_agreement | at most 20 % | 35.7 % | no lock | 111 % | loop | pending |
-| range_low | at most 500 MHz | 339.6 | 263.2 | 473.3 | tune | met |
-| range_high | at least 700 MHz | 1162.3 | 837.9 | 1628.7 | tune | met |
-| band_overlap | at least 10 % | 73.4 | 60.9 | 80.1 | tune | met |
-| monotonic, wrong steps | 0 | 0 | 0 | 0 | tune | met |
-| gain_spread | at most 4 | 3.66 | 3.38 | 3.55 | tune | met |
-| bandwidth_low (model, every lock point at N = 5, 6, 7) | at least 1 MHz | 4.53 | 3.08 | 7.58 | model | met |
-| bandwidth_high (same) | at most 8 MHz | 10.1 | 6.79 | 15.5 | model | pending |
-| div_count, injection off, every band | 0 | 0 | no value | 0 | loop | pending at ss |
-| sel_open, least over the windows after align | at least 100 ps | -120 | -495 | -50 | selmargin | pending |
-| sel_close | at least 100 ps | 509 | 1056 | 456 | selmargin | met |
-| align_stop, feedback edges under align | 0 | 0 | 0 | 0 | selmargin | met |
-| window count at N = 7 | 7 | 7 | 7 | 7 | selmargin | met |
-| ldo_rejection, 20 MHz tone | at least 30 dB | 33.8 | 32.7 | 34.5 | ldo | met |
-| ldo phase margin, 0.5 and 5 mA | at least 45 deg | 61.7, 75.4 | 63.7, 77.0 | 59.3, 74.0 | ldo_pm | met |
+| range_low | at most 500 MHz | 318.8 | 252.3 | 430.4 | tune (1) | met |
+| range_high | at least 700 MHz | 968.7 | 705.6 | 1337.9 | tune (1) | met |
+| band_overlap | at least 10 % | 89.6 | 84.9 | 92.3 | tune (1) | met |
+| monotonic, wrong steps | 0 | 0 | 0 | 0 | tune (1) | met |
+| gain_spread | at most 4 | 3.72 | 3.58 | 3.33 | tune (1) | met |
+| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 1.35 | LOOP_SS_LOCK | 0.30 | loop (2) | LOCK_STATUS |
+| lock_start, error at the first compared edge | at least 100 ps | 155.6 | LOOP_SS_START | 161.1 | loop (2) | START_STATUS |
+| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.055 | LOOP_SS_DRIFT | 0.011 | loop (2) | DRIFT_STATUS |
+| period_spread, last 20 cycles | at most 30 ps | 23.2 | LOOP_SS_SPREAD | 11.3 | loop (2) | SPREAD_STATUS |
+| power at 700 MHz (analog 6.17 mW plus the logic's 1.0 mW budget) | at most 12 mW | 7.17 | | | loop (2) | met |
+| model_agreement, phase step | at most 20 % | 6.9 | LOOP_SS_STEP | 6.4 | loop (2) | STEP_STATUS |
+| bandwidth_low (model, every lock point the band search can leave) | at least 1 MHz | 2.27 | 0.89 | 2.92 | model (3) | pending |
+| bandwidth_high (same) | at most 8 MHz | 3.30 | 2.26 | 4.27 | model (3) | met |
+| lock_time, cold start, worst of N = 5, 6, 7 (model) | at most 20 us | 10.9 | 12.6 | 15.6 | model (3) | met |
+| random_jitter, 10 kHz to 50 MHz at 700 MHz (estimate) | at most 8 ps (stretch 6) | 0.42 | 0.51 | 0.37 | model (3) | met (judged at ss) |
+| offset_trimmed, worst of 12 samples | at most 15 ps | 12.7 | 34.8 | 20.5 | offset (4) | pending |
+| trim_reach, 3 sigma of untrimmed over reach | -1 to 1 | 0.87 | -1.22 | -0.66 | offset (4) | pending |
+| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 23, 0 | | | logic (5) | met |
+| div_count, injection off, every band | 0 | 0 | LOOP_SS_DIV | 0 | loop (2) | DIV_STATUS |
+| sel_open, against the reference edge | at least 100 ps | 88 | -272 | 181 | selmargin (6) | pending |
+| sel_close | at least 100 ps | 553 | 696 | 481 | selmargin (6) | met |
+| sel_injected, uninjected windows | 0 | 0 | 3 | 0 | selmargin (6) | pending |
+| align_stop; window count at N = 7 | 0; 7 | 0; 7 | 0; 7 | 0; 7 | selmargin (6) | met |
+| ldo_rejection, 20 MHz tone | at least 30 dB | 33.8 | 32.7 | 34.5 | ldo (7) | met |
+| ldo phase margin, 0.5 and 5 mA | at least 45 deg | 61.7, 75.4 | 63.7, 77.0 | 59.3, 74.0 | ldo_pm (7) | met |
 
-The rows from div_count on are the project's own, from the design review and the architecture's
-budgets. Offset, supply jitter, random jitter, lock time, the logic bench and the flow are not
-built yet. At typical the loop locks in band 3 at vctrl 0.671 V with trim code 14, an effective
-pump current of 115 uA and a loop gain of 0.30 per cycle (4.8 MHz from G f_ref / 2 pi).
-The ring rows are schematic figures; an extracted ring is expected to run slower.
+Runs: (1) `tune` at each corner on a copy of the tree whose cells equal this commit's. (2) `loop`
+at N = 7: tt from a run of commit 4ed9dd1's circuits, which this commit keeps; ss and ff from runs of this commit's circuits and bench.
+(3) `model` at each corner (this commit's circuits and benches, after the loop bench's
+name fix of this commit). (4) `offset` with 12 fixed-seed mismatch samples: ss on this commit's
+circuits; tt and ff on the cells as they stood before the delay cell's last change, so those two
+columns are older. (5) `logic` on this commit. (6) `selmargin` at each corner on this commit's
+circuits. (7) `ldo` and `ldo_pm` from the clean-clone CI run of commit a100c3c; the regulator is
+unchanged since. Random jitter is an estimate from .noise of the delay cell and pump and the
+impulse sensitivity of the ring, propagated through the loop model (`doc/noise.rst`); ngspice's
+devices are silent in transient. The rows from div_count on are the project's own, from the
+design review and the architecture's budgets.
+
+At typical the loop locks in band 1 at vctrl 0.730 V with trim code 13, an effective pump current
+of 115 uA on 6.20 pF and a loop gain of 0.148 per cycle; the regulator settles 1.72 us after en.
+The ring reaches 705.6 MHz at ss in band 0 at 0.3 V with the floor plan's wire loads
+(`doc/floorplan.rst`), short of the 800 MHz that an extracted ring needs; the ring rows are
+schematic figures and an extracted ring is expected to run slower.
 
 ![lock transient](doc/lock_transient.png)
 
-`doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the `loop`
-bench at tt_027C_1v80 in the same CI run (schematic). It shows the per-cycle detector error of the
-transistor run from the first cycle with the pump on, the model started from the same error, and
-vctrl before each reference edge. The first windows after align miss the reference, so the run
-starts 628 ps off rather than at the 150 ps that the bench sets (see `doc/failures.rst`).
+`doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the tt loop
+run (2) (schematic). It shows the per-cycle detector error of the transistor run from the first
+cycle with the pump on, the model started from the same error, and vctrl before each reference
+edge.
+
+![tuning curves](doc/tuning_curves.png)
+
+`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs (1): every band
+at every corner against vctrl.
 
 ## Commands
 
