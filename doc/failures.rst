@@ -195,3 +195,28 @@ Pump noise above its white level
 A white-plus-flicker fit of the pump's .noise spectrum under-estimated its part of the random
 jitter by 15 times, because the spectrum rises to 30 times its white level between 1 and 10 MHz,
 inside the loop bandwidth. The estimate now uses the measured spectrum.
+
+The ss window late after the ring's edge (open)
+-----------------------------------------------
+
+With the launch fixed and the ring slowed by the floor-plan loads, the selmargin bench at ss runs
+the ring in band 0 at 0.32 V and the window opens 29 ps after the ring's own feedback edge, so 3
+windows are not injected (``sel_open`` -272 ps against the reference, 88 ps at tt). The opening
+gate of the counter takes 197, 240 and 153 ps from ph5 to sel at tt, ss and ff. Counter taps an
+eighth of a period earlier (clk ph1, early ph4, late ph0), which the launch latch now allows, gave
+176 ps of open margin at ss in a frozen copy of the tree, but loaded ph0, the detector's input,
+and was not taken in.
+
+Start error beyond the band at ss
+---------------------------------
+
+The loop bench sets the start error by starting the ring 150 ps early, but band 0 at ss reaches
+only 704.6 MHz, so the start voltage lay outside the band and the bench stopped. It now starts
+the ring late by the same amount where the band cannot run early.
+
+Lock-time call lost to a name clash
+-----------------------------------
+
+The model bench's first runs with the lock-time model stopped in their error handler, because
+the deck helper ``logic()`` of the loop bench shadowed the logic bench module of the same name.
+The module is loaded as ``logic_bench``, and a test reaches it from the loop bench.

@@ -42,12 +42,12 @@ not built yet, stand with their reasons in `signoff/pending`.
 | band_overlap | at least 10 % | 89.6 | 84.9 | 92.3 | tune (1) | met |
 | monotonic, wrong steps | 0 | 0 | 0 | 0 | tune (1) | met |
 | gain_spread | at most 4 | 3.72 | 3.58 | 3.33 | tune (1) | met |
-| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 1.35 | LOOP_SS_LOCK | 0.30 | loop (2) | LOCK_STATUS |
-| lock_start, error at the first compared edge | at least 100 ps | 155.6 | LOOP_SS_START | 161.1 | loop (2) | START_STATUS |
-| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.055 | LOOP_SS_DRIFT | 0.011 | loop (2) | DRIFT_STATUS |
-| period_spread, last 20 cycles | at most 30 ps | 23.2 | LOOP_SS_SPREAD | 11.3 | loop (2) | SPREAD_STATUS |
+| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 1.35 | no value | 0.30 | loop (2) | lock_typical met, lock_corners pending |
+| lock_start, error at the first compared edge | at least 100 ps | 155.6 | no value | 161.1 | loop (2) | pending (ss) |
+| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.055 | no value | 0.011 | loop (2) | pending (ss) |
+| period_spread, last 20 cycles | at most 30 ps | 23.2 | no value | 11.3 | loop (2) | pending (ss) |
 | power at 700 MHz (analog 6.17 mW plus the logic's 1.0 mW budget) | at most 12 mW | 7.17 | | | loop (2) | met |
-| model_agreement, phase step | at most 20 % | 6.9 | LOOP_SS_STEP | 6.4 | loop (2) | STEP_STATUS |
+| model_agreement, phase step | at most 20 % | 6.9 | no value | 6.4 | loop (2) | pending (ss) |
 | bandwidth_low (model, every lock point the band search can leave) | at least 1 MHz | 2.27 | 0.89 | 2.92 | model (3) | pending |
 | bandwidth_high (same) | at most 8 MHz | 3.30 | 2.26 | 4.27 | model (3) | met |
 | lock_time, cold start, worst of N = 5, 6, 7 (model) | at most 20 us | 10.9 | 12.6 | 15.6 | model (3) | met |
@@ -55,7 +55,7 @@ not built yet, stand with their reasons in `signoff/pending`.
 | offset_trimmed, worst of 12 samples | at most 15 ps | 12.7 | 34.8 | 20.5 | offset (4) | pending |
 | trim_reach, 3 sigma of untrimmed over reach | -1 to 1 | 0.87 | -1.22 | -0.66 | offset (4) | pending |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 23, 0 | | | logic (5) | met |
-| div_count, injection off, every band | 0 | 0 | LOOP_SS_DIV | 0 | loop (2) | DIV_STATUS |
+| div_count, injection off, every band | 0 | 0 | no value | 0 | loop (2) | pending (ss) |
 | sel_open, against the reference edge | at least 100 ps | 88 | -272 | 181 | selmargin (6) | pending |
 | sel_close | at least 100 ps | 553 | 696 | 481 | selmargin (6) | met |
 | sel_injected, uninjected windows | 0 | 0 | 3 | 0 | selmargin (6) | pending |
@@ -65,8 +65,7 @@ not built yet, stand with their reasons in `signoff/pending`.
 
 Runs: (1) `tune` at each corner on a copy of the tree whose cells equal this commit's. (2) `loop`
 at N = 7: tt from a run of commit 4ed9dd1's circuits, which this commit keeps; ss and ff from runs of this commit's circuits and bench.
-(3) `model` at each corner (this commit's circuits and benches, after the loop bench's
-name fix of this commit). (4) `offset` with 12 fixed-seed mismatch samples: ss on this commit's
+(3) `model` at each corner on this commit's circuits and benches. (4) `offset` with 12 fixed-seed mismatch samples: ss on this commit's
 circuits; tt and ff on the cells as they stood before the delay cell's last change, so those two
 columns are older. (5) `logic` on this commit. (6) `selmargin` at each corner on this commit's
 circuits. (7) `ldo` and `ldo_pm` from the clean-clone CI run of commit a100c3c; the regulator is
