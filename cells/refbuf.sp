@@ -30,7 +30,7 @@ xxa2n n3 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.
 xxb2p p2 n3 vreg vreg sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ a quarter of the stage
 xxb2n p2 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ a quarter of the stage
 * two replica ring stages with the ring's bank load. The second one takes a ring edge on both
-* pairs at once, which lengthens its delay by about the lead it loses, so srefp leads refp by
+* pairs at once, which lengthens its delay by about the advance it loses, so srefp leads refp by
 * about one ring stage delay
 xearly drive_p drive_n p1 n2 srefp srefn vctrl vreg vss dcell
 xbankearlyp srefp b0 b1 b2 vss capbank

@@ -83,7 +83,7 @@ The injected cycle longer than the others
 
 In lock the ring cycle that the reference starts was about 58 ps longer than the others, and the
 output period spread was 26.4 ps at tt and 38.6 ps at ff. Both input pairs of stage one took the
-same reference edge, so the stage lost the lead of its secondary pair, and the reference edge was
+same reference edge, so the stage lost the advance of its secondary pair, and the reference edge was
 steeper than a ring edge. refbuf now ends in two replica ring stages (a dcell with its bank load
 each, on the ring's vctrl and band bits): the first gives srefp/srefn for the secondary pair, the
 second delays it by about one ring stage to refp/refn for the primary pair. A single replica fed
