@@ -19,7 +19,12 @@ xlow vctrllow lowgate vmid 0 lfilter
 rhigh highgate 0 1k
 xhigh vctrlhigh highgate vmid 0 lfilter
 
-.ic v(vctrlpreset)=0.3 v(vctrllow)=0.3 v(vctrlhigh)=1.2
+* loop capacitor: 10 ua for 100 ns into a filter held open
+icharge 0 vctrlcap pulse(0 10u 100n 1n 1n 100n 1)
+rcapgate capgate 0 1k
+xcap vctrlcap capgate vmid 0 lfilter
+
+.ic v(vctrlpreset)=0.3 v(vctrllow)=0.3 v(vctrlhigh)=1.2 v(vctrlcap)=0.3
 .tran 1n 4.1u
 .option method=trap
 
@@ -38,5 +43,8 @@ xhigh vctrlhigh highgate vmid 0 lfilter
 .meas tran drift_high_mv_per_10ns param='(drift_high_end-drift_high_start)*1e3/400'
 .meas tran drift_released_start find v(vctrlpreset) at=2.2u
 .meas tran drift_released_end find v(vctrlpreset) at=4.1u
+.meas tran cap_start find v(vctrlcap) at=90n
+.meas tran cap_end find v(vctrlcap) at=220n
+.meas tran c_loop_pf param='10u*101n/(cap_end-cap_start)*1e12'
 .meas tran drift_released_mv_per_10ns param='(drift_released_end-drift_released_start)*1e3/190'
 .end

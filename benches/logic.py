@@ -18,6 +18,10 @@ class BenchError(Exception):
     pass
 
 
+class NoLock(BenchError):
+    """The cold start ran and did not lock: a result, not a bench failure."""
+
+
 def build_root():
     folder = os.environ.get("SIGNOFF_DIR")
     root = Path(folder) / "logic" if folder else ROOT / "build" / "logic"
@@ -116,7 +120,7 @@ def lock_time_us(fit_file, n):
     cases, failures, _ = run_cocotb(build_dir, "cold_start",
                                     {"LOGIC_FIT": str(fit_file), "LOGIC_N": str(n), "LOGIC_ANSWER": str(answer)})
     if failures or not answer.is_file():
-        raise BenchError(f"no lock with {fit_file.name} at N {n}; see {build_dir / 'cold_start.log'}")
+        raise NoLock(f"no lock with {fit_file.name} at N {n}; see {build_dir / 'cold_start.log'}")
     return json.loads(answer.read_text())["lock_time_us"]
 
 

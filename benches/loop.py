@@ -26,6 +26,9 @@ SWEEP_START = 12e-9
 SWEEP_STEP = 15e-9
 SWEEP_SETTLE = 4e-9
 SWEEP_MAX_STEP = 20e-12
+# band screen: the analog top at VMID with the band code stepping, as the band search reads it
+SCREEN_STEP = 8e-9
+SCREEN_SETTLE = 2e-9
 START_ERROR = -150e-12
 SETTLED_ERROR = 2e-12
 HOLD_CYCLES = 20
@@ -44,8 +47,9 @@ STEPS_PER_PERIOD = 200
 RING_LOAD = 2.5e-3
 # logic power is not simulated yet: its budget stands in until the routed logic's power exists
 LOGIC_BUDGET_W = 1.0e-3
-# a run of the whole top takes about 0.55 GB, and signoff runs loop, model and tune side by side
-WORKERS = 2
+# signoff gives each bench one core and runs eight side by side; more ngspice runs than cores
+# tripled each run's cpu time in the whole run, so a bench runs one at a time unless told
+WORKERS = int(os.environ.get("LOOP_WORKERS", "1"))
 
 
 class Corner:
@@ -103,7 +107,7 @@ def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves):
         "vibias ibias_ldo vdd18 0",
         "cload clk_out 0 300f",
         extra,
-        ".options method=trap",
+        ".options method=trap klu",
         f".save {' '.join(saves)}",
         tran,
         ".end",
@@ -126,6 +130,52 @@ def ring_sweep_deck(corner, band):
         tran=f".tran {SWEEP_MAX_STEP:.1e} {stop:.4e} 0 {SWEEP_MAX_STEP:.1e}",
         saves=["v(xmdll.ph0)", "v(div)", "v(vctrl)"],
     )
+
+
+def screen_deck(corner, n):
+    """The analog top with vctrl at VMID, injection off, the band code stepping 0 to 7."""
+    bits = {name: [(0, 0)] for name in ("b0", "b1", "b2")}
+    for band in BANDS:
+        at = SWEEP_START + band * SCREEN_STEP
+        for bit, name in enumerate(("b0", "b1", "b2")):
+            level, before = (band >> bit) & 1, bits[name][-1][1]
+            if level != before:
+                bits[name] += [(at, before), (at + 0.1e-9, level)]
+    stop = SWEEP_START + len(BANDS) * SCREEN_STEP
+    controls = dict(align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)], inj_en=0, cp_en=0, **bits)
+    return mdll_deck(
+        corner, "band screen", band=0, n=n, trim=16, controls=controls,
+        extra=f"vhold hold 0 {VMID}\nrhold hold vctrl 100",
+        tran=f".tran {SWEEP_MAX_STEP:.1e} {stop:.4e} 0 {SWEEP_MAX_STEP:.1e}",
+        saves=["v(xmdll.ph0)"],
+    )
+
+
+def screen_table(raw, vring):
+    """Ring frequency of each band at VMID. A band too slow for three edges in its step reads as the
+    bound that its edges give, far below any band that can run at N f_ref."""
+    edges = measure.crossings(raw["time"], raw["v(xmdll.ph0)"], vring / 2, "rise")
+    hertz = []
+    for band in BANDS:
+        start = SWEEP_START + band * SCREEN_STEP
+        inside = edges[(edges >= start + SCREEN_SETTLE) & (edges <= start + SCREEN_STEP)]
+        if len(inside) < 3:
+            hertz.append(len(inside) / (SCREEN_STEP - SCREEN_SETTLE))
+        else:
+            hertz.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(hertz)
+
+
+class Screened:
+    """A band read at VMID alone, as the band search reads it."""
+
+    def __init__(self, hertz):
+        self.hertz_at_vmid = float(hertz)
+
+    def frequency(self, volts):
+        if not np.isclose(volts, VMID):
+            raise ValueError(f"a screened band is read at {VMID} V only, not {volts} V")
+        return self.hertz_at_vmid
 
 
 def sweep_table(raw, vring):
@@ -243,31 +293,48 @@ def filter_deck():
 
 
 class Characterisation:
-    def __init__(self, corner, n=N_LOOP):
+    """The corner's blocks as the model needs them. every_band sweeps all eight bands (the model's
+    fits, every lock point, the div count); otherwise a band screen at VMID stands for the band
+    search and only the band that the loop uses is swept."""
+
+    def __init__(self, corner, n=N_LOOP, every_band=True):
         self.corner, self.n = corner, n
         folder = corner.folder / "blocks"
-        jobs = [(ring_sweep_deck(corner, band), folder, f"ring_band{band}") for band in BANDS]
+        if every_band:
+            jobs = [(ring_sweep_deck(corner, band), folder, f"ring_band{band}") for band in BANDS]
+        else:
+            jobs = [(screen_deck(corner, n), folder, "band_screen")]
         jobs += [(filter_deck(), folder, "filter"), (regulator_deck(RING_LOAD), folder, "regulator")]
         raws = spice.run_many(jobs, workers=WORKERS)
         self.regulator_settle, self.vreg = regulator_settle(spice.read_raw(raws.pop()), corner.vring)
-        self.rings, self.div_error = {}, {}
-        for band, raw_path in zip(BANDS, raws):
-            raw = spice.read_raw(raw_path)
-            hertz = sweep_table(raw, corner.vring)
-            self.rings[band] = model.Ring(SWEEP_VOLTS, hertz)
-            self.div_error[band] = div_count_error(raw, corner.vring)
-        charge = spice.read_raw(raws[-1])
+        charge = spice.read_raw(raws.pop())
         t, v = charge["time"], charge["v(vctrl)"]
         self.c = 10e-6 * 20e-9 / (np.interp(22e-9, t, v) - np.interp(1e-9, t, v))
+        self.rings, self.div_error = {}, {}
+        if every_band:
+            for band, raw_path in zip(BANDS, raws):
+                raw = spice.read_raw(raw_path)
+                self.rings[band] = model.Ring(SWEEP_VOLTS, sweep_table(raw, corner.vring))
+                self.div_error[band] = div_count_error(raw, corner.vring)
+            self.band = choose_band(self.rings, n)
+        else:
+            screen = screen_table(spice.read_raw(raws.pop()), corner.vring)
+            self.screen = screen
 
-        self.band = choose_band(self.rings, n)
+            def curve(band):
+                if band not in self.rings:
+                    raw = spice.run(ring_sweep_deck(corner, band), folder, f"ring_band{band}")
+                    self.rings[band] = model.Ring(SWEEP_VOLTS, sweep_table(spice.read_raw(raw), corner.vring))
+                return self.rings[band]
+
+            self.band = choose_band({band: Screened(hertz) for band, hertz in zip(BANDS, screen)}, n, curve)
         self.v_lock = model.lock_point(self.params(n, self.band, I_CP_PLAN))
         up, dn, acq_up, acq_dn = spice.run_many([
             (pump_dc_deck(corner, self.v_lock, "up"), folder, "pump_up"),
             (pump_dc_deck(corner, self.v_lock, "dn"), folder, "pump_dn"),
             (pump_dc_deck(corner, self.v_lock, "up", acquisition=True), folder, "acquire_up"),
             (pump_dc_deck(corner, self.v_lock, "dn", acquisition=True), folder, "acquire_dn"),
-        ], workers=2)
+        ], workers=WORKERS)
         self.i_up = steady(spice.read_raw(up), "i(vhold)")
         self.i_dn = -steady(spice.read_raw(dn), "i(vhold)")
         if not (self.i_up > 0 and self.i_dn > 0):
@@ -287,7 +354,7 @@ class Characterisation:
         late, early = (spice.read_raw(raw) for raw in spice.run_many([
             (trim_deck(corner, self.v_lock, self.trim, GAIN_SKEW), folder, "gain_late"),
             (trim_deck(corner, self.v_lock, self.trim, -GAIN_SKEW), folder, "gain_early"),
-        ], workers=2))
+        ], workers=WORKERS))
         self.i_cp = (trim_charge(early) - trim_charge(late)) / (2 * GAIN_SKEW)
         if not self.i_cp > 0:
             raise ValueError(f"detector and pump give charge of the wrong sign, {self.i_cp:g} A")
@@ -358,11 +425,13 @@ def band_search(rings, n, vmid=VMID):
     return chosen, measured
 
 
-def choose_band(rings, n):
-    """The band the search leaves, or the neighbour that acquisition moves to when the control range runs out."""
+def choose_band(rings, n, curve=None):
+    """The band the search leaves, or the neighbour that acquisition moves to when the control range
+    runs out. curve(band) gives a band's whole tuning curve where rings holds only its VMID reading."""
+    curve = curve or rings.__getitem__
     chosen, _ = band_search(rings, n)
     target = n * F_REF
-    ring = rings[chosen]
+    ring = curve(chosen)
     if ring.hertz[-1] <= target <= ring.hertz[0]:
         candidates = [chosen]
     else:
@@ -370,7 +439,7 @@ def choose_band(rings, n):
     for band in candidates:
         if band in rings:
             try:
-                model.lock_point(model.LoopParams(n=n, ring=rings[band]))
+                model.lock_point(model.LoopParams(n=n, ring=curve(band)))
                 return band
             except ValueError:
                 pass
@@ -474,10 +543,17 @@ def model_figures(blocks, fit_path):
     if not points:
         raise ValueError("no lock point at any N")
     bandwidths = [model.bandwidth_3db_hz(model.gain(blocks.params(n, band), v), F_REF) for n, band, v in points]
-    # cold start of the logic around the fitted model, worst over N
-    lock_times = {n: logic_bench.lock_time_us(fit_path, n) for n in NSEL}
-    figures = {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6,
-               "lock_points": len(points), "lock_time_us": max(lock_times.values())}
+    figures = {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6, "lock_points": len(points)}
+    # cold start of the logic around the fitted model, worst over N; an N that does not lock
+    # leaves lock_time_us unprinted, so that its row fails
+    lock_times = {}
+    for n in NSEL:
+        try:
+            lock_times[n] = logic_bench.lock_time_us(fit_path, n)
+        except logic_bench.NoLock as missed:
+            print(f"lock time: {missed}")
+    if len(lock_times) == len(NSEL):
+        figures["lock_time_us"] = max(lock_times.values())
     figures.update({f"lock_time_n{n}_us": value for n, value in lock_times.items()})
     return figures
 
@@ -536,7 +612,7 @@ def main(bench, n):
 
 
 def measure_corner(bench, corner, n):
-    blocks = Characterisation(corner, n)
+    blocks = Characterisation(corner, n, every_band=bench == "model")
     fit_path = corner.folder / "fit.json"
     figures = {
         "band": blocks.band,
@@ -545,19 +621,19 @@ def measure_corner(bench, corner, n):
         "pump_mismatch_pct": (blocks.i_up - blocks.i_dn) / (blocks.i_up + blocks.i_dn) * 200,
         "trim_code": blocks.trim,
         "filter_pf": blocks.c * 1e12,
-        "div_count_error": max(blocks.div_error.values()),
         "static_offset_ps": blocks.offset * 1e12,
         "i_acq_up_ua": blocks.i_acq_up * 1e6,
         "i_acq_dn_ua": blocks.i_acq_dn * 1e6,
         "regulator_settle_us": blocks.regulator_settle * 1e6,
     }
     if bench == "model":
+        figures["div_count_error"] = max(blocks.div_error.values())
         jitter, measured = noise_figures(corner, blocks)
         write_fit(blocks, fit_path, **measured)
         figures.update(jitter)
         figures.update(model_figures(blocks, fit_path))
     else:
-        write_fit(blocks, fit_path)
+        figures.update({f"screen_band{band}_mhz": hertz / 1e6 for band, hertz in enumerate(blocks.screen)})
         raw, params, g, compared = closed_loop(corner, blocks)
         figures.update(loop_gain=g, cycles=compared)
         figures.update(loop_figures(corner, raw, params, blocks.v_lock))

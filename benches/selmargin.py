@@ -29,9 +29,6 @@ T_REF = loop.T_REF
 TARGET = N * loop.F_REF
 # the loop's band search reads each band at this control voltage
 VMID = 0.75
-SCREEN_START = loop.SWEEP_START
-SCREEN_STEP = 8e-9
-SCREEN_SETTLE = 2e-9
 ALIGN_CYCLES = 2
 # reference edges at loop.LAUNCH + k T_REF; the ring is held through ALIGN_CYCLES of them, align
 # falls in the low half before the next one, and that edge launches the ring and the count
@@ -46,42 +43,9 @@ INJECTED_SKEW = 50e-12
 # parts of the aligned run that count: from this long after a reference edge to the next edge
 ALIGN_SETTLE = 2e-9
 MAX_STEP = 10e-12
-NODES = ["refp", "reftap", "stage1", "fbp", "sel", "fbwin", "ph0", "ph1", "ph2", "ph5"]
-
-
-def screen_deck(corner):
-    """The analog top with vctrl at VMID, injection off, the band code stepping 0 to 7."""
-    bits = {name: [(0, 0)] for name in ("b0", "b1", "b2")}
-    for band in loop.BANDS:
-        at = SCREEN_START + band * SCREEN_STEP
-        for bit, name in enumerate(("b0", "b1", "b2")):
-            level, before = (band >> bit) & 1, bits[name][-1][1]
-            if level != before:
-                bits[name] += [(at, before), (at + ALIGN_EDGE, level)]
-    stop = SCREEN_START + len(loop.BANDS) * SCREEN_STEP
-    controls = dict(align=[(0, 1), (loop.LAUNCH - 3e-9, 1), (loop.LAUNCH - 3e-9 + ALIGN_EDGE, 0)],
-                    inj_en=0, cp_en=0, **bits)
-    return loop.mdll_deck(
-        corner, "band screen", band=0, n=N, trim=16, controls=controls,
-        extra=f"vhold hold 0 {VMID}\nrhold hold vctrl 100",
-        tran=f".tran {loop.SWEEP_MAX_STEP:.1e} {stop:.4e} 0 {loop.SWEEP_MAX_STEP:.1e}",
-        saves=["v(xmdll.ph0)"],
-    )
-
-
-def screen_table(raw, vring):
-    """Ring frequency of each band at VMID. A band too slow for three edges in its step reads as the
-    bound that its edges give, far below any band that can run at N f_ref."""
-    edges = measure.crossings(raw["time"], raw["v(xmdll.ph0)"], vring / 2, "rise")
-    hertz = []
-    for band in loop.BANDS:
-        start = SCREEN_START + band * SCREEN_STEP
-        inside = edges[(edges >= start + SCREEN_SETTLE) & (edges <= start + SCREEN_STEP)]
-        if len(inside) < 3:
-            hertz.append(len(inside) / (SCREEN_STEP - SCREEN_SETTLE))
-        else:
-            hertz.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return np.array(hertz)
+# the counter's taps (clk ph1, early ph4, late ph0) and both sides of the two tap buffers that feed
+# the detector, for their delays
+NODES = ["refp", "refn", "reftap", "stage1", "fbp", "fbn", "sel", "fbwin", "ph0", "ph1", "ph4"]
 
 
 def nearest_band(hertz, target=TARGET):
@@ -274,7 +238,7 @@ def main():
     corner = loop.Corner()
     folder = corner.folder / "blocks"
     try:
-        screen = screen_table(spice.read_raw(spice.run(screen_deck(corner), folder, "band_screen")), corner.vring)
+        screen = loop.screen_table(spice.read_raw(spice.run(loop.screen_deck(corner, N), folder, "band_screen")), corner.vring)
         print(f"band screen at {VMID:.2f} V: " + " ".join(f"{f / 1e6:.1f}" for f in screen) + " MHz")
         band, v_lock, ring, locks = lock_setting(nearest_band(screen), ring_sweep(corner, folder))
         hertz = float(ring.frequency(v_lock))

@@ -16,8 +16,8 @@ STEPS_PER_PERIOD = 50
 # slowest and fastest ring expected in a band, with room for the corners
 SLOWEST_HZ = 450e6
 FASTEST_HZ = 1.8e9
-# each band runs ten rings in about 1.6 GB, and signoff runs the corners side by side
-WORKERS = int(os.environ.get("TUNE_WORKERS", "2"))
+# each band runs ten rings in about 1.6 GB; one at a time, as the loop bench (LOOP_WORKERS)
+WORKERS = int(os.environ.get("TUNE_WORKERS", "1"))
 SETTLE_CYCLES = 3
 MEASURED_CYCLES = 4
 # the last periods of a settled ring agree far better than this

@@ -6,11 +6,18 @@ xtapref refp refn reftap vreg vss tapbuf
 
 * delay line
 xring refp refn srefp srefn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stage1 fbp fbn vreg vss ring
-xcount ph2 ph5 ph1 stage1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
+* counter clocked from ph1, sel opened by the early tap ph4 and closed by the late tap ph0
+xcount ph1 ph4 ph0 stage1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
 
 * detector on the taps; sampler where the mux sees the edges (refp and out4_n), ahead of the
 * tap buffers, so the trim search nulls their skew; its dummy keeps refn loaded as refp
 xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd
+* dummy load, idle: ph0 also drives the counter's late-tap gates (xmpsela, pfet 6 um, and
+* xmnsela, nfet 2 um, both at l 0.15), so reftap carries a copy of the two gates, with sources
+* and drains where the counter's sit outside the window (pfet at vreg, nfet at vss), and the
+* detector's two inputs stay equally loaded
+xmlatedummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlatedummyn vss reftap vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsample refp fbp early vreg vss bbsampler
 xsamplerefn refn vss early_refn vreg vss bbsampler
 

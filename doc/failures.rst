@@ -35,6 +35,9 @@ to ph7 at 0, 1, 1, 1, so with ph4 as the early tap sel fell as soon as align was
 ring ran free before the launching edge. The early tap must be one of ph5 to ph7 and the late tap
 one of ph1 to ph3. The counter now takes clk ph2, early tap ph5 and late tap ph1, which keeps sel
 open while the ring is stopped and places the window an eighth of a period earlier than planned.
+The launch latch (entry "No lock at ss: the launch after align") later removed this constraint,
+since it holds sel until stage one rises whatever the early tap shows, and the counter now takes
+clk ph1, early tap ph4 and late tap ph0 (entry "The ss window late after the ring's edge").
 
 Loop gain under-estimated from the pump's DC current
 ----------------------------------------------------
@@ -156,8 +159,8 @@ Tune bench without the sampler cell
 Once the ring carried idle samplers on its nodes, the tune bench stopped with an unknown subckt,
 because its cell list lacked bbsampler. The list now names it.
 
-Loop bandwidth up to 21 MHz at ff, then under 1 MHz at ss (open)
-----------------------------------------------------------------
+Loop bandwidth up to 21 MHz at ff, then under 1 MHz at ss
+---------------------------------------------------------
 
 Counted over the lock points that the band search can leave (the chosen band and its neighbours
 at N = 5, 6 and 7), the 2 pF capacitor gave 4.2 MHz at ss and up to 21 MHz at ff, a ratio of 5
@@ -167,7 +170,11 @@ bench then gave 0.89 to 2.26 MHz at ss, 2.27 to 3.30 at tt and 2.92 to 4.27 at f
 end is met with margin but the low end misses 1 MHz at ss (open), where band 0 locks at 0.32 V on
 the flat top of its curve. The spread over the corners (4.8) fits within 1 to 8 MHz: the same
 fits with a 4.6 pF capacitor give about 1.2 to 6.1 MHz (model equations on the measured fits, not
-a bench run), which is the next step.
+a bench run). The capacitor is now three 27.5 um units, 4.59 pF at tt, 5.15 at ss and 4.05 at ff
+(``lfilter`` bench), and the model bench gives 1.21 to 3.14 MHz at ss and 4.12 to 6.13 MHz at ff
+(single ``model`` runs, schematic). The filter bench's row ``loop_cap`` (3.5 to 5.5 pF) holds the
+capacitor inside the range that these fits allow (above 3.1 pF at ff, below 6.2 pF at ss, with
+bandwidth going as its inverse).
 
 make lock on a fresh clone
 --------------------------
@@ -196,16 +203,43 @@ A white-plus-flicker fit of the pump's .noise spectrum under-estimated its part 
 jitter by 15 times, because the spectrum rises to 30 times its white level between 1 and 10 MHz,
 inside the loop bandwidth. The estimate now uses the measured spectrum.
 
-The ss window late after the ring's edge (open)
------------------------------------------------
+The ss window late after the ring's edge
+----------------------------------------
 
-With the launch fixed and the ring slowed by the floor-plan loads, the selmargin bench at ss runs
-the ring in band 0 at 0.32 V and the window opens 29 ps after the ring's own feedback edge, so 3
-windows are not injected (``sel_open`` -272 ps against the reference, 88 ps at tt). The opening
-gate of the counter takes 197, 240 and 153 ps from ph5 to sel at tt, ss and ff. Counter taps an
-eighth of a period earlier (clk ph1, early ph4, late ph0), which the launch latch now allows, gave
-176 ps of open margin at ss in a frozen copy of the tree, but loaded ph0, the detector's input,
-and was not taken in.
+With the launch fixed and the ring slowed by the floor-plan loads, the selmargin bench at ss ran
+the ring in band 0 at 0.32 V and the window opened 29 ps after the ring's own feedback edge, so 3
+windows were not injected (``sel_open`` -272 ps against the reference, 88 ps at tt). The opening
+gate of the counter takes 197, 240 and 153 ps from ph5 to sel at tt, ss and ff. The counter taps
+are now an eighth of a period earlier: clk ph1, early tap ph4, late tap ph0. The launch latch holds
+sel from align until stage one rises, so the stopped ring's low ph4 no longer ends the launch
+(entry "Launch lost with the sel taps moved early"): the bench gives no ph0 rise under align, and
+sel closes 365, 369 and 342 ps after the launching edge at tt, ss and ff, 371, 404 and 398 ps
+before the ring's first feedback edge. The late tap's gates in the counter (a 6 um pfet and a 2 um
+nfet) load ph0, the detector's feedback input: in a deck of identical tap buffers they delay it by
+27, 33 and 23 ps at tt, ss and ff. reftap now carries an idle copy of the same two gates
+(``blocks/mdll.sp``), which leaves reftap 0.6 to 1.0 ps behind ph0 in that deck, against a trim
+step of 4.1 ps. Selmargin bench, schematic, on this change:
+
+=============================  ======  ======  ======  =====================
+Figure                         tt      ss      ff      before (tt, ss, ff)
+=============================  ======  ======  ======  =====================
+sel_open_margin_ps             280     165     352     88, -272, 181
+sel_close_margin_ps            373     465     310     553, 696, 481
+sel_fb_open_margin_ps          266     141     351
+sel_fb_close_margin_ps         393     498     315
+uninjected_windows             0       0       0       0, 3, 0
+aligned_ph0_rises              0       0       0
+window_count_min, max          7, 7    7, 7    7, 7
+launch_sel_close_ps            365     369     342
+launch_margin_ps               371     404     398
+=============================  ======  ======  ======  =====================
+
+``reftap_minus_ph0_ps`` in windows 1 to 4 is 5, 12, 12, 12 at tt, 20, 12, 11, 11 at ss and 2, 6,
+6, 6 at ff; it includes the phase error of a ring held at the model's lock voltage with the pump
+off. Within the windows the two tap buffers' delays behind their input crossings now differ
+by -1.4, -3.2 and -8.5 ps at tt, ss and ff (ph0 later), against -8.7 and -11.4 ps at tt and ff
+before: sel no longer opens within about 100 ps of the feedback edge, whose kick slowed ph0 in the
+window cycle.
 
 Start error beyond the band at ss
 ---------------------------------
@@ -220,3 +254,20 @@ Lock-time call lost to a name clash
 The model bench's first runs with the lock-time model stopped in their error handler, because
 the deck helper ``logic()`` of the loop bench shadowed the logic bench module of the same name.
 The module is loaded as ``logic_bench``, and a test reaches it from the loop bench.
+
+Whole run over CI's time, and a fault lost to a crash
+-----------------------------------------------------
+
+The first CI run with the offset bench, the noise estimate and three faults took 6099 s and
+failed. Each command bench ran two ngspice runs while signoff ran eight benches side by side, so
+16 runs shared eight cores and every run's CPU time rose three to five times (a band sweep of the
+analog top took 450 to 1030 s there and 98 s alone). The loop bench swept all eight bands of the
+whole top although it uses one, and the fault ``loop_cap_quarter`` reran the model bench, the
+costliest, at every corner. In that fault the cold start of the logic did not lock at ss with a
+quarter of the capacitor, the model bench exited with an error, and bandwidth_high gave no value,
+so the fault counted as not caught. Now every bench runs one ngspice run at a time
+(``LOOP_WORKERS`` and ``TUNE_WORKERS`` raise it while designing), the decks of the analog top use
+KLU, the loop bench reads the band search from one band screen at vmid and sweeps only the band
+it uses (the div count of every band moved to the model bench, which sweeps them all), a cold
+start that does not lock leaves ``lock_time_us`` unprinted so that its row fails with the others
+printed, and the fault is caught by the filter bench's ``loop_cap`` row.

@@ -1,3 +1,4 @@
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,7 +48,8 @@ SUPPLY_STEPS_PER_PERIOD = 100
 SUPPLY_SETTLE_CYCLES = 6
 SUPPLY_CYCLES = 8
 
-WORKERS = 2
+# as the loop bench: one ngspice run at a time unless LOOP_WORKERS says more
+WORKERS = int(os.environ.get("LOOP_WORKERS", "1"))
 
 
 def band_lines(band):

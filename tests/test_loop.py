@@ -138,6 +138,33 @@ def test_choose_band_falls_back_to_a_neighbour_that_locks():
     assert loop.choose_band(rings, 7) == 2
 
 
+def screened(rings):
+    return {band: loop.Screened(ring.frequency(loop.VMID)) for band, ring in rings.items()}
+
+
+def test_screened_bands_give_the_same_search():
+    rings = bank(*BANK)
+    assert loop.band_search(screened(rings), 7) == loop.band_search(rings, 7)
+
+
+def test_screened_band_is_read_at_vmid_only():
+    with pytest.raises(ValueError, match="read at"):
+        loop.Screened(700e6).frequency(0.3)
+
+
+def test_choose_band_sweeps_only_the_bands_it_needs():
+    rings = bank(*BANK)
+    rings[3] = model.Ring(loop.SWEEP_VOLTS, np.linspace(715e6, 702e6, len(loop.SWEEP_VOLTS)))
+    swept = []
+
+    def curve(band):
+        swept.append(band)
+        return rings[band]
+
+    assert loop.choose_band(screened(rings), 7, curve) == 4
+    assert swept == [3, 4]
+
+
 def test_choose_band_fails_when_no_band_reaches():
     with pytest.raises(ValueError, match="locks at 700 MHz"):
         loop.choose_band(bank(*(f / 3 for f in BANK)), 7)

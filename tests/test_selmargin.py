@@ -161,12 +161,12 @@ def test_too_few_windows_is_an_error():
 
 
 def screen_raw(hertz):
-    stop = selmargin.SCREEN_START + len(hertz) * selmargin.SCREEN_STEP
+    stop = selmargin.loop.SWEEP_START + len(hertz) * selmargin.loop.SCREEN_STEP
     t = np.arange(0, stop, 5e-12)
     phase = np.zeros_like(t)
-    phase[t < selmargin.SCREEN_START] = t[t < selmargin.SCREEN_START] * hertz[0]
+    phase[t < selmargin.loop.SWEEP_START] = t[t < selmargin.loop.SWEEP_START] * hertz[0]
     for band, f in enumerate(hertz):
-        start = selmargin.SCREEN_START + band * selmargin.SCREEN_STEP
+        start = selmargin.loop.SWEEP_START + band * selmargin.loop.SCREEN_STEP
         inside = t >= start
         phase[inside] = phase[np.flatnonzero(inside)[0] - 1] + (t[inside] - start) * f
     return {"time": t, "v(xmdll.ph0)": np.where(np.mod(phase, 1.0) < 0.5, VRING, 0.0)}
@@ -174,15 +174,15 @@ def screen_raw(hertz):
 
 def test_screen_reads_each_band():
     hertz = np.linspace(1.1e9, 520e6, len(loop.BANDS))
-    assert selmargin.screen_table(screen_raw(hertz), VRING) == pytest.approx(hertz, rel=3e-3)
+    assert selmargin.loop.screen_table(screen_raw(hertz), VRING) == pytest.approx(hertz, rel=3e-3)
 
 
 def test_screen_reads_a_slow_band_as_a_bound():
     # 300 MHz gives fewer than three edges in a step: read as the bound that its edges give
     hertz = np.array([1.1e9, 900e6, 750e6, 640e6, 560e6, 300e6, 280e6, 260e6])
-    table = selmargin.screen_table(screen_raw(hertz), VRING)
+    table = selmargin.loop.screen_table(screen_raw(hertz), VRING)
     assert table[:5] == pytest.approx(hertz[:5], rel=3e-3)
-    assert np.all(table[5:] <= 2 / (selmargin.SCREEN_STEP - selmargin.SCREEN_SETTLE))
+    assert np.all(table[5:] <= 2 / (selmargin.loop.SCREEN_STEP - selmargin.loop.SCREEN_SETTLE))
     assert selmargin.nearest_band(table) == 2
 
 
@@ -190,9 +190,9 @@ def test_screen_reads_a_stopped_band_as_slowest():
     hertz = np.linspace(1.1e9, 520e6, len(loop.BANDS))
     raw = screen_raw(hertz)
     t = raw["time"]
-    start = selmargin.SCREEN_START + 3 * selmargin.SCREEN_STEP
-    raw["v(xmdll.ph0)"] = np.where((t > start) & (t < start + selmargin.SCREEN_STEP), 0.0, raw["v(xmdll.ph0)"])
-    table = selmargin.screen_table(raw, VRING)
+    start = selmargin.loop.SWEEP_START + 3 * selmargin.loop.SCREEN_STEP
+    raw["v(xmdll.ph0)"] = np.where((t > start) & (t < start + selmargin.loop.SCREEN_STEP), 0.0, raw["v(xmdll.ph0)"])
+    table = selmargin.loop.screen_table(raw, VRING)
     assert table[3] == 0
     assert selmargin.nearest_band(table, 520e6) == 7
 
@@ -272,10 +272,10 @@ def test_sel_deck_holds_the_lock_point(corner):
 
 
 def test_screen_deck_steps_every_band(corner):
-    deck = selmargin.screen_deck(corner)
+    deck = selmargin.loop.screen_deck(corner, selmargin.N)
     assert f"vhold hold 0 {selmargin.VMID}" in deck
     assert "vinj_en inj_en_drive 0 0.0" in deck
     b2 = next(line for line in deck.splitlines() if line.startswith("vb2 "))
     # b2 rises once, at the step to band 4
-    at = selmargin.SCREEN_START + 4 * selmargin.SCREEN_STEP + selmargin.ALIGN_EDGE
+    at = selmargin.loop.SWEEP_START + 4 * selmargin.loop.SCREEN_STEP + selmargin.ALIGN_EDGE
     assert b2.count("1.8000") == 1 and f"{at:.4e} 1.8000" in b2

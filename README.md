@@ -18,8 +18,8 @@ realigns the ring, trims the pump and watches lock.
                    |        |                                                ^ sel                        |
                    |        +-> bbsampler (refp against fb) -> early         +-- fb (out4_n) <------------+
                    +-> tapbuf -> pfd <- tapbuf <- fb                                                      |
-                   |            +-> cpump (level shifters, trim, acquisition) -> lfilter (vctrl, 6.2 pF)   |
- tspc_counter <- taps ph2, ph5, ph1 and stage one (launch latch) <---------------------------------------+
+                   |            +-> cpump (level shifters, trim, acquisition) -> lfilter (vctrl, 4.6 pF)   |
+ tspc_counter <- taps ph1, ph4, ph0 and stage one (launch latch) <---------------------------------------+
    +-> sel, fbwin, div                                                                                    |
  outbuf <- tapbuf (ph4) <--------------------------------------------------------------------------------+
    +-> clk_out (300 fF)             bias -> cpump, ldo, lfilter (vmid)
@@ -42,28 +42,33 @@ not built yet, stand with their reasons in `signoff/pending`.
 | band_overlap | at least 10 % | 89.6 | 84.9 | 92.3 | tune (1) | met |
 | monotonic, wrong steps | 0 | 0 | 0 | 0 | tune (1) | met |
 | gain_spread | at most 4 | 3.72 | 3.58 | 3.33 | tune (1) | met |
-| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 1.35 | no value | 0.30 | loop (2) | lock_typical met, lock_corners pending |
-| lock_start, error at the first compared edge | at least 100 ps | 155.6 | no value | 161.1 | loop (2) | pending (ss) |
-| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.055 | no value | 0.011 | loop (2) | pending (ss) |
-| period_spread, last 20 cycles | at most 30 ps | 23.2 | no value | 11.3 | loop (2) | pending (ss) |
-| power at 700 MHz (analog 6.17 mW plus the logic's 1.0 mW budget) | at most 12 mW | 7.17 | | | loop (2) | met |
-| model_agreement, phase step | at most 20 % | 6.9 | no value | 6.4 | loop (2) | pending (ss) |
-| bandwidth_low (model, every lock point the band search can leave) | at least 1 MHz | 2.27 | 0.89 | 2.92 | model (3) | pending |
-| bandwidth_high (same) | at most 8 MHz | 3.30 | 2.26 | 4.27 | model (3) | met |
-| lock_time, cold start, worst of N = 5, 6, 7 (model) | at most 20 us | 10.9 | 12.6 | 15.6 | model (3) | met |
+| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 1.43 | 3.13 | 0.74 | loop (2) | met |
+| lock_start, error at the first compared edge | at least 100 ps | 172.7 | 384.2 | 175.8 | loop (2) | met |
+| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.096 | 0.128 | 0.013 | loop (2) | met |
+| period_spread, last 20 cycles | at most 30 ps | 8.8 | 9.9 | 6.5 | loop (2) | met |
+| power at 700 MHz (analog 6.16 mW plus the logic's 1.0 mW budget) | at most 12 mW | 7.16 | | | loop (2) | met |
+| model_agreement, phase step | at most 20 % | 7.2 | 41.8 | 6.2 | loop (2) | pending (ss) |
+| bandwidth_low (model, every lock point the band search can leave) | at least 1 MHz | 3.15 | 1.21 | 4.12 | model (3) | met |
+| bandwidth_high (same) | at most 8 MHz | 4.65 | 3.14 | 6.13 | model (3) | met |
+| loop_cap, loop capacitor | 3.5 to 5.5 pF | 4.59 | 5.15 | 4.06 | lfilter (8) | met |
+| lock_time, cold start, worst of N = 5, 6, 7 (model) | at most 20 us | 10.9 | 11.9 | see (3) | model (3) | met at tt and ss |
 | random_jitter, 10 kHz to 50 MHz at 700 MHz (estimate) | at most 8 ps (stretch 6) | 0.42 | 0.51 | 0.37 | model (3) | met (judged at ss) |
 | offset_trimmed, worst of 12 samples | at most 15 ps | 12.7 | 34.8 | 20.5 | offset (4) | pending |
 | trim_reach, 3 sigma of untrimmed over reach | -1 to 1 | 0.87 | -1.22 | -0.66 | offset (4) | pending |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 23, 0 | | | logic (5) | met |
-| div_count, injection off, every band | 0 | 0 | no value | 0 | loop (2) | pending (ss) |
-| sel_open, against the reference edge | at least 100 ps | 88 | -272 | 181 | selmargin (6) | pending |
-| sel_close | at least 100 ps | 553 | 696 | 481 | selmargin (6) | met |
-| sel_injected, uninjected windows | 0 | 0 | 3 | 0 | selmargin (6) | pending |
+| div_count, injection off, every band | 0 | 0 | 0 | 0 | model (3) | met |
+| sel_open, against the reference edge | at least 100 ps | 280 | 165 | 352 | selmargin (6) | met |
+| sel_close | at least 100 ps | 373 | 465 | 310 | selmargin (6) | met |
+| sel_injected, uninjected windows | 0 | 0 | 0 | 0 | selmargin (6) | met |
 | align_stop; window count at N = 7 | 0; 7 | 0; 7 | 0; 7 | 0; 7 | selmargin (6) | met |
 | ldo_rejection, 20 MHz tone | at least 30 dB | 33.8 | 32.7 | 34.5 | ldo (7) | met |
 | ldo phase margin, 0.5 and 5 mA | at least 45 deg | 61.7, 75.4 | 63.7, 77.0 | 59.3, 74.0 | ldo_pm (7) | met |
 
-Runs: (1) `tune` at each corner on a copy of the tree whose cells equal this commit's. (2) `loop`
+Runs of this commit's state, each a single `signoff sim` run: (2) `loop` at N = 7 at each corner
+(build/work/me/L_*); (3) `model` at tt (M_tt), ss and ff (m46_ss, m46_ff; these two ran with the
+counter's earlier taps before the tap change, which alters only the ring's tap loads; the ff run's
+lock time is not quoted here); (6) `selmargin` at each corner after the tap change; (8) `lfilter`
+at each corner. Older runs: (1) `tune` at each corner on a copy of the tree whose cells equal this commit's. (2) `loop`
 at N = 7: tt from a run of commit 4ed9dd1's circuits, which this commit keeps; ss and ff from runs of this commit's circuits and bench.
 (3) `model` at each corner on this commit's circuits and benches. (4) `offset` with 12 fixed-seed mismatch samples: ss on this commit's
 circuits; tt and ff on the cells as they stood before the delay cell's last change, so those two
@@ -75,7 +80,7 @@ devices are silent in transient. The rows from div_count on are the project's ow
 design review and the architecture's budgets.
 
 At typical the loop locks in band 1 at vctrl 0.730 V with trim code 13, an effective pump current
-of 115 uA on 6.20 pF and a loop gain of 0.148 per cycle; the regulator settles 1.72 us after en.
+of 115 uA on 4.59 pF and a loop gain of 0.200 per cycle; the regulator settles 1.72 us after en.
 The ring reaches 705.6 MHz at ss in band 0 at 0.3 V with the floor plan's wire loads
 (`doc/floorplan.rst`), short of the 800 MHz that an extracted ring needs; the ring rows are
 schematic figures and an extracted ring is expected to run slower.
@@ -146,8 +151,9 @@ vreg vss` (its two replica stages follow the ring's vctrl and band), injmux take
 stage one's secondary pair, tspc_counter takes `inj_en` and `start` (stage one's raw node out1_p,
 which releases sel after align through a set-reset latch), and the ring brings out `out1_p`,
 `out4_n` and `out4_p`. Every ring node carries the same sense loads: an idle sampler input where
-the real one is not, and the counter's start gates. The counter is clocked from ph2 and forms sel
-from ph5 and ph1.
+the real one is not, and the counter's start gates. The counter is clocked from ph1 and forms sel
+from ph4 and ph0; reftap carries a dummy of the counter's late-tap gates, so the detector's two
+inputs are equally loaded.
 
 ## Control logic
 
