@@ -51,7 +51,7 @@ not built yet, stand with their reasons in `signoff/pending`.
 | bandwidth_low (model, every lock point the band search can leave) | at least 1 MHz | 3.15 | 1.21 | 4.12 | model (3) | met |
 | bandwidth_high (same) | at most 8 MHz | 4.65 | 3.14 | 6.13 | model (3) | met |
 | loop_cap, loop capacitor | 3.5 to 5.5 pF | 4.59 | 5.15 | 4.06 | lfilter (8) | met |
-| lock_time, cold start, worst of N = 5, 6, 7 (model) | at most 20 us | 10.9 | 11.9 | see (3) | model (3) | met at tt and ss |
+| lock_time, cold start, worst of N = 5, 6, 7 (model) | at most 20 us | 10.9 | 11.9 | no lock at N = 5, 6 | model (3) | pending (ff) |
 | random_jitter, 10 kHz to 50 MHz at 700 MHz (estimate) | at most 8 ps (stretch 6) | 0.42 | 0.51 | 0.37 | model (3) | met (judged at ss) |
 | offset_trimmed, worst of 12 samples | at most 15 ps | 12.7 | 34.8 | 20.5 | offset (4) | pending |
 | trim_reach, 3 sigma of untrimmed over reach | -1 to 1 | 0.87 | -1.22 | -0.66 | offset (4) | pending |
@@ -66,8 +66,8 @@ not built yet, stand with their reasons in `signoff/pending`.
 
 Runs of this commit's state, each a single `signoff sim` run: (2) `loop` at N = 7 at each corner
 (build/work/me/L_*); (3) `model` at tt (M_tt), ss and ff (m46_ss, m46_ff; these two ran with the
-counter's earlier taps before the tap change, which alters only the ring's tap loads; the ff run's
-lock time is not quoted here); (6) `selmargin` at each corner after the tap change; (8) `lfilter`
+counter's earlier taps before the tap change, which alters only the ring's tap loads; at ff the logic's cold
+start did not lock at N = 5 and 6); (6) `selmargin` at each corner after the tap change; (8) `lfilter`
 at each corner. Older runs: (1) `tune` at each corner on a copy of the tree whose cells equal this commit's. (2) `loop`
 at N = 7: tt from a run of commit 4ed9dd1's circuits, which this commit keeps; ss and ff from runs of this commit's circuits and bench.
 (3) `model` at each corner on this commit's circuits and benches. (4) `offset` with 12 fixed-seed mismatch samples: ss on this commit's
