@@ -117,11 +117,28 @@ def lock_time_us(fit_file, n):
     build_dir.mkdir(parents=True, exist_ok=True)
     answer = build_dir / "lock_time.json"
     answer.unlink(missing_ok=True)
-    cases, failures, _ = run_cocotb(build_dir, "cold_start",
-                                    {"LOGIC_FIT": str(fit_file), "LOGIC_N": str(n), "LOGIC_ANSWER": str(answer)})
-    if failures or not answer.is_file():
-        raise NoLock(f"no lock with {fit_file.name} at N {n}; see {build_dir / 'cold_start.log'}")
-    return json.loads(answer.read_text())["lock_time_us"]
+    trace = build_dir / "trace.csv"
+    cases, _, _ = run_cocotb(build_dir, "cold_start", {"LOGIC_FIT": str(fit_file), "LOGIC_N": str(n),
+                                                       "LOGIC_ANSWER": str(answer), "LOGIC_TRACE": str(trace)})
+    if cases != 1:
+        raise BenchError(f"the cold start ran {cases} cases, not 1; see {build_dir / 'cold_start.log'}")
+    return read_answer(answer, f"{fit_file.name} at N {n}", build_dir / "cold_start.log")
+
+
+def read_answer(answer, case, log):
+    """The cold start's lock time; a late lock keeps its figure, for its row to judge."""
+    if not answer.is_file():
+        raise NoLock(f"no lock with {case}; see {log}")
+    try:
+        result = json.loads(answer.read_text())
+        time, failures = result["lock_time_us"], result["failures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"{answer}: not a lock-time answer ({error})") from error
+    if isinstance(time, bool) or not isinstance(time, (int, float)) or not time > 0 or not isinstance(failures, list):
+        raise BenchError(f"{answer}: lock time {time!r}, failures {failures!r}")
+    if failures:
+        raise NoLock(f"lock with {case} after {time} us, but " + "; ".join(map(str, failures)))
+    return float(time)
 
 
 def main():

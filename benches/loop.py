@@ -568,7 +568,8 @@ def write_fit(blocks, path, **measured):
         "c": float(blocks.c),
         "offset": float(blocks.offset),
         "settle": float(blocks.regulator_settle),
-        "i_acq": float(min(blocks.i_acq_up, blocks.i_acq_dn)),
+        "i_acq_up": float(blocks.i_acq_up),
+        "i_acq_dn": float(blocks.i_acq_dn),
     }
     fit.update(measured)
     path.write_text(json.dumps(fit, indent=1) + "\n")

@@ -45,8 +45,8 @@ that covers each case, or says that it is still pending. Pending entries also st
        enabled four cycles later and never without injection.
      - ``selmargin`` bench at every corner: no feedback edge while align holds the ring
        (``align_stop``), and the ring restarts on the reference edge. ``loop`` bench: every
-       closed-loop run starts this way. Still open: sel stays open about 940 ps after the
-       launching edge (fixed by L1). ``logic`` bench: injection enabled at 16 start phases.
+       closed-loop run starts this way. After align a launch latch releases sel 342 to 369 ps
+       after the launching edge (L1). ``logic`` bench: injection enabled at 16 start phases.
    * - 4
      - Loss of lock on 16 equal sampler votes trips every few microseconds on trim residual and
        jitter alone.
@@ -62,8 +62,9 @@ that covers each case, or says that it is still pending. Pending entries also st
      - sel is half a ring period wide, from a quarter period before to a quarter period after the
        expected edge, formed from two taps.
      - ``selmargin`` bench prints both margins at every corner (rows ``sel_open`` and
-       ``sel_close``, at least 100 ps). Still open: the open margin is 88 ps at tt and the ss
-       window opens after the ring's own feedback edge (see L1).
+       ``sel_close``, at least 100 ps): open 280, 165 and 352 ps, close 373, 465 and 310 ps at
+       tt, ss and ff (see L1). At ss the window sits late: injection leaves most of a late error
+       (pending, see L1).
    * - 6
      - The detector compared the reference with a counter output, 150 to 300 ps after the edge
        that the mux sees, beyond the trim reach.
@@ -93,7 +94,7 @@ that covers each case, or says that it is still pending. Pending entries also st
        measured G brings the start error below 2 ps, plus 20 cycles.
      - ``loop`` bench: the run length comes from the gain measured at the corner (ring sweep in
        the analog top, detector and pump charge against input skew). ``model.bw_min_mhz`` and
-       ``model.bw_max_mhz`` at every corner; the lower one misses at ss (see L5).
+       ``model.bw_max_mhz`` at every corner (see L5).
    * - R1
      - The regulator's reference filter (1.6 us) is at 72 % when the band search starts, so the
        ring reads slow and the top band bit is set wrongly.
@@ -157,9 +158,13 @@ CI run of commit e74015b). Findings L1 to L6 and their fixes follow.
      - ``selmargin`` (a command bench that takes band and lock voltage from the corner's own
        ring sweep) gives each margin against the reference edge and against the ring's own
        feedback edge, and counts uninjected windows (row ``sel_injected``); ``loop`` at every
-       corner. The release now comes 348 to 392 ps after the launching edge at every corner and
-       crossing. Still open: with the slower ring of the floor-plan loads the ss window opens
-       29 ps after the ring's own edge (pending); counter taps an eighth earlier are next.
+       corner. The release comes 342 to 369 ps after the launching edge at tt, ss and ff. With
+       the counter clocked from ph1 and sel formed from ph4 and ph0 (an eighth earlier than
+       before) the ss window opens 141 ps before the ring's own feedback edge and no window is
+       uninjected at any corner; the loop locks at every corner. Still open: at ss a late error
+       is only partly removed by injection (60 to 79 % stays a cycle), so the loop bench's 150 ps
+       late start grows to 384 ps and the model misses the step by 41.8 % (pending
+       ``model_agreement`` and ``loop.ss_start``).
    * - L2
      - The upper range would not survive extraction: 838 MHz at ss with 1 fF of wire a node,
        380 to 670 MHz once drawn.
@@ -191,16 +196,31 @@ CI run of commit e74015b). Findings L1 to L6 and their fixes follow.
      - Loop bandwidth up to 10.1 MHz at tt and 15.5 MHz at ff, from 110 to 131 uA of effective
        pump current.
      - serious
-     - Loop capacitor 6.2 pF; acquisition current 3 I_cp / 32. The model counts every lock point
-       that the band search can leave: the chosen band and both neighbours, at N = 5, 6 and 7.
-     - ``model.bw_min_mhz`` and ``model.bw_max_mhz`` at every corner; fault ``loop_cap_quarter``.
-       Still open: 0.89 MHz at ss (pending); 4.6 pF is the next step.
+     - Loop capacitor 4.6 pF (three MIM units of 27.5 um, 4.06 to 5.15 pF over the corners);
+       acquisition current 3 I_cp / 32, driven one cycle for each count of error. The model
+       counts every lock point that the band search can leave: the chosen band and both
+       neighbours, at N = 5, 6 and 7.
+     - ``model.bw_min_mhz`` and ``model.bw_max_mhz`` at every corner: 3.15 to 4.65 MHz at tt,
+       1.21 to 3.14 at ss, 4.12 to 6.13 at ff; ``lfilter.c_loop_pf`` (row ``loop_cap``); fault
+       ``loop_cap_quarter``, caught by ``loop_cap``. The 6.2 pF of the first fix left 0.89 MHz at
+       ss.
    * - L6
      - ``make lock`` on a fresh clone failed with "No module named 'scipy'".
      - moderate
      - Every make target depends on a ``venv`` target that builds the environment in
        ``build/``; ``.ci/run`` calls ``make check``.
      - ``make lock`` and ``make check`` on a clean clone with an empty HOME.
+   * - L7
+     - The corners crossed (ss at -40 C and ff at 125 C, both at 1.71 V) were never run; the ring's
+       gain spread at ss -40 C was 5.7, and selmargin picked band and vctrl from a table keyed to
+       the rail, so it ran the ring at 1.06 GHz at ff 125 C.
+     - moderate
+     - selmargin takes band and lock voltage from the corner's own band screen and ring sweep, as
+       the loop bench does.
+     - Pending (``corners.crossings``): selmargin at both crossings on an earlier state of this
+       design (ss -40 C: window 193 ps after the ring's edge, 4 uninjected windows; ff 125 C:
+       met). The crossings are not corners of the locked limits, and tune, the detector and pump
+       and the loop were not run at them.
 
 Lesser findings were fixed in the plan without a run of their own: power restated at the vdd18
 pin, a CPU budget for each bench, at least 200 pF on vreg, the detector and sampler placed on vreg

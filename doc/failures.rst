@@ -271,3 +271,40 @@ KLU, the loop bench reads the band search from one band screen at vmid and sweep
 it uses (the div count of every band moved to the model bench, which sweeps them all), a cold
 start that does not lock leaves ``lock_time_us`` unprinted so that its row fails with the others
 printed, and the fault is caught by the filter bench's ``loop_cap`` row.
+
+Acquisition overshoot at ff with the 4.6 pF capacitor
+-----------------------------------------------------
+
+With the 4.6 pF capacitor the logic's cold start on the ff fit (model bench, ff_n40C_1v89)
+locked at N = 5 only after 27.6 us and not at all at N = 6. Its trace showed vctrl swinging
+between 0.95 and 1.14 V for 1800 cycles of acquisition. The logic drove two reference cycles for
+each count of error. On 4.05 pF one cycle moves vctrl 15.6 mV up (6.3 uA) or 23 mV down (9.3 uA),
+and a count of error then closes in 0.96 to 1.7 cycles in the bands that lock at ff, so each step
+overshot by more than it closed. The plant model also took the smaller of the two acquisition
+currents for both directions, and the cold start treated a lock later than 20 us as no lock, so
+the row had no figure. Fix: one cycle for each count, and twice that after a window that did not
+improve, so that a weak acquisition at ss (0.27 counts a cycle) is not taken for vctrl at its
+end of range. The plant takes each direction's measured current, and a late lock keeps its time
+for the row to judge. With the fits of the model runs of this change the cold start locks at
+every N at every corner (figures in the README). The acquisition currents still differ by 40 %
+between up (6.3 to 6.8 uA) and down (9.0 to 9.3 uA) against the design's 3 I_cp / 32 each way;
+the cause was not looked into.
+
+Late start error grows at ss, and the model misses the step (open)
+------------------------------------------------------------------
+
+At ss_125C_1v71 band 0 cannot run early at the lock point (0.321 V), so the loop bench starts
+the ring 150 ps late. The error at the first compared edge was 384 ps, and over the four
+reference cycles before the pump starts it grew 202, 274, 332, 384 ps (loop bench, schematic,
+single run). The model, started from the same error, settles smoothly; the transistor error rose
+to 430 ps, fell through zero in eight cycles and undershot to -45 ps, so model_agreement is
+41.8 %. Reading the run cycle by cycle against the ring's free-running error at each vctrl
+shows that injection removes only part of a late error: 72 to 79 % of it stays into the next
+cycle while the error is above 100 ps, and about 60 % below that, while of an early error less
+than 10 % stays. The model takes injection as complete. A start of 120 ps (one run on a copy of
+the tree) grew the same way, to 296 ps, with model_agreement 41.4 %, so the start error that the
+bench sets is not what lock_start reads at ss. A one-off estimate outside the project (the
+model's step with a carry of 65 to 75 % of a late error and 0 to 20 % of an early one, started
+from each run's first error and vctrl) came to 17 to 45 % on these two runs. Next: measure the carry at each corner in a deck with the pump off (the error then
+settles at the free-running error over one less the carry) and put it in the model, or inject
+stage two's secondary pair as well so that the carry goes.

@@ -83,7 +83,7 @@ Code  State    Action                                                           
                against 64 (a count above 64 sets the bit, a slower band). The final code is
                measured, then its neighbour on the side of the error; the nearer is kept
 2     acquire  preset off. A window; if the error is at most 1, done. Else acq_up (count       3 + 64 + drive
-               high) or acq_dn for two cycles a count, at most 32. A step limit (more than 96      a step
+               high) or acq_dn for one cycle a count, at most 32. A step limit (more than 96      a step
                cycles net) or a count that does not improve with the same sign in two
                successive windows means vctrl is at 0.3 or 1.2 V: the adjacent band in the
                direction of the error is tried once (preset for 16 cycles), then band_err
@@ -148,15 +148,17 @@ c           F         loop capacitor
 offset      s         static offset at trim 16, as ``model.LoopParams.offset``
 settle      s         regulator and bias settle time after en; no div edges before it
 jitter      s rms     optional, per reference cycle, default 3 ps
+i_acq_up    A         optional, acquisition current up; else i_acq, else 3 i_cp / 32
+i_acq_dn    A         optional, acquisition current down; else i_acq, else 3 i_cp / 32
 corner      —         optional, corner name
 synthetic   —         optional, true for a fit that no simulation made
 =========== ========= ===================================================================================
 
-``tests/cases/logic_fit_tt.json``, ``logic_fit_ss.json`` and ``logic_fit_ff.json`` are synthetic: no
-ring sweep of the loop bench was on disk when they were written. They hold one typical curve (band 0
-at 1.25 GHz at 0.3 V, falling linearly by 1.7 to 1.2 V; band 7 2.5 times slower) scaled 0.6 (ss),
-1.0 (tt) and 1.45 (ff), with I_cp 90 uA, C 2 pF, offset 20 ps, settle 1.5 us and jitter 3 ps. The
-model bench's fits replace them.
+``tests/cases/logic_fit_tt.json``, ``logic_fit_ss.json`` and ``logic_fit_ff.json`` are the model
+bench's fits (schematic), written by ``scripts/save_fits.py`` from single ``signoff sim`` runs of the
+model bench at each corner on the circuits of commit a837bc4; each file's note names its source.
+They carry the 4.6 pF capacitor as the filter bench measures it at each corner (4.59, 5.15 and
+4.05 pF) and both acquisition currents.
 
 Bench
 -----
@@ -180,7 +182,7 @@ Case                       Checks
 lock (9)                   N = 5, 6, 7 with the tt, ss and ff fits; lock held 300 cycles
 band_unreachable           ring ×0.3 at N = 5 and ×3 at N = 7: band_err, vctrl driven to a compliance end,
                            injection, pump and lock never on, band_err held 500 cycles
-acquisition_neighbour      band 3 made narrow (630 to 660 MHz) at N = 6: search keeps 3, acquisition
+acquisition_neighbour      band 3 made narrow (625 to 645 MHz) at N = 6: search keeps 3, acquisition
                            fails in it and locks in band 4
 start_phases               tt, N = 6, ring phase at align 0, 1/16 .. 15/16 of a div period: all lock clean
 div_at_reference           hold, div at 100 MHz at 16 phases: 64 in every window
@@ -202,29 +204,29 @@ reset test                 Icarus: 4,000 cycles with register traffic and a seco
 Results
 -------
 
-``python3 benches/logic.py`` on 2026-12-22, RTL logic around the plant model with the synthetic fits:
-failures = 0, cases = 23, unknown_outputs = 0, about 22 CPU-seconds.
+``signoff sim signoff/milregmdll.toml logic`` on 2026-12-22 (single run), RTL logic around the
+plant model with the model bench's fits: failures = 0, cases = 23, unknown_outputs = 0, about 25
+CPU-seconds.
 
 ====== ======= ==== ===== ======= ============
 Fit    N       Band Trim  vctrl   Lock time
 ====== ======= ==== ===== ======= ============
-tt     5       5    22    0.675 V 11.64 us
-tt     6       3    22    0.763 V 10.90 us
-tt     7       2    22    0.738 V 10.90 us
-ss     5       1    22    0.717 V 10.90 us
-ss     6       0    22    0.738 V 10.16 us
-ss     7       0    22    0.446 V 11.78 us
-ff     5       7    22    0.979 V 11.80 us
-ff     6       6    22    0.832 V 11.68 us
-ff     7       5    22    0.738 V 10.90 us
+tt     5       6    17    0.742 V 10.90 us
+tt     6       3    17    0.743 V 10.90 us
+tt     7       1    17    0.730 V 10.90 us
+ss     5       2    15    0.696 V 11.62 us
+ss     6       0    15    0.671 V 10.89 us
+ss     7       0    15    0.321 V 12.47 us
+ff     5       7    15    1.034 V 11.85 us
+ff     6       7    15    0.867 V 12.39 us
+ff     7       7    15    0.726 V 10.90 us
 ====== ======= ==== ===== ======= ============
 
-Band and trim are read 300 cycles after lock (trim dithers between 21 and 22 without noise).
-The neighbour case locks in 16.48 us, over the 16.1 us budget and under the 20 us limit. With noise
-the trim moved 3 times (ss) and 2 times (ff) in 10,000 cycles. The slow drift lost lock 1026 cycles
-after it began, with trim at 31; the fast one slipped after 130 cycles with trim at 24. The
-frequency step lost lock from the count 127 cycles after the step, and the loop relocked in band
-3 in 9.69 us. After the change of N the loop locked at N = 7 in 8.95 us.
+Band, trim and vctrl are read at lock. The neighbour case locks in 17.75 us, over the 16.1 us
+budget and under the 20 us limit. With noise the trim dithers between 21 and 22 (156 moves at ss
+and 157 at ff in 10,000 cycles) and lock holds. The slow drift lost lock 1506 cycles after it
+began, with trim at 31; the fast one slipped after 130 cycles with trim at 19. The frequency step
+lost lock from the count 127 cycles after the step, and the loop relocked in band 2 in 8.19 us.
 
 ``tests/faults/band_sign.patch`` sets the band bits from the wrong sign; with it the bench gives
 failures = 17 of 23 cases: every case that needs a lock fails (band_err or a band the search rule

@@ -29,10 +29,15 @@ class Fit:
     corner: str = ""
     synthetic: bool = False
     i_acq: float = 0.0
+    i_acq_up: float = 0.0
+    i_acq_dn: float = 0.0
 
-    @property
-    def acquisition(self):
-        """Acquisition current as measured, or its design share of the pump current."""
+    def acquisition(self, direction):
+        """Acquisition current up or down as measured, else one measured value both ways, else
+        its design share of the pump current."""
+        measured = self.i_acq_up if direction > 0 else self.i_acq_dn
+        if measured > 0:
+            return measured
         return self.i_acq if self.i_acq > 0 else ACQUISITION_SHARE * self.i_cp
 
 
@@ -74,6 +79,8 @@ def fit_from_dict(data):
         settle=positive(data, "settle"), jitter=float(jitter), corner=str(data.get("corner", "")),
         synthetic=bool(data.get("synthetic", False)),
         i_acq=positive(data, "i_acq") if "i_acq" in data else 0.0,
+        i_acq_up=positive(data, "i_acq_up") if "i_acq_up" in data else 0.0,
+        i_acq_dn=positive(data, "i_acq_dn") if "i_acq_dn" in data else 0.0,
     )
 
 
@@ -253,7 +260,8 @@ class Plant:
         if controls.preset:
             self.vctrl = VMID
         else:
-            self.vctrl += (controls.acq_up - controls.acq_dn) * self.fit.acquisition * self.t_ref / self.fit.c
+            current = controls.acq_up * self.fit.acquisition(1) - controls.acq_dn * self.fit.acquisition(-1)
+            self.vctrl += current * self.t_ref / self.fit.c
         low, high = VCTRL_RANGE
         if not low <= self.vctrl <= high:
             self.clamped += 1

@@ -174,13 +174,17 @@ module mdll_ctrl (
   logic want_restart;
   assign want_restart = restart_request || (n_request != n_active) || (hold != (state == STATE_HOLD));
 
-  // acquisition drive: two reference cycles for each count of error
+  // acquisition drive: one reference cycle for each count of error; a count moves 0.27 to 1.7
+  // counts per cycle over the fitted corners, bands and both current directions, so the step
+  // never overshoots by more than it closes
   logic [COUNT_WIDTH+1:0] drive_wanted;
   logic [5:0]             drive_cycles;
   logic signed [7:0]      net_next;
   logic                   not_improving;
   logic [COUNT_WIDTH:0]   previous_size;
-  assign drive_wanted  = {error_size, 1'b0};
+  // a window that did not improve gets twice the drive, so that a low acquisition gain is not at
+  // once taken for vctrl at its end of range
+  assign drive_wanted  = not_improving ? {error_size, 1'b0} : {1'b0, error_size};
   assign drive_cycles  = (drive_wanted > DRIVE_MAX) ? DRIVE_MAX : drive_wanted[5:0];
   assign net_next      = count_error[COUNT_WIDTH] ? net_drive - $signed({2'b00, drive_cycles})
                                                   : net_drive + $signed({2'b00, drive_cycles});

@@ -1,6 +1,5 @@
 import importlib.util
 import json
-import shutil
 from pathlib import Path
 
 import pytest
@@ -63,7 +62,6 @@ def test_lock_time_rejects_bad_inputs(tmp_path):
         logic.lock_time_us(ROOT / "tests" / "cases" / "logic_fit_tt.json", 8)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_lock_time_known_fit(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     t = logic.lock_time_us(ROOT / "tests" / "cases" / "logic_fit_tt.json", 7)
@@ -71,7 +69,6 @@ def test_lock_time_known_fit(tmp_path, monkeypatch):
     assert 8.0 < t < 16.1
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_lock_time_fails_without_lock(tmp_path, monkeypatch):
     data = json.loads((ROOT / "tests" / "cases" / "logic_fit_tt.json").read_text())
     for band in data["bands"]:
@@ -79,5 +76,27 @@ def test_lock_time_fails_without_lock(tmp_path, monkeypatch):
     slow = tmp_path / "slow.json"
     slow.write_text(json.dumps(data))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(logic.BenchError, match="no lock"):
+    with pytest.raises(logic.NoLock, match="no lock"):
         logic.lock_time_us(slow, 5)
+
+
+def test_late_lock_keeps_its_figure(tmp_path):
+    answer = tmp_path / "lock_time.json"
+    answer.write_text(json.dumps({"lock_time_us": 27.6, "n": 5, "corner": "ff", "failures": []}))
+    assert logic.read_answer(answer, "ff at N 5", tmp_path / "log") == 27.6
+
+
+@pytest.mark.parametrize("text, error, match", [
+    (None, logic.NoLock, "no lock"),
+    ('{"lock_time_us": 12.0, "failures": ["band search chose 2"]}', logic.NoLock, "band search chose 2"),
+    ('{"lock_time_us": 12.0', logic.BenchError, "not a lock-time answer"),
+    ('{"failures": []}', logic.BenchError, "not a lock-time answer"),
+    ('{"lock_time_us": 0, "failures": []}', logic.BenchError, "lock time 0"),
+    ('{"lock_time_us": "12", "failures": []}', logic.BenchError, "lock time '12'"),
+])
+def test_lock_answer_misses_and_garbles(tmp_path, text, error, match):
+    answer = tmp_path / "lock_time.json"
+    if text is not None:
+        answer.write_text(text)
+    with pytest.raises(error, match=match):
+        logic.read_answer(answer, "tt at N 7", tmp_path / "log")

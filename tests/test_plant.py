@@ -90,6 +90,15 @@ def test_measured_acquisition_current_replaces_the_share():
     assert p.vctrl == pytest.approx(0.75 + 2.8e-6 * T_REF / 2e-12, abs=1e-12)
 
 
+@pytest.mark.parametrize("up, dn", [(1, 0), (0, 1)])
+def test_unequal_acquisition_currents_each_way(up, dn):
+    p = Plant(plant.fit_from_dict(fit_data(i_acq_up=2.8e-6, i_acq_dn=4.2e-6)))
+    run(p, 2, en=1, preset=1)
+    p.edge(Controls(en=1, preset=0, acq_up=up, acq_dn=dn))
+    current = 2.8e-6 if up else -4.2e-6
+    assert p.vctrl == pytest.approx(0.75 + current * T_REF / 2e-12, abs=1e-12)
+
+
 def test_preset_and_compliance():
     p = make_plant()
     run(p, 100, en=1, preset=0, acq_up=1)
@@ -219,6 +228,7 @@ def test_project_fits_load():
         ({"i_cp": -90e-6}, "'i_cp' must be a positive number"),
         ({"c": "2p"}, "'c' must be a positive number"),
         ({"i_acq": -1e-6}, "'i_acq' must be a positive number"),
+        ({"i_acq_dn": "9e-6"}, "'i_acq_dn' must be a positive number"),
         ({"offset": None}, "'offset' must be a number"),
         ({"jitter": -1e-12}, "'jitter'"),
     ],

@@ -172,15 +172,16 @@ def band_after_search(bench):
     return None
 
 
-def check_lock(bench, fit, n, failures):
+def check_lock(bench, fit, n, failures, limit_us=LOCK_LIMIT_US):
+    """limit_us None leaves the lock time to be judged by its row."""
     p = bench.plant
     if bench.locked_at is None:
         failures.append(f"no lock in {len(bench.trace)} cycles (state {STATES.get(bench.trace[-1]['state'])}, "
                         f"band_err {bench.trace[-1]['band_err']}, band {bench.trace[-1]['controls'].band})")
         return
     t_lock = lock_time_us(bench)
-    if t_lock > LOCK_LIMIT_US:
-        failures.append(f"lock after {t_lock:.2f} us, limit {LOCK_LIMIT_US} us")
+    if limit_us is not None and t_lock > limit_us:
+        failures.append(f"lock after {t_lock:.2f} us, limit {limit_us} us")
     counts = vmid_counts(fit, n)
     searched, wanted = band_after_search(bench), plant.band_search(counts)
     if searched is None or abs(counts[searched] - WINDOW) > abs(counts[wanted] - WINDOW) + 1.5:

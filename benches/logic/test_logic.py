@@ -70,7 +70,8 @@ async def acquisition_neighbour(dut):
     from dataclasses import replace
 
     base = fit("tt")
-    narrow = model.Ring([0.3, 0.75, 1.2], [660e6, 645e6, 630e6])
+    # band 3 stays nearest to 600 MHz at vmid but never comes within two counts of it
+    narrow = model.Ring([0.3, 0.75, 1.2], [645e6, 635e6, 625e6])
     chosen = replace(base, rings=base.rings[:3] + (narrow,) + base.rings[4:])
     bench = await cold_start(dut, chosen, 6, max_cycles=4000)
     failures = []

@@ -175,8 +175,8 @@ sequence and the fit format of its bench. Its register block:
 
 The `logic` bench runs it in Icarus under cocotb around the edge-by-edge plant model
 (`milregmdll/plant.py`, built on `milregmdll/model.py`), self-checking, and the reset test fails on
-any unknown output. Its corner fits in `tests/cases/logic_fit_*.json` are written by
-`scripts/save_fits.py` from the model bench's fits, or say in their note that they are synthetic.
+any unknown output. Its corner fits in `tests/cases/logic_fit_*.json` are the model bench's fits at
+tt, ss and ff (schematic), written by `scripts/save_fits.py`; each file's note names its run.
 
 ## Layout of the repository
 
