@@ -124,7 +124,10 @@ that covers each case, or says that it is still pending. Pending entries also st
      - Run the transistor loop at N = 5 and 6 too, at every corner, and report the worst figures
        over N.
      - ``make loop-n`` runs the transistor loop at N = 5 and 6 at every corner outside CI
-       (``doc/loop_n5_n6.rst``); N = 7 runs in CI.
+       (``doc/loop_n5_n6.rst``); N = 7 runs in CI. On this design every figure is met at N = 5
+       and 6: detector error at most 1.68 ps, start error at least 152 ps, period spread at most
+       11.6 ps, model against transistors at most 7.8 % (at ss the loop locks in bands 2 and 0
+       at 0.70 and 0.67 V and starts early).
    * - R5
      - The power figure left out the control logic, 1.0 mW in the budget.
      - moderate

@@ -37,9 +37,9 @@ def cell(values, failure, name, limit, sense):
     return f"{value:.3g}" + ("" if met else " (missed)")
 
 
-def table(runs, corners, ns):
+def table(runs, corners, ns, source="make loop-n"):
     lines = ["Closed loop at N = 5 and 6", "==========================", "",
-             "This file is written by scripts/loop_table.py from the runs of ``make loop-n`` (schematic, the"
+             f"This file is written by scripts/loop_table.py from the runs of {source} (schematic, the"
              " loop bench's whole transistor deck at each N and corner). A missed figure is marked, and a run that"
              " ended without figures says why.", "", ".. list-table::", "   :header-rows: 1", "", "   * - N", "     - Corner", "     - Band",
              "     - vctrl (V)"]
@@ -55,10 +55,10 @@ def table(runs, corners, ns):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: loop_table.py SIM_FOLDER_ROOT OUTPUT.rst")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: loop_table.py SIM_FOLDER_ROOT OUTPUT.rst [RUN]")
     root, output = Path(sys.argv[1]), Path(sys.argv[2])
     corners = ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
-    text = table(root, corners, (5, 6))
+    text = table(root, corners, (5, 6), *sys.argv[3:])
     Path(output).write_text(text)
     print(text)
