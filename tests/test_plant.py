@@ -211,11 +211,16 @@ def test_table_order_does_not_matter():
 
 
 def test_project_fits_load():
-    for corner, f_band0 in [("tt", 1.25e9), ("ss", 0.75e9), ("ff", 1.8125e9)]:
+    # the model bench's fits: band 0 at 0.3 V and band 7 at 1.2 V as its ring sweeps gave them
+    for corner, name, f_fast, f_slow in [("tt", "tt_027C_1v80", 968.378e6, 323.269e6),
+                                         ("ss", "ss_125C_1v71", 704.538e6, 253.966e6),
+                                         ("ff", "ff_n40C_1v89", 1340.339e6, 439.504e6)]:
         fit = plant.load_fit(CASES / f"logic_fit_{corner}.json")
-        assert fit.synthetic
-        assert fit.rings[0].frequency(0.3) == pytest.approx(f_band0, rel=1e-5)
-        assert fit.rings[7].frequency(0.3) == pytest.approx(f_band0 / 2.5, rel=1e-5)
+        assert not fit.synthetic
+        assert fit.corner == name
+        assert fit.rings[0].frequency(0.3) == pytest.approx(f_fast, rel=1e-5)
+        assert fit.rings[7].frequency(1.2) == pytest.approx(f_slow, rel=1e-5)
+        assert fit.acquisition(1) < fit.acquisition(-1)
 
 
 @pytest.mark.parametrize(
@@ -296,7 +301,7 @@ def test_band_search_rule(counts, band):
 def test_band_search_matches_vmid_counts_of_the_fits():
     ss = plant.load_fit(CASES / "logic_fit_ss.json")
     counts = [64 * ring.frequency(0.75) / (7 * 100e6) for ring in ss.rings]
-    assert counts[0] == pytest.approx(54.5, abs=0.1)
+    assert counts[0] == pytest.approx(52.34, abs=0.01)
     assert plant.band_search(counts) == 0
 
 
