@@ -137,7 +137,9 @@ that covers each case, or says that it is still pending. Pending entries also st
 
 The first loop that locked on transistors (at tt and ff, not at ss) was reviewed again by reading
 its netlists and benches and by its ``selmargin``, ``outbuf`` and whole sign-off runs (schematic,
-CI run of commit e74015b). Findings L1 to L6 and their fixes follow.
+CI run of commit e74015b). Findings L1 to L7 and their fixes follow. Figures in the last column,
+and the figures of rows 3, 5 and 9 above, come from the whole run named in the README (run A,
+schematic and model) unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +214,9 @@ CI run of commit e74015b). Findings L1 to L6 and their fixes follow.
      - moderate
      - Every make target depends on a ``venv`` target that builds the environment in
        ``build/``; ``.ci/run`` calls ``make check``.
-     - ``make lock`` and ``make check`` on a clean clone with an empty HOME.
+     - ``make lock`` and ``make check`` on a clean clone with an empty HOME: ``make lock`` on
+       commit 8271042 and ``make check`` (through ``.ci/run``, run A) on commit 772eb8c, each
+       ended with exit status 0.
    * - L7
      - The corners crossed (ss at -40 C and ff at 125 C, both at 1.71 V) were never run; the ring's
        gain spread at ss -40 C was 5.7, and selmargin picked band and vctrl from a table keyed to

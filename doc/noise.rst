@@ -141,7 +141,8 @@ Left out
 - the reference and its buffer, the detector, tap buffers and the counter
 - the regulator's noise on vreg, and the bias's noise except through the pump
 - correlation between nodes, and the ISF of nodes other than out1_p (taken equal by symmetry)
-- partial injection: the reference edge is taken to replace the ring's edge fully
+- partial injection: the reference edge is taken to replace the ring's edge fully (at ss a large
+  late error is only partly removed; Design failures, 'Late start error grows at ss')
 - loads that the analog top adds outside ``blocks/ring.sp`` (the counter's start input on out1_p)
 - the pump's noise outside its detector pulse, and the noise bandwidth of its sources within it
 - noise at harmonics of the ring weighted by the ISF's Fourier terms: white noise is taken at the

@@ -174,9 +174,9 @@ module mdll_ctrl (
   logic want_restart;
   assign want_restart = restart_request || (n_request != n_active) || (hold != (state == STATE_HOLD));
 
-  // acquisition drive: one reference cycle for each count of error; a count moves 0.27 to 1.7
-  // counts per cycle over the fitted corners, bands and both current directions, so the step
-  // never overshoots by more than it closes
+  // acquisition drive: one reference cycle for each count of error; one cycle moves the count by
+  // 0.27 to 1.7 over the fitted corners, bands and both current directions, so a step never
+  // overshoots by more than it closes
   logic [COUNT_WIDTH+1:0] drive_wanted;
   logic [5:0]             drive_cycles;
   logic signed [7:0]      net_next;

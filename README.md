@@ -29,73 +29,80 @@ realigns the ring, trims the pump and watches lock.
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet) and was made with `signoff sim`,
-one bench at one corner, on the circuits of this commit while the design was closed; the whole
-sign-off run of this commit was not made before it was submitted, so CI's run is the first. Each
-column names its run below the table. Rows that are not met, and every part of the specification
-not built yet, stand with their reasons in `signoff/pending`.
+Every figure comes from the schematic (no layout is drawn yet) or from the loop model fitted to it,
+as the table says, and was made by run (A): `.ci/run` (`make check`: unit tests, then
+`signoff run` of the whole configuration) on a clean clone of commit 772eb8c, with an empty HOME
+and the shared lock beside it, on 2026-12-22. It ended `SIGNOFF OPEN` in 3076 s on this machine's
+8 cores; later commits change only documents and comments. Rows that are not met, and every part
+of the specification not built yet, stand with their reasons in `signoff/pending`.
 
-| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench (run) | Status |
+| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 318.8 | 252.3 | 430.4 | tune (1) | met |
-| range_high | at least 700 MHz | 968.7 | 705.6 | 1337.9 | tune (1) | met |
-| band_overlap | at least 10 % | 89.6 | 84.9 | 92.3 | tune (1) | met |
-| monotonic, wrong steps | 0 | 0 | 0 | 0 | tune (1) | met |
-| gain_spread | at most 4 | 3.72 | 3.58 | 3.33 | tune (1) | met |
-| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 1.43 | 3.13 | 0.74 | loop (2) | met |
-| lock_start, error at the first compared edge | at least 100 ps | 172.7 | 384.2 | 175.8 | loop (2) | met |
-| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.096 | 0.128 | 0.013 | loop (2) | met |
-| period_spread, last 20 cycles | at most 30 ps | 8.8 | 9.9 | 6.5 | loop (2) | met |
-| power at 700 MHz (analog 6.16 mW plus the logic's 1.0 mW budget) | at most 12 mW | 7.16 | | | loop (2) | met |
-| model_agreement, phase step | at most 20 % | 7.2 | 41.8 | 6.2 | loop (2) | pending (ss) |
-| bandwidth_low (model, every lock point the band search can leave) | at least 1 MHz | 3.15 | 1.21 | 4.12 | model (3) | met |
-| bandwidth_high (same) | at most 8 MHz | 4.65 | 3.14 | 6.13 | model (3) | met |
-| loop_cap, loop capacitor | 3.5 to 5.5 pF | 4.59 | 5.15 | 4.06 | lfilter (8) | met |
-| lock_time, cold start, worst of N = 5, 6, 7 (model) | at most 20 us | 10.9 | 11.9 | no lock at N = 5, 6 | model (3) | pending (ff) |
-| random_jitter, 10 kHz to 50 MHz at 700 MHz (estimate) | at most 8 ps (stretch 6) | 0.42 | 0.51 | 0.37 | model (3) | met (judged at ss) |
-| offset_trimmed, worst of 12 samples | at most 15 ps | 12.7 | 34.8 | 20.5 | offset (4) | pending |
-| trim_reach, 3 sigma of untrimmed over reach | -1 to 1 | 0.87 | -1.22 | -0.66 | offset (4) | pending |
-| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 23, 0 | | | logic (5) | met |
-| div_count, injection off, every band | 0 | 0 | 0 | 0 | model (3) | met |
-| sel_open, against the reference edge | at least 100 ps | 280 | 165 | 352 | selmargin (6) | met |
-| sel_close | at least 100 ps | 373 | 465 | 310 | selmargin (6) | met |
-| sel_injected, uninjected windows | 0 | 0 | 0 | 0 | selmargin (6) | met |
-| align_stop; window count at N = 7 | 0; 7 | 0; 7 | 0; 7 | 0; 7 | selmargin (6) | met |
-| ldo_rejection, 20 MHz tone | at least 30 dB | 33.8 | 32.7 | 34.5 | ldo (7) | met |
-| ldo phase margin, 0.5 and 5 mA | at least 45 deg | 61.7, 75.4 | 63.7, 77.0 | 59.3, 74.0 | ldo_pm (7) | met |
+| range_low | at most 500 MHz | 318.8 | 252.3 | 430.4 | schematic, tune | met |
+| range_high | at least 700 MHz | 968.7 | 705.6 | 1337.9 | schematic, tune | met |
+| band_overlap | at least 10 % | 89.6 | 84.9 | 92.3 | schematic, tune | met |
+| monotonic, wrong steps | 0 | 0 | 0 | 0 | schematic, tune | met |
+| gain_spread | at most 4 | 3.72 | 3.58 | 3.33 | schematic, tune | met |
+| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 1.43 | 3.13 | 0.74 | schematic, loop | met |
+| lock_start, error at the first compared edge | at least 100 ps | 172.7 | 384.2 | 175.8 | schematic, loop | met; at ss grown from a set 150 ps (pending `loop.ss_start`) |
+| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.096 | 0.128 | 0.013 | schematic, loop | met |
+| period_spread, last 20 cycles | at most 30 ps | 8.8 | 9.9 | 6.5 | schematic, loop | met |
+| power at 700 MHz, analog plus the logic's 1.0 mW budget | at most 12 mW | 7.16 | 8.38 | 9.61 | schematic, loop | met (judged at tt) |
+| model_agreement, phase step | at most 20 % | 7.2 | 41.8 | 6.2 | schematic and model, loop | pending (ss) |
+| bandwidth_low, every lock point the band search can leave | at least 1 MHz | 3.15 | 1.21 | 4.12 | model, model | met |
+| bandwidth_high (same) | at most 8 MHz | 4.65 | 3.14 | 6.13 | model, model | met |
+| lock_time, cold start, worst of N = 5, 6, 7 | at most 20 us | 10.9 | 12.47 | 12.39 | model with the RTL logic, model | met |
+| random_jitter, 10 kHz to 50 MHz at 700 MHz (estimate) | at most 8 ps (stretch 6) | 0.43 | 0.51 | 0.37 | model, model | met (judged at ss) |
+| offset_trimmed, worst of 12 samples | at most 15 ps | 34.3 | 36.4 | 22.3 | schematic, offset | pending |
+| trim_reach, 3 sigma of untrimmed over reach | -1 to 1 | -1.28 | -1.58 | -0.96 | schematic, offset | pending |
+| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 23, 0 | | | RTL and plant model, logic | met |
+| supply_jitter; flow rows | | | | | | not built, pending |
+| div_count, injection off, every band | 0 | 0 | 0 | 0 | schematic, model | met |
+| loop_cap, loop capacitor | 3.5 to 5.5 pF | 4.59 | 5.15 | 4.06 | schematic, lfilter | met |
+| sel_open, against the reference edge | at least 100 ps | 280 | 165 | 352 | schematic, selmargin | met |
+| sel_close | at least 100 ps | 373 | 465 | 310 | schematic, selmargin | met |
+| sel_injected, uninjected windows | 0 | 0 | 0 | 0 | schematic, selmargin | met |
+| align_stop; window count at N = 7 | 0; 7 | 0; 7 | 0; 7 | 0; 7 | schematic, selmargin | met |
+| ldo_rejection, 20 MHz tone | at least 30 dB | 33.8 | 32.7 | 34.5 | schematic, ldo | met |
+| ldo phase margin, 0.5 and 5 mA | at least 45 deg | 61.7, 75.4 | 63.7, 77.0 | 59.3, 74.0 | schematic, ldo_pm | met |
 
-Runs of this commit's state, each a single `signoff sim` run: (2) `loop` at N = 7 at each corner
-(build/work/me/L_*); (3) `model` at tt (M_tt), ss and ff (m46_ss, m46_ff; these two ran with the
-counter's earlier taps before the tap change, which alters only the ring's tap loads; at ff the logic's cold
-start did not lock at N = 5 and 6); (6) `selmargin` at each corner after the tap change; (8) `lfilter`
-at each corner. Older runs: (1) `tune` at each corner on a copy of the tree whose cells equal this commit's. (2) `loop`
-at N = 7: tt from a run of commit 4ed9dd1's circuits, which this commit keeps; ss and ff from runs of this commit's circuits and bench.
-(3) `model` at each corner on this commit's circuits and benches. (4) `offset` with 12 fixed-seed mismatch samples: ss on this commit's
-circuits; tt and ff on the cells as they stood before the delay cell's last change, so those two
-columns are older. (5) `logic` on this commit. (6) `selmargin` at each corner on this commit's
-circuits. (7) `ldo` and `ldo_pm` from the clean-clone CI run of commit a100c3c; the regulator is
-unchanged since. Random jitter is an estimate from .noise of the delay cell and pump and the
-impulse sensitivity of the ring, propagated through the loop model (`doc/noise.rst`); ngspice's
-devices are silent in transient. The rows from div_count on are the project's own, from the
-design review and the architecture's budgets.
+The three planted faults (`tests/faults/`) were each caught in run (A): the quarter loop
+capacitor by loop_cap, the band bit set from the wrong sign by logic_failures, and the slipped
+Miller capacitor of the regulator by ldo_margin_light. The rows from div_count on are the
+project's own, from the design review and the architecture's budgets. Random jitter is an
+estimate from .noise of the delay cell and pump and the impulse sensitivity of the ring,
+propagated through the loop model (`doc/noise.rst`); ngspice's devices are silent in transient.
 
 At typical the loop locks in band 1 at vctrl 0.730 V with trim code 13, an effective pump current
 of 115 uA on 4.59 pF and a loop gain of 0.200 per cycle; the regulator settles 1.72 us after en.
 The ring reaches 705.6 MHz at ss in band 0 at 0.3 V with the floor plan's wire loads
 (`doc/floorplan.rst`), short of the 800 MHz that an extracted ring needs; the ring rows are
-schematic figures and an extracted ring is expected to run slower.
+schematic figures and an extracted ring is expected to run slower. At N = 5 and 6 the closed
+transistor loop meets every loop row at every corner (`doc/loop_n5_n6.rst`, runs of `make loop-n`
+on commit 8271042, whose circuits and benches run (A) shares).
+
+Bench time in run (A), from `scripts/bench_cpu.py` (CPU minutes of each bench's ngspice runs,
+summed over the corners and samples; signoff runs eight jobs at a time):
+
+| Bench | tune | offset | loop | model | selmargin | ldo, ldo_pm, lfilter, logic |
+|---|---|---|---|---|---|---|
+| CPU minutes | 81.2 | 85.7 | 69.6 | 58.0 | 11.9 | under 1 |
+
+The model bench starts after the others and its chain of ring sweeps, about 20 minutes a corner
+on one thread, sets the end of the run; the whole run is over the 30 minutes budgeted for it
+for (pending `ci.time`).
 
 ![lock transient](doc/lock_transient.png)
 
 `doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the tt loop
-run (2) (schematic). It shows the per-cycle detector error of the transistor run from the first
+run in run (A) (schematic). It shows the per-cycle detector error of the transistor run from the first
 cycle with the pump on, the model started from the same error, and vctrl before each reference
 edge.
 
 ![tuning curves](doc/tuning_curves.png)
 
-`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs (1): every band
-at every corner against vctrl.
+`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (A):
+every band at every corner against vctrl (schematic).
 
 ## Commands
 
