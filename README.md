@@ -81,16 +81,17 @@ schematic figures and an extracted ring is expected to run slower. At N = 5 and 
 transistor loop meets every loop row at every corner (`doc/loop_n5_n6.rst`, runs of `make loop-n`
 on commit 8271042, whose circuits and benches run (A) shares).
 
-Bench time in run (A), from `scripts/bench_cpu.py` (CPU minutes of each bench's ngspice runs,
-summed over the corners and samples; signoff runs eight jobs at a time):
+Bench time in run (A), from `scripts/bench_cpu.py`: minutes of each bench's ngspice runs, summed
+over the corners and samples; CPU time where the bench records it (tune, loop, model, selmargin),
+else each deck's time from start to log on one thread (offset). signoff runs eight jobs at a time.
 
 | Bench | tune | offset | loop | model | selmargin | ldo, ldo_pm, lfilter, logic |
 |---|---|---|---|---|---|---|
-| CPU minutes | 81.2 | 85.7 | 69.6 | 58.0 | 11.9 | under 1 |
+| Minutes | 81.2 | 85.7 | 69.6 | 58.0 | 11.9 | under 1 |
 
 The model bench starts after the others and its chain of ring sweeps, about 20 minutes a corner
-on one thread, sets the end of the run; the whole run is over the 30 minutes budgeted for it
-for (pending `ci.time`).
+on one thread, sets the end of the run; the whole run is over the 30 minutes budgeted for
+it (pending `ci.time`).
 
 ![lock transient](doc/lock_transient.png)
 
