@@ -275,18 +275,21 @@ printed, and the fault is caught by the filter bench's ``loop_cap`` row.
 Acquisition overshoot at ff with the 4.6 pF capacitor
 -----------------------------------------------------
 
-With the 4.6 pF capacitor the logic's cold start on the ff fit (model bench, ff_n40C_1v89)
-locked at N = 5 only after 27.6 us and not at all at N = 6. Its trace showed vctrl swinging
+With the 4.6 pF capacitor the logic's cold start on the ff fit (model bench, single ``signoff
+sim`` run at ff_n40C_1v89 on the circuits of commit a837bc4) locked at N = 5 only after 27.6 us
+and not at all at N = 6. Its trace showed vctrl swinging
 between 0.95 and 1.14 V for 1800 cycles of acquisition. The logic drove two reference cycles for
 each count of error. On 4.05 pF one cycle moves vctrl 15.6 mV up (6.3 uA) or 23 mV down (9.3 uA),
-and a count of error then closes in 0.96 to 1.7 cycles in the bands that lock at ff, so each step
-overshot by more than it closed. The plant model also took the smaller of the two acquisition
+and one cycle then moves the count by 0.96 to 1.7 in the bands that lock at ff (computed from the
+fit's ring curves), so each step of two cycles a count overshot by more than it closed. The plant model also took the smaller of the two acquisition
 currents for both directions, and the cold start treated a lock later than 20 us as no lock, so
 the row had no figure. Fix: one cycle for each count, and twice that after a window that did not
 improve, so that a weak acquisition at ss (0.27 counts a cycle) is not taken for vctrl at its
 end of range. The plant takes each direction's measured current, and a late lock keeps its time
 for the row to judge. With the fits of the model runs of this change the cold start locks at
-every N at every corner (figures in the README). The acquisition currents still differ by 40 %
+every N at every corner (figures in the README). The doubling is tested on a synthetic fit whose
+drive cycle moves the count by 0.2 to 0.3 (``tests/cases/logic_fit_weak_acquisition.json``):
+without it that cold start does not lock; on the three corner fits it changes nothing. The acquisition currents still differ by 40 %
 between up (6.3 to 6.8 uA) and down (9.0 to 9.3 uA) against the design's 3 I_cp / 32 each way;
 the cause was not looked into.
 

@@ -158,7 +158,9 @@ synthetic   —         optional, true for a fit that no simulation made
 bench's fits (schematic), written by ``scripts/save_fits.py`` from single ``signoff sim`` runs of the
 model bench at each corner on the circuits of commit a837bc4; each file's note names its source.
 They carry the 4.6 pF capacitor as the filter bench measures it at each corner (4.59, 5.15 and
-4.05 pF) and both acquisition currents.
+4.05 pF) and both acquisition currents. ``tests/cases/logic_fit_weak_acquisition.json`` is
+synthetic (the first synthetic typical curve with 12.4 pF), for a unit test that a weak
+acquisition still locks.
 
 Bench
 -----

@@ -80,6 +80,14 @@ def test_lock_time_fails_without_lock(tmp_path, monkeypatch):
         logic.lock_time_us(slow, 5)
 
 
+def test_weak_acquisition_is_not_taken_for_the_range_end(tmp_path, monkeypatch):
+    # one drive cycle moves the count by 0.2 to 0.3 here; with a single cycle a count and no
+    # doubling after a window that did not improve, this cold start never locks
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = logic.lock_time_us(ROOT / "tests" / "cases" / "logic_fit_weak_acquisition.json", 5)
+    assert 10.9 < t < 20
+
+
 def test_late_lock_keeps_its_figure(tmp_path):
     answer = tmp_path / "lock_time.json"
     answer.write_text(json.dumps({"lock_time_us": 27.6, "n": 5, "corner": "ff", "failures": []}))

@@ -183,8 +183,9 @@ sequence and the fit format of its bench. Its register block:
 
 The `logic` bench runs it in Icarus under cocotb around the edge-by-edge plant model
 (`milregmdll/plant.py`, built on `milregmdll/model.py`), self-checking, and the reset test fails on
-any unknown output. Its corner fits in `tests/cases/logic_fit_*.json` are the model bench's fits at
-tt, ss and ff (schematic), written by `scripts/save_fits.py`; each file's note names its run.
+any unknown output. Its corner fits `tests/cases/logic_fit_tt.json`, `_ss` and `_ff` are the model
+bench's fits (schematic), written by `scripts/save_fits.py`; each file's note names its run.
+`logic_fit_weak_acquisition.json` is synthetic and says so, for a unit test of the acquisition.
 
 ## Layout of the repository
 
