@@ -33,7 +33,10 @@ Every figure comes from the schematic (no layout is drawn yet) or from the loop 
 as the table says, and was made by run (A): `.ci/run` (`make check`: unit tests, then
 `signoff run` of the whole configuration) on a clean clone of commit 772eb8c, with an empty HOME
 and the shared lock beside it, on 2026-12-22. It ended `SIGNOFF OPEN` in 3076 s on this machine's
-8 cores; later commits change only documents and comments. Rows that are not met, and every part
+8 cores. Run (B), the same command on a clean clone of commit 65d92cf (one more unit test and its
+synthetic fit, no circuit or bench change) in a temporary folder without the shared lock beside it,
+ended `SIGNOFF OPEN` in 3098 s with the same spec failures and the faults caught; its lock check
+was not applicable there. Later commits change only documents and `signoff/pending`. Rows that are not met, and every part
 of the specification not built yet, stand with their reasons in `signoff/pending`.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source, bench | Status |
