@@ -2,6 +2,7 @@ import importlib.util
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -42,7 +43,12 @@ LAUNCH = 10e-9
 REGULATOR_EN = 0.1e-6
 REGULATOR_STOP = 5e-6
 REGULATOR_BAND = 2e-3
-STEPS_PER_PERIOD = 200
+# large-signal parts of the loop bench's model: pump charge at these skews besides GAIN_SKEW, and
+# decks with the pump off and vctrl held where the free ring runs these errors off per cycle
+PUMP_SKEWS = (120e-12, 250e-12, 400e-12)
+CARRY_ERRORS = (40e-12, abs(START_ERROR))
+# a late error near half a ring period could be read against the wrong feedback edge
+CARRY_CYCLES = 6
 # ring, counter and taps as the regulator sees them
 RING_LOAD = 2.5e-3
 # logic power is not simulated yet: its budget stands in until the routed logic's power exists
@@ -50,6 +56,8 @@ LOGIC_BUDGET_W = 1.0e-3
 # signoff gives each bench one core and runs eight side by side; more ngspice runs than cores
 # tripled each run's cpu time in the whole run, so a bench runs one at a time unless told
 WORKERS = int(os.environ.get("LOOP_WORKERS", "1"))
+# the model bench starts after the others in the whole run and sets its end; by then cores are free
+MODEL_WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 
 
 class Corner:
@@ -300,12 +308,13 @@ class Characterisation:
     def __init__(self, corner, n=N_LOOP, every_band=True):
         self.corner, self.n = corner, n
         folder = corner.folder / "blocks"
+        workers = MODEL_WORKERS if every_band else WORKERS
         if every_band:
             jobs = [(ring_sweep_deck(corner, band), folder, f"ring_band{band}") for band in BANDS]
         else:
             jobs = [(screen_deck(corner, n), folder, "band_screen")]
         jobs += [(filter_deck(), folder, "filter"), (regulator_deck(RING_LOAD), folder, "regulator")]
-        raws = spice.run_many(jobs, workers=WORKERS)
+        raws = spice.run_many(jobs, workers=workers)
         self.regulator_settle, self.vreg = regulator_settle(spice.read_raw(raws.pop()), corner.vring)
         charge = spice.read_raw(raws.pop())
         t, v = charge["time"], charge["v(vctrl)"]
@@ -334,7 +343,7 @@ class Characterisation:
             (pump_dc_deck(corner, self.v_lock, "dn"), folder, "pump_dn"),
             (pump_dc_deck(corner, self.v_lock, "up", acquisition=True), folder, "acquire_up"),
             (pump_dc_deck(corner, self.v_lock, "dn", acquisition=True), folder, "acquire_dn"),
-        ], workers=WORKERS)
+        ], workers=workers)
         self.i_up = steady(spice.read_raw(up), "i(vhold)")
         self.i_dn = -steady(spice.read_raw(dn), "i(vhold)")
         if not (self.i_up > 0 and self.i_dn > 0):
@@ -354,8 +363,9 @@ class Characterisation:
         late, early = (spice.read_raw(raw) for raw in spice.run_many([
             (trim_deck(corner, self.v_lock, self.trim, GAIN_SKEW), folder, "gain_late"),
             (trim_deck(corner, self.v_lock, self.trim, -GAIN_SKEW), folder, "gain_early"),
-        ], workers=WORKERS))
-        self.i_cp = (trim_charge(early) - trim_charge(late)) / (2 * GAIN_SKEW)
+        ], workers=workers))
+        self.gain_charges = {GAIN_SKEW: trim_charge(late), -GAIN_SKEW: trim_charge(early)}
+        self.i_cp = (self.gain_charges[-GAIN_SKEW] - self.gain_charges[GAIN_SKEW]) / (2 * GAIN_SKEW)
         if not self.i_cp > 0:
             raise ValueError(f"detector and pump give charge of the wrong sign, {self.i_cp:g} A")
         # residual charge of the trimmed pump, as the detector error it stands for
@@ -482,7 +492,8 @@ def closed_loop(corner, blocks):
     compared = settle + HOLD_CYCLES
     pump_on = LAUNCH + PUMP_DELAY_CYCLES * T_REF - T_REF / 2
     stop = LAUNCH + (PUMP_DELAY_CYCLES + compared) * T_REF + 2e-9
-    step = 1 / (ring.frequency(blocks.v_lock) * STEPS_PER_PERIOD)
+    # the ring sweep's step, so that the ring runs here at its table's frequency
+    step = SWEEP_MAX_STEP
     controls = dict(
         align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)],
         inj_en=1,
@@ -495,6 +506,13 @@ def closed_loop(corner, blocks):
                      saves=saves)
     raw = spice.read_raw(spice.run(deck, corner.folder, "loop"))
     return raw, params, g, compared
+
+
+class Trace:
+    """Compared reference edges of the closed loop, the detector error and vctrl at each."""
+
+    def __init__(self, edges, errors, vctrl):
+        self.edges, self.errors, self.vctrl = edges, errors, vctrl
 
 
 def loop_figures(corner, raw, params, v_lock):
@@ -516,26 +534,105 @@ def loop_figures(corner, raw, params, v_lock):
     out_edges = measure.crossings(t, raw["v(clk_out)"], corner.vdd / 2, "rise")
     supply = -(raw["i(vdd)"] + raw["i(vring)"])
     analog = measure.average_power(t, supply, corner.vdd, hold_from, compared_edges[-1])
-
-    # same step in the model: its settled offset and first error are the transistors'
-    fitted = replace(params, offset=compared_errors[-1])
-    v_first = fitted.ring.volts_at(params.n / (T_REF + compared_errors[0] - fitted.offset))
-    trajectory = model.simulate(fitted, v_first, len(compared_errors))
-    step_error = np.max(np.abs(trajectory.e - compared_errors)) / np.max(np.abs(compared_errors))
-
-    table = np.column_stack([np.arange(len(compared_errors)), compared_edges * 1e9, compared_errors * 1e12,
-                             vctrl, trajectory.e * 1e12])
-    np.savetxt(corner.folder / "lock.csv", table, delimiter=",", fmt="%.6g",
-               header="cycle,t_ref_ns,error_ps,vctrl_v,model_error_ps", comments="")
-    return {
+    figures = {
         "lock_error_ps": np.max(np.abs(compared_errors[-10:])) * 1e12,
         "start_error_ps": abs(compared_errors[0]) * 1e12,
         "vctrl_drift_mv": measure.drift(t, raw["v(vctrl)"], last_ten) * 1e3,
         "period_spread_ps": measure.period_spread(out_edges, hold_from) * 1e12,
         "power_mw": (analog + LOGIC_BUDGET_W) * 1e3,
         "power_analog_mw": analog * 1e3,
-        "step_error_pct": step_error * 100,
     }
+    return figures, Trace(compared_edges, compared_errors, vctrl)
+
+
+def step_agreement(corner, params, trace):
+    """The model from the transistors' first compared error and vctrl, with their settled error as
+    its offset: its largest difference from the transistors over their largest error."""
+    fitted = replace(params, offset=trace.errors[-1])
+    model_run = model.simulate(fitted, trace.vctrl[0], len(trace.errors), first_error=trace.errors[0])
+    table = np.column_stack([np.arange(len(trace.errors)), trace.edges * 1e9, trace.errors * 1e12,
+                             trace.vctrl, model_run.e * 1e12])
+    np.savetxt(corner.folder / "lock.csv", table, delimiter=",", fmt="%.6g",
+               header="cycle,t_ref_ns,error_ps,vctrl_v,model_error_ps", comments="")
+    return np.max(np.abs(model_run.e - trace.errors)) / np.max(np.abs(trace.errors)) * 100
+
+
+def pump_table(corner, blocks):
+    """Pump charge against detector error at the lock point, up to large errors."""
+    folder = corner.folder / "blocks"
+    skews = [sign * skew for skew in PUMP_SKEWS for sign in (1, -1)]
+    raws = spice.run_many([(trim_deck(corner, blocks.v_lock, blocks.trim, skew), folder,
+                            f"pump_skew{round(skew * 1e12)}") for skew in skews], workers=WORKERS)
+    charges = dict(zip(skews, (trim_charge(spice.read_raw(raw)) for raw in raws)))
+    return charge_table(charges | blocks.gain_charges, blocks.trim_charge)
+
+
+def charge_table(charges, at_zero):
+    """model.Table of the discharge of vctrl against detector error, from {skew: charge into vctrl}
+    of the trimmed detector and pump, less the charge at no skew."""
+    skews = np.array(sorted(charges))
+    discharge = np.array([at_zero - charges[skew] for skew in skews])
+    if np.any(discharge * skews <= 0):
+        raise ValueError("pump charge does not oppose the detector error at every skew")
+    return model.Table(skews, discharge)
+
+
+def carry_points(ring, n):
+    """{vctrl: error per cycle of the free ring} for the carry decks: where the ring runs each of
+    CARRY_ERRORS late and early, or the end of the band towards it when the band stops short."""
+    points = {}
+    for error in CARRY_ERRORS:
+        for drift in (error, -error):
+            try:
+                volts = ring.volts_at(n / (T_REF + drift))
+            except ValueError:
+                volts = ring.volts[-1] if drift > 0 else ring.volts[0]
+            volts = round(float(volts), 4)
+            points[volts] = n / ring.frequency(volts) - T_REF
+    return points
+
+
+def carry_deck(corner, blocks, volts):
+    """The analog top launched with injection on, the pump off and vctrl held."""
+    controls = dict(align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)], inj_en=1, cp_en=0)
+    stop = LAUNCH + (CARRY_CYCLES + 0.5) * T_REF
+    return mdll_deck(corner, f"injection carry, vctrl {volts} V", band=blocks.band, n=blocks.n, trim=blocks.trim,
+                     controls=controls, extra=f"vhold hold 0 {volts:.4f}\nrhold hold vctrl 100",
+                     tran=f".tran {SWEEP_MAX_STEP:.1e} {stop:.4e} 0 {SWEEP_MAX_STEP:.1e}",
+                     saves=["v(xmdll.reftap)", "v(xmdll.ph0)"])
+
+
+def carry_errors(raw, vring, period):
+    """Detector error at each reference edge after the launching one."""
+    t = raw["time"]
+    ref_edges = measure.crossings(t, raw["v(xmdll.reftap)"], vring / 2, "rise")
+    fb_edges = measure.crossings(t, raw["v(xmdll.ph0)"], vring / 2, "rise")
+    compared = ref_edges[ref_edges > LAUNCH + T_REF / 2]
+    if len(compared) < 3:
+        raise ValueError(f"{len(compared)} reference edges after the launch, too few")
+    return measure.phase_errors(compared, fb_edges, period / 2)
+
+
+def carry_table(runs, offset):
+    """model.Table of the error that injection leaves into the next cycle, against the error, from
+    pump-off runs [(errors, drift)]: each error less the free ring's drift of that cycle is what the
+    one before it left."""
+    before, left = [], []
+    for errors, drift in runs:
+        errors = np.asarray(errors) - offset
+        before += list(errors[:-1])
+        left += list(errors[1:] - drift)
+    return model.Table(before, left)
+
+
+def injection_carry(corner, blocks, offset):
+    points = carry_points(blocks.rings[blocks.band], blocks.n)
+    folder = corner.folder / "blocks"
+    raws = spice.run_many([(carry_deck(corner, blocks, volts), folder, f"carry{index}")
+                           for index, volts in enumerate(points)], workers=WORKERS)
+    period = 1 / (blocks.n * F_REF)
+    runs = [(carry_errors(spice.read_raw(raw), corner.vring, period), drift) for raw, drift in zip(raws, points.values())]
+    return carry_table(runs, offset)
 
 
 def model_figures(blocks, fit_path):
@@ -579,10 +676,15 @@ def noise_figures(corner, blocks):
     """Random jitter (an estimate from .noise and the impulse sensitivity through the model) and the rail sensitivity."""
     folder = corner.folder / "noise"
     hertz = blocks.n * F_REF
-    ring = noise.isf(folder, band=blocks.band, vctrl=blocks.v_lock, hertz=hertz)
-    sources = noise.noise_sources(folder, ring, band=blocks.band, vctrl=blocks.v_lock, trim=blocks.trim)
+    # the supply sweep runs beside the two ISF runs
+    workers = max(1, MODEL_WORKERS - 1)
+    with ThreadPoolExecutor(1) as beside:
+        supply = beside.submit(noise.supply_sensitivity, folder, band=blocks.band, vctrl=blocks.v_lock, hertz=hertz)
+        ring = noise.isf(folder, band=blocks.band, vctrl=blocks.v_lock, hertz=hertz, workers=workers)
+        sources = noise.noise_sources(folder, ring, band=blocks.band, vctrl=blocks.v_lock, trim=blocks.trim,
+                                      workers=workers)
+        supply = supply.result()
     estimate = noise.jitter_estimate(blocks.params(blocks.n, blocks.band), blocks.v_lock, ring, sources)
-    supply = noise.supply_sensitivity(folder, band=blocks.band, vctrl=blocks.v_lock, hertz=hertz)
     figures = {
         "rj_rms_ps": estimate["rms_ps"],
         "rj_ring_white_ps": estimate["ring_white_ps"],
@@ -637,7 +739,12 @@ def measure_corner(bench, corner, n):
         figures.update({f"screen_band{band}_mhz": hertz / 1e6 for band, hertz in enumerate(blocks.screen)})
         raw, params, g, compared = closed_loop(corner, blocks)
         figures.update(loop_gain=g, cycles=compared)
-        figures.update(loop_figures(corner, raw, params, blocks.v_lock))
+        transistors, trace = loop_figures(corner, raw, params, blocks.v_lock)
+        figures.update(transistors)
+        # the model of the step with the pump's large-signal charge and the carry that injection leaves
+        params = replace(params, charge=pump_table(corner, blocks),
+                         carry=injection_carry(corner, blocks, trace.errors[-1]))
+        figures["step_error_pct"] = step_agreement(corner, params, trace)
     report(figures)
 
 

@@ -55,6 +55,32 @@ class Ring:
         return brentq(lambda v: self.frequency(v) - f, self.volts[0], self.volts[-1], xtol=1e-12)
 
 
+class Table:
+    """y(x) through measured points and the origin, straight between points; beyond the outermost
+    point on either side y keeps that point's ratio to x."""
+
+    def __init__(self, x, y):
+        x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+        if x.ndim != 1 or x.shape != y.shape:
+            raise ValueError(f"table needs x and y of one length, got {x.shape} and {y.shape}")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+            raise ValueError("table holds NaN or infinity")
+        if not (np.any(x < 0) and np.any(x > 0)):
+            raise ValueError("table needs points on both sides of zero")
+        x, y = np.append(x, 0.0), np.append(y, 0.0)
+        order = np.argsort(x)
+        self.x, self.y = x[order], y[order]
+        if np.any(np.diff(self.x) <= 0):
+            raise ValueError("table repeats an x")
+
+    def __call__(self, x):
+        if x < self.x[0]:
+            return x * self.y[0] / self.x[0]
+        if x > self.x[-1]:
+            return x * self.y[-1] / self.x[-1]
+        return float(np.interp(x, self.x, self.y))
+
+
 @dataclass(frozen=True, kw_only=True)
 class LoopParams:
     n: int
@@ -63,6 +89,10 @@ class LoopParams:
     c: float = 2e-12
     offset: float = 0.0
     ring: Ring
+    # pump charge per cycle against detector error (discharging positive); None: i_cp e
+    charge: Table | None = None
+    # phase error that injection leaves into the next cycle, against the error; None: none
+    carry: Table | None = None
 
     @property
     def t_ref(self):
@@ -114,20 +144,32 @@ def cycles_to_settle(gain, e0, e_final):
     return int(np.floor(np.log(e_final / abs(e0)) / np.log(ratio))) + 1
 
 
-def step(params, v, detector=True, acquire=0):
+def pump_charge(params, e):
+    return params.i_cp * e if params.charge is None else params.charge(e)
+
+
+def carried(params, e):
+    """Part of the phase error e (offset removed) that the next cycle starts with."""
+    return 0.0 if params.carry is None else params.carry(e - params.offset)
+
+
+def step(params, v, detector=True, acquire=0, left=0.0):
     if acquire not in (-1, 0, 1):
         raise ValueError(f"acquire is -1 (down), 0 or 1 (up), not {acquire}")
-    e = detector_error(params, v)
-    pump = params.i_cp * e if detector else 0.0
+    e = detector_error(params, v) + left
+    pump = pump_charge(params, e) if detector else 0.0
     acquisition = acquire * ACQUISITION_SHARE * params.i_cp * params.t_ref
     return e, v + (acquisition - pump) / params.c
 
 
-def simulate(params, v0, cycles, acquire=0, detector=True):
+def simulate(params, v0, cycles, acquire=0, detector=True, first_error=None):
+    """first_error sets the error of the first cycle, as a run that starts mid-way gives it."""
     acquire = np.broadcast_to(acquire, cycles)
     e, v = np.empty(cycles), np.empty(cycles)
     v_k = v0
+    left = 0.0 if first_error is None else first_error - detector_error(params, v0)
     for k in range(cycles):
         v[k] = v_k
-        e[k], v_k = step(params, v_k, detector, acquire[k])
+        e[k], v_k = step(params, v_k, detector, acquire[k], left)
+        left = carried(params, e[k])
     return Trajectory(e, v)

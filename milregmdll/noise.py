@@ -262,7 +262,7 @@ def bias_points(raw, period, start, points=BIAS_POINTS):
 BIAS_SAVES = ("v(xring.in1_p)", "v(xring.in1_n)", "v(xring.sin1_p)", "v(xring.sin1_n)")
 
 
-def isf(folder, *, band, vctrl, hertz=700e6, kicks=KICKS, charge=KICK_CHARGE):
+def isf(folder, *, band, vctrl, hertz=700e6, kicks=KICKS, charge=KICK_CHARGE, workers=WORKERS):
     """ISF of ring node out1_p from charge kicks, against an unkicked run of the same deck."""
     folder = Path(folder)
     if not hertz > 0:
@@ -281,7 +281,7 @@ def isf(folder, *, band, vctrl, hertz=700e6, kicks=KICKS, charge=KICK_CHARGE):
     reference, kicked = (spice.read_raw(raw) for raw in spice.run_many([
         (ring_deck(f"ring reference band {band}", band, vctrl, stop, step, quiet, BIAS_SAVES), folder, "isf_reference"),
         (ring_deck(f"ring kicked band {band}", band, vctrl, stop, step, points, BIAS_SAVES), folder, "isf_kicked"),
-    ], workers=WORKERS))
+    ], workers=workers))
     reference_edges, kicked_edges = differential_edges(reference), differential_edges(kicked)
     shifts = kick_shifts(centres, reference_edges, kicked_edges, period)
     # the kicked ring runs behind the reference by the shifts of the kicks before
@@ -387,7 +387,7 @@ def source(hertz, density, white_at):
                 flicker=flicker_coefficient(hertz, density, white))
 
 
-def noise_sources(folder, ring, *, band, vctrl, trim=16):
+def noise_sources(folder, ring, *, band, vctrl, trim=16, workers=WORKERS):
     """Output noise current of the delay cell at each bias point of ring (an Isf), and of the pump."""
     folder = Path(folder)
     if not ring.bias:
@@ -395,7 +395,7 @@ def noise_sources(folder, ring, *, band, vctrl, trim=16):
     jobs = [(cell_noise_deck(point, band, vctrl), folder, f"cell_noise{index}")
             for index, point in enumerate(ring.bias)]
     jobs.append((pump_noise_deck(vctrl, trim), folder, "pump_noise"))
-    raws = spice.run_many(jobs, workers=WORKERS)
+    raws = spice.run_many(jobs, workers=workers)
     f0 = 1 / ring.period
     cell = [dict(phase=point["phase"], **source(*noise_spectrum(raw), f0)) for point, raw in zip(ring.bias, raws[:-1])]
     return dict(cell=cell, pump=source(*noise_spectrum(raws[-1]), PUMP_NOISE_TO))

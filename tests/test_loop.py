@@ -256,14 +256,15 @@ def test_loop_figures_known_answers(tmp_path, peak, trough):
     errors[-7], errors[-3] = peak, trough
     stop_estimate = loop.LAUNCH + (len(errors) + loop.PUMP_DELAY_CYCLES) * loop.T_REF
     raw = loop_raw(errors, vctrl_slope=0.1e6, long_period_at=stop_estimate - 12 * loop.T_REF)
-    figures = loop.loop_figures(Corner(tmp_path), raw, locked_params(), 0.75)
+    figures, trace = loop.loop_figures(Corner(tmp_path), raw, locked_params(), 0.75)
+    assert trace.errors == pytest.approx(errors, abs=1.5e-12)
+    assert trace.vctrl == pytest.approx(0.75 + 0.1e6 * (trace.edges - 2e-9))
     assert figures["start_error_ps"] == pytest.approx(145, abs=1.5)
     assert figures["lock_error_ps"] == pytest.approx(30, abs=1.5)
     assert figures["vctrl_drift_mv"] == pytest.approx(10, rel=0.01)
     assert figures["period_spread_ps"] == pytest.approx(20, abs=1.5)
     assert figures["power_analog_mw"] == pytest.approx(5.4, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(6.4, rel=1e-3)
-    assert (tmp_path / "lock.csv").read_text().startswith("cycle,t_ref_ns,error_ps")
 
 
 def test_loop_figures_fail_when_feedback_is_lost(tmp_path):
@@ -317,3 +318,97 @@ def test_start_point_fails_on_a_narrow_band():
 def test_logic_bench_is_reachable_from_the_model_bench():
     assert callable(loop.logic_bench.lock_time_us)
     assert issubclass(loop.logic_bench.BenchError, Exception)
+
+
+def test_charge_table_is_discharge_less_the_untrimmed_rest():
+    # charge into vctrl per cycle: a 1 fC rest, late feedback discharges
+    charges = {40e-12: 1e-15 - 4e-15, -40e-12: 1e-15 + 5e-15, 400e-12: 1e-15 - 30e-15, -400e-12: 1e-15 + 36e-15}
+    table = loop.charge_table(charges, 1e-15)
+    assert table(40e-12) == pytest.approx(4e-15)
+    assert table(-40e-12) == pytest.approx(-5e-15)
+    assert table(220e-12) == pytest.approx(17e-15)
+    assert table(800e-12) == pytest.approx(60e-15)
+
+
+def test_charge_table_fails_on_a_pump_that_helps_the_error():
+    with pytest.raises(ValueError, match="does not oppose"):
+        loop.charge_table({40e-12: 4e-15, -40e-12: 5e-15}, 0.0)
+
+
+def test_carry_points_late_and_early_or_the_band_end():
+    ring = linear_ring(700e6)
+    points = loop.carry_points(ring, 7)
+    drifts = sorted(points.values())
+    assert len(points) == 4
+    assert drifts == pytest.approx([-150e-12, -40e-12, 40e-12, 150e-12], abs=0.5e-12)
+    assert all(points[v] > 0 for v in points if v > 0.75) and all(points[v] < 0 for v in points if v < 0.75)
+    # a band that tops out just above 700 MHz at 0.3 V runs early only as far as its end, once
+    short = model.Ring(loop.SWEEP_VOLTS, 702e6 * (1 - 0.3 * (loop.SWEEP_VOLTS - 0.3)))
+    points = loop.carry_points(short, 7)
+    assert min(points) == 0.3
+    assert points[0.3] == pytest.approx(7 / 702e6 - 10e-9)
+    assert len(points) == 3
+
+
+def carry_raw(errors):
+    """Reference edges from LAUNCH every 10 ns, feedback edges off them by errors, from the edge after launch."""
+    # one more cycle at the end, whose edge closes the last pulse of each wave
+    errors = np.append(errors, errors[-1])
+    ref = loop.LAUNCH + loop.T_REF * np.arange(len(errors) + 1)
+    fb = np.concatenate(([ref[0]], ref[1:] + errors))
+    fb = np.concatenate([np.linspace(a, b, 8)[:-1] for a, b in zip(fb[:-1], fb[1:])] + [fb[-1:]])
+    t = np.arange(0, ref[-1] + 2e-9, 1e-12)
+    return {"time": t, "v(xmdll.reftap)": square_from_edges(t, ref, VRING),
+            "v(xmdll.ph0)": square_from_edges(t, fb, VRING)}
+
+
+def test_carry_errors_read_each_reference_edge_after_launch():
+    errors = np.array([150, 260, 340, -20, -35]) * 1e-12
+    read = loop.carry_errors(carry_raw(errors), VRING, 1 / 700e6)
+    assert read == pytest.approx(errors, abs=1.5e-12)
+
+
+def test_carry_errors_fail_without_feedback_or_edges():
+    raw = carry_raw(np.full(5, 10e-12))
+    raw["v(xmdll.ph0)"] = np.zeros_like(raw["time"])
+    with pytest.raises(ValueError, match="no feedback edge"):
+        loop.carry_errors(raw, VRING, 1 / 700e6)
+    with pytest.raises(ValueError, match="too few"):
+        loop.carry_errors(carry_raw(np.full(1, 10e-12)), VRING, 1 / 700e6)
+
+
+def carried_run(drift, share, offset, cycles=6):
+    errors, left = [], 0.0
+    for _ in range(cycles):
+        errors.append(left + drift + offset)
+        left = share(errors[-1] - offset)
+    return np.array(errors)
+
+
+def test_carry_table_recovers_a_known_carry():
+    def share(x):
+        return 0.7 * x if x > 0 else 0.1 * x
+
+    runs = [(carried_run(d, share, 5e-12), d) for d in (150e-12, 40e-12, -40e-12, -150e-12)]
+    table = loop.carry_table(runs, 5e-12)
+    for x in (30e-12, 200e-12, 480e-12, -60e-12, -160e-12):
+        assert table(x) == pytest.approx(share(x), rel=1e-6)
+    assert loop.carry_table(runs[::-1], 5e-12)(200e-12) == pytest.approx(140e-12, rel=1e-6)
+
+
+def test_carry_table_fails_on_garbled_errors():
+    runs = [(np.array([40e-12, np.nan, 60e-12]), 40e-12), (np.array([-40e-12, -44e-12]), -40e-12)]
+    with pytest.raises(ValueError, match="NaN"):
+        loop.carry_table(runs, 0.0)
+
+
+def test_step_agreement_of_a_matching_and_a_halved_run(tmp_path):
+    params = locked_params()
+    v0 = model.lock_point(params) + 0.02
+    run = model.simulate(params, v0, 60)
+    trace = loop.Trace(loop.LAUNCH + loop.T_REF * np.arange(60), run.e, run.v)
+    assert loop.step_agreement(Corner(tmp_path), params, trace) == pytest.approx(0.0, abs=1e-3)
+    assert (tmp_path / "lock.csv").read_text().startswith("cycle,t_ref_ns,error_ps,vctrl_v,model_error_ps")
+    halved = loop.Trace(trace.edges, run.e / 2, run.v)
+    # the model starts from the halved first error and the same vctrl, so it settles near the full run
+    assert loop.step_agreement(Corner(tmp_path), params, halved) > 40

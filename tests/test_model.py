@@ -214,3 +214,67 @@ def test_cycles_on_the_boundary(g, k):
 def test_cycles_rejects_loops_that_never_settle(g, e_final):
     with pytest.raises(ValueError):
         model.cycles_to_settle(g, 100e-12, e_final)
+
+
+def test_table_passes_through_points_and_origin():
+    table = model.Table([-2.0, 1.0, 3.0], [-1.0, 0.5, 2.0])
+    assert table(0.0) == 0.0
+    assert table(1.0) == pytest.approx(0.5)
+    assert table(2.0) == pytest.approx(1.25)
+    assert table(-1.0) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("x, y", [(6.0, 4.0), (-4.0, -2.0)])
+def test_table_keeps_the_outer_ratio_beyond_its_ends(x, y):
+    table = model.Table([3.0, -2.0], [2.0, -1.0])
+    assert table(x) == pytest.approx(y)
+
+
+@pytest.mark.parametrize("x, y, message", [
+    ([1.0, 2.0], [1.0, 2.0], "both sides of zero"),
+    ([-1.0, 1.0, 1.0], [0.0, 1.0, 2.0], "repeats"),
+    ([-1.0, np.nan], [0.0, 1.0], "NaN"),
+    ([-1.0, 1.0], [0.0], "one length"),
+])
+def test_table_rejects_bad_points(x, y, message):
+    with pytest.raises(ValueError, match=message):
+        model.Table(x, y)
+
+
+@pytest.mark.parametrize("share", [0.3, 0.7])
+def test_carry_settles_at_drift_over_one_less_the_share(share):
+    # pump off, vctrl held: each cycle adds the free ring's drift to what injection left
+    loop = params(inverse_linear_ring(), offset=3e-12, carry=model.Table([-1, 1], [-share, share]))
+    v0 = model.lock_point(replace(loop, offset=0.0)) + 0.02
+    drift = model.detector_error(replace(loop, offset=0.0), v0)
+    e, v = model.simulate(loop, v0, 60, detector=False)
+    assert e[0] == pytest.approx(drift + 3e-12)
+    assert e[1] == pytest.approx(drift * (1 + share) + 3e-12)
+    assert e[-1] == pytest.approx(drift / (1 - share) + 3e-12, rel=1e-6)
+    assert v == pytest.approx(np.full(60, v0))
+
+
+def test_without_carry_the_first_error_is_the_ring_drift():
+    loop = params(inverse_linear_ring())
+    v0 = model.lock_point(loop) + 0.02
+    e, _ = model.simulate(loop, v0, 4, detector=False)
+    assert e == pytest.approx(np.full(4, model.detector_error(loop, v0)))
+
+
+def test_first_error_is_given_and_then_carried():
+    loop = params(inverse_linear_ring(), carry=model.Table([-1, 1], [-0.5, 0.5]))
+    v0 = model.lock_point(loop)
+    e, _ = model.simulate(loop, v0, 3, detector=False, first_error=200e-12)
+    assert e == pytest.approx([200e-12, 100e-12, 50e-12], abs=1e-16)
+
+
+def test_pump_charge_table_replaces_the_linear_pump():
+    ring = inverse_linear_ring()
+    linear = params(ring)
+    v0 = model.lock_point(linear) + 0.05
+    # half the linear charge at any error
+    halved = params(ring, charge=model.Table([-1e-9, 1e-9], [-0.5 * 90e-6 * 1e-9, 0.5 * 90e-6 * 1e-9]))
+    _, v_lin = model.simulate(linear, v0, 2)
+    e, v_half = model.simulate(halved, v0, 2)
+    assert v_half[1] - v0 == pytest.approx(0.5 * (v_lin[1] - v0))
+    assert v_half[1] - v0 == pytest.approx(-45e-6 * e[0] / 2e-12)
