@@ -124,10 +124,10 @@ that covers each case, or says that it is still pending. Pending entries also st
      - Run the transistor loop at N = 5 and 6 too, at every corner, and report the worst figures
        over N.
      - ``make loop-n`` runs the transistor loop at N = 5 and 6 at every corner outside CI
-       (``doc/loop_n5_n6.rst``); N = 7 runs in CI. On this design every figure is met at N = 5
-       and 6: detector error at most 1.68 ps, start error at least 152 ps, period spread at most
-       11.6 ps, model against transistors at most 7.8 % (at ss the loop locks in bands 2 and 0
-       at 0.70 and 0.67 V and starts early).
+       (``doc/loop_n5_n6.rst``, runs on commit d685e4c); N = 7 runs in CI. On this design every
+       figure is met at N = 5 and 6: detector error at most 4.41 ps, start error at least 151 ps,
+       period spread at most 11.9 ps, model against transistors at most 7.99 % (at ss the loop
+       locks in bands 2 and 0 at 0.70 and 0.67 V and starts early).
    * - R5
      - The power figure left out the control logic, 1.0 mW in the budget.
      - moderate
@@ -167,9 +167,11 @@ schematic and model) unless they name another run.
        the counter clocked from ph1 and sel formed from ph4 and ph0 (an eighth earlier than
        before) the ss window opens 141 ps before the ring's own feedback edge and no window is
        uninjected at any corner; the loop locks at every corner. Still open: at ss a late error
-       is only partly removed by injection (60 to 79 % stays a cycle), so the loop bench's 150 ps
-       late start grows to 384 ps and the model misses the step by 41.8 % (pending
-       ``model_agreement`` and ``loop.ss_start``).
+       is only partly removed by injection (60 to 83 % stays a cycle, since the window opens
+       after the secondary pair's edge), so the loop bench's 150 ps late start grows to about
+       420 ps; the model with the measured carry and the pump's large-signal charge misses the
+       step by 21.8 % there (pending ``model_agreement`` and ``loop.ss_start``; Design failures,
+       'Late start error grows at ss').
    * - L2
      - The upper range would not survive extraction: 838 MHz at ss with 1 fF of wire a node,
        380 to 670 MHz once drawn.

@@ -300,14 +300,31 @@ At ss_125C_1v71 band 0 cannot run early at the lock point (0.321 V), so the loop
 the ring 150 ps late. The error at the first compared edge was 384 ps, and over the four
 reference cycles before the pump starts it grew 202, 274, 332, 384 ps (loop bench, schematic,
 single run). The model, started from the same error, settles smoothly; the transistor error rose
-to 430 ps, fell through zero in eight cycles and undershot to -45 ps, so model_agreement is
-41.8 %. Reading the run cycle by cycle against the ring's free-running error at each vctrl
-shows that injection removes only part of a late error: 72 to 79 % of it stays into the next
-cycle while the error is above 100 ps, and about 60 % below that, while of an early error less
-than 10 % stays. The model takes injection as complete. A start of 120 ps (one run on a copy of
-the tree) grew the same way, to 296 ps, with model_agreement 41.4 %, so the start error that the
-bench sets is not what lock_start reads at ss. A one-off estimate outside the project (the
-model's step with a carry of 65 to 75 % of a late error and 0 to 20 % of an early one, started
-from each run's first error and vctrl) came to 17 to 45 % on these two runs. Next: measure the carry at each corner in a deck with the pump off (the error then
-settles at the free-running error over one less the carry) and put it in the model, or inject
-stage two's secondary pair as well so that the carry goes.
+to 430 ps, fell through zero in eight cycles and undershot to -45 ps, so model_agreement was
+41.8 %. Two causes, both large-signal, which a model fitted at +-40 ps does not see:
+
+- Injection leaves part of a late error into the next cycle. With the pump off and vctrl held
+  where the free ring drifts 150 ps a cycle late, the error at ss grew 215, 298, 366, 431, 497,
+  562 ps: 68 to 83 % of it stays, and about 60 % of a 100 ps error; of an early error about
+  20 % stays. At tt and ff less than 25 % of any error stays.
+- The pump's charge grows less than in proportion to the error: at ss 119 uA of effective current
+  at +-40 ps, 101 uA at 120 ps and 88 uA at 400 ps (detector and pump, trimmed, vctrl held).
+
+Attempts: (1) the counter's taps an eighth of a period earlier (the ss loop then locked, the
+agreement stayed at 41.8 %); (2) a 120 ps start (one run on a copy of the tree: the error grew to
+296 ps, 41.4 %); (3) both effects measured at each corner and put in the model (``model.Table``
+for the pump's charge against error and for the carry; ``benches/loop.py``, ``pump_table`` and
+``injection_carry``): 21.8 % at ss, 5.4 % at tt and 4.4 % at ff (loop bench on commit d685e4c,
+single runs; the whole run's figures are in the README). The rest at ss: the carry of a large
+error is measured at 0.366 V, the only held vctrl where the free ring drifts far enough, and is
+0.80 there at 430 ps, while the loop run shows about 0.84 at the same error at 0.32 V.
+
+The carry comes from the sel window. It cannot open earlier than the late tap's fall: sel is
+enable and the early tap and not the late tap, so the window is at most half a period wide, and
+at ss it opens 146 ps before the ring's own feedback edge, after the secondary pair's edge (one
+stage earlier) has passed. A trial with the early tap one stage earlier (ph3) and a stronger
+bit0 output and enable (selmargin on a copy of the tree) moved the opening by 5 to 11 ps at ss and
+closed the window 58 to 94 ps sooner at the three corners, on the early tap's fall, a net loss;
+the late tap's low half still gated the opening. Next: a window set by the early tap's edge and reset by the late tap's edge,
+with enable settled before the early tap rises, so that the window can open more than a stage
+before the feedback edge at ss.

@@ -1,7 +1,7 @@
 Closed loop at N = 5 and 6
 ==========================
 
-This file is written by scripts/loop_table.py from the runs of the ``make loop-n`` commands (``signoff sim`` of loop_n5 and loop_n6 at the three corners), run side by side on the circuits and benches of commit 8271042 on 2026-12-22 (schematic, the loop bench's whole transistor deck at each N and corner). A missed figure is marked, and a run that ended without figures says why.
+This file is written by scripts/loop_table.py from the runs of the make loop-n commands (signoff sim of loop_n5 and loop_n6 at the three corners), run side by side on the circuits and benches of commit d685e4c on 2026-12-22 (schematic, the loop bench's whole transistor deck at each N and corner). A missed figure is marked, and a run that ended without figures says why.
 
 .. list-table::
    :header-rows: 1
@@ -19,53 +19,53 @@ This file is written by scripts/loop_table.py from the runs of the ``make loop-n
      - tt_027C_1v80
      - 6
      - 0.742
-     - 1.29
-     - 166
-     - 0.0146
-     - 7.1
-     - 6.39
+     - 4.08
+     - 164
+     - 0.0193
+     - 7.46
+     - 3.96
    * - 5
      - ss_125C_1v71
      - 2
      - 0.696
-     - 1.41
-     - 169
-     - 0.107
-     - 9.76
-     - 5.99
+     - 1.13
+     - 165
+     - 0.138
+     - 9.43
+     - 3.39
    * - 5
      - ff_n40C_1v89
      - 7
      - 1.034
-     - 0.601
-     - 152
-     - 0.0216
-     - 4.95
-     - 6.09
+     - 1.48
+     - 151
+     - 0.00696
+     - 5.97
+     - 3.55
    * - 6
      - tt_027C_1v80
      - 3
      - 0.743
-     - 1.68
-     - 160
-     - 0.0666
-     - 7.4
-     - 6.67
+     - 3.97
+     - 154
+     - 0.0403
+     - 7.31
+     - 7.99
    * - 6
      - ss_125C_1v71
      - 0
      - 0.671
-     - 1.24
-     - 181
-     - 0.158
-     - 11.6
-     - 7.24
+     - 0.708
+     - 172
+     - 0.152
+     - 11.9
+     - 4.37
    * - 6
      - ff_n40C_1v89
      - 7
      - 0.867
-     - 0.637
-     - 161
-     - 0.00707
-     - 6.08
-     - 7.82
+     - 4.41
+     - 160
+     - 0.165
+     - 8.19
+     - 4.34
