@@ -12,13 +12,17 @@ ROOT = Path(__file__).resolve().parents[1]
 BANDS = range(8)
 VOLTS = np.round(np.arange(0.3, 1.201, 0.1), 2)
 TAP_LOAD = "20f"
-STEPS_PER_PERIOD = 50
-# slowest and fastest ring expected in a band, with room for the corners
+# 35 steps moved no row by more than 0.15 % from 50 steps at any corner (design-time runs)
+STEPS_PER_PERIOD = 35
+# slowest and fastest ring expected in a band, with room for the corners; on the fast rail the
+# slowest ring is 430 MHz against 319 at tt and 252 at ss, so its runs can be shorter
 SLOWEST_HZ = 450e6
+SLOWEST_HZ_FAST_RAIL = 650e6
+FAST_RAIL = 1.55
 FASTEST_HZ = 1.8e9
 # each band runs ten rings in about 1.6 GB; one at a time, as the loop bench (LOOP_WORKERS)
 WORKERS = int(os.environ.get("TUNE_WORKERS", "1"))
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 2
 MEASURED_CYCLES = 4
 # the last periods of a settled ring agree far better than this
 STEADY = 2e-3
@@ -27,13 +31,14 @@ STEADY = 2e-3
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
-def expected(band):
+def expected(band, vring):
     scale = 1 + 0.12 * band
-    return SLOWEST_HZ / scale, FASTEST_HZ / scale
+    slowest = SLOWEST_HZ_FAST_RAIL if vring > FAST_RAIL else SLOWEST_HZ
+    return slowest / scale, FASTEST_HZ / scale
 
 
-def deck(band, length=1):
-    slowest, fastest = expected(band)
+def deck(band, vring, length=1):
+    slowest, fastest = expected(band, vring)
     stop = length * (SETTLE_CYCLES + MEASURED_CYCLES + 1) / slowest
     lines = [f"tune band {band}", spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"']
     lines += [
@@ -110,9 +115,13 @@ def main():
     if not folder:
         raise SystemExit("tune: $SIGNOFF_DIR is not set; run under signoff")
     folder = Path(folder).resolve()
+    try:
+        vring = float(os.environ["SIGNOFF_VRING"])
+    except (KeyError, ValueError):
+        raise SystemExit("tune: $SIGNOFF_VRING is not set to a number; run under signoff")
     (folder / ".spiceinit").write_text(SPICEINIT)
     os.chdir(folder)
-    raws = simulate([(deck(band), folder, f"tune_band{band}") for band in BANDS])
+    raws = simulate([(deck(band, vring), folder, f"tune_band{band}") for band in BANDS])
     rows, short = {}, []
     for band, raw in zip(BANDS, raws):
         try:
@@ -121,7 +130,7 @@ def main():
             short.append(band)
 
     # a band slower than expected (a corner crossing) runs once more at twice the length
-    raws = simulate([(deck(band, 2), folder, f"tune_band{band}_long") for band in short])
+    raws = simulate([(deck(band, vring, 2), folder, f"tune_band{band}_long") for band in short])
     for band, raw in zip(short, raws):
         try:
             rows[band] = band_row(band, raw)

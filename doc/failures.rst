@@ -290,8 +290,13 @@ for the row to judge. With the fits of the model runs of this change the cold st
 every N at every corner (figures in the README). The doubling is tested on a synthetic fit whose
 drive cycle moves the count by 0.2 to 0.3 (``tests/cases/logic_fit_weak_acquisition.json``):
 without it that cold start does not lock; on the three corner fits it changes nothing. The acquisition currents still differ by 40 %
-between up (6.3 to 6.8 uA) and down (9.0 to 9.3 uA) against the design's 3 I_cp / 32 each way;
-the cause was not looked into.
+between up (6.3 to 6.8 uA) and down (9.0 to 9.3 uA) against the design's 3 I_cp / 32 each way.
+Cause, from one operating-point run at tt outside the project's benches: the up source is one
+8.1 um finger at l = 1 on vbp, which four 2 um diode fingers set; at the same gate and drain
+voltages the 8.1 um device gives 6.4 uA where four 2 um fingers give 9.1 uA: the kit's models
+are binned by width, so a mirror must repeat its unit finger. Not mended yet: the fix is an
+up source of unit fingers, and it changes the model bench's fits and the logic's corner fits
+with it.
 
 Late start error grows at ss, and the model misses the step (open)
 ------------------------------------------------------------------

@@ -111,3 +111,37 @@ def test_table_is_not_changed():
     tune.gain_spread(table)
     tune.overlap_min_pct(table)
     assert np.array_equal(table, kept)
+
+
+def tune_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "tune.py"
+    spec = importlib.util.spec_from_file_location("tune_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("vring, band7_hz", [(1.5, 450e6 / 1.84), (1.425, 450e6 / 1.84), (1.575, 650e6 / 1.84)])
+def test_expected_slowest_ring_follows_the_rail(vring, band7_hz):
+    slowest, fastest = tune_bench().expected(7, vring)
+    assert slowest == pytest.approx(band7_hz)
+    assert fastest == pytest.approx(1.8e9 / 1.84)
+    # the slowest ring measured at each rail (band 7 at 1.2 V) stays above what its run allows
+    assert slowest < {1.5: 319e6, 1.425: 252e6, 1.575: 430e6}[vring]
+
+
+def test_deck_length_follows_the_expected_slowest_ring(monkeypatch, tmp_path):
+    bench = tune_bench()
+    monkeypatch.setattr(bench.spice, "preamble", lambda: "* kit\n")
+    stops = {}
+    for vring in (1.5, 1.575):
+        tran = [line for line in bench.deck(0, vring).splitlines() if line.startswith(".tran")][0]
+        stops[vring] = float(tran.split()[2])
+    cycles = bench.SETTLE_CYCLES + bench.MEASURED_CYCLES + 1
+    assert stops[1.5] == pytest.approx(cycles / 450e6, rel=1e-3)
+    assert stops[1.575] == pytest.approx(cycles / 650e6, rel=1e-3)
+    long = [line for line in bench.deck(0, 1.5, 2).splitlines() if line.startswith(".tran")][0]
+    assert float(long.split()[2]) == pytest.approx(2 * stops[1.5], rel=1e-3)
