@@ -9,7 +9,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(abspath build/mpl)
 
-.PHONY: check test signoff lock tune venv loop-n
+.PHONY: check test signoff lock tune venv loop-n crossings
 
 # the test command: unit tests, then the whole sign-off run
 check: test signoff
@@ -44,3 +44,8 @@ loop-n: venv
 	-signoff sim $(CONFIG) loop_n5 --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89 --out build/sweep/n5
 	-signoff sim $(CONFIG) loop_n6 --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89 --out build/sweep/n6
 	python3 scripts/loop_table.py build/sweep doc/loop_n5_n6.rst
+
+# the command benches at the corner crossings (ss at -40 C, ff at 125 C, both at 1.71 V), outside
+# the whole run; a bench that fails there is reported and the target fails
+crossings: venv
+	python3 scripts/crossing.py build/crossings tune selmargin loop
