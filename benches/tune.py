@@ -74,7 +74,7 @@ def deck(band, vring, length=1):
 
 
 class ShortRun(Exception):
-    pass
+    """Too few edges, or last periods that have not settled: the band runs again, twice as long."""
 
 
 def frequency(t, positive, negative, name):
@@ -86,7 +86,7 @@ def frequency(t, positive, negative, name):
         )
     periods = measure.periods(edges[-MEASURED_CYCLES - 1:])
     if np.ptp(periods) > STEADY * periods.mean():
-        raise SystemExit(f"tune: {name} has not settled, its last periods spread {np.ptp(periods) * 1e12:.2f} ps")
+        raise ShortRun(f"{name} has not settled, its last periods spread {np.ptp(periods) * 1e12:.2f} ps")
     return 1 / periods.mean()
 
 
@@ -129,7 +129,7 @@ def main():
         except ShortRun:
             short.append(band)
 
-    # a band slower than expected (a corner crossing) runs once more at twice the length
+    # a band slower than expected, or slower to settle (a corner crossing), runs once more at twice the length
     raws = simulate([(deck(band, vring, 2), folder, f"tune_band{band}_long") for band in short])
     for band, raw in zip(short, raws):
         try:

@@ -272,6 +272,15 @@ it uses (the div count of every band moved to the model bench, which sweeps them
 start that does not lock leaves ``lock_time_us`` unprinted so that its row fails with the others
 printed, and the fault is caught by the filter bench's ``loop_cap`` row.
 
+The whole run still took 3076 s on a later state (run A). The model bench, queued after the 36
+offset samples by the order of the specification's rows, started last and swept its eight bands
+one after another, and the loop deck ran at a 7 ps step, three times finer than the ring sweep
+whose table it is judged against. Now the loop decks run at the sweep's 20 ps step (lock errors
+3.3 to 3.9 ps instead of 0.7 to 3.1, period spreads within 2.7 ps of the finer run), the model
+bench runs three ngspice runs at a time, and the tune bench runs 35 steps a period with two
+settling cycles and shorter runs on the fast rail (its rows within 1 % of the longer runs). The
+whole run took 2287 s (run D); the offset samples now set when the model bench can start.
+
 Acquisition overshoot at ff with the 4.6 pF capacitor
 -----------------------------------------------------
 

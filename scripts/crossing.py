@@ -2,7 +2,7 @@
 and ff at 125 C, both at 1.71 V), outside the sign-off run. For each crossing and bench it writes
 the kit's corner files, the library's schematic netlists and the bench's environment into
 OUT/CROSSING/BENCH, runs the bench's command from the configuration there, one bench a core, and
-prints each bench's figures, or its last lines when it fails."""
+prints each bench's figures, or its last lines when it fails. --crossing NAME runs one crossing."""
 import os
 import subprocess
 import sys
@@ -67,12 +67,12 @@ def run(out, crossing, bench, command, cells):
     return f"{crossing} {bench}: {status}\n" + "\n".join(f"  {line}" for line in shown)
 
 
-def main(out, benches):
+def main(out, benches, crossings=tuple(CROSSINGS)):
     known, cells = commands()
-    unknown = [bench for bench in benches if bench not in known]
+    unknown = [bench for bench in benches if bench not in known] + [name for name in crossings if name not in CROSSINGS]
     if unknown:
-        raise SystemExit(f"crossing: no command bench named {', '.join(unknown)} in {CONFIG.name}")
-    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in benches]
+        raise SystemExit(f"crossing: no command bench or crossing named {', '.join(unknown)}")
+    jobs = [(crossing, bench) for crossing in crossings for bench in benches]
     with ThreadPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as pool:
         reports = list(pool.map(lambda job: run(out, *job, known[job[1]], cells), jobs))
     print("\n".join(reports))
@@ -81,6 +81,10 @@ def main(out, benches):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: crossing.py OUT BENCH [BENCH ...]")
-    main(Path(sys.argv[1]), sys.argv[2:])
+    arguments = sys.argv[1:]
+    chosen = tuple(CROSSINGS)
+    if arguments[:1] == ["--crossing"] and len(arguments) > 1:
+        chosen, arguments = (arguments[1],), arguments[2:]
+    if len(arguments) < 2:
+        raise SystemExit("usage: crossing.py [--crossing NAME] OUT BENCH [BENCH ...]")
+    main(Path(arguments[0]), arguments[1:], chosen)

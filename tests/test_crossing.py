@@ -51,6 +51,8 @@ def test_commands_come_from_the_configuration():
     assert "dcell" in cells and "ldo" in cells
 
 
-def test_an_unknown_bench_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no command bench named nobench"):
+def test_an_unknown_bench_or_crossing_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no command bench or crossing named nobench"):
         crossing.main(tmp_path, ["nobench"])
+    with pytest.raises(SystemExit, match="named tt_nokit"):
+        crossing.main(tmp_path, ["tune"], ("tt_nokit",))

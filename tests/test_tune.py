@@ -145,3 +145,28 @@ def test_deck_length_follows_the_expected_slowest_ring(monkeypatch, tmp_path):
     assert stops[1.575] == pytest.approx(cycles / 650e6, rel=1e-3)
     long = [line for line in bench.deck(0, 1.5, 2).splitlines() if line.startswith(".tran")][0]
     assert float(long.split()[2]) == pytest.approx(2 * stops[1.5], rel=1e-3)
+
+
+def differential(periods, step=1e-12):
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    t = np.arange(0, edges[-1] + periods[-1], step)
+    index = np.searchsorted(edges, t, side="right") - 1
+    phase = (t - edges[np.clip(index, 0, len(edges) - 1)]) / np.append(periods, periods[-1])[np.clip(index, 0, len(periods))]
+    positive = np.where(phase < 0.5, 1.0, 0.0)
+    return t, positive, 1.0 - positive
+
+
+def test_frequency_of_a_settled_ring():
+    bench = tune_bench()
+    t, p, n = differential(np.full(12, 1.25e-9))
+    assert bench.frequency(t, p, n, "ring") == pytest.approx(800e6, rel=2e-3)
+
+
+def test_an_unsettled_or_short_ring_runs_again():
+    bench = tune_bench()
+    t, p, n = differential(1.25e-9 * (1 + 0.01 * np.arange(12)))
+    with pytest.raises(bench.ShortRun, match="not settled"):
+        bench.frequency(t, p, n, "ring")
+    t, p, n = differential(np.full(4, 1.25e-9))
+    with pytest.raises(bench.ShortRun, match="rising edges"):
+        bench.frequency(t, p, n, "ring")

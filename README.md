@@ -30,28 +30,29 @@ realigns the ring, trims the pump and watches lock.
 ## Results
 
 Every figure comes from the schematic (no layout is drawn yet) or from the loop model fitted to it,
-as the table says, and was made by run (A): `.ci/run` (`make check`: unit tests, then
-`signoff run` of the whole configuration) on a clean clone of commit 772eb8c, with an empty HOME
-and the shared lock beside it, on 2026-12-22. It ended `SIGNOFF OPEN` in 3076 s on this machine's
-8 cores. Run (B), the same command on a clean clone of commit 65d92cf (one more unit test and its
-synthetic fit, no circuit or bench change) in a temporary folder without the shared lock beside it,
-ended `SIGNOFF OPEN` in 3098 s with the same spec failures and the faults caught; its lock check
-was not applicable there. Later commits change only documents and `signoff/pending`. Rows that are not met, and every part
-of the specification not built yet, stand with their reasons in `signoff/pending`.
+as the table says, and was made by run (D): `.ci/run` (`make check`: unit tests, then
+`signoff run` of the whole configuration) on a clean clone of commit 336658b, with an empty HOME
+and the shared lock beside it, on 2026-12-22. It ended `SIGNOFF OPEN` in 2287 s on this machine's
+8 cores, with 400 unit tests passed. Run (C), the same command on commit 3fd6e09, whose tune
+bench ran 50 steps a period and three settling cycles, gave the same figures in every row but the
+tune rows and ended in 2536 s. Later commits change only documents, the plots, the crossing script with its make target and
+tests, `signoff/pending`, and the tune bench's second run of a band whose last periods have not
+settled, a path that run (D) did not take (its code stopped the bench there). Rows that are not met, and every part of the specification
+not built yet, stand with their reasons in `signoff/pending`.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 318.8 | 252.3 | 430.4 | schematic, tune | met |
-| range_high | at least 700 MHz | 968.7 | 705.6 | 1337.9 | schematic, tune | met |
+| range_low | at most 500 MHz | 318.8 | 252.3 | 430.6 | schematic, tune | met |
+| range_high | at least 700 MHz | 967.9 | 705.2 | 1335.7 | schematic, tune | met |
 | band_overlap | at least 10 % | 89.6 | 84.9 | 92.3 | schematic, tune | met |
 | monotonic, wrong steps | 0 | 0 | 0 | 0 | schematic, tune | met |
-| gain_spread | at most 4 | 3.72 | 3.58 | 3.33 | schematic, tune | met |
-| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 1.43 | 3.13 | 0.74 | schematic, loop | met |
-| lock_start, error at the first compared edge | at least 100 ps | 172.7 | 384.2 | 175.8 | schematic, loop | met; at ss grown from a set 150 ps (pending `loop.ss_start`) |
-| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.096 | 0.128 | 0.013 | schematic, loop | met |
-| period_spread, last 20 cycles | at most 30 ps | 8.8 | 9.9 | 6.5 | schematic, loop | met |
-| power at 700 MHz, analog plus the logic's 1.0 mW budget | at most 12 mW | 7.16 | 8.38 | 9.61 | schematic, loop | met (judged at tt) |
-| model_agreement, phase step | at most 20 % | 7.2 | 41.8 | 6.2 | schematic and model, loop | pending (ss) |
+| gain_spread | at most 4 | 3.71 | 3.57 | 3.36 | schematic, tune | met |
+| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 3.30 | 3.76 | 3.87 | schematic, loop | met |
+| lock_start, error at the first compared edge | at least 100 ps | 162.4 | 423.8 | 170.6 | schematic, loop | met; at ss grown from a set 150 ps (pending `loop.ss_start`) |
+| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.082 | 0.175 | 0.122 | schematic, loop | met |
+| period_spread, last 20 cycles | at most 30 ps | 8.2 | 9.5 | 9.2 | schematic, loop | met |
+| power at 700 MHz, analog plus the logic's 1.0 mW budget | at most 12 mW | 7.17 | 8.41 | 9.62 | schematic, loop | met (judged at tt) |
+| model_agreement, phase step | at most 20 % | 5.4 | 21.8 | 4.4 | schematic and model, loop | pending (ss) |
 | bandwidth_low, every lock point the band search can leave | at least 1 MHz | 3.15 | 1.21 | 4.12 | model, model | met |
 | bandwidth_high (same) | at most 8 MHz | 4.65 | 3.14 | 6.13 | model, model | met |
 | lock_time, cold start, worst of N = 5, 6, 7 | at most 20 us | 10.9 | 12.47 | 12.39 | model with the RTL logic, model | met |
@@ -69,43 +70,54 @@ of the specification not built yet, stand with their reasons in `signoff/pending
 | ldo_rejection, 20 MHz tone | at least 30 dB | 33.8 | 32.7 | 34.5 | schematic, ldo | met |
 | ldo phase margin, 0.5 and 5 mA | at least 45 deg | 61.7, 75.4 | 63.7, 77.0 | 59.3, 74.0 | schematic, ldo_pm | met |
 
-The three planted faults (`tests/faults/`) were each caught in run (A): the quarter loop
+The three planted faults (`tests/faults/`) were each caught in run (D): the quarter loop
 capacitor by loop_cap, the band bit set from the wrong sign by logic_failures, and the slipped
 Miller capacitor of the regulator by ldo_margin_light. The rows from div_count on are the
 project's own, from the design review and the architecture's budgets. Random jitter is an
 estimate from .noise of the delay cell and pump and the impulse sensitivity of the ring,
 propagated through the loop model (`doc/noise.rst`); ngspice's devices are silent in transient.
 
+The loop bench compares the transistors' phase step with the model fitted at the corner: the
+band's ring table, the pump's charge against detector error up to +-400 ps (detector and pump,
+trimmed, vctrl held at the lock point), and the error that injection leaves into the next cycle,
+read from four decks of the analog top with the pump off and vctrl held where the free ring
+drifts 40 and 150 ps a cycle late and early. The model starts from the transistors' first
+compared error and vctrl. At ss injection leaves 60 to 83 % of a late error, and the model comes
+within 21.8 % (Design failures, 'Late start error grows at ss'). The loop decks run at the ring
+sweep's 20 ps step, so that the ring runs at its table's frequency; against the 7 ps step of the
+earlier whole runs, lock errors read 3.3 to 3.9 ps instead of 0.7 to 3.1 and period spreads
+moved by at most 2.7 ps.
+
 At typical the loop locks in band 1 at vctrl 0.730 V with trim code 13, an effective pump current
 of 115 uA on 4.59 pF and a loop gain of 0.200 per cycle; the regulator settles 1.72 us after en.
-The ring reaches 705.6 MHz at ss in band 0 at 0.3 V with the floor plan's wire loads
+The ring reaches 705.2 MHz at ss in band 0 at 0.3 V with the floor plan's wire loads
 (`doc/floorplan.rst`), short of the 800 MHz that an extracted ring needs; the ring rows are
 schematic figures and an extracted ring is expected to run slower. At N = 5 and 6 the closed
 transistor loop meets every loop row at every corner (`doc/loop_n5_n6.rst`, runs of `make loop-n`
-on commit 8271042, whose circuits and benches run (A) shares).
+on commit d685e4c, whose circuits and loop bench run (D) shares).
 
-Bench time in run (A), from `scripts/bench_cpu.py`: minutes of each bench's ngspice runs, summed
+Bench time in run (D), from `scripts/bench_cpu.py`: minutes of each bench's ngspice runs, summed
 over the corners and samples; CPU time where the bench records it (tune, loop, model, selmargin),
-else each deck's time from start to log on one thread (offset). signoff runs eight jobs at a time.
+else each deck's time from start to log on one thread (offset).
 
 | Bench | tune | offset | loop | model | selmargin | ldo, ldo_pm, lfilter, logic |
 |---|---|---|---|---|---|---|
-| Minutes | 81.2 | 85.7 | 69.6 | 58.0 | 11.9 | under 1 |
+| Minutes | 51.9 | 102.9 | 51.4 | 69.6 | 14.8 | under 2 |
 
-The model bench starts after the others and its chain of ring sweeps, about 20 minutes a corner
-on one thread, sets the end of the run; the whole run is over the 30 minutes budgeted for
-it (pending `ci.time`).
+signoff runs eight jobs at a time in the order of the specification's rows: tune, loop, the 36
+offset samples, then the model bench, which runs three ngspice runs at a time because it starts
+last and sets the end of the run. The whole run took 2287 s (38 minutes) against the 30 minutes budgeted for it (pending `ci.time`); run (A) took 3076 s with the loop decks at 7 ps and the model bench on one run at a time, and run (C) 2536 s with the longer tune runs.
 
 ![lock transient](doc/lock_transient.png)
 
 `doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the tt loop
-run in run (A) (schematic). It shows the per-cycle detector error of the transistor run from the first
+run in run (D) (schematic). It shows the per-cycle detector error of the transistor run from the first
 cycle with the pump on, the model started from the same error, and vctrl before each reference
 edge.
 
 ![tuning curves](doc/tuning_curves.png)
 
-`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (A):
+`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (D):
 every band at every corner against vctrl (schematic).
 
 ## Commands
@@ -131,6 +143,7 @@ if it is missing and runs `make check`.
 |---|---|
 | `make loop-n` | closed transistor loop at N = 5 and 6 at every corner, outside the whole run; writes `doc/loop_n5_n6.rst` |
 | `make tune` | tuning curves at the typical corner |
+| `make crossings` | tune, selmargin and the closed loop at ss -40 C and ff 125 C, both at 1.71 V, outside the whole run (`scripts/crossing.py`) |
 
 ## Analog top
 
