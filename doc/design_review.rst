@@ -217,8 +217,8 @@ schematic and model) unless they name another run.
      - Every make target depends on a ``venv`` target that builds the environment in
        ``build/``; ``.ci/run`` calls ``make check``.
      - ``make lock`` and ``make check`` on a clean clone with an empty HOME: ``make lock`` on
-       commit 8271042 and ``make check`` (through ``.ci/run``, run A) on commit 772eb8c, each
-       ended with exit status 0.
+       commit f49a82a (1036 s) and ``make check`` (through ``.ci/run``, run D) on commit 336658b,
+       each ended with exit status 0.
    * - L7
      - The corners crossed (ss at -40 C and ff at 125 C, both at 1.71 V) were never run; the ring's
        gain spread at ss -40 C was 5.7, and selmargin picked band and vctrl from a table keyed to
@@ -226,10 +226,13 @@ schematic and model) unless they name another run.
      - moderate
      - selmargin takes band and lock voltage from the corner's own band screen and ring sweep, as
        the loop bench does.
-     - Pending (``corners.crossings``): selmargin at both crossings on an earlier state of this
-       design (ss -40 C: window 193 ps after the ring's edge, 4 uninjected windows; ff 125 C:
-       met). The crossings are not corners of the locked limits, and tune, the detector and pump
-       and the loop were not run at them.
+     - ``make crossings`` (``scripts/crossing.py``) runs tune, selmargin and the loop (with its
+       detector and pump decks) at both crossings outside the whole run, since they are not
+       corners of the locked limits. ff 125 C 1.71 V: every row met (f_high 1012.1 MHz, spread
+       2.36, sel margins 329 and 369 ps, lock error 3.05 ps). ss -40 C 1.71 V: band 0 at 0.3 V
+       reaches 685.6 MHz and the gain spread is 6.99, so the loop cannot lock there (pending
+       ``corners.crossings`` and ``ring.headroom``). The model and offset benches and passives
+       against transistors were not run at the crossings.
 
 Lesser findings were fixed in the plan without a run of their own: power restated at the vdd18
 pin, a CPU budget for each bench, at least 200 pF on vreg, the detector and sampler placed on vreg

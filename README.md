@@ -94,7 +94,10 @@ The ring reaches 705.2 MHz at ss in band 0 at 0.3 V with the floor plan's wire l
 (`doc/floorplan.rst`), short of the 800 MHz that an extracted ring needs; the ring rows are
 schematic figures and an extracted ring is expected to run slower. At N = 5 and 6 the closed
 transistor loop meets every loop row at every corner (`doc/loop_n5_n6.rst`, runs of `make loop-n`
-on commit d685e4c, whose circuits and loop bench run (D) shares).
+on commit d685e4c, whose circuits and loop bench run (D) shares). At the corner crossings
+(`make crossings`, schematic, outside the whole run) ff 125 C 1.71 V meets every tune, selmargin
+and loop row, while at ss -40 C 1.71 V band 0 reaches only 685.6 MHz, the gain spread is 6.99 and
+the loop cannot lock (pending `corners.crossings` and `ring.headroom`).
 
 Bench time in run (D), from `scripts/bench_cpu.py`: minutes of each bench's ngspice runs, summed
 over the corners and samples; CPU time where the bench records it (tune, loop, model, selmargin),
