@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 BANDS = range(8)
 VOLTS = np.round(np.arange(0.3, 1.201, 0.1), 2)
 TAP_LOAD = "20f"
-# 35 steps moved no row by more than 0.15 % from 50 steps at any corner (design-time runs)
+# 35 steps and two settling cycles moved no row by more than 0.15 % from 50 steps and three at any
+# corner (design-time runs at full length); with the fast rail's shorter runs the ff gain spread
+# moved 1 % (whole run D). At ss -40 C every band needed its second, longer run
 STEPS_PER_PERIOD = 35
 # slowest and fastest ring expected in a band, with room for the corners; on the fast rail the
 # slowest ring is 430 MHz against 319 at tt and 252 at ss, so its runs can be shorter

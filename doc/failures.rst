@@ -320,9 +320,11 @@ to 430 ps, fell through zero in eight cycles and undershot to -45 ps, so model_a
 - Injection leaves part of a late error into the next cycle. With the pump off and vctrl held
   where the free ring drifts 150 ps a cycle late, the error at ss grew 215, 298, 366, 431, 497,
   562 ps: 68 to 83 % of it stays, and about 60 % of a 100 ps error; of an early error about
-  20 % stays. At tt and ff less than 25 % of any error stays.
+  20 % stays. At tt and ff less than 25 % of any error stays (schematic, the loop bench's carry
+  decks on commit d685e4c).
 - The pump's charge grows less than in proportion to the error: at ss 119 uA of effective current
-  at +-40 ps, 101 uA at 120 ps and 88 uA at 400 ps (detector and pump, trimmed, vctrl held).
+  at +-40 ps, 101 uA at 120 ps and 88 uA at 400 ps (detector and pump, trimmed, vctrl held;
+  schematic, the same runs).
 
 Attempts: (1) the counter's taps an eighth of a period earlier (the ss loop then locked, the
 agreement stayed at 41.8 %); (2) a 120 ps start (one run on a copy of the tree: the error grew to
@@ -337,7 +339,7 @@ The carry comes from the sel window. It cannot open earlier than the late tap's 
 enable and the early tap and not the late tap, so the window is at most half a period wide, and
 at ss it opens 146 ps before the ring's own feedback edge, after the secondary pair's edge (one
 stage earlier) has passed. A trial with the early tap one stage earlier (ph3) and a stronger
-bit0 output and enable (selmargin on a copy of the tree) moved the opening by 5 to 11 ps at ss and
+bit0 output and enable (selmargin on a copy of the tree, schematic, single runs) moved the opening by 5 to 11 ps at ss and
 closed the window 58 to 94 ps sooner at the three corners, on the early tap's fall, a net loss;
 the late tap's low half still gated the opening. Next: a window set by the early tap's edge and reset by the late tap's edge,
 with enable settled before the early tap rises, so that the window can open more than a stage

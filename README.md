@@ -82,7 +82,7 @@ band's ring table, the pump's charge against detector error up to +-400 ps (dete
 trimmed, vctrl held at the lock point), and the error that injection leaves into the next cycle,
 read from four decks of the analog top with the pump off and vctrl held where the free ring
 drifts 40 and 150 ps a cycle late and early. The model starts from the transistors' first
-compared error and vctrl. At ss injection leaves 60 to 83 % of a late error, and the model comes
+compared error and vctrl, and takes their settled error as its offset, for the carry as well. At ss injection leaves 60 to 83 % of a late error, and the model comes
 within 21.8 % (Design failures, 'Late start error grows at ss'). The loop decks run at the ring
 sweep's 20 ps step, so that the ring runs at its table's frequency; against the 7 ps step of the
 earlier whole runs, lock errors read 3.3 to 3.9 ps instead of 0.7 to 3.1 and period spreads
