@@ -1,9 +1,9 @@
 tspc counter on ideal taps at 700 mhz and at the fastest ring rate, n of 5, 6 and 7
 * fastest ring at the corner: band 0 at low vctrl, 1.8 ghz at ff, 1.25 at tt, 1 ghz at ss
-.param fslow=700e6 ffast={vring > 1.55 ? 1.8e9 : (vring < 1.45 ? 1.0e9 : 1.25e9)}
+.param fslow=700e6 ffast={vring > 1.52 ? 1.8e9 : (vring < 1.48 ? 1.0e9 : 1.25e9)}
 .param tslow={1/fslow} tfast={1/ffast}
 * tap buffer delay behind its ring node, as the selmargin bench finds it in the analog top
-.param dtap={vring > 1.55 ? 210p : (vring < 1.45 ? 280p : 240p)}
+.param dtap={vring > 1.52 ? 210p : (vring < 1.48 ? 280p : 240p)}
 * reference edges at 2, 7, 12 and 17 ns under align; align falls in the low half and the
 * edge at 22 ns launches the ring
 .param tlaunch=22n trelease=19n edge=40p raw_edge=150p

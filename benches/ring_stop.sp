@@ -30,10 +30,12 @@ cload4 ph4 0 20f
 cload5 ph5 0 20f
 cload6 ph6 0 20f
 cload7 ph7 0 20f
-* the counter's start input on stage one (out1_p), as in the analog top: ring.sp loads the other
-* seven nodes with the same two gates
-xstartn 0 stage1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstartp 0 stage1 0 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the counter's start input on stage one (out1_p), as in the analog top: ring.sp loads out1_n
+* with the same two gates
+xstartn 0 stage1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstartp 0 stage1 0 vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the analog top's sampler on the feedback nodes
+xsample refp refn fbp fbn early vreg 0 bbsampler
 .ic v(stage1)={vring} v(xring.out1_n)=0
 
 .options method=trap

@@ -17,10 +17,11 @@ TAP_LOAD = "20f"
 # moved 1 % (whole run D). At ss -40 C every band needed its second, longer run
 STEPS_PER_PERIOD = 35
 # slowest and fastest ring expected in a band, with room for the corners; on the fast rail the
-# slowest ring is 430 MHz against 319 at tt and 252 at ss, so its runs can be shorter
+# slowest ring is 418 MHz against 328 at tt and 273 at ss, so its runs can be shorter
 SLOWEST_HZ = 450e6
 SLOWEST_HZ_FAST_RAIL = 650e6
-FAST_RAIL = 1.55
+# halfway between the typical rail (1.5 V) and the fast corner's (1.545 V)
+FAST_RAIL = 1.52
 FASTEST_HZ = 1.8e9
 # each band runs ten rings in about 1.6 GB; one at a time, as the loop bench (LOOP_WORKERS)
 WORKERS = int(os.environ.get("TUNE_WORKERS", "1"))
@@ -39,7 +40,7 @@ def expected(band, vring):
     return slowest / scale, FASTEST_HZ / scale
 
 
-def deck(band, vring, length=1):
+def deck(band, vring, length=1, fine=1):
     slowest, fastest = expected(band, vring)
     stop = length * (SETTLE_CYCLES + MEASURED_CYCLES + 1) / slowest
     lines = [f"tune band {band}", spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"']
@@ -63,13 +64,15 @@ def deck(band, vring, length=1):
         lines.append(f"xring{index} refp refn refp refn sel b0 b1 b2 vctrl{index} {taps} s1_{index} fbp_{index} fbn_{index}"
                      " vreg 0 ring")
         lines += [f"cload{k}_{index} ph{k}_{index} 0 {TAP_LOAD}" for k in range(8)]
+        # the analog top's sampler takes both feedback nodes; here it is idle, its clock at the quiet reference
+        lines.append(f"xsample{index} refp refn fbp_{index} fbn_{index} early_{index} vreg 0 bbsampler")
         # a differential kick on stage one starts every ring the same way
         lines.append(f".ic v(s1_{index})={{vring}} v(xring{index}.out1_n)=0")
         saves += [f"v(fbp_{index})", f"v(fbn_{index})"]
     lines += [
         ".options method=trap klu",
         f".save {' '.join(saves)}",
-        f".tran {1 / (STEPS_PER_PERIOD * fastest):.4e} {stop:.4e}",
+        f".tran {1 / (fine * STEPS_PER_PERIOD * fastest):.4e} {stop:.4e}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -133,7 +136,18 @@ def main():
 
     # a band slower than expected, or slower to settle (a corner crossing), runs once more at twice the length
     raws = simulate([(deck(band, vring, 2), folder, f"tune_band{band}_long") for band in short])
+    noisy = []
     for band, raw in zip(short, raws):
+        try:
+            rows[band] = band_row(band, raw)
+        except ShortRun:
+            noisy.append(band)
+
+    # A ring that still spreads after twice the length may be settled but read through the time
+    # step, whose crossing noise near 65 steps a period is about the STEADY limit. Such a band
+    # runs a third time, as long and at half the step.
+    raws = simulate([(deck(band, vring, 2, 2), folder, f"tune_band{band}_fine") for band in noisy])
+    for band, raw in zip(noisy, raws):
         try:
             rows[band] = band_row(band, raw)
         except ShortRun as error:

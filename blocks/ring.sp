@@ -28,33 +28,11 @@ xbank3n out3_n b0 b1 b2 vss capbank
 xbank4p out4_p b0 b1 b2 vss capbank
 xbank4n out4_n b0 b1 b2 vss capbank
 
-* sampler loads: the analog top's sampler takes out4_n on its d input, and an idle sampler
-* (clk at vss) on each other node gives all eight nodes that load
-xsampleload1p vss out1_p sampleload1p vreg vss bbsampler
-xsampleload1n vss out1_n sampleload1n vreg vss bbsampler
-xsampleload2p vss out2_p sampleload2p vreg vss bbsampler
-xsampleload2n vss out2_n sampleload2n vreg vss bbsampler
-xsampleload3p vss out3_p sampleload3p vreg vss bbsampler
-xsampleload3n vss out3_n sampleload3n vreg vss bbsampler
-xsampleload4p vss out4_p sampleload4p vreg vss bbsampler
-
-* equal loads for the counter's start input: tspc_counter takes out1_p (port start, an nfet of
-* 2 um and a pfet of 0.84 um, both at l 0.15, whose sources and drains sit low while the ring runs),
-* so each of the other seven ring nodes carries the same two gates here
-xmstartn1n vss out1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstartp1n vss out1_n vss vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmstartn2p vss out2_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstartp2p vss out2_p vss vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmstartn2n vss out2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstartp2n vss out2_n vss vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmstartn3p vss out3_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstartp3p vss out3_p vss vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmstartn3n vss out3_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstartp3n vss out3_n vss vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmstartn4p vss out4_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstartp4p vss out4_p vss vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmstartn4n vss out4_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstartp4n vss out4_n vss vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the counter's start input takes out1_p (port start, a minimum nfet and pfet whose sources and
+* drains sit low while the ring runs); out1_n carries the same two gates. The analog top's
+* differential sampler takes out4_n and out4_p alike, so no other node needs a sense load.
+xmstartn1n vss out1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmnholdb of tspc_counter
+xmstartp1n vss out1_n vss vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmpholdc of tspc_counter
 
 * taps, phK lags ph0 by K/8 of a period
 xtap0 out4_n out4_p ph0 vreg vss tapbuf

@@ -156,9 +156,9 @@ xmpfirst6 first alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * resets it and releases sel two gates later, long before the ring's first feedback edge at T/2
 xmpholda hold alignb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set under align
 xmpholdb hold_s0 keepb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the set state, keepb at the rail side
-xmpholdc hold start hold_s0 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the set state until stage one rises
+xmpholdc hold start hold_s0 vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a ring node load; holds the set state until stage one rises
 xmnholda hold_t alignb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ no reset under align
-xmnholdb hold start hold_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset by stage one, small ring load
+xmnholdb hold start hold_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a ring node load; reset by stage one
 xmnholdc hold keepb hold_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the reset state
 xmpkeepb keepb hold vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast release
 xmnkeepb keepb hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sel forced while low

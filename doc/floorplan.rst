@@ -103,7 +103,34 @@ of both tracks of a pair.
      - 1.0
      - injmux ``cw_`` lines
 
-The sense gates on the ring nodes (an idle sampler's input and the counter's start gates, equal
-on every node) are devices of the ring netlist, so they carry no budget line here; they were
-planned at about 3 fF a node. The route lengths are estimates from this plan; the drawn ring
-replaces them by its extracted capacitance.
+Sense loads
+-----------
+
+A ring node carries a sense load only where a block outside the delay line takes it, and a dummy
+only where it balances such a load on the partner node of the same stage.
+
+.. list-table:: Sense loads on the ring nodes
+   :header-rows: 1
+
+   * - Node
+     - Load
+     - In
+   * - out1_p
+     - the counter's start input, an nfet and a pfet of 0.42/0.15
+     - tspc_counter (port start), analog top
+   * - out1_n
+     - a copy of the start gates, placed where the start input taps out1_p
+     - ring netlist
+   * - out4_n, out4_p
+     - one input gate each of the differential sampler, nfet 3/0.3
+     - bbsampler (ports fbp, fbn), analog top
+   * - out2_p, out2_n, out3_p, out3_n
+     - none
+     -
+
+The sense gates are devices, so they carry no budget line in the wire table. The estimate of wire
+capacitance is unchanged: every node keeps the same 81 um route and its 16.2 fF, and the plan gave
+the sense loads no wire of their own. The start input and the sampler take their nodes at the tap buffers of stages one and four; their
+stubs into the analog top are not in this plan and belong to the analog top's own floor plan,
+with the copy on out1_n at the end of a stub as long as out1_p's. The route lengths are estimates
+from this plan; the drawn ring replaces them by its extracted capacitance.

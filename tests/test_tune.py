@@ -5,6 +5,11 @@ import pytest
 
 from milregmdll import tune
 
+# slowest ring (band 7 at 1.2 V) of the tune runs at each corner's rail, schematic
+TT_SLOWEST = 328e6
+SS_SLOWEST = 272e6
+FF_SLOWEST = 418e6
+
 # three bands of straight lines: steps of -100, -70 and -50 MHz
 LINES = [
     [1000, 900, 800, 700],
@@ -124,27 +129,58 @@ def tune_bench():
     return module
 
 
-@pytest.mark.parametrize("vring, band7_hz", [(1.5, 450e6 / 1.84), (1.425, 450e6 / 1.84), (1.575, 650e6 / 1.84)])
+@pytest.mark.parametrize("vring, band7_hz", [(1.5, 450e6 / 1.84), (1.455, 450e6 / 1.84), (1.545, 650e6 / 1.84)])
 def test_expected_slowest_ring_follows_the_rail(vring, band7_hz):
     slowest, fastest = tune_bench().expected(7, vring)
     assert slowest == pytest.approx(band7_hz)
     assert fastest == pytest.approx(1.8e9 / 1.84)
     # the slowest ring measured at each rail (band 7 at 1.2 V) stays above what its run allows
-    assert slowest < {1.5: 319e6, 1.425: 252e6, 1.575: 430e6}[vring]
+    assert slowest < {1.5: TT_SLOWEST, 1.455: SS_SLOWEST, 1.545: FF_SLOWEST}[vring]
+
+
+@pytest.mark.parametrize("vring, fast", [(1.455, False), (1.5, False), (1.545, True)])
+def test_only_the_fast_corner_takes_the_short_run(vring, fast):
+    bench = tune_bench()
+    assert (bench.expected(0, vring)[0] == bench.SLOWEST_HZ_FAST_RAIL) is fast
+
+
+def test_every_ring_carries_the_sampler_on_its_feedback_nodes(monkeypatch):
+    bench = tune_bench()
+    monkeypatch.setattr(bench.spice, "preamble", lambda: "* kit\n")
+    lines = bench.deck(3, 1.5).splitlines()
+    samplers = [line.split() for line in lines if line.startswith("xsample")]
+    rings = [line.split() for line in lines if line.startswith("xring")]
+    assert len(samplers) == len(rings) == len(bench.VOLTS)
+    for index, sampler in enumerate(samplers):
+        assert sampler[1:5] == ["refp", "refn", f"fbp_{index}", f"fbn_{index}"]
+        assert sampler[-1] == "bbsampler"
+        assert rings[index][-5:-3] == [f"fbp_{index}", f"fbn_{index}"]
 
 
 def test_deck_length_follows_the_expected_slowest_ring(monkeypatch, tmp_path):
     bench = tune_bench()
     monkeypatch.setattr(bench.spice, "preamble", lambda: "* kit\n")
     stops = {}
-    for vring in (1.5, 1.575):
+    for vring in (1.5, 1.545):
         tran = [line for line in bench.deck(0, vring).splitlines() if line.startswith(".tran")][0]
         stops[vring] = float(tran.split()[2])
     cycles = bench.SETTLE_CYCLES + bench.MEASURED_CYCLES + 1
     assert stops[1.5] == pytest.approx(cycles / 450e6, rel=1e-3)
-    assert stops[1.575] == pytest.approx(cycles / 650e6, rel=1e-3)
+    assert stops[1.545] == pytest.approx(cycles / 650e6, rel=1e-3)
     long = [line for line in bench.deck(0, 1.5, 2).splitlines() if line.startswith(".tran")][0]
     assert float(long.split()[2]) == pytest.approx(2 * stops[1.5], rel=1e-3)
+
+
+def test_fine_run_halves_the_step(monkeypatch):
+    bench = tune_bench()
+    monkeypatch.setattr(bench.spice, "preamble", lambda: "* kit\n")
+    tran = {}
+    for fine in (1, 2):
+        line = [line for line in bench.deck(5, 1.545, 2, fine).splitlines() if line.startswith(".tran")][0]
+        tran[fine] = [float(value) for value in line.split()[1:3]]
+    assert tran[2][0] == pytest.approx(tran[1][0] / 2, rel=1e-3)
+    assert tran[2][1] == pytest.approx(tran[1][1], rel=1e-3)
+    assert tran[1][0] == pytest.approx(1.6 / (35 * 1.8e9), rel=1e-3)
 
 
 def differential(periods, step=1e-12):
