@@ -6,18 +6,25 @@ vsupply supply 0 {vring}
 rsupply supply vreg 0.5
 creg vreg 0 20p
 
-* reference and feedback nodes at a ring node's edge rate (20 to 80 percent in about 230 ps
-* rising and 135 ps falling at typical) through a cell's output resistance
-vclk clk_source 0 pulse(0 {vring} 0.5n 340p 200p 1.3n 2.5n)
-rclk clk_source clk 1k
-vd d_source 0 pulse(0 {vring} {3n+delta} 340p 200p 0.6n 10n)
-rd d_source d 1k
+* reference and feedback pairs at a ring node's edge rate (20 to 80 percent in about 230 ps
+* rising and 135 ps falling at typical) through a cell's output resistance; the n side of
+* each pair is the p side's complement
+vrefp refp_source 0 pulse(0 {vring} 0.5n 340p 200p 1.3n 2.5n)
+rrefp refp_source refp 1k
+vrefn refn_source 0 pulse({vring} 0 0.5n 200p 340p 1.44n 2.5n)
+rrefn refn_source refn 1k
+vfbp fbp_source 0 pulse(0 {vring} {3n+delta} 340p 200p 0.6n 10n)
+rfbp fbp_source fbp 1k
+vfbn fbn_source 0 pulse({vring} 0 {3n+delta} 200p 340p 0.74n 10n)
+rfbn fbn_source fbn 1k
 
-* both nodes also carry two tap buffer inputs, the mux and the wire
-cclk clk 0 20f
-cd d 0 20f
+* each node also carries two tap buffer inputs, the mux and the wire
+crefp refp 0 20f
+crefn refn 0 20f
+cfbp fbp 0 20f
+cfbn fbn 0 20f
 
-xdut clk d early vreg 0 bbsampler
+xdut refp refn fbp fbn early vreg 0 bbsampler
 
 * level shifter into the logic
 cearly early 0 3f
@@ -36,8 +43,8 @@ while n < 16
   reset
   tran 1p 4.5n 0 1p
   let half = mean(v(vreg)) / 2
-  meas tran clk_edge when v(clk)=$&half rise=2 > /dev/null
-  meas tran d_edge when v(d)=$&half rise=1 > /dev/null
+  meas tran clk_edge when v(refp)=v(refn) rise=2 > /dev/null
+  meas tran d_edge when v(fbp)=v(fbn) rise=1 > /dev/null
   meas tran final_early find v(early) at=4.45n > /dev/null
   if final_early > half
     let low = mid
@@ -57,7 +64,7 @@ while k < 3
   reset
   tran 1p 4.5n 0 1p
   let half = mean(v(vreg)) / 2
-  meas tran clk_edge when v(clk)=$&half rise=2 > /dev/null
+  meas tran clk_edge when v(refp)=v(refn) rise=2 > /dev/null
   meas tran early_edge when v(early)=$&half rise=1 > /dev/null
   let delays[k] = early_edge - clk_edge
   let k = k + 1

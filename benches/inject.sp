@@ -39,7 +39,7 @@ xring refp refn srefp srefn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s
 xtapref refp refn reftap vreg 0 tapbuf
 
 * loads of the analog top: detector on ph0 and reftap, output buffer on ph4, and the sampler
-* on refp and out4_n with its dummy on refn
+* on refp, refn and the feedback pair
 cph0 ph0 0 10f
 creftap reftap 0 10f
 cph4 ph4 0 10f
@@ -52,8 +52,7 @@ xmlatedummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 
 xmlatedummyn 0 reftap 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmearlyp vreg ph4 vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmearlyn 0 ph4 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsample refp fbp early vreg 0 bbsampler
-xsamplerefn refn 0 early_refn vreg 0 bbsampler
+xsample refp refn fbp fbn early vreg 0 bbsampler
 * diagnosis only (diagnose=1, not part of the design): a second mux and cell take out4
 * while sel is open, so it keeps the load that stage one's mux drops (out3 is not a port);
 * with diagnose=0 the 1 teraohm links leave it apart

@@ -9,8 +9,8 @@ xring refp refn srefp srefn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s
 * counter clocked from ph1, sel opened by the early tap ph4 and closed by the late tap ph0
 xcount ph1 ph4 ph0 stage1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
 
-* detector on the taps; sampler where the mux sees the edges (refp and out4_n), ahead of the
-* tap buffers, so the trim search nulls their skew; its dummy keeps refn loaded as refp
+* detector on the taps; sampler where the mux sees the edges (refp, refn against fbp, fbn),
+* ahead of the tap buffers, so the trim search nulls their skew
 xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd
 * dummy load, idle: ph0 also drives the counter's late-tap gates (xmpsela, pfet 6 um, and
 * xmnsela, nfet 2 um, both at l 0.15), so reftap carries a copy of the two gates, with sources
@@ -18,8 +18,7 @@ xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd
 * detector's two inputs stay equally loaded
 xmlatedummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmlatedummyn vss reftap vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsample refp fbp early vreg vss bbsampler
-xsamplerefn refn vss early_refn vreg vss bbsampler
+xsample refp refn fbp fbn early vreg vss bbsampler
 
 * ring gain is negative: reference first (pfd up) discharges vctrl to speed the ring
 xpump dn dnb up upb cp_en t0 t1 t2 t3 t4 acq_up acq_dn ibias_cp vctrl vdd18 vss cpump

@@ -1,18 +1,21 @@
-.subckt bbsampler clk d early vreg vss
-* the pair takes refp and the feedback node directly and fires while both are still rising,
-* so it compares two edges of one shape (refbuf ends in a ring stage): the time offset is the
-* pair's voltage offset over the ring node's slew, and no inverter threshold sits in the path
-* tail clock, two inverters after clk; the first trips low on the rising reference so that
-* the tail turns on near the middle of both edges. d drives the pair alone; a dummy sampler
-* with its clk on refn keeps refn loaded as refp.
-xcip clk_bar clk vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low threshold
-xcin clk_bar clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, low threshold
-xcsp clk_sense clk_bar vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sharp edge at the tail
-xcsn clk_sense clk_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sharp edge at the tail
+.subckt bbsampler refp refn fbp fbn early vreg vss
+* the mux switches where fbp crosses fbn, so the pair compares the two differential signals:
+* one side takes refn and fbp, the other refp and fbn, and the sides balance where
+* refp - refn equals fbp - fbn while both pairs are still switching
+* tail clock: one inverter on refn, with a strong pfet so that it trips early on the falling refn
+* and the tail turns on soon after the reference crossing, while all four inputs still conduct.
+* Fired later, the falling inputs are off and the pair compares refp with fbp alone, whose levels
+* differ with each pair's common mode. A copy on refp, its output idle, loads refp as refn.
+xcp clk_sense refn vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ strong, high threshold, drives the tail
+xcn clk_sense refn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, high threshold
+xcdp idle refp vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same load as the clock
+xcdn idle refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same load as the clock
 * sense amplifier
 xtail tail clk_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast evaluation
-xin1 side_a d tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched pair, 8 ff on the node
-xin2 side_b clk tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched pair, 8 ff on the node
+xinfp side_a fbp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched quad, 8 ff on the node
+xinrn side_a refn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched quad, 8 ff on the node
+xinrp side_b refp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched quad, 8 ff on the node
+xinfn side_b fbn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched quad, 8 ff on the node
 xcn1 sense_a sense_b side_a vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration
 xcn2 sense_b sense_a side_b vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration
 xcp1 sense_a sense_b vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration, matched
