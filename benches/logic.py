@@ -12,6 +12,8 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "mdll_ctrl"
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
+# counts that the cases write, printed as figures
+FIGURES = ("trim_moves",)
 
 
 class BenchError(Exception):
@@ -84,6 +86,28 @@ def run_cocotb(build_dir, module, extra_env=None, testcase=None):
     return results(xml)
 
 
+def read_figures(path, names=FIGURES):
+    """Figures the cases wrote; None for a case that did not reach lock, whose failure is counted."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the cases wrote no figures file {path}")
+    try:
+        figures = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"figures file {path} is garbled: {error}") from error
+    if not isinstance(figures, dict):
+        raise BenchError(f"figures file {path} holds no object")
+    values = {}
+    for name in names:
+        if name not in figures:
+            raise BenchError(f"figures file {path} lacks {name}")
+        value = figures[name]
+        if value is not None and (isinstance(value, bool) or not isinstance(value, int) or value < 0):
+            raise BenchError(f"figure {name} is {value!r}, not a count")
+        values[name] = value
+    return values
+
+
 def reset_test(build_dir):
     """Icarus reset test: the number of output bits ever unknown after reset."""
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -143,8 +167,11 @@ def read_answer(answer, case, log):
 
 def main():
     root = build_root()
+    figures_file = (root / "figures.json").resolve()
     try:
-        cases, failures, failed = run_cocotb(root / "cocotb", "test_logic")
+        figures_file.unlink(missing_ok=True)
+        cases, failures, failed = run_cocotb(root / "cocotb", "test_logic", {"LOGIC_FIGURES": str(figures_file)})
+        figures = read_figures(figures_file)
         unknown = reset_test(root / "reset")
     except (BenchError, OSError, subprocess.SubprocessError, RuntimeError, ValueError) as error:
         print(f"logic: the bench could not run: {error}", file=sys.stderr)
@@ -154,6 +181,11 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {cases + 1}")
     print(f"unknown_outputs = {unknown}")
+    for name, value in figures.items():
+        if value is None:
+            print(f"logic: no {name}, its case did not lock", file=sys.stderr)
+        else:
+            print(f"{name} = {value}")
     return 0
 
 

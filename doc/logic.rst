@@ -95,8 +95,10 @@ Code  State    Action                                                           
 6     check    two successive count windows within 1 give lock; two windows above 2 give       ≥ 128
                lost and a restart
 7     lock     count window above 2 twice in a row: lost, restart. Vote window of 28 or more   —
-               equal votes moves trim one code; all 32 equal with trim at 31 or 0: lost,
-               restart. Four successive all-equal windows the same way: slip, restart
+               equal votes moves trim one code, but a move met within two windows by one the
+               other way is undone and held (below); all 32 equal with trim at 31 or 0: lost,
+               restart. Four successive all-equal windows the same way: slip, restart (a held
+               window and the window that ends a hold count to no slip)
 10    hold     preset on, injection off, windows back to back (bench and test use)             —
 ===== ======== =============================================================================== ================
 
@@ -105,9 +107,36 @@ div counter leaves reset on its second edge, so the first count window after div
 short; the band search waits 8 cycles after every band change and the windows begin after the
 200-cycle start.
 
-Without jitter, a locked loop whose balance lies between two trim codes moves trim every vote
-window (each window is one-sided the other way). With the jitter of the architecture's budget
-(3 ps rms) a half-step residual moves it a few times in 10,000 cycles, as the bench shows.
+Trim hold in lock
+-----------------
+
+With the null (the code at which the pump's offset is zero) between two codes and the jitter of
+the fits (0.71 to 1.04 ps a cycle against a 3.75 ps step), a vote window at either code is one-sided
+toward the other, so the plain rule moves the code every other window: a square wave of static
+phase at clk_out. The hold stops it and still follows a drift.
+
+- A move is taken back when one of the two windows after it would move the code the other way
+  (28 or more votes back; the first window after a move is mostly the loop settling). The code
+  returns to the one before the move and is held: windows that would make the undone move again
+  do not move it.
+- The held move is tried again after 4096 held windows (about 1.3 ms), or at once after a run of
+  successive all-32 windows toward it. The run is 2 windows, doubled by each retry that is met by
+  a window back, up to 16; a move that stands two windows, or any move away from the held pair,
+  sets it back to 2. With jitter, a null halfway between codes rarely gives 16 all-32 windows in a
+  row; a null one code or more past the pair gives almost nothing else, so a drift is followed
+  at most about 16 windows late.
+- A window that would move the code away from the held pair moves it, and the hold ends.
+- The loss-of-lock rules stand: count error above 2 twice, a one-sided window at trim 0 or 31. The
+  slip rule counts the all-equal windows of the trim following; a held window and the window that
+  ends a hold count to no slip, as the trim was held there, not behind.
+
+Registers of the rule, none in the register block: ``held`` (1), the barred direction ``held_up``
+(1), the direction of the last move ``move_up`` (1), ``retry`` (1, the last move was a held move
+tried again), ``since_move`` (2, windows since the last move, 2 for none recent),
+``release_level`` (2, run of 2 << level windows), ``toward_run`` (4, successive all-32 windows
+toward the held move) and ``hold_wait`` (12, held windows): 24 flops. A generic Yosys synthesis
+(``synth -top mdll_ctrl``, no Liberty) counts 240 flops and 1504 cells, against 216 and 1366
+before the hold; the mapped area above was not made again.
 
 Plant model
 -----------
@@ -169,9 +198,11 @@ Bench
 (``cocotb_tools.runner``), runs the cases of ``benches/logic/test_logic.py`` around the plant, then
 the reset test ``benches/logic/reset_tb.sv`` in Icarus alone. Builds go under ``$SIGNOFF_DIR/logic``,
 else ``build/logic``. It prints ``failures``, ``cases`` (the cocotb cases plus the reset test) and
-``unknown_outputs`` (output bits seen x or z at any checked edge from reset on), and exits 2 if the
-simulator, cocotb or a results file is missing or unreadable. ``lock_time_us(fit_file, n)`` in the
-same file runs the cold-start case with a fit and returns the time from reset to lock.
+``unknown_outputs`` (output bits seen x or z at any checked edge from reset on) and ``trim_moves``
+(trim moves of the trim_hold case, which writes it to a figures file; no line when that case did not
+lock, whose failure is counted), and exits 2 if the simulator, cocotb, a results file or the figures
+file is missing or unreadable. ``lock_time_us(fit_file, n)`` in the same file runs the cold-start
+case with a fit and returns the time from reset to lock.
 
 Every cold start checks: lock within 20 us; the band kept by the search against the search rule on
 the plant's counts at vmid; the ring within 0.2 % of N·100 MHz in lock; the mean phase error of the
@@ -190,8 +221,16 @@ start_phases               tt, N = 6, ring phase at align 0, 1/16 .. 15/16 of a 
 div_at_reference           hold, div at 100 MHz at 16 phases: 64 in every window
 div_off_reference (3)      hold, div at 84, 116 and 300 MHz: within 1 of 53.76, 74.24, 192 a window, and
                            the sum of six windows within 1
-lock_held_with_noise (2)   ss and ff at N = 7, 3 ps jitter, offset 20.625 ps (half a trim step from a
+lock_held_with_noise (2)   ss and ff at N = 7, the fit's jitter, offset 20.625 ps (half a trim step from a
                            code): lock, lost and slip clean for 10,000 cycles
+trim_hold                  ss at N = 7, the fit's jitter, null halfway between codes 21 and 22: at most 8
+                           trim moves in 10,000 cycles after lock (a dithering trim makes about 150),
+                           lock, lost and slip clean; writes the figure trim_moves
+hold_retry_after_wait      the same for 151,072 cycles: one hold longer than 65,536 cycles, ended after 4096
+                           to 4100 windows by the held move, tried again
+drift_after_hold (2)       the same, 3000 cycles in lock (the trim held for the last 1500), then the offset
+                           drifts toward the held move at 0.94 and 3.75 ps/us: trim reaches the end of its
+                           reach no more than 2 codes behind the null, lost set (not slip), restart
 drift_loses_lock           tt, N = 7, offset drifting 3.75 ps/us after lock: trim reaches 31, lost set,
                            restart at band search
 fast_drift_restarts        the same at 37.5 ps/us: slip set before trim reaches 31, restart
@@ -224,8 +263,8 @@ ff     6       7    15    0.867 V 12.39 us
 ff     7       7    15    0.726 V 10.90 us
 ====== ======= ==== ===== ======= ============
 
-Band, trim and vctrl are read at lock. The neighbour case locks in 17.75 us, over the 16.1 us
-budget and under the 20 us limit. With noise the trim dithers between 21 and 22 (156 moves at ss
+Band, trim and vctrl are read 300 cycles after lock. The neighbour case locks in 17.75 us, over
+the 16.1 us budget and under the 20 us limit. With noise the trim dithers between 21 and 22 (156 moves at ss
 and 157 at ff in 10,000 cycles) and lock holds. The slow drift lost lock 1506 cycles after it
 began, with trim at 31; the fast one slipped after 130 cycles with trim at 19. The frequency step
 lost lock from the count 127 cycles after the step, and the loop relocked in band 2 in 8.19 us.
@@ -234,3 +273,21 @@ lost lock from the count 127 cycles after the step, and the loop relocked in ban
 failures = 17 of 23 cases in the fault run of the whole run named in the README (run D), with
 the model bench's fits: every case that needs a lock fails (band_err or a band the search rule
 would not keep); the four div counts, band_unreachable and the reset test pass.
+
+With the trim hold, a single ``signoff sim`` run of the logic bench on the working tree (RTL logic
+around the plant model, the model bench's fits; not yet a whole run) gave failures = 0,
+cases = 27, unknown_outputs = 0, trim_moves = 6. Bands, vctrl and lock times of the lock cases are
+those of the table; the trim 300 cycles after lock is 16 at tt and 14 at ss, where the table's 17
+and 15 were one side of a dither. Without jitter the hold keeps the code from before the first
+move, which may be the farther of the two, so the static phase error is within a step, as before,
+but steady. With noise and a half-step residual the trim makes 6 moves at ss and 10 at ff in
+10,000 cycles; the trim_hold case run once on the RTL before the hold counted 156 moves and
+failed. Over 151,072 cycles at ss the trim moved 8 times, the held move tried again 131,104 cycles
+(4097 windows) after the hold began. After a hold, a drift toward the held move of 0.94 ps/us lost
+lock 4073 cycles after it began, with trim at 31 and the trim at most 0.96 codes behind the null
+(0.92 on the RTL before the hold); at 3.75 ps/us after 1065 cycles, at most 1.86 codes behind
+(1.66 before). The slow drift,
+the fast drift and the frequency step gave 1506, 130 and 127 cycles as before. The band_sign patch,
+made again for the new file, gave failures = 21 of 27 in a run of the bench on a patched copy
+(not signoff's fault run): the same cases fail and pass as in run D, with the four new ones among
+the failures.

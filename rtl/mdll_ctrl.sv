@@ -50,6 +50,8 @@ module mdll_ctrl (
   localparam logic [5:0] VOTE_HALF     = 6'd16;
   localparam logic [5:0] VOTE_ALL      = 6'd32;
   localparam logic [2:0] SLIP_WINDOWS  = 3'd4;
+  localparam logic [11:0] HOLD_WINDOWS = 12'd4095;
+  localparam logic [1:0] RELEASE_TOP   = 2'd3;
 
   // register addresses
   localparam logic [3:0] ADDRESS_N        = 4'h0;
@@ -170,6 +172,11 @@ module mdll_ctrl (
   logic [1:0]                 good_windows, bad_windows;
   logic [2:0]                 slip_run;
   logic                       slip_early;
+  logic                       held, held_up, move_up, retry;
+  logic [1:0]                 since_move;
+  logic [1:0]                 release_level;
+  logic [3:0]                 toward_run;
+  logic [11:0]                hold_wait;
 
   logic want_restart;
   assign want_restart = restart_request || (n_request != n_active) || (hold != (state == STATE_HOLD));
@@ -194,6 +201,20 @@ module mdll_ctrl (
 
   logic [6:0] net_size;
   assign net_size = net_next[7] ? 7'(-net_next) : 7'(net_next);
+
+  // trim hold in lock: with the null between two codes and little jitter every window would move
+  // the code, so a move met within two windows by a window back is undone and held. The held move
+  // is tried again after 4096 windows, or after a run of one-sided windows toward it (2, doubled by
+  // each retry met by a window back, up to 16), so that a drift is still followed.
+  logic       vote_early, vote_late, vote_back, vote_barred, toward_all, release_now;
+  logic [4:0] release_run;
+  assign vote_early  = vote_count >= VOTE_MOVE;
+  assign vote_late   = vote_count <= VOTE_ALL - VOTE_MOVE;
+  assign vote_back   = since_move != 2'd2 && (move_up ? vote_late : vote_early);
+  assign vote_barred = held && (held_up ? vote_early : vote_late);
+  assign toward_all  = held && (held_up ? vote_count == VOTE_ALL : vote_count == 6'd0);
+  assign release_run = 5'd2 << release_level;
+  assign release_now = toward_all && {1'b0, toward_run} == release_run - 1'b1;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -229,6 +250,14 @@ module mdll_ctrl (
       bad_windows     <= '0;
       slip_run        <= '0;
       slip_early      <= 1'b0;
+      held            <= 1'b0;
+      held_up         <= 1'b0;
+      move_up         <= 1'b0;
+      retry           <= 1'b0;
+      since_move      <= 2'd2;
+      release_level   <= '0;
+      toward_run      <= '0;
+      hold_wait       <= '0;
       window_start    <= 1'b0;
       vote_start      <= 1'b0;
     end else begin
@@ -464,6 +493,12 @@ module mdll_ctrl (
                   lock       <= 1'b1;
                   vote_start <= 1'b1;
                   slip_run   <= '0;
+                  held          <= 1'b0;
+                  retry         <= 1'b0;
+                  since_move    <= 2'd2;
+                  release_level <= '0;
+                  toward_run    <= '0;
+                  hold_wait     <= '0;
                 end
               end else begin
                 good_windows <= '0;
@@ -509,13 +544,58 @@ module mdll_ctrl (
                 cp_en <= 1'b0;
                 lock  <= 1'b0;
                 slip  <= 1'b1;
+              end else if (vote_back) begin
+                // a move met by a window the other way: back to the earlier code, held
+                trim       <= move_up ? trim - 1'b1 : trim + 1'b1;
+                held       <= 1'b1;
+                held_up    <= move_up;
+                hold_wait  <= '0;
+                toward_run <= '0;
+                since_move <= 2'd2;
+                slip_run   <= '0;
+                retry      <= 1'b0;
+                if (retry && release_level != RELEASE_TOP) release_level <= release_level + 1'b1;
+              end else if (vote_barred && !release_now) begin
+                // the held move waits; these windows are expected, so they count to no slip
+                toward_run <= toward_all ? toward_run + 1'b1 : '0;
+                slip_run   <= '0;
+                if (hold_wait == HOLD_WINDOWS) begin
+                  held  <= 1'b0;
+                  retry <= 1'b1;
+                end else hold_wait <= hold_wait + 1'b1;
               end else begin
-                if (vote_count >= VOTE_MOVE && trim != 5'd31) trim <= trim + 1'b1;
-                else if (vote_count <= VOTE_ALL - VOTE_MOVE && trim != 5'd0) trim <= trim - 1'b1;
-                if (vote_count == VOTE_ALL || vote_count == 6'd0) begin
+                if (vote_early && trim != 5'd31) trim <= trim + 1'b1;
+                else if (vote_late && trim != 5'd0) trim <= trim - 1'b1;
+                // the window that ends a hold starts no slip run: the trim was held, not behind
+                if ((vote_count == VOTE_ALL || vote_count == 6'd0) && !release_now) begin
                   slip_early <= (vote_count == VOTE_ALL);
                   slip_run   <= (slip_run != 3'd0 && slip_early == (vote_count == VOTE_ALL)) ? slip_run + 1'b1 : 3'd1;
                 end else slip_run <= '0;
+                if ((vote_early && trim != 5'd31) || (vote_late && trim != 5'd0)) begin
+                  since_move <= '0;
+                  move_up    <= vote_early;
+                  toward_run <= '0;
+                  held       <= 1'b0;
+                  if (since_move != 2'd2 || !(held || retry) || held_up != vote_early) begin
+                    // a move on from the last, or away from the held pair: the null has moved
+                    retry         <= 1'b0;
+                    release_level <= '0;
+                  end else retry <= 1'b1;
+                end else begin
+                  if (since_move == 2'd1) begin
+                    // the last move stood
+                    retry         <= 1'b0;
+                    release_level <= '0;
+                  end
+                  if (since_move != 2'd2) since_move <= since_move + 1'b1;
+                  if (held) begin
+                    toward_run <= '0;
+                    if (hold_wait == HOLD_WINDOWS) begin
+                      held  <= 1'b0;
+                      retry <= 1'b1;
+                    end else hold_wait <= hold_wait + 1'b1;
+                  end
+                end
               end
             end
           end

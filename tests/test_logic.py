@@ -108,3 +108,35 @@ def test_lock_answer_misses_and_garbles(tmp_path, text, error, match):
         answer.write_text(text)
     with pytest.raises(error, match=match):
         logic.read_answer(answer, "tt at N 7", tmp_path / "log")
+
+
+def test_read_figures_known_answer(tmp_path):
+    figures = tmp_path / "figures.json"
+    figures.write_text('{"trim_moves": 6, "other": 3}')
+    assert logic.read_figures(figures) == {"trim_moves": 6}
+    figures.write_text('{"trim_moves": 156}')
+    assert logic.read_figures(figures) == {"trim_moves": 156}
+
+
+def test_read_figures_case_without_lock(tmp_path):
+    figures = tmp_path / "figures.json"
+    figures.write_text('{"trim_moves": null}')
+    assert logic.read_figures(figures) == {"trim_moves": None}
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "no figures file"),
+    ('{"trim_moves": 6', "garbled"),
+    ("[6]", "no object"),
+    ("{}", "lacks trim_moves"),
+    ('{"trim_moves": "6"}', "not a count"),
+    ('{"trim_moves": 6.5}', "not a count"),
+    ('{"trim_moves": -1}', "not a count"),
+    ('{"trim_moves": true}', "not a count"),
+])
+def test_read_figures_missing_or_garbled_fail(tmp_path, text, match):
+    figures = tmp_path / "figures.json"
+    if text is not None:
+        figures.write_text(text)
+    with pytest.raises(logic.BenchError, match=match):
+        logic.read_figures(figures)

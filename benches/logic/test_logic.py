@@ -1,3 +1,7 @@
+import json
+import os
+from pathlib import Path
+
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -11,10 +15,35 @@ HALF_STEP_OFFSET = 5.5 * plant.TRIM_STEP
 HOLD_CYCLES = 10_000
 # 3.75 ps a microsecond: the trim follows for a while, then runs out of reach
 DRIFT = plant.TRIM_STEP / 1e-6
+# a trim that moves every other window moves about 150 times in 10,000 cycles
+TRIM_MOVES_LIMIT = 8
+HOLD_SETTLE = 3000
+# the rule's wait: a held move is tried again after 4096 held windows of 32 cycles
+HOLD_WAIT_CYCLES = 4096 * 32
 
 
 def fit(corner):
     return plant.load_fit(FITS[corner])
+
+
+def trim_moves(records):
+    trims = [r["controls"].trim for r in records]
+    return sum(1 for a, b in zip(trims, trims[1:]) if a != b)
+
+
+def null_code(p, t):
+    """Trim code, as a real number, at which the pump's offset is zero at time t."""
+    return plant.TRIM_NOMINAL + p.offset(t, plant.TRIM_NOMINAL) / plant.TRIM_STEP
+
+
+def write_figure(name, value):
+    path = os.environ.get("LOGIC_FIGURES")
+    if not path:
+        return
+    path = Path(path)
+    figures = json.loads(path.read_text()) if path.is_file() else {}
+    figures[name] = value
+    path.write_text(json.dumps(figures))
 
 
 def fail_on(failures, dut):
@@ -191,6 +220,122 @@ async def lock_held_with_noise(dut, corner):
             failures.append("loss of lock or slip flagged with a half-step residual")
         check_clean(bench, failures)
     dut._log.info(summary(bench, chosen, 7))
+    fail_on(failures, dut)
+
+
+@cocotb.test()
+async def trim_hold(dut):
+    """ss fit with jitter, null halfway between two codes: the trim settles on one code in 10,000 cycles"""
+    from dataclasses import replace
+
+    chosen = replace(fit("ss"), offset=HALF_STEP_OFFSET)
+    bench = await cold_start(dut, chosen, 7, noise=True, seed=11)
+    failures = []
+    check_lock(bench, chosen, 7, failures)
+    moves = None
+    try:
+        if bench.locked_at is not None:
+            start = len(bench.trace)
+            await bench.run(HOLD_CYCLES)
+            held = bench.trace[start - 1:]
+            moves = trim_moves(held)
+            trims = [r["controls"].trim for r in held]
+            dut._log.info(f"ss, null at code {null_code(bench.plant, 0.0):.2f}: {moves} trim moves in {HOLD_CYCLES} "
+                          f"cycles, trim {min(trims)} .. {max(trims)}, {trims[-1]} at the end")
+            if moves > TRIM_MOVES_LIMIT:
+                failures.append(f"{moves} trim moves in {HOLD_CYCLES} cycles, at most {TRIM_MOVES_LIMIT}")
+            if any(not r["lock"] or r["lost"] or r["slip"] for r in held[1:]):
+                failures.append("lock low, lost or slip while the trim was held")
+            check_clean(bench, failures)
+    finally:
+        write_figure("trim_moves", moves)
+    fail_on(failures, dut)
+
+
+@cocotb.test()
+async def hold_retry_after_wait(dut):
+    """ss fit with jitter, null halfway: a held move is tried again once the long wait has run out"""
+    from dataclasses import replace
+
+    chosen = replace(fit("ss"), offset=HALF_STEP_OFFSET)
+    bench = await cold_start(dut, chosen, 7, noise=True, seed=11)
+    failures = []
+    check_lock(bench, chosen, 7, failures)
+    if bench.locked_at is not None:
+        start = len(bench.trace)
+        await bench.run(HOLD_WAIT_CYCLES + 20_000)
+        held = bench.trace[start - 1:]
+        moves = [(b["k"], a["controls"].trim, b["controls"].trim) for a, b in zip(held, held[1:])
+                 if a["controls"].trim != b["controls"].trim]
+        gaps = [(m2[0] - m1[0], m1, m2) for m1, m2 in zip(moves, moves[1:])]
+        long_gaps = [g for g in gaps if g[0] > HOLD_WAIT_CYCLES // 2]
+        dut._log.info(f"{len(moves)} trim moves in {len(held) - 1} cycles; gaps over {HOLD_WAIT_CYCLES // 2} cycles: "
+                      + ", ".join(f"{g} cycles from {m1[1]}->{m1[2]} to {m2[1]}->{m2[2]}" for g, m1, m2 in long_gaps))
+        if len(long_gaps) != 1:
+            failures.append(f"{len(long_gaps)} holds longer than {HOLD_WAIT_CYCLES // 2} cycles, want one")
+        else:
+            gap, before, after = long_gaps[0]
+            if not HOLD_WAIT_CYCLES <= gap <= HOLD_WAIT_CYCLES + 4 * 32:
+                failures.append(f"held move tried again after {gap} cycles, want 4096 to 4100 windows")
+            if after[1:] != before[1:][::-1]:
+                failures.append(f"the move after the wait is {after[1]}->{after[2]}, not the held move {before[2]}->{before[1]}")
+        if any(not r["lock"] or r["lost"] or r["slip"] for r in held[1:]):
+            failures.append("lock low, lost or slip while the trim was held")
+        check_clean(bench, failures)
+    fail_on(failures, dut)
+
+
+@cocotb.test()
+@cocotb.parametrize(rate=[0.25, 1.0])
+async def drift_after_hold(dut, rate):
+    """ss fit with jitter, null halfway: once the trim is held, a drift toward the held move is followed to the end of reach"""
+    from dataclasses import replace
+
+    chosen = replace(fit("ss"), offset=HALF_STEP_OFFSET)
+    bench = await cold_start(dut, chosen, 7, noise=True, seed=11)
+    failures = []
+    check_lock(bench, chosen, 7, failures)
+    if bench.locked_at is not None:
+        await bench.run(HOLD_SETTLE)
+        p = bench.plant
+        settled = bench.trace[-HOLD_SETTLE // 2:]
+        code = settled[-1]["controls"].trim
+        if trim_moves(settled):
+            failures.append(f"trim not held in the last {HOLD_SETTLE // 2} cycles before the drift")
+        # toward the neighbour that the hold bars
+        sign = 1 if null_code(p, 0.0) > code else -1
+        p.drift_start = p.k / p.f_ref
+        p.offset_drift = sign * rate * DRIFT
+        start = len(bench.trace)
+        lag = 0.0
+        for _ in range(round(3000 / rate)):
+            record = await bench.cycle()
+            if not record["lock"]:
+                break
+            null = null_code(p, (p.k - 1) / p.f_ref)
+            if 0.0 <= null <= 31.0:
+                lag = max(lag, sign * (null - record["controls"].trim))
+        else:
+            record = None
+        held = bench.trace[start:]
+        reach = max(r["controls"].trim for r in held) if sign > 0 else min(r["controls"].trim for r in held)
+        if record is None:
+            failures.append("lock held through the drift")
+        else:
+            await bench.run(10)
+            last = bench.trace[-1]
+            dut._log.info(f"held at {code}, drift {sign * rate:+.2f} codes a microsecond: lock dropped "
+                          f"{record['k'] - held[0]['k']} cycles after the drift began, trim reached {reach}, largest lag "
+                          f"{lag:.2f} codes, lost {last['lost']} slip {last['slip']}, state {STATES.get(last['state'])}")
+            if reach != (31 if sign > 0 else 0):
+                failures.append(f"trim reached only {reach} before the loss")
+            if lag > 2.0:
+                failures.append(f"trim {lag:.2f} codes behind the null, more than 2")
+            if not last["lost"] or last["slip"]:
+                failures.append(f"lost {last['lost']} and slip {last['slip']}, want loss of lock at the end of reach")
+            if last["state"] not in (1, 8):
+                failures.append(f"no restart at band search (state {STATES.get(last['state'])})")
+        check_clean(bench, failures)
     fail_on(failures, dut)
 
 
