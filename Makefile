@@ -9,7 +9,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(abspath build/mpl)
 
-.PHONY: check test signoff lock tune venv loop-n crossings
+.PHONY: check test signoff lock tune venv loop-n offset-n5 crossings
 
 # the test command: unit tests, then the whole sign-off run
 check: test signoff
@@ -45,7 +45,20 @@ loop-n: venv
 	-signoff sim $(CONFIG) loop_n6 --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89 --out build/sweep/n6
 	python3 scripts/loop_table.py build/sweep doc/loop_n5_n6.rst
 
-# the command benches at the corner crossings (ss at -40 C, ff at 125 C, both at 1.71 V), outside
-# the whole run; a bench that fails there is reported and the target fails
+# offset bench at the n of 5 lock point, outside the whole run; the bench has no row, so the
+# samples are asked for
+offset-n5: venv
+	signoff sim $(CONFIG) offset_n5 --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 12 --out build/sweep/offset_n5
+
+# the benches at the corner crossings (ss at -40 C, ff at 125 C, both at 1.71 V) with signoff's own
+# corner headers, outside the whole run; the ring rail stays the corner's, as the regulator holds it.
+# signoff sim exits 1 on a missed row as on a failed run, so its status goes to a file, and the
+# reader fails the target on a failed bench, a missing file or an exit other than 0 or 1
+CROSSING_BENCHES := tune selmargin loop ldo ldo_pm
+CROSSING_OUT := build/crossings
 crossings: venv
-	python3 scripts/crossing.py build/crossings tune selmargin loop
+	mkdir -p $(CROSSING_OUT)
+	rm -f $(CROSSING_OUT)/ss_n40C_1v71.exit $(CROSSING_OUT)/ff_125C_1v71.exit
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_125C_1v71 --at temp=-40 --out $(CROSSING_OUT)/ss_n40C_1v71; echo $$? > $(CROSSING_OUT)/ss_n40C_1v71.exit
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_n40C_1v89 --at temp=125 --at vdd=1.71 --out $(CROSSING_OUT)/ff_125C_1v71; echo $$? > $(CROSSING_OUT)/ff_125C_1v71.exit
+	python3 scripts/crossing.py $(CROSSING_OUT)/ss_n40C_1v71 $(CROSSING_OUT)/ff_125C_1v71

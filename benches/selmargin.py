@@ -4,10 +4,10 @@ The ring runs in the band and at the lock voltage of the corner's own tuning mea
 windows fall where they do in lock at every corner and crossing:
 - a band screen runs the analog top once with vctrl at VMID and the band bits stepping through all
   eight bands, and takes the band whose ring is nearest N f_ref there; with bands that slow down as
-  the code rises, that is the band that the loop's band search leaves (loop.band_search);
-- loop.ring_sweep_deck sweeps that band's vctrl, and model.lock_point gives the lock voltage; if the
+  the code rises, that is the band that the loop's band search leaves (top.band_search);
+- top.ring_sweep_deck sweeps that band's vctrl, and model.lock_point gives the lock voltage; if the
   band cannot reach N f_ref within 0.3 .. 1.2 V, its neighbour towards N f_ref is swept instead, as
-  acquisition would move there (loop.choose_band);
+  acquisition would move there (top.choose_band);
 - if neither reaches it (a crossing beyond the tuning range), the end of the control range that
   comes nearest, printed as lock_in_range = 0, so that the launch still shows;
 - the sel run holds vctrl at that voltage with the pump off, holds align over two reference cycles,
@@ -19,20 +19,19 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import loop  # noqa: E402
-from milregmdll import measure, model, spice  # noqa: E402
+from milregmdll import measure, model, spice, top  # noqa: E402
 
 N = 7
-T_REF = loop.T_REF
-TARGET = N * loop.F_REF
+T_REF = top.T_REF
+TARGET = N * top.F_REF
 # the loop's band search reads each band at this control voltage
 VMID = 0.75
 ALIGN_CYCLES = 2
-# reference edges at loop.LAUNCH + k T_REF; the ring is held through ALIGN_CYCLES of them, align
+# reference edges at top.LAUNCH + k T_REF; the ring is held through ALIGN_CYCLES of them, align
 # falls in the low half before the next one, and that edge launches the ring and the count
-LAUNCH = loop.LAUNCH + ALIGN_CYCLES * T_REF
+LAUNCH = top.LAUNCH + ALIGN_CYCLES * T_REF
 RELEASE = LAUNCH - 3e-9
 ALIGN_EDGE = 0.1e-9
 WINDOWS = 4
@@ -53,7 +52,7 @@ def nearest_band(hertz, target=TARGET):
 
 
 def lock_voltage(ring):
-    return model.lock_point(model.LoopParams(n=N, f_ref=loop.F_REF, ring=ring))
+    return model.lock_point(model.LoopParams(n=N, f_ref=top.F_REF, ring=ring))
 
 
 def lock_setting(band, sweep, target=TARGET):
@@ -67,7 +66,7 @@ def lock_setting(band, sweep, target=TARGET):
     except ValueError:
         pass
     neighbour = band + 1 if target < rings[band].hertz[-1] else band - 1
-    if neighbour in loop.BANDS:
+    if neighbour in top.BANDS:
         rings[neighbour] = sweep(neighbour)
         try:
             return neighbour, lock_voltage(rings[neighbour]), rings[neighbour], True
@@ -80,8 +79,8 @@ def lock_setting(band, sweep, target=TARGET):
 
 def ring_sweep(corner, folder):
     def sweep(band):
-        raw = spice.run(loop.ring_sweep_deck(corner, band), folder, f"ring_band{band}")
-        return model.Ring(loop.SWEEP_VOLTS, loop.sweep_table(spice.read_raw(raw), corner.vring))
+        raw = spice.run(top.ring_sweep_deck(corner, band), folder, f"ring_band{band}")
+        return model.Ring(top.SWEEP_VOLTS, top.sweep_table(spice.read_raw(raw), corner.vring))
     return sweep
 
 
@@ -97,7 +96,7 @@ def sel_deck(corner, band, v_lock, hertz=TARGET):
         cp_en=0,
     )
     extra = f"* vctrl held at the lock point, pump off\nvhold hold 0 {v_lock:.5f}\nrhold hold vctrl 100"
-    return loop.mdll_deck(
+    return top.mdll_deck(
         corner, f"sel window, band {band}, vctrl {v_lock:.4f} V", band=band, n=N, trim=16, controls=controls,
         extra=extra, tran=f".tran {MAX_STEP:.1e} {stop_time(hertz):.4e} 0 {MAX_STEP:.1e}",
         saves=[f"v(xmdll.{node})" for node in NODES] + ["v(align)"],
@@ -235,10 +234,10 @@ def report(found):
 
 
 def main():
-    corner = loop.Corner()
+    corner = top.Corner()
     folder = corner.folder / "blocks"
     try:
-        screen = loop.screen_table(spice.read_raw(spice.run(loop.screen_deck(corner, N), folder, "band_screen")), corner.vring)
+        screen = top.screen_table(spice.read_raw(spice.run(top.screen_deck(corner, N), folder, "band_screen")), corner.vring)
         print(f"band screen at {VMID:.2f} V: " + " ".join(f"{f / 1e6:.1f}" for f in screen) + " MHz")
         band, v_lock, ring, locks = lock_setting(nearest_band(screen), ring_sweep(corner, folder))
         hertz = float(ring.frequency(v_lock))

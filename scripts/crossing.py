@@ -1,90 +1,108 @@
-"""Command benches at the corner crossings that the specification's corners leave out (ss at -40 C
-and ff at 125 C, both at 1.71 V), outside the sign-off run. For each crossing and bench it writes
-the kit's corner files, the library's schematic netlists and the bench's environment into
-OUT/CROSSING/BENCH, runs the bench's command from the configuration there, one bench a core, and
-prints each bench's figures, or its last lines when it fails. --crossing NAME runs one crossing."""
-import os
-import subprocess
+"""Figures of the benches at the corner crossings, from the folders that signoff sim leaves: for each
+OUT folder, the rows of OUT/spec/values.csv, and a failure when a file is missing or garbled, when
+signoff sim ended other than by a missed row (OUT.exit holds its exit status), or when a row of
+OUT/spec/table.md was not measured because its bench failed."""
+import csv
+import math
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "milregmdll.toml"
-CROSSINGS = {
-    "ss_n40C_1v71": dict(process="ss", temp=-40, vdd=1.71, res="high", cap="high"),
-    "ff_125C_1v71": dict(process="ff", temp=125, vdd=1.71, res="low", cap="low"),
-}
-# the delay line's rail is 5/6 of vdd, as in the specification's corners
-RAIL_SHARE = 5 / 6
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+# signoff sim exits 1 when a run failed or a row missed its limit, and 2 when it could not run
+ENDED = {0, 1}
 
 
-def header(name, process, temp, vdd, res, cap):
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    parts = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice"]
-    parts += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    parts += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
-    for part in parts:
-        if not (kit / part).is_file():
-            raise SystemExit(f"crossing: the kit has no {kit / part}")
-    lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {kit / part}" for part in parts]
-    lines += [f".temp {temp}", f".param vdd={vdd}", f".param vring={vdd * RAIL_SHARE:.4f}"]
-    return "\n".join(lines) + "\n"
+class CrossingError(ValueError):
+    pass
 
 
-def commands():
-    config = tomllib.loads(CONFIG.read_text())
-    cells = config["library"]["cells"]
-    return {bench["name"]: bench["command"] for bench in config["bench"] if "command" in bench}, cells
+def values(path):
+    """[(row, where, value, unit)] from a values.csv."""
+    if not path.is_file():
+        raise CrossingError(f"no {path}")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != HEADER:
+        raise CrossingError(f"{path} does not start with {','.join(HEADER)}")
+    found = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(HEADER):
+            raise CrossingError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
+        row, where, text, unit, _ = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise CrossingError(f"{path} line {number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise CrossingError(f"{path} line {number}: {row} is {text}")
+        found.append((row, where, value, unit))
+    if not found:
+        raise CrossingError(f"{path} holds no row")
+    return found
 
 
-def run(out, crossing, bench, command, cells):
-    corner = CROSSINGS[crossing]
-    folder = (out / crossing / bench).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(crossing, **corner))
-    netlist = "".join(f"* {cell}\n" + (ROOT / "cells" / f"{cell}.sp").read_text() + "\n" for cell in cells)
-    (folder / "cells.spice").write_text(netlist)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
-    told = {"corner": crossing, "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
-            "res": corner["res"], "cap": corner["cap"], "vring": f"{corner['vdd'] * RAIL_SHARE:.4f}",
-            "dir": folder, "netlist": folder / "cells.spice", "header": folder / "header.spice"}
-    environment = os.environ | {f"SIGNOFF_{key.upper()}": str(value) for key, value in told.items()}
-    environment |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "sky130A", "OPENBLAS_NUM_THREADS": "1"}
-    with open(folder / "command.log", "w") as log:
-        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment,
-                              stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "command.log").read_text(errors="replace").splitlines()
-    figures = [line for line in text if " = " in line]
-    status = "ended" if done.returncode == 0 else f"FAILED (exit {done.returncode})"
-    shown = figures if done.returncode == 0 else text[-8:]
-    return f"{crossing} {bench}: {status}\n" + "\n".join(f"  {line}" for line in shown)
+def statuses(path):
+    """Status of each row of a table.md, in its order."""
+    if not path.is_file():
+        raise CrossingError(f"no {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or lines[0] != TABLE_HEADER:
+        raise CrossingError(f"{path} is not signoff's row table")
+    found = []
+    for line in lines[2:]:
+        cells = line.split(" | ")
+        if not line.startswith("| ") or not line.endswith(" |") or len(cells) < 8:
+            raise CrossingError(f"{path} has an unparsed line: {line}")
+        found.append(cells[-1].removesuffix(" |"))
+    return found
 
 
-def main(out, benches, crossings=tuple(CROSSINGS)):
-    known, cells = commands()
-    unknown = [bench for bench in benches if bench not in known] + [name for name in crossings if name not in CROSSINGS]
-    if unknown:
-        raise SystemExit(f"crossing: no command bench or crossing named {', '.join(unknown)}")
-    jobs = [(crossing, bench) for crossing in crossings for bench in benches]
-    with ThreadPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as pool:
-        reports = list(pool.map(lambda job: run(out, *job, known[job[1]], cells), jobs))
-    print("\n".join(reports))
-    if any("FAILED" in report.splitlines()[0] for report in reports):
+def exit_status(path):
+    if not path.is_file():
+        raise CrossingError(f"no {path}: signoff sim did not end")
+    try:
+        return int(path.read_text().strip())
+    except ValueError:
+        raise CrossingError(f"{path} holds no exit status") from None
+
+
+def crossing(out):
+    """The lines to print for one out folder, and whether it failed."""
+    lines, failed = [f"{out.name}:"], False
+    try:
+        status = exit_status(out.with_name(out.name + ".exit"))
+        if status not in ENDED:
+            raise CrossingError(f"signoff sim could not run (exit {status})")
+        rows = values(out / "spec" / "values.csv")
+        verdicts = statuses(out / "spec" / "table.md")
+    except CrossingError as error:
+        return lines + [f"  FAILED: {error}"], True
+    for row, where, value, unit in rows:
+        lines.append(f"  {row} = {value:.6g} {unit}".rstrip() + f"  ({where})")
+    names = dict.fromkeys(row for row, *_ in rows)
+    missing = max(sum(verdict == "not measured" for verdict in verdicts), len(verdicts) - len(names))
+    if len(names) > len(verdicts):
+        return lines + [f"  FAILED: values.csv has {len(names)} rows and table.md {len(verdicts)}"], True
+    if missing:
+        failed = True
+        lines.append(f"  FAILED: {missing} of {len(verdicts)} rows have no value; their bench failed")
+    counts = {verdict: verdicts.count(verdict) for verdict in dict.fromkeys(verdicts)}
+    lines.append("  signoff's table: " + ", ".join(f"{count} {verdict}" for verdict, count in counts.items()))
+    return lines, failed
+
+
+def main(folders):
+    failed = False
+    for folder in folders:
+        lines, missed = crossing(Path(folder))
+        print("\n".join(lines))
+        failed |= missed
+    if failed:
         raise SystemExit(1)
 
 
 if __name__ == "__main__":
-    arguments = sys.argv[1:]
-    chosen = tuple(CROSSINGS)
-    if arguments[:1] == ["--crossing"] and len(arguments) > 1:
-        chosen, arguments = (arguments[1],), arguments[2:]
-    if len(arguments) < 2:
-        raise SystemExit("usage: crossing.py [--crossing NAME] OUT BENCH [BENCH ...]")
-    main(Path(arguments[0]), arguments[1:], chosen)
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: crossing.py OUT [OUT ...]  (signoff sim's --out folders, each beside OUT.exit)")
+    main(sys.argv[1:])

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -7,52 +8,104 @@ spec = importlib.util.spec_from_file_location("crossing", Path(__file__).resolve
 crossing = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(crossing)
 
-
-def fake_kit(root, process, res, cap):
-    kit = root / "sky130A" / "libs.tech" / "combined"
-    names = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice", f"corners/{process}.spice",
-             f"corners/{process}/specialized_cells.spice", f"rescap/res_{res}__cap_{cap}.spice",
-             f"rescap/res_{res}__cap_{cap}__lin.spice"]
-    names += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    for name in names:
-        (kit / name).parent.mkdir(parents=True, exist_ok=True)
-        (kit / name).write_text("")
-    return kit
+VALUES = """row,where,value,unit,netlist
+f_high,ss_125C_1v71 temp=-40.0,812.5,MHz,schematic
+lock_error,ss_125C_1v71 temp=-40.0,3.25,ps,schematic
+lock_error,ss_125C_1v71 temp=-40.0,-1.5,ps,schematic
+"""
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| highest output frequency | at least 800 | 812.5 | MHz | ss_125C_1v71 temp=-40.0 | 812.5 | 812.5 | met on the schematic |
+| lock error \\| both ways | at most 3 | 3.25 | ps | ss_125C_1v71 temp=-40.0 | -1.5 | 3.25 | missed on the schematic |
+"""
 
 
-@pytest.mark.parametrize("name", sorted(crossing.CROSSINGS))
-def test_header_takes_the_crossing_corner(monkeypatch, tmp_path, name):
-    corner = crossing.CROSSINGS[name]
-    kit = fake_kit(tmp_path, corner["process"], corner["res"], corner["cap"])
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    text = crossing.header(name, **corner).splitlines()
-    assert f".temp {corner['temp']}" in text
-    assert ".param vdd=1.71" in text and ".param vring=1.4250" in text
-    assert f".include {kit}/corners/{corner['process']}.spice" in text
-    assert f".include {kit}/rescap/res_{corner['res']}__cap_{corner['cap']}.spice" in text
+def folder(root, name="ss_n40C_1v71", values=VALUES, table=TABLE, status="1"):
+    out = root / name
+    (out / "spec").mkdir(parents=True)
+    if values is not None:
+        (out / "spec" / "values.csv").write_text(values)
+    if table is not None:
+        (out / "spec" / "table.md").write_text(table)
+    if status is not None:
+        (root / f"{name}.exit").write_text(status + "\n")
+    return out
 
 
-def test_header_fails_on_a_missing_kit_file(monkeypatch, tmp_path):
-    fake_kit(tmp_path, "ss", "high", "high")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(SystemExit, match="parameters_fet_ff"):
-        crossing.header("ff_125C_1v71", **crossing.CROSSINGS["ff_125C_1v71"])
+def test_known_answer(tmp_path):
+    lines, failed = crossing.crossing(folder(tmp_path))
+    assert not failed
+    assert lines == [
+        "ss_n40C_1v71:",
+        "  f_high = 812.5 MHz  (ss_125C_1v71 temp=-40.0)",
+        "  lock_error = 3.25 ps  (ss_125C_1v71 temp=-40.0)",
+        "  lock_error = -1.5 ps  (ss_125C_1v71 temp=-40.0)",
+        "  signoff's table: 1 met on the schematic, 1 missed on the schematic",
+    ]
 
 
-def test_crossings_are_the_two_the_specification_leaves_out():
-    assert {(c["process"], c["temp"], c["vdd"]) for c in crossing.CROSSINGS.values()} == {("ss", -40, 1.71), ("ff", 125, 1.71)}
+def test_a_failed_bench_fails(tmp_path):
+    table = TABLE + "| sel open margin | at least 40 |  | ps |  |  |  | not measured |\n"
+    lines, failed = crossing.crossing(folder(tmp_path, table=table))
+    assert failed
+    assert "  FAILED: 1 of 3 rows have no value; their bench failed" in lines
 
 
-def test_commands_come_from_the_configuration():
-    known, cells = crossing.commands()
-    assert known["loop"] == "python3 benches/loop.py loop"
-    assert {"tune", "selmargin", "loop"} <= set(known)
-    assert "dcell" in cells and "ldo" in cells
+def test_a_row_left_out_of_the_values_fails(tmp_path):
+    values = "\n".join(VALUES.splitlines()[:2]) + "\n"
+    assert crossing.crossing(folder(tmp_path, values=values))[1]
 
 
-def test_an_unknown_bench_or_crossing_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no command bench or crossing named nobench"):
-        crossing.main(tmp_path, ["nobench"])
-    with pytest.raises(SystemExit, match="named tt_nokit"):
-        crossing.main(tmp_path, ["tune"], ("tt_nokit",))
+@pytest.mark.parametrize("missing, message", [("values", "no .*values.csv"), ("table", "no .*table.md"),
+                                              ("status", "no .*exit: signoff sim did not end")])
+def test_a_missing_file_fails(tmp_path, missing, message):
+    lines, failed = crossing.crossing(folder(tmp_path, **{missing: None}))
+    assert failed
+    assert len(lines) == 2
+    assert lines[1].startswith("  FAILED: ")
+    assert re.search(message, lines[1])
+
+
+def test_signoff_that_could_not_run_fails(tmp_path):
+    lines, failed = crossing.crossing(folder(tmp_path, status="2"))
+    assert failed and lines[1] == "  FAILED: signoff sim could not run (exit 2)"
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("values.csv", VALUES.replace("row,where", "name,where"), "does not start with"),
+    ("values.csv", VALUES.replace("812.5", "fast"), "'fast' is not a number"),
+    ("values.csv", VALUES.replace("3.25", "nan"), "lock_error is nan"),
+    ("values.csv", VALUES.replace(",MHz,schematic", ",MHz"), "has 4 fields"),
+    ("values.csv", "row,where,value,unit,netlist\n", "holds no row"),
+    ("table.md", TABLE.replace("| Status |", "| Verdict |"), "not signoff's row table"),
+    ("table.md", TABLE + "lock error met\n", "unparsed line"),
+    ("table.md", "", "not signoff's row table"),
+])
+def test_garbled_files_fail(tmp_path, name, text, message):
+    path = tmp_path / name
+    path.write_text(text)
+    read = crossing.values if name == "values.csv" else crossing.statuses
+    with pytest.raises(crossing.CrossingError, match=message):
+        read(path)
+
+
+def test_garbled_exit_status_fails(tmp_path):
+    path = tmp_path / "x.exit"
+    path.write_text("ended\n")
+    with pytest.raises(crossing.CrossingError, match="no exit status"):
+        crossing.exit_status(path)
+
+
+@pytest.mark.parametrize("order", [("good", "bad"), ("bad", "good")])
+def test_main_prints_every_crossing_and_fails_on_one(tmp_path, capsys, order):
+    made = {"good": folder(tmp_path, "ff_125C_1v71", status="0"), "bad": folder(tmp_path, status="2")}
+    with pytest.raises(SystemExit) as ended:
+        crossing.main([str(made[name]) for name in order])
+    assert ended.value.code == 1
+    printed = capsys.readouterr().out
+    assert "ff_125C_1v71:\n  f_high = 812.5 MHz" in printed and "ss_n40C_1v71:\n  FAILED" in printed
+
+
+def test_main_passes_when_every_bench_ran(tmp_path, capsys):
+    crossing.main([str(folder(tmp_path, "ff_125C_1v71", status="0")), str(folder(tmp_path, status="1"))])
+    assert capsys.readouterr().out.count("signoff's table") == 2

@@ -4,11 +4,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from milregmdll import model
+from milregmdll import model, top
 
-spec = importlib.util.spec_from_file_location("loop", Path(__file__).resolve().parents[1] / "benches" / "loop.py")
-loop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop)
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = bench("loop")
+model_bench = bench("model")
 
 VRING = 1.5
 
@@ -26,28 +35,28 @@ def clock(frequencies, starts, stop, step=5e-12):
 
 
 def sweep_raw(frequencies):
-    starts = [0.0] + [loop.SWEEP_START + k * loop.SWEEP_STEP for k in range(len(frequencies))]
-    stop = loop.SWEEP_START + len(frequencies) * loop.SWEEP_STEP
+    starts = [0.0] + [top.SWEEP_START + k * top.SWEEP_STEP for k in range(len(frequencies))]
+    stop = top.SWEEP_START + len(frequencies) * top.SWEEP_STEP
     t, v = clock([frequencies[0]] + list(frequencies), starts, stop)
     return {"time": t, "v(xmdll.ph0)": v}
 
 
 def test_sweep_table_reads_each_step():
-    hertz = np.linspace(900e6, 500e6, len(loop.SWEEP_VOLTS))
-    table = loop.sweep_table(sweep_raw(hertz), VRING)
+    hertz = np.linspace(900e6, 500e6, len(top.SWEEP_VOLTS))
+    table = top.sweep_table(sweep_raw(hertz), VRING)
     assert table == pytest.approx(hertz, rel=2e-3)
 
 
 def test_sweep_table_keeps_order_of_steps():
-    hertz = np.linspace(500e6, 900e6, len(loop.SWEEP_VOLTS))
-    assert loop.sweep_table(sweep_raw(hertz), VRING) == pytest.approx(hertz, rel=2e-3)
+    hertz = np.linspace(500e6, 900e6, len(top.SWEEP_VOLTS))
+    assert top.sweep_table(sweep_raw(hertz), VRING) == pytest.approx(hertz, rel=2e-3)
 
 
 def test_sweep_table_fails_without_oscillation():
-    raw = sweep_raw(np.full(len(loop.SWEEP_VOLTS), 700e6))
+    raw = sweep_raw(np.full(len(top.SWEEP_VOLTS), 700e6))
     raw["v(xmdll.ph0)"] = np.zeros_like(raw["time"])
     with pytest.raises(ValueError, match="0 edges"):
-        loop.sweep_table(raw, VRING)
+        top.sweep_table(raw, VRING)
 
 
 def divided(ring_hertz, cycles_per_div, stop=200e-9, step=5e-12):
@@ -58,44 +67,44 @@ def divided(ring_hertz, cycles_per_div, stop=200e-9, step=5e-12):
 
 
 def test_div_count_matches_n():
-    assert loop.div_count_error(divided(700e6, loop.N_LOOP), VRING) == 0
+    assert top.div_count_error(divided(700e6, top.N_LOOP), VRING) == 0
 
 
-@pytest.mark.parametrize("cycles, error", [(loop.N_LOOP + 1, 1), (loop.N_LOOP - 2, 2)])
+@pytest.mark.parametrize("cycles, error", [(top.N_LOOP + 1, 1), (top.N_LOOP - 2, 2)])
 def test_div_count_error_both_ways(cycles, error):
-    assert loop.div_count_error(divided(700e6, cycles), VRING) == error
+    assert top.div_count_error(divided(700e6, cycles), VRING) == error
 
 
 def test_div_count_fails_on_a_stuck_counter():
-    raw = divided(700e6, loop.N_LOOP)
+    raw = divided(700e6, top.N_LOOP)
     raw["v(div)"] = np.zeros_like(raw["time"])
     with pytest.raises(ValueError, match="does not count"):
-        loop.div_count_error(raw, VRING)
+        top.div_count_error(raw, VRING)
 
 
 def pump_current(amps):
-    t = np.linspace(0, loop.TRIM_CYCLES * loop.T_REF + 1e-9, 4001)
+    t = np.linspace(0, top.TRIM_CYCLES * top.T_REF + 1e-9, 4001)
     current = np.zeros_like(t)
-    for cycle in range(loop.TRIM_CYCLES):
-        pulse = (t >= cycle * loop.T_REF + 2e-9) & (t < cycle * loop.T_REF + 2.1e-9)
+    for cycle in range(top.TRIM_CYCLES):
+        pulse = (t >= cycle * top.T_REF + 2e-9) & (t < cycle * top.T_REF + 2.1e-9)
         current[pulse] = amps
     return {"time": t, "i(vhold)": current}
 
 
 @pytest.mark.parametrize("amps", [90e-6, -45e-6])
 def test_trim_charge_is_charge_per_cycle_with_sign(amps):
-    assert loop.trim_charge(pump_current(amps)) == pytest.approx(amps * 100e-12, rel=0.02)
+    assert top.trim_charge(pump_current(amps)) == pytest.approx(amps * 100e-12, rel=0.02)
 
 
 def test_trim_charge_fails_on_a_short_run():
     raw = pump_current(90e-6)
-    short = raw["time"] < loop.T_REF
+    short = raw["time"] < top.T_REF
     with pytest.raises(ValueError, match="not inside the run"):
-        loop.trim_charge({name: values[short] for name, values in raw.items()})
+        top.trim_charge({name: values[short] for name, values in raw.items()})
 
 
 def linear_ring(f_at_mid):
-    volts = loop.SWEEP_VOLTS
+    volts = top.SWEEP_VOLTS
     return model.Ring(volts, f_at_mid * (1 - 0.5 * (volts - 0.75)))
 
 
@@ -107,67 +116,67 @@ BANK = (1000, 900, 800, 720, 650, 590, 530, 480)
 
 
 def test_band_search_keeps_the_nearer_of_final_code_and_neighbour():
-    assert loop.band_search(bank(*BANK), 7) == (3, [3, 4])
-    assert loop.band_search(bank(1000, 900, 800, 760, 690, 590, 530, 480), 7) == (4, [3, 4])
+    assert top.band_search(bank(*BANK), 7) == (3, [3, 4])
+    assert top.band_search(bank(1000, 900, 800, 760, 690, 590, 530, 480), 7) == (4, [3, 4])
 
 
 def test_band_search_at_other_n():
-    assert loop.band_search(bank(*BANK), 5) == (7, [6, 7])
-    assert loop.band_search(bank(*BANK), 6) == (5, [4, 5])
+    assert top.band_search(bank(*BANK), 5) == (7, [6, 7])
+    assert top.band_search(bank(*BANK), 6) == (5, [4, 5])
 
 
 def test_band_search_never_fails_on_a_slow_bank():
-    assert loop.band_search(bank(*(f / 3 for f in BANK)), 7) == (0, [0, 1])
+    assert top.band_search(bank(*(f / 3 for f in BANK)), 7) == (0, [0, 1])
 
 
 def test_choose_band_takes_the_search_result():
-    assert loop.choose_band(bank(*BANK), 7) == 3
+    assert top.choose_band(bank(*BANK), 7) == 3
 
 
 def test_choose_band_falls_back_to_a_neighbour_that_locks():
     rings = bank(*BANK)
     # band 3 runs too fast over the whole control range, so acquisition moves to the slower band
-    rings[3] = model.Ring(loop.SWEEP_VOLTS, np.linspace(715e6, 702e6, len(loop.SWEEP_VOLTS)))
-    assert loop.band_search(rings, 7)[0] == 3
-    assert loop.choose_band(rings, 7) == 4
+    rings[3] = model.Ring(top.SWEEP_VOLTS, np.linspace(715e6, 702e6, len(top.SWEEP_VOLTS)))
+    assert top.band_search(rings, 7)[0] == 3
+    assert top.choose_band(rings, 7) == 4
     # and too slow everywhere, so it moves to the faster one
     rings = bank(*BANK)
-    rings[3] = model.Ring(loop.SWEEP_VOLTS, np.linspace(698e6, 690e6, len(loop.SWEEP_VOLTS)))
+    rings[3] = model.Ring(top.SWEEP_VOLTS, np.linspace(698e6, 690e6, len(top.SWEEP_VOLTS)))
     rings[4] = linear_ring(600e6)
-    assert loop.band_search(rings, 7)[0] == 3
-    assert loop.choose_band(rings, 7) == 2
+    assert top.band_search(rings, 7)[0] == 3
+    assert top.choose_band(rings, 7) == 2
 
 
 def screened(rings):
-    return {band: loop.Screened(ring.frequency(loop.VMID)) for band, ring in rings.items()}
+    return {band: top.Screened(ring.frequency(top.VMID)) for band, ring in rings.items()}
 
 
 def test_screened_bands_give_the_same_search():
     rings = bank(*BANK)
-    assert loop.band_search(screened(rings), 7) == loop.band_search(rings, 7)
+    assert top.band_search(screened(rings), 7) == top.band_search(rings, 7)
 
 
 def test_screened_band_is_read_at_vmid_only():
     with pytest.raises(ValueError, match="read at"):
-        loop.Screened(700e6).frequency(0.3)
+        top.Screened(700e6).frequency(0.3)
 
 
 def test_choose_band_sweeps_only_the_bands_it_needs():
     rings = bank(*BANK)
-    rings[3] = model.Ring(loop.SWEEP_VOLTS, np.linspace(715e6, 702e6, len(loop.SWEEP_VOLTS)))
+    rings[3] = model.Ring(top.SWEEP_VOLTS, np.linspace(715e6, 702e6, len(top.SWEEP_VOLTS)))
     swept = []
 
     def curve(band):
         swept.append(band)
         return rings[band]
 
-    assert loop.choose_band(screened(rings), 7, curve) == 4
+    assert top.choose_band(screened(rings), 7, curve) == 4
     assert swept == [3, 4]
 
 
 def test_choose_band_fails_when_no_band_reaches():
     with pytest.raises(ValueError, match="locks at 700 MHz"):
-        loop.choose_band(bank(*(f / 3 for f in BANK)), 7)
+        top.choose_band(bank(*(f / 3 for f in BANK)), 7)
 
 
 def test_trim_search_known_answers():
@@ -179,16 +188,16 @@ def test_trim_search_known_answers():
             return (code - null) * 1e-15
         return at
 
-    assert loop.trim_search(charge(13.3)) == (13, pytest.approx(-0.3e-15))
+    assert top.trim_search(charge(13.3)) == (13, pytest.approx(-0.3e-15))
     assert len(calls) <= 7
-    assert loop.trim_search(charge(13.7))[0] == 14
-    assert loop.trim_search(charge(-4))[0] == 0
-    assert loop.trim_search(charge(40))[0] == 31
+    assert top.trim_search(charge(13.7))[0] == 14
+    assert top.trim_search(charge(-4))[0] == 0
+    assert top.trim_search(charge(40))[0] == 31
 
 
 def test_trim_search_fails_on_a_missing_reading():
     with pytest.raises(ValueError, match="no charge reading"):
-        loop.trim_search(lambda code: float("nan"))
+        top.trim_search(lambda code: float("nan"))
 
 
 class Blocks:
@@ -200,7 +209,7 @@ class Blocks:
 
 
 def test_lock_points_are_the_chosen_band_and_its_neighbours():
-    points = loop.lock_points(Blocks(bank(*BANK)))
+    points = model_bench.lock_points(Blocks(bank(*BANK)))
     at_seven = sorted(band for n, band, v in points if n == 7)
     assert at_seven == [2, 3, 4]
     for n, band, v in points:
@@ -226,13 +235,13 @@ def square_from_edges(t, rising, level):
 def loop_raw(errors, vctrl_slope, long_period_at):
     """Reference edges every 10 ns from LAUNCH, feedback edges at reference plus error, seven between."""
     cycles = len(errors) + loop.PUMP_DELAY_CYCLES
-    stop = loop.LAUNCH + (cycles + 0.5) * loop.T_REF
+    stop = top.LAUNCH + (cycles + 0.5) * top.T_REF
     t = np.arange(0, stop, 1e-12)
-    ref = loop.LAUNCH + loop.T_REF * np.arange(cycles + 1)
+    ref = top.LAUNCH + top.T_REF * np.arange(cycles + 1)
     fb_at_ref = ref + np.concatenate((np.zeros(loop.PUMP_DELAY_CYCLES), errors, [0.0]))
-    fb = np.concatenate([np.linspace(a, b, loop.N_LOOP + 1)[:-1] for a, b in zip(fb_at_ref[:-1], fb_at_ref[1:])])
-    out_period = loop.T_REF / loop.N_LOOP
-    out = loop.LAUNCH + out_period * np.arange(loop.N_LOOP * (cycles + 1))
+    fb = np.concatenate([np.linspace(a, b, top.N_LOOP + 1)[:-1] for a, b in zip(fb_at_ref[:-1], fb_at_ref[1:])])
+    out_period = top.T_REF / top.N_LOOP
+    out = top.LAUNCH + out_period * np.arange(top.N_LOOP * (cycles + 1))
     out[out > long_period_at] += 20e-12
     return {
         "time": t,
@@ -246,16 +255,16 @@ def loop_raw(errors, vctrl_slope, long_period_at):
 
 
 def locked_params():
-    volts = loop.SWEEP_VOLTS
-    return model.LoopParams(n=loop.N_LOOP, ring=model.Ring(volts, 700e6 * (1 - 0.5 * (volts - 0.75))))
+    volts = top.SWEEP_VOLTS
+    return model.LoopParams(n=top.N_LOOP, ring=model.Ring(volts, 700e6 * (1 - 0.5 * (volts - 0.75))))
 
 
 @pytest.mark.parametrize("peak, trough", [(20e-12, -30e-12), (30e-12, -20e-12)])
 def test_loop_figures_known_answers(tmp_path, peak, trough):
     errors = 150e-12 * 0.7 ** np.arange(26) - 5e-12
     errors[-7], errors[-3] = peak, trough
-    stop_estimate = loop.LAUNCH + (len(errors) + loop.PUMP_DELAY_CYCLES) * loop.T_REF
-    raw = loop_raw(errors, vctrl_slope=0.1e6, long_period_at=stop_estimate - 12 * loop.T_REF)
+    stop_estimate = top.LAUNCH + (len(errors) + loop.PUMP_DELAY_CYCLES) * top.T_REF
+    raw = loop_raw(errors, vctrl_slope=0.1e6, long_period_at=stop_estimate - 12 * top.T_REF)
     figures, trace = loop.loop_figures(Corner(tmp_path), raw, locked_params(), 0.75)
     assert trace.errors == pytest.approx(errors, abs=1.5e-12)
     assert trace.vctrl == pytest.approx(0.75 + 0.1e6 * (trace.edges - 2e-9))
@@ -276,48 +285,48 @@ def test_loop_figures_fail_when_feedback_is_lost(tmp_path):
 
 
 def regulator_raw(tau, final, step=2e-9):
-    t = np.arange(0, loop.REGULATOR_STOP + step, step)
-    after = np.clip(t - loop.REGULATOR_EN, 0, None)
+    t = np.arange(0, top.REGULATOR_STOP + step, step)
+    after = np.clip(t - top.REGULATOR_EN, 0, None)
     return {"time": t, "v(vreg)": final * (1 - np.exp(-after / tau))}
 
 
 @pytest.mark.parametrize("tau", [0.2e-6, 0.4e-6])
 def test_regulator_settle_known_answer(tau):
-    settle, final = loop.regulator_settle(regulator_raw(tau, 1.5), 1.5)
+    settle, final = top.regulator_settle(regulator_raw(tau, 1.5), 1.5)
     assert final == pytest.approx(1.5, abs=1e-4)
-    assert settle == pytest.approx(tau * np.log(1.5 / loop.REGULATOR_BAND), rel=0.02)
+    assert settle == pytest.approx(tau * np.log(1.5 / top.REGULATOR_BAND), rel=0.02)
 
 
 def test_regulator_settle_fails_off_target_or_without_start():
     with pytest.raises(ValueError, match="not near"):
-        loop.regulator_settle(regulator_raw(0.2e-6, 1.2), 1.5)
+        top.regulator_settle(regulator_raw(0.2e-6, 1.2), 1.5)
     flat = regulator_raw(0.2e-6, 1.5)
     flat["v(vreg)"] = np.full_like(flat["time"], 1.5)
     with pytest.raises(ValueError, match="did not start"):
-        loop.regulator_settle(flat, 1.5)
+        top.regulator_settle(flat, 1.5)
 
 
 def test_start_point_early_where_the_band_reaches():
     ring = linear_ring(700e6)
     v = loop.start_point(ring, 7)
-    assert 7 / ring.frequency(v) - loop.T_REF == pytest.approx(loop.START_ERROR, abs=1e-14)
+    assert 7 / ring.frequency(v) - top.T_REF == pytest.approx(loop.START_ERROR, abs=1e-14)
 
 
 def test_start_point_late_where_the_band_tops_out():
-    ring = model.Ring(loop.SWEEP_VOLTS, np.linspace(705e6, 600e6, len(loop.SWEEP_VOLTS)))
+    ring = model.Ring(top.SWEEP_VOLTS, np.linspace(705e6, 600e6, len(top.SWEEP_VOLTS)))
     v = loop.start_point(ring, 7)
-    assert 7 / ring.frequency(v) - loop.T_REF == pytest.approx(-loop.START_ERROR, abs=1e-14)
+    assert 7 / ring.frequency(v) - top.T_REF == pytest.approx(-loop.START_ERROR, abs=1e-14)
 
 
 def test_start_point_fails_on_a_narrow_band():
-    ring = model.Ring(loop.SWEEP_VOLTS, np.linspace(701e6, 699e6, len(loop.SWEEP_VOLTS)))
+    ring = model.Ring(top.SWEEP_VOLTS, np.linspace(701e6, 699e6, len(top.SWEEP_VOLTS)))
     with pytest.raises(ValueError, match="neither start error"):
         loop.start_point(ring, 7)
 
 
 def test_logic_bench_is_reachable_from_the_model_bench():
-    assert callable(loop.logic_bench.lock_time_us)
-    assert issubclass(loop.logic_bench.BenchError, Exception)
+    assert callable(model_bench.logic_bench.lock_time_us)
+    assert issubclass(model_bench.logic_bench.BenchError, Exception)
 
 
 def test_charge_table_is_discharge_less_the_untrimmed_rest():
@@ -343,7 +352,7 @@ def test_carry_points_late_and_early_or_the_band_end():
     assert drifts == pytest.approx([-150e-12, -40e-12, 40e-12, 150e-12], abs=0.5e-12)
     assert all(points[v] > 0 for v in points if v > 0.75) and all(points[v] < 0 for v in points if v < 0.75)
     # a band that tops out just above 700 MHz at 0.3 V runs early only as far as its end, once
-    short = model.Ring(loop.SWEEP_VOLTS, 702e6 * (1 - 0.3 * (loop.SWEEP_VOLTS - 0.3)))
+    short = model.Ring(top.SWEEP_VOLTS, 702e6 * (1 - 0.3 * (top.SWEEP_VOLTS - 0.3)))
     points = loop.carry_points(short, 7)
     assert min(points) == 0.3
     assert points[0.3] == pytest.approx(7 / 702e6 - 10e-9)
@@ -354,7 +363,7 @@ def carry_raw(errors):
     """Reference edges from LAUNCH every 10 ns, feedback edges off them by errors, from the edge after launch."""
     # one more cycle at the end, whose edge closes the last pulse of each wave
     errors = np.append(errors, errors[-1])
-    ref = loop.LAUNCH + loop.T_REF * np.arange(len(errors) + 1)
+    ref = top.LAUNCH + top.T_REF * np.arange(len(errors) + 1)
     fb = np.concatenate(([ref[0]], ref[1:] + errors))
     fb = np.concatenate([np.linspace(a, b, 8)[:-1] for a, b in zip(fb[:-1], fb[1:])] + [fb[-1:]])
     t = np.arange(0, ref[-1] + 2e-9, 1e-12)
@@ -366,6 +375,12 @@ def test_carry_errors_read_each_reference_edge_after_launch():
     errors = np.array([150, 260, 340, -20, -35]) * 1e-12
     read = loop.carry_errors(carry_raw(errors), VRING, 1 / 700e6)
     assert read == pytest.approx(errors, abs=1.5e-12)
+
+
+def test_carry_errors_end_where_the_error_wraps_past_half_a_period():
+    errors = np.array([199, 332, 448, 577, 690, 800]) * 1e-12
+    read = loop.carry_errors(carry_raw(errors), VRING, 1 / 700e6)
+    assert read == pytest.approx(errors[:5], abs=1.5e-12)
 
 
 def test_carry_errors_fail_without_feedback_or_edges():
@@ -406,7 +421,7 @@ def test_step_agreement_of_a_matching_and_a_halved_run(tmp_path):
     params = locked_params()
     v0 = model.lock_point(params) + 0.02
     run = model.simulate(params, v0, 60)
-    trace = loop.Trace(loop.LAUNCH + loop.T_REF * np.arange(60), run.e, run.v)
+    trace = loop.Trace(top.LAUNCH + top.T_REF * np.arange(60), run.e, run.v)
     assert loop.step_agreement(Corner(tmp_path), params, trace) == pytest.approx(0.0, abs=1e-3)
     assert (tmp_path / "lock.csv").read_text().startswith("cycle,t_ref_ns,error_ps,vctrl_v,model_error_ps")
     halved = loop.Trace(trace.edges, run.e / 2, run.v)

@@ -4,13 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from milregmdll import model
+from milregmdll import model, top
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 spec = importlib.util.spec_from_file_location("selmargin", BENCHES / "selmargin.py")
 selmargin = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(selmargin)
-loop = selmargin.loop
 
 VRING = 1.5
 EDGE = 40e-12
@@ -47,9 +46,9 @@ def top_run(sel_lead=200e-12, sel_lag=500e-12, release=400e-12, reftap_shift=Non
     stage = 0.2e-9        # mux to stage one's output
     tap = 0.25e-9         # ring node to tap
     reftap_shift = reftap_shift or {}
-    ref_rise = [loop.LAUNCH + k * T_REF + mux for k in range(int(stop / T_REF) + 1)]
+    ref_rise = [top.LAUNCH + k * T_REF + mux for k in range(int(stop / T_REF) + 1)]
     ref_fall = [at + T_REF / 2 for at in ref_rise]
-    launch = loop.LAUNCH + selmargin.ALIGN_CYCLES * T_REF + mux
+    launch = top.LAUNCH + selmargin.ALIGN_CYCLES * T_REF + mux
     held_rise = [at for at in ref_rise if at < launch]
     held_fall = [at for at in ref_fall if at < launch]
     cycles = int((stop - launch) / T) + 2
@@ -161,38 +160,38 @@ def test_too_few_windows_is_an_error():
 
 
 def screen_raw(hertz):
-    stop = selmargin.loop.SWEEP_START + len(hertz) * selmargin.loop.SCREEN_STEP
+    stop = top.SWEEP_START + len(hertz) * top.SCREEN_STEP
     t = np.arange(0, stop, 5e-12)
     phase = np.zeros_like(t)
-    phase[t < selmargin.loop.SWEEP_START] = t[t < selmargin.loop.SWEEP_START] * hertz[0]
+    phase[t < top.SWEEP_START] = t[t < top.SWEEP_START] * hertz[0]
     for band, f in enumerate(hertz):
-        start = selmargin.loop.SWEEP_START + band * selmargin.loop.SCREEN_STEP
+        start = top.SWEEP_START + band * top.SCREEN_STEP
         inside = t >= start
         phase[inside] = phase[np.flatnonzero(inside)[0] - 1] + (t[inside] - start) * f
     return {"time": t, "v(xmdll.ph0)": np.where(np.mod(phase, 1.0) < 0.5, VRING, 0.0)}
 
 
 def test_screen_reads_each_band():
-    hertz = np.linspace(1.1e9, 520e6, len(loop.BANDS))
-    assert selmargin.loop.screen_table(screen_raw(hertz), VRING) == pytest.approx(hertz, rel=3e-3)
+    hertz = np.linspace(1.1e9, 520e6, len(top.BANDS))
+    assert top.screen_table(screen_raw(hertz), VRING) == pytest.approx(hertz, rel=3e-3)
 
 
 def test_screen_reads_a_slow_band_as_a_bound():
     # 300 MHz gives fewer than three edges in a step: read as the bound that its edges give
     hertz = np.array([1.1e9, 900e6, 750e6, 640e6, 560e6, 300e6, 280e6, 260e6])
-    table = selmargin.loop.screen_table(screen_raw(hertz), VRING)
+    table = top.screen_table(screen_raw(hertz), VRING)
     assert table[:5] == pytest.approx(hertz[:5], rel=3e-3)
-    assert np.all(table[5:] <= 2 / (selmargin.loop.SCREEN_STEP - selmargin.loop.SCREEN_SETTLE))
+    assert np.all(table[5:] <= 2 / (top.SCREEN_STEP - top.SCREEN_SETTLE))
     assert selmargin.nearest_band(table) == 2
 
 
 def test_screen_reads_a_stopped_band_as_slowest():
-    hertz = np.linspace(1.1e9, 520e6, len(loop.BANDS))
+    hertz = np.linspace(1.1e9, 520e6, len(top.BANDS))
     raw = screen_raw(hertz)
     t = raw["time"]
-    start = selmargin.loop.SWEEP_START + 3 * selmargin.loop.SCREEN_STEP
-    raw["v(xmdll.ph0)"] = np.where((t > start) & (t < start + selmargin.loop.SCREEN_STEP), 0.0, raw["v(xmdll.ph0)"])
-    table = selmargin.loop.screen_table(raw, VRING)
+    start = top.SWEEP_START + 3 * top.SCREEN_STEP
+    raw["v(xmdll.ph0)"] = np.where((t > start) & (t < start + top.SCREEN_STEP), 0.0, raw["v(xmdll.ph0)"])
+    table = top.screen_table(raw, VRING)
     assert table[3] == 0
     assert selmargin.nearest_band(table, 520e6) == 7
 
@@ -204,7 +203,7 @@ def test_nearest_band():
 
 
 def ring(f_low, f_high):
-    volts = loop.SWEEP_VOLTS
+    volts = top.SWEEP_VOLTS
     return model.Ring(volts, np.linspace(f_high, f_low, len(volts)))
 
 
@@ -258,7 +257,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_VRING", "1.5")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return loop.Corner()
+    return top.Corner()
 
 
 def test_sel_deck_holds_the_lock_point(corner):
@@ -272,10 +271,10 @@ def test_sel_deck_holds_the_lock_point(corner):
 
 
 def test_screen_deck_steps_every_band(corner):
-    deck = selmargin.loop.screen_deck(corner, selmargin.N)
+    deck = top.screen_deck(corner, selmargin.N)
     assert f"vhold hold 0 {selmargin.VMID}" in deck
     assert "vinj_en inj_en_drive 0 0.0" in deck
     b2 = next(line for line in deck.splitlines() if line.startswith("vb2 "))
     # b2 rises once, at the step to band 4
-    at = selmargin.loop.SWEEP_START + 4 * selmargin.loop.SCREEN_STEP + selmargin.ALIGN_EDGE
+    at = top.SWEEP_START + 4 * top.SCREEN_STEP + selmargin.ALIGN_EDGE
     assert b2.count("1.8000") == 1 and f"{at:.4e} 1.8000" in b2

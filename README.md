@@ -146,7 +146,7 @@ if it is missing and runs `make check`.
 |---|---|
 | `make loop-n` | closed transistor loop at N = 5 and 6 at every corner, outside the whole run; writes `doc/loop_n5_n6.rst` |
 | `make tune` | tuning curves at the typical corner |
-| `make crossings` | tune, selmargin and the closed loop at ss -40 C and ff 125 C, both at 1.71 V, outside the whole run (`scripts/crossing.py`) |
+| `make crossings` | tune, selmargin, the closed loop, ldo and ldo_pm at ss -40 C and ff 125 C, both at 1.71 V, by `signoff sim --at` with signoff's own corner headers (vring stays the corner's), outside the whole run; `scripts/crossing.py` prints each crossing's rows and fails on a failed bench or a missing file |
 
 ## Analog top
 
