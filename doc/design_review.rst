@@ -234,7 +234,86 @@ schematic and model) unless they name another run.
        ``corners.crossings`` and ``ring.headroom``). The model and offset benches and passives
        against transistors were not run at the crossings.
 
+The loop that locks at every corner (commit 28d3e41) was reviewed again by reading its netlists,
+benches, logic and fits, by a clean-clone CI run and by one ring deck at ss_125C_1v71. Findings M1
+to M4 and their fixes follow. Figures in the last column are schematic (or, for M4, the RTL around
+the plant model) and come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The ring's rail followed the pin. The regulator made vreg 5/6 of vdd18, so at 1.71 V the
+       ring ran from 1.425 V; band 0 at 0.3 V at ss was 712.1 MHz there and 778.6 MHz from 1.5 V.
+       A larger ratio would have put ff at 1.658 V and band 7 at 1.2 V near 497 MHz.
+     - serious
+     - A current-mode bandgap of the kit's pnp devices (1 to 8 emitters, NMOS low-vt amplifier,
+       start-up kick and a trickle out of the zero-current state) gives 0.6 V behind an 80 kHz
+       filter, and the 0.4 divider sets vreg to 1.5 V. The pass is three 1000/0.35 devices for
+       5 mA in the 210 mV dropout at 1.71 V, with 2.35 nF on vreg and a 3.7 pF Miller capacitor.
+       The corners' vring is 1.455, 1.5 and 1.545 V (rows ``vreg_low`` and ``vreg_high``).
+     - ``ldo`` and ``ldo_pm`` at every corner and at both crossings (single ``signoff sim`` runs
+       while designing): vreg 1.493 to 1.512 V over 0.5 to 5 mA and the 20 MHz tone, rejection
+       34.3 to 40.5 dB, phase margin 51.2 to 68.1 degrees at 0.5 mA and 79.4 to 85.1 at 5 mA. The
+       fault ``miller_cap_slip`` is drawn against the new cell. Figures of the whole run are in
+       the README.
+   * - M2
+     - Fixed sense loads on every ring node (an idle sampler and a copy of the counter's start
+       gates) cost 4.4 % of band 0 at ss (712.1 against 743.2 MHz without them), so the delay cell
+       had to give the last 3 to 4 % of the 800 MHz that extraction needs.
+     - serious
+     - The seven idle samplers and six of the seven start-gate copies are gone. The differential
+       sampler loads out4_n and out4_p alike, the counter's start input (out1_p) is at minimum
+       size and out1_n carries its one copy. Three re-sized delay cells reached 800 MHz but not a
+       gain spread within 4 at ss -40 C 1.71 V, or broke the band plan at ff, so the cell is
+       unchanged (Design failures, 'Delay cell re-sized for headroom').
+     - ``tune`` at every corner and both crossings (single runs while designing): band 0 at 0.3 V
+       758.4 MHz at ss 125 C and 761.1 MHz at ss -40 C 1.71 V, gain spread 6.47 at ss -40 C, and
+       band 7 at 1.2 V 545.2 MHz at ff 125 C 1.71 V. Still open (pending ``ring.headroom`` and
+       ``corners.crossings``). ``selmargin`` and ``loop`` ran again at every corner (README).
+   * - M3
+     - The offset bench ran far from lock. Band and vctrl were keyed to the rail (ss band 0 at
+       0.875 V, a 524 MHz ring, against lock in band 0 at 0.32 V), so the edges were a third slower
+       than in lock and the pump sat 0.55 V from its working point.
+     - serious
+     - The offset bench is a command bench that takes band and lock voltage from each sample's band
+       screen and ring sweep at N = 7, as the loop's band search finds them, and prints them. The
+       sampler is differential (refp with fbn against refn with fbp), clocked by one
+       high-threshold inverter on refn, so it nulls the crossing that the mux switches on. The
+       trim search takes one run a code where the votes so far settle the vote at the lock
+       (9 to 12 runs a sample, against about 17).
+     - ``offset``, 12 mismatch samples at every corner (single runs while designing): worst trimmed
+       offset 10.8, 12.9 and 13.9 ps at tt, ss and ff; ``trim_reach`` met at tt and missed at ss and
+       ff (pending). ``offset_n5`` at tt: ``doc/offset.rst``. Figures of the whole run are in the
+       README.
+   * - M4
+     - The trim dithered in lock. 28 of 32 equal votes moved it one code, a rule set for 3 ps rms
+       of jitter, while the fits give 0.71 to 1.04 ps per edge. With the null halfway between two
+       codes the ``trim_hold`` case (ss fit, 10,000 cycles after lock) counted 156 trim moves on
+       the earlier logic, a square wave of static phase inside the loop bandwidth.
+     - moderate
+     - Hysteresis in mdll_ctrl. A move met within two windows by a window back is undone and the
+       pair is held. The held move is tried again after 4096 windows, or after a run of 2 to 16
+       one-sided windows toward it, so that a drift is still followed. Held windows count toward
+       no slip, and the loss-of-lock rules are unchanged.
+     - ``logic`` bench: ``trim_hold`` (6 moves in 10,000 cycles against at most 8, printed as
+       ``logic.trim_moves`` and held by the row ``trim_hold``), ``hold_retry_after_wait`` (the
+       held move retried 4097 windows later), ``drift_after_hold`` (a drift toward the held move
+       at 0.94 and 3.75 ps/us followed to trim 31 within 2 codes, then lost) and
+       ``drift_loses_lock``.
+
 Lesser findings were fixed in the plan without a run of their own: power restated at the vdd18
 pin, a CPU budget for each bench, at least 200 pF on vreg, the detector and sampler placed on vreg
 with level shifters at the pump and logic, a note that the always-on loads carry the gain at high
-vctrl, and injmux switching both input pairs of stage one so that injection is complete.
+vctrl, and injmux switching both input pairs of stage one so that injection is complete. The review of
+the corner loop added two lesser findings: the crossing script wrote the kit's corner headers
+itself, so ``make crossings`` now runs ``signoff sim`` with ``--at temp=...`` and ``--at vdd=...``
+on the ss and ff corners; and ``benches/loop.py`` held two benches and every deck builder, so the
+model bench is now ``benches/model.py`` and the analog-top decks and the characterisation that
+both use are in ``milregmdll/top.py``.

@@ -130,16 +130,53 @@ The trim now steps in half units (about 4.1 ps a code), and 28.5 fixed up units 
 typical lock. The bench's feedback edge was first a pulse source, whose edge shape differs from a
 ring node's, which gave 28 to 40 ps of false sampler offset; a second refbuf now drives it.
 
-Offset after trim at ff (open)
-------------------------------
+Offset after trim at ff, single-ended sampler
+---------------------------------------------
 
-``offset.trimmed_ps`` is 20.5 ps at ff_n40C_1v89 (9 of 12 samples over 15 ps) and 12.7 and
-14.0 ps at tt and ss (offset bench, 12 samples). The sampler compares single-ended refp against
+``offset.trimmed_ps`` was 20.5 ps at ff_n40C_1v89 (9 of 12 samples over 15 ps) and 12.7 and
+14.0 ps at tt and ss (offset bench, 12 samples). The sampler compared single-ended refp against
 out4_n, while the mux switches at the differential crossings, and the gap between the two views
-differs between the refbuf pair and the ring pair. At nominal ff the sampler balances at -0.7 ps
-of single-ended skew where the differential skew is -14.4 ps. A 2/0.3 pair, a 3/0.3 pair and equal
-RC delays on both inputs were tried. A differential sampler that compares refp with fbn against
-refn with fbp is the next step.
+differs between the refbuf pair and the ring pair. A 2/0.3 pair, a 3/0.3 pair and equal RC delays
+on both inputs were tried. The offset bench also ran far from lock (band and vctrl keyed to the
+rail, rings at 524 to 670 MHz), and there the worst trimmed offsets were 34.3, 36.4 and 22.3 ps at
+tt, ss and ff. The sampler is now differential (next entry) and the bench runs at the lock point,
+which the corner's own band screen and ring sweep give.
+
+Differential sampler fired late
+-------------------------------
+
+The first differential sampler (refp with fbn against refn with fbp) kept the old tail clock, two
+inverters after refp, which turned the tail on about 90 ps after the reference crossing. Its null
+sat at -18.2 ps and the trimmed offset at 20.2 ps (offset bench, tt, no mismatch). By then refn and
+fbn are near 0.1 V and their input devices are off, so the sampler compared refp with fbp alone,
+and the two pairs cross at different common modes (0.77 V for the reference pair and 0.70 V for the
+feedback pair at tt). A single high-threshold inverter on refn (pfet 12 um, nfet 0.42 um) now
+drives the tail, so the tail turns on while all four inputs conduct, and its copy on refp keeps the
+two reference nodes equally loaded. Nulls with 6, 10 and 15 um pfets were -13.1, -6.0 and +2.1 ps;
+with 12 um they are -1.5, -1.7 and -2.3 ps at tt, ss and ff (no mismatch).
+
+Undecided vote at the sampler's null
+------------------------------------
+
+One sample of the offset bench at the N = 5 lock point (tt) stopped because the sampler's output
+sat at 0.68 of the rail: the search had placed code 21's lock within about 0.1 ps of that sample's
+null, inside the sampler's metastable window. Either vote is right there. The bench now marks such
+a run undecided, keeps its charge, and places the next run 0.5 ps early to read a decision, which
+then stands for the lock. A unit test covers a code whose lock falls 0.1 ps from the null. The
+offset_n5 run was not made again with the fix.
+
+Trim reach short at ss and ff (open)
+------------------------------------
+
+At the lock point the untrimmed offset has a sigma of 23.0, 30.5 and 24.7 ps at tt, ss and ff
+(offset bench, 12 samples, differential sampler), and the trim reaches 58 to 82 ps toward code 31
+but 73 to 115 ps toward code 0, so ``trim_reach`` (mean and three sigma of the untrimmed share)
+reads -0.88 to 0.86 at tt, -1.16 to 1.10 at ss and -1.00 to 1.07 at ff. The sigma of the share
+(0.29 to 0.38) puts three sigma past 1 on both sides at ss, so centring the trim alone does not
+mend it. Earlier attempts, all on the single-ended sampler: a 2/0.3 pair, a 3/0.3 pair and equal
+input delays. The untrimmed spread comes from the detector, the tap buffers and the pump, whose
+mismatch the trim nulls; a longer reach costs trim step and so trimmed offset (10.8 to 13.9 ps
+worst against 15 today).
 
 Ring upper range with floor-plan wire loads (open)
 --------------------------------------------------
@@ -344,3 +381,110 @@ closed the window 58 to 94 ps sooner at the three corners, on the early tap's fa
 the late tap's low half still gated the opening. Next: a window set by the early tap's edge and reset by the late tap's edge,
 with enable settled before the early tap rises, so that the window can open more than a stage
 before the feedback edge at ss.
+
+Idle sense loads on every ring node
+-----------------------------------
+
+Each ring node carried an idle sampler and a copy of the counter's start gates, for symmetry, and
+these cost 4.4 % of band 0 at ss. The sampler is now differential, so its inputs load out4_n and
+out4_p alike, and the seven idle samplers are gone. The counter's start input (out1_p) is at the
+minimum size (nfet and pfet 0.42/0.15), and only out1_n carries a copy of it. Band 0 at 0.3 V at
+ss_125C_1v71 rose from 705.2 MHz (run D, at the old 1.425 V rail) to 758.4 MHz at the 1.455 V
+rail, and to 761.1 MHz at ss -40 C 1.71 V (tune bench, single runs). The 800 MHz that extraction
+needs is not reached (next entry).
+
+Delay cell re-sized for headroom (open)
+---------------------------------------
+
+Three re-sized delay cells were tried against band 0 at 0.3 V of at least 800 MHz at ss 125 C and
+at ss -40 C 1.71 V, with the gain spread within 4 everywhere (``ring_range`` for screening, which
+reads about 1 % above the tune bench, then ``tune``; schematic, single runs):
+
+1. The cell scaled by 1.2 against its fixed wire, a standard-vt tail and a 4.5 um secondary pull-up:
+   828.9 MHz cold with an estimated spread of 3.6, but band 7 at 1.2 V at ff reached 671.8 MHz,
+   because a pull-up that does not follow vctrl compresses the range at the fast corner.
+2. Scaled by 1.2 with a 2 um standard-vt tail, a 4.5 um crossing pair and 1 um always-on loads:
+   836.2 MHz cold (810.8 at ss 125 C), an estimated spread of 3.9, and band 7 at 1.2 V at ff at
+   498.1 MHz, at the end of the band plan.
+3. As 2 with a 3 um tail and a 4 um pair (tune bench): 808.9 MHz at ss 125 C and 834.9 MHz at
+   ss -40 C, but a gain spread of 6.54 at ss -40 C and, at ff 125 C 1.71 V, band 7 at 1.2 V at
+   595.4 MHz with a spread of 8.23.
+
+The cold spread comes from the hand-over between the vctrl load pmos and the tail. At -40 C the
+low-vt load sets the delay steeply over the lower range (band 0 falls from 761 to 541 MHz between
+0.3 and 0.6 V), and above about 0.9 V its gate drive (1.455 V less vctrl) is under its threshold,
+so the top steps come from the tail alone, which as a low-vt device is near its full current there:
+the smallest step is band 7 from 1.1 to 1.2 V (11.9 MHz) and the largest band 0 from 0.4 to 0.5 V
+(76.6 MHz). The delay cell is unchanged from run D. The band plan must first bring band 7 at 1.2 V
+below 500 MHz at ff 125 C 1.71 V (next entry); the tail can then be set for the cold spread, where
+attempt 2's 2 um tail did best.
+
+Range low end missed at ff 125 C 1.71 V (open)
+----------------------------------------------
+
+With the ring at the ff corner's 1.545 V (the regulator no longer lowers the ring's rail with the
+pin), band 7 at 1.2 V runs at 545.2 MHz at ff 125 C 1.71 V against the 500 MHz end of the range
+(tune bench, single run). The earlier crossing run had the ring at 5/6 of 1.71 V (1.425 V) and gave
+443.1 MHz. A faster cell makes it worse. The bank ratio or its units must change.
+
+Tune bench stopped on a settled ring
+------------------------------------
+
+With attempt 3 at ff_n40C_1v89, band 5 at 1.0 V still spread 3.56 ps over its last four periods
+after the long run, against the 3.24 ps that the bench allows, so the bench exited. Its 20 periods
+ran from 1617.4 to 1621.3 ps with no trend: a settled ring read through the 25 ps step. A band that
+is still spread after the long run now runs a third time, as long and at half the step; the limit
+is unchanged, and a third spread still stops the bench.
+
+Corner keys of the old rails
+----------------------------
+
+The tune bench (``FAST_RAIL`` 1.55 V) and the counter and offset benches (1.55 and 1.45 V) told the
+corners apart by the ring rail, and the new rails (1.455, 1.5 and 1.545 V) no longer crossed those
+keys, so ff ran the tune bench's slow-rail runs and the counter bench ran ss and ff as tt. The keys
+are now 1.52 and 1.48 V, and the offset bench takes its operating point from its own runs.
+
+Regulator reference that follows the pin
+----------------------------------------
+
+vreg was 5/6 of vdd18 (a third of the pin behind a filter, divided by 0.4), so the ring ran from
+1.425 V at 1.71 V. The reference is now a current-mode bandgap of the kit's pnp devices. Its
+design failures, all from single ``ldo`` and ``ldo_pm`` runs or from a copy of the bandgap core on
+its own (schematic):
+
+- The core's PMOS sources gave 0.5 uA in place of 5 uA (w=4 l=4 at 1.12 V of gate drive, against a
+  threshold near 1.04 V). They are w=16 l=2.
+- A PMOS-input amplifier at the divided vbe taps could not lift its output to the core's gate, near
+  vdd18 less 1 V, and the loop stalled 10 to 50 mV apart. The amplifier has an NMOS low-vt input at
+  the vbe nodes with a PMOS mirror load, whose output sits at the core gate's level.
+- A trickle pfet of w=0.42 l=20 fell in a model bin with a negative pclm at ss, and ngspice stopped
+  at the BSIM parameter check. Two of l=8 in series replace it.
+- The first start-up kick (nfet w=0.5 l=1) overshot the reference to 1.17 V, so vreg reached 1.79 V
+  through the filter bypass. The kick is weaker than the amplifier (w=0.42 l=4).
+- The w=4 bypass switches put 3.7 mV onto vreg when they opened. They are w=1, with 1.5 pF on vref.
+- At ss -40 C 1.71 V the reference was 0.6 % short when the bypass opened (1.3 us), which left a
+  4 us tail through the filter. The bypass lasts about 2 us (3 pF of delay capacitor).
+- Rejection at the 210 mV dropout was 28.5 dB at ss -40 C 1.71 V with 1.18 nF on vreg. Five pass
+  devices made it worse and 10 pF from the pass gate to vdd18 did not help. The pass is l=0.35 and
+  vreg carries 2.35 nF (34.3 to 40.5 dB), at twice the area of output capacitor.
+- With 2.35 nF the phase margin at 0.5 mA at ff 125 C 1.71 V was 44.5 degrees; the Miller
+  capacitor went from 2.7 to 3.7 pF (51.2 degrees).
+- At ff 125 C the reference amplifier's offset was 2.4 to 2.9 mV, from the DIBL of an l=1 pair with
+  unequal drains and the leakage of an l=0.15 off switch on the core's gate. The pair is l=2, its
+  load is at the core's current density and the off switch is w=0.42 l=1 (0.4 mV).
+- The ldo bench's light-load tone window (14 to 15 us) read the recovery from the 10 us load step as
+  ripple at ff 125 C 1.71 V (26.8 dB). Both tone windows now start 5 us after the last load step.
+
+Still open, not a row: at ss 125 C vreg overshoots to about 1.53 V at start-up and is 24.6 mV from
+its final value 2.1 us after en (the loop bench's regulator deck settles within 2 mV 1.86 us after
+en there); light-load recovery from a 4.5 mA step takes 2 to 2.3 us.
+
+Trim hold against the slip rule
+-------------------------------
+
+The first trim hold in mdll_ctrl made ``drift_loses_lock`` end in slip at trim 26 instead of loss
+of lock at 31. In the noise-free drift a move is sometimes met by a window back, so the hold
+engaged during the drift, a leftover retry flag doubled the release run, and the catch-up after
+that hold gave four successive one-sided windows. A move that follows on from the last now resets
+the release run, and the window that ends a hold starts no slip count; the case again ends lost at
+trim 31 after 1506 cycles (logic bench, RTL around the plant model).

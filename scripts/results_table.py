@@ -1,0 +1,107 @@
+"""The README's results table, from a run's spec/values.csv and the configuration's rows.
+Usage: results_table.py RUN_FOLDER [CONFIG] [PENDING]"""
+import importlib.util
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
+
+spec = importlib.util.spec_from_file_location("crossing", Path(__file__).resolve().parent / "crossing.py")
+crossing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossing)
+
+
+class TableError(ValueError):
+    pass
+
+
+def rows(config):
+    """The [[spec]] rows of a configuration and the files it includes, in order."""
+    text = tomllib.loads(config.read_text())
+    found = []
+    for included in [text["include"]] if isinstance(text.get("include"), str) else text.get("include", []):
+        found += rows(ROOT / included)
+    return found + text.get("spec", [])
+
+
+def pending_rows(path):
+    names = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.add(parts[2])
+    return names
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def worst(row, values):
+    """The value nearest its limit: the largest under a lone max, the smallest under a lone min, and
+    under both the farthest from the middle of the band."""
+    if "max" in row and "min" not in row:
+        return max(values)
+    if "min" in row and "max" not in row:
+        return min(values)
+    middle = (row["max"] + row["min"]) / 2
+    return max(values, key=lambda value: abs(value - middle))
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def cell(row, found):
+    if not found:
+        return "not measured"
+    values = [value for value, _ in found]
+    if row.get("statistic") == "3sigma":
+        return f"{number(min(values))} to {number(max(values))}"
+    return number(worst(row, values))
+
+
+def table(run, config, pending):
+    measured = {}
+    for name, where, value, unit in crossing.values(run / "spec" / "values.csv"):
+        corner = where.split(",")[0].split()[0]
+        if corner not in CORNERS:
+            raise TableError(f"{run}: row {name} at {where!r}, not one of the corners")
+        measured.setdefault(name, {}).setdefault(corner, []).append((value, where))
+    open_rows = pending_rows(pending)
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Figure | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows(config):
+        name = row["name"]
+        held = row.get("corners", CORNERS)
+        cells = [cell(row, measured.get(name, {}).get(corner, [])) if corner in held else "" for corner in CORNERS]
+        if row.get("stretch"):
+            status = "stretch, gates nothing"
+        elif name in open_rows:
+            status = "pending"
+        elif name not in measured:
+            raise TableError(f"{run}: row {name} has no value and is not pending")
+        else:
+            status = "met"
+        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {row['figure']} | {status} |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    if not 2 <= len(sys.argv) <= 4:
+        raise SystemExit("usage: results_table.py RUN_FOLDER [CONFIG] [PENDING]")
+    run = Path(sys.argv[1])
+    config = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "signoff" / "milregmdll.toml"
+    pending = Path(sys.argv[3]) if len(sys.argv) > 3 else ROOT / "signoff" / "pending"
+    try:
+        print(table(run, config, pending))
+    except (TableError, crossing.CrossingError, OSError) as error:
+        raise SystemExit(f"results_table: {error}")
