@@ -92,7 +92,7 @@ def reading(raw):
     ref = edge_after(t, raw["v(refp)"] - raw["v(refn)"], 0.0, SECOND_EDGE, "reference crossing")
     fb = edge_after(t, raw["v(fbp)"] - raw["v(fbn)"], 0.0, SECOND_EDGE, "feedback crossing")
     vote = float(np.interp(VOTE_AT, t, raw["v(early)"])) / rail
-    if not 0 <= vote <= 1:
+    if not -0.1 < vote < 1.1:
         raise ValueError(f"sampler output at {vote:.2f} of the rail")
     half = rail / 2
     refp = edge_after(t, raw["v(refp)"], half, SECOND_EDGE, "refp")

@@ -9,14 +9,14 @@ is reset each reference cycle. The reference reaches the mux through two replica
 the injected edge has a ring edge's shape and stage one's secondary pair gets it one stage early,
 as it gets a ring edge. A phase-frequency detector compares the reference with the ring edge that
 it replaces, and a charge pump and a single capacitor set the control voltage until the two
-coincide. A sampler ahead of every tap buffer votes on the same two edges for the pump's offset
-trim. The control logic `mdll_ctrl` starts the blocks, searches the band, acquires frequency,
+coincide. A differential sampler ahead of the tap buffers votes on the same two edges for the
+pump's offset trim. The control logic `mdll_ctrl` starts the blocks, searches the band, acquires frequency,
 realigns the ring, trims the pump and watches lock.
 
 ```
  ref_in -> refbuf (receiver, replica stage -> srefp, replica stage -> refp) -> injmux -> dcell1 .. dcell4 -+
                    |        |                                                ^ sel                        |
-                   |        +-> bbsampler (refp against fb) -> early         +-- fb (out4_n) <------------+
+                   |        +-> bbsampler (refp, fbn against refn, fbp) -> early  +-- fb (out4_n) <-------+
                    +-> tapbuf -> pfd <- tapbuf <- fb                                                      |
                    |            +-> cpump (level shifters, trim, acquisition) -> lfilter (vctrl, 4.6 pF)   |
  tspc_counter <- taps ph1, ph4, ph0 and stage one (launch latch) <---------------------------------------+
@@ -24,7 +24,7 @@ realigns the ring, trims the pump and watches lock.
  outbuf <- tapbuf (ph4) <--------------------------------------------------------------------------------+
    +-> clk_out (300 fF)             bias -> cpump, ldo, lfilter (vmid)
  mdll_ctrl (rtl/, reference clock, Gray div counter): band, trim, nsel, align, inj_en, cp_en, preset, acq <- div, early
- ldo: vdd18 -> vreg = 5/6 vdd18 (not yet feeding the ring: the loop runs from the bench rail vring)
+ ldo: vdd18 -> vreg = 1.5 V from a bandgap (not yet feeding the ring: the loop runs from the bench rail vring)
 ```
 
 ## Results
@@ -146,6 +146,7 @@ if it is missing and runs `make check`.
 |---|---|
 | `make loop-n` | closed transistor loop at N = 5 and 6 at every corner, outside the whole run; writes `doc/loop_n5_n6.rst` |
 | `make tune` | tuning curves at the typical corner |
+| `make offset-n5` | offset bench at the N = 5 lock point at every corner, 12 samples, outside the whole run (`doc/offset.rst`) |
 | `make crossings` | tune, selmargin, the closed loop, ldo and ldo_pm at ss -40 C and ff 125 C, both at 1.71 V, by `signoff sim --at` with signoff's own corner headers (vring stays the corner's), outside the whole run; `scripts/crossing.py` prints each crossing's rows and fails on a failed bench or a missing file |
 
 ## Analog top
@@ -177,10 +178,12 @@ Ports that the plan's block table lacks: refbuf has `ref_in refp refn srefp sref
 vreg vss` (its two replica stages follow the ring's vctrl and band), injmux takes `srefp srefn` for
 stage one's secondary pair, tspc_counter takes `inj_en` and `start` (stage one's raw node out1_p,
 which releases sel after align through a set-reset latch), and the ring brings out `out1_p`,
-`out4_n` and `out4_p`. Every ring node carries the same sense loads: an idle sampler input where
-the real one is not, and the counter's start gates. The counter is clocked from ph1 and forms sel
-from ph4 and ph0; reftap carries a dummy of the counter's late-tap gates, so the detector's two
-inputs are equally loaded.
+`out4_n` and `out4_p`. A ring node carries a sense load only where it or its partner node has a
+real one: the sampler's inputs on out4_n and out4_p, and the counter's start input (minimum size)
+on out1_p with its copy on out1_n (`doc/floorplan.rst`). The sampler is `bbsampler refp refn fbp
+fbn early vreg vss`, with refp and fbn on one side of its sense amplifier and refn and fbp on the
+other, clocked from refn. The counter is clocked from ph1 and forms sel from ph4 and ph0; reftap
+carries a dummy of the counter's late-tap gates, so the detector's two inputs are equally loaded.
 
 ## Control logic
 
@@ -205,6 +208,9 @@ The `logic` bench runs it in Icarus under cocotb around the edge-by-edge plant m
 any unknown output. Its corner fits `tests/cases/logic_fit_tt.json`, `_ss` and `_ff` are the model
 bench's fits (schematic), written by `scripts/save_fits.py`; each file's note names its run.
 `logic_fit_weak_acquisition.json` is synthetic and says so, for a unit test of the acquisition.
+In lock the trim holds a code once a move has been met by a window back, so that it does not dither
+between two codes when the null lies between them (`doc/logic.rst`, 'Trim hold in lock'); the row
+`trim_hold` counts the moves in 10,000 cycles with the ss fit and the null halfway between codes.
 
 ## Layout of the repository
 
@@ -213,9 +219,9 @@ bench's fits (schematic), written by `scripts/save_fits.py`; each file's note na
 | `cells/` | one hand-written SPICE subcircuit for each leaf block |
 | `blocks/` | levels above the leaves: `ring` and the analog top `mdll` |
 | `rtl/` | the control logic `mdll_ctrl` |
-| `benches/` | ngspice decks, the Python command benches (`tune`, `loop`, `selmargin`, `logic`) and the cocotb bench `benches/logic/` |
-| `milregmdll/` | Python: ngspice runs and raw files, measurements, the loop model, the plant for the logic bench, the noise estimate |
+| `benches/` | ngspice decks, the Python command benches (`tune`, `model`, `loop`, `selmargin`, `offset`, `logic`) and the cocotb bench `benches/logic/` |
+| `milregmdll/` | Python: ngspice runs and raw files, measurements, the analog-top decks and block characterisation that the benches share (`top.py`), the loop model, the plant for the logic bench, the noise estimate |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `doc/` | design review, design failures, floor plan, logic, noise method, plots |
-| `scripts/` | plot and report helpers |
+| `doc/` | design review, design failures, floor plan, logic, offset bench, noise method, plots |
+| `scripts/` | plot and report helpers, the crossing reader and the results table |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
