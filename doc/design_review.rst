@@ -138,7 +138,7 @@ that covers each case, or says that it is still pending. Pending entries also st
 The first loop that locked on transistors (at tt and ff, not at ss) was reviewed again by reading
 its netlists and benches and by its ``selmargin``, ``outbuf`` and whole sign-off runs (schematic,
 CI run of commit e74015b). Findings L1 to L7 and their fixes follow. Figures in the last column,
-and the figures of rows 3, 5 and 9 above, come from the whole run named in the README (run D,
+and the figures of rows 3, 5 and 9 above, come from run D (``.ci/run`` on a clean clone of commit 336658b,
 schematic and model) unless they name another run.
 
 .. list-table::

@@ -245,7 +245,7 @@ reset test                 Icarus: 4,000 cycles with register traffic and a seco
 Results
 -------
 
-The logic bench in the whole run named in the README (run D, commit 336658b), RTL logic around
+The logic bench in run D (``.ci/run`` on a clean clone of commit 336658b), RTL logic around
 the plant model with the model bench's fits: failures = 0, cases = 23, unknown_outputs = 0, about
 25 CPU-seconds. A single ``signoff sim`` run of the same state before it printed the same lines.
 
@@ -270,7 +270,7 @@ began, with trim at 31; the fast one slipped after 130 cycles with trim at 19. T
 lost lock from the count 127 cycles after the step, and the loop relocked in band 2 in 8.19 us.
 
 ``tests/faults/band_sign.patch`` sets the band bits from the wrong sign; with it the bench gives
-failures = 17 of 23 cases in the fault run of the whole run named in the README (run D), with
+failures = 17 of 23 cases in the fault run of run D, with
 the model bench's fits: every case that needs a lock fails (band_err or a band the search rule
 would not keep); the four div counts, band_unreachable and the reset test pass.
 

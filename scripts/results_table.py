@@ -7,6 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
+# figures that the model bench computes from its fits, and the logic bench's, which is no netlist
+FROM_MODEL = {"model.rj_rms_ps", "model.lock_time_us", "model.bw_min_mhz", "model.bw_max_mhz"}
 
 spec = importlib.util.spec_from_file_location("crossing", Path(__file__).resolve().parent / "crossing.py")
 crossing = importlib.util.module_from_spec(spec)
@@ -69,16 +71,30 @@ def cell(row, found):
     return number(worst(row, values))
 
 
+def source(figure, netlist):
+    if figure.startswith("logic."):
+        return "RTL and plant model"
+    if figure in FROM_MODEL:
+        return f"model fitted to the {netlist}"
+    if figure == "loop.step_error_pct":
+        return f"{netlist} and model"
+    return netlist
+
+
 def table(run, config, pending):
-    measured = {}
-    for name, where, value, unit in crossing.values(run / "spec" / "values.csv"):
+    measured, netlists = {}, {}
+    found = crossing.values(run / "spec" / "values.csv")
+    with open(run / "spec" / "values.csv", newline="") as stream:
+        for line in list(crossing.csv.reader(stream))[1:]:
+            netlists[line[0]] = line[4]
+    for name, where, value, unit in found:
         corner = where.split(",")[0].split()[0]
         if corner not in CORNERS:
             raise TableError(f"{run}: row {name} at {where!r}, not one of the corners")
         measured.setdefault(name, {}).setdefault(corner, []).append((value, where))
     open_rows = pending_rows(pending)
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Figure | Status |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Figure | Source | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for row in rows(config):
         name = row["name"]
         held = row.get("corners", CORNERS)
@@ -91,7 +107,8 @@ def table(run, config, pending):
             raise TableError(f"{run}: row {name} has no value and is not pending")
         else:
             status = "met"
-        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {row['figure']} | {status} |")
+        made = source(row["figure"], netlists.get(name, "schematic")) if name in measured else ""
+        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {row['figure']} | {made} | {status} |")
     return "\n".join(lines)
 
 

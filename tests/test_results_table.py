@@ -61,10 +61,16 @@ def test_known_answer(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("milregmdll:spec:reach     short on one side\nring.headroom   not a row\n")
     lines = results_table.table(run, config(tmp_path, ROWS), pending).splitlines()
-    assert lines[2] == "| spread | at most 30 ps | 8.2 | 9.5 | 9.2 | loop.period_spread_ps | met |"
+    assert lines[2] == "| spread | at most 30 ps | 8.2 | 9.5 | 9.2 | loop.period_spread_ps | schematic | met |"
     assert lines[3].startswith("| reach | at least -1, at most 1 | -0.88 to 0.86 | -1.16 to 1.1 | not measured |")
     assert lines[3].endswith("| pending |")
-    assert lines[4] == "| floor | at least 700 MHz |  | 758.4 |  | tune.f_high_mhz | met |"
+    assert lines[4] == "| floor | at least 700 MHz |  | 758.4 |  | tune.f_high_mhz | schematic | met |"
+
+
+def test_sources_of_model_and_logic_figures():
+    assert results_table.source("model.bw_min_mhz", "schematic") == "model fitted to the schematic"
+    assert results_table.source("model.div_count_error", "schematic") == "schematic"
+    assert results_table.source("logic.failures", "schematic") == "RTL and plant model"
 
 
 @pytest.mark.parametrize("values", [[3.0, 12.0, 7.0], [12.0, 7.0, 3.0]])
