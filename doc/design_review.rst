@@ -124,10 +124,11 @@ that covers each case, or says that it is still pending. Pending entries also st
      - Run the transistor loop at N = 5 and 6 too, at every corner, and report the worst figures
        over N.
      - ``make loop-n`` runs the transistor loop at N = 5 and 6 at every corner outside CI
-       (``doc/loop_n5_n6.rst``, runs on commit d685e4c); N = 7 runs in CI. On this design every
-       figure is met at N = 5 and 6: detector error at most 4.41 ps, start error at least 151 ps,
-       period spread at most 11.9 ps, model against transistors at most 7.99 % (at ss the loop
-       locks in bands 2 and 0 at 0.70 and 0.67 V and starts early).
+       (``doc/loop_n5_n6.rst``, runs on the circuits of run E); N = 7 runs in CI. Every figure is
+       met at N = 5 and 6: detector error at most 3.73 ps, start error at least 155 ps, period
+       spread at most 13.9 ps, model against transistors at most 5.25 % (at ss the loop locks in
+       bands 3 and 1 at 0.715 and 0.680 V and starts early). ``make offset-n5`` gives the offset
+       at the N = 5 lock point (``doc/offset.rst``).
    * - R5
      - The power figure left out the control logic, 1.0 mW in the budget.
      - moderate
@@ -216,9 +217,10 @@ schematic and model) unless they name another run.
      - moderate
      - Every make target depends on a ``venv`` target that builds the environment in
        ``build/``; ``.ci/run`` calls ``make check``.
-     - ``make lock`` and ``make check`` on a clean clone with an empty HOME: ``make lock`` on
-       commit f49a82a (1036 s) and ``make check`` (through ``.ci/run``, run D) on commit 336658b,
-       each ended with exit status 0.
+     - ``make lock`` and ``make check`` on a clean clone with an empty HOME, each ended with exit
+       status 0: ``make lock`` on commit 6e1248c (697 s, with only PATH, PDK_ROOT and PDK in the
+       environment, so that the system's Python built the environment) and ``make check`` through
+       ``.ci/run`` on commit defc3b3 (run E, 2132 s).
    * - L7
      - The corners crossed (ss at -40 C and ff at 125 C, both at 1.71 V) were never run; the ring's
        gain spread at ss -40 C was 5.7, and selmargin picked band and vctrl from a table keyed to
@@ -288,10 +290,9 @@ the plant model) and come from the runs named there.
        high-threshold inverter on refn, so it nulls the crossing that the mux switches on. The
        trim search takes one run a code where the votes so far settle the vote at the lock
        (9 to 12 runs a sample, against about 17).
-     - ``offset``, 12 mismatch samples at every corner (single runs while designing): worst trimmed
-       offset 10.8, 12.9 and 13.9 ps at tt, ss and ff; ``trim_reach`` met at tt and missed at ss and
-       ff (pending). ``offset_n5`` at tt: ``doc/offset.rst``. Figures of the whole run are in the
-       README.
+     - ``offset``, 12 mismatch samples at every corner, in run E (README): worst trimmed offset
+       10.8, 9.5 and 8.8 ps at tt, ss and ff, and three sigma of the untrimmed share within -0.89
+       and 0.87 at every corner. ``offset_n5``: ``doc/offset.rst``.
    * - M4
      - The trim dithered in lock. 28 of 32 equal votes moved it one code, a rule set for 3 ps rms
        of jitter, while the fits give 0.71 to 1.04 ps per edge. With the null halfway between two

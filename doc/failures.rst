@@ -163,20 +163,18 @@ sat at 0.68 of the rail: the search had placed code 21's lock within about 0.1 p
 null, inside the sampler's metastable window. Either vote is right there. The bench now marks such
 a run undecided, keeps its charge, and places the next run 0.5 ps early to read a decision, which
 then stands for the lock. A unit test covers a code whose lock falls 0.1 ps from the null. The
-offset_n5 run was not made again with the fix.
+12-sample ``offset_n5`` runs at every corner then ran every sample (``doc/offset.rst``).
 
-Trim reach short at ss and ff (open)
-------------------------------------
+Trim reach short at ss and ff on a re-sized delay cell
+------------------------------------------------------
 
-At the lock point the untrimmed offset has a sigma of 23.0, 30.5 and 24.7 ps at tt, ss and ff
-(offset bench, 12 samples, differential sampler), and the trim reaches 58 to 82 ps toward code 31
-but 73 to 115 ps toward code 0, so ``trim_reach`` (mean and three sigma of the untrimmed share)
-reads -0.88 to 0.86 at tt, -1.16 to 1.10 at ss and -1.00 to 1.07 at ff. The sigma of the share
-(0.29 to 0.38) puts three sigma past 1 on both sides at ss, so centring the trim alone does not
-mend it. Earlier attempts, all on the single-ended sampler: a 2/0.3 pair, a 3/0.3 pair and equal
-input delays. The untrimmed spread comes from the detector, the tap buffers and the pump, whose
-mismatch the trim nulls; a longer reach costs trim step and so trimmed offset (10.8 to 13.9 ps
-worst against 15 today).
+The first 12-sample runs of the corrected offset bench at ss and ff ran on a re-sized delay cell
+that was not kept (entry 'Delay cell re-sized for headroom'). There the untrimmed offset had a
+sigma of 30.5 and 24.7 ps, the trim reached 58 to 82 ps toward code 31 and 73 to 115 ps toward code
+0, and ``trim_reach`` read -1.16 to 1.10 at ss and -1.00 to 1.07 at ff. On the delay cell that was
+kept the ss lock point lies at 0.54 V, and run E (README) gives -0.79 to 0.87 at ss and -0.75 to
+0.87 at ff, so the row is met with 0.13 or more to spare. The trim's reach is still not centred at
+code 16, which leaves less room toward code 31.
 
 Ring upper range with floor-plan wire loads (open)
 --------------------------------------------------

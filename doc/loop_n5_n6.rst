@@ -1,7 +1,7 @@
 Closed loop at N = 5 and 6
 ==========================
 
-This file is written by scripts/loop_table.py from the runs of the make loop-n commands (signoff sim of loop_n5 and loop_n6 at the three corners), run side by side on the circuits and benches of commit d685e4c on 2026-12-22 (schematic, the loop bench's whole transistor deck at each N and corner). A missed figure is marked, and a run that ended without figures says why.
+This file is written by scripts/loop_table.py from the runs of the make loop-n commands (signoff sim of loop_n5 and loop_n6 at the three corners), run side by side on the circuits and benches of commit defc3b3 (those of run E) on 2026-12-23 (schematic, the loop bench's whole transistor deck at each N and corner). A missed figure is marked, and a run that ended without figures says why.
 
 .. list-table::
    :header-rows: 1
@@ -18,54 +18,54 @@ This file is written by scripts/loop_table.py from the runs of the make loop-n c
    * - 5
      - tt_027C_1v80
      - 6
-     - 0.742
-     - 4.08
-     - 164
-     - 0.0193
-     - 7.46
-     - 3.96
+     - 0.776
+     - 0.738
+     - 161
+     - 0.00332
+     - 12.5
+     - 3.65
    * - 5
      - ss_125C_1v71
-     - 2
-     - 0.696
-     - 1.13
-     - 165
-     - 0.138
-     - 9.43
-     - 3.39
+     - 3
+     - 0.715
+     - 1.97
+     - 169
+     - 0.0451
+     - 13.9
+     - 1.36
    * - 5
      - ff_n40C_1v89
      - 7
-     - 1.034
-     - 1.48
-     - 151
-     - 0.00696
-     - 5.97
-     - 3.55
+     - 1.002
+     - 3.73
+     - 155
+     - 0.132
+     - 10.8
+     - 3.04
    * - 6
      - tt_027C_1v80
      - 3
-     - 0.743
-     - 3.97
-     - 154
-     - 0.0403
-     - 7.31
-     - 7.99
+     - 0.787
+     - 0.326
+     - 155
+     - 0.0289
+     - 10.8
+     - 3.74
    * - 6
      - ss_125C_1v71
-     - 0
-     - 0.671
-     - 0.708
-     - 172
-     - 0.152
-     - 11.9
-     - 4.37
+     - 1
+     - 0.680
+     - 2.43
+     - 179
+     - 0.0754
+     - 12.6
+     - 4.09
    * - 6
      - ff_n40C_1v89
      - 7
-     - 0.867
-     - 4.41
-     - 160
-     - 0.165
-     - 8.19
-     - 4.34
+     - 0.842
+     - 3.09
+     - 158
+     - 0.166
+     - 9.68
+     - 5.25

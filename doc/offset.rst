@@ -45,12 +45,48 @@ A vote within the sampler's metastable window is read again 0.5 ps early.
 Results at N = 5
 ----------------
 
-``offset_n5`` runs outside the whole run (``make offset-n5``). One run was made, at tt with 12
-samples (schematic, ``signoff sim ... offset_n5 --corner tt_027C_1v80 --samples 12``, before the
-undecided-vote fix). Eleven samples ran: band 6 (one sample band 7), vctrl 0.722 to 0.778 V, the
-ring at 500 MHz, worst trimmed offset 12.1 ps, untrimmed offset mean 4.2 ps and sigma 27.2 ps,
-three sigma of the untrimmed share -1.01 to 1.03 (a miss), reach 64 to 110 ps, step 4.0 to 5.5 ps,
-final codes 7 to 23. Sample 3 stopped with the sampler undecided (Design failures, 'Undecided vote
-at the sampler's null'). ss and ff were not run at N = 5.
+``offset_n5`` runs outside the whole run (``make offset-n5``). One run was made, at every corner with
+12 samples (schematic, ``make offset-n5`` on the circuits and benches of run E, 2026-12-23). Three
+sigma of the untrimmed share is computed here from the 12 samples' figures, with the sample standard
+deviation, since no row holds this bench.
 
-The figures at N = 7 are those of the whole run in the README.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl (V)
+     - Worst trimmed (ps, limit 15)
+     - Untrimmed mean, sigma (ps)
+     - Untrimmed share, three sigma (limit -1 to 1)
+     - Reach (ps)
+     - Step (ps)
+     - Runs
+   * - tt_027C_1v80
+     - 6 and 7, 0.722 to 0.779
+     - 12.1
+     - sigma 26.9
+     - -1.03 to 1.00 (missed)
+     - 64 to 110
+     - 3.96 to 5.46
+     - 9 to 13
+   * - ss_125C_1v71
+     - 3, 0.708 to 0.722
+     - 12.3
+     - sigma 30.5
+     - -1.13 to 1.09 (missed)
+     - 64 to 118
+     - 4.00 to 5.71
+     - 9 to 14
+   * - ff_n40C_1v89
+     - 7, 0.995 to 1.009
+     - 10.7
+     - sigma 23.8
+     - -1.08 to 1.00 (missed)
+     - 55 to 97
+     - 3.35 to 4.76
+     - 8 to 12
+
+The trimmed offset holds at N = 5, but the trim's reach does not cover three sigma of the
+untrimmed offset at any corner (pending ``offset.n5_reach``). Every sample ran, the one that had
+stopped on an undecided vote before the fix among them. The figures at N = 7 are those of the whole
+run in the README.

@@ -29,98 +29,120 @@ realigns the ring, trims the pump and watches lock.
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet) or from the loop model fitted to it,
-as the table says, and was made by run (D): `.ci/run` (`make check`: unit tests, then
-`signoff run` of the whole configuration) on a clean clone of commit 336658b, with an empty HOME
-and the shared lock beside it, on 2026-12-22. It ended `SIGNOFF OPEN` in 2287 s on this machine's
-8 cores, with 400 unit tests passed. Run (C), the same command on commit 3fd6e09, whose tune
-bench ran 50 steps a period and three settling cycles, gave the same figures in every row but the
-tune rows and ended in 2536 s. Later commits change only documents, the plots, the crossing script with its make target and
-tests, `signoff/pending`, and the tune bench's second run of a band whose last periods have not
-settled, a path that run (D) did not take (its code stopped the bench there). Rows that are not met, and every part of the specification
-not built yet, stand with their reasons in `signoff/pending`.
+Every figure comes from the schematic (no layout is drawn yet), from the loop model fitted to it,
+or from the RTL around the plant model, as the Source column says. All were made by run (E):
+`.ci/run` (`make check`: unit tests, then `signoff run` of the whole configuration) on a clean
+clone of commit defc3b3, with an empty HOME and the shared lock beside it, on 2026-12-23. It ended
+`SIGNOFF OPEN` in 2132 s on this machine's 8 cores, with 467 unit tests passed, 35 of 41 spec items
+met and the three planted faults caught. The open items are the supply-jitter row and the five
+flow rows, whose benches are not built. Later commits change only documents, the plots, the
+results-table script and its tests, and `signoff/pending`. The table below is written by
+`scripts/results_table.py` from run (E)'s `spec/values.csv`; a row's Status is `pending` where
+`signoff/pending` lists it, and `met` otherwise, since run (E) ended `SIGNOFF OPEN`. Rows that are
+not met, and every part of the specification not built yet, stand with their reasons in
+`signoff/pending`.
 
-| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source, bench | Status |
-|---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 318.8 | 252.3 | 430.6 | schematic, tune | met |
-| range_high | at least 700 MHz | 967.9 | 705.2 | 1335.7 | schematic, tune | met |
-| band_overlap | at least 10 % | 89.6 | 84.9 | 92.3 | schematic, tune | met |
-| monotonic, wrong steps | 0 | 0 | 0 | 0 | schematic, tune | met |
-| gain_spread | at most 4 | 3.71 | 3.57 | 3.36 | schematic, tune | met |
-| lock_typical, lock_corners, detector error, last 10 cycles | at most 50 ps | 3.30 | 3.76 | 3.87 | schematic, loop | met |
-| lock_start, error at the first compared edge | at least 100 ps | 162.4 | 423.8 | 170.6 | schematic, loop | met; at ss grown from a set 150 ps (pending `loop.ss_start`) |
-| lock_settled, vctrl drift, last 10 cycles | at most 5 mV | 0.082 | 0.175 | 0.122 | schematic, loop | met |
-| period_spread, last 20 cycles | at most 30 ps | 8.2 | 9.5 | 9.2 | schematic, loop | met |
-| power at 700 MHz, analog plus the logic's 1.0 mW budget | at most 12 mW | 7.17 | 8.41 | 9.62 | schematic, loop | met (judged at tt) |
-| model_agreement, phase step | at most 20 % | 5.4 | 21.8 | 4.4 | schematic and model, loop | pending (ss) |
-| bandwidth_low, every lock point the band search can leave | at least 1 MHz | 3.15 | 1.21 | 4.12 | model, model | met |
-| bandwidth_high (same) | at most 8 MHz | 4.65 | 3.14 | 6.13 | model, model | met |
-| lock_time, cold start, worst of N = 5, 6, 7 | at most 20 us | 10.9 | 12.47 | 12.39 | model with the RTL logic, model | met |
-| random_jitter, 10 kHz to 50 MHz at 700 MHz (estimate) | at most 8 ps (stretch 6) | 0.43 | 0.51 | 0.37 | model, model | met (judged at ss) |
-| offset_trimmed, worst of 12 samples | at most 15 ps | 34.3 | 36.4 | 22.3 | schematic, offset | pending |
-| trim_reach, 3 sigma of untrimmed over reach | -1 to 1 | -1.28 | -1.58 | -0.96 | schematic, offset | pending |
-| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0, 23, 0 | | | RTL and plant model, logic | met |
-| supply_jitter; flow rows | | | | | | not built, pending |
-| div_count, injection off, every band | 0 | 0 | 0 | 0 | schematic, model | met |
-| loop_cap, loop capacitor | 3.5 to 5.5 pF | 4.59 | 5.15 | 4.06 | schematic, lfilter | met |
-| sel_open, against the reference edge | at least 100 ps | 280 | 165 | 352 | schematic, selmargin | met |
-| sel_close | at least 100 ps | 373 | 465 | 310 | schematic, selmargin | met |
-| sel_injected, uninjected windows | 0 | 0 | 0 | 0 | schematic, selmargin | met |
-| align_stop; window count at N = 7 | 0; 7 | 0; 7 | 0; 7 | 0; 7 | schematic, selmargin | met |
-| ldo_rejection, 20 MHz tone | at least 30 dB | 33.8 | 32.7 | 34.5 | schematic, ldo | met |
-| ldo phase margin, 0.5 and 5 mA | at least 45 deg | 61.7, 75.4 | 63.7, 77.0 | 59.3, 74.0 | schematic, ldo_pm | met |
+| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Figure | Source | Status |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 500 MHz | 328.1 | 272.8 | 418.5 | tune.f_low_mhz | schematic | met |
+| range_high | at least 700 MHz | 1007 | 758.4 | 1346 | tune.f_high_mhz | schematic | met |
+| band_overlap | at least 10 % | 88.8 | 83.3 | 92 | tune.overlap_min_pct | schematic | met |
+| monotonic | at most 0 | 0 | 0 | 0 | tune.wrong_steps | schematic | met |
+| gain_spread | at most 4 | 3.761 | 3.308 | 3.771 | tune.gain_spread | schematic | met |
+| period_spread | at most 30 ps | 12.99 | 12.99 | 11.92 | loop.period_spread_ps | schematic | met |
+| lock_typical | at most 50 ps | 0.9285 |  |  | loop.lock_error_ps | schematic | met |
+| lock_corners | at most 50 ps | 0.9285 | 0.308 | 3.541 | loop.lock_error_ps | schematic | met |
+| lock_start | at least 100 ps | 161.4 | 168.7 | 168.3 | loop.start_error_ps | schematic | met |
+| lock_settled | at most 5 mV | 0.04916 | 0.1202 | 0.2586 | loop.vctrl_drift_mv | schematic | met |
+| offset_trimmed | at most 15 ps | 10.81 | 9.461 | 8.844 | offset.trimmed_ps | schematic | met |
+| trim_reach | at least -1, at most 1 | -0.8812 to 0.8578 | -0.7882 to 0.8688 | -0.7467 to 0.871 | offset.untrimmed_share | schematic | met |
+| supply_jitter | at most 40 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | pending |
+| supply_jitter_stretch | at most 20 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | stretch, gates nothing |
+| random_jitter | at most 8 ps |  | 0.5364 |  | model.rj_rms_ps | model fitted to the schematic | met |
+| random_jitter_stretch | at most 6 ps |  | 0.5364 |  | model.rj_rms_ps | model fitted to the schematic | stretch, gates nothing |
+| lock_time | at most 20 us | 11.63 | 11.65 | 12.55 | model.lock_time_us | model fitted to the schematic | met |
+| bandwidth_low | at least 1 MHz | 3.352 | 1.205 | 4.186 | model.bw_min_mhz | model fitted to the schematic | met |
+| bandwidth_high | at most 8 MHz | 4.89 | 3.306 | 6.547 | model.bw_max_mhz | model fitted to the schematic | met |
+| model_agreement | at most 20 % | 3.561 | 2.992 | 3.975 | loop.step_error_pct | schematic and model | met |
+| power | at most 12 mW | 6.803 |  |  | loop.power_mw | schematic | met |
+| vreg_low | at least 1.455 V | 1.506 | 1.493 | 1.5 | ldo.vreg_min_v | schematic | met |
+| vreg_high | at most 1.545 V | 1.51 | 1.512 | 1.502 | ldo.vreg_max_v | schematic | met |
+| logic_failures | at most 0 | 0 |  |  | logic.failures | RTL and plant model | met |
+| logic_cases | at least 6 | 27 |  |  | logic.cases | RTL and plant model | met |
+| logic_reset | at most 0 | 0 |  |  | logic.unknown_outputs | RTL and plant model | met |
+| flow_setup | at least 0 ns | not measured |  |  | flow.setup_slack_ns |  | pending |
+| flow_hold | at least 0 ns | not measured |  |  | flow.hold_slack_ns |  | pending |
+| flow_route | at most 0 | not measured |  |  | flow.route_violations |  | pending |
+| flow_derate | at least 5 % | not measured |  |  | flow.derate_pct |  | pending |
+| flow_period | at most 10 ns | not measured |  |  | flow.period_ns |  | pending |
+| div_count | at most 0 | 0 | 0 | 0 | model.div_count_error | schematic | met |
+| loop_cap | at least 3.5, at most 5.5 pF | 4.589 | 5.152 | 4.056 | lfilter.c_loop_pf | schematic | met |
+| ldo_rejection | at least 30 dB | 40.01 | 34.61 | 40.52 | ldo.rejection_db | schematic | met |
+| ldo_margin_light | at least 45 deg | 60.89 | 62.83 | 58.26 | ldo_pm.pm_light_deg | schematic | met |
+| ldo_margin_heavy | at least 45 deg | 80.84 | 85.14 | 79.39 | ldo_pm.pm_heavy_deg | schematic | met |
+| sel_open | at least 100 ps | 277.7 | 207.1 | 332.6 | selmargin.sel_open_margin_ps | schematic | met |
+| sel_close | at least 100 ps | 371.3 | 453.3 | 324.5 | selmargin.sel_close_margin_ps | schematic | met |
+| sel_injected | at most 0 | 0 | 0 | 0 | selmargin.uninjected_windows | schematic | met |
+| align_stop | at most 0 | 0 | 0 | 0 | selmargin.aligned_ph0_rises | schematic | met |
+| window_count_low | at least 7 | 7 | 7 | 7 | selmargin.window_count_min | schematic | met |
+| window_count_high | at most 7 | 7 | 7 | 7 | selmargin.window_count_max | schematic | met |
+| trim_hold | at most 8 | 6 |  |  | logic.trim_moves | RTL and plant model | met |
 
-The three planted faults (`tests/faults/`) were each caught in run (D): the quarter loop
+The rows from div_count on are the project's own, from the design review and the architecture's
+budgets. The three planted faults (`tests/faults/`) were each caught in run (E): the quarter loop
 capacitor by loop_cap, the band bit set from the wrong sign by logic_failures, and the slipped
-Miller capacitor of the regulator by ldo_margin_light. The rows from div_count on are the
-project's own, from the design review and the architecture's budgets. Random jitter is an
-estimate from .noise of the delay cell and pump and the impulse sensitivity of the ring,
-propagated through the loop model (`doc/noise.rst`); ngspice's devices are silent in transient.
+Miller capacitor of the regulator by ldo_margin_light. Random jitter is an estimate from .noise of
+the delay cell and pump and the impulse sensitivity of the ring, propagated through the loop model
+(`doc/noise.rst`); ngspice's devices are silent in transient. The offset rows hold every one of 12
+fixed-seed mismatch samples at each corner, at each sample's own lock point (`doc/offset.rst`).
 
-The loop bench compares the transistors' phase step with the model fitted at the corner: the
-band's ring table, the pump's charge against detector error up to +-400 ps (detector and pump,
-trimmed, vctrl held at the lock point), and the error that injection leaves into the next cycle,
-read from four decks of the analog top with the pump off and vctrl held where the free ring
-drifts 40 and 150 ps a cycle late and early. The model starts from the transistors' first
-compared error and vctrl, and takes their settled error as its offset, for the carry as well. At ss injection leaves 60 to 83 % of a late error, and the model comes
-within 21.8 % (Design failures, 'Late start error grows at ss'). The loop decks run at the ring
-sweep's 20 ps step, so that the ring runs at its table's frequency; against the 7 ps step of the
-earlier whole runs, lock errors read 3.3 to 3.9 ps instead of 0.7 to 3.1 and period spreads
-moved by at most 2.7 ps.
+The regulator now holds vreg at 1.5 V from a bandgap of the kit's pnp devices, so the corners' ring
+rail is 1.455, 1.5 and 1.545 V and the loop bench's regulator deck starts it from en: it settles
+within 2 mV 1.14, 1.84 and 1.39 us after en at tt, ss and ff (run E). The regulator does not feed
+the ring yet (pending `regulator.feeds_ring`).
 
-At typical the loop locks in band 1 at vctrl 0.730 V with trim code 13, an effective pump current
-of 115 uA on 4.59 pF and a loop gain of 0.200 per cycle; the regulator settles 1.72 us after en.
-The ring reaches 705.2 MHz at ss in band 0 at 0.3 V with the floor plan's wire loads
-(`doc/floorplan.rst`), short of the 800 MHz that an extracted ring needs; the ring rows are
-schematic figures and an extracted ring is expected to run slower. At N = 5 and 6 the closed
-transistor loop meets every loop row at every corner (`doc/loop_n5_n6.rst`, runs of `make loop-n`
-on commit d685e4c, whose circuits and loop bench run (D) shares). At the corner crossings
-(`make crossings`, schematic, outside the whole run) ff 125 C 1.71 V meets every tune, selmargin
-and loop row, while at ss -40 C 1.71 V band 0 reaches only 685.6 MHz, the gain spread is 6.99 and
-the loop cannot lock (pending `corners.crossings` and `ring.headroom`).
+At typical the loop locks in band 1 at vctrl 0.785 V with trim code 14, an effective pump current
+of 116 uA on 4.59 pF and a loop gain of 0.230 per cycle. At ss it locks in band 0 at 0.542 V, where
+the bench starts the ring early as at the other corners, and at ff in band 6 at 0.752 V (run E). The
+ring nodes carry only the loads that balance a real one, so band 0 at 0.3 V reaches 758.4 MHz at
+ss with the floor plan's wire loads (`doc/floorplan.rst`), up from 705.2 MHz, but short of the
+800 MHz that an extracted ring needs (pending `ring.headroom`). The period spread rose from 8 to 10
+ps in run D to 12 to 13 ps, within its 30 ps; the cause was not looked into. The loop bench compares the transistors' phase step with the model
+fitted at the corner, with the pump's charge against detector error up to +-400 ps and the error
+that injection leaves into the next cycle, both measured at the corner; the model comes within 3.0
+to 4.0 % at every corner.
 
-Bench time in run (D), from `scripts/bench_cpu.py`: minutes of each bench's ngspice runs, summed
-over the corners and samples; CPU time where the bench records it (tune, loop, model, selmargin),
-else each deck's time from start to log on one thread (offset).
+At the corner crossings (`make crossings`, schematic, outside the whole run, vring the corner's)
+ff 125 C 1.71 V meets every tune, selmargin, loop and regulator row but range_low (band 7 at 1.2 V
+runs at 545.2 MHz at the 1.545 V rail). At ss -40 C 1.71 V the regulator rows are met and the loop
+locks (3.52 ps), but band 0 at 0.3 V reaches 761.1 MHz, the gain spread is 6.47, sel opens only
+12.5 ps before the reference edge and the period spread is 58.5 ps (pending `corners.crossings`).
+At N = 5 and 6 the closed transistor loop meets every loop row at every corner
+(`doc/loop_n5_n6.rst`, runs of `make loop-n` on the circuits and benches of run E).
+
+Bench time in run (E), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
+summed over the corners and samples.
 
 | Bench | tune | offset | loop | model | selmargin | ldo, ldo_pm, lfilter, logic |
 |---|---|---|---|---|---|---|
-| Minutes | 51.9 | 102.9 | 51.4 | 69.6 | 14.8 | under 2 |
+| Minutes | 33.6 | 131.1 | 39.1 | 44.3 | 8.3 | 3.4 |
 
 signoff runs eight jobs at a time in the order of the specification's rows: tune, loop, the 36
-offset samples, then the model bench, which runs three ngspice runs at a time because it starts
-last and sets the end of the run. The whole run took 2287 s (38 minutes) against the 30 minutes budgeted for it (pending `ci.time`); run (A) took 3076 s with the loop decks at 7 ps and the model bench on one run at a time, and run (C) 2536 s with the longer tune runs.
+offset samples, then the model bench. An offset sample takes 3.5 to 4.4 minutes, of which about two
+minutes find its lock point (band screen and one band sweep of the analog top) and the rest is 8 to
+13 runs of the offset deck (10 in most samples). The whole run took 2132 s (36 minutes) against the 30 minutes budgeted
+for it (pending `ci.time`); run (D) took 2287 s.
 
 ![lock transient](doc/lock_transient.png)
 
 `doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the tt loop
-run in run (D) (schematic). It shows the per-cycle detector error of the transistor run from the first
-cycle with the pump on, the model started from the same error, and vctrl before each reference
-edge.
+run in run (E) (schematic). It shows the per-cycle detector error of the transistor run from the
+first cycle with the pump on, the model started from the same error, and vctrl before each
+reference edge.
 
 ![tuning curves](doc/tuning_curves.png)
 
-`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (D):
+`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (E):
 every band at every corner against vctrl (schematic).
 
 ## Commands
@@ -140,7 +162,8 @@ else. They need `signoff`, the project's sign-off tool, installed on the machine
 ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI
 accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
-if it is missing and runs `make check`.
+if it is missing and runs `make check`. On clean clones with an empty HOME, `make check` ran as
+run (E), and `make lock` on commit 6e1248c ended with exit status 0 in 697 s.
 
 | Target | Does |
 |---|---|
@@ -174,11 +197,10 @@ feeds the ring. The benches drive the logic inputs through 1 kohm from sources w
 | vreg | supply | 1.5 V | ring rail (the bench rail vring until the regulator feeds it) |
 | vdd18, vss | supply | 1.8 V | pin supply and ground |
 
-Ports that the plan's block table lacks: refbuf has `ref_in refp refn srefp srefn vctrl b0 b1 b2
-vreg vss` (its two replica stages follow the ring's vctrl and band), injmux takes `srefp srefn` for
-stage one's secondary pair, tspc_counter takes `inj_en` and `start` (stage one's raw node out1_p,
-which releases sel after align through a set-reset latch), and the ring brings out `out1_p`,
-`out4_n` and `out4_p`. A ring node carries a sense load only where it or its partner node has a
+The leaf cells have the ports of the plan's block table. refbuf's two replica stages follow the
+ring's vctrl and band, injmux takes `srefp srefn` for stage one's secondary pair, tspc_counter's
+`start` is stage one's raw node out1_p, which releases sel after align through a set-reset latch,
+and the ring brings out `out1_p`, `out4_n` and `out4_p`. A ring node carries a sense load only where it or its partner node has a
 real one: the sampler's inputs on out4_n and out4_p, and the counter's start input (minimum size)
 on out1_p with its copy on out1_n (`doc/floorplan.rst`). The sampler is `bbsampler refp refn fbp
 fbn early vreg vss`, with refp and fbn on one side of its sense amplifier and refn and fbp on the
