@@ -37,7 +37,7 @@ echo "quiescent_mw = $&quiescent_mw"
 
 * output level over 0.5 to 5 ma, steady and with the tone: 1 ma at 5 to 5.5 us, 0.5 ma at 7 to 7.5 us,
 * 5 ma at 9.5 to 10 us, 0.5 ma with the tone at 16 to 17 us and 5 ma with the tone at 22 to 23 us;
-* the load steps themselves are judged by undershoot and overshoot
+* the load steps themselves are measured by undershoot and overshoot
 meas tran level_min1 min v(vreg) from=5u to=5.5u
 meas tran level_max1 max v(vreg) from=5u to=5.5u
 meas tran level_min2 min v(vreg) from=7u to=7.5u

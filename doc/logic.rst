@@ -274,9 +274,9 @@ failures = 17 of 23 cases in the fault run of run D, with
 the model bench's fits: every case that needs a lock fails (band_err or a band the search rule
 would not keep); the four div counts, band_unreachable and the reset test pass.
 
-With the trim hold, a single ``signoff sim`` run of the logic bench on the working tree (RTL logic
-around the plant model, the model bench's fits; not yet a whole run) gave failures = 0,
-cases = 27, unknown_outputs = 0, trim_moves = 6. Bands, vctrl and lock times of the lock cases are
+With the trim hold, a single ``signoff sim`` run of the logic bench while designing and run E of
+the README (RTL logic around the plant model, the model bench's fits of run D) each gave
+failures = 0, cases = 27, unknown_outputs = 0, trim_moves = 6. Bands, vctrl and lock times of the lock cases are
 those of the table; the trim 300 cycles after lock is 16 at tt and 14 at ss, where the table's 17
 and 15 were one side of a dither. Without jitter the hold keeps the code from before the first
 move, which may be the farther of the two, so the static phase error is within a step, as before,
