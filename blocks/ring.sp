@@ -43,4 +43,31 @@ xtap4 out4_p out4_n ph4 vreg vss tapbuf
 xtap5 out1_n out1_p ph5 vreg vss tapbuf
 xtap6 out2_n out2_p ph6 vreg vss tapbuf
 xtap7 out3_n out3_p ph7 vreg vss tapbuf
+
+* routes between the drawn cells, from the floor plan: 68 um a node of channel, tile and tap
+* runs, and 5 um from each mux output to its cell; the wire inside each cell is extracted
+cw_out1_p out1_p vss 13.6f $ 68 um at 0.2 ff/um
+cw_out1_n out1_n vss 13.6f $ 68 um at 0.2 ff/um
+cw_out2_p out2_p vss 13.6f $ 68 um at 0.2 ff/um
+cw_out2_n out2_n vss 13.6f $ 68 um at 0.2 ff/um
+cw_out3_p out3_p vss 13.6f $ 68 um at 0.2 ff/um
+cw_out3_n out3_n vss 13.6f $ 68 um at 0.2 ff/um
+cw_out4_p out4_p vss 13.6f $ 68 um at 0.2 ff/um
+cw_out4_n out4_n vss 13.6f $ 68 um at 0.2 ff/um
+cw_in1_p in1_p vss 1f $ 5 um at 0.2 ff/um
+cw_in1_n in1_n vss 1f $ 5 um at 0.2 ff/um
+cw_sin1_p sin1_p vss 1f $ 5 um at 0.2 ff/um
+cw_sin1_n sin1_n vss 1f $ 5 um at 0.2 ff/um
+cw_in2_p in2_p vss 1f $ 5 um at 0.2 ff/um
+cw_in2_n in2_n vss 1f $ 5 um at 0.2 ff/um
+cw_sin2_p sin2_p vss 1f $ 5 um at 0.2 ff/um
+cw_sin2_n sin2_n vss 1f $ 5 um at 0.2 ff/um
+cw_in3_p in3_p vss 1f $ 5 um at 0.2 ff/um
+cw_in3_n in3_n vss 1f $ 5 um at 0.2 ff/um
+cw_sin3_p sin3_p vss 1f $ 5 um at 0.2 ff/um
+cw_sin3_n sin3_n vss 1f $ 5 um at 0.2 ff/um
+cw_in4_p in4_p vss 1f $ 5 um at 0.2 ff/um
+cw_in4_n in4_n vss 1f $ 5 um at 0.2 ff/um
+cw_sin4_p sin4_p vss 1f $ 5 um at 0.2 ff/um
+cw_sin4_n sin4_n vss 1f $ 5 um at 0.2 ff/um
 .ends ring

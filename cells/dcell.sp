@@ -24,7 +24,4 @@ xmpx2 outn outp vreg vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * always-on loads
 xmpo1 outp vss vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries high vctrl
 xmpo2 outn vss vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries high vctrl
-
-cw_outp outp vss 16.2f $ wire estimate, 81 um at 0.2 ff/um (ring floor plan)
-cw_outn outn vss 16.2f $ wire estimate, 81 um at 0.2 ff/um (ring floor plan)
 .ends dcell

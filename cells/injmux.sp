@@ -53,9 +53,4 @@ xmlp vss dp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.9 l=0.15 ad=1.131 as=1.131 p
 xmln vss dn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ copies xmin2 of dcell
 xmlsp vreg dsp vreg vreg sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copies xmsec2 of dcell
 xmlsn vreg dsn vreg vreg sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copies xmsec2 of dcell
-
-cw_outp outp vss 1f $ wire estimate, 5 um at 0.2 ff/um (ring floor plan)
-cw_outn outn vss 1f $ wire estimate, 5 um at 0.2 ff/um (ring floor plan)
-cw_soutp soutp vss 1f $ wire estimate, 5 um at 0.2 ff/um (ring floor plan)
-cw_soutn soutn vss 1f $ wire estimate, 5 um at 0.2 ff/um (ring floor plan)
 .ends injmux
