@@ -1,9 +1,12 @@
 dline fast band: extracted ring in band 0 at vctrl 0.3 V, injection off
 .include ../blocks/ring.sp
+.include ../cells/tapbuf.sp
+.include ../cells/bbsampler.sp
 
-* quiet reference, feedback selected, every band bit low
+* quiet reference, feedback selected, every band bit low; the logic rail only sets the corner
 vring vring_pin 0 {vring}
 rring vring_pin vreg 0.5
+vlogic logic 0 {vdd}
 vlow low 0 0
 rrefp low refp 100
 rrefn vreg refn 100

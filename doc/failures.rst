@@ -486,3 +486,30 @@ engaged during the drift, a leftover retry flag doubled the release run, and the
 that hold gave four successive one-sided windows. A move that follows on from the last now resets
 the release run, and the window that ends a hold starts no slip count; the case again ends lost at
 trim 31 after 1506 cycles (logic bench, RTL around the plant model).
+
+Extracted ring too slow at ss
+-----------------------------
+
+The ring of the drawn dcell, injmux and capbank (capacitance only) runs in band 0 at 0.3 V at
+595.4 MHz at ss_125C_1v71 against 700, where the schematic with the floor plan's wire gave 782.8
+(dline bench, ``signoff sim``). That is 0.67 of the bare schematic ring (887.4 MHz with no wire
+between cells), within the 0.45 to 0.8 expected of an extracted ring; the 800 MHz target of the
+schematic (``ring.headroom``) was not reached, and the floor plan's estimate (81 um a node) did not
+cover the cells' own wire. Extracted wire a net: 7.6 fF on each dcell output, 6.5 fF on the bank's node
+(of it 4.9 fF to the bottom plates), 1.35 and 1.4 fF on the mux's ring inputs, 1.8 fF on each mux
+output and 1.5 fF on each dcell input gate. Lumping the same loads on the schematic ring gives 599.7
+MHz, so the lumps stand for the extraction. With them, the ring's speed is far more sensitive to the
+gate nets that the pass gates drive than to the ring nodes: 4.3 to 2.5 fF on each of those nets
+gives 593 to 635 MHz, while removing the banks gives only 612 MHz.
+
+Attempts (dline or tune bench at ss_125C_1v71, schematic with the lumped loads unless named):
+
+1. The cells as drawn: 595.4 MHz (extracted).
+2. Widths scaled: dcell alone 1.3 and 1.6 times, 630 and 638 MHz; injmux alone 1.6 and 2.2 times,
+   625 and 622 MHz; both 1.6 times, 712 MHz. With both scaled, the gate nets at 3 fF and the ring
+   nodes at 34 fF (dcell 1.6 times, injmux pass gates 2 times, refbuf drivers 1.6 times), tune gives
+   732.7 MHz at ss and band 7 at 1.2 V at 490.1 MHz at ff (limit 500), gain spread 3.03 to 3.48.
+   The redraw of both cells to these sizes was not finished, so the schematic keeps the drawn
+   sizes; the scaled netlists are not committed.
+3. Not made yet: the scaled cells drawn with the mux outputs abutting the dcell inputs (no route
+   between them) and the bank units about 10 % larger to keep band 7 under 500 MHz at ff.
