@@ -1,9 +1,10 @@
 Ring floor plan
 ===============
 
-Paper floor plan of the delay line: the four stages (injmux over dcell), the eight capbanks and
-the eight tap buffers. It sets the wire loads of the ring nodes (``cw_`` lines of dcell) and of
-the mux outputs (``cw_`` lines of injmux) until the ring is drawn and extracted. Wire capacitance
+Floor plan of the delay line: the four stages (injmux over dcell), the eight capbanks and the
+eight tap buffers. dcell, injmux and capbank are drawn (``layout/``) and extracted; the ring that
+places them is not drawn, so this plan sets the wire of the routes between the cells (``cw_`` lines
+of the ring netlist). Wire capacitance
 is taken at 0.2 fF/um, the upper end of 0.15 to 0.2 fF/um, because every ring node runs beside
 its complement and a neighbouring node for most of its length.
 
@@ -38,11 +39,11 @@ nodes beyond them.
      - Place
    * - stage tile (injmux over dcell)
      - 4
-     - 16 x 16
+     - 17.2 x 14.75 drawn (16 x 16 planned)
      - quad, ring order 1, 2, 3, 4 clockwise; dcell output pins face the channel
    * - capbank
      - 8
-     - 11 x 16
+     - 8.02 x 16 drawn (11 x 16 planned)
      - two beside each stage on the quad's outer side, p inner, n outer
    * - tapbuf
      - 8
@@ -94,14 +95,25 @@ of both tracks of a pair.
      - Length (um)
      - Wire (fF)
      - In
-   * - each ring node outK_p, outK_n
-     - 81
-     - 16.2
-     - dcell ``cw_`` lines
+   * - each ring node outK_p, outK_n: dcell output to the channel, bank strap
+     - 13
+     - extracted
+     - dcell and capbank layouts
+   * - each ring node: channel, tile and tap runs, jog
+     - 68
+     - 13.6
+     - ring netlist ``cw_out`` lines
    * - each mux output (outp, outn, soutp, soutn) to its dcell's gates
      - 5
      - 1.0
-     - injmux ``cw_`` lines
+     - ring netlist ``cw_in`` and ``cw_sin`` lines
+
+The drawn tile is 1.2 um wider and 1.25 um lower than planned and the bank 3 um narrower, so the
+stage pitch of 22 um and the 68 um of routes between cells stand. The wire inside the cells came
+out larger than the plan's 13 um a node: 7.6 fF on each dcell output and 6.5 fF on each bank node,
+1.35 to 1.4 fF on each mux input, 1.8 fF on each mux output and 0.9 to 1.5 fF on each dcell input
+(``signoff run`` of the drawn delay line, pex, commit bec7c00). Design failures, 'Extracted ring too
+slow at ss', has what that did to the ring's speed.
 
 Sense loads
 -----------
@@ -128,9 +140,8 @@ only where it balances such a load on the partner node of the same stage.
      - none
      -
 
-The sense gates are devices, so they carry no budget line in the wire table. The estimate of wire
-capacitance is unchanged: every node keeps the same 81 um route and its 16.2 fF, and the plan gave
-the sense loads no wire of their own. The start input and the sampler take their nodes at the tap buffers of stages one and four; their
+The sense gates are devices, so they carry no budget line in the wire table, and the plan gives
+them no wire of their own. The start input and the sampler take their nodes at the tap buffers of stages one and four; their
 stubs into the analog top are not in this plan and belong to the analog top's own floor plan,
-with the copy on out1_n at the end of a stub as long as out1_p's. The route lengths are estimates
-from this plan; the drawn ring replaces them by its extracted capacitance.
+with the copy on out1_n at the end of a stub as long as out1_p's. The route lengths between cells are
+estimates from this plan until the ring itself is drawn.

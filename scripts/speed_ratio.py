@@ -1,5 +1,5 @@
 """Ratio of the extracted ring's speed to the schematic's, per corner and band, from two tune runs.
-Usage: speed_ratio.py SCHEMATIC_TUNE_FOLDER EXTRACTED_TUNE_FOLDER OUT.rst"""
+Usage: speed_ratio.py SCHEMATIC_TUNE_FOLDER EXTRACTED_TUNE_FOLDER OUT.rst [RUNS]"""
 import importlib.util
 import sys
 from pathlib import Path
@@ -23,22 +23,27 @@ def ratios(schematic, extracted):
 
 def document(results, runs):
     lines = ["Extracted ring speed", "====================", "",
-             "Written by ``scripts/speed_ratio.py`` from two tune runs: " + runs + ". The ratio is the",
-             "extracted ring's frequency over the schematic's at the same band and control voltage; the",
-             "schematic carries the floor plan's wire estimates, the extracted ring its cells' extracted",
-             "capacitance and the same estimates for the routes between cells.", ""]
-    for corner, (low, high, lowest) in results.items():
-        lines += [f".. list-table:: {corner}", "   :header-rows: 1", "",
-                  "   * - Band", "     - at 0.3 V", "     - at 1.2 V", "     - lowest"]
-        for band in range(len(low)):
-            lines += [f"   * - {band}", f"     - {low[band]:.3f}", f"     - {high[band]:.3f}", f"     - {lowest[band]:.3f}"]
-        lines.append("")
+             "Written by ``scripts/speed_ratio.py`` from two tune runs: " + runs + ".",
+             "The ratio is the extracted ring's frequency over the schematic's at the same band and",
+             "control voltage. Both carry the floor plan's estimate for the routes between cells; only the",
+             "extracted ring carries the wire inside dcell, injmux and capbank.", "",
+             ".. list-table:: Extracted over schematic ring frequency", "   :header-rows: 1", "",
+             "   * - Band"]
+    for corner in results:
+        lines += [f"     - {corner} at 0.3 V", f"     - {corner} at 1.2 V"]
+    bands = len(next(iter(results.values()))[0])
+    for band in range(bands):
+        lines.append(f"   * - {band}")
+        for low, high, _ in results.values():
+            lines += [f"     - {low[band]:.3f}", f"     - {high[band]:.3f}"]
+    lowest = min(float(values[2].min()) for values in results.values())
+    lines += ["", f"Lowest ratio over every band, control voltage and corner: {lowest:.3f}.", ""]
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: speed_ratio.py SCHEMATIC_TUNE_FOLDER EXTRACTED_TUNE_FOLDER OUT.rst")
+    if len(argv) not in (4, 5):
+        raise SystemExit("usage: speed_ratio.py SCHEMATIC_TUNE_FOLDER EXTRACTED_TUNE_FOLDER OUT.rst [RUNS]")
     names = plot_tuning.corners()
     try:
         both = [plot_tuning.find_logs([folder], names) for folder in argv[1:3]]
@@ -48,7 +53,7 @@ def main(argv):
             results[name] = ratios(*tables)
     except (OSError, plot_tuning.TuneLogError) as error:
         raise SystemExit(f"speed_ratio: {error}")
-    runs = f"``{argv[1]}`` (schematic) and ``{argv[2]}`` (extracted)"
+    runs = argv[4] if len(argv) == 5 else f"``{argv[1]}`` (schematic) and ``{argv[2]}`` (extracted)"
     Path(argv[3]).write_text(document(results, runs))
 
 
