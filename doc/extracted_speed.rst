@@ -1,7 +1,7 @@
 Extracted ring speed
 ====================
 
-Written by ``scripts/speed_ratio.py`` from two tune runs: the schematic tune bench of commit bec7c00 at the three corners (signoff sim --schematic) and the extracted tune bench of the design run of commit a80bdfb (.ci/run on a clean clone).
+Written by ``scripts/speed_ratio.py`` from two tune runs: the schematic tune bench of commit bec7c00 at the three corners (signoff sim --schematic) and the extracted tune bench of run F (.ci/run on a clean clone of commit f8f242d).
 The ratio is the extracted ring's frequency over the schematic's at the same band and
 control voltage. Both carry the floor plan's estimate for the routes between cells; only the
 extracted ring carries the wire inside dcell, injmux and capbank.

@@ -112,7 +112,7 @@ The drawn tile is 1.2 um wider and 1.25 um lower than planned and the bank 3 um 
 stage pitch of 22 um and the 68 um of routes between cells stand. The wire inside the cells came
 out larger than the plan's 13 um a node: 7.6 fF on each dcell output and 6.5 fF on each bank node,
 1.35 to 1.4 fF on each mux input, 1.8 fF on each mux output and 0.9 to 1.5 fF on each dcell input
-(``signoff run`` of the drawn delay line, pex, commit bec7c00). Design failures, 'Extracted ring too
+(pex of the drawn delay line in run F, commit f8f242d). Design failures, 'Extracted ring too
 slow at ss', has what that did to the ring's speed.
 
 Sense loads

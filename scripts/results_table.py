@@ -28,6 +28,43 @@ def rows(config):
     return found + text.get("spec", [])
 
 
+def drawn_benches(config):
+    """Benches whose cells include a drawn one: those simulate its extracted netlist."""
+    text = tomllib.loads(config.read_text())
+    drawn = {cell["name"] for cell in text.get("cell", []) if cell.get("layout")}
+    if text.get("library", {}).get("layout"):
+        drawn |= set(text["library"].get("cells", []))
+    found = set()
+    for bench in text.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        if drawn & set(cells):
+            found.add(bench["name"])
+    return found
+
+
+def corner_logs(run, figure):
+    """A figure as the bench printed it in each corner's (or sample's) command.log, for a row that
+    signoff left without values because a run at another corner failed."""
+    bench, name = figure.split(".", 1)
+    found = {}
+    folder = run / "spec" / bench
+    if not folder.is_dir():
+        return found
+    for log in sorted(folder.glob("*/command.log")):
+        corner = next((c for c in CORNERS if log.parent.name == c or log.parent.name.startswith(c + "_sample_")), None)
+        if corner is None:
+            continue
+        for line in log.read_text().splitlines():
+            if line.split("=")[0].strip() != name or "=" not in line:
+                continue
+            try:
+                found.setdefault(corner, []).append(float(line.split("=", 1)[1]))
+            except ValueError:
+                raise TableError(f"{log}: unparsed line: {line!r}") from None
+    return found
+
+
 def pending_rows(path):
     names = set()
     for line in path.read_text().splitlines():
@@ -71,7 +108,9 @@ def cell(row, found):
     return number(worst(row, values))
 
 
-def source(figure, netlist):
+def source(figure, netlist, drawn=frozenset()):
+    if figure.split(".")[0] in drawn:
+        netlist = "extracted delay line, other cells schematic"
     if figure.startswith("logic."):
         return "RTL and plant model"
     if figure in FROM_MODEL:
@@ -93,12 +132,19 @@ def table(run, config, pending):
             raise TableError(f"{run}: row {name} at {where!r}, not one of the corners")
         measured.setdefault(name, {}).setdefault(corner, []).append((value, where))
     open_rows = pending_rows(pending)
+    drawn = drawn_benches(config)
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Figure | Source | Status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for row in rows(config):
         name = row["name"]
         held = row.get("corners", CORNERS)
+        logged = corner_logs(run, row["figure"]) if name not in measured and name in open_rows else {}
         cells = [cell(row, measured.get(name, {}).get(corner, [])) if corner in held else "" for corner in CORNERS]
+        for index, corner in enumerate(CORNERS):
+            if corner in held and corner in logged:
+                values = logged[corner]
+                text = f"{number(min(values))} to {number(max(values))}" if len(values) > 1 else number(values[0])
+                cells[index] = f"{text} (log)"
         if row.get("stretch"):
             status = "stretch, gates nothing"
         elif name in open_rows:
@@ -107,7 +153,7 @@ def table(run, config, pending):
             raise TableError(f"{run}: row {name} has no value and is not pending")
         else:
             status = "met"
-        made = source(row["figure"], netlists.get(name, "schematic")) if name in measured else ""
+        made = source(row["figure"], netlists.get(name, "schematic"), drawn) if name in measured or logged else ""
         lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {row['figure']} | {made} | {status} |")
     return "\n".join(lines)
 

@@ -8,6 +8,7 @@ spec = importlib.util.spec_from_file_location(
 results_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(results_table)
 
+ROOT = Path(__file__).resolve().parents[1]
 HEADER = "row,where,value,unit,netlist\n"
 
 
@@ -67,6 +68,16 @@ def test_known_answer(tmp_path):
     assert lines[4] == "| floor | at least 700 MHz |  | 758.4 |  | tune.f_high_mhz | schematic | met |"
 
 
+def test_sources_of_drawn_benches():
+    drawn = results_table.drawn_benches(ROOT / "signoff" / "milregmdll.toml")
+    assert {"tune", "loop", "model", "offset", "selmargin"} <= drawn
+    assert "ldo" not in drawn and "logic" not in drawn
+    assert results_table.source("tune.f_high_mhz", "schematic", drawn) == "extracted delay line, other cells schematic"
+    assert results_table.source("ldo.rejection_db", "schematic", drawn) == "schematic"
+    assert results_table.source("model.bw_min_mhz", "schematic", drawn) == (
+        "model fitted to the extracted delay line, other cells schematic")
+
+
 def test_sources_of_model_and_logic_figures():
     assert results_table.source("model.bw_min_mhz", "schematic") == "model fitted to the schematic"
     assert results_table.source("model.div_count_error", "schematic") == "schematic"
@@ -118,3 +129,29 @@ def test_the_project_configuration_reads_every_locked_row():
     names = [row["name"] for row in results_table.rows(results_table.ROOT / "signoff" / "milregmdll.toml")]
     assert names[:2] == ["range_low", "range_high"]
     assert "vreg_low" in names and "trim_hold" in names
+
+
+def test_corner_log_values_fill_an_errored_row(tmp_path):
+    for corner, value in (("tt_027C_1v80", "3.5"), ("ff_n40C_1v89", "7.25")):
+        folder = tmp_path / "spec" / "loop" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"lock error\nperiod_spread_ps = {value}\nother = 1\n")
+    found = results_table.corner_logs(tmp_path, "loop.period_spread_ps")
+    assert found == {"tt_027C_1v80": [3.5], "ff_n40C_1v89": [7.25]}
+    assert results_table.corner_logs(tmp_path, "loop.lock_error_ps") == {}
+
+
+def test_corner_log_values_of_samples(tmp_path):
+    for sample, value in ((1, "9.5"), (2, "12.25")):
+        folder = tmp_path / "spec" / "offset" / f"tt_027C_1v80_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"trimmed_ps = {value}\n")
+    assert results_table.corner_logs(tmp_path, "offset.trimmed_ps") == {"tt_027C_1v80": [9.5, 12.25]}
+
+
+def test_a_garbled_corner_log_line_fails(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "tt_027C_1v80"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("period_spread_ps = fast\n")
+    with pytest.raises(results_table.TableError):
+        results_table.corner_logs(tmp_path, "loop.period_spread_ps")

@@ -1,0 +1,100 @@
+Drawn delay line
+================
+
+dcell, injmux and capbank are drawn in Magic by one Tcl script each (``layout/``), which places the
+kit's device generators and draws the wires at written coordinates. ``make layout`` writes their GDS
+to ``build/layout/`` (never committed); ``signoff run signoff/dline.toml`` checks them (DRC in the
+kit's KLayout deck and Magic's full rules, LVS in netgen, extraction of capacitance) and runs the
+dline bench, the ring of the extracted cells in band 0 at vctrl 0.3 V with injection off. In the
+models configuration every bench that uses these cells simulates their extracted netlists. The ring
+that places the cells is not drawn; its routes between cells carry the floor plan's estimate
+(Ring floor plan). ``make layout-png`` writes the pictures below with ``scripts/plot_layout.py``.
+
+.. list-table:: Cells (DRC, LVS and pex of the drawn delay line's configuration in run F, commit f8f242d)
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF, all nets)
+     - Devices matched
+   * - dcell
+     - 16.00 x 6.92
+     - 110.72
+     - 32.16
+     - 14 (32 fingers)
+   * - injmux
+     - 17.20 x 7.83
+     - 134.59
+     - 43.15
+     - 38 after parallel pairs are merged
+   * - capbank
+     - 8.02 x 16.00
+     - 128.32
+     - 16.92
+     - 10, and one dummy unit with both plates on vss, which LVS drops as shorted
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Cell
+     - Edge
+     - Ports (layer)
+   * - dcell
+     - top
+     - inn, sinn (m3, m2), sinp, inp (m2, m3); vreg rail (m1)
+   * - dcell
+     - bottom
+     - outp, outn (m2) near the centre line; vss rail (m1)
+   * - dcell
+     - left
+     - vctrl (m1), which crosses the cell
+   * - injmux
+     - top
+     - sfbp, srefp, fbp, refp, refn, fbn, srefn, sfbn (m2); vreg rail (m1)
+   * - injmux
+     - bottom
+     - soutp, outp, outn, soutn (m2); vss rail (m1)
+   * - injmux
+     - left
+     - sel (m1)
+   * - capbank
+     - top
+     - node (m4), the strap over both columns of units
+   * - capbank
+     - bottom
+     - b2, b1, b0 (m2); vss rail (m1) over the substrate tap
+
+Symmetry: the outn half of dcell and the n half of injmux are mirror images of their p halves,
+except for the two crossing wires of dcell's cross-coupled pair; the seven bank units sit at one
+pitch in two columns of four, the eighth place holding the dummy so that every unit has the same
+surroundings on the metal3 plate.
+
+Extracted wire on the ring's nets, per net (pex netlists of run F, capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - dcell outp, outn
+     - 7.59, 7.58
+   * - dcell inp, inn; sinp, sinn
+     - 1.50; 0.92
+   * - injmux fbp, fbn; sfbp, sfbn
+     - 1.35; 1.40
+   * - injmux outp, outn; soutp, soutn
+     - 1.78; 1.74
+   * - capbank node (of it to the bottom plates)
+     - 6.50 (4.94)
+
+Results on the drawn cells are in the README and in Extracted ring speed; the ring of the drawn
+cells misses 700 MHz at the slow corner (Design failures, 'Extracted ring too slow at ss').
+
+Planted layout fault ``bank_switch_width`` (``tests/faults/bank_switch_width.patch``): the b2
+switch drawn at w 1 in place of 2. The narrower device no longer reaches the drain contact, so
+LVS fails on the bot2 connection (a net count of 9 against 8) before the width.
+
+.. image:: layout_dcell.png
+.. image:: layout_injmux.png
+.. image:: layout_capbank.png

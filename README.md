@@ -29,42 +29,47 @@ realigns the ring, trims the pump and watches lock.
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet), from the loop model fitted to it,
-or from the RTL around the plant model, as the Source column says. All were made by run (E):
-`.ci/run` (`make check`: unit tests, then `signoff run` of the whole configuration) on a clean
-clone of commit defc3b3, with an empty HOME and the shared lock beside it, on 2026-12-23. It ended
-`SIGNOFF OPEN` in 2132 s on this machine's 8 cores, with 467 unit tests passed, 35 of 41 spec items
-met and the three planted faults caught. The open items are the supply-jitter row and the five
-flow rows, whose benches are not built. Later commits change only documents, the plots, the
-results-table script and its tests, and `signoff/pending`. The table below is written by
-`scripts/results_table.py` from run (E)'s `spec/values.csv`; a row's Status is `pending` where
-`signoff/pending` lists it, and `met` otherwise, since run (E) ended `SIGNOFF OPEN`. Rows that are
-not met, and every part of the specification not built yet, stand with their reasons in
-`signoff/pending`.
+dcell, injmux and capbank are drawn and extracted (capacitance only), and every bench that uses
+them simulates their extracted netlists; the other cells are still schematic. All figures below
+come from run (F): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
+configuration and of the whole configuration) on a clean clone of commit f8f242d, with an empty
+HOME and the shared lock beside it, on 2026-12-23. It ended `SIGNOFF OPEN` for both configurations
+in 2501 s on this machine's 8 cores, with 473 unit tests passed and all four planted faults caught.
+
+The ring of extracted cells is too slow at the slow corner: band 0 at 0.3 V runs at 590.2 MHz at
+ss 125 C (tune; 595.4 MHz in the dline bench) against 700, where the schematic gave 758.4 MHz in
+run (E) (`doc/failures.rst`, 'Extracted ring too slow at ss'). So nothing locks at N = 7 at ss,
+and every row whose bench needs that lock is pending there; the model bench also stops at ss,
+because its ring sweep is too short for band 7 at 1.2 V (235.6 MHz). At tt and ff every measured
+row is met on the extracted cells. Where a row failed at ss, signoff records no value for it, and
+the table takes the tt and ff figures from those corners' printed logs, marked `(log)`; for
+trim_reach these are the range of the 12 samples' shares, not three sigma. The table is written
+by `scripts/results_table.py` from run (F)'s folder; a row's Status is `pending` where
+`signoff/pending` lists it, with its reason, and `met` otherwise.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Figure | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 328.1 | 272.8 | 418.5 | tune.f_low_mhz | schematic | met |
-| range_high | at least 700 MHz | 1007 | 758.4 | 1346 | tune.f_high_mhz | schematic | met |
-| band_overlap | at least 10 % | 88.8 | 83.3 | 92 | tune.overlap_min_pct | schematic | met |
-| monotonic | at most 0 | 0 | 0 | 0 | tune.wrong_steps | schematic | met |
-| gain_spread | at most 4 | 3.761 | 3.308 | 3.771 | tune.gain_spread | schematic | met |
-| period_spread | at most 30 ps | 12.99 | 12.99 | 11.92 | loop.period_spread_ps | schematic | met |
-| lock_typical | at most 50 ps | 0.9285 |  |  | loop.lock_error_ps | schematic | met |
-| lock_corners | at most 50 ps | 0.9285 | 0.308 | 3.541 | loop.lock_error_ps | schematic | met |
-| lock_start | at least 100 ps | 161.4 | 168.7 | 168.3 | loop.start_error_ps | schematic | met |
-| lock_settled | at most 5 mV | 0.04916 | 0.1202 | 0.2586 | loop.vctrl_drift_mv | schematic | met |
-| offset_trimmed | at most 15 ps | 10.81 | 9.461 | 8.844 | offset.trimmed_ps | schematic | met |
-| trim_reach | at least -1, at most 1 | -0.8812 to 0.8578 | -0.7882 to 0.8688 | -0.7467 to 0.871 | offset.untrimmed_share | schematic | met |
+| range_low | at most 500 MHz | 283.8 | 235.6 | 357.8 | tune.f_low_mhz | extracted delay line, other cells schematic | met |
+| range_high | at least 700 MHz | 785.3 | 590.2 | 1056 | tune.f_high_mhz | extracted delay line, other cells schematic | pending |
+| band_overlap | at least 10 % | 90.1 | 84.8 | 93 | tune.overlap_min_pct | extracted delay line, other cells schematic | met |
+| monotonic | at most 0 | 0 | 0 | 0 | tune.wrong_steps | extracted delay line, other cells schematic | met |
+| gain_spread | at most 4 | 3.15 | 2.792 | 3.16 | tune.gain_spread | extracted delay line, other cells schematic | met |
+| period_spread | at most 30 ps | 14.73 (log) | not measured | 14.79 (log) | loop.period_spread_ps | extracted delay line, other cells schematic | pending |
+| lock_typical | at most 50 ps | 1.403 |  |  | loop.lock_error_ps | extracted delay line, other cells schematic | met |
+| lock_corners | at most 50 ps | 1.403 (log) | not measured | 1.854 (log) | loop.lock_error_ps | extracted delay line, other cells schematic | pending |
+| lock_start | at least 100 ps | 151.7 (log) | not measured | 154.8 (log) | loop.start_error_ps | extracted delay line, other cells schematic | pending |
+| lock_settled | at most 5 mV | 0.133 (log) | not measured | 0.02203 (log) | loop.vctrl_drift_mv | extracted delay line, other cells schematic | pending |
+| offset_trimmed | at most 15 ps | 1.281 to 14.96 (log) | not measured | 1.377 to 14.48 (log) | offset.trimmed_ps | extracted delay line, other cells schematic | pending |
+| trim_reach | at least -1, at most 1 | -0.2182 to 0.341 (log) | not measured | -0.2137 to 0.3662 (log) | offset.untrimmed_share | extracted delay line, other cells schematic | pending |
 | supply_jitter | at most 40 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | pending |
 | supply_jitter_stretch | at most 20 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | stretch, gates nothing |
-| random_jitter | at most 8 ps |  | 0.5364 |  | model.rj_rms_ps | model fitted to the schematic | met |
-| random_jitter_stretch | at most 6 ps |  | 0.5364 |  | model.rj_rms_ps | model fitted to the schematic | stretch, gates nothing |
-| lock_time | at most 20 us | 11.63 | 11.65 | 12.55 | model.lock_time_us | model fitted to the schematic | met |
-| bandwidth_low | at least 1 MHz | 3.352 | 1.205 | 4.186 | model.bw_min_mhz | model fitted to the schematic | met |
-| bandwidth_high | at most 8 MHz | 4.89 | 3.306 | 6.547 | model.bw_max_mhz | model fitted to the schematic | met |
-| model_agreement | at most 20 % | 3.561 | 2.992 | 3.975 | loop.step_error_pct | schematic and model | met |
-| power | at most 12 mW | 6.803 |  |  | loop.power_mw | schematic | met |
+| random_jitter | at most 8 ps |  | not measured |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | pending |
+| random_jitter_stretch | at most 6 ps |  | not measured |  | model.rj_rms_ps |  | stretch, gates nothing |
+| lock_time | at most 20 us | 11.65 (log) | not measured | 10.94 (log) | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | pending |
+| bandwidth_low | at least 1 MHz | 2.036 (log) | not measured | 4.297 (log) | model.bw_min_mhz | model fitted to the extracted delay line, other cells schematic | pending |
+| bandwidth_high | at most 8 MHz | 4.147 (log) | not measured | 6.139 (log) | model.bw_max_mhz | model fitted to the extracted delay line, other cells schematic | pending |
+| model_agreement | at most 20 % | 3.16 (log) | not measured | 6.567 (log) | loop.step_error_pct | extracted delay line, other cells schematic and model | pending |
+| power | at most 12 mW | 8.208 |  |  | loop.power_mw | extracted delay line, other cells schematic | met |
 | vreg_low | at least 1.455 V | 1.506 | 1.493 | 1.5 | ldo.vreg_min_v | schematic | met |
 | vreg_high | at most 1.545 V | 1.51 | 1.512 | 1.502 | ldo.vreg_max_v | schematic | met |
 | logic_failures | at most 0 | 0 |  |  | logic.failures | RTL and plant model | met |
@@ -75,75 +80,89 @@ not met, and every part of the specification not built yet, stand with their rea
 | flow_route | at most 0 | not measured |  |  | flow.route_violations |  | pending |
 | flow_derate | at least 5 % | not measured |  |  | flow.derate_pct |  | pending |
 | flow_period | at most 10 ns | not measured |  |  | flow.period_ns |  | pending |
-| div_count | at most 0 | 0 | 0 | 0 | model.div_count_error | schematic | met |
+| div_count | at most 0 | 0 (log) | not measured | 0 (log) | model.div_count_error | extracted delay line, other cells schematic | pending |
 | loop_cap | at least 3.5, at most 5.5 pF | 4.589 | 5.152 | 4.056 | lfilter.c_loop_pf | schematic | met |
 | ldo_rejection | at least 30 dB | 40.01 | 34.61 | 40.52 | ldo.rejection_db | schematic | met |
 | ldo_margin_light | at least 45 deg | 60.89 | 62.83 | 58.26 | ldo_pm.pm_light_deg | schematic | met |
 | ldo_margin_heavy | at least 45 deg | 80.84 | 85.14 | 79.39 | ldo_pm.pm_heavy_deg | schematic | met |
-| sel_open | at least 100 ps | 277.7 | 207.1 | 332.6 | selmargin.sel_open_margin_ps | schematic | met |
-| sel_close | at least 100 ps | 371.3 | 453.3 | 324.5 | selmargin.sel_close_margin_ps | schematic | met |
-| sel_injected | at most 0 | 0 | 0 | 0 | selmargin.uninjected_windows | schematic | met |
-| align_stop | at most 0 | 0 | 0 | 0 | selmargin.aligned_ph0_rises | schematic | met |
-| window_count_low | at least 7 | 7 | 7 | 7 | selmargin.window_count_min | schematic | met |
-| window_count_high | at most 7 | 7 | 7 | 7 | selmargin.window_count_max | schematic | met |
+| sel_open | at least 100 ps | 261.3 (log) | not measured | 322.8 (log) | selmargin.sel_open_margin_ps | extracted delay line, other cells schematic | pending |
+| sel_close | at least 100 ps | 372.4 (log) | not measured | 319.8 (log) | selmargin.sel_close_margin_ps | extracted delay line, other cells schematic | pending |
+| sel_injected | at most 0 | 0 (log) | not measured | 0 (log) | selmargin.uninjected_windows | extracted delay line, other cells schematic | pending |
+| align_stop | at most 0 | 0 (log) | not measured | 0 (log) | selmargin.aligned_ph0_rises | extracted delay line, other cells schematic | pending |
+| window_count_low | at least 7 | 7 (log) | not measured | 7 (log) | selmargin.window_count_min | extracted delay line, other cells schematic | pending |
+| window_count_high | at most 7 | 7 (log) | not measured | 7 (log) | selmargin.window_count_max | extracted delay line, other cells schematic | pending |
 | trim_hold | at most 8 | 6 |  |  | logic.trim_moves | RTL and plant model | met |
 
 The rows from div_count on are the project's own, from the design review and the architecture's
-budgets. The three planted faults (`tests/faults/`) were each caught in run (E): the quarter loop
-capacitor by loop_cap, the band bit set from the wrong sign by logic_failures, and the slipped
-Miller capacitor of the regulator by ldo_margin_light. Random jitter is an estimate from .noise of
-the delay cell and pump and the impulse sensitivity of the ring, propagated through the loop model
-(`doc/noise.rst`); ngspice's devices are silent in transient. The offset rows hold every one of 12
-fixed-seed mismatch samples at each corner, at each sample's own lock point (`doc/offset.rst`).
+budgets. The planted faults were each caught in run (F): the quarter loop capacitor by loop_cap,
+the band bit set from the wrong sign by logic_failures, the slipped Miller capacitor of the
+regulator by ldo_margin_light, and the bank switch drawn at half width by LVS of the drawn delay
+line. Random jitter is an estimate from .noise of the delay cell and pump and the impulse
+sensitivity of the ring, propagated through the loop model (`doc/noise.rst`); ngspice's devices are
+silent in transient. It was not measured on the extracted cells, because the model bench stops at
+ss, the corner that the row names; run (E) gave 0.536 ps there on the schematic.
 
-The regulator now holds vreg at 1.5 V from a bandgap of the kit's pnp devices, so the corners' ring
-rail is 1.455, 1.5 and 1.545 V and the loop bench's regulator deck starts it from en: it settles
-within 2 mV 1.14, 1.84 and 1.39 us after en at tt, ss and ff (run E). The regulator does not feed
-the ring yet (pending `regulator.feeds_ring`).
+### Drawn delay line
 
-At typical the loop locks in band 1 at vctrl 0.785 V with trim code 14, an effective pump current
-of 116 uA on 4.59 pF and a loop gain of 0.230 per cycle. At ss it locks in band 0 at 0.542 V, where
-the bench starts the ring early as at the other corners, and at ff in band 6 at 0.752 V (run E). The
-ring nodes carry only the loads that balance a real one, so band 0 at 0.3 V reaches 758.4 MHz at
-ss with the floor plan's wire loads (`doc/floorplan.rst`), up from 705.2 MHz, but short of the
-800 MHz that an extracted ring needs (pending `ring.headroom`). The period spread rose from 8 to 10
-ps in run D to 12 to 13 ps, within its 30 ps; the cause was not looked into. The loop bench compares the transistors' phase step with the model
-fitted at the corner, with the pump's charge against detector error up to +-400 ps and the error
-that injection leaves into the next cycle, both measured at the corner; the model comes within 3.0
-to 4.0 % at every corner.
+| Cell | Size (um) | area_um2 | wiring_fF | Extracted wire on its ring nets (fF) |
+|---|---|---|---|---|
+| dcell | 16.00 x 6.92 | 110.72 | 32.16 | outp, outn 7.6; inp, inn 1.5; sinp, sinn 0.9 |
+| injmux | 17.20 x 7.83 | 134.59 | 43.15 | fbp, fbn 1.35; sfbp, sfbn 1.4; outp, outn 1.8; soutp, soutn 1.7 |
+| capbank | 8.02 x 16.00 | 128.32 | 16.92 | node 6.5, of it 4.9 to the bottom plates |
 
-At the corner crossings (`make crossings`, schematic, outside the whole run, vring the corner's)
-ff 125 C 1.71 V meets every tune, selmargin, loop and regulator row but range_low (band 7 at 1.2 V
-runs at 545.2 MHz at the 1.545 V rail). At ss -40 C 1.71 V the regulator rows are met and the loop
-locks (3.52 ps), but band 0 at 0.3 V reaches 761.1 MHz, the gain spread is 6.47, sel opens only
-12.5 ps before the reference edge and the period spread is 58.5 ps (pending `corners.crossings`).
-At N = 5 and 6 the closed transistor loop meets every loop row at every corner
-(`doc/loop_n5_n6.rst`, runs of `make loop-n` on the circuits and benches of run E).
+`CELL.area_um2` and `CELL.wiring_fF` (the sum over all of a cell's nets) are run (F)'s, from
+`signoff run signoff/dline.toml`, where each cell has no DRC error in the kit's KLayout deck and in
+Magic's full rules and matches its schematic in netgen. The dline row, ring_fast (band 0 at 0.3 V,
+injection off, tap buffers and sampler schematic), gives 794.7 MHz at tt, 595.4 at ss and
+1072.5 at ff against at least 700 (pending at ss). The extracted ring runs at 0.76 to 0.85 of the
+schematic's speed over every band, control voltage and corner (`doc/extracted_speed.rst`); the
+schematic carries only the floor plan's routes between cells (`doc/floorplan.rst`). Pictures,
+ports and the layout fault are in `doc/layout.rst`.
 
-Bench time in run (E), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
-summed over the corners and samples.
+The repair under way widens the delay cell 1.6 times and the mux's pass gates twice: on the
+schematic with the extracted wire as lumped loads, tune gives 732.7 MHz at ss and 490.1 MHz for
+band 7 at 1.2 V at ff (limit 500), gain spread 3.03 to 3.48. Both cells must be drawn again to those
+sizes before it counts; that is the third attempt in `signoff/pending`.
+
+### Loop on the extracted cells
+
+At typical the loop locks in band 0 at vctrl 0.561 V with trim code 13, an effective pump current of
+114 uA and a loop gain of 0.142 per cycle; at ff in band 2 at 0.762 V, trim code 12, gain 0.261 (run
+(F)). The extracted ring is slower, so the typical lock point moved from band 1 to band 0 and the
+loop gain fell from 0.230; bandwidth is 2.04 to 4.15 MHz at tt and 4.30 to 6.14 MHz at ff, inside
+1 to 8 MHz. The pump current and capacitor are unchanged; the loop, bandwidth and lock point come
+from the extracted tuning curves that the model and loop benches measure at each corner. Power at
+tt is 8.21 mW, up from 6.80, from the extracted capacitance. The regulator holds vreg at 1.493 to
+1.512 V at the three corners and settles within 2 mV 1.14 us (tt) and 1.39 us (ff) after en in the
+loop bench's regulator deck; the ss loop bench stops before that deck. It does not feed the ring yet
+(pending `regulator.feeds_ring`).
+
+The corner crossings (`make crossings`) and the loop at N = 5 and 6 (`make loop-n`) were run on the
+schematic cells before they were drawn (run E's circuits), not on the extracted ones
+(`corners.crossings` in `signoff/pending`, `doc/loop_n5_n6.rst`).
+
+Bench time in run (F), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
+summed over the corners and samples (the ss runs of loop, offset and model stop early).
 
 | Bench | tune | offset | loop | model | selmargin | ldo, ldo_pm, lfilter, logic |
 |---|---|---|---|---|---|---|
-| Minutes | 33.6 | 131.1 | 39.1 | 44.3 | 8.3 | 3.4 |
+| Minutes | 65.0 | 120.9 | 30.2 | 44.9 | 10.6 | 4.0 |
 
-signoff runs eight jobs at a time in the order of the specification's rows: tune, loop, the 36
-offset samples, then the model bench. An offset sample takes 3.5 to 4.4 minutes, of which about two
-minutes find its lock point (band screen and one band sweep of the analog top) and the rest is 8 to
-13 runs of the offset deck (10 in most samples). The whole run took 2132 s (36 minutes) against the 30 minutes budgeted
-for it (pending `ci.time`); run (D) took 2287 s.
+Run (F) took 2501 s, against the 30 minutes budgeted (pending `ci.time`); a tune run and a layout
+trial of the next repair ran beside it on the same cores for its last 15 minutes, so its wall time
+and CPU minutes read high.
 
 ![lock transient](doc/lock_transient.png)
 
 `doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the tt loop
-run in run (E) (schematic). It shows the per-cycle detector error of the transistor run from the
-first cycle with the pump on, the model started from the same error, and vctrl before each
+run in run (F) (extracted delay line). It shows the per-cycle detector error of the transistor run
+from the first cycle with the pump on, the model started from the same error, and vctrl before each
 reference edge.
 
 ![tuning curves](doc/tuning_curves.png)
 
-`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (E):
-every band at every corner against vctrl (schematic).
+`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (F): every
+band at every corner against vctrl (extracted delay line).
 
 ## Commands
 
@@ -152,21 +171,26 @@ The main job closes the loop on transistors at the typical corner and plots the 
 
     make lock
 
-The test command runs the unit tests and then the whole sign-off run:
+The test command runs the unit tests and then the sign-off runs of the drawn delay line and of the
+whole design:
 
     make check
 
 Both build their own Python environment in `build/venv` on first use (numpy, scipy, matplotlib,
 pytest, cocotb from the package registry), so a fresh clone with an empty HOME needs nothing
 else. They need `signoff`, the project's sign-off tool, installed on the machine, together with
-ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
+ngspice, Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`; both draw
+the delay line's cells first (`make layout`). Only a last line of `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI
 accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
 if it is missing and runs `make check`. On clean clones with an empty HOME, `make check` ran as
-run (E), and `make lock` on commit 6e1248c ended with exit status 0 in 697 s.
+run (F), and `make lock` on commit f8f242d, with only PATH, PDK_ROOT and PDK set, ended with exit
+status 0 in 1009 s.
 
 | Target | Does |
 |---|---|
+| `make layout` | the GDS of dcell, injmux and capbank from `layout/*.tcl` in batch Magic, under `build/layout/` |
+| `make layout-png` | the pictures `doc/layout_*.png` from that GDS (`scripts/plot_layout.py`, in the kit's Python with the klayout module) |
 | `make loop-n` | closed transistor loop at N = 5 and 6 at every corner, outside the whole run; writes `doc/loop_n5_n6.rst` |
 | `make tune` | tuning curves at the typical corner |
 | `make offset-n5` | offset bench at the N = 5 lock point at every corner, 12 samples, outside the whole run (`doc/offset.rst`) |
@@ -228,7 +252,7 @@ sequence and the fit format of its bench. Its register block:
 The `logic` bench runs it in Icarus under cocotb around the edge-by-edge plant model
 (`milregmdll/plant.py`, built on `milregmdll/model.py`), self-checking, and the reset test fails on
 any unknown output. Its corner fits `tests/cases/logic_fit_tt.json`, `_ss` and `_ff` are the model
-bench's fits (schematic), written by `scripts/save_fits.py`; each file's note names its run.
+bench's fits of run (D) (schematic), written by `scripts/save_fits.py`; each file's note names its run.
 `logic_fit_weak_acquisition.json` is synthetic and says so, for a unit test of the acquisition.
 In lock the trim holds a code once a move has been met by a window back, so that it does not dither
 between two codes when the null lies between them (`doc/logic.rst`, 'Trim hold in lock'); the row
@@ -241,9 +265,10 @@ between two codes when the null lies between them (`doc/logic.rst`, 'Trim hold i
 | `cells/` | one hand-written SPICE subcircuit for each leaf block |
 | `blocks/` | levels above the leaves: `ring` and the analog top `mdll` |
 | `rtl/` | the control logic `mdll_ctrl` |
+| `layout/` | Magic Tcl scripts that draw dcell, injmux and capbank from the kit's device generators |
 | `benches/` | ngspice decks, the Python command benches (`tune`, `model`, `loop`, `selmargin`, `offset`, `logic`) and the cocotb bench `benches/logic/` |
 | `milregmdll/` | Python: ngspice runs and raw files, measurements, the analog-top decks and block characterisation that the benches share (`top.py`), the loop model, the plant for the logic bench, the noise estimate |
-| `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `doc/` | design review, design failures, floor plan, logic, offset bench, noise method, plots |
+| `signoff/` | sign-off configurations (`milregmdll.toml`, the whole design; `dline.toml`, the drawn delay line), the locked limits, the pending list |
+| `doc/` | design review, design failures, floor plan, drawn delay line and its extracted speed, logic, offset bench, noise method, plots |
 | `scripts/` | plot and report helpers, the crossing reader and the results table |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
