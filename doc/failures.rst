@@ -509,7 +509,12 @@ Attempts (dline or tune bench at ss_125C_1v71, schematic with the lumped loads u
    625 and 622 MHz; both 1.6 times, 712 MHz. With both scaled, the gate nets at 3 fF and the ring
    nodes at 34 fF (dcell 1.6 times, injmux pass gates 2 times, refbuf drivers 1.6 times), tune gives
    732.7 MHz at ss and band 7 at 1.2 V at 490.1 MHz at ff (limit 500), gain spread 3.03 to 3.48.
-   The redraw of both cells to these sizes was not finished, so the schematic keeps the drawn
-   sizes; the scaled netlists are not committed.
-3. Not made yet: the scaled cells drawn with the mux outputs abutting the dcell inputs (no route
-   between them) and the bank units about 10 % larger to keep band 7 under 500 MHz at ff.
+   These sizes are not in the product yet, so the schematic keeps the drawn sizes; the scaled
+   netlists are not committed.
+3. Both cells drawn again at the sizes of attempt 2, in scratch scripts outside the product, with
+   the mux outputs above the dcell inputs for abutment and local-interconnect straps on the
+   diffusions: DRC and LVS clean against the widened schematic, 5.9 fF on each dcell output and
+   1.07 fF on each mux output. The dline bench on them (signoff sim, extracted, the bank as drawn)
+   gives 798.2 MHz at ss, 1053.4 at tt and 1414.6 at ff. Not yet in the product: the band plan
+   (band 7 at 1.2 V at ff), the loop and the offset bench were not run on them, and the straps'
+   resistance is not extracted.

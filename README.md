@@ -121,8 +121,10 @@ ports and the layout fault are in `doc/layout.rst`.
 
 The repair under way widens the delay cell 1.6 times and the mux's pass gates twice: on the
 schematic with the extracted wire as lumped loads, tune gives 732.7 MHz at ss and 490.1 MHz for
-band 7 at 1.2 V at ff (limit 500), gain spread 3.03 to 3.48. Both cells must be drawn again to those
-sizes before it counts; that is the third attempt in `signoff/pending`.
+band 7 at 1.2 V at ff (limit 500), gain spread 3.03 to 3.48. Both cells were drawn again at those
+sizes outside the product, DRC and LVS clean, and their ring reaches 798.2 MHz at ss in the dline
+bench (signoff sim, extracted); the band plan, loop and offset were not run on them, so they are
+not committed yet (the three attempts are in `signoff/pending` and `doc/failures.rst`).
 
 ### Loop on the extracted cells
 
