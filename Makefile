@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(abspath build/mpl)
 
 .PHONY: check test signoff lock tune venv loop-n offset-n5 crossings layout layout-png
 
-# the test command: unit tests, then the whole sign-off run
+# the test command: unit tests, then the sign-off runs
 check: test signoff
 
 venv: $(VENV)/ready

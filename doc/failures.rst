@@ -487,6 +487,25 @@ that hold gave four successive one-sided windows. A move that follows on from th
 the release run, and the window that ends a hold starts no slip count; the case again ends lost at
 trim 31 after 1506 cycles (logic bench, RTL around the plant model).
 
+First checks of the drawn cells
+-------------------------------
+
+Each cell failed its first DRC or LVS run (``signoff run`` of the drawn delay line's configuration,
+drc, lvs and pex only, while drawing).
+
+- dcell: one finger of each secondary pull-up had a floating gate, because the poly bar began
+  0.155 um above the diffusion where the finger's own poly stops 0.13 um above it; the bar starts
+  0.10 um above. The drawn nwell left notches against the generated pfet wells (nwell.2a); it now
+  reaches down to them. The substrate tap sat 0.2 um from the nfet gate contacts (0.235 needed);
+  it was lowered, and its implant then stood 0.065 um below the cell, which grew the area figure,
+  so the tap was raised again inside the outline.
+- injmux: the sel and selb lines in the end columns were 0.13 um apart on metal1, the n tap was
+  too near the nwell edge, and the pfet gate contacts too near the turned devices beside them; the
+  rows were moved apart. That left the select halves' li links short of their gate contacts, and
+  LVS lost the sel gates; the links now start from each row's own y.
+- capbank: DRC and LVS passed at once, but the generated p+ implant of the vss tap stood up to
+  0.085 um outside the cell; the tap moved inside and the switch row 0.1 um up.
+
 Extracted ring too slow at ss
 -----------------------------
 

@@ -87,21 +87,16 @@ rect m4 6.52 5.6 7.12 16.0
 rect m4 0.9 15.5 7.12 16.0
 
 # ports in the schematic's order
-box 3.5um 15.6um 4.5um 16.0um
-label node FreeSans 0.1u 0 0 0 c m4
-port make 1
-box 5.89um 0um 6.21um 0.3um
-label b0 FreeSans 0.1u 0 0 0 c m2
-port make 2
-box 3.16um 0um 3.48um 0.3um
-label b1 FreeSans 0.1u 0 0 0 c m2
-port make 3
-box 0.31um 0um 0.63um 0.3um
-label b2 FreeSans 0.1u 0 0 0 c m2
-port make 4
-box 7.2um 0um 7.9um 0.48um
-label vss FreeSans 0.1u 0 0 0 c m1
-port make 5
+proc pin {name layer index x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.1u 0 0 0 c $layer
+    port make $index
+}
+pin node m4 1 3.5 15.6 4.5 16.0
+pin b0 m2 2 5.89 0 6.21 0.3
+pin b1 m2 3 3.16 0 3.48 0.3
+pin b2 m2 4 0.31 0 0.63 0.3
+pin vss m1 5 7.2 0 7.9 0.48
 
 gds write build/layout/capbank.gds
 quit -noprompt
