@@ -12,12 +12,12 @@ xcount ph1 ph4 ph0 stage1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_c
 * detector on the taps; sampler where the mux sees the edges (refp, refn against fbp, fbn),
 * ahead of the tap buffers, so the trim search nulls their skew
 xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd
-* dummy load, idle: ph0 also drives the counter's late-tap gates (xmpsela, pfet 6 um, and
-* xmnsela, nfet 2 um, both at l 0.15), so reftap carries a copy of the two gates, with sources
+* dummy load, idle: ph0 also drives the counter's late-tap gates (xmpsela, pfet 18 um, and
+* xmnsela, nfet 4 um, both at l 0.15), so reftap carries a copy of the two gates, with sources
 * and drains where the counter's sit outside the window (pfet at vreg, nfet at vss), and the
 * detector's two inputs stay equally loaded
-xmlatedummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmlatedummyn vss reftap vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlatedummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmlatedummyn vss reftap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsample refp refn fbp fbn early vreg vss bbsampler
 
 * ring gain is negative: reference first (pfd up) discharges vctrl to speed the ring

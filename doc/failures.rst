@@ -534,6 +534,45 @@ Attempts (dline or tune bench at ss_125C_1v71, schematic with the lumped loads u
    the mux outputs above the dcell inputs for abutment and local-interconnect straps on the
    diffusions: DRC and LVS clean against the widened schematic, 5.9 fF on each dcell output and
    1.07 fF on each mux output. The dline bench on them (signoff sim, extracted, the bank as drawn)
-   gives 798.2 MHz at ss, 1053.4 at tt and 1414.6 at ff. Not yet in the product: the band plan
-   (band 7 at 1.2 V at ff), the loop and the offset bench were not run on them, and the straps'
-   resistance is not extracted.
+   gives 798.2 MHz at ss, 1053.4 at tt and 1414.6 at ff.
+
+Fix: attempt 3 is the product (``cells/dcell.sp``, ``cells/injmux.sp``, ``cells/refbuf.sp`` and
+``layout/dcell.tcl``, ``layout/injmux.tcl``). The wider tile moved the floor plan's routes between
+cells from 68 to 78 um a node (15.6 fF, Ring floor plan). A design run with wire resistance
+extracted as well (parasitics rc, dline bench at ss) gave 681.7 MHz; shorting the resistors of
+one group of nets at a time put 47 MHz of dcell's loss on its rails, so metal1 now runs down
+dcell's source strips with an mcon every 0.36 um (DRC and LVS clean; 0.4 fF more on each output).
+With that the dline bench gives 785.9 MHz at ss with capacitance only and 693.8 MHz with
+resistance as well (signoff sim, extracted); the rest of the resistive loss, 31 MHz on dcell's
+rails and 25 MHz on the mux's ring inputs, is open (``dline.rc_speed``). Tune at ss and ff before
+the straps (signoff sim, extracted): band 0 at 0.3 V at ss 778.6 MHz, band 7 at 1.2 V at ff
+491.5 MHz against 500. The wider mux made the sel window late (next entry).
+
+
+Sel window late with the wider mux
+----------------------------------
+
+With the mux of attempt 3 (pass gates twice as wide) the selmargin bench on the extracted delay
+line opened sel 69.9 ps before the reference edge at tt and 165.6 ps after it at ss (limit 100
+before), with 2 and 3 uninjected windows, where the narrower mux gave 261.3 at tt (run F). The
+pass gates and the select inverter put about twice the load on sel, and the counter's sel
+pull-up, two 6 um pfets in series, was sized for the first mux. At ss the loop bench then locked
+with a period spread of 107.1 ps against 30.
+
+Attempts (signoff sim, selmargin at ss_125C_1v71, extracted delay line, other cells schematic):
+
+1. The sel and early-tap stages of the counter twice as wide, with the reference tap's dummy of the
+   late-tap gates to match: sel opens 215.3 ps before the reference at tt, 307.2 at ff and 51.7 at
+   ss, with 2 windows uninjected at ss.
+2. The sel pull-up three times the first size (18 um), dummy to match: 248.7 at tt, 338.9 at ff,
+   112.1 at ss; 1 window uninjected at ss (52.8 ps against 50 in window 4). The loop bench at ss
+   then meets every row (period spread 26.3 ps, model within 11.2 %). This is the product.
+3. Four times the first size (24 um), with the dummy left at 12 um: 99.7 at ss and 3 windows, a
+   run whose taps were not equally loaded; not taken further. Early-tap stage three times as wide
+   as well (with the dummy at 12 um): 43.0 at ss, since ph4 itself is then later.
+
+Cause of what is left: at ss the window opens after the secondary reference's edge, which runs one
+stage ahead of the reference, so injection only partly removes a late error, and with vctrl held
+the error grows from 25 to 53 ps over four windows. Opening the window a tap earlier (ph3 and ph7)
+would clear it, but moves the counter's clock and its dummy loads; ``sel_injected`` stays pending
+at ss.

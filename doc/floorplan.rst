@@ -39,7 +39,7 @@ nodes beyond them.
      - Place
    * - stage tile (injmux over dcell)
      - 4
-     - 17.2 x 14.75 drawn (16 x 16 planned)
+     - 20 x 18.26 drawn (16 x 16 planned)
      - quad, ring order 1, 2, 3, 4 clockwise; dcell output pins face the channel
    * - capbank
      - 8
@@ -54,8 +54,8 @@ nodes beyond them.
      - 6 wide
      - cross between the tiles; eight node tracks and the vctrl and band lines
 
-The quad is 38 x 38 um and the whole delay line about 82 x 50 um. Stage pitch is 22 um in both
-directions, so the step to the next stage is the same for 1 to 2, 2 to 3, 3 to 4 and 4 to 1.
+The quad is 46 x 42.5 um and the whole delay line about 78 x 55 um. Stage pitch is 26 um across
+and 24.3 um down, so every node takes one step of each from its stage to the stage two ahead.
 
 Ring nodes
 ----------
@@ -74,11 +74,11 @@ of both tracks of a pair.
    * - dcell output to the channel
      - 3
    * - channel to the primary input of the next stage's mux
-     - 22
+     - 26 (across) or 24.3 (down)
    * - on to the secondary input of the mux two stages ahead
-     - 22
+     - 24.3 (down) or 26 (across)
    * - across the own tile to the own bank
-     - 16
+     - 20
    * - top-plate strap over the bank's seven units
      - 10
    * - bank to tap buffer
@@ -86,7 +86,7 @@ of both tracks of a pair.
    * - jog at the wrap (every pair gets the same jog, so the lengths stay equal)
      - 2
    * - total
-     - 81
+     - 91
 
 .. list-table:: Wire loads at 0.2 fF/um
    :header-rows: 1
@@ -100,20 +100,21 @@ of both tracks of a pair.
      - extracted
      - dcell and capbank layouts
    * - each ring node: channel, tile and tap runs, jog
-     - 68
-     - 13.6
+     - 78
+     - 15.6
      - ring netlist ``cw_out`` lines
    * - each mux output (outp, outn, soutp, soutn) to its dcell's gates
      - 5
      - 1.0
      - ring netlist ``cw_in`` and ``cw_sin`` lines
 
-The drawn tile is 1.2 um wider and 1.25 um lower than planned and the bank 3 um narrower, so the
-stage pitch of 22 um and the 68 um of routes between cells stand. The wire inside the cells came
-out larger than the plan's 13 um a node: 7.6 fF on each dcell output and 6.5 fF on each bank node,
-1.35 to 1.4 fF on each mux input, 1.8 fF on each mux output and 0.9 to 1.5 fF on each dcell input
-(pex of the drawn delay line in run F, commit f8f242d). Design failures, 'Extracted ring too
-slow at ss', has what that did to the ring's speed.
+The first drawn cells (run F, commit f8f242d) made a tile of 17.2 x 14.75 um, and the plan's
+68 um of routes between cells stood. Their wire inside the cells came out larger than the plan's
+13 um a node (7.6 fF on each dcell output, 6.5 fF on each bank node, 1.8 fF on each mux output),
+and the ring was too slow at ss (Design failures, 'Extracted ring too slow at ss'). The wider cells
+that mended it make a tile of 20 x 18.26 um, so the pitch and the across-tile run grew and the
+routes between cells are now 78 um (15.6 fF) a node. The wire inside the cells is in Layout,
+'Cells'.
 
 Sense loads
 -----------

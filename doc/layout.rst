@@ -19,14 +19,14 @@ that places the cells is not drawn; its routes between cells carry the floor pla
      - Wiring (fF, all nets)
      - Devices matched
    * - dcell
-     - 16.00 x 6.92
-     - 110.72
-     - 32.16
+     - 20.00 x 8.21
+     - 164.20
+     - 37.01
      - 14 (32 fingers)
    * - injmux
-     - 17.20 x 7.83
-     - 134.59
-     - 43.15
+     - 20.00 x 10.05
+     - 201.00
+     - 61.42
      - 38 after parallel pairs are merged
    * - capbank
      - 8.02 x 16.00
@@ -42,22 +42,23 @@ that places the cells is not drawn; its routes between cells carry the floor pla
      - Ports (layer)
    * - dcell
      - top
-     - inn, sinn (m3, m2), sinp, inp (m2, m3); vreg rail (m1)
+     - inn, sinn, sinp, inp (m2) at x 4, 8, 12, 16; vreg rail (m1)
    * - dcell
      - bottom
-     - outp, outn (m2) near the centre line; vss rail (m1)
+     - outp, outn (m2) at x 9.37 and 10.63; vss rail (m1)
    * - dcell
      - left
-     - vctrl (m1), which crosses the cell
+     - vctrl (m3), which also runs up both edges and along the bottom
    * - injmux
      - top
-     - sfbp, srefp, fbp, refp, refn, fbn, srefn, sfbn (m2); vreg rail (m1)
+     - sfbp, srefp, fbp, refp, refn, fbn, srefn, sfbn (m2); vss rail (m1)
    * - injmux
      - bottom
-     - soutp, outp, outn, soutn (m2); vss rail (m1)
+     - outn, soutn, soutp, outp (m2) at x 4, 8, 12, 16, over dcell's inputs when the mux sits on
+       top; vreg rail (m1)
    * - injmux
-     - left
-     - sel (m1)
+     - inside
+     - sel (m1), labelled at x 6.2, y 4.0
    * - capbank
      - top
      - node (m4), the strap over both columns of units
@@ -70,7 +71,8 @@ except for the two crossing wires of dcell's cross-coupled pair; the seven bank 
 pitch in two columns of four, the eighth place holding the dummy so that every unit has the same
 surroundings on the metal3 plate.
 
-Extracted wire on the ring's nets, per net (pex netlists of run F, capacitance only):
+Extracted wire on the ring's nets, per net (pex netlists of the drawn delay line's configuration,
+capacitance only):
 
 .. list-table::
    :header-rows: 1
@@ -78,18 +80,19 @@ Extracted wire on the ring's nets, per net (pex netlists of run F, capacitance o
    * - Net
      - fF
    * - dcell outp, outn
-     - 7.59, 7.58
+     - 5.88, 5.88
    * - dcell inp, inn; sinp, sinn
-     - 1.50; 0.92
+     - 1.37; 0.84
    * - injmux fbp, fbn; sfbp, sfbn
-     - 1.35; 1.40
+     - 1.51; 1.45
    * - injmux outp, outn; soutp, soutn
-     - 1.78; 1.74
+     - 1.07; 1.04
    * - capbank node (of it to the bottom plates)
      - 6.50 (4.94)
 
-Results on the drawn cells are in the README and in Extracted ring speed; the ring of the drawn
-cells misses 700 MHz at the slow corner (Design failures, 'Extracted ring too slow at ss').
+Results on the drawn cells are in the README and in Extracted ring speed. dcell and injmux were
+drawn a second time at wider sizes, and dcell's source strips carry metal1, after the first
+drawing missed 700 MHz at the slow corner (Design failures, 'Extracted ring too slow at ss').
 
 Planted layout fault ``bank_switch_width`` (``tests/faults/bank_switch_width.patch``): the b2
 switch drawn at w 1 in place of 2. The narrower device no longer reaches the drain contact, so

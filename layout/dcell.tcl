@@ -8,126 +8,198 @@ proc r {layer x1 y1 x2 y2} {
     box [i $x1] [i $y1] [i $x2] [i $y2]
     paint $layer
 }
-# the outp half is drawn left of the centre line x = 8, the outn half is its mirror image
+# the outp half is drawn left of the centre line x = 10, the outn half is its mirror image
 proc m {layer x1 y1 x2 y2} {
     r $layer $x1 $y1 $x2 $y2
-    r $layer [expr {16 - $x2}] $y1 [expr {16 - $x1}] $y2
+    r $layer [expr {20 - $x2}] $y1 [expr {20 - $x1}] $y2
 }
-proc dev {name type cx cy flip args} {
+# place a generated device by its diffusion: centre x, bottom y; lift is the cell's
+# outline below the diffusion (poly heads or nwell), in um
+proc dev {name type cx ybot lift flip args} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 0 topc 1 botc 1 viagate 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 0 viagate 0
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [expr {[i $cx] - ($x2 - $x1) / 2}] [expr {[i $cy] - ($y2 - $y1) / 2}]
+    move to [expr {[i $cx] - ($x2 - $x1) / 2}] [expr {[i $ybot] - [i $lift]}]
     if {$flip} {sideways}
     puts "device $name [box values]"
 }
-proc pair {name type cx cy args} {
-    dev ${name}1 $type $cx $cy 0 {*}$args
-    dev ${name}2 $type [expr {16 - $cx}] $cy 1 {*}$args
+proc pair {name type cx ybot lift flip args} {
+    dev ${name}1 $type $cx $ybot $lift $flip {*}$args
+    dev ${name}2 $type [expr {20 - $cx}] $ybot $lift [expr {!$flip}] {*}$args
 }
-# via1 with its metal1 and metal2 pads, both surrounds along x
+# via1 with its metal1 and metal2 pads
 proc v1 {x y} {
     m m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     m m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     m via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
-set H 6.92
+set H 8.21
+# nfet diffusion tops, pfet diffusion bottoms (the gap between holds the output bar)
+set NT 3.05
+set PB 4.2
+# pfets with their gates on top sit lower
+set PB2 3.9
 
-# devices: diffusion centres; w is per finger in the generator
-pair xmin nfet_01v8_lvt 3.395 1.6 w 1.3 l 0.15 nf 3
-pair xmnt nfet_01v8_lvt 4.925 1.45 w 1 l 0.15 nf 1
-pair xmnx nfet_01v8 6.695 1.575 w 1.25 l 0.15 nf 4
-pair xmpo pfet_01v8 1.705 4.06 w 0.42 l 0.15 nf 1
-pair xmpl pfet_01v8_lvt 3.795 4.85 w 2 l 0.35 nf 4
-pair xmsec pfet_01v8 6.145 4.475 w 1.25 l 0.15 nf 2
-pair xmpx pfet_01v8 7.435 4.1 w 0.5 l 0.15 nf 1
+# devices; w is per finger in the generator. Every strip is li with one mcon at one end:
+# outputs at the gap end, sources at the rail end; the source strips get metal1 below.
+pair xmin nfet_01v8_lvt 4.24 [expr {$NT - 2.1}] 0.44 0 w 2.1 l 0.15 nf 3 topc 1 botc 0 viadrn -1 viasrc +1
+pair xmnt nfet_01v8_lvt 5.9 [expr {$NT - 1.6}] 0.44 0 w 1.6 l 0.15 nf 1 topc 0 botc 1 viadrn +1 viasrc +1
+pair xmnx nfet_01v8 8.2 [expr {$NT - 2.0}] 0.44 0 w 2 l 0.15 nf 4 topc 1 botc 0 viadrn +1 viasrc -1
+pair xmpo pfet_01v8 3.2 $PB2 0.31 1 w 0.68 l 0.15 nf 1 topc 1 botc 0 viadrn +1 viasrc -1
+pair xmpl pfet_01v8_lvt 5.675 $PB2 0.31 0 w 3.2 l 0.35 nf 4 topc 1 botc 0 viadrn -1 viasrc +1
+pair xmsec pfet_01v8 8.0 $PB2 0.5 0 w 2 l 0.15 nf 2 topc 1 botc 0 viadrn -1 viasrc +1
+pair xmpx pfet_01v8 9.315 $PB 0.5 0 w 0.8 l 0.15 nf 1 topc 0 botc 1 viadrn +1 viasrc -1
+
+# the generator contacts every other gate at the bottom; those heads only add wiring, so the
+# devices are flattened and the bottom heads cut back to the gate end cap (0.13 um)
+proc cut {x1 y1 x2 y2} {
+    foreach layer {pc li poly} {
+        box [i $x1] [i $y1] [i $x2] [i $y2]
+        erase $layer
+        box [i [expr {20 - $x2}]] [i $y1] [i [expr {20 - $x1}]] [i $y2]
+        erase $layer
+    }
+}
+foreach name {xmin1 xmin2 xmnx1 xmnx2 xmsec1 xmsec2} {flatten -doinplace $name}
+cut 3.3 0.45 5.2 [expr {$NT - 2.1 - 0.11}]
+cut 6.8 0.55 9.2 [expr {$NT - 2.0 - 0.11}]
+cut 7.55 [expr {$PB2 - 0.55}] 7.97 [expr {$PB2 - 0.11}]
+# the crossed pair's gates are joined by the poly bar; only its inner top contact is kept
+foreach layer {pc li} {
+    box [i 7.78] [i 3.2] [i 8.14] [i 3.45]
+    erase $layer
+    box [i 11.86] [i 3.2] [i 12.22] [i 3.45]
+    erase $layer
+}
+foreach {x y} [list 3.76 [expr {$NT - 2.1}] 4.24 [expr {$NT - 2.1}] 4.72 [expr {$NT - 2.1}] \
+        7.48 [expr {$NT - 2.0}] 7.96 [expr {$NT - 2.0}] 8.44 [expr {$NT - 2.0}] 8.92 [expr {$NT - 2.0}] \
+        7.76 $PB2 8.24 $PB2] {
+    m poly [expr {$x - 0.075}] [expr {$y - 0.13}] [expr {$x + 0.075}] [expr {$y - 0.1}]
+}
 
 # vss rail on substrate taps
-r psd 0.2 0.125 15.8 0.355
-r li 0.2 0.155 15.8 0.325
-for {set x 0.415} {$x < 15.5} {set x [expr {$x + 0.5}]} {
+r psd 0.2 0.125 19.8 0.355
+r li 0.2 0.155 19.8 0.325
+for {set x 0.415} {$x < 19.5} {set x [expr {$x + 0.5}]} {
     r psc $x 0.155 [expr {$x + 0.17}] 0.325
     r mcon $x 0.155 [expr {$x + 0.17}] 0.325
 }
-r m1 0 0 16 0.48
+r m1 0 0 20 0.48
 
 # vreg rail on nwell taps
-r nwell 0 3.35 16 $H
-r nsd 0.2 6.45 15.8 6.74
-r li 0.2 6.51 15.8 6.68
-for {set x 0.415} {$x < 15.5} {set x [expr {$x + 0.5}]} {
-    r nsc $x 6.51 [expr {$x + 0.17}] 6.68
-    r mcon $x 6.51 [expr {$x + 0.17}] 6.68
+r nwell 0 [expr {$PB2 - 0.5}] 20 $H
+r nsd 0.2 [expr {$H - 0.47}] 19.8 [expr {$H - 0.18}]
+r li 0.2 [expr {$H - 0.41}] 19.8 [expr {$H - 0.24}]
+for {set x 0.415} {$x < 19.5} {set x [expr {$x + 0.5}]} {
+    r nsc $x [expr {$H - 0.41}] [expr {$x + 0.17}] [expr {$H - 0.24}]
+    r mcon $x [expr {$H - 0.41}] [expr {$x + 0.17}] [expr {$H - 0.24}]
 }
-r m1 0 [expr {$H - 0.48}] 16 $H
+r m1 0 [expr {$H - 0.48}] 20 $H
 
 # nfet sources to vss
-foreach x {3.155 4.115 4.685} {m m1 [expr {$x - 0.115}] 0.4 [expr {$x + 0.115}] 0.95}
-# tail under the crossed pair
-m m1 5.05 0.62 7.77 0.79
-foreach x {5.165 5.735 6.695 7.655} {m m1 [expr {$x - 0.115}] 0.62 [expr {$x + 0.115}] 0.95}
+foreach {x y} {4.0 1.28 4.96 1.28 5.68 1.78} {m m1 [expr {$x - 0.115}] 0.4 [expr {$x + 0.115}] $y}
+# tail strap under the crossed pair
+m m1 6.005 0.62 9.275 0.85
+foreach {x y} {6.12 1.78 7.24 1.38 8.2 1.38 9.16 1.38} {m m1 [expr {$x - 0.115}] 0.62 [expr {$x + 0.115}] $y}
 # pfet sources to vreg
-foreach {x y} {1.465 4.27 2.515 5.85 3.795 5.85 5.075 5.85 5.665 5.1 6.625 5.1 7.675 4.35} {
+foreach {x y} [list 2.98 [expr {$PB2 + 0.35}] 4.395 [expr {$PB2 + 2.87}] 5.675 [expr {$PB2 + 2.87}] 6.955 [expr {$PB2 + 2.87}] \
+        7.52 [expr {$PB2 + 1.67}] 8.48 [expr {$PB2 + 1.67}] 9.535 [expr {$PB + 0.47}]] {
     m m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$H - 0.4}]
 }
 
-# output bars over the nfet and pfet drains, trunk down to the pin
-m m2 2.515 1.47 7.305 1.73
-foreach x {2.675 3.635 6.215 7.175} {v1 $x 1.6}
-m m2 1.785 3.95 7.355 4.21
-foreach x {1.945 3.155 4.435 6.145 7.195} {v1 $x 4.08}
-m m2 7.045 0 7.305 4.21
+# metal1 down the source strips, an mcon every 0.36 um: li alone (12.8 ohm/sq) fed from the
+# rail end cost the rc-extracted ring about a tenth of its speed at ss
+proc strap {x y1 y2 c1 c2} {
+    m m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    for {set y $c1} {$y <= $c2 + 0.001} {set y [expr {$y + 0.36}]} {
+        m mcon [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+    }
+}
+foreach x {4.0 4.96} {strap $x 0.4 2.78 1.455 2.535}
+strap 5.68 0.4 2.78 1.955 2.315
+foreach x {4.395 5.675 6.955} {strap $x 3.98 [expr {$H - 0.4}] 4.04 6.2}
+foreach x {7.52 8.48} {strap $x 3.98 [expr {$H - 0.4}] 4.04 5.12}
+
+# output bar in the gap, metal1 stubs from the output strips
+m m1 3.305 3.6 9.49 3.77
+foreach x {3.52 4.48 7.72 8.68} {m m1 [expr {$x - 0.115}] [expr {$NT - 0.33}] [expr {$x + 0.115}] 3.77}
+foreach x {3.42 5.035 6.315 8.0} {m m1 [expr {$x - 0.115}] 3.6 [expr {$x + 0.115}] [expr {$PB2 + 0.33}]}
+m m1 8.98 3.6 9.21 [expr {$PB + 0.33}]
+# trunk down to the pin
+m m2 9.3 0 9.44 3.86
+v1 9.33 3.73
 
 # crossed gates: poly and li bar on the crossed nfet, li column up to the crossed pfet
-m poly 5.81 2.31 7.58 2.64
-m li 6.29 2.39 7.72 2.56
-m li 7.55 2.39 7.72 3.615
-# outp crosses low onto the outn half's gates
-r li 8.28 2.39 8.45 2.56
-r mcon 8.28 2.39 8.45 2.56
-r m1 8.205 2.36 8.525 2.62
-r m2 7.045 2.36 8.525 2.62
-r via1 8.235 2.36 8.495 2.62
-# outn crosses high onto the outp half's gates
-r mcon 7.55 3.445 7.72 3.615
-r m1 7.475 3.4 7.795 3.66
-r m2 7.475 3.4 8.955 3.66
-r via1 7.505 3.4 7.765 3.66
+m poly 7.315 3.16 9.085 3.49
+m li 8.755 3.24 9.885 3.41
+m li 9.715 3.24 9.885 [expr {$PB - 0.235}]
+m li 9.15 [expr {$PB - 0.405}] 9.885 [expr {$PB - 0.235}]
+# outp crosses at the bar onto the outn half's gates
+r m2 9.17 3.6 10.36 3.86
+r via1 10.07 3.6 10.33 3.86
+r m1 10.04 3.6 10.36 3.86
+r mcon 10.115 3.645 10.285 3.815
+# outn crosses lower, at the gate bars, onto the outp half's gates
+r m2 9.64 3.195 10.83 3.455
+r via1 9.67 3.195 9.93 3.455
+r m1 9.64 3.195 9.96 3.455
+r mcon 9.715 3.24 9.885 3.41
 
-# vctrl: nfet tail gate and pfet load gates joined in li, one metal1 line across the cell
-m li 4.84 2.14 5.01 3.615
-m li 2.66 3.445 4.93 3.615
-r m1 0 2.83 16 3.06
-m mcon 4.84 2.86 5.01 3.03
+# vctrl: the tail gate drops to a metal3 line over the vss rail; the load gates rise to short
+# metal3 lines over the vreg rail that run down both edges to it
+m li 5.735 1.09 6.665 1.26
+m mcon 6.495 1.09 6.665 1.26
+m m1 6.42 1.045 6.74 1.305
+m via1 6.45 1.045 6.71 1.305
+m m2 6.42 1.045 6.74 1.305
+m m2 6.43 0.05 6.73 1.305
+m m2 6.395 0.05 6.765 0.33
+m via2 6.44 0.05 6.72 0.33
+r m3 0 0.02 20 0.36
+m li 2.3 [expr {$PB2 + 3.435}] 6.81 [expr {$PB2 + 3.605}]
+m mcon 2.415 [expr {$PB2 + 3.435}] 2.585 [expr {$PB2 + 3.605}]
+m m1 2.34 [expr {$PB2 + 3.39}] 2.66 [expr {$PB2 + 3.65}]
+m via1 2.37 [expr {$PB2 + 3.39}] 2.63 [expr {$PB2 + 3.65}]
+m m2 2.34 [expr {$PB2 + 3.39}] 2.66 [expr {$PB2 + 3.65}]
+m m2 2.35 [expr {$PB2 + 3.39}] 2.65 [expr {$H - 0.05}]
+m m2 2.315 [expr {$H - 0.33}] 2.685 [expr {$H - 0.05}]
+m via2 2.36 [expr {$H - 0.33}] 2.64 [expr {$H - 0.05}]
+m m3 0 [expr {$H - 0.36}] 2.7 [expr {$H - 0.02}]
+m m3 0 0.02 0.33 [expr {$H - 0.02}]
 
-# primary inputs: poly bar, then up to metal3 and the top edge
-m poly 2.75 2.36 4.04 2.69
-m li 3.23 2.44 3.56 2.61
-m mcon 3.31 2.44 3.48 2.61
-m m1 3.235 2.41 3.555 2.67
-m m2 3.21 2.4 3.58 2.68
-m via1 3.265 2.41 3.525 2.67
-m m3 3.23 2.375 3.56 $H
-m via2 3.255 2.4 3.535 2.68
+# primary inputs: poly bar on top of the fingers, metal2 to the top edge
+m poly 3.595 3.16 4.885 3.49
+m li 3.915 3.24 4.405 3.41
+m mcon 3.915 3.24 4.085 3.41
+m m1 3.84 3.195 4.16 3.455
+m via1 3.87 3.195 4.13 3.455
+m m2 3.84 3.195 4.16 3.455
+m m2 3.85 3.195 4.15 $H
 
-# secondary inputs: poly bar on top, metal2 to the top edge
-m poly 5.74 5.2 6.55 5.585
-m li 5.98 5.335 6.55 5.505
-m mcon 6.06 5.335 6.23 5.505
-m m1 5.985 5.29 6.305 5.55
-m m2 5.985 5.29 6.305 $H
-m via1 6.015 5.29 6.275 5.55
+# secondary inputs: poly and li bar on top, metal2 to the top edge
+m poly 7.685 [expr {$PB2 + 2.11}] 8.405 [expr {$PB2 + 2.485}]
+m li 7.915 [expr {$PB2 + 2.235}] 8.405 [expr {$PB2 + 2.405}]
+m mcon 7.915 [expr {$PB2 + 2.235}] 8.085 [expr {$PB2 + 2.405}]
+m m1 7.84 [expr {$PB2 + 2.19}] 8.16 [expr {$PB2 + 2.45}]
+m via1 7.87 [expr {$PB2 + 2.19}] 8.13 [expr {$PB2 + 2.45}]
+m m2 7.84 [expr {$PB2 + 2.19}] 8.16 [expr {$PB2 + 2.45}]
+m m2 7.85 [expr {$PB2 + 2.19}] 8.15 $H
 
-# always-on load gates to the substrate tap row (vss) in li
-m li 1.62 0.155 1.79 3.615
+# always-on load gates to the vss rail through metal2
+m li 2.2 [expr {$PB2 + 0.915}] 3.365 [expr {$PB2 + 1.085}]
+m mcon 2.215 [expr {$PB2 + 0.915}] 2.385 [expr {$PB2 + 1.085}]
+m m1 2.14 [expr {$PB2 + 0.87}] 2.46 [expr {$PB2 + 1.13}]
+m via1 2.17 [expr {$PB2 + 0.87}] 2.43 [expr {$PB2 + 1.13}]
+m m2 2.14 0.11 2.46 [expr {$PB2 + 1.13}]
+m via1 2.17 0.11 2.43 0.37
 
 # ports in the schematic's order
 set n 0
-foreach {name layer x y} [list inp m3 12.605 [expr {$H - 0.15}] inn m3 3.395 [expr {$H - 0.15}] \
-        sinp m2 9.855 [expr {$H - 0.15}] sinn m2 6.145 [expr {$H - 0.15}] \
-        outp m2 7.175 0.15 outn m2 8.825 0.15 vctrl m1 0.15 2.945 \
-        vreg m1 8 [expr {$H - 0.24}] vss m1 8 0.24] {
+foreach {name layer x y} [list inp m2 16 [expr {$H - 0.15}] inn m2 4 [expr {$H - 0.15}] \
+        sinp m2 12 [expr {$H - 0.15}] sinn m2 8 [expr {$H - 0.15}] \
+        outp m2 9.37 0.1 outn m2 10.63 0.1 vctrl m3 0.15 0.19 \
+        vreg m1 10 [expr {$H - 0.24}] vss m1 10 0.24] {
     box [i $x] [i $y] [i $x] [i $y]
     label $name FreeSans 0.1u 0 0 0 c $layer
     port make [incr n]

@@ -2,20 +2,29 @@ drc off
 snap internal
 cellname rename (UNNAMED) injmux
 
-# internal units of 5 nm; the n half is the mirror of the p half about x = 0
+# internal units of 5 nm; cell x 0 to 4000; the p half (right) is the mirror of the n half about x = 2000
 
+# everything over the bottom rail is drawn 40 units (0.2 um) higher than written, clear of the rail's well
+set dy0 40
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [expr {$y1+$::dy0}]
+    set y2 [expr {$y2+$::dy0}]
     box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     paint $layer
 }
 proc both {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+    rect $layer [expr {4000-$x1}] $y1 [expr {4000-$x2}] $y2
 }
 proc mcon {x y} {
     both li [expr {$x-17}] [expr {$y-17}] [expr {$x+17}] [expr {$y+17}]
     both mcon [expr {$x-17}] [expr {$y-17}] [expr {$x+17}] [expr {$y+17}]
     both m1 [expr {$x-23}] [expr {$y-29}] [expr {$x+23}] [expr {$y+29}]
+}
+proc via2 {x y} {
+    both m2 [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}]
+    both m3 [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}]
+    both via2 [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}]
 }
 proc via1 {x y} {
     both m1 [expr {$x-26}] [expr {$y-32}] [expr {$x+26}] [expr {$y+32}]
@@ -23,128 +32,169 @@ proc via1 {x y} {
     both via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
 }
 
-# a generated device centred at cx cy, turned a quarter and or mirrored
-proc device {name type cx cy turn mirror args} {
+# a generated device centred at cx cy, mirrored or not
+proc device {name type cx cy mirror args} {
     box 0 0 0 0
     magic::gencell sky130::$type $name {*}$args guard 0
     select cell $name
-    if {$turn} {rotate 90}
     if {$mirror} {sideways}
     select cell $name
     set b [box values]
     set dx [expr {$cx - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {$cy - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    set dy [expr {$cy + $::dy0 - ([lindex $b 1] + [lindex $b 3]) / 2}]
     if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
     if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
 }
-proc pair {name type cx cy turn args} {
-    device ${name}p $type $cx $cy $turn 0 {*}$args
-    device ${name}n $type [expr {-$cx}] $cy $turn 1 {*}$args
+proc pair {name type cx cy args} {
+    device ${name}n $type $cx $cy 0 {*}$args
+    device ${name}p $type [expr {4000-$cx}] $cy 1 {*}$args
 }
 
-# rows: pass nfets at y 0, pass pfets at y 390, loads and select halves at -300 and 745
-set yn 0
-set yp 390
-set ybot -300
-set ytop 745
+# rows: pass nfets, pass pfets, top row of pfets; vreg rail at the bottom (shared with the delay cell), vss rail at the top
+set yn 330
+set yp 980
+set yt 1620
+set ytop 1970
 
-# pass gate strips: nf 2, the middle diffusion is the input shared by the two gates
-# strip a is d|fb|out, strip b is out|ref|d; the left finger takes its gate at the bottom
-foreach {blk xa} {s -1366 m -598} {
-    set xb [expr {$xa + 368}]
-    foreach {strip x} [list a $xa b $xb] {
-        pair xn$blk$strip sky130_fd_pr__nfet_01v8_lvt $x $yn 0 w 0.6 l 0.15 nf 2 viagate 0
-        pair xp$blk$strip sky130_fd_pr__pfet_01v8_lvt $x $yp 0 w 1.5 l 0.35 nf 2 viagate 0 min_allc 0.5
-        # middle diffusions, pfet to nfet
-        both m1 [expr {$x-23}] 40 [expr {$x+23}] 260
-        # outer diffusions, pfet to nfet with a jog
-        foreach s {-1 1} {
-            both m1 [expr {$x+$s*119}] 40 [expr {$x+$s*73}] 160
-            both m1 [expr {$x+$s*151}] 120 [expr {$x+$s*73}] 160
-            both m1 [expr {$x+$s*151}] 120 [expr {$x+$s*105}] 260
+# pass strips d|fb|out|ref|d, one nf 4 device per output, centred on its output stub
+# nfet fingers take sel at the bottom and selb at the top; pfet fingers selb at the bottom and sel at the top
+foreach {blk bx} {m 800 s 1600} {
+    # contacts cover only the middle of each diffusion (half on the nfet, 40 % on the pfet): less side wall
+    # between the nets, for some spreading resistance in the diffusion, which the c-only extraction leaves out
+    pair xn$blk sky130_fd_pr__nfet_01v8_lvt $bx $yn w 1.2 l 0.15 nf 4 viagate 0 viasrc 0 viadrn 0 diffcov 50
+    pair xp$blk sky130_fd_pr__pfet_01v8_lvt $bx $yp w 3.0 l 0.35 nf 4 viagate 0 viasrc 0 viadrn 0 diffcov 40 min_allc 0.5
+    foreach x {-192 -96 0 96 192} { mcon [expr {$bx+$x}] 371 }
+    foreach x {-256 -128 0 128 256} { mcon [expr {$bx+$x}] 878 }
+    # output: on m2 from the pfet down to the bottom edge (0.3 um wide only at the edge, below)
+    via1 $bx 371
+    via1 $bx 878
+    both m2 [expr {$bx-14}] 0 [expr {$bx+14}] 910
+    foreach s {-1 1} {
+        # input and dummy diffusions, nfet to pfet, both jogging outward just over the nfet
+        both m1 [expr {$bx+$s*82}] 372 [expr {$bx+$s*141}] 428
+        both m1 [expr {$bx+$s*113}] 372 [expr {$bx+$s*141}] 907
+        both m1 [expr {$bx+$s*178}] 372 [expr {$bx+$s*304}] 428
+        both m1 [expr {$bx+$s*276}] 372 [expr {$bx+$s*304}] 907
+        both m1 [expr {$bx+$s*233}] 849 [expr {$bx+$s*304}] 907
+        mcon [expr {$bx+$s*256}] 1082
+        both m1 [expr {$bx+$s*256-23}] 1053 [expr {$bx+$s*256+23}] 1358
+        # input up to the top edge, between the pfets of the row above
+        mcon [expr {$bx+$s*128}] 1082
+        via1 [expr {$bx+$s*128}] 1082
+        if {$blk eq "s" && $s < 0} {
+            # stepped clear of the pfet gate copy above
+            both m2 [expr {$bx-154}] 1050 [expr {$bx-66}] 1114
+            both m2 [expr {$bx-94}] 1050 [expr {$bx-66}] $ytop
+        } else {
+            both m2 [expr {$bx+$s*144-14}] 1050 [expr {$bx+$s*144+14}] $ytop
         }
-        # input up to the top edge
-        both m1 [expr {$x-26}] 476 [expr {$x+26}] 540
-        via1 $x 508
-        both m2 [expr {$x-30}] 476 [expr {$x+30}] 995
     }
-    # output: both strips joined in the middle band, down to the bottom edge
-    set xc [expr {$xa + 184}]
-    both m1 [expr {$xa+73}] 104 [expr {$xb-73}] 176
-    via1 $xc 140
-    both m2 [expr {$xc-30}] -570 [expr {$xc+30}] 172
+    both m1 [expr {$bx-279}] 1312 [expr {$bx+279}] 1358
 }
 
-# primary dummy node down to its nfet gate copy; secondary dummy node up to its pfet copy
-set xa -598; set xb -230; set xc -414
-both m1 [expr {$xa-119}] -130 [expr {$xb+119}] -96
-both m1 [expr {$xa-119}] -271 [expr {$xa-73}] -60
-both m1 [expr {$xb+73}] -367 [expr {$xb+119}] -60
-pair xml sky130_fd_pr__nfet_01v8_lvt $xc $ybot 1 w 1.95 l 0.15 nf 2 viagate 0
-mcon [expr {$xc-250}] [expr {$ybot+48}]
-mcon [expr {$xc+250}] [expr {$ybot-48}]
-both m1 [expr {$xc-23}] [expr {$ybot-119}] [expr {$xc+23}] [expr {$ybot+119}]
-both m1 [expr {$xc-195}] -470 [expr {$xc+195}] [expr {$ybot-96}]
+# gate rows in li: sel below the nfets, selb between the rows (two strips), sel above the pfets
+both li 560 138 2000 172
+both li 560 488 2000 522
+both li 560 599 2000 633
+both li 560 1327 2000 1361
+# selb column at x 1160, sel column at x 1240 (mirrored at 2840 and 2760)
+both li 1143 488 1177 633
+mcon 1160 560
+both m1 1137 531 1183 1212
+mcon 1240 157
+mcon 1240 1344
+both m1 1217 128 1263 1373
 
-set xa -1366; set xb -998; set xc -1182
-both m1 [expr {$xa-151}] 572 [expr {$xb+151}] 606
-both m1 [expr {$xa-151}] 530 [expr {$xa-105}] [expr {$ytop+29}]
-both m1 [expr {$xb+105}] 530 [expr {$xb+151}] [expr {$ytop+29}]
-pair xmls sky130_fd_pr__pfet_01v8 $xc $ytop 1 w 2.5 l 0.15 nf 1 viagate 0
-mcon [expr {$xc-314}] $ytop
-mcon [expr {$xc+314}] $ytop
-both m1 [expr {$xc-23}] [expr {$ytop-67}] [expr {$xc+23}] 865
-both m1 [expr {$xc-250}] [expr {$ytop+44}] [expr {$xc+250}] 865
+# primary dummy node: from its left end under the nfets out to the nfet gate copy at the left edge
+mcon 608 289
+both m1 585 134 631 400
+both m1 397 134 631 180
+mcon 420 157
+set cx 200; set cy 420
+pair xml sky130_fd_pr__nfet_01v8_lvt $cx $cy w 2.1 l 0.15 nf 3 viagate 0
+both li 61 138 434 172
+both li 400 138 434 702
+both li 157 668 434 702
+foreach x {56 152 248 344} { both m1 [expr {$x-23}] 630 [expr {$x+23}] 786 }
+both m1 33 740 367 786
+via1 124 772
+both m2 110 740 138 1957
+via1 124 1925
 
-# select inverter, split in two mirrored halves: pfets over the primary block, nfets under the secondary
-set xc -414
-pair xmselp sky130_fd_pr__pfet_01v8 $xc $ytop 1 w 2 l 0.15 nf 1 viagate 0
-both m1 [expr {$xc-200}] [expr {$ytop+44}] [expr {$xc+200}] 865
-both m1 [expr {$xc-200}] [expr {$ytop-67}] 0 [expr {$ytop-21}]
-both li [expr {$xc-281}] 610 [expr {$xc-247}] $ytop
-both li [expr {$xc+247}] 610 [expr {$xc+281}] $ytop
-set xc -1182
-pair xmseln sky130_fd_pr__nfet_01v8 $xc $ybot 1 w 1 l 0.15 nf 1 viagate 0
-both m1 -1594 [expr {$ybot+23}] $xc [expr {$ybot+67}]
-both m1 [expr {$xc-100}] -470 [expr {$xc+100}] [expr {$ybot-44}]
-both li [expr {$xc-172}] $ybot [expr {$xc-138}] -110
-both li [expr {$xc+138}] $ybot [expr {$xc+172}] -110
+# secondary dummy node: from its bar over the pfets up to the pfet gate copy between the input lines
+pair xmls sky130_fd_pr__pfet_01v8 1200 $yt w 1.0 l 0.15 nf 4 viagate 0
+both li 1023 1439 1484 1473
+both li 1450 1439 1484 1801
+both li 1119 1767 1484 1801
+mcon 1344 1456
+both m1 1321 1312 1367 1485
+foreach x {1008 1104 1200 1296 1392} { both m1 [expr {$x-23}] 1720 [expr {$x+23}] 1858 }
 
-# gate rows in li: sel above the pfets and below the nfets, selb between the rows
-both li -1680 587 0 621
-both li -1680 -132 0 -98
-both li -1600 98 0 193
-# selb from the inverter halves to the middle row
-both m1 -30 116 30 [expr {$ytop-21}]
-mcon 0 145
-both m1 -1594 [expr {$ybot+23}] -1550 174
-mcon -1572 145
-# sel joins its two rows at both ends
-both m1 -1676 -144 -1632 633
-mcon -1654 -115
-mcon -1654 604
+# select inverter in two mirrored halves at the edges, pfet over nfet
+pair xmselp sky130_fd_pr__pfet_01v8 400 $yt w 1.0 l 0.15 nf 4 viagate 0
+foreach x {208 400 592} { both m1 [expr {$x-23}] 1720 [expr {$x+23}] 1858 }
+foreach x {304 496} { both m1 [expr {$x-23}] 1400 [expr {$x+23}] 1520 }
+both m1 177 1400 519 1446
+both li 10 1439 481 1473
+both li 10 1767 577 1801
+both li 10 1347 44 1801
+pair xmseln sky130_fd_pr__nfet_01v8 200 1000 w 1.0 l 0.15 nf 2 viagate 0
+foreach x {104 296} { both m1 [expr {$x-23}] 740 [expr {$x+23}] 900 }
+both li 10 828 185 862
+both li 10 1138 281 1172
+both li 10 828 44 1172
+# selb and sel from the edge to their columns on m3, over the primary pass pfets
+both m1 177 1100 223 1446
+both m1 177 1148 262 1212
+via1 236 1180
+via2 236 1180
+via2 1160 1180
+via1 1160 1180
+both m3 196 1150 1200 1210
+both li 10 1172 44 1347
+mcon 27 1330
+via1 27 1330
+via2 40 1330
+via1 1240 1330
+via2 1240 1330
+both m3 0 1300 1280 1360
 
-# rails with substrate and well taps
-rect m1 -1720 -570 1720 -470
-rect psd -1680 -545 1680 -479
-rect psc -1660 -529 1660 -495
-rect li -1680 -529 1680 -495
-rect mcon -1650 -529 1650 -495
-rect m1 -1720 865 1720 965
-rect nsd -1680 875 1680 957
-rect nsc -1660 899 1660 933
-rect li -1680 899 1680 933
-rect mcon -1650 899 1650 933
-rect nwell -1720 140 1720 995
+# vss rail at the top on substrate taps, clear of the pfet well
+rect m1 0 1886 4000 1970
+rect psd 45 1890 3955 1944
+rect psc 70 1900 3930 1934
+rect li 45 1900 3955 1934
+rect mcon 80 1900 3920 1934
+rect nwell 0 1400 4000 1820
+rect nwell 479 580 3521 1820
+# vreg: bus under the vss rail, down the centre line to the bottom rail, with a well tap on the way
+rect m1 185 1830 3815 1858
+rect m1 1977 -40 2023 1858
+rect nsd 1850 1560 2150 1680
+rect nsc 1880 1603 2120 1637
+rect li 1860 1603 2140 1637
+rect mcon 1890 1603 2110 1637
+rect m1 1870 1590 2130 1650
+# vreg rail at the bottom on well taps, in a well strip that meets the delay cell's well
+set dy0 0
+rect nwell 0 0 4000 170
+rect nsd 45 40 3955 120
+rect nsc 70 63 3930 97
+rect li 45 63 3955 97
+rect mcon 80 63 3920 97
+rect m1 0 0 4000 130
+# output stubs down to the bottom edge
+foreach bx {800 1600} { both m2 [expr {$bx-30}] 0 [expr {$bx+30}] 60 }
+foreach bx {800 1600} { both m2 [expr {$bx-14}] 0 [expr {$bx+14}] 60 }
 
 # ports in the schematic's order
 set i 0
 foreach {name layer x y} {
-    fbp m2 -598 975  fbn m2 598 975  sfbp m2 -1366 975  sfbn m2 1366 975
-    refp m2 -230 975  refn m2 230 975  srefp m2 -998 975  srefn m2 998 975
-    sel m1 -1654 300
-    outp m2 -414 -550  outn m2 414 -550  soutp m2 -1182 -550  soutn m2 1182 -550
-    vreg m1 0 915  vss m1 0 -520
+    fbp m2 3344 1990  fbn m2 656 1990  sfbp m2 2480 1990  sfbn m2 1520 1990
+    refp m2 3056 1990  refn m2 944 1990  srefp m2 2256 1990  srefn m2 1744 1990
+    sel m1 1240 800
+    outp m2 3200 30  outn m2 800 30  soutp m2 2400 30  soutn m2 1600 30
+    vreg m1 2000 65  vss m1 2000 1968
 } {
     incr i
     box [expr {$x-10}] [expr {$y-10}] [expr {$x+10}] [expr {$y+10}]
