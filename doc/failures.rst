@@ -576,3 +576,15 @@ stage ahead of the reference, so injection only partly removes a late error, and
 the error grows from 25 to 53 ps over four windows. Opening the window a tap earlier (ph3 and ph7)
 would clear it, but moves the counter's clock and its dummy loads; ``sel_injected`` stays pending
 at ss.
+
+
+No lock at N = 5 at ff with the wider cells
+-------------------------------------------
+
+In run G (the whole run of the wider cells) the model bench's cold start at ff_n40C_1v89 did not
+lock at N = 5: band 7 reaches 500 MHz only near vctrl 1.17 V (520.4 MHz at 1.1 V and 489.7 MHz at
+1.2 V, tune, extracted), and the pump drove vctrl to its compliance with the ring at 508.6 MHz, so
+``lock_time`` has no value there. The wider dcell is faster at every control voltage, and the bank
+was not grown with it. The tune bench's range_low, read at 1.2 V, is met at 489.7 MHz and does not
+show that the loop cannot reach it. Not mended yet: the next step is bank units about a tenth
+larger, in the bank's schematic and layout together (``lock_time`` pending at ff).
