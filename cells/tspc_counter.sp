@@ -180,8 +180,8 @@ xmnearlyb earlyb early_tap early_s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.
 xmpearlya earlyb enable vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, first stage
 xmpearlyb earlyb early_tap vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, first stage
 * late pull-up at the rail side, so the opening edge finds the stack node charged
-xmpsela sel_s late_tap vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ series pull-up, three times the first size for the wider mux
-xmpselb sel earlyb sel_s vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ series pull-up, three times the first size for the wider mux
+xmpsela sel_s late_tap vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ series pull-up, sized for the mux's select load
+xmpselb sel earlyb sel_s vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ series pull-up, sized for the mux's select load
 xmpselc sel keepb vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds sel under align
 xmnsela sel late_tap sel_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closing edge
 xmnselb sel earlyb sel_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes outside the window

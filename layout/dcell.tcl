@@ -108,8 +108,8 @@ foreach {x y} [list 2.98 [expr {$PB2 + 0.35}] 4.395 [expr {$PB2 + 2.87}] 5.675 [
     m m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$H - 0.4}]
 }
 
-# metal1 down the source strips, an mcon every 0.36 um: li alone (12.8 ohm/sq) fed from the
-# rail end cost the rc-extracted ring about a tenth of its speed at ss
+# metal1 down the source strips, an mcon every 0.36 um; li alone (12.8 ohm/sq) fed from the
+# rail end puts its resistance in series with every source
 proc strap {x y1 y2 c1 c2} {
     m m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
     for {set y $c1} {$y <= $c2 + 0.001} {set y [expr {$y + 0.36}]} {
