@@ -31,45 +31,49 @@ realigns the ring, trims the pump and watches lock.
 
 dcell, injmux and capbank are drawn and extracted (capacitance only), and every bench that uses
 them simulates their extracted netlists; the other cells are still schematic. All figures below
-come from run (F): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
-configuration and of the whole configuration) on a clean clone of commit f8f242d, with an empty
-HOME and the shared lock beside it, on 2026-12-23. It ended `SIGNOFF OPEN` for both configurations
-in 2501 s on this machine's 8 cores, with 473 unit tests passed and all four planted faults caught.
+come from run (G): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
+configuration and of the whole configuration) on a clean clone of commit 8594c4f, with an empty
+HOME and the shared lock beside it, on 2026-12-23. It ended `SIGNOFF PASS` for the drawn delay line
+and `SIGNOFF FAIL` for the whole design, exit status 2, in 3905 s, with 477 unit tests passed and
+all four planted faults caught. The whole design failed on rows that were not yet on the pending
+list: lock_time at ff, offset_trimmed at tt and ss, and one offset sample at ff stopped by the
+bench's 10-minute time-out (offset_trimmed and trim_reach there). The commits after 8594c4f put
+lock_time and offset_trimmed on the pending list and raise that time-out to 20 minutes; they change
+no circuit. A whole run of 1ad81b6 (run H) was still running when this README was written, so no
+whole run has shown the final commit green.
 
-The ring of extracted cells is too slow at the slow corner: band 0 at 0.3 V runs at 590.2 MHz at
-ss 125 C (tune; 595.4 MHz in the dline bench) against 700, where the schematic gave 758.4 MHz in
-run (E) (`doc/failures.rst`, 'Extracted ring too slow at ss'). So nothing locks at N = 7 at ss,
-and every row whose bench needs that lock is pending there; the model bench also stops at ss,
-because its ring sweep is too short for band 7 at 1.2 V (235.6 MHz). At tt and ff every measured
-row is met on the extracted cells. Where a row failed at ss, signoff records no value for it, and
-the table takes the tt and ff figures from those corners' printed logs, marked `(log)`; for
-trim_reach these are the range of the 12 samples' shares, not three sigma. The table is written
-by `scripts/results_table.py` from run (F)'s folder; a row's Status is `pending` where
-`signoff/pending` lists it, with its reason, and `met` otherwise.
+The delay cell and the mux were drawn a second time at wider sizes, after the first drawing ran
+at 595.4 MHz at ss against 700 (`doc/failures.rst`, 'Extracted ring too slow at ss'); the loop
+now locks at N = 7 at every corner on the extracted cells. Two rows stay open from that repair:
+at ss one sel window of four is counted uninjected (`sel_injected`; 'Sel window late with the
+wider mux'), and at ff the model's cold start at N = 5 does not lock, because band 7 reaches
+500 MHz only beyond the pump's compliance (`lock_time`; 'No lock at N = 5 at ff with the wider
+cells'). The table is written by `scripts/results_table.py` from run (G)'s folder; a row's Status
+is `pending` where `signoff/pending` lists it, with its reason, and `met` otherwise.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Figure | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 283.8 | 235.6 | 357.8 | tune.f_low_mhz | extracted delay line, other cells schematic | met |
-| range_high | at least 700 MHz | 785.3 | 590.2 | 1056 | tune.f_high_mhz | extracted delay line, other cells schematic | pending |
-| band_overlap | at least 10 % | 90.1 | 84.8 | 93 | tune.overlap_min_pct | extracted delay line, other cells schematic | met |
+| range_low | at most 500 MHz | 387.7 | 328.9 | 489.7 | tune.f_low_mhz | extracted delay line, other cells schematic | met |
+| range_high | at least 700 MHz | 1018 | 775.1 | 1359 | tune.f_high_mhz | extracted delay line, other cells schematic | met |
+| band_overlap | at least 10 % | 92.7 | 89.1 | 94.7 | tune.overlap_min_pct | extracted delay line, other cells schematic | met |
 | monotonic | at most 0 | 0 | 0 | 0 | tune.wrong_steps | extracted delay line, other cells schematic | met |
-| gain_spread | at most 4 | 3.15 | 2.792 | 3.16 | tune.gain_spread | extracted delay line, other cells schematic | met |
-| period_spread | at most 30 ps | 14.73 (log) | not measured | 14.79 (log) | loop.period_spread_ps | extracted delay line, other cells schematic | pending |
-| lock_typical | at most 50 ps | 1.403 |  |  | loop.lock_error_ps | extracted delay line, other cells schematic | met |
-| lock_corners | at most 50 ps | 1.403 (log) | not measured | 1.854 (log) | loop.lock_error_ps | extracted delay line, other cells schematic | pending |
-| lock_start | at least 100 ps | 151.7 (log) | not measured | 154.8 (log) | loop.start_error_ps | extracted delay line, other cells schematic | pending |
-| lock_settled | at most 5 mV | 0.133 (log) | not measured | 0.02203 (log) | loop.vctrl_drift_mv | extracted delay line, other cells schematic | pending |
-| offset_trimmed | at most 15 ps | 1.281 to 14.96 (log) | not measured | 1.377 to 14.48 (log) | offset.trimmed_ps | extracted delay line, other cells schematic | pending |
-| trim_reach | at least -1, at most 1 | -0.2182 to 0.341 (log) | not measured | -0.2137 to 0.3662 (log) | offset.untrimmed_share | extracted delay line, other cells schematic | pending |
+| gain_spread | at most 4 | 3.232 | 2.932 | 3.204 | tune.gain_spread | extracted delay line, other cells schematic | met |
+| period_spread | at most 30 ps | 17.48 | 26.34 | 13.87 | loop.period_spread_ps | extracted delay line, other cells schematic | met |
+| lock_typical | at most 50 ps | 0.6864 |  |  | loop.lock_error_ps | extracted delay line, other cells schematic | met |
+| lock_corners | at most 50 ps | 0.6864 | 1.065 | 1.379 | loop.lock_error_ps | extracted delay line, other cells schematic | met |
+| lock_start | at least 100 ps | 136.9 | 140.5 | 149.6 | loop.start_error_ps | extracted delay line, other cells schematic | met |
+| lock_settled | at most 5 mV | 0.06349 | 0.07 | 0.07881 | loop.vctrl_drift_mv | extracted delay line, other cells schematic | met |
+| offset_trimmed | at most 15 ps | 3.447 to 16.81 (log) | 3.422 to 16.76 (log) | 0.06494 to 13.97 (log) | offset.trimmed_ps | extracted delay line, other cells schematic | pending |
+| trim_reach | at least -1, at most 1 | -0.6595 to 0.3817 (log) | -0.7025 to 0.4178 (log) | -0.5481 to 0.1924 (log) | offset.untrimmed_share | extracted delay line, other cells schematic | errored at ff (sample 12 stopped by the time-out) |
 | supply_jitter | at most 40 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | pending |
 | supply_jitter_stretch | at most 20 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | stretch, gates nothing |
-| random_jitter | at most 8 ps |  | not measured |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | pending |
-| random_jitter_stretch | at most 6 ps |  | not measured |  | model.rj_rms_ps |  | stretch, gates nothing |
-| lock_time | at most 20 us | 11.65 (log) | not measured | 10.94 (log) | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | pending |
-| bandwidth_low | at least 1 MHz | 2.036 (log) | not measured | 4.297 (log) | model.bw_min_mhz | model fitted to the extracted delay line, other cells schematic | pending |
-| bandwidth_high | at most 8 MHz | 4.147 (log) | not measured | 6.139 (log) | model.bw_max_mhz | model fitted to the extracted delay line, other cells schematic | pending |
-| model_agreement | at most 20 % | 3.16 (log) | not measured | 6.567 (log) | loop.step_error_pct | extracted delay line, other cells schematic and model | pending |
-| power | at most 12 mW | 8.208 |  |  | loop.power_mw | extracted delay line, other cells schematic | met |
+| random_jitter | at most 8 ps |  | 0.3775 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | met |
+| random_jitter_stretch | at most 6 ps |  | 0.3775 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | stretch, gates nothing |
+| lock_time | at most 20 us | 10.96 (log) | 11.63 (log) | not measured | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | pending |
+| bandwidth_low | at least 1 MHz | 3.418 | 1.667 | 4.883 | model.bw_min_mhz | model fitted to the extracted delay line, other cells schematic | met |
+| bandwidth_high | at most 8 MHz | 4.429 | 3.272 | 6.266 | model.bw_max_mhz | model fitted to the extracted delay line, other cells schematic | met |
+| model_agreement | at most 20 % | 9.883 | 11.15 | 6.248 | loop.step_error_pct | extracted delay line, other cells schematic and model | met |
+| power | at most 12 mW | 9.061 |  |  | loop.power_mw | extracted delay line, other cells schematic | met |
 | vreg_low | at least 1.455 V | 1.506 | 1.493 | 1.5 | ldo.vreg_min_v | schematic | met |
 | vreg_high | at most 1.545 V | 1.51 | 1.512 | 1.502 | ldo.vreg_max_v | schematic | met |
 | logic_failures | at most 0 | 0 |  |  | logic.failures | RTL and plant model | met |
@@ -80,90 +84,83 @@ by `scripts/results_table.py` from run (F)'s folder; a row's Status is `pending`
 | flow_route | at most 0 | not measured |  |  | flow.route_violations |  | pending |
 | flow_derate | at least 5 % | not measured |  |  | flow.derate_pct |  | pending |
 | flow_period | at most 10 ns | not measured |  |  | flow.period_ns |  | pending |
-| div_count | at most 0 | 0 (log) | not measured | 0 (log) | model.div_count_error | extracted delay line, other cells schematic | pending |
+| div_count | at most 0 | 0 | 0 | 0 | model.div_count_error | extracted delay line, other cells schematic | met |
 | loop_cap | at least 3.5, at most 5.5 pF | 4.589 | 5.152 | 4.056 | lfilter.c_loop_pf | schematic | met |
 | ldo_rejection | at least 30 dB | 40.01 | 34.61 | 40.52 | ldo.rejection_db | schematic | met |
 | ldo_margin_light | at least 45 deg | 60.89 | 62.83 | 58.26 | ldo_pm.pm_light_deg | schematic | met |
 | ldo_margin_heavy | at least 45 deg | 80.84 | 85.14 | 79.39 | ldo_pm.pm_heavy_deg | schematic | met |
-| sel_open | at least 100 ps | 261.3 (log) | not measured | 322.8 (log) | selmargin.sel_open_margin_ps | extracted delay line, other cells schematic | pending |
-| sel_close | at least 100 ps | 372.4 (log) | not measured | 319.8 (log) | selmargin.sel_close_margin_ps | extracted delay line, other cells schematic | pending |
-| sel_injected | at most 0 | 0 (log) | not measured | 0 (log) | selmargin.uninjected_windows | extracted delay line, other cells schematic | pending |
-| align_stop | at most 0 | 0 (log) | not measured | 0 (log) | selmargin.aligned_ph0_rises | extracted delay line, other cells schematic | pending |
-| window_count_low | at least 7 | 7 (log) | not measured | 7 (log) | selmargin.window_count_min | extracted delay line, other cells schematic | pending |
-| window_count_high | at most 7 | 7 (log) | not measured | 7 (log) | selmargin.window_count_max | extracted delay line, other cells schematic | pending |
+| sel_open | at least 100 ps | 248.7 | 112.1 | 338.9 | selmargin.sel_open_margin_ps | extracted delay line, other cells schematic | met |
+| sel_close | at least 100 ps | 456.8 | 555.9 | 369.9 | selmargin.sel_close_margin_ps | extracted delay line, other cells schematic | met |
+| sel_injected | at most 0 | 0 | 1 | 0 | selmargin.uninjected_windows | extracted delay line, other cells schematic | pending |
+| align_stop | at most 0 | 0 | 0 | 0 | selmargin.aligned_ph0_rises | extracted delay line, other cells schematic | met |
+| window_count_low | at least 7 | 7 | 7 | 7 | selmargin.window_count_min | extracted delay line, other cells schematic | met |
+| window_count_high | at most 7 | 7 | 7 | 7 | selmargin.window_count_max | extracted delay line, other cells schematic | met |
 | trim_hold | at most 8 | 6 |  |  | logic.trim_moves | RTL and plant model | met |
 
 The rows from div_count on are the project's own, from the design review and the architecture's
-budgets. The planted faults were each caught in run (F): the quarter loop capacitor by loop_cap,
+budgets. The planted faults were each caught in run (G): the quarter loop capacitor by loop_cap,
 the band bit set from the wrong sign by logic_failures, the slipped Miller capacitor of the
 regulator by ldo_margin_light, and the bank switch drawn at half width by LVS of the drawn delay
 line. Random jitter is an estimate from .noise of the delay cell and pump and the impulse
 sensitivity of the ring, propagated through the loop model (`doc/noise.rst`); ngspice's devices are
-silent in transient. It was not measured on the extracted cells, because the model bench stops at
-ss, the corner that the row names; run (E) gave 0.536 ps there on the schematic.
+silent in transient.
 
 ### Drawn delay line
 
 | Cell | Size (um) | area_um2 | wiring_fF | Extracted wire on its ring nets (fF) |
 |---|---|---|---|---|
-| dcell | 16.00 x 6.92 | 110.72 | 32.16 | outp, outn 7.6; inp, inn 1.5; sinp, sinn 0.9 |
-| injmux | 17.20 x 7.83 | 134.59 | 43.15 | fbp, fbn 1.35; sfbp, sfbn 1.4; outp, outn 1.8; soutp, soutn 1.7 |
+| dcell | 20.00 x 8.21 | 164.2 | 38.25 | outp, outn 6.27; inp, inn 1.48; sinp, sinn 0.85 |
+| injmux | 20.00 x 10.05 | 201.0 | 61.42 | fbp, fbn 1.51; sfbp, sfbn 1.45; outp, outn 1.07; soutp, soutn 1.04 |
 | capbank | 8.02 x 16.00 | 128.32 | 16.92 | node 6.5, of it 4.9 to the bottom plates |
 
-`CELL.area_um2` and `CELL.wiring_fF` (the sum over all of a cell's nets) are run (F)'s, from
+`CELL.area_um2` and `CELL.wiring_fF` (the sum over all of a cell's nets) are run (G)'s, from
 `signoff run signoff/dline.toml`, where each cell has no DRC error in the kit's KLayout deck and in
-Magic's full rules and matches its schematic in netgen. The dline row, ring_fast (band 0 at 0.3 V,
-injection off, tap buffers and sampler schematic), gives 794.7 MHz at tt, 595.4 at ss and
-1072.5 at ff against at least 700 (pending at ss). The extracted ring runs at 0.76 to 0.85 of the
-schematic's speed over every band, control voltage and corner (`doc/extracted_speed.rst`); the
-schematic carries only the floor plan's routes between cells (`doc/floorplan.rst`). Pictures,
-ports and the layout fault are in `doc/layout.rst`.
-
-The repair under way widens the delay cell 1.6 times and the mux's pass gates twice: on the
-schematic with the extracted wire as lumped loads, tune gives 732.7 MHz at ss and 490.1 MHz for
-band 7 at 1.2 V at ff (limit 500), gain spread 3.03 to 3.48. Both cells were drawn again at those
-sizes outside the product, DRC and LVS clean, and their ring reaches 798.2 MHz at ss in the dline
-bench (signoff sim, extracted); the band plan, loop and offset were not run on them, so they are
-not committed yet (the three attempts are in `signoff/pending` and `doc/failures.rst`).
+Magic's full rules and matches its schematic in netgen; the per-net figures are sums over the
+extracted netlist of the same configuration. The dline row, ring_fast (band 0 at 0.3 V,
+injection off, tap buffers and sampler schematic), gives 1036.1 MHz at tt, 785.9 at ss and 1390.7 at ff against at least 700.
+With wire resistance extracted as well (a design run outside CI, parasitics rc) the ring gives
+693.8 MHz at ss, so the margin at ss rests on capacitance-only extraction (pending
+`dline.rc_speed`). `doc/extracted_speed.rst` holds the ratio of extracted to schematic ring speed
+of the first drawing (0.76 to 0.85, run F); it was not run again for the wider cells. The
+schematic carries only the floor plan's routes between cells, now 78 um a node for the wider
+tile (`doc/floorplan.rst`). Pictures, ports and the layout fault are in `doc/layout.rst`.
 
 ### Loop on the extracted cells
 
-At typical the loop locks in band 0 at vctrl 0.561 V with trim code 13, an effective pump current of
-114 uA and a loop gain of 0.142 per cycle; at ff in band 2 at 0.762 V, trim code 12, gain 0.261 (run
-(F)). The extracted ring is slower, so the typical lock point moved from band 1 to band 0 and the
-loop gain fell from 0.230; bandwidth is 2.04 to 4.15 MHz at tt and 4.30 to 6.14 MHz at ff, inside
-1 to 8 MHz. The pump current and capacitor are unchanged; the loop, bandwidth and lock point come
-from the extracted tuning curves that the model and loop benches measure at each corner. Power at
-tt is 8.21 mW, up from 6.80, from the extracted capacitance. The regulator holds vreg at 1.493 to
-1.512 V at the three corners and settles within 2 mV 1.14 us (tt) and 1.39 us (ff) after en in the
-loop bench's regulator deck; the ss loop bench stops before that deck. It does not feed the ring yet
-(pending `regulator.feeds_ring`).
+The loop locks at tt in band 2 at vctrl 0.769 V with trim code 13, an effective pump current of
+115 uA and a loop gain of 0.219 per cycle; at ss in band 0 at 0.596 V (gain 0.113); at ff in band 7
+at 0.844 V (gain 0.322), all at trim code 13 (run G). Bandwidth is 3.42 to 4.43 MHz at tt, 1.67 to
+3.27 at ss and 4.88 to 6.27 at ff, inside 1 to 8 MHz. The pump current and capacitor are
+unchanged; the loop, bandwidth and lock point come from the extracted tuning curves that the model
+and loop benches measure at each corner. Power at tt is 9.06 mW (8.06 mW analog and the logic's
+1.0 mW budget), up from 8.21 with the first drawing. The regulator settles within 2 mV 1.14 us
+(tt), 1.84 us (ss) and 1.39 us (ff) after en in the loop bench's regulator deck; it does not feed
+the ring yet (pending `regulator.feeds_ring`). The counter's sel pull-up is three times its first
+size, for the wider mux's select load.
 
 The corner crossings (`make crossings`) and the loop at N = 5 and 6 (`make loop-n`) were run on the
 schematic cells before they were drawn (run E's circuits), not on the extracted ones
 (`corners.crossings` in `signoff/pending`, `doc/loop_n5_n6.rst`).
 
-Bench time in run (F), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
-summed over the corners and samples (the ss runs of loop, offset and model stop early).
+Bench time in run (G), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
+summed over the corners and samples.
 
 | Bench | tune | offset | loop | model | selmargin | ldo, ldo_pm, lfilter, logic |
 |---|---|---|---|---|---|---|
-| Minutes | 65.0 | 120.9 | 30.2 | 44.9 | 10.6 | 4.0 |
+| Minutes | 83.9 | 212.6 | 51.9 | 76.7 | 16.3 | 4.6 |
 
-Run (F) took 2501 s, against the 30 minutes budgeted (pending `ci.time`); a tune run and a layout
-trial of the next repair ran beside it on the same cores for its last 15 minutes, so its wall time
-and CPU minutes read high.
+Run (G) took 3905 s, against the 30 minutes budgeted (pending `ci.time`); `make lock` ran beside it for its first 24 minutes.
 
 ![lock transient](doc/lock_transient.png)
 
-`doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of the tt loop
-run in run (F) (extracted delay line). It shows the per-cycle detector error of the transistor run
+`doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of `make lock`
+on a clean clone of commit 8594c4f, whose circuits are run (G)'s (tt, extracted delay line). It shows the per-cycle detector error of the transistor run
 from the first cycle with the pump on, the model started from the same error, and vctrl before each
 reference edge.
 
 ![tuning curves](doc/tuning_curves.png)
 
-`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (F): every
+`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (G): every
 band at every corner against vctrl (extracted delay line).
 
 ## Commands
@@ -186,8 +183,8 @@ the delay line's cells first (`make layout`). Only a last line of `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI
 accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
 if it is missing and runs `make check`. On clean clones with an empty HOME, `make check` ran as
-run (F), and `make lock` on commit f8f242d, with only PATH, PDK_ROOT and PDK set, ended with exit
-status 0 in 1009 s.
+run (G) (exit status 2, above), and `make lock` on commit 8594c4f (the circuits of run H), with only PATH, PDK_ROOT and
+PDK set, ended with exit status 0 in 1429 s, on cores shared with another whole run.
 
 | Target | Does |
 |---|---|
