@@ -48,8 +48,11 @@ now locks at N = 7 at every corner on the extracted cells. Two rows stay open fr
 at ss one sel window of four is counted uninjected (`sel_injected`; 'Sel window late with the
 wider mux'), and at ff the model's cold start at N = 5 does not lock, because band 7 reaches
 500 MHz only beyond the pump's compliance (`lock_time`; 'No lock at N = 5 at ff with the wider
-cells'). The table is written by `scripts/results_table.py` from run (G)'s folder; a row's Status
-is `pending` where `signoff/pending` lists it, with its reason, and `met` otherwise.
+cells'). Some offset samples also keep more than 15 ps after trim at tt and ss (`offset_trimmed`,
+not analysed yet). The table is written by `scripts/results_table.py` from run (G)'s folder; a row's
+Status is `pending` where `signoff/pending` lists it, with its reason, and `met` otherwise. The
+Status of trim_reach was set by hand, since its sample 12 at ff errored in run (G) and the row is
+not pending.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Figure | Source | Status |
 |---|---|---|---|---|---|---|---|
