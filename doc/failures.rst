@@ -588,3 +588,23 @@ lock at N = 5: band 7 reaches 500 MHz only near vctrl 1.17 V (520.4 MHz at 1.1 V
 was not grown with it. The tune bench's range_low, read at 1.2 V, is met at 489.7 MHz and does not
 show that the loop cannot reach it. Not mended yet: the next step is bank units about a tenth
 larger, in the bank's schematic and layout together (``lock_time`` pending at ff).
+
+
+Offset after trim above 15 ps with the wider cells
+--------------------------------------------------
+
+In run G the offset bench left some samples above 15 ps after trim: up to 16.81 ps at tt and
+16.76 ps at ss (13.97 at ff), where the first drawing's worst was 14.96 ps (run F); all on the
+extracted delay line, other cells schematic. The cause is not found yet: the wider cells and the
+counter's larger tap gates changed both the ring's offset and the taps' loads, and neither was
+looked at apart. Not mended (``offset_trimmed`` pending).
+
+
+Offset sample stopped by its time-out
+-------------------------------------
+
+In run G sample 12 of the offset bench at ff was stopped after the bench's 10 minutes: a sample
+of the wider cells takes 5 to 7.6 CPU minutes, and the whole run shares eight cores among more
+runs than that. Fix: the offset benches' time-out is 20 minutes; no whole run has yet shown it
+enough.
+

@@ -10,7 +10,7 @@ models configuration every bench that uses these cells simulates their extracted
 that places the cells is not drawn; its routes between cells carry the floor plan's estimate
 (Ring floor plan). ``make layout-png`` writes the pictures below with ``scripts/plot_layout.py``.
 
-.. list-table:: Cells (DRC, LVS and pex of the drawn delay line's configuration in run F, commit f8f242d)
+.. list-table:: Cells (DRC, LVS and pex of the drawn delay line's configuration in run G, commit 8594c4f)
    :header-rows: 1
 
    * - Cell
@@ -21,7 +21,7 @@ that places the cells is not drawn; its routes between cells carry the floor pla
    * - dcell
      - 20.00 x 8.21
      - 164.20
-     - 37.01
+     - 38.25
      - 14 (32 fingers)
    * - injmux
      - 20.00 x 10.05
@@ -71,8 +71,8 @@ except for the two crossing wires of dcell's cross-coupled pair; the seven bank 
 pitch in two columns of four, the eighth place holding the dummy so that every unit has the same
 surroundings on the metal3 plate.
 
-Extracted wire on the ring's nets, per net (pex netlists of the drawn delay line's configuration,
-capacitance only):
+Extracted wire on the ring's nets, per net (sums over the pex netlists of a design run of the drawn
+delay line's configuration on the GDS of run G, capacitance only):
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +80,9 @@ capacitance only):
    * - Net
      - fF
    * - dcell outp, outn
-     - 5.88, 5.88
+     - 6.27, 6.27
    * - dcell inp, inn; sinp, sinn
-     - 1.37; 0.84
+     - 1.48; 0.85
    * - injmux fbp, fbn; sfbp, sfbn
      - 1.51; 1.45
    * - injmux outp, outn; soutp, soutn
