@@ -69,23 +69,30 @@ def write_fit(blocks, path, **measured):
 
 
 def noise_figures(corner, blocks):
-    """Random jitter (an estimate from .noise and the impulse sensitivity through the model) and the rail sensitivity."""
+    """Random jitter (an estimate from .noise and the impulse sensitivity through the model), its regulator's
+    part from .noise of the regulator through the rail sensitivity, and the rail sensitivity."""
     folder = corner.folder / "noise"
     hertz = blocks.n * F_REF
-    # the supply sweep runs beside the two ISF runs
+    # the supply sweep and then the regulator's noise run beside the two ISF runs
     workers = max(1, MODEL_WORKERS - 1)
     with ThreadPoolExecutor(1) as beside:
         supply = beside.submit(noise.supply_sensitivity, folder, band=blocks.band, vctrl=blocks.v_lock, hertz=hertz)
+        regulator = beside.submit(noise.regulator_noise, folder, vring=corner.vring)
         ring = noise.isf(folder, band=blocks.band, vctrl=blocks.v_lock, hertz=hertz, workers=workers)
         sources = noise.noise_sources(folder, ring, band=blocks.band, vctrl=blocks.v_lock, trim=blocks.trim,
                                       workers=workers)
-        supply = supply.result()
-    estimate = noise.jitter_estimate(blocks.params(blocks.n, blocks.band), blocks.v_lock, ring, sources)
+        supply, sources["regulator"] = supply.result(), regulator.result()
+    estimate = noise.jitter_estimate(blocks.params(blocks.n, blocks.band), blocks.v_lock, ring, sources,
+                                     per_volt=supply["per_volt"])
     figures = {
         "rj_rms_ps": estimate["rms_ps"],
         "rj_ring_white_ps": estimate["ring_white_ps"],
         "rj_ring_flicker_ps": estimate["ring_flicker_ps"],
         "rj_pump_ps": estimate["pump_ps"],
+        "rj_regulator_ps": estimate["regulator_ps"],
+        "rj_rail_period_ps": estimate["rail_period_ps"],
+        "vreg_noise_uv": sources["regulator"]["rms"] * 1e6,
+        "vreg_noise_high_uv": sources["regulator"]["rms_high"] * 1e6,
         "rj_accumulated_ps": estimate["accumulated_ps"],
         "isf_rms": estimate["gamma_rms"],
         "vreg_sensitivity_per_v": supply["per_volt"],

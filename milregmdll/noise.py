@@ -35,6 +35,14 @@ PUMP_NOISE_TO = 1e9
 SENSE_OHMS = 1.0
 RING_NODES = 8
 
+# regulator noise deck
+# vreg domain in lock: ring, mux, counter, tap buffers, detector and sampler
+REGULATOR_LOAD = 4e-3
+REGULATOR_NOISE_TO = 2e9
+REGULATOR_PER_DECADE = 20
+# the part above the jitter band, for judging what folds into the edge errors
+REGULATOR_HIGH_BAND = (50e6, 500e6)
+
 # estimate
 JITTER_BAND = (10e3, 50e6)
 REFERENCE_CYCLES = 2**18
@@ -401,6 +409,93 @@ def noise_sources(folder, ring, *, band, vctrl, trim=16, workers=WORKERS):
     return dict(cell=cell, pump=source(*noise_spectrum(raws[-1]), PUMP_NOISE_TO))
 
 
+def regulator_noise_deck(load=REGULATOR_LOAD):
+    """Regulator fed by the bias cell as in the analog top, en high, a noiseless load at the lock current."""
+    if not load > 0:
+        raise ValueError(f"regulator load must be positive, not {load}")
+    return "\n".join([
+        "regulator noise",
+        spice.preamble(),
+        "vdd vdd_pin 0 {vdd} ac 1",
+        "rvdd vdd_pin vdd18 0.5 noisy=0",
+        "ven en 0 {vdd}",
+        "xbias en ibias_cp ibias_ldo vmid vdd18 0 bias",
+        "vibias ibias_cp vdd18 0",
+        "xldo en ibias_ldo vreg vdd18 0 ldo",
+        "* a current source is noiseless",
+        f"iload vreg 0 {load:.4e}",
+        ".op",
+        f".noise v(vreg) vdd dec {REGULATOR_PER_DECADE} {NOISE_FROM:.3e} {REGULATOR_NOISE_TO:.3e}",
+        ".end",
+    ]) + "\n"
+
+
+def band_power(hertz, density, band):
+    """Integral of a one-sided density over band, log-log between the table's points."""
+    hertz, density = spectrum_table(hertz, density)
+    low, high = band
+    if not hertz[0] <= low < high <= hertz[-1]:
+        raise ValueError(f"band {low:g} .. {high:g} Hz is outside the table {hertz[0]:g} .. {hertz[-1]:g} Hz")
+    grid = np.logspace(np.log10(low), np.log10(high), int(400 * np.log10(high / low)) + 2)
+    inside = np.exp(np.interp(np.log(grid), np.log(hertz), np.log(density)))
+    return float(np.trapezoid(inside, grid))
+
+
+def regulator_noise(folder, *, vring, load=REGULATOR_LOAD):
+    """vreg's noise density (V^2/Hz) from .noise of the regulator at the corner, with its rms over the bands."""
+    raw = spice.run(regulator_noise_deck(load), Path(folder), "regulator_noise")
+    point = spice.read_raw(raw, plot="Operating Point")
+    try:
+        vreg = float(np.real(point["v(vreg)"][0]))
+    except KeyError:
+        raise ValueError(f"{raw}: the operating point has no v(vreg)") from None
+    # a regulator left off at its operating point gives a meaningless spectrum
+    if not abs(vreg - vring) < 0.05 * vring:
+        raise ValueError(f"vreg is {vreg:.3f} V at the noise deck's operating point, not near {vring:.3f} V")
+    plot = spice.read_raw(raw, plot="Noise Spectral Density Curves")
+    try:
+        hertz, density = np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]) ** 2
+    except KeyError as missing:
+        raise ValueError(f"{raw}: the noise plot has no {missing.args[0]}") from None
+    hertz, density = spectrum_table(hertz, density)
+    np.savetxt(Path(folder) / "regulator_noise.csv", np.column_stack([hertz, np.sqrt(density) * 1e9]),
+               delimiter=",", fmt="%.6g", header="hertz,nv_per_root_hz", comments="")
+    return dict(hertz=hertz, density=density, vreg=vreg, load=load,
+                rms=np.sqrt(band_power(hertz, density, JITTER_BAND)),
+                rms_high=np.sqrt(band_power(hertz, density, REGULATOR_HIGH_BAND)),
+                at_1mhz=np.sqrt(white_level(hertz, density, 1e6)))
+
+
+def rail_deviation(hertz, density, per_volt, hertz_ring):
+    """Density (s^2/Hz) of each ring period's deviation that vreg noise of density (V^2/Hz) sets.
+
+    A period shortens by per_volt times the integral of vreg over it, the mean over the period
+    (sinc) sampled once a period; images above half the ring frequency fold down, as far as the
+    table reaches.
+    """
+    hertz, density = measure.increasing("frequency", hertz, 2), measure.finite("density", density)
+    if len(density) != len(hertz) or np.any(density < 0):
+        raise ValueError("the regulator's density table is garbled or negative")
+    if not np.isfinite(per_volt):
+        raise ValueError(f"rail sensitivity {per_volt!r} is not a number")
+    half = hertz_ring / 2
+    if hertz[-1] < half:
+        raise ValueError(f"the regulator's noise table ends at {hertz[-1]:g} Hz, below half the ring's {half:g} Hz")
+    grid = np.logspace(np.log10(hertz[0]), np.log10(half), int(40 * np.log10(half / hertz[0])) + 2)
+    logged = np.log(np.maximum(density, 1e-300))
+
+    def weighted(f):
+        inside = (f >= hertz[0]) & (f <= hertz[-1])
+        found = np.where(inside, np.exp(np.interp(np.log(np.clip(f, hertz[0], hertz[-1])), np.log(hertz), logged)), 0)
+        found[found < 1e-250] = 0.0
+        return found * np.sinc(f / hertz_ring) ** 2
+
+    folded = weighted(grid)
+    for k in range(1, int(hertz[-1] / hertz_ring) + 2):
+        folded += weighted(k * hertz_ring - grid) + weighted(k * hertz_ring + grid)
+    return grid, (per_volt / hertz_ring) ** 2 * folded
+
+
 def shaped_sequence(count, rate, hertz, density, rng):
     """Seeded sequence of the one-sided density given at hertz, 1/f below the table, to rate/2."""
     if count < 4:
@@ -444,18 +539,23 @@ def band_rms(sequence, rate, band=JITTER_BAND, segment=None):
     return float(np.sqrt(np.sum(density[inside]) * (hertz[1] - hertz[0])))
 
 
-def edge_errors(n, gain, period_per_coulomb, cycles, ring_white, ring_slow, pump_white, pump_slow, rng, f_ref=100e6):
+def edge_errors(n, gain, period_per_coulomb, cycles, ring_white, ring_slow, pump_white, pump_slow, rng, f_ref=100e6,
+                rail=None):
     """Time error of every output edge over cycles reference periods, linear edge-by-edge model.
 
     ring_white: rms period jitter of one ring cycle (s); pump_white: rms noise charge of one detector
     pulse (C); ring_slow and pump_slow: None or (hertz, density) of the ring's period deviation (s^2/Hz)
-    and of the pump's charge per pulse (C^2/Hz), both held over a reference cycle;
+    and of the pump's charge per pulse (C^2/Hz), both held over a reference cycle; rail: None or
+    (hertz, density) of the period deviation that vreg sets (s^2/Hz), one value a ring period;
     period_per_coulomb: ring period change per coulomb on the loop capacitor.
     """
     if n < 1 or not 0 < gain < 2:
         raise ValueError(f"N = {n} and G = {gain} give no stable loop")
-    streams = [np.random.default_rng(seed) for seed in rng.bit_generator.seed_seq.spawn(4)]
+    # the first four streams are those of the parts before the regulator's, so their figures stay
+    streams = [np.random.default_rng(seed) for seed in rng.bit_generator.seed_seq.spawn(5)]
     steps = ring_white * streams[0].standard_normal((cycles, n))
+    if rail is not None:
+        steps += shaped_sequence(cycles * n, n * f_ref, *rail, streams[4]).reshape(cycles, n)
     wander = np.cumsum(steps, axis=1)
     drift = np.zeros(cycles) if ring_slow is None else shaped_sequence(cycles, f_ref, *ring_slow, streams[1])
     charge = pump_white * streams[2].standard_normal(cycles)
@@ -492,15 +592,19 @@ def cell_terms(ring, cell):
     return diffusion, (hertz, rate**2)
 
 
-def jitter_estimate(params, v_lock, ring, sources, *, pulse=PUMP_PULSE, cycles=REFERENCE_CYCLES, seed=SEED,
+def jitter_estimate(params, v_lock, ring, sources, *, per_volt, pulse=PUMP_PULSE, cycles=REFERENCE_CYCLES, seed=SEED,
                     band=JITTER_BAND, nodes=RING_NODES):
-    """Random jitter estimate (ps rms over band) of the output, with its parts; not a simulation of noise."""
+    """Random jitter estimate (ps rms over band) of the output, with its parts; not a simulation of noise.
+
+    sources holds the delay cell's and the pump's noise and the regulator's (hertz, density of vreg
+    in V^2/Hz); per_volt is the ring's relative frequency change per volt of its rail.
+    """
     n, f_ref = params.n, params.f_ref
     f0 = n * f_ref
     t0, omega = 1 / f0, 2 * np.pi * f0
     if not pulse > 0:
         raise ValueError(f"detector pulse must be positive, not {pulse}")
-    missing = [key for key in ("cell", "pump") if key not in sources]
+    missing = [key for key in ("cell", "pump", "regulator") if key not in sources]
     if missing:
         raise ValueError(f"noise sources lack {', '.join(missing)}")
     g = model.gain(params, v_lock)
@@ -513,11 +617,15 @@ def jitter_estimate(params, v_lock, ring, sources, *, pulse=PUMP_PULSE, cycles=R
     pump_white = np.sqrt(pump["white"] / 2 * pulse)
     pump_slow = (np.asarray(pump["hertz"], dtype=float),
                  pulse**2 * np.clip(np.asarray(pump["density"], dtype=float) - pump["white"], 0, None))
-    parts = dict(ring_white=(ring_white, None, 0, None), ring_slow=(0, ring_slow, 0, None),
-                 pump=(0, None, pump_white, pump_slow), total=(ring_white, ring_slow, pump_white, pump_slow))
+    regulator = sources["regulator"]
+    rail = rail_deviation(regulator["hertz"], regulator["density"], per_volt, f0)
+    parts = dict(ring_white=(ring_white, None, 0, None, None), ring_slow=(0, ring_slow, 0, None, None),
+                 pump=(0, None, pump_white, pump_slow, None), regulator=(0, None, 0, None, rail),
+                 total=(ring_white, ring_slow, pump_white, pump_slow, rail))
     figures = {}
-    for name, terms in parts.items():
-        errors = edge_errors(n, g, period_per_coulomb, cycles, *terms, np.random.default_rng(seed), f_ref)
+    for name, (*terms, rail_part) in parts.items():
+        errors = edge_errors(n, g, period_per_coulomb, cycles, *terms, np.random.default_rng(seed), f_ref,
+                             rail=rail_part)
         figures[name] = band_rms(errors, f0, band)
     return dict(
         kind="estimate",
@@ -525,6 +633,8 @@ def jitter_estimate(params, v_lock, ring, sources, *, pulse=PUMP_PULSE, cycles=R
         ring_white_ps=figures["ring_white"] * 1e12,
         ring_flicker_ps=figures["ring_slow"] * 1e12,
         pump_ps=figures["pump"] * 1e12,
+        regulator_ps=figures["regulator"] * 1e12,
+        rail_period_ps=np.sqrt(np.trapezoid(rail[1], rail[0])) * 1e12,
         cycle_jitter_ps=ring_white * 1e12,
         accumulated_ps=ring_white * np.sqrt(n) * 1e12,
         gamma_rms=ring.rms,

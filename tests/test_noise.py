@@ -306,6 +306,11 @@ def spectrum(white, flicker, phase=0.0, hertz=None):
     return dict(phase=phase, hertz=hertz, density=white + flicker / hertz, white=white)
 
 
+def rail(density=0.0, hertz=None):
+    hertz = np.logspace(3, 9.3, 127) if hertz is None else hertz
+    return dict(hertz=hertz, density=np.broadcast_to(density, hertz.shape).astype(float))
+
+
 def test_cell_terms_known_answer():
     # Gamma / q_max constant at 1e12 rad/C: diffusion 0.5 g^2 S_w, phase rate g^2 K / f
     ring = noise.Isf(phase=np.arange(8) / 8, gamma_per_coulomb=np.full(8, 1e12), period=1e-9, swing=1.0,
@@ -346,10 +351,10 @@ def test_jitter_estimate_ring_white_matches_hajimiri():
     gamma = 0.5 * np.cos(2 * np.pi * phase)
     ring = flat_isf(gamma)
     white = 1e-22
-    sources = dict(cell=[spectrum(white, 0.0, phase=p) for p in (0.0, 0.5)], pump=spectrum(0.0, 0.0))
+    sources = dict(cell=[spectrum(white, 0.0, phase=p) for p in (0.0, 0.5)], pump=spectrum(0.0, 0.0), regulator=rail())
     params = loop_params()
     v_lock = model.lock_point(params)
-    found = noise.jitter_estimate(params, v_lock, ring, sources, cycles=2**17)
+    found = noise.jitter_estimate(params, v_lock, ring, sources, per_volt=1.8, cycles=2**17)
     assert found["kind"] == "estimate"
     f0 = 700e6
     q_max = 50e-15
@@ -357,46 +362,227 @@ def test_jitter_estimate_ring_white_matches_hajimiri():
     expected = np.sqrt(8 * 0.125 * white / (2 * q_max**2 * (2 * np.pi * f0) ** 2 * f0))
     assert found["cycle_jitter_ps"] == pytest.approx(expected * 1e12, rel=2e-3)
     assert found["accumulated_ps"] == pytest.approx(expected * np.sqrt(7) * 1e12, rel=2e-3)
-    assert found["ring_flicker_ps"] == 0 and found["pump_ps"] == 0
+    assert found["ring_flicker_ps"] == 0 and found["pump_ps"] == 0 and found["regulator_ps"] == 0
     assert 0 < found["ring_white_ps"] < found["accumulated_ps"]
     assert found["rms_ps"] == pytest.approx(found["ring_white_ps"])
-    double = noise.jitter_estimate(params, v_lock, flat_isf(2 * gamma), sources, cycles=2**17)
+    double = noise.jitter_estimate(params, v_lock, flat_isf(2 * gamma), sources, per_volt=1.8, cycles=2**17)
     assert double["ring_white_ps"] == pytest.approx(2 * found["ring_white_ps"], rel=1e-6)
 
 
 def test_jitter_estimate_parts_add_in_power():
     phase = np.arange(32) / 32
     ring = flat_isf(0.1 + 0.5 * np.cos(2 * np.pi * phase))
-    sources = dict(cell=[spectrum(1e-22, 1e-16, phase=p) for p in (0.0, 0.5)], pump=spectrum(1e-23, 1e-18))
+    sources = dict(cell=[spectrum(1e-22, 1e-16, phase=p) for p in (0.0, 0.5)], pump=spectrum(1e-23, 1e-18),
+                   regulator=rail(regulator_table(1e-3)[1], regulator_table(1e-3)[0]))
     params = loop_params()
-    found = noise.jitter_estimate(params, model.lock_point(params), ring, sources, cycles=2**17)
-    parts = np.sqrt(found["ring_white_ps"] ** 2 + found["ring_flicker_ps"] ** 2 + found["pump_ps"] ** 2)
+    found = noise.jitter_estimate(params, model.lock_point(params), ring, sources, per_volt=0.3, cycles=2**17)
+    names = ("ring_white_ps", "ring_flicker_ps", "pump_ps", "regulator_ps")
+    parts = np.sqrt(sum(found[name] ** 2 for name in names))
     assert found["rms_ps"] == pytest.approx(parts, rel=0.05)
-    assert min(found["ring_white_ps"], found["ring_flicker_ps"], found["pump_ps"]) > 0
+    assert min(found[name] for name in names) > 0
 
 
 def test_jitter_estimate_rejects_garbled_sources():
     ring = flat_isf(np.full(32, 0.3))
     params = loop_params()
     v_lock = model.lock_point(params)
-    with pytest.raises(ValueError, match="lack pump"):
-        noise.jitter_estimate(params, v_lock, ring, dict(cell=[]), cycles=2**17)
     quiet = spectrum(0.0, 0.0)
+    cell = [spectrum(1e-22, 0.0, phase=p) for p in (0.0, 0.5)]
+
+    def estimate(sources, **options):
+        options.setdefault("per_volt", 1.8)
+        return noise.jitter_estimate(params, v_lock, ring, sources, cycles=2**17, **options)
+
+    with pytest.raises(ValueError, match="lack pump, regulator"):
+        estimate(dict(cell=[]))
+    with pytest.raises(ValueError, match="lack regulator"):
+        estimate(dict(cell=cell, pump=quiet))
+    with pytest.raises(TypeError, match="per_volt"):
+        noise.jitter_estimate(params, v_lock, ring, dict(cell=cell, pump=quiet, regulator=rail()), cycles=2**17)
     with pytest.raises(ValueError, match="0 bias points"):
-        noise.jitter_estimate(params, v_lock, ring, dict(cell=[], pump=quiet), cycles=2**17)
+        estimate(dict(cell=[], pump=quiet, regulator=rail()))
     with pytest.raises(ValueError, match="NaN"):
-        noise.jitter_estimate(params, v_lock, ring, dict(
-            cell=[dict(spectrum(1e-22, 0.0), white=np.nan), spectrum(1e-22, 0.0, phase=0.5)], pump=quiet), cycles=2**17)
+        estimate(dict(cell=[dict(spectrum(1e-22, 0.0), white=np.nan), cell[1]], pump=quiet, regulator=rail()))
     with pytest.raises(ValueError, match="differ in frequency"):
         short = spectrum(1e-22, 0.0, phase=0.5, hertz=np.logspace(3, 10, 36))
-        noise.jitter_estimate(params, v_lock, ring, dict(cell=[spectrum(1e-22, 0.0), short], pump=quiet), cycles=2**17)
+        estimate(dict(cell=[cell[0], short], pump=quiet, regulator=rail()))
     with pytest.raises(ValueError, match="below half the rate"):
-        early = spectrum(1e-23, 1e-18, hertz=np.logspace(3, 7, 41))
-        noise.jitter_estimate(params, v_lock, ring, dict(cell=[spectrum(1e-22, 0.0, phase=p) for p in (0.0, 0.5)],
-                                                         pump=early), cycles=2**17)
+        estimate(dict(cell=cell, pump=spectrum(1e-23, 1e-18, hertz=np.logspace(3, 7, 41)), regulator=rail()))
     with pytest.raises(ValueError, match="pulse"):
-        noise.jitter_estimate(params, v_lock, ring, dict(cell=[spectrum(1e-22, 0.0, phase=p) for p in (0.0, 0.5)],
-                                                         pump=quiet), pulse=0.0, cycles=2**17)
+        estimate(dict(cell=cell, pump=quiet, regulator=rail()), pulse=0.0)
+    with pytest.raises(ValueError, match="below half the ring"):
+        estimate(dict(cell=cell, pump=quiet, regulator=rail(1e-15, np.logspace(3, 8, 51))))
+    with pytest.raises(ValueError, match="not a number"):
+        estimate(dict(cell=cell, pump=quiet, regulator=rail(1e-15)), per_volt=np.nan)
+
+
+# regulator
+
+# vreg's density as the regulator's .noise gave it at ss_125C_1v71 (nV/rtHz, rounded), a shape for synthetic runs
+REGULATOR_SHAPE = (np.logspace(3, 9, 13),
+                   np.array([9300, 5730, 3610, 2300, 1400, 907, 606, 294, 96, 32, 2.4, 0.029, 0.0038]) * 1e-9)
+
+
+def regulator_table(rms, band=noise.JITTER_BAND):
+    hertz = np.logspace(3, 9.3, 127)
+    density = np.exp(np.interp(np.log(hertz), np.log(REGULATOR_SHAPE[0]), 2 * np.log(REGULATOR_SHAPE[1])))
+    return hertz, density * rms**2 / noise.band_power(hertz, density, band)
+
+
+def flat_table(rms, top, band=noise.JITTER_BAND):
+    """Flat density from 1 kHz to top, nothing above, rms over the part of band below top."""
+    hertz = np.array([1e3, top, top * 1.001, 2e9])
+    level = rms**2 / (min(top, band[1]) - band[0])
+    return hertz, np.array([level, level, 0.0, 0.0])
+
+
+def window_mean_closed_form(n, gain, per_volt, hertz, density, f_ref=100e6, band=noise.JITTER_BAND):
+    """The window's mean error, (N - 1) / 2 periods of the rail's period deviation, through a
+    first-order high-pass at the loop bandwidth (design review D6)."""
+    t0 = 1 / (n * f_ref)
+    corner = model.bandwidth_hz(gain, f_ref)
+    f = np.logspace(np.log10(band[0]), np.log10(band[1]), 20000)
+    s = np.exp(np.interp(np.log(f), np.log(hertz), np.log(np.maximum(density, 1e-300))))
+    return (n - 1) / 2 * abs(per_volt) * t0 * np.sqrt(np.trapezoid(s * f**2 / (f**2 + corner**2), f))
+
+
+def regulator_part(n, gain, per_volt, hertz, density, cycles=2**18, seed=4):
+    rail = noise.rail_deviation(hertz, density, per_volt, n * 100e6)
+    errors = noise.edge_errors(n, gain, 0.0, cycles, 0, None, 0, None, np.random.default_rng(seed), rail=rail)
+    return noise.band_rms(errors, n * 100e6)
+
+
+def test_band_power_of_known_tables():
+    assert noise.band_power(np.array([1e3, 1e9]), np.full(2, 4e-18), (1e4, 5e7)) == pytest.approx(4e-18 * (5e7 - 1e4))
+    # 1/f: ln(f2 / f1)
+    found = noise.band_power(np.array([1e3, 1e9]), np.array([1e-3, 1e-9]), (1e4, 1e6))
+    assert found == pytest.approx(np.log(100), rel=1e-4)
+    with pytest.raises(ValueError, match="outside the table"):
+        noise.band_power(np.array([1e5, 1e9]), np.full(2, 1.0), (1e4, 5e7))
+
+
+def test_rail_deviation_of_a_flat_density():
+    f0, per_volt, level = 700e6, 2.0, 1e-16
+    hertz, density = noise.rail_deviation(np.array([1e3, 2e9]), np.full(2, level), per_volt, f0)
+    assert hertz[-1] == pytest.approx(f0 / 2) and hertz[0] == pytest.approx(1e3)
+    # slow vreg moves each period by per_volt T0 v
+    assert density[0] == pytest.approx((per_volt / f0) ** 2 * level, rel=1e-6)
+    # folding keeps the power of the period mean: the sinc-weighted density up to the table's end
+    f = np.linspace(0, 2e9, 400001)
+    expected = (per_volt / f0) ** 2 * level * np.trapezoid(np.sinc(f / f0) ** 2, f)
+    assert np.trapezoid(density, hertz) == pytest.approx(expected, rel=0.02)
+    # sign of the sensitivity and a quiet rail
+    assert noise.rail_deviation(np.array([1e3, 2e9]), np.full(2, level), -per_volt, f0)[1] == pytest.approx(density)
+    assert np.all(noise.rail_deviation(np.array([1e3, 2e9]), np.zeros(2), per_volt, f0)[1] == 0)
+
+
+def test_rail_deviation_rejects_garbled_tables():
+    with pytest.raises(ValueError, match="below half the ring"):
+        noise.rail_deviation(np.array([1e3, 3e8]), np.full(2, 1e-16), 1.8, 700e6)
+    with pytest.raises(ValueError, match="garbled or negative"):
+        noise.rail_deviation(np.array([1e3, 2e9]), np.array([1e-16, -1e-16]), 1.8, 700e6)
+    with pytest.raises(ValueError, match="NaN"):
+        noise.rail_deviation(np.array([1e3, 2e9]), np.array([1e-16, np.nan]), 1.8, 700e6)
+    with pytest.raises(ValueError, match="not a number"):
+        noise.rail_deviation(np.array([1e3, 2e9]), np.full(2, 1e-16), np.inf, 700e6)
+
+
+@pytest.mark.parametrize("bandwidth", [1e6, 3e6])
+@pytest.mark.parametrize("top, tolerance", [(5e6, 0.03), (50e6, 0.08)])
+def test_regulator_part_matches_the_window_mean_closed_form(bandwidth, top, tolerance):
+    # a slow flat density is the closed form's own case; flat to 50 MHz the window mean of a
+    # fast vreg is less than three periods' worth, and the closed form reads about 5 % high
+    n, gain = 7, 2 * np.pi * bandwidth / 100e6
+    hertz, density = flat_table(1273e-6, top)
+    found = regulator_part(n, gain, 1.8, hertz, density)
+    assert found == pytest.approx(window_mean_closed_form(n, gain, 1.8, hertz, density), rel=tolerance)
+
+
+@pytest.mark.parametrize("bandwidth, review", [(1e6, 6.2), (3e6, 4.4)])
+def test_regulator_part_of_the_present_regulator_at_ss(bandwidth, review):
+    # 1273 uV over 10 kHz to 50 MHz shaped as at ss, 1.8 per volt: 4.4 to 6.2 ps in design review D6
+    n, gain = 7, 2 * np.pi * bandwidth / 100e6
+    hertz, density = regulator_table(1273e-6)
+    found = regulator_part(n, gain, 1.8, hertz, density)
+    assert found * 1e12 == pytest.approx(review, rel=0.05)
+    assert found == pytest.approx(window_mean_closed_form(n, gain, 1.8, hertz, density), rel=0.03)
+    # the same rms spread flat to 50 MHz lies mostly above the loop bandwidth and gives about 9 ps
+    flat = regulator_part(n, gain, 1.8, *flat_table(1273e-6, 50e6))
+    assert 8.5e-12 < flat < 9.5e-12
+
+
+def test_regulator_part_is_zero_without_noise_and_scales():
+    ring = flat_isf(np.full(32, 0.3))
+    params = loop_params()
+    v_lock = model.lock_point(params)
+    cell = [spectrum(0.0, 0.0, phase=p) for p in (0.0, 0.5)]
+    hertz, density = regulator_table(1e-3)
+
+    def part(scale, per_volt):
+        sources = dict(cell=cell, pump=spectrum(0.0, 0.0), regulator=rail(scale * density, hertz))
+        found = noise.jitter_estimate(params, v_lock, ring, sources, per_volt=per_volt, cycles=2**17)
+        assert found["rms_ps"] == pytest.approx(found["regulator_ps"], rel=1e-9, abs=1e-15)
+        return found["regulator_ps"], found["rail_period_ps"]
+
+    one, period = part(1.0, 1.8)
+    assert one > 0 and period > 0
+    assert part(0.0, 1.8) == (0.0, 0.0)
+    assert part(1.0, 0.0) == (0.0, 0.0)
+    assert part(1.0, 3.6) == pytest.approx((2 * one, 2 * period), rel=1e-9)
+    assert part(1.0, -1.8) == pytest.approx((one, period), rel=1e-9)
+    assert part(4.0, 1.8) == pytest.approx((2 * one, 2 * period), rel=1e-9)
+    # each period moves by per_volt T0 times vreg, about 2.6 ps for 1 mV at 700 MHz and 1.8 per volt
+    assert period == pytest.approx(1.8 / 700e6 * 1e-3 * 1e12, rel=0.1)
+
+
+def test_regulator_part_leaves_the_other_parts_as_they_were():
+    phase = np.arange(32) / 32
+    ring = flat_isf(0.1 + 0.5 * np.cos(2 * np.pi * phase))
+    params = loop_params()
+    v_lock = model.lock_point(params)
+    sources = dict(cell=[spectrum(1e-22, 1e-16, phase=p) for p in (0.0, 0.5)], pump=spectrum(1e-23, 1e-18))
+    quiet = noise.jitter_estimate(params, v_lock, ring, dict(sources, regulator=rail()), per_volt=1.8, cycles=2**17)
+    noisy = noise.jitter_estimate(params, v_lock, ring, dict(sources, regulator=rail(*regulator_table(1e-3)[::-1])),
+                                  per_volt=1.8, cycles=2**17)
+    for name in ("ring_white_ps", "ring_flicker_ps", "pump_ps"):
+        assert noisy[name] == quiet[name]
+    assert noisy["rms_ps"] > quiet["rms_ps"]
+
+
+def stand_in_regulator(tmp_path, monkeypatch, pass_ohms):
+    """Cells named bias and ldo: vreg from vdd18 through one noisy resistor, all else noiseless."""
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.8 vring=1.5\n")
+    cells.write_text("\n".join([
+        ".subckt bias en ibias_cp ibias_ldo vmid vdd18 vss",
+        "rcp ibias_cp vss 1meg noisy=0", "rldo ibias_ldo vss 1meg noisy=0", "rmid vmid vss 1meg noisy=0",
+        "ren en vss 1meg noisy=0",
+        ".ends",
+        ".subckt ldo en ibias vreg vdd18 vss",
+        f"rpass vdd18 vreg {pass_ohms}", "rbias ibias vss 1meg noisy=0",
+        ".ends",
+    ]) + "\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+
+
+def test_regulator_noise_reads_a_stand_in_regulator(tmp_path, monkeypatch):
+    stand_in_regulator(tmp_path, monkeypatch, 75)
+    found = noise.regulator_noise(tmp_path / "run", vring=1.5)
+    # 1.8 V less 4 mA through 0.5 and 75 ohm; 4 k T R behind an ideal current source
+    assert found["vreg"] == pytest.approx(1.8 - 4e-3 * 75.5, rel=1e-6)
+    level = 4 * BOLTZMANN * 300.15 * 75
+    assert found["density"] == pytest.approx(np.full(len(found["hertz"]), level), rel=1e-3)
+    assert found["rms"] == pytest.approx(np.sqrt(level * (50e6 - 10e3)), rel=1e-3)
+    assert found["rms_high"] == pytest.approx(np.sqrt(level * 450e6), rel=1e-3)
+    assert found["hertz"][0] == pytest.approx(1e3) and found["hertz"][-1] > 1.9e9
+    assert (tmp_path / "run" / "regulator_noise.csv").is_file()
+
+
+def test_regulator_noise_needs_a_regulator_that_is_on(tmp_path, monkeypatch):
+    stand_in_regulator(tmp_path, monkeypatch, 150)
+    with pytest.raises(ValueError, match="not near 1.500 V"):
+        noise.regulator_noise(tmp_path / "run", vring=1.5)
 
 
 # supply sensitivity
@@ -474,3 +660,8 @@ def test_decks_reject_bad_band_trim_and_vctrl(monkeypatch, tmp_path):
     assert "vsensep sensep 0 0.300000 ac 1" in deck
     deck = noise.supply_deck(2, 0.7, 700e6)
     assert "{vring-0.0300}" in deck and "{vring+0.0300}" in deck
+    deck = noise.regulator_noise_deck()
+    assert "xbias en ibias_cp ibias_ldo vmid vdd18 0 bias" in deck and "xldo en ibias_ldo vreg vdd18 0 ldo" in deck
+    assert "iload vreg 0 4.0000e-03" in deck and ".noise v(vreg) vdd dec" in deck and "klu" not in deck
+    with pytest.raises(ValueError, match="load"):
+        noise.regulator_noise_deck(0.0)
