@@ -11,10 +11,11 @@ ibias ibias 0 pwl(0 10u 23u 10u 23.001u 0)
 
 xldo en ibias vreg vdd18 0 ldo
 
-* load: 0.5 ma resistive share plus a stepped current source
+* load: 0.5 ma resistive share plus a stepped current source to 10 ma, above the ring's draw in
+* band 0 at ff; the locked rows' texts still say 0.5 to 5 ma, this bench covers 0.5 to 10 ma
 vsense vreg load 0
 rload load 0 {vring/0.5m}
-iload load 0 pwl(0 0 2.5u 0 2.6u 0.5m 5.5u 0.5m 5.6u 0 7.5u 0 7.501u 4.5m 10u 4.5m 10.001u 0 17u 0 17.1u 4.5m 23u 4.5m 23.001u 0)
+iload load 0 pwl(0 0 2.5u 0 2.6u 0.5m 5.5u 0.5m 5.6u 0 7.5u 0 7.501u 9.5m 10u 9.5m 10.001u 0 17u 0 17.1u 9.5m 23u 9.5m 23.001u 0)
 
 .options method=trap
 .tran 0.1n 26u 0 0.25n
@@ -35,8 +36,8 @@ let quiescent_mw = 1e3*(-supply_avg - load_avg)*vdd_avg
 echo "quiescent_ua = $&quiescent_ua"
 echo "quiescent_mw = $&quiescent_mw"
 
-* output level over 0.5 to 5 ma, steady and with the tone: 1 ma at 5 to 5.5 us, 0.5 ma at 7 to 7.5 us,
-* 5 ma at 9.5 to 10 us, 0.5 ma with the tone at 16 to 17 us and 5 ma with the tone at 22 to 23 us;
+* output level over 0.5 to 10 ma, steady and with the tone: 1 ma at 5 to 5.5 us, 0.5 ma at 7 to 7.5 us,
+* 10 ma at 9.5 to 10 us, 0.5 ma with the tone at 16 to 17 us and 10 ma with the tone at 22 to 23 us;
 * the load steps themselves are measured by undershoot and overshoot
 meas tran level_min1 min v(vreg) from=5u to=5.5u
 meas tran level_max1 max v(vreg) from=5u to=5.5u
@@ -55,7 +56,7 @@ let vreg_max_v = vecmax(level_maxs)
 echo "vreg_min_v = $&vreg_min_v"
 echo "vreg_max_v = $&vreg_max_v"
 
-* load step 0.5 to 5 ma at 7.5 us, back to 0.5 ma at 10 us
+* load step 0.5 to 10 ma at 7.5 us, back to 0.5 ma at 10 us
 meas tran low_before avg v(vreg) from=7.3u to=7.5u
 meas tran step_min min v(vreg) from=7.5u to=10u
 meas tran high_final avg v(vreg) from=9.8u to=10u
@@ -85,7 +86,7 @@ let settle_down_ns = 1e9*(settled_down - 10u)
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 
-* supply rejection at 20 mhz, 0.5 ma and 5 ma, each window 5 us after the last load step so that
+* supply rejection at 20 mhz, 0.5 ma and 10 ma, each window 5 us after the last load step so that
 * the slow light-load recovery of the 10 us step is not read as ripple
 meas tran supply_pp pp v(vdd18) from=16u to=17u
 meas tran ripple_light pp v(vreg) from=16u to=17u

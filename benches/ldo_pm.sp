@@ -44,8 +44,8 @@ let psrr = -db(v(vreg))
 echo "psrr_light_db = $&psrr"
 alter vsupply acmag=0
 
-* heavy load, 5 ma
-alter iload dc=5m
+* heavy load, 10 ma, above the ring's draw in band 0 at ff (the locked row's text says 5 ma)
+alter iload dc=10m
 alter cbreak c=1e-18
 alter iinject acmag=1
 ac dec 20 1k 1g
