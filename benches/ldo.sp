@@ -4,10 +4,10 @@ ldo short bench: start-up, output level, load step, 20 mhz supply rejection, qui
 vsupply supply 0 sin({vdd} 25m 20meg 12.5u)
 rsupply supply vdd18 0.1
 
-* enable from the control logic, bias current sunk by the bias cell; both turn off at 23 us
-venable enable 0 pwl(0 0 100n 0 101n {vdd} 23u {vdd} 23.001u 0)
+* enable from the control logic, bias current sunk by the bias cell; both turn off at 27 us
+venable enable 0 pwl(0 0 100n 0 101n {vdd} 27u {vdd} 27.001u 0)
 renable enable en 1k
-ibias ibias 0 pwl(0 10u 23u 10u 23.001u 0)
+ibias ibias 0 pwl(0 10u 27u 10u 27.001u 0)
 
 xldo en ibias vreg vdd18 0 ldo
 
@@ -15,10 +15,10 @@ xldo en ibias vreg vdd18 0 ldo
 * band 0 at ff; the locked rows' texts still say 0.5 to 5 ma, this bench covers 0.5 to 10 ma
 vsense vreg load 0
 rload load 0 {vring/0.5m}
-iload load 0 pwl(0 0 2.5u 0 2.6u 0.5m 5.5u 0.5m 5.6u 0 7.5u 0 7.501u 9.5m 10u 9.5m 10.001u 0 17u 0 17.1u 9.5m 23u 9.5m 23.001u 0)
+iload load 0 pwl(0 0 2.5u 0 2.6u 0.5m 5.5u 0.5m 5.6u 0 7.5u 0 7.501u 9.5m 10u 9.5m 10.001u 0 17u 0 17.1u 9.5m 27u 9.5m 27.001u 0)
 
 .options method=trap
-.tran 0.1n 26u 0 0.25n
+.tran 0.1n 30u 0 0.25n
 
 .control
 run
@@ -37,7 +37,7 @@ echo "quiescent_ua = $&quiescent_ua"
 echo "quiescent_mw = $&quiescent_mw"
 
 * output level over 0.5 to 10 ma, steady and with the tone: 1 ma at 5 to 5.5 us, 0.5 ma at 7 to 7.5 us,
-* 10 ma at 9.5 to 10 us, 0.5 ma with the tone at 16 to 17 us and 10 ma with the tone at 22 to 23 us;
+* 10 ma at 9.5 to 10 us, 0.5 ma with the tone at 16 to 17 us and 10 ma with the tone at 26 to 27 us;
 * the load steps themselves are measured by undershoot and overshoot
 meas tran level_min1 min v(vreg) from=5u to=5.5u
 meas tran level_max1 max v(vreg) from=5u to=5.5u
@@ -47,8 +47,8 @@ meas tran level_min3 min v(vreg) from=9.5u to=10u
 meas tran level_max3 max v(vreg) from=9.5u to=10u
 meas tran level_min4 min v(vreg) from=16u to=17u
 meas tran level_max4 max v(vreg) from=16u to=17u
-meas tran level_min5 min v(vreg) from=22u to=23u
-meas tran level_max5 max v(vreg) from=22u to=23u
+meas tran level_min5 min v(vreg) from=26u to=27u
+meas tran level_max5 max v(vreg) from=26u to=27u
 compose level_mins values $&level_min1 $&level_min2 $&level_min3 $&level_min4 $&level_min5
 compose level_maxs values $&level_max1 $&level_max2 $&level_max3 $&level_max4 $&level_max5
 let vreg_min_v = vecmin(level_mins)
@@ -86,11 +86,11 @@ let settle_down_ns = 1e9*(settled_down - 10u)
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 
-* supply rejection at 20 mhz, 0.5 ma and 10 ma, each window 5 us after the last load step so that
-* the slow light-load recovery of the 10 us step is not read as ripple
+* supply rejection at 20 mhz, 0.5 ma and 10 ma, the light window 6 us and the heavy one 9 us after
+* the last load step, so that the recovery from a 9.5 ma step is not read as ripple
 meas tran supply_pp pp v(vdd18) from=16u to=17u
 meas tran ripple_light pp v(vreg) from=16u to=17u
-meas tran ripple_heavy pp v(vreg) from=22u to=23u
+meas tran ripple_heavy pp v(vreg) from=26u to=27u
 let ripple_light_mv = 1000*ripple_light
 let ripple_heavy_mv = 1000*ripple_heavy
 let ripple_worst = ripple_light*(ripple_light ge ripple_heavy) + ripple_heavy*(ripple_light lt ripple_heavy)
@@ -104,9 +104,9 @@ echo "ripple_mv = $&ripple_mv"
 echo "rejection_db = $&rejection_db"
 
 * shut down by en
-meas tran off_supply avg i(vsupply) from=25.5u to=26u
+meas tran off_supply avg i(vsupply) from=29.5u to=30u
 let off_current_ua = -1e6*off_supply
 echo "off_current_ua = $&off_current_ua"
-meas tran off_vreg find v(vreg) at=26u
+meas tran off_vreg find v(vreg) at=30u
 .endc
 .end
