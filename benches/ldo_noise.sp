@@ -29,6 +29,7 @@ echo "quiescent_lock_ua = $&quiescent_lock_ua"
 echo "quiescent_lock_mw = $&quiescent_lock_mw"
 set vreg_lock = "$&vreg_lock_v"
 noise v(vreg) vsupply dec 50 10k 50meg 1
+* integrated output noise of every device and generator
 print all
 let noise_lock = 1e6*onoise_total
 set noise_lock = "$&noise_lock"
