@@ -177,6 +177,7 @@ module mdll_ctrl (
   logic [1:0]                 release_level;
   logic [3:0]                 toward_run;
   logic [11:0]                hold_wait;
+  logic [4:0]                 pair_distance;
 
   logic want_restart;
   assign want_restart = restart_request || (n_request != n_active) || (hold != (state == STATE_HOLD));
@@ -202,11 +203,18 @@ module mdll_ctrl (
   logic [6:0] net_size;
   assign net_size = net_next[7] ? 7'(-net_next) : 7'(net_next);
 
+  // distance of the early votes from half the window; with per-edge jitter it grows with the
+  // distance of the code from the null, so of two neighbours the smaller marks the nearer code
+  logic [4:0] vote_distance;
+  assign vote_distance = (vote_count >= VOTE_HALF) ? 5'(vote_count - VOTE_HALF) : 5'(VOTE_HALF - vote_count);
+
   // trim hold in lock: with the null between two codes and little jitter every window would move
-  // the code, so a move met within two windows by a window back is undone and held. The held move
-  // is tried again after 4096 windows, or after a run of one-sided windows toward it (2, doubled by
-  // each retry met by a window back, up to 16), so that a drift is still followed.
+  // the code, so a move met within two windows by a window back ends on the nearer code of the
+  // pair, held. The held move is tried again after 4096 windows, or after a run of one-sided
+  // windows toward it (2, doubled by each retry met by a window back, up to 16), so that a drift is
+  // still followed.
   logic       vote_early, vote_late, vote_back, vote_barred, toward_all, release_now;
+  logic       back_nearer;
   logic [4:0] release_run;
   assign vote_early  = vote_count >= VOTE_MOVE;
   assign vote_late   = vote_count <= VOTE_ALL - VOTE_MOVE;
@@ -215,6 +223,8 @@ module mdll_ctrl (
   assign toward_all  = held && (held_up ? vote_count == VOTE_ALL : vote_count == 6'd0);
   assign release_run = 5'd2 << release_level;
   assign release_now = toward_all && {1'b0, toward_run} == release_run - 1'b1;
+  // the code before the last move is the nearer; a tie keeps it
+  assign back_nearer = vote_distance >= pair_distance;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -258,6 +268,7 @@ module mdll_ctrl (
       release_level   <= '0;
       toward_run      <= '0;
       hold_wait       <= '0;
+      pair_distance   <= '0;
       window_start    <= 1'b0;
       vote_start      <= 1'b0;
     end else begin
@@ -455,6 +466,7 @@ module mdll_ctrl (
               bit_index <= 3'd4;
               timer     <= '0;
               waiting   <= 1'b1;
+              phase     <= '0;
             end
           end
 
@@ -466,19 +478,39 @@ module mdll_ctrl (
                 vote_start <= 1'b1;
               end
             end else if (vote_done) begin
-              // an early feedback edge asks for more up current, a higher code
-              if (vote_count <= VOTE_HALF) trim[bit_index] <= 1'b0;
               timer   <= '0;
               waiting <= 1'b1;
-              if (bit_index == 3'd0) begin
+              if (phase == 3'd1) begin
+                // the other code of the final pair: keep the nearer; a tie keeps the search's code,
+                // which lies below the other
+                if (vote_distance > pair_distance || (vote_distance == pair_distance && move_up))
+                  trim <= move_up ? trim - 1'b1 : trim + 1'b1;
                 state        <= STATE_CHECK;
                 waiting      <= 1'b0;
                 window_start <= 1'b1;
                 good_windows <= '0;
                 bad_windows  <= '0;
               end else begin
-                trim[bit_index - 1'b1] <= 1'b1;
-                bit_index              <= bit_index - 1'b1;
+                // an early feedback edge asks for more up current, a higher code
+                if (vote_count <= VOTE_HALF) trim[bit_index] <= 1'b0;
+                if (bit_index != 3'd0) begin
+                  trim[bit_index - 1'b1] <= 1'b1;
+                  bit_index              <= bit_index - 1'b1;
+                end else if (vote_count > VOTE_HALF && trim == 5'd31) begin
+                  // no code above the last
+                  state        <= STATE_CHECK;
+                  waiting      <= 1'b0;
+                  window_start <= 1'b1;
+                  good_windows <= '0;
+                  bad_windows  <= '0;
+                end else begin
+                  // the search's code and its neighbour across the null: a window at the one not
+                  // yet measured
+                  phase         <= 3'd1;
+                  pair_distance <= vote_distance;
+                  move_up       <= vote_count > VOTE_HALF;
+                  if (vote_count > VOTE_HALF) trim <= trim + 1'b1;
+                end
               end
             end
           end
@@ -545,10 +577,10 @@ module mdll_ctrl (
                 lock  <= 1'b0;
                 slip  <= 1'b1;
               end else if (vote_back) begin
-                // a move met by a window the other way: back to the earlier code, held
-                trim       <= move_up ? trim - 1'b1 : trim + 1'b1;
+                // a move met by a window the other way: the nearer code of the pair, held
+                if (back_nearer) trim <= move_up ? trim - 1'b1 : trim + 1'b1;
                 held       <= 1'b1;
-                held_up    <= move_up;
+                held_up    <= back_nearer ? move_up : !move_up;
                 hold_wait  <= '0;
                 toward_run <= '0;
                 since_move <= 2'd2;
@@ -572,10 +604,11 @@ module mdll_ctrl (
                   slip_run   <= (slip_run != 3'd0 && slip_early == (vote_count == VOTE_ALL)) ? slip_run + 1'b1 : 3'd1;
                 end else slip_run <= '0;
                 if ((vote_early && trim != 5'd31) || (vote_late && trim != 5'd0)) begin
-                  since_move <= '0;
-                  move_up    <= vote_early;
-                  toward_run <= '0;
-                  held       <= 1'b0;
+                  since_move    <= '0;
+                  move_up       <= vote_early;
+                  pair_distance <= vote_distance;
+                  toward_run    <= '0;
+                  held          <= 1'b0;
                   if (since_move != 2'd2 || !(held || retry) || held_up != vote_early) begin
                     // a move on from the last, or away from the held pair: the null has moved
                     retry         <= 1'b0;

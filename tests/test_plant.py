@@ -183,6 +183,29 @@ def test_protocol_flags():
     assert q.violations == {"N moved with injection on": 1}
 
 
+def early_share(null, trim, cycles=3200, seed=5):
+    # pumped loop with 1 ps of jitter, the null at code null
+    offset = (null - plant.TRIM_NOMINAL) * plant.TRIM_STEP
+    p = Plant(plant.fit_from_dict(fit_data(offset=offset, jitter=1e-12)), noise=True, seed=seed)
+    start_locked(p, 0.75, trim)
+    votes = [c.early for c in run(p, 100 + cycles, en=1, preset=0, nsel0=1, inj_en=1, cp_en=1, trim=trim)]
+    return sum(votes[100:]) / cycles
+
+
+@pytest.mark.parametrize("null, nearer", [(21 + 2 / 3, 22), (21 + 1 / 3, 21)])
+def test_early_share_marks_the_nearer_code(null, nearer):
+    below, above = early_share(null, 21), early_share(null, 22)
+    assert below > 0.5 > above
+    near, far = (below, above) if nearer == 21 else (above, below)
+    # a third of a step (1.25 ps) against two thirds: clearly apart, neither one-sided
+    assert abs(far - 0.5) - abs(near - 0.5) > 0.1
+
+
+def test_early_share_alike_at_midway_null():
+    below, above = early_share(21.5, 21), early_share(21.5, 22)
+    assert below + above == pytest.approx(1.0, abs=0.03)
+
+
 def test_noise_is_seeded_and_sized():
     def errors(seed, noise=True):
         p = make_plant(noise=noise, seed=seed)

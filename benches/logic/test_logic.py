@@ -20,6 +20,10 @@ TRIM_MOVES_LIMIT = 8
 HOLD_SETTLE = 3000
 # the rule's wait: a held move is tried again after 4096 held windows of 32 cycles
 HOLD_WAIT_CYCLES = 4096 * 32
+# the nearer-code cases: null between codes 21 and 22, share of cycles in lock at the nearer code
+NEARER_BASE = 21
+NEARER_CYCLES = 3000
+NEARER_SHARE = 0.9
 
 
 def fit(corner):
@@ -469,5 +473,37 @@ async def n_change_restarts(dut):
                 failures.append(f"ring at {f / 1e6:.1f} MHz after relock")
         if await bench.read(ADDRESS_RESTARTS) != restarts + 1:
             failures.append("restart count did not move by one")
+        check_clean(bench, failures)
+    fail_on(failures, dut)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss"], thirds=[1, 2])
+async def nearer_code(dut, corner, thirds):
+    """the fit's jitter, null a third or two thirds of a step above code 21: the search and the lock keep the nearer code"""
+    from dataclasses import replace
+
+    null = NEARER_BASE + thirds / 3
+    nearer = round(null)
+    chosen = replace(fit(corner), offset=(null - plant.TRIM_NOMINAL) * plant.TRIM_STEP)
+    bench = await cold_start(dut, chosen, 7, noise=True, seed=11)
+    failures = []
+    check_lock(bench, chosen, 7, failures)
+    if bench.locked_at is not None:
+        searched = bench.trace[bench.locked_at]["controls"].trim
+        start = len(bench.trace)
+        await bench.run(NEARER_CYCLES)
+        held = bench.trace[start:]
+        trims = [r["controls"].trim for r in held]
+        kept = max(set(trims), key=trims.count)
+        share = trims.count(nearer) / len(trims)
+        dut._log.info(f"{corner}, null at code {null:.2f}: search ended on {searched}, in lock {kept} for "
+                      f"{trims.count(kept)} of {len(trims)} cycles, {trim_moves(held)} moves, {trims[-1]} at the end")
+        if searched != nearer:
+            failures.append(f"search ended on {searched}, the nearer code is {nearer}")
+        if share < NEARER_SHARE:
+            failures.append(f"trim at {nearer} for {share:.0%} of {len(trims)} cycles in lock, want {NEARER_SHARE:.0%}")
+        if any(not r["lock"] or r["lost"] or r["slip"] for r in held):
+            failures.append("lock low, lost or slip in lock")
         check_clean(bench, failures)
     fail_on(failures, dut)
