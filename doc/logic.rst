@@ -90,15 +90,17 @@ Code  State    Action                                                           
 9     error    band_err, preset on, injection off, until N changes, restart or hold            —
 3     align    align up; inj_en up a cycle later; align down on the launching edge             4
 4     settle   cp_en four edges after the launch, then 60 cycles for the loop                  64
-5     trim     binary search from the top bit: 16 cycles to settle, 32 votes; more than 16     5 × 48
-               early votes keeps the bit (an early edge wants a higher code)
+5     trim     binary search from the top bit: 16 cycles to settle, 32 votes; more than 16     6 × 48
+               early votes keeps the bit (an early edge wants a higher code). Then a window
+               at the other code of the final pair; the code whose count lies nearer 16 is
+               kept, a tie keeps the search's code (below)
 6     check    two successive count windows within 1 give lock; two windows above 2 give       ≥ 128
                lost and a restart
 7     lock     count window above 2 twice in a row: lost, restart. Vote window of 28 or more   —
                equal votes moves trim one code, but a move met within two windows by one the
-               other way is undone and held (below); all 32 equal with trim at 31 or 0: lost,
-               restart. Four successive all-equal windows the same way: slip, restart (a held
-               window and the window that ends a hold count to no slip)
+               other way ends on the nearer code of the pair, held (below); all 32 equal with
+               trim at 31 or 0: lost, restart. Four successive all-equal windows the same way:
+               slip, restart (a held window and the window that ends a hold count to no slip)
 10    hold     preset on, injection off, windows back to back (bench and test use)             —
 ===== ======== =============================================================================== ================
 
@@ -106,6 +108,34 @@ Every restart passes through stop, so inj_en falls only under align and the pump
 div counter leaves reset on its second edge, so the first count window after div starts reads
 short; the band search waits 8 cycles after every band change and the windows begin after the
 200-cycle start.
+
+Nearer code
+-----------
+
+The search clears a bit when 16 or fewer of 32 votes are early, so it ends on the highest code c
+whose window was early: with every window settled the null lies between c and c + 1, and c may be
+up to a step short of it. (At ss and N = 7 the loop's time constant is about 14 cycles against the
+16-cycle wait, and a window after a move of two codes or more can read the code before it; the
+nearer_code results below show one. The lock rule then moves the trim as usual.)
+After the last bit the logic takes one more window, 16 cycles to settle and 32 votes as for a bit,
+at the other code of the pair: c + 1 when the last bit was kept, c when it was cleared (the last
+window was then at c + 1). It keeps the code whose early count lies nearer 16 (``VOTE_HALF``), by
+the distance \|votes − 16\|.
+
+- With jitter σ the share of early votes at a code d short of the null is about Φ(d/σ), σ a little
+  above the per-edge jitter as the loop carries part of each error over. The fits give 0.71 to
+  1.04 ps a cycle against the 3.75 ps step, so within about 2σ of the null the
+  count is an analog measure of the distance, and of two neighbours the one whose count lies nearer
+  16 is the nearer code.
+- Both windows one-sided (32 and 0) put the null more than about 2σ from both codes, near midway,
+  where either code is within about half a step (3.75 ps − 2σ = 1.7 to 2.3 ps).
+- A tie keeps the search's code c. Equal distances say that neither code is measurably nearer, so
+  either is within about half a step; keeping c means the extra window changes the result only on
+  evidence. Without jitter both windows are one-sided and tie, so the cases without noise trim as
+  before, within a step.
+- When the last window is early at c = 31 there is no code above it, and no extra window.
+
+In lock the hold keeps the nearer code of a pair by the same measure (below).
 
 Trim hold in lock
 -----------------
@@ -115,16 +145,19 @@ the fits (0.71 to 1.04 ps a cycle against a 3.75 ps step), a vote window at eith
 toward the other, so the plain rule moves the code every other window: a square wave of static
 phase at clk_out. The hold stops it and still follows a drift.
 
-- A move is taken back when one of the two windows after it would move the code the other way
-  (28 or more votes back; the first window after a move is mostly the loop settling). The code
-  returns to the one before the move and is held: windows that would make the undone move again
-  do not move it.
-- The held move is tried again after 4096 held windows (about 1.3 ms), or at once after a run of
-  successive all-32 windows toward it. The run is 2 windows, doubled by each retry that is met by
-  a window back, up to 16; a move that stands two windows, or any move away from the held pair,
-  sets it back to 2. With jitter, a null halfway between codes rarely gives 16 all-32 windows in a
-  row; a null one code or more past the pair gives almost nothing else, so a drift is followed
-  at most about 16 windows late.
+- A move is met when one of the two windows after it would move the code the other way (28 or
+  more votes back; the first window after a move is partly the loop settling, whose time constant
+  is about 14 cycles at ss and N = 7). The window that made the move and the window back are one
+  window at each code of the pair: the code whose count lies nearer 16 is kept and held, so
+  windows that would move it to the other code do not move it. A tie returns to the code before
+  the move, as the hold did before the nearer code: the counts then say nothing, and the
+  hysteresis stays as it was.
+- The held move (to the other code of the pair) is tried again after 4096 held windows (about
+  1.3 ms), or at once after a run of successive one-sided windows (all 32 or all 0) toward it. The
+  run is 2 windows, doubled by each retry that is met by a window back, up to 16; a move that
+  stands two windows, or any move away from the held pair, sets it back to 2. With jitter, a null
+  halfway between codes rarely gives 16 one-sided windows in a row; a null one code or more past
+  the pair gives almost nothing else, so a drift is followed at most about 16 windows late.
 - A window that would move the code away from the held pair moves it, and the hold ends.
 - The loss-of-lock rules stand: count error above 2 twice, a one-sided window at trim 0 or 31. The
   slip rule counts the all-equal windows of the trim following; a held window and the window that
@@ -134,9 +167,11 @@ Registers of the rule, none in the register block: ``held`` (1), the barred dire
 (1), the direction of the last move ``move_up`` (1), ``retry`` (1, the last move was a held move
 tried again), ``since_move`` (2, windows since the last move, 2 for none recent),
 ``release_level`` (2, run of 2 << level windows), ``toward_run`` (4, successive all-32 windows
-toward the held move) and ``hold_wait`` (12, held windows): 24 flops. A generic Yosys synthesis
-(``synth -top mdll_ctrl``, no Liberty) counts 240 flops and 1504 cells, against 216 and 1366
-before the hold; the mapped area above was not made again.
+toward the held move), ``hold_wait`` (12, held windows) and ``pair_distance`` (5, \|votes − 16\|
+of the window at the code before the last move): 29 flops. The search's pair window uses
+``move_up`` and ``pair_distance`` too, and ``phase`` 1 marks it. A generic Yosys synthesis
+(``synth -top mdll_ctrl``, no Liberty) counts 245 flops and 1619 cells, against 240 and 1504
+before the nearer code and 216 and 1366 before the hold; the mapped area above was not made again.
 
 Plant model
 -----------
@@ -236,6 +271,9 @@ drift_loses_lock           tt, N = 7, offset drifting 3.75 ps/us after lock: tri
 fast_drift_restarts        the same at 37.5 ps/us: slip set before trim reaches 31, restart
 frequency_step_loses_lock  tt, N = 7, ring 10 % fast from a cycle in lock: references dropped, lost
                            set from the count (not slip), restart, relock at 700 MHz
+nearer_code (4)            tt and ss at N = 7, the fit's jitter, null a third and two thirds of a step above
+                           code 21: the search ends on the nearer code (21, 22) and the trim is there for at
+                           least 90 % of 3000 cycles in lock; lock, lost and slip clean
 n_change_restarts          tt, lock at N = 6, N written to 7: band search within 10 cycles, lock at
                            700 MHz, restart count up by one
 reset test                 Icarus: 4,000 cycles with register traffic and a second reset; any x or z on
@@ -291,3 +329,62 @@ the fast drift and the frequency step gave 1506, 130 and 127 cycles as before. T
 made again for the new file, gave failures = 21 of 27 in a run of the bench on a patched copy
 (not signoff's fault run): the same cases fail and pass as in run D, with the four new ones among
 the failures.
+
+Nearer code: the logic bench in a single ``signoff sim signoff/milregmdll.toml logic`` run on
+commit fdd48d9 (RTL logic around the plant model, the model bench's fits) gave failures = 1,
+cases = 31, unknown_outputs = 0, trim_moves = 4; the same command on commit c9e3567, before the
+change, gave failures = 0, cases = 27, unknown_outputs = 0, trim_moves = 6. The failure is
+drift_after_hold at 3.75 ps/us, a listed miss (below).
+
+====== ==== ==== ========================== ============ ===========
+Fit    N    Band Trim, null at code         Lock before  Lock after
+====== ==== ==== ========================== ============ ===========
+tt     5    6    16, 16.35                  10.90 us     11.40 us
+tt     6    3    16, 16.35                  10.90 us     11.40 us
+tt     7    1    16, 16.35                  10.90 us     11.40 us
+ss     5    2    14, 14.66                  11.62 us     12.12 us
+ss     6    0    14, 14.66                  10.89 us     11.39 us
+ss     7    0    14, 14.66                  12.47 us     12.97 us
+ff     5    7    15, 15.89                  11.85 us     12.35 us
+ff     6    7    15, 15.89                  12.39 us     12.89 us
+ff     7    7    15, 15.89                  10.90 us     11.40 us
+====== ==== ==== ========================== ============ ===========
+
+Lock times are the lock cases of the two runs, and ``lock_time_us`` on the same fits gave the same
+figures; the worst N goes from 10.90, 12.47 and 12.39 us to 11.40, 12.97 and 12.89 us at tt, ss and
+ff. The pair window adds 50 reference cycles to every cold start. The neighbour case locks in
+18.25 us (17.75 before), over the 16.1 us budget and under the 20 us limit; the relock after the
+frequency step takes 8.69 us (8.19). These cases have no jitter, so the pair window ties and the
+trim is the search's code as before: at ss and ff the farther of the pair, within a step.
+
+- nearer_code: on fdd48d9 the four cases pass; the search ends on 21 and 22 and the trim is there
+  for 2936 of 3000 cycles in lock. On a copy of the tree with the RTL before the change and this
+  bench's cases, tt with the null two thirds above 21 fails: the search ended on 21 (the lock
+  then moved to 22 and held it for 2903 cycles); the other three pass, the ss one because the
+  search's fourth window, at 22, was still settling from 20 and read 17 votes early (the new
+  RTL's pair window at 22, settled, read 3). Ten seeds at tt, ss and ff and both placements
+  (scratch runs with the bench's harness, not bench cases): the search ended on the nearer code
+  in 60 of 60 (31 of 60 before, 1 of 30 with the null two thirds above), and the trim was at the
+  nearer code for 90 % of 3000 cycles in lock in 58 of 60 (42 of 60 before); the two misses are
+  ff, at 83 %.
+- trim_hold and lock_held_with_noise: 4 moves at ss and 11 at ff in 10,000 cycles (6 and 10
+  before). Twelve seeds (scratch runs): 2 to 5 at ss (4 to 6 before), 7 to 14 at ff (8 to 14).
+- hold_retry_after_wait: 6 moves in 151,072 cycles; the held move tried again 131,168 cycles
+  (4099 windows) after the hold began.
+- The hold now keeps 22 with the null at 21.5 in the drift cases (21 before), so the drift toward
+  the held move runs down over 22 codes. At 0.94 ps/us lock was lost 8841 cycles after the drift
+  began, with trim at 0 and at most 1.12 codes behind the null.
+- Miss: at 3.75 ps/us the trim fell 2.18 codes behind the null, over the case's 2. The hold was
+  at release level 1 when the drift began (a retry met by a window back in the 3000 cycles
+  before), so the held move waited for four all-0 windows, and the first two windows of the drift
+  were not all 0: the trim stood for 168 cycles of the drift, 1.68 codes, after a half-code
+  start. The release rule is
+  unchanged; twelve seeds (scratch runs) give the largest lag as 1.86 to 3.46 codes on the RTL
+  before (over 2 in 8, the bench's seed 1.86) and 1.22 to 3.46 after (over 2 in 9), so the case
+  met its limit before by its seed. The fix belongs to the release rule and is not made here.
+- The slow drift, the fast drift and the frequency step gave 1570, 130 and 127 cycles.
+
+The band_sign patch, made again for the hunk's new line, applies (``git apply --check``) to a clean
+copy of fdd48d9; ``python3 benches/logic.py`` on a patched copy (a temporary worktree, not
+signoff's fault run) gave failures = 25 of 31: the 21 of before and the four nearer_code cases.
+The four div counts, band_unreachable and the reset test pass.
