@@ -51,6 +51,7 @@ module mdll_ctrl (
   localparam logic [5:0] VOTE_ALL      = 6'd32;
   localparam logic [2:0] SLIP_WINDOWS  = 3'd4;
   localparam logic [11:0] HOLD_WINDOWS = 12'd4095;
+  localparam logic [11:0] HOLD_YOUNG   = 12'd15;
   localparam logic [1:0] RELEASE_TOP   = 2'd3;
 
   // register addresses
@@ -175,7 +176,7 @@ module mdll_ctrl (
   logic                       held, held_up, move_up, retry;
   logic [1:0]                 since_move;
   logic [1:0]                 release_level;
-  logic [3:0]                 toward_run;
+  logic [5:0]                 toward_run;
   logic [11:0]                hold_wait;
   logic [4:0]                 pair_distance;
 
@@ -211,18 +212,26 @@ module mdll_ctrl (
   // trim hold in lock: with the null between two codes and little jitter every window would move
   // the code, so a move met within two windows by a window back ends on the nearer code of the
   // pair, held. The held move is tried again after 4096 windows, or after a run of one-sided
-  // windows toward it (2, doubled by each retry met by a window back, up to 16), so that a drift is
-  // still followed.
-  logic       vote_early, vote_late, vote_back, vote_barred, toward_all, release_now;
+  // windows toward it, so that a drift is still followed. The run is 2 for a hold younger than 16
+  // windows, which may be one made by noise in a drift; 10 once the hold has stood 16 windows or a
+  // retry was met by a window back; 16 and then 32 after further such retries.
+  logic       vote_early, vote_late, vote_back, vote_barred, toward_all, release_now, hold_matures;
   logic       back_nearer;
-  logic [4:0] release_run;
+  logic [5:0] release_run;
   assign vote_early  = vote_count >= VOTE_MOVE;
   assign vote_late   = vote_count <= VOTE_ALL - VOTE_MOVE;
   assign vote_back   = since_move != 2'd2 && (move_up ? vote_late : vote_early);
   assign vote_barred = held && (held_up ? vote_early : vote_late);
   assign toward_all  = held && (held_up ? vote_count == VOTE_ALL : vote_count == 6'd0);
-  assign release_run = 5'd2 << release_level;
-  assign release_now = toward_all && {1'b0, toward_run} == release_run - 1'b1;
+  always_comb
+    case (release_level)
+      2'd0:    release_run = 6'd2;
+      2'd1:    release_run = 6'd10;
+      2'd2:    release_run = 6'd16;
+      default: release_run = 6'd32;
+    endcase
+  assign release_now  = toward_all && toward_run == release_run - 1'b1;
+  assign hold_matures = release_level == 2'd0 && hold_wait == HOLD_YOUNG;
   // the code before the last move is the nearer; a tie keeps it
   assign back_nearer = vote_distance >= pair_distance;
 
@@ -591,6 +600,7 @@ module mdll_ctrl (
                 // the held move waits; these windows are expected, so they count to no slip
                 toward_run <= toward_all ? toward_run + 1'b1 : '0;
                 slip_run   <= '0;
+                if (hold_matures) release_level <= 2'd1;
                 if (hold_wait == HOLD_WINDOWS) begin
                   held  <= 1'b0;
                   retry <= 1'b1;
@@ -623,6 +633,7 @@ module mdll_ctrl (
                   if (since_move != 2'd2) since_move <= since_move + 1'b1;
                   if (held) begin
                     toward_run <= '0;
+                    if (hold_matures) release_level <= 2'd1;
                     if (hold_wait == HOLD_WINDOWS) begin
                       held  <= 1'b0;
                       retry <= 1'b1;

@@ -24,6 +24,8 @@ HOLD_WAIT_CYCLES = 4096 * 32
 NEARER_BASE = 21
 NEARER_CYCLES = 3000
 NEARER_SHARE = 0.9
+# noise seeds of the slow drift after a hold, taken in order
+DRIFT_SEEDS = range(1, 7)
 
 
 def fit(corner):
@@ -289,14 +291,12 @@ async def hold_retry_after_wait(dut):
     fail_on(failures, dut)
 
 
-@cocotb.test()
-@cocotb.parametrize(rate=[0.25, 1.0])
-async def drift_after_hold(dut, rate):
-    """ss fit with jitter, null halfway: once the trim is held, a drift toward the held move is followed to the end of reach"""
+async def hold_then_drift(dut, rate, seed):
+    """ss fit with jitter, null halfway: 3000 cycles in lock, then a drift toward the held move; the failures"""
     from dataclasses import replace
 
     chosen = replace(fit("ss"), offset=HALF_STEP_OFFSET)
-    bench = await cold_start(dut, chosen, 7, noise=True, seed=11)
+    bench = await cold_start(dut, chosen, 7, noise=True, seed=seed)
     failures = []
     check_lock(bench, chosen, 7, failures)
     if bench.locked_at is not None:
@@ -328,7 +328,7 @@ async def drift_after_hold(dut, rate):
         else:
             await bench.run(10)
             last = bench.trace[-1]
-            dut._log.info(f"held at {code}, drift {sign * rate:+.2f} codes a microsecond: lock dropped "
+            dut._log.info(f"seed {seed}: held at {code}, drift {sign * rate:+.2f} codes a microsecond: lock dropped "
                           f"{record['k'] - held[0]['k']} cycles after the drift began, trim reached {reach}, largest lag "
                           f"{lag:.2f} codes, lost {last['lost']} slip {last['slip']}, state {STATES.get(last['state'])}")
             if reach != (31 if sign > 0 else 0):
@@ -340,6 +340,22 @@ async def drift_after_hold(dut, rate):
             if last["state"] not in (1, 8):
                 failures.append(f"no restart at band search (state {STATES.get(last['state'])})")
         check_clean(bench, failures)
+    return failures
+
+
+@cocotb.test()
+@cocotb.parametrize(rate=[0.25, 1.0])
+async def drift_after_hold(dut, rate):
+    """ss fit with jitter, null halfway: once the trim is held, a drift toward the held move is followed to the end of reach"""
+    fail_on(await hold_then_drift(dut, rate, 11), dut)
+
+
+@cocotb.test()
+async def drift_after_hold_seeds(dut):
+    """the slow drift after a hold at six noise seeds: the hold stands before the drift and the drift is followed"""
+    failures = []
+    for seed in DRIFT_SEEDS:
+        failures += [f"seed {seed}: {failure}" for failure in await hold_then_drift(dut, 0.25, seed)]
     fail_on(failures, dut)
 
 
