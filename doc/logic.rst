@@ -154,24 +154,57 @@ phase at clk_out. The hold stops it and still follows a drift.
   hysteresis stays as it was.
 - The held move (to the other code of the pair) is tried again after 4096 held windows (about
   1.3 ms), or at once after a run of successive one-sided windows (all 32 or all 0) toward it. The
-  run is 2 windows, doubled by each retry that is met by a window back, up to 16; a move that
-  stands two windows, or any move away from the held pair, sets it back to 2. With jitter, a null
-  halfway between codes rarely gives 16 one-sided windows in a row; a null one code or more past
-  the pair gives almost nothing else, so a drift is followed at most about 16 windows late.
+  run (release run, below) is 2 windows while the hold is young, 10 once it has stood 16 windows or
+  a retry of the pair has been met by a window back, then 16 and 32 after each further retry so
+  met. A move that stands two windows, or any move away from the held pair, sets it back to 2.
 - A window that would move the code away from the held pair moves it, and the hold ends.
 - The loss-of-lock rules stand: count error above 2 twice, a one-sided window at trim 0 or 31. The
   slip rule counts the all-equal windows of the trim following; a held window and the window that
   ends a hold count to no slip, as the trim was held there, not behind.
 
+Release run
+~~~~~~~~~~~
+
+=============================================== ===== ==============================================
+Level (``release_level``)                       Run   Entered
+=============================================== ===== ==============================================
+0                                               2     a new hold, not from a retry
+1                                               10    a hold at level 0 that has stood 16 windows
+                                                      (``HOLD_YOUNG``), or a retry met by a window back
+                                                      at level 0
+2                                               16    a retry met by a window back at level 1
+3                                               32    the same at level 2 or 3
+=============================================== ===== ==============================================
+
+- Only the held code's windows speak while the trim is held. At a midway null each is one-sided
+  toward the held move with probability p, 0.27 at ss and 0.76 at ff (held windows of seeds 1 to 12
+  in scratch runs of the bench's harness on commit c239989), and a run of r such windows comes
+  about once in (1 − p^r)/((1 − p)·p^r) windows: at ss once in 17 windows for r = 2, 260 for r = 4
+  and 7·10^5 for r = 10; at ff once in 61 windows for r = 10, 330 for r = 16 and 2.7·10^4 for
+  r = 32.
+- A young hold (fewer than 16 windows) may be one made by noise while the trim follows a drift, so
+  it leaves after 2 windows. A hold that has stood 16 windows is taken for a null near midway: a run
+  of 10 at ss comes less than once in 4096 windows, so the hold stands until the wait, and a drift
+  of 0.94 ps/us is still followed within 2 codes (results below).
+- The run that the hold has when a drift begins sets the lag: half a code at the start, plus the
+  drift until the held code's windows are one-sided (the null about a code from it), plus the
+  drift over the run. At 0.94 ps/us (0.08 codes a window) and a run of 10 this is about 1.7 codes.
+  At 3.75 ps/us (0.32 codes a window) the drift leaves three or four one-sided windows before the
+  lag passes 2 codes, and a run that short comes at a midway null about once in 70 to 260 windows
+  at ss: no run holds such a null through 1500 cycles (47 windows) and keeps this drift within 2
+  codes at most seeds (results below).
+
 Registers of the rule, none in the register block: ``held`` (1), the barred direction ``held_up``
 (1), the direction of the last move ``move_up`` (1), ``retry`` (1, the last move was a held move
 tried again), ``since_move`` (2, windows since the last move, 2 for none recent),
-``release_level`` (2, run of 2 << level windows), ``toward_run`` (4, successive all-32 windows
-toward the held move), ``hold_wait`` (12, held windows) and ``pair_distance`` (5, \|votes − 16\|
-of the window at the code before the last move): 29 flops. The search's pair window uses
-``move_up`` and ``pair_distance`` too, and ``phase`` 1 marks it. A generic Yosys synthesis
-(``synth -top mdll_ctrl``, no Liberty) counts 245 flops and 1619 cells, against 240 and 1504
-before the nearer code and 216 and 1366 before the hold; the mapped area above was not made again.
+``release_level`` (2, the release run's level), ``toward_run`` (6, successive one-sided windows
+toward the held move), ``hold_wait`` (12, held windows; its count also marks a young hold) and
+``pair_distance`` (5, \|votes − 16\| of the window at the code before the last move): 31 flops.
+The search's pair window uses ``move_up`` and ``pair_distance`` too, and ``phase`` 1 marks it. A
+generic Yosys synthesis (``yosys -p "read_slang rtl/*.sv; synth -top mdll_ctrl; stat"``, no
+Liberty) counts 247 flops and 1643 cells, against 245 and 1619 before the release run (commit
+c239989), 240 and 1504 before the nearer code and 216 and 1366 before the hold; the mapped area
+above was not made again.
 
 Plant model
 -----------
@@ -266,6 +299,8 @@ hold_retry_after_wait      the same for 151,072 cycles: one hold longer than 65,
 drift_after_hold (2)       the same, 3000 cycles in lock (the trim held for the last 1500), then the offset
                            drifts toward the held move at 0.94 and 3.75 ps/us: trim reaches the end of its
                            reach no more than 2 codes behind the null, lost set (not slip), restart
+drift_after_hold_seeds     the same at 0.94 ps/us with noise seeds 1 to 6 in turn: in each the trim is held
+                           for the 1500 cycles before the drift, then follows it as above
 drift_loses_lock           tt, N = 7, offset drifting 3.75 ps/us after lock: trim reaches 31, lost set,
                            restart at band search
 fast_drift_restarts        the same at 37.5 ps/us: slip set before trim reaches 31, restart
@@ -388,3 +423,63 @@ The band_sign patch, made again for the hunk's new line, applies (``git apply --
 copy of fdd48d9; ``python3 benches/logic.py`` on a patched copy (a temporary worktree, not
 signoff's fault run) gave failures = 25 of 31: the 21 of before and the four nearer_code cases.
 The four div counts, band_unreachable and the reset test pass.
+
+Release run: a single ``signoff sim signoff/milregmdll.toml logic --out build/logic_sim`` run on
+commit 6b387f3 (RTL logic around the plant model, the model bench's fits) gave failures = 1,
+cases = 32, unknown_outputs = 0, trim_moves = 3. The failure is drift_after_hold at 3.75 ps/us,
+a listed miss (below). Lock times and the trims of the lock cases are those of the nearer-code
+table above (worst 11.40, 12.97 and 12.89 us at tt, ss and ff); the neighbour case locks in
+18.25 us, the relock after the frequency step takes 8.69 us and after the change of N 9.45 us.
+
+- trim_hold: 3 moves (4 on c239989). lock_held_with_noise: 3 at ss and 7 at ff (4 and 11).
+- hold_retry_after_wait: 4 moves in 151,072 cycles; the held move tried again 131,168 cycles
+  (4099 windows) after the hold began.
+- drift_after_hold at 0.94 ps/us: lost 8841 cycles after the drift began, trim at 0, at most 1.40
+  codes behind the null (1.12 on c239989). drift_after_hold_seeds: seeds 1 to 6 lost lock at the
+  end of reach, at most 1.32 to 1.64 codes behind; on a copy of the tree with the RTL of c239989
+  the case fails, the trim moving in the 1500 cycles before the drift at seeds 4 and 6.
+- Miss: drift_after_hold at 3.75 ps/us. The hold had stood more than 16 windows, so the held move
+  waited for 10 all-0 windows (the third to the twelfth of the drift): the trim stood for 360
+  cycles of the drift and fell 4.10 codes behind, and the catch-up made four one-sided windows in
+  a row, a slip and a restart with the trim at 18.
+  On c239989 the same case missed by 2.18 codes and met its limit at 3 of 12 seeds (below); no
+  run holds a midway null through 1500 cycles and keeps this drift within 2 codes (Release run,
+  above). Meeting it needs a change of the case (its rate, its limit or its midway start), not of
+  the rule.
+- The slow drift, the fast drift and the frequency step gave 1570, 130 and 127 cycles.
+
+Scratch runs of the bench's harness with the cases' checks (``build/sweep``, not bench cases),
+seeds 1 to 12, the same cases before (c239989) and after (6b387f3). A drift case fails when its
+trim moved in the 1500 cycles before the drift, when the lag passes 2 codes, or when the loss is a
+slip or comes before the end of reach.
+
+====== ============ ============================================ ============================================
+Fit    Drift        Before: largest lag, failures                After: largest lag, failures
+====== ============ ============================================ ============================================
+ss     0.94 ps/us   1.00 to 1.56 codes; 3 of 12 (not held)       1.32 to 1.64 codes; 0 of 12
+ss     3.75 ps/us   1.22 to 3.46; 9 of 12 (9 lag, 3 not held,    3.78 to 4.10; 12 of 12 (lag, slip)
+                    1 slip)
+ff     0.94 ps/us   0.92 to 1.88; 6 of 12 (not held)             0.92 to 3.08; 7 of 12 (7 not held, 3 lag)
+ff     3.75 ps/us   2.18 to 5.70; 12 of 12 (lag; 10 slip,        2.18 to 10.00; 12 of 12 (lag; 11 slip,
+                    6 not held)                                  7 not held)
+====== ============ ============================================ ============================================
+
+- trim_hold (null midway, 10,000 cycles): 1 to 3 moves at ss (2 to 5 before), 4 to 8 at ff (7 to
+  14), 3 to 6 at tt (5 to 8).
+- hold_retry_after_wait: 12 of 12 at ss before and after.
+- drift_loses_lock and fast_drift_restarts with the fit's jitter at ss and ff, and the nine-run
+  cold start to lock (N = 5, 6, 7) with jitter: all pass before and after, the same lock times, at
+  most 1.94 (ss) and 0.85 (ff) codes behind in the slow drift from lock.
+- nearer_code at tt, ss and ff, both placements: 24 of 24 at tt and ss, 22 of 24 at ff before
+  and after (the trim at the nearer code for 83 % of the cycles at two seeds before, 85 % and 86 %
+  at two after).
+- At ff (0.76 all-one-sided windows a held midway code) no run holds the pair through 1500 cycles
+  and still follows 0.94 ps/us within 2 codes: the 10 of a mature hold is met by chance within
+  about 61 windows, and the 16 or 32 after a retry met back is too long for the drift. The drift
+  cases are set at ss; the ff figures are for information.
+
+The band_sign patch, made again for the hunk's new line, applies (``git apply --check``) to a clean
+copy of 6b387f3; ``python3 benches/logic.py`` on a patched copy (a temporary folder, not signoff's
+fault run) gave failures = 26 of 32: the 25 of before and drift_after_hold_seeds. The four div
+counts, band_unreachable and the reset test pass. On a copy of the tree with the RTL of c9e3567 the
+nearer_code cases fail as before at tt with the null two thirds above 21 (the search ended on 21).
