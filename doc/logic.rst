@@ -466,7 +466,10 @@ ff     3.75 ps/us   2.18 to 5.70; 12 of 12 (lag; 10 slip,        2.18 to 10.00; 
 
 - trim_hold (null midway, 10,000 cycles): 1 to 3 moves at ss (2 to 5 before), 4 to 8 at ff (7 to
   14), 3 to 6 at tt (5 to 8).
-- hold_retry_after_wait: 12 of 12 at ss before and after.
+- hold_retry_after_wait: 12 of 12 at ss before and after. At tt 12 of 12 before and 7 of 12 after:
+  with the tt fit's jitter (0.84 ps) a held midway code gives one-sided windows more often than at
+  ss, and at 5 seeds a run of 10 came by chance before the wait, so no hold lasted 2048 windows.
+  The case is set at ss; the tt figure is for information.
 - drift_loses_lock and fast_drift_restarts with the fit's jitter at ss and ff, and the nine-run
   cold start to lock (N = 5, 6, 7) with jitter: all pass before and after, the same lock times, at
   most 1.94 (ss) and 0.85 (ff) codes behind in the slow drift from lock.
