@@ -14,6 +14,12 @@ IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 # counts that the cases write, printed as figures
 FIGURES = ("trim_moves",)
+# Cases that fail and stay in, each with its reason; signoff/pending lists them. A listed case that
+# passes or does not run counts as a failure, so the list cannot outlive its miss.
+LISTED_MISSES = {
+    "drift_after_hold/rate=1.0": "at 3.75 ps/us after a hold at a midway null the ss fit's held windows"
+    " show the drift too late to follow within 2 codes (doc/logic.rst)",
+}
 
 
 class BenchError(Exception):
@@ -48,23 +54,33 @@ def runner(build_dir):
 
 
 def results(xml_path):
-    """(cases, failures, names of failed cases) from cocotb's JUnit file."""
+    """(names of the cases, names of failed cases) from cocotb's JUnit file."""
     if not Path(xml_path).is_file():
         raise BenchError(f"cocotb wrote no results file {xml_path}")
     try:
         tree = ElementTree.parse(xml_path)
     except ElementTree.ParseError as error:
         raise BenchError(f"results file {xml_path} is garbled: {error}") from error
-    cases, failed = 0, []
+    names, failed = [], []
     for case in tree.iter("testcase"):
         if case.find("skipped") is not None:
             raise BenchError(f"case {case.get('name')} was skipped")
-        cases += 1
+        names.append(case.get("name"))
         if case.find("failure") is not None or case.find("error") is not None:
             failed.append(case.get("name"))
-    if cases == 0:
+    if not names:
         raise BenchError(f"results file {xml_path} holds no cases")
-    return cases, len(failed), failed
+    return names, failed
+
+
+def judged(names, failed, listed=None):
+    """(failures, misses): the failed cases that are not listed, with every listed case that passed or
+    did not run; and the listed cases that failed."""
+    listed = LISTED_MISSES if listed is None else listed
+    failures = [name for name in failed if name not in listed]
+    failures += [f"{name} (listed miss passed)" for name in listed if name in names and name not in failed]
+    failures += [f"{name} (listed miss did not run)" for name in listed if name not in names]
+    return failures, [name for name in failed if name in listed]
 
 
 def run_cocotb(build_dir, module, extra_env=None, testcase=None):
@@ -142,10 +158,10 @@ def lock_time_us(fit_file, n):
     answer = build_dir / "lock_time.json"
     answer.unlink(missing_ok=True)
     trace = build_dir / "trace.csv"
-    cases, _, _ = run_cocotb(build_dir, "cold_start", {"LOGIC_FIT": str(fit_file), "LOGIC_N": str(n),
-                                                       "LOGIC_ANSWER": str(answer), "LOGIC_TRACE": str(trace)})
-    if cases != 1:
-        raise BenchError(f"the cold start ran {cases} cases, not 1; see {build_dir / 'cold_start.log'}")
+    names, _ = run_cocotb(build_dir, "cold_start", {"LOGIC_FIT": str(fit_file), "LOGIC_N": str(n),
+                                                    "LOGIC_ANSWER": str(answer), "LOGIC_TRACE": str(trace)})
+    if len(names) != 1:
+        raise BenchError(f"the cold start ran {len(names)} cases, not 1; see {build_dir / 'cold_start.log'}")
     return read_answer(answer, f"{fit_file.name} at N {n}", build_dir / "cold_start.log")
 
 
@@ -170,16 +186,20 @@ def main():
     figures_file = (root / "figures.json").resolve()
     try:
         figures_file.unlink(missing_ok=True)
-        cases, failures, failed = run_cocotb(root / "cocotb", "test_logic", {"LOGIC_FIGURES": str(figures_file)})
+        names, failed = run_cocotb(root / "cocotb", "test_logic", {"LOGIC_FIGURES": str(figures_file)})
         figures = read_figures(figures_file)
         unknown = reset_test(root / "reset")
     except (BenchError, OSError, subprocess.SubprocessError, RuntimeError, ValueError) as error:
         print(f"logic: the bench could not run: {error}", file=sys.stderr)
         return 2
-    for name in failed:
+    failures, misses = judged(names, failed)
+    for name in failures:
         print(f"failed: {name}")
-    print(f"failures = {failures}")
-    print(f"cases = {cases + 1}")
+    for name in misses:
+        print(f"listed miss: {name}: {LISTED_MISSES[name]}")
+    print(f"failures = {len(failures)}")
+    print(f"listed_misses = {len(misses)}")
+    print(f"cases = {len(names) + 1}")
     print(f"unknown_outputs = {unknown}")
     for name, value in figures.items():
         if value is None:

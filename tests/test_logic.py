@@ -20,7 +20,31 @@ JUNIT = """<testsuites><testsuite name="all">
 def test_results_counts_failures_and_errors(tmp_path):
     xml = tmp_path / "results.xml"
     xml.write_text(JUNIT)
-    assert logic.results(xml) == (3, 2, ["band_unreachable", "div_at_reference"])
+    names, failed = logic.results(xml)
+    assert names == ["lock/corner=tt/n=5", "band_unreachable", "div_at_reference"]
+    assert failed == ["band_unreachable", "div_at_reference"]
+
+
+LISTED = {"drift/rate=1.0": "too fast"}
+
+
+@pytest.mark.parametrize(
+    "names, failed, failures, misses",
+    [
+        (["a", "drift/rate=1.0"], ["drift/rate=1.0"], [], ["drift/rate=1.0"]),
+        (["a", "drift/rate=1.0"], ["a", "drift/rate=1.0"], ["a"], ["drift/rate=1.0"]),
+        (["drift/rate=1.0", "a"], ["a"], ["a", "drift/rate=1.0 (listed miss passed)"], []),
+        (["a"], [], ["drift/rate=1.0 (listed miss did not run)"], []),
+    ],
+)
+def test_listed_misses_are_kept_apart_and_held_to_their_miss(names, failed, failures, misses):
+    assert logic.judged(names, failed, LISTED) == (failures, misses)
+
+
+def test_listed_misses_name_cases_of_the_bench():
+    text = (ROOT / "benches" / "logic" / "test_logic.py").read_text()
+    for name in logic.LISTED_MISSES:
+        assert f"def {name.split('/')[0]}(" in text
 
 
 @pytest.mark.parametrize(
