@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from milregmdll import measure, model, spice  # noqa: E402
 from milregmdll.top import (  # noqa: E402
     F_REF, LAUNCH, N_LOOP, SWEEP_MAX_STEP, T_REF, WORKERS, Characterisation, block_figures, mdll_deck,
-    report, run, trim_charge, trim_deck,
+    report, run,
 )
 
 START_ERROR = -150e-12
@@ -111,14 +111,10 @@ def step_agreement(corner, params, trace):
     return np.max(np.abs(model_run.e - trace.errors)) / np.max(np.abs(trace.errors)) * 100
 
 
-def pump_table(corner, blocks):
-    """Pump charge against detector error at the lock point, up to large errors."""
-    folder = corner.folder / "blocks"
-    skews = [sign * skew for skew in PUMP_SKEWS for sign in (1, -1)]
-    raws = spice.run_many([(trim_deck(corner, blocks.v_lock, blocks.trim, skew), folder,
-                            f"pump_skew{round(skew * 1e12)}") for skew in skews], workers=WORKERS)
-    charges = dict(zip(skews, (trim_charge(spice.read_raw(raw)) for raw in raws)))
-    return charge_table(charges | blocks.gain_charges, blocks.trim_charge)
+def pump_table(blocks):
+    """Pump charge against detector error at the lock point, up to large errors, from the
+    characterisation's gain run with PUMP_SKEWS."""
+    return charge_table(blocks.skew_charges, blocks.trim_charge)
 
 
 def charge_table(charges, at_zero):
@@ -198,7 +194,8 @@ def injection_carry(corner, blocks, offset):
 
 
 def measure_corner(corner, n):
-    blocks = Characterisation(corner, n, every_band=False)
+    blocks = Characterisation(corner, n, every_band=False,
+                              skews=[sign * skew for skew in PUMP_SKEWS for sign in (1, -1)])
     figures = block_figures(blocks)
     figures.update({f"screen_band{band}_mhz": hertz / 1e6 for band, hertz in enumerate(blocks.screen)})
     raw, params, g, compared = closed_loop(corner, blocks)
@@ -206,7 +203,7 @@ def measure_corner(corner, n):
     transistors, trace = loop_figures(corner, raw, params, blocks.v_lock)
     figures.update(transistors)
     # the model of the step with the pump's large-signal charge and the carry that injection leaves
-    params = replace(params, charge=pump_table(corner, blocks),
+    params = replace(params, charge=pump_table(blocks),
                      carry=injection_carry(corner, blocks, trace.errors[-1]))
     figures["step_error_pct"] = step_agreement(corner, params, trace)
     report(figures)

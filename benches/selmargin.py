@@ -5,7 +5,7 @@ windows fall where they do in lock at every corner and crossing:
 - a band screen runs the analog top once with vctrl at VMID and the band bits stepping through all
   eight bands, and takes the band whose ring is nearest N f_ref there; with bands that slow down as
   the code rises, that is the band that the loop's band search leaves (top.band_search);
-- top.ring_sweep_deck sweeps that band's vctrl, and model.lock_point gives the lock voltage; if the
+- top.Sweep sweeps that band's vctrl, and model.lock_point gives the lock voltage; if the
   band cannot reach N f_ref within 0.3 .. 1.2 V, its neighbour towards N f_ref is swept instead, as
   acquisition would move there (top.choose_band);
 - if neither reaches it (a crossing beyond the tuning range), the end of the control range that
@@ -77,10 +77,11 @@ def lock_setting(band, sweep, target=TARGET):
     return band, float(v), rings[band], False
 
 
-def ring_sweep(corner, folder):
+def ring_sweep(corner, folder, screen):
+    """A band's tuning curve from a counted sweep, its windows sized from its screen reading."""
     def sweep(band):
-        raw = spice.run(top.ring_sweep_deck(corner, band), folder, f"ring_band{band}")
-        return model.Ring(top.SWEEP_VOLTS, top.sweep_table(spice.read_raw(raw), corner.vring))
+        ring, _ = top.swept(corner, top.Sweep(band, *top.expected_from_screen(screen[band])), folder, f"ring_band{band}")
+        return ring
     return sweep
 
 
@@ -239,7 +240,7 @@ def main():
     try:
         screen = top.screen_table(spice.read_raw(spice.run(top.screen_deck(corner, N), folder, "band_screen")), corner.vring)
         print(f"band screen at {VMID:.2f} V: " + " ".join(f"{f / 1e6:.1f}" for f in screen) + " MHz")
-        band, v_lock, ring, locks = lock_setting(nearest_band(screen), ring_sweep(corner, folder))
+        band, v_lock, ring, locks = lock_setting(nearest_band(screen), ring_sweep(corner, folder, screen))
         hertz = float(ring.frequency(v_lock))
         if not locks:
             print(f"no band reaches {TARGET / 1e6:.0f} MHz within {ring.volts[0]:g} .. {ring.volts[-1]:g} V:"

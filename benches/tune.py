@@ -6,113 +6,74 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from milregmdll import measure, spice, tune  # noqa: E402
+from milregmdll import ringdeck, spice, tune  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 BANDS = range(8)
 VOLTS = np.round(np.arange(0.3, 1.201, 0.1), 2)
-TAP_LOAD = "20f"
-# 35 steps and two settling cycles moved no row by more than 0.15 % from 50 steps and three at any
-# corner (design-time runs at full length); with the fast rail's shorter runs the ff gain spread
-# moved 1 % (whole run D). At ss -40 C every band needed its second, longer run
-STEPS_PER_PERIOD = 35
-# slowest and fastest ring expected in a band, with room for the corners; on the fast rail the
-# slowest ring is 418 MHz against 328 at tt and 273 at ss, so its runs can be shorter
-SLOWEST_HZ = 450e6
-SLOWEST_HZ_FAST_RAIL = 650e6
-# halfway between the typical rail (1.5 V) and the fast corner's (1.545 V)
-FAST_RAIL = 1.52
-FASTEST_HZ = 1.8e9
-# each band runs ten rings in about 1.6 GB; one at a time, as the loop bench (LOOP_WORKERS)
-WORKERS = int(os.environ.get("TUNE_WORKERS", "1"))
-SETTLE_CYCLES = 2
 MEASURED_CYCLES = 4
-# the last periods of a settled ring agree far better than this
-STEADY = 2e-3
-# ngspice reads this from its working folder; without it, expanding the kit's device
-# wrappers of eight rings takes minutes before the run starts
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+# a ring settles within a period of a vctrl step and within two of its kick
+SETTLE_EDGES = 1
+START_EDGES = 3
+# band 0 at each step, below what any corner or crossing gives; it sizes band 0's windows only
+BAND0_SLOWEST_MHZ = (655, 635, 610, 585, 555, 520, 485, 450, 425, 405)
+# band 0 at 0.3 V, above what any corner gives; it sets band 0's time step only
+FASTEST_HZ = 1.6e9
+# a band runs at no less than this share of the band before it at any vctrl
+NEIGHBOUR_SHARE = 0.92
+# a ring faster than its time step allows runs again at its own frequency and this margin
+STEP_MARGIN = 1.02
 
 
-def expected(band, vring):
-    scale = 1 + 0.12 * band
-    slowest = SLOWEST_HZ_FAST_RAIL if vring > FAST_RAIL else SLOWEST_HZ
-    return slowest / scale, FASTEST_HZ / scale
+def expected(band, rows):
+    """Slowest frequency expected at each step and the fastest of the band: band 0 from the prior,
+    every other band from the band before it, which is faster at every step."""
+    if band == 0:
+        return np.array(BAND0_SLOWEST_MHZ) * 1e6, FASTEST_HZ
+    before = rows[band - 1].hertz
+    return before * NEIGHBOUR_SHARE, float(before.max())
 
 
-def deck(band, vring, length=1, fine=1):
-    slowest, fastest = expected(band, vring)
-    stop = length * (SETTLE_CYCLES + MEASURED_CYCLES + 1) / slowest
-    lines = [f"tune band {band}", spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"']
-    lines += [
-        "vring vring_pin 0 {vring}",
-        "rring vring_pin vreg 0.5",
-        "vlogic logic 0 {vdd}",
-        "vlow low 0 0",
-        "rrefp low refp 100",
-        "rrefn vreg refn 100",
-        "rsel low sel 100",
-    ]
-    band_bits = [("logic" if (band >> bit) & 1 else "low") for bit in range(3)]
-    for bit, level in enumerate(band_bits):
-        lines.append(f"rb{bit} {level} b{bit} 100")
-    saves = []
-    for index, volts in enumerate(VOLTS):
-        taps = " ".join(f"ph{k}_{index}" for k in range(8))
-        lines.append(f"vctrl{index} vctrl_drive{index} 0 {volts}")
-        lines.append(f"rctrl{index} vctrl_drive{index} vctrl{index} 100")
-        lines.append(f"xring{index} refp refn refp refn sel b0 b1 b2 vctrl{index} {taps} s1_{index} fbp_{index} fbn_{index}"
-                     " vreg 0 ring")
-        lines += [f"cload{k}_{index} ph{k}_{index} 0 {TAP_LOAD}" for k in range(8)]
-        # the analog top's sampler takes both feedback nodes; here it is idle, its clock at the quiet reference
-        lines.append(f"xsample{index} refp refn fbp_{index} fbn_{index} early_{index} vreg 0 bbsampler")
-        # a differential kick on stage one starts every ring the same way
-        lines.append(f".ic v(s1_{index})={{vring}} v(xring{index}.out1_n)=0")
-        saves += [f"v(fbp_{index})", f"v(fbn_{index})"]
-    lines += [
-        ".options method=trap klu",
-        f".save {' '.join(saves)}",
-        f".tran {1 / (fine * STEPS_PER_PERIOD * fastest):.4e} {stop:.4e}",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def band_ring(band, slowest, length=1):
+    windows = ringdeck.counted_windows(slowest, MEASURED_CYCLES, SETTLE_EDGES, START_EDGES)
+    return ringdeck.Ring(band, tuple(float(v) for v in VOLTS), tuple(length * w for w in windows))
 
 
-class ShortRun(Exception):
-    """Too few edges, or last periods that have not settled: the band runs again, twice as long."""
+def read(raw, ring):
+    return ringdeck.read_counted(raw, 0, ring, MEASURED_CYCLES, SETTLE_EDGES, START_EDGES)
 
 
-def frequency(t, positive, negative, name):
-    edges = measure.crossings(t, positive - negative, 0.0, "rise")
-    if len(edges) < SETTLE_CYCLES + MEASURED_CYCLES + 1:
-        raise ShortRun(
-            f"{name} made {len(edges)} rising edges, {SETTLE_CYCLES + MEASURED_CYCLES + 1} are needed"
-            " (no oscillation, or slower than the run allows)"
-        )
-    periods = measure.periods(edges[-MEASURED_CYCLES - 1:])
-    if np.ptp(periods) > STEADY * periods.mean():
-        raise ShortRun(f"{name} has not settled, its last periods spread {np.ptp(periods) * 1e12:.2f} ps")
-    return 1 / periods.mean()
-
-
-def band_row(band, raw):
-    try:
-        plot = spice.read_raw(raw)
-        t = plot["time"]
-        return [
-            frequency(t, plot[f"v(fbp_{index})"], plot[f"v(fbn_{index})"],
-                      f"band {band} at {volts:.1f} V")
-            for index, volts in enumerate(VOLTS)
-        ]
-    except (spice.RawError, KeyError, ValueError) as error:
-        raise SystemExit(f"tune: band {band}: unreadable result ({error})")
-
-
-def simulate(jobs):
-    try:
-        return spice.run_many(jobs, workers=WORKERS)
-    except spice.SpiceError as error:
-        raise SystemExit(f"tune: {error}")
+def measure_band(folder, band, slowest, fastest, run=spice.run):
+    """The band's reading from one ring on its own rail. A short or unsettled run goes again twice
+    as long, then twice as long at half the step; a ring faster than its step allows goes again at
+    its own frequency."""
+    length, step_hz, runs = 1, fastest, []
+    while True:
+        ring = band_ring(band, slowest, length)
+        name = f"tune_band{band}" + "".join(f"_{r}" for r in runs)
+        raw = run(ringdeck.deck(f"tune band {band}", [ring], step_hz), folder, name)
+        try:
+            reading = read(spice.read_raw(raw), ring)
+        except ringdeck.ShortRun as error:
+            if "long" not in runs:
+                runs.append("long")
+                length = 2
+            elif "fine" not in runs:
+                runs.append("fine")
+                step_hz *= 2
+            else:
+                raise
+            print(f"retry of band {band}, {runs[-1]}: {error}")
+            continue
+        except (spice.RawError, KeyError, ValueError) as error:
+            raise SystemExit(f"tune: band {band}: unreadable result ({error})")
+        if reading.hertz.max() > step_hz:
+            if "step" in runs:
+                raise SystemExit(f"tune: band {band} outran its time step twice")
+            runs.append("step")
+            step_hz = STEP_MARGIN * float(reading.hertz.max())
+            print(f"retry of band {band}, step: {reading.hertz.max() / 1e6:.1f} MHz is faster than its time step allows")
+            continue
+        return reading
 
 
 def main():
@@ -120,43 +81,26 @@ def main():
     if not folder:
         raise SystemExit("tune: $SIGNOFF_DIR is not set; run under signoff")
     folder = Path(folder).resolve()
-    try:
-        vring = float(os.environ["SIGNOFF_VRING"])
-    except (KeyError, ValueError):
-        raise SystemExit("tune: $SIGNOFF_VRING is not set to a number; run under signoff")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    ringdeck.prepare(folder)
     os.chdir(folder)
-    raws = simulate([(deck(band, vring), folder, f"tune_band{band}") for band in BANDS])
-    rows, short = {}, []
-    for band, raw in zip(BANDS, raws):
-        try:
-            rows[band] = band_row(band, raw)
-        except ShortRun:
-            short.append(band)
+    rows = {}
+    try:
+        for band in BANDS:
+            rows[band] = measure_band(folder, band, *expected(band, rows))
+    except ringdeck.ShortRun as error:
+        raise SystemExit(f"tune: {error}")
+    except spice.SpiceError as error:
+        raise SystemExit(f"tune: {error}")
 
-    # a band slower than expected, or slower to settle (a corner crossing), runs once more at twice the length
-    raws = simulate([(deck(band, vring, 2), folder, f"tune_band{band}_long") for band in short])
-    noisy = []
-    for band, raw in zip(short, raws):
-        try:
-            rows[band] = band_row(band, raw)
-        except ShortRun:
-            noisy.append(band)
-
-    # A ring that still spreads after twice the length may be settled but read through the time
-    # step, whose crossing noise near 65 steps a period is about the STEADY limit. Such a band
-    # runs a third time, as long and at half the step.
-    raws = simulate([(deck(band, vring, 2, 2), folder, f"tune_band{band}_fine") for band in noisy])
-    for band, raw in zip(noisy, raws):
-        try:
-            rows[band] = band_row(band, raw)
-        except ShortRun as error:
-            raise SystemExit(f"tune: {error}")
-
-    frequencies = [np.array(rows[band]) / 1e6 for band in BANDS]
+    frequencies = [rows[band].hertz / 1e6 for band in BANDS]
     values = tune.table(frequencies)
     for band, row in zip(BANDS, values):
         print(f"band {band}: " + " ".join(f"{f:7.1f}" for f in row) + " MHz")
+    for band in BANDS:
+        print(f"rail of band {band}: " + " ".join(f"{v:7.4f}" for v in rows[band].rail) + " V")
+    rails = np.concatenate([rows[band].rail for band in BANDS])
+    print(f"rail_min_v = {rails.min():.4f}")
+    print(f"rail_max_v = {rails.max():.4f}")
     print(f"f_low_mhz = {tune.f_low(values):.1f}")
     print(f"f_high_mhz = {tune.f_high(values):.1f}")
     print(f"overlap_min_pct = {tune.overlap_min_pct(values):.1f}")

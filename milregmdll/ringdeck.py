@@ -32,14 +32,23 @@ class ShortRun(ValueError):
 
 @dataclass(frozen=True)
 class Ring:
+    """window is one length for every step of volts, or a length for each."""
     band: int
     volts: tuple
-    window: float
+    window: float | tuple
+
+    def windows(self):
+        lengths = np.asarray(self.window, dtype=float)
+        if lengths.ndim == 0:
+            lengths = np.full(len(self.volts), float(lengths))
+        if lengths.shape != (len(self.volts),) or not np.all(lengths > 0):
+            raise ValueError(f"ring of band {self.band} needs one positive window a step, not {self.window}")
+        return lengths
 
 
 def schedule(ring, start=0.0):
-    """Window edges and the vctrl pwl of one ring: window k holds volts[k] from start + k * window."""
-    edges = start + ring.window * np.arange(len(ring.volts) + 1)
+    """Window edges and the vctrl pwl of one ring: window k holds volts[k] after the windows before it."""
+    edges = start + np.concatenate(([0.0], np.cumsum(ring.windows())))
     points = [(0.0, ring.volts[0])]
     for index, volts in enumerate(ring.volts[1:], 1):
         points += [(edges[index], ring.volts[index - 1]), (edges[index] + STEP_EDGE, volts)]
@@ -78,13 +87,19 @@ def ring_lines(index, ring):
     return lines
 
 
+def time_step(fastest_hz):
+    return 1 / (STEPS_PER_PERIOD * fastest_hz)
+
+
 def deck(title, rings, fastest_hz):
     """Rings side by side, each on its own rail, for as long as the longest schedule; the time step
-    gives the fastest ring STEPS_PER_PERIOD steps a cycle."""
+    gives the fastest ring STEPS_PER_PERIOD steps a cycle. Rings in one deck cost more than apart
+    (two rings 2.6 times one), so a bench that may runs one ring a deck."""
     if not rings:
         raise ValueError("a ring deck needs at least one ring")
-    stop = max(ring.window * len(ring.volts) for ring in rings)
-    step = 1 / (STEPS_PER_PERIOD * fastest_hz)
+    step = time_step(fastest_hz)
+    # one step past the last window, so that the run covers it whole
+    stop = max(float(np.sum(ring.windows())) for ring in rings) + step
     lines = [title, spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"', "vlogic logic 0 {vdd}"]
     saves = []
     for index, ring in enumerate(rings):
@@ -134,3 +149,38 @@ def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+
+def counted_windows(slowest_hz, cycles, settle_edges, start_edges):
+    """Window lengths that hold, at the slowest frequency expected at each step, the edges skipped
+    after the step (start_edges after the kick of the first), cycles + 1 edges and the part period
+    before the first edge."""
+    slowest_hz = np.asarray(slowest_hz, dtype=float)
+    if slowest_hz.ndim != 1 or not np.all(slowest_hz > 0):
+        raise ValueError(f"expected frequencies must be positive, one a step: {slowest_hz}")
+    skipped = np.full(len(slowest_hz), settle_edges)
+    skipped[0] = start_edges
+    return tuple(float(w) for w in (skipped + cycles + 1) / slowest_hz)
+
+
+def read_counted(raw, index, ring, cycles, settle_edges, start_edges):
+    """Frequency and mean rail of ring index in each of its windows, over the last cycles of the
+    window, after at least settle_edges rising edges from the step (start_edges in the first window,
+    after the kick); the rail is averaged over the same cycles."""
+    t = raw["time"]
+    edges = measure.crossings(t, raw[f"v(fbp_{index})"] - raw[f"v(fbn_{index})"], 0.0, "rise")
+    bounds, _ = schedule(ring)
+    hertz, rail = [], []
+    for k, volts in enumerate(ring.volts):
+        name = f"band {ring.band} at {volts:.2f} V"
+        inside = edges[(edges > bounds[k]) & (edges <= bounds[k + 1])]
+        skipped = start_edges if k == 0 else settle_edges
+        if len(inside) < skipped + cycles + 1:
+            raise ShortRun(f"{name} made {len(inside)} rising edges in its window, {skipped + cycles + 1} are needed")
+        used = inside[-cycles - 1:]
+        periods = measure.periods(used)
+        if np.ptp(periods) > STEADY * periods.mean():
+            raise ShortRun(f"{name} has not settled, its last periods spread {np.ptp(periods) * 1e12:.2f} ps")
+        hertz.append(1 / periods.mean())
+        rail.append(measure.average_power(t, raw[f"v(vreg{index})"], 1.0, used[0], used[-1]))
+    return Reading(np.array(hertz), np.array(rail))

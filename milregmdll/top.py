@@ -1,9 +1,10 @@
+import copy
 import os
 from pathlib import Path
 
 import numpy as np
 
-from milregmdll import measure, model, spice
+from milregmdll import measure, model, ringdeck, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 100e6
@@ -16,10 +17,32 @@ SWEEP_START = 12e-9
 SWEEP_STEP = 15e-9
 SWEEP_SETTLE = 4e-9
 SWEEP_MAX_STEP = 20e-12
+# counted sweeps. The counter's N-cycle pattern moves single periods by up to 0.6 %, so each step
+# is read over N_LOOP cycles. vctrl reaches the loop capacitor through the hold's 100 ohm, so the
+# third period after a step is the first within 0.1 % of its final value.
+COUNT_CYCLES = N_LOOP
+COUNT_SETTLE_EDGES = 2
+COUNT_START_EDGES = 3
+# spread of the periods of a counted window, beyond the counter's pattern
+COUNT_STEADY = 0.02
+# band 0 at each of SWEEP_VOLTS, below what any corner or crossing gives; it sizes windows only
+BAND0_SLOWEST_MHZ = (650, 615, 580, 535, 480, 435, 405)
+# band 0 at 0.3 V, above what any corner gives; it sets band 0's time step only
+FASTEST_HZ = 1.6e9
+# a band runs at no less than this share of the band before it at any vctrl
+NEIGHBOUR_SHARE = 0.92
+# a band's frequency at each of SWEEP_VOLTS over its frequency at VMID, at least and at most
+SHAPE_LOW = (1.15, 1.09, 1.03, 0.95, 0.80, 0.69, 0.62)
+SHAPE_HIGH = 1.5
+# a ring faster than its time step allows runs again at its own frequency and this margin
+STEP_MARGIN = 1.02
 # band screen: the analog top at VMID with the band code stepping, as the band search reads it
 SCREEN_STEP = 8e-9
 SCREEN_SETTLE = 2e-9
-TRIM_CYCLES = 3
+# the detector and pump settle within the first cycle, which is dropped
+TRIM_CYCLES = 2
+# codes whose charges give the trim search its first code
+TRIM_LINE = (8, 24)
 GAIN_SKEW = 40e-12
 I_CP_PLAN = 90e-6
 VMID = 0.75
@@ -117,6 +140,104 @@ def ring_sweep_deck(corner, band):
         tran=f".tran {SWEEP_MAX_STEP:.1e} {stop:.4e} 0 {SWEEP_MAX_STEP:.1e}",
         saves=["v(xmdll.ph0)", "v(div)", "v(vctrl)"],
     )
+
+
+class Sweep:
+    """A sweep of one band over SWEEP_VOLTS whose windows hold a count of ring cycles: each window
+    holds, at the slowest frequency expected at its step, the edges skipped after the step
+    (COUNT_START_EDGES after the launch), COUNT_CYCLES + 1 edges and the part period before the
+    first; the time step gives the fastest expected STEPS_PER_PERIOD steps a cycle."""
+
+    def __init__(self, band, slowest_hz, fastest_hz, length=1):
+        self.band = band
+        self.windows = tuple(length * w for w in ringdeck.counted_windows(
+            slowest_hz, COUNT_CYCLES, COUNT_SETTLE_EDGES, COUNT_START_EDGES))
+        if len(self.windows) != len(SWEEP_VOLTS):
+            raise ValueError(f"a sweep needs {len(SWEEP_VOLTS)} expected frequencies, not {len(self.windows)}")
+        self.fastest_hz = float(fastest_hz)
+        self.step = ringdeck.time_step(self.fastest_hz)
+        self.bounds = SWEEP_START + np.concatenate(([0.0], np.cumsum(self.windows)))
+
+    def longer(self):
+        """The same sweep with every window twice as long."""
+        other = copy.copy(self)
+        other.windows = tuple(2 * w for w in self.windows)
+        other.bounds = SWEEP_START + np.concatenate(([0.0], np.cumsum(other.windows)))
+        return other
+
+    def finer(self, fastest_hz):
+        """The same windows at the time step of a faster ring."""
+        other = copy.copy(self)
+        other.fastest_hz = float(fastest_hz)
+        other.step = ringdeck.time_step(other.fastest_hz)
+        return other
+
+    def deck(self, corner):
+        points = [(0, SWEEP_VOLTS[0])]
+        for index, volts in enumerate(SWEEP_VOLTS[1:], 1):
+            points += [(self.bounds[index], SWEEP_VOLTS[index - 1]), (self.bounds[index] + 0.2e-9, volts)]
+        held = " ".join(f"{t:.4e} {v:.3f}" for t, v in points)
+        stop = self.bounds[-1] + self.step
+        return mdll_deck(
+            corner, f"ring sweep band {self.band}, counted windows", band=self.band, n=N_LOOP, trim=16,
+            controls=dict(align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)], inj_en=0, cp_en=0),
+            extra=f"vhold hold 0 pwl({held})\nrhold hold vctrl 100",
+            tran=f".tran {self.step:.4e} {stop:.4e} 0 {self.step:.4e}",
+            saves=["v(xmdll.ph0)", "v(div)", "v(vctrl)"],
+        )
+
+    def table(self, raw, vring):
+        """Frequency at each step over its window's last COUNT_CYCLES cycles; a window short of edges
+        or unsettled raises ringdeck.ShortRun."""
+        edges = measure.crossings(raw["time"], raw["v(xmdll.ph0)"], vring / 2, "rise")
+        hertz = []
+        for index, volts in enumerate(SWEEP_VOLTS):
+            inside = edges[(edges > self.bounds[index]) & (edges <= self.bounds[index + 1])]
+            skipped = COUNT_START_EDGES if index == 0 else COUNT_SETTLE_EDGES
+            name = f"band {self.band} at {volts:.2f} V"
+            if len(inside) < skipped + COUNT_CYCLES + 1:
+                raise ringdeck.ShortRun(f"{name} made {len(inside)} rising edges in its window,"
+                                        f" {skipped + COUNT_CYCLES + 1} are needed")
+            periods = measure.periods(inside[-COUNT_CYCLES - 1:])
+            if np.ptp(periods) > COUNT_STEADY * periods.mean():
+                raise ringdeck.ShortRun(f"{name} has not settled, its last periods spread {np.ptp(periods) * 1e12:.2f} ps")
+            hertz.append(1 / periods.mean())
+        return np.array(hertz)
+
+
+def swept(corner, sweep, folder, name, run=None):
+    """model.Ring of a counted sweep and its raw plot. A short or unsettled sweep runs again twice as
+    long; a ring faster than its step allows runs again at its own frequency."""
+    run = run or spice.run
+    retried = []
+    while True:
+        raw = spice.read_raw(run(sweep.deck(corner), folder, name + "".join(f"_{r}" for r in retried)))
+        try:
+            hertz = sweep.table(raw, corner.vring)
+        except ringdeck.ShortRun:
+            if "long" in retried:
+                raise
+            retried.append("long")
+            sweep = sweep.longer()
+            continue
+        if hertz.max() > sweep.fastest_hz:
+            if "step" in retried:
+                raise ValueError(f"band {sweep.band} outran its time step twice")
+            retried.append("step")
+            sweep = sweep.finer(STEP_MARGIN * hertz.max())
+            continue
+        return model.Ring(SWEEP_VOLTS, hertz), raw
+
+
+def expected_after(hertz):
+    """Slowest and fastest frequencies expected of the band after one whose sweep gave hertz."""
+    hertz = np.asarray(hertz, dtype=float)
+    return hertz * NEIGHBOUR_SHARE, float(hertz.max())
+
+
+def expected_from_screen(hertz_at_vmid):
+    """Slowest and fastest frequencies expected over a band's sweep from its screen reading."""
+    return hertz_at_vmid * np.array(SHAPE_LOW), hertz_at_vmid * SHAPE_HIGH
 
 
 def screen_deck(corner, n):
@@ -281,41 +402,41 @@ def filter_deck():
 
 class Characterisation:
     """The corner's blocks as the model needs them. every_band sweeps all eight bands (the model's
-    fits, every lock point, the div count); otherwise a band screen at VMID stands for the band
-    search and only the band that the loop uses is swept."""
+    fits, every lock point, the div count), each band's windows sized from the band before it;
+    otherwise a band screen at VMID stands for the band search and only the band that the loop
+    uses is swept, its windows sized from its screen reading. skews adds detector errors to the
+    gain run, for a pump table."""
 
-    def __init__(self, corner, n=N_LOOP, every_band=True):
+    def __init__(self, corner, n=N_LOOP, every_band=True, skews=()):
         self.corner, self.n = corner, n
         folder = corner.folder / "blocks"
         workers = MODEL_WORKERS if every_band else WORKERS
-        if every_band:
-            jobs = [(ring_sweep_deck(corner, band), folder, f"ring_band{band}") for band in BANDS]
-        else:
-            jobs = [(screen_deck(corner, n), folder, "band_screen")]
-        jobs += [(filter_deck(), folder, "filter"), (regulator_deck(RING_LOAD), folder, "regulator")]
+        jobs = [(filter_deck(), folder, "filter"), (regulator_deck(RING_LOAD), folder, "regulator")]
+        if not every_band:
+            jobs.append((screen_deck(corner, n), folder, "band_screen"))
         raws = spice.run_many(jobs, workers=workers)
-        self.regulator_settle, self.vreg = regulator_settle(spice.read_raw(raws.pop()), corner.vring)
-        charge = spice.read_raw(raws.pop())
+        charge = spice.read_raw(raws[0])
         t, v = charge["time"], charge["v(vctrl)"]
         self.c = 10e-6 * 20e-9 / (np.interp(22e-9, t, v) - np.interp(1e-9, t, v))
+        self.regulator_settle, self.vreg = regulator_settle(spice.read_raw(raws[1]), corner.vring)
         self.rings, self.div_error = {}, {}
         if every_band:
-            for band, raw_path in zip(BANDS, raws):
-                raw = spice.read_raw(raw_path)
-                self.rings[band] = model.Ring(SWEEP_VOLTS, sweep_table(raw, corner.vring))
+            slowest, fastest = np.array(BAND0_SLOWEST_MHZ) * 1e6, FASTEST_HZ
+            for band in BANDS:
+                self.rings[band], raw = swept(corner, Sweep(band, slowest, fastest), folder, f"ring_band{band}")
                 self.div_error[band] = div_count_error(raw, corner.vring)
+                slowest, fastest = expected_after(self.rings[band].hertz)
             self.band = choose_band(self.rings, n)
         else:
-            screen = screen_table(spice.read_raw(raws.pop()), corner.vring)
-            self.screen = screen
+            self.screen = screen_table(spice.read_raw(raws[2]), corner.vring)
 
             def curve(band):
                 if band not in self.rings:
-                    raw = spice.run(ring_sweep_deck(corner, band), folder, f"ring_band{band}")
-                    self.rings[band] = model.Ring(SWEEP_VOLTS, sweep_table(spice.read_raw(raw), corner.vring))
+                    sweep = Sweep(band, *expected_from_screen(self.screen[band]))
+                    self.rings[band], _ = swept(corner, sweep, folder, f"ring_band{band}")
                 return self.rings[band]
 
-            self.band = choose_band({band: Screened(hertz) for band, hertz in zip(BANDS, screen)}, n, curve)
+            self.band = choose_band({band: Screened(hertz) for band, hertz in zip(BANDS, self.screen)}, n, curve)
         self.v_lock = model.lock_point(self.params(n, self.band, I_CP_PLAN))
         up, dn, acq_up, acq_dn = spice.run_many([
             (pump_dc_deck(corner, self.v_lock, "up"), folder, "pump_up"),
@@ -338,12 +459,13 @@ class Characterisation:
 
         self.trim, self.trim_charge = trim_search(charge)
 
-        # pump current as the loop sees it: charge per cycle against detector error
-        late, early = (spice.read_raw(raw) for raw in spice.run_many([
-            (trim_deck(corner, self.v_lock, self.trim, GAIN_SKEW), folder, "gain_late"),
-            (trim_deck(corner, self.v_lock, self.trim, -GAIN_SKEW), folder, "gain_early"),
-        ], workers=workers))
-        self.gain_charges = {GAIN_SKEW: trim_charge(late), -GAIN_SKEW: trim_charge(early)}
+        # pump current as the loop sees it: charge per cycle against detector error. Each skew has
+        # a run of its own: with the skew changing from cycle to cycle the charges read 1 to 2 % larger.
+        skews = [GAIN_SKEW, -GAIN_SKEW] + [float(skew) for skew in skews]
+        raws = spice.run_many([(trim_deck(corner, self.v_lock, self.trim, skew), folder, f"gain_skew{round(skew * 1e12)}")
+                               for skew in skews], workers=workers)
+        self.skew_charges = {skew: trim_charge(spice.read_raw(raw)) for skew, raw in zip(skews, raws)}
+        self.gain_charges = {GAIN_SKEW: self.skew_charges[GAIN_SKEW], -GAIN_SKEW: self.skew_charges[-GAIN_SKEW]}
         self.i_cp = (self.gain_charges[-GAIN_SKEW] - self.gain_charges[GAIN_SKEW]) / (2 * GAIN_SKEW)
         if not self.i_cp > 0:
             raise ValueError(f"detector and pump give charge of the wrong sign, {self.i_cp:g} A")
@@ -380,9 +502,12 @@ def trim_charge(raw):
     return measure.average_power(t, current, 1.0, start, stop) * T_REF
 
 
-def trim_search(charge, bits=5):
-    """Successive approximation on the residual charge, which rises with the code; the code nearer zero of the last two."""
-    code, measured = 0, {}
+def trim_search(charge, bits=5, line=TRIM_LINE):
+    """The code whose residual charge lies nearer zero of the two around its sign change; the charge
+    rises with the code. The line through two codes gives a first code, and the search walks from
+    there to the sign change, so a charge that is not quite linear costs a run or two more."""
+    measured = {}
+    top = (1 << bits) - 1
 
     def at(trial):
         if trial not in measured:
@@ -391,13 +516,21 @@ def trim_search(charge, bits=5):
                 raise ValueError(f"trim code {trial} gives no charge reading")
         return measured[trial]
 
-    for bit in reversed(range(bits)):
-        if at(code + (1 << bit)) <= 0:
-            code += 1 << bit
-    top = (1 << bits) - 1
-    if code < top and abs(at(code + 1)) < abs(at(code)):
-        code += 1
-    return code, at(code)
+    low, high = line
+    if not at(high) > at(low):
+        raise ValueError(f"residual charge does not rise from trim code {low} to {high}")
+    code = int(np.clip(np.rint(low - at(low) * (high - low) / (at(high) - at(low))), 0, top))
+    for _ in range(top + 1):
+        step = -1 if at(code) > 0 else 1
+        other = code + step
+        if not 0 <= other <= top:
+            return code, at(code)
+        if (at(other) > 0) != (at(code) > 0):
+            below, above = sorted((code, other))
+            chosen = above if abs(at(above)) < abs(at(below)) else below
+            return chosen, at(chosen)
+        code = other
+    raise ValueError("trim search did not end")
 
 
 def band_search(rings, n, vmid=VMID):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from milregmdll import model, top
+from milregmdll import model, ringdeck, top
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
@@ -427,3 +427,125 @@ def test_step_agreement_of_a_matching_and_a_halved_run(tmp_path):
     halved = loop.Trace(trace.edges, run.e / 2, run.v)
     # the model starts from the halved first error and the same vctrl, so it settles near the full run
     assert loop.step_agreement(Corner(tmp_path), params, halved) > 40
+
+
+def counted_raw(sweep, hertz, step=2e-12):
+    """ph0 and div of a ring that runs at hertz[k] in window k of sweep, from the launch."""
+    t = np.arange(0, sweep.bounds[-1] + 1e-9, step)
+    index = np.clip(np.searchsorted(sweep.bounds, t, side="right") - 1, 0, len(hertz) - 1)
+    phase = np.cumsum(np.asarray(hertz)[index]) * step
+    ph0 = np.where(np.mod(phase, 1.0) < 0.5, VRING, 0.0)
+    div = np.where(np.mod(phase / top.N_LOOP, 1.0) < 0.5, VRING, 0.0)
+    return {"time": t, "v(xmdll.ph0)": ph0, "v(div)": div}
+
+
+def test_counted_sweep_windows_hold_the_counted_edges():
+    sweep = top.Sweep(2, np.full(len(top.SWEEP_VOLTS), 500e6), 1e9)
+    first = (top.COUNT_START_EDGES + top.COUNT_CYCLES + 1) / 500e6
+    later = (top.COUNT_SETTLE_EDGES + top.COUNT_CYCLES + 1) / 500e6
+    assert sweep.windows == pytest.approx((first,) + (later,) * (len(top.SWEEP_VOLTS) - 1))
+    assert sweep.bounds[0] == top.SWEEP_START
+    assert sweep.step == pytest.approx(1 / (50 * 1e9))
+    assert sweep.longer().windows == pytest.approx(tuple(2 * w for w in sweep.windows))
+    assert sweep.finer(2e9).step == pytest.approx(sweep.step / 2)
+
+
+def test_counted_sweep_deck_steps_vctrl_at_its_windows(corner):
+    sweep = top.Sweep(5, np.full(len(top.SWEEP_VOLTS), 600e6), 1.1e9)
+    deck = sweep.deck(corner)
+    assert "vhold hold 0 pwl(0.0000e+00 0.300" in deck
+    assert f"{sweep.bounds[1]:.4e} 0.300 {sweep.bounds[1] + 0.2e-9:.4e} 0.450" in deck
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")][0].split()
+    assert float(tran[1]) == pytest.approx(1 / (50 * 1.1e9), rel=1e-3)
+    assert float(tran[2]) == pytest.approx(sweep.bounds[-1] + sweep.step, rel=1e-3)
+
+
+def test_counted_sweep_reads_each_window_and_the_div_count():
+    hertz = np.linspace(900e6, 520e6, len(top.SWEEP_VOLTS))
+    sweep = top.Sweep(1, hertz * 0.95, 1e9)
+    raw = counted_raw(sweep, hertz)
+    assert sweep.table(raw, VRING) == pytest.approx(hertz, rel=1e-3)
+    assert top.div_count_error(raw, VRING) == 0
+
+
+def test_counted_sweep_short_of_edges_is_a_short_run():
+    hertz = np.linspace(900e6, 520e6, len(top.SWEEP_VOLTS))
+    sweep = top.Sweep(1, hertz * 1.3, 1e9)
+    with pytest.raises(ringdeck.ShortRun, match="rising edges in its window"):
+        sweep.table(counted_raw(sweep, hertz), VRING)
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_027C_1v80")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VRING", str(VRING))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return top.Corner()
+
+
+def test_swept_runs_a_short_band_twice_as_long_and_a_fast_one_at_its_own_step(monkeypatch, corner):
+    hertz = np.linspace(900e6, 520e6, len(top.SWEEP_VOLTS))
+    monkeypatch.setattr(top.spice, "read_raw", lambda raw: raw)
+    sweeps = []
+
+    def run(deck, folder, name):
+        sweeps.append(name)
+        return counted_raw(current[0], hertz)
+
+    original = top.Sweep.deck
+
+    def deck(self, corner):
+        current[0] = self
+        return original(self, corner)
+
+    current = [None]
+    monkeypatch.setattr(top.Sweep, "deck", deck)
+    # windows sized for a faster ring, and a time step for a slower one
+    ring, _ = top.swept(corner, top.Sweep(3, hertz * 1.3, 800e6), "folder", "ring_band3", run=run)
+    assert sweeps == ["ring_band3", "ring_band3_long", "ring_band3_long_step"]
+    assert ring.hertz == pytest.approx(hertz, rel=1e-3)
+    assert current[0].fastest_hz == pytest.approx(top.STEP_MARGIN * 900e6, rel=2e-3)
+
+
+def test_expected_frequencies_from_the_band_before_and_from_the_screen():
+    hertz = np.linspace(900e6, 520e6, len(top.SWEEP_VOLTS))
+    slowest, fastest = top.expected_after(hertz)
+    assert slowest == pytest.approx(hertz * top.NEIGHBOUR_SHARE) and fastest == pytest.approx(900e6)
+    slowest, fastest = top.expected_from_screen(700e6)
+    assert slowest == pytest.approx(700e6 * np.array(top.SHAPE_LOW))
+    assert fastest == pytest.approx(700e6 * top.SHAPE_HIGH)
+    assert len(top.SHAPE_LOW) == len(top.SWEEP_VOLTS) == len(top.BAND0_SLOWEST_MHZ)
+
+
+@pytest.mark.parametrize("null", [13.3, 13.7, 0.2, 30.6])
+def test_trim_search_takes_four_runs_on_a_straight_charge(null):
+    calls = []
+
+    def at(code):
+        calls.append(code)
+        return (code - null) * 1e-15
+
+    assert top.trim_search(at)[0] == int(round(null))
+    assert len(set(calls)) <= 4
+
+
+def test_trim_search_walks_to_the_sign_change_of_a_bent_charge():
+    calls = []
+
+    def at(code):
+        calls.append(code)
+        # steeper above code 16, so the line through 8 and 24 puts the null too high
+        return ((code - 11.2) if code < 16 else 4.8 + 3 * (code - 16)) * 1e-15
+
+    assert top.trim_search(at)[0] == 11
+    assert len(set(calls)) <= 8
+
+
+def test_trim_search_fails_on_a_charge_that_falls_with_the_code():
+    with pytest.raises(ValueError, match="does not rise"):
+        top.trim_search(lambda code: (10 - code) * 1e-15)

@@ -30,7 +30,28 @@ def test_band_bits_from_the_logic_rail():
 
 def test_time_step_is_fifty_a_cycle_of_the_fastest():
     text = ringdeck.deck("one", [ringdeck.Ring(0, (0.3,), 10e-9)], 1e9)
-    assert ".tran 2.0000e-11 1.0000e-08 0 2.0000e-11" in text
+    # the run goes one step past the last window
+    assert ".tran 2.0000e-11 1.0020e-08 0 2.0000e-11" in text
+
+
+def test_windows_of_their_own_length():
+    ring = ringdeck.Ring(2, (0.3, 0.6, 0.9), (5e-9, 6e-9, 7e-9))
+    edges, points = ringdeck.schedule(ring)
+    assert edges == pytest.approx([0, 5e-9, 11e-9, 18e-9])
+    assert points[1:3] == [(pytest.approx(5e-9), 0.3), (pytest.approx(5.2e-9), 0.6)]
+    assert ".tran 2.0000e-11 1.8020e-08" in ringdeck.deck("steps", [ring], 1e9)
+
+
+@pytest.mark.parametrize("window", [(5e-9, 6e-9), (5e-9, 0.0, 6e-9)])
+def test_a_window_a_step_or_one_for_all(window):
+    with pytest.raises(ValueError, match="one positive window a step"):
+        ringdeck.Ring(2, (0.3, 0.6, 0.9), window).windows()
+
+
+def test_counted_windows_hold_the_edges_at_the_slowest_frequency():
+    windows = ringdeck.counted_windows([1e9, 0.5e9], cycles=4, settle_edges=1, start_edges=3)
+    # the part period before the first edge, the skipped edges and cycles + 1 edges
+    assert windows == pytest.approx((8e-9, 12e-9))
 
 
 def test_band_out_of_range_is_refused():
@@ -39,11 +60,12 @@ def test_band_out_of_range_is_refused():
 
 
 def synthetic(ring, periods, rail):
-    t = np.linspace(0, ring.window * len(ring.volts), 200001)
+    edges, _ = ringdeck.schedule(ring)
+    t = np.linspace(0, edges[-1], 200001)
     phase = np.zeros_like(t)
     for k, period in enumerate(periods):
-        inside = t >= k * ring.window
-        phase[inside] = (t[inside] - k * ring.window) / period + (phase[np.argmax(inside) - 1] if k else 0)
+        inside = t >= edges[k]
+        phase[inside] = (t[inside] - edges[k]) / period + (phase[np.argmax(inside) - 1] if k else 0)
     return {"time": t, "v(fbp_0)": np.sin(2 * np.pi * phase), "v(fbn_0)": -np.sin(2 * np.pi * phase),
             "v(vreg0)": np.full_like(t, rail)}
 
@@ -59,3 +81,31 @@ def test_a_window_without_enough_edges_is_a_short_run():
     ring = ringdeck.Ring(3, (0.3,), 5e-9)
     with pytest.raises(ringdeck.ShortRun):
         ringdeck.read(synthetic(ring, (2e-9,), 1.5), 0, ring, 1e-9, 4)
+
+
+def test_read_counted_takes_the_last_cycles_and_their_rail():
+    ring = ringdeck.Ring(3, (0.3, 0.6), 20e-9)
+    raw = synthetic(ring, (1e-9, 2e-9), 1.49)
+    raw["v(vreg0)"] = np.where(raw["time"] < 10e-9, 1.2, 1.49)
+    reading = ringdeck.read_counted(raw, 0, ring, cycles=4, settle_edges=1, start_edges=3)
+    assert reading.hertz == pytest.approx([1e9, 0.5e9], rel=1e-4)
+    assert reading.rail == pytest.approx([1.49, 1.49])
+
+
+def test_read_counted_needs_the_skipped_edges_too():
+    # seven edges in the first window: enough for four cycles, not for three skipped and five used
+    ring = ringdeck.Ring(3, (0.3, 0.6), (7.5e-9, 20e-9))
+    raw = synthetic(ring, (1e-9, 2e-9), 1.5)
+    with pytest.raises(ringdeck.ShortRun, match="band 3 at 0.30 V made 7 rising edges in its window, 8"):
+        ringdeck.read_counted(raw, 0, ring, cycles=4, settle_edges=1, start_edges=3)
+    assert ringdeck.read_counted(raw, 0, ring, cycles=4, settle_edges=1, start_edges=2).hertz[0] == pytest.approx(1e9, rel=1e-4)
+
+
+def test_read_counted_refuses_an_unsettled_window():
+    ring = ringdeck.Ring(3, (0.3,), 20e-9)
+    t = np.linspace(0, 20e-9, 200001)
+    phase = 1e9 * t * (1 + 0.5e8 * t)
+    raw = {"time": t, "v(fbp_0)": np.sin(2 * np.pi * phase), "v(fbn_0)": -np.sin(2 * np.pi * phase),
+           "v(vreg0)": np.full_like(t, 1.5)}
+    with pytest.raises(ringdeck.ShortRun, match="not settled"):
+        ringdeck.read_counted(raw, 0, ring, cycles=4, settle_edges=1, start_edges=3)

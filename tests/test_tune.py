@@ -129,80 +129,107 @@ def tune_bench():
     return module
 
 
-@pytest.mark.parametrize("vring, band7_hz", [(1.5, 450e6 / 1.84), (1.455, 450e6 / 1.84), (1.545, 650e6 / 1.84)])
-def test_expected_slowest_ring_follows_the_rail(vring, band7_hz):
-    slowest, fastest = tune_bench().expected(7, vring)
-    assert slowest == pytest.approx(band7_hz)
-    assert fastest == pytest.approx(1.8e9 / 1.84)
-    # the slowest ring measured at each rail (band 7 at 1.2 V) stays above what its run allows
-    assert slowest < {1.5: TT_SLOWEST, 1.455: SS_SLOWEST, 1.545: FF_SLOWEST}[vring]
+def reading(hertz):
+    from milregmdll import ringdeck
+    return ringdeck.Reading(np.asarray(hertz, dtype=float), np.full(len(hertz), 1.5))
 
 
-@pytest.mark.parametrize("vring, fast", [(1.455, False), (1.5, False), (1.545, True)])
-def test_only_the_fast_corner_takes_the_short_run(vring, fast):
+def test_band_zero_expects_the_prior_and_the_rest_the_band_before():
     bench = tune_bench()
-    assert (bench.expected(0, vring)[0] == bench.SLOWEST_HZ_FAST_RAIL) is fast
+    slowest, fastest = bench.expected(0, {})
+    assert slowest == pytest.approx(np.array(bench.BAND0_SLOWEST_MHZ) * 1e6)
+    assert fastest == bench.FASTEST_HZ
+    before = np.linspace(1.3e9, 0.65e9, len(bench.VOLTS))
+    slowest, fastest = bench.expected(3, {2: reading(before)})
+    assert slowest == pytest.approx(before * bench.NEIGHBOUR_SHARE)
+    assert fastest == pytest.approx(1.3e9)
 
 
-def test_every_ring_carries_the_sampler_on_its_feedback_nodes(monkeypatch):
+@pytest.mark.parametrize("corner_slowest", [TT_SLOWEST, SS_SLOWEST, FF_SLOWEST])
+def test_band_zero_prior_lies_below_every_corner(corner_slowest):
     bench = tune_bench()
-    monkeypatch.setattr(bench.spice, "preamble", lambda: "* kit\n")
-    lines = bench.deck(3, 1.5).splitlines()
-    samplers = [line.split() for line in lines if line.startswith("xsample")]
-    rings = [line.split() for line in lines if line.startswith("xring")]
-    assert len(samplers) == len(rings) == len(bench.VOLTS)
-    for index, sampler in enumerate(samplers):
-        assert sampler[1:5] == ["refp", "refn", f"fbp_{index}", f"fbn_{index}"]
-        assert sampler[-1] == "bbsampler"
-        assert rings[index][-5:-3] == [f"fbp_{index}", f"fbn_{index}"]
+    # band 0 runs faster than band 7 at every step, and band 7's slowest is above the prior's
+    assert min(bench.BAND0_SLOWEST_MHZ) * 1e6 < 1.5 * corner_slowest
+    assert bench.FASTEST_HZ > 1.39e9
 
 
-def test_deck_length_follows_the_expected_slowest_ring(monkeypatch, tmp_path):
+def test_windows_hold_the_counted_edges_at_the_expected_frequency():
     bench = tune_bench()
-    monkeypatch.setattr(bench.spice, "preamble", lambda: "* kit\n")
-    stops = {}
-    for vring in (1.5, 1.545):
-        tran = [line for line in bench.deck(0, vring).splitlines() if line.startswith(".tran")][0]
-        stops[vring] = float(tran.split()[2])
-    cycles = bench.SETTLE_CYCLES + bench.MEASURED_CYCLES + 1
-    assert stops[1.5] == pytest.approx(cycles / 450e6, rel=1e-3)
-    assert stops[1.545] == pytest.approx(cycles / 650e6, rel=1e-3)
-    long = [line for line in bench.deck(0, 1.5, 2).splitlines() if line.startswith(".tran")][0]
-    assert float(long.split()[2]) == pytest.approx(2 * stops[1.5], rel=1e-3)
+    slowest = np.full(len(bench.VOLTS), 500e6)
+    ring = bench.band_ring(4, slowest)
+    assert ring.volts == tuple(bench.VOLTS)
+    first = (bench.START_EDGES + bench.MEASURED_CYCLES + 1) / 500e6
+    later = (bench.SETTLE_EDGES + bench.MEASURED_CYCLES + 1) / 500e6
+    assert ring.windows() == pytest.approx([first] + [later] * (len(bench.VOLTS) - 1))
+    assert bench.band_ring(4, slowest, 2).windows() == pytest.approx(2 * ring.windows())
 
 
-def test_fine_run_halves_the_step(monkeypatch):
+def test_a_band_deck_holds_one_ring_on_its_own_rail(monkeypatch):
     bench = tune_bench()
-    monkeypatch.setattr(bench.spice, "preamble", lambda: "* kit\n")
-    tran = {}
-    for fine in (1, 2):
-        line = [line for line in bench.deck(5, 1.545, 2, fine).splitlines() if line.startswith(".tran")][0]
-        tran[fine] = [float(value) for value in line.split()[1:3]]
-    assert tran[2][0] == pytest.approx(tran[1][0] / 2, rel=1e-3)
-    assert tran[2][1] == pytest.approx(tran[1][1], rel=1e-3)
-    assert tran[1][0] == pytest.approx(1.6 / (35 * 1.8e9), rel=1e-3)
+    monkeypatch.setattr(bench.ringdeck.spice, "preamble", lambda: "* kit\n")
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append((deck, name))
+        return name
+
+    monkeypatch.setattr(bench.spice, "read_raw", lambda raw: raw)
+    monkeypatch.setattr(bench, "read", lambda raw, ring: reading(np.linspace(1.2e9, 0.6e9, 10)))
+    bench.measure_band("folder", 2, np.full(10, 0.5e9), 1.3e9, run=run)
+    (deck, name), = decks
+    assert name == "tune_band2"
+    assert sum(line.startswith("xring") for line in deck.splitlines()) == 1
+    assert "rring0 rail_pin0 vreg0 0.5" in deck and "cring0 vreg0 0 200p" in deck
+    step = float([line for line in deck.splitlines() if line.startswith(".tran")][0].split()[1])
+    assert step == pytest.approx(1 / (50 * 1.3e9), rel=1e-3)
 
 
-def differential(periods, step=1e-12):
-    edges = np.concatenate(([0.0], np.cumsum(periods)))
-    t = np.arange(0, edges[-1] + periods[-1], step)
-    index = np.searchsorted(edges, t, side="right") - 1
-    phase = (t - edges[np.clip(index, 0, len(edges) - 1)]) / np.append(periods, periods[-1])[np.clip(index, 0, len(periods))]
-    positive = np.where(phase < 0.5, 1.0, 0.0)
-    return t, positive, 1.0 - positive
+def scripted(monkeypatch, bench, outcomes):
+    """measure_band with run recording each deck's name and time step, and read giving outcomes in turn."""
+    monkeypatch.setattr(bench.ringdeck.spice, "preamble", lambda: "* kit\n")
+    monkeypatch.setattr(bench.spice, "read_raw", lambda raw: raw)
+    runs, outcomes = [], list(outcomes)
+
+    def run(deck, folder, name):
+        tran = [line for line in deck.splitlines() if line.startswith(".tran")][0].split()
+        runs.append((name, float(tran[1]), float(tran[2])))
+        return name
+
+    def read(raw, ring):
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return reading(outcome)
+
+    monkeypatch.setattr(bench, "read", read)
+    return runs, run
 
 
-def test_frequency_of_a_settled_ring():
+def test_a_short_band_runs_twice_as_long_then_at_half_the_step(monkeypatch):
     bench = tune_bench()
-    t, p, n = differential(np.full(12, 1.25e-9))
-    assert bench.frequency(t, p, n, "ring") == pytest.approx(800e6, rel=2e-3)
+    short = bench.ringdeck.ShortRun("band 5 at 1.20 V made 3 rising edges")
+    runs, run = scripted(monkeypatch, bench, [short, short, np.linspace(1.0e9, 0.5e9, 10)])
+    result = bench.measure_band("folder", 5, np.full(10, 0.5e9), 1.1e9, run=run)
+    assert result.hertz[0] == pytest.approx(1.0e9)
+    names = [name for name, _, _ in runs]
+    assert names == ["tune_band5", "tune_band5_long", "tune_band5_long_fine"]
+    assert runs[1][2] == pytest.approx(2 * runs[0][2], rel=1e-3)
+    assert runs[2][1] == pytest.approx(runs[1][1] / 2, rel=1e-3)
+    assert runs[2][2] == pytest.approx(runs[1][2], rel=1e-3)
 
 
-def test_an_unsettled_or_short_ring_runs_again():
+def test_a_band_short_three_times_fails(monkeypatch):
     bench = tune_bench()
-    t, p, n = differential(1.25e-9 * (1 + 0.01 * np.arange(12)))
-    with pytest.raises(bench.ShortRun, match="not settled"):
-        bench.frequency(t, p, n, "ring")
-    t, p, n = differential(np.full(4, 1.25e-9))
-    with pytest.raises(bench.ShortRun, match="rising edges"):
-        bench.frequency(t, p, n, "ring")
+    short = bench.ringdeck.ShortRun("no oscillation")
+    _, run = scripted(monkeypatch, bench, [short, short, short])
+    with pytest.raises(bench.ringdeck.ShortRun):
+        bench.measure_band("folder", 5, np.full(10, 0.5e9), 1.1e9, run=run)
+
+
+def test_a_ring_faster_than_its_step_runs_again_at_its_own(monkeypatch):
+    bench = tune_bench()
+    fast = np.linspace(1.2e9, 0.6e9, 10)
+    runs, run = scripted(monkeypatch, bench, [fast, fast])
+    bench.measure_band("folder", 1, np.full(10, 0.5e9), 1.1e9, run=run)
+    assert [name for name, _, _ in runs] == ["tune_band1", "tune_band1_step"]
+    assert runs[1][1] == pytest.approx(1 / (50 * bench.STEP_MARGIN * 1.2e9), rel=1e-3)
