@@ -1,5 +1,6 @@
 import copy
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,10 +26,12 @@ COUNT_SETTLE_EDGES = 2
 COUNT_START_EDGES = 3
 # spread of the periods of a counted window, beyond the counter's pattern
 COUNT_STEADY = 0.02
-# band 0 at each of SWEEP_VOLTS, below what any corner or crossing gives; it sizes windows only
-BAND0_SLOWEST_MHZ = (650, 615, 580, 535, 480, 435, 405)
-# band 0 at 0.3 V, above what any corner gives; it sets band 0's time step only
-FASTEST_HZ = 1.6e9
+# the model's sweeps start at FIRST_BAND and go out to both ends from it. Its frequency at each of
+# SWEEP_VOLTS lies above FIRST_SLOWEST_MHZ and below FIRST_FASTEST_HZ at any corner or crossing;
+# they size its windows and its time step only
+FIRST_BAND = 4
+FIRST_SLOWEST_MHZ = (535, 505, 470, 430, 385, 345, 320)
+FIRST_FASTEST_HZ = 1.36e9
 # a band runs at no less than this share of the band before it at any vctrl
 NEIGHBOUR_SHARE = 0.92
 # a band's frequency at each of SWEEP_VOLTS over its frequency at VMID, at least and at most
@@ -235,6 +238,32 @@ def expected_after(hertz):
     return hertz * NEIGHBOUR_SHARE, float(hertz.max())
 
 
+def expected_before(hertz):
+    """Slowest and fastest frequencies expected of the band before one whose sweep gave hertz."""
+    hertz = np.asarray(hertz, dtype=float)
+    return hertz, float(hertz.max()) / NEIGHBOUR_SHARE
+
+
+def sweep_every_band(corner, folder, workers=1, run=None):
+    """{band: (model.Ring, raw)} of every band. FIRST_BAND is swept from the prior; the bands above
+    it each from the band before, and those below each from the band after, the two chains side by
+    side when workers allow."""
+    found = {FIRST_BAND: swept(corner, Sweep(FIRST_BAND, np.array(FIRST_SLOWEST_MHZ) * 1e6, FIRST_FASTEST_HZ),
+                               folder, f"ring_band{FIRST_BAND}", run)}
+
+    def chain(bands, expect):
+        before = found[FIRST_BAND][0].hertz
+        for band in bands:
+            found[band] = swept(corner, Sweep(band, *expect(before)), folder, f"ring_band{band}", run)
+            before = found[band][0].hertz
+
+    chains = [(range(FIRST_BAND + 1, len(BANDS)), expected_after), (range(FIRST_BAND - 1, -1, -1), expected_before)]
+    with ThreadPoolExecutor(max(1, min(workers, 2))) as pool:
+        for future in [pool.submit(chain, *arguments) for arguments in chains]:
+            future.result()
+    return {band: found[band] for band in BANDS}
+
+
 def expected_from_screen(hertz_at_vmid):
     """Slowest and fastest frequencies expected over a band's sweep from its screen reading."""
     return hertz_at_vmid * np.array(SHAPE_LOW), hertz_at_vmid * SHAPE_HIGH
@@ -402,7 +431,7 @@ def filter_deck():
 
 class Characterisation:
     """The corner's blocks as the model needs them. every_band sweeps all eight bands (the model's
-    fits, every lock point, the div count), each band's windows sized from the band before it;
+    fits, every lock point, the div count), each band's windows sized from its neighbour's sweep;
     otherwise a band screen at VMID stands for the band search and only the band that the loop
     uses is swept, its windows sized from its screen reading. skews adds detector errors to the
     gain run, for a pump table."""
@@ -421,11 +450,9 @@ class Characterisation:
         self.regulator_settle, self.vreg = regulator_settle(spice.read_raw(raws[1]), corner.vring)
         self.rings, self.div_error = {}, {}
         if every_band:
-            slowest, fastest = np.array(BAND0_SLOWEST_MHZ) * 1e6, FASTEST_HZ
-            for band in BANDS:
-                self.rings[band], raw = swept(corner, Sweep(band, slowest, fastest), folder, f"ring_band{band}")
+            for band, (ring, raw) in sweep_every_band(corner, folder, workers).items():
+                self.rings[band] = ring
                 self.div_error[band] = div_count_error(raw, corner.vring)
-                slowest, fastest = expected_after(self.rings[band].hertz)
             self.band = choose_band(self.rings, n)
         else:
             self.screen = screen_table(spice.read_raw(raws[2]), corner.vring)

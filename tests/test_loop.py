@@ -519,7 +519,7 @@ def test_expected_frequencies_from_the_band_before_and_from_the_screen():
     slowest, fastest = top.expected_from_screen(700e6)
     assert slowest == pytest.approx(700e6 * np.array(top.SHAPE_LOW))
     assert fastest == pytest.approx(700e6 * top.SHAPE_HIGH)
-    assert len(top.SHAPE_LOW) == len(top.SWEEP_VOLTS) == len(top.BAND0_SLOWEST_MHZ)
+    assert len(top.SHAPE_LOW) == len(top.SWEEP_VOLTS) == len(top.FIRST_SLOWEST_MHZ)
 
 
 @pytest.mark.parametrize("null", [13.3, 13.7, 0.2, 30.6])
@@ -549,3 +549,33 @@ def test_trim_search_walks_to_the_sign_change_of_a_bent_charge():
 def test_trim_search_fails_on_a_charge_that_falls_with_the_code():
     with pytest.raises(ValueError, match="does not rise"):
         top.trim_search(lambda code: (10 - code) * 1e-15)
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_every_band_is_swept_out_from_the_first_each_from_its_neighbour(monkeypatch, workers):
+    curves = {band: np.linspace(1.2e9, 0.6e9, len(top.SWEEP_VOLTS)) * 0.96 ** band for band in top.BANDS}
+    asked = {}
+
+    def swept(corner, sweep, folder, name, run=None):
+        asked[sweep.band] = (sweep, name)
+        return model.Ring(top.SWEEP_VOLTS, curves[sweep.band]), name
+
+    monkeypatch.setattr(top, "swept", swept)
+    found = top.sweep_every_band(None, "folder", workers)
+    assert sorted(found) == list(top.BANDS)
+    assert all(found[band][1] == f"ring_band{band}" for band in top.BANDS)
+    first, _ = asked[top.FIRST_BAND]
+    assert first.fastest_hz == top.FIRST_FASTEST_HZ
+    for band in top.BANDS:
+        sweep, _ = asked[band]
+        if band > top.FIRST_BAND:
+            # sized from the faster band before it
+            assert sweep.fastest_hz == pytest.approx(curves[band - 1].max())
+            slowest = curves[band - 1] * top.NEIGHBOUR_SHARE
+        elif band < top.FIRST_BAND:
+            # sized from the slower band after it
+            assert sweep.fastest_hz == pytest.approx(curves[band + 1].max() / top.NEIGHBOUR_SHARE)
+            slowest = curves[band + 1]
+        else:
+            continue
+        assert sweep.windows == pytest.approx(top.Sweep(band, slowest, 1e9).windows)
