@@ -5,10 +5,11 @@ import pytest
 
 from milregmdll import tune
 
-# slowest ring (band 7 at 1.2 V) of the tune runs at each corner's rail, schematic
-TT_SLOWEST = 328e6
-SS_SLOWEST = 272e6
-FF_SLOWEST = 418e6
+# band 0 of the tune bench at ss (the slowest corner) and band 0 at 0.3 V at ff (the fastest ring),
+# extracted delay line, one ring a deck on its own rail
+SS_BAND0_MHZ = (785.7, 761.2, 732.6, 702.0, 668.9, 629.2, 585.4, 545.0, 513.6, 491.9)
+FF_FASTEST_MHZ = 1389.7
+
 
 # three bands of straight lines: steps of -100, -70 and -50 MHz
 LINES = [
@@ -145,12 +146,11 @@ def test_band_zero_expects_the_prior_and_the_rest_the_band_before():
     assert fastest == pytest.approx(1.3e9)
 
 
-@pytest.mark.parametrize("corner_slowest", [TT_SLOWEST, SS_SLOWEST, FF_SLOWEST])
-def test_band_zero_prior_lies_below_every_corner(corner_slowest):
+def test_band_zero_prior_lies_below_the_slowest_corner_with_room():
     bench = tune_bench()
-    # band 0 runs faster than band 7 at every step, and band 7's slowest is above the prior's
-    assert min(bench.BAND0_SLOWEST_MHZ) * 1e6 < 1.5 * corner_slowest
-    assert bench.FASTEST_HZ > 1.39e9
+    ratio = np.array(bench.BAND0_SLOWEST_MHZ) / np.array(SS_BAND0_MHZ)
+    assert np.all(ratio < 0.87) and np.all(ratio > 0.8)
+    assert bench.FASTEST_HZ > 1.1 * FF_FASTEST_MHZ * 1e6
 
 
 def test_windows_hold_the_counted_edges_at_the_expected_frequency():
