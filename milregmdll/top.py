@@ -35,8 +35,8 @@ FIRST_FASTEST_HZ = 1.36e9
 # a band runs at no less than this share of the band before it at any vctrl
 NEIGHBOUR_SHARE = 0.92
 # a band's frequency at each of SWEEP_VOLTS over its frequency at VMID, at least and at most
-SHAPE_LOW = (1.15, 1.09, 1.03, 0.95, 0.80, 0.69, 0.62)
-SHAPE_HIGH = 1.5
+SHAPE_LOW = (1.16, 1.10, 1.04, 0.96, 0.81, 0.70, 0.63)
+SHAPE_HIGH = 1.45
 # a ring faster than its time step allows runs again at its own frequency and this margin
 STEP_MARGIN = 1.02
 # band screen: the analog top at VMID with the band code stepping, as the band search reads it
