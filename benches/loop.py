@@ -20,8 +20,10 @@ PUMP_DELAY_CYCLES = 4
 # decks with the pump off and vctrl held where the free ring runs these errors off per cycle
 PUMP_SKEWS = (120e-12, 250e-12, 400e-12)
 CARRY_ERRORS = (40e-12, abs(START_ERROR))
-# a late error near half a ring period could be read against the wrong feedback edge
-CARRY_CYCLES = 6
+# a late error near half a ring period could be read against the wrong feedback edge. The error
+# of a run near a steady carry settles within three cycles, and later cycles add points at the
+# same error.
+CARRY_CYCLES = 4
 # logic power is not simulated yet: its budget stands in until the routed logic's power exists
 LOGIC_BUDGET_W = 1.0e-3
 

@@ -19,11 +19,15 @@ SWEEP_STEP = 15e-9
 SWEEP_SETTLE = 4e-9
 SWEEP_MAX_STEP = 20e-12
 # counted sweeps. The counter's N-cycle pattern moves single periods by up to 0.6 %, so each step
-# is read over N_LOOP cycles. vctrl reaches the loop capacitor through the hold's 100 ohm, so the
-# third period after a step is the first within 0.1 % of its final value.
+# is read over N_LOOP cycles. The hold drives the loop capacitor through 10 ohm, so vctrl settles
+# within the period after a step (through the 100 ohm of the other decks it takes two more).
+# The ring is launched soon after the start: the blocks start from their operating point.
 COUNT_CYCLES = N_LOOP
-COUNT_SETTLE_EDGES = 2
+COUNT_SETTLE_EDGES = 1
 COUNT_START_EDGES = 3
+COUNT_HOLD_OHMS = 10
+COUNT_LAUNCH = 4e-9
+COUNT_START = COUNT_LAUNCH + 2e-9
 # spread of the periods of a counted window, beyond the counter's pattern
 COUNT_STEADY = 0.02
 # the model's sweeps start at FIRST_BAND and go out to both ends from it. Its frequency at each of
@@ -89,8 +93,9 @@ def bits(name, count, code):
     return [(f"{name}{bit}", (code >> bit) & 1) for bit in range(count)]
 
 
-def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves):
-    """Whole analog top at the corner; controls maps a logic input to a level or a pwl."""
+def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves, launch=LAUNCH):
+    """Whole analog top at the corner; controls maps a logic input to a level or a pwl. The first
+    reference edge comes at launch."""
     nsel0, nsel1 = NSEL[n]
     levels = dict(bits("b", 3, band) + bits("t", 5, trim))
     levels.update(nsel0=nsel0, nsel1=nsel1, en=1, acq_up=0, acq_dn=0, preset=0)
@@ -105,7 +110,7 @@ def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves):
         "rring vring_pin vreg 0.5",
         "cring vreg 0 200p",
         "* reference, real edges through a source impedance",
-        f"vref ref_drive 0 pulse(0 {{vdd}} {LAUNCH:.4e} 100p 100p 4.9n {T_REF:.4e})",
+        f"vref ref_drive 0 pulse(0 {{vdd}} {launch:.4e} 100p 100p 4.9n {T_REF:.4e})",
         "rref ref_drive ref_in 50",
         "* logic outputs",
     ]
@@ -159,13 +164,13 @@ class Sweep:
             raise ValueError(f"a sweep needs {len(SWEEP_VOLTS)} expected frequencies, not {len(self.windows)}")
         self.fastest_hz = float(fastest_hz)
         self.step = ringdeck.time_step(self.fastest_hz)
-        self.bounds = SWEEP_START + np.concatenate(([0.0], np.cumsum(self.windows)))
+        self.bounds = COUNT_START + np.concatenate(([0.0], np.cumsum(self.windows)))
 
     def longer(self):
         """The same sweep with every window twice as long."""
         other = copy.copy(self)
         other.windows = tuple(2 * w for w in self.windows)
-        other.bounds = SWEEP_START + np.concatenate(([0.0], np.cumsum(other.windows)))
+        other.bounds = COUNT_START + np.concatenate(([0.0], np.cumsum(other.windows)))
         return other
 
     def finer(self, fastest_hz):
@@ -183,10 +188,10 @@ class Sweep:
         stop = self.bounds[-1] + self.step
         return mdll_deck(
             corner, f"ring sweep band {self.band}, counted windows", band=self.band, n=N_LOOP, trim=16,
-            controls=dict(align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)], inj_en=0, cp_en=0),
-            extra=f"vhold hold 0 pwl({held})\nrhold hold vctrl 100",
+            controls=dict(align=[(0, 1), (COUNT_LAUNCH - 3e-9, 1), (COUNT_LAUNCH - 2.9e-9, 0)], inj_en=0, cp_en=0),
+            extra=f"vhold hold 0 pwl({held})\nrhold hold vctrl {COUNT_HOLD_OHMS}",
             tran=f".tran {self.step:.4e} {stop:.4e} 0 {self.step:.4e}",
-            saves=["v(xmdll.ph0)", "v(div)", "v(vctrl)"],
+            saves=["v(xmdll.ph0)", "v(div)", "v(vctrl)"], launch=COUNT_LAUNCH,
         )
 
     def table(self, raw, vring):

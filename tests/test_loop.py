@@ -444,7 +444,7 @@ def test_counted_sweep_windows_hold_the_counted_edges():
     first = (top.COUNT_START_EDGES + top.COUNT_CYCLES + 1) / 500e6
     later = (top.COUNT_SETTLE_EDGES + top.COUNT_CYCLES + 1) / 500e6
     assert sweep.windows == pytest.approx((first,) + (later,) * (len(top.SWEEP_VOLTS) - 1))
-    assert sweep.bounds[0] == top.SWEEP_START
+    assert sweep.bounds[0] == top.COUNT_START
     assert sweep.step == pytest.approx(1 / (50 * 1e9))
     assert sweep.longer().windows == pytest.approx(tuple(2 * w for w in sweep.windows))
     assert sweep.finer(2e9).step == pytest.approx(sweep.step / 2)
@@ -454,6 +454,8 @@ def test_counted_sweep_deck_steps_vctrl_at_its_windows(corner):
     sweep = top.Sweep(5, np.full(len(top.SWEEP_VOLTS), 600e6), 1.1e9)
     deck = sweep.deck(corner)
     assert "vhold hold 0 pwl(0.0000e+00 0.300" in deck
+    assert f"rhold hold vctrl {top.COUNT_HOLD_OHMS}" in deck
+    assert f"pulse(0 {{vdd}} {top.COUNT_LAUNCH:.4e}" in deck
     assert f"{sweep.bounds[1]:.4e} 0.300 {sweep.bounds[1] + 0.2e-9:.4e} 0.450" in deck
     tran = [line for line in deck.splitlines() if line.startswith(".tran")][0].split()
     assert float(tran[1]) == pytest.approx(1 / (50 * 1.1e9), rel=1e-3)
