@@ -36,6 +36,8 @@ COUNT_STEADY = 0.02
 FIRST_BAND = 4
 FIRST_SLOWEST_MHZ = (535, 505, 470, 430, 385, 345, 320)
 FIRST_FASTEST_HZ = 1.36e9
+# a band's frequency at each of SWEEP_VOLTS over its frequency at the lowest, at least
+FIRST_SHAPE_LOW = (0.98, 0.88, 0.79, 0.69, 0.585, 0.50, 0.45)
 # a band runs at no less than this share of the band before it at any vctrl
 NEIGHBOUR_SHARE = 0.92
 # a band's frequency at each of SWEEP_VOLTS over its frequency at VMID, at least and at most
@@ -151,17 +153,17 @@ def ring_sweep_deck(corner, band):
 
 
 class Sweep:
-    """A sweep of one band over SWEEP_VOLTS whose windows hold a count of ring cycles: each window
+    """A sweep of one band over volts whose windows hold a count of ring cycles: each window
     holds, at the slowest frequency expected at its step, the edges skipped after the step
     (COUNT_START_EDGES after the launch), COUNT_CYCLES + 1 edges and the part period before the
     first; the time step gives the fastest expected STEPS_PER_PERIOD steps a cycle."""
 
-    def __init__(self, band, slowest_hz, fastest_hz, length=1):
-        self.band = band
+    def __init__(self, band, slowest_hz, fastest_hz, length=1, volts=SWEEP_VOLTS):
+        self.band, self.volts = band, tuple(float(v) for v in volts)
         self.windows = tuple(length * w for w in ringdeck.counted_windows(
             slowest_hz, COUNT_CYCLES, COUNT_SETTLE_EDGES, COUNT_START_EDGES))
-        if len(self.windows) != len(SWEEP_VOLTS):
-            raise ValueError(f"a sweep needs {len(SWEEP_VOLTS)} expected frequencies, not {len(self.windows)}")
+        if len(self.windows) != len(self.volts):
+            raise ValueError(f"a sweep needs {len(self.volts)} expected frequencies, not {len(self.windows)}")
         self.fastest_hz = float(fastest_hz)
         self.step = ringdeck.time_step(self.fastest_hz)
         self.bounds = COUNT_START + np.concatenate(([0.0], np.cumsum(self.windows)))
@@ -181,9 +183,9 @@ class Sweep:
         return other
 
     def deck(self, corner):
-        points = [(0, SWEEP_VOLTS[0])]
-        for index, volts in enumerate(SWEEP_VOLTS[1:], 1):
-            points += [(self.bounds[index], SWEEP_VOLTS[index - 1]), (self.bounds[index] + 0.2e-9, volts)]
+        points = [(0, self.volts[0])]
+        for index, volts in enumerate(self.volts[1:], 1):
+            points += [(self.bounds[index], self.volts[index - 1]), (self.bounds[index] + 0.2e-9, volts)]
         held = " ".join(f"{t:.4e} {v:.3f}" for t, v in points)
         stop = self.bounds[-1] + self.step
         return mdll_deck(
@@ -199,7 +201,7 @@ class Sweep:
         or unsettled raises ringdeck.ShortRun."""
         edges = measure.crossings(raw["time"], raw["v(xmdll.ph0)"], vring / 2, "rise")
         hertz = []
-        for index, volts in enumerate(SWEEP_VOLTS):
+        for index, volts in enumerate(self.volts):
             inside = edges[(edges > self.bounds[index]) & (edges <= self.bounds[index + 1])]
             skipped = COUNT_START_EDGES if index == 0 else COUNT_SETTLE_EDGES
             name = f"band {self.band} at {volts:.2f} V"
@@ -214,8 +216,14 @@ class Sweep:
 
 
 def swept(corner, sweep, folder, name, run=None):
-    """model.Ring of a counted sweep and its raw plot. A short or unsettled sweep runs again twice as
-    long; a ring faster than its step allows runs again at its own frequency."""
+    """model.Ring of a counted sweep and its raw plot."""
+    hertz, raw = swept_hertz(corner, sweep, folder, name, run)
+    return model.Ring(sweep.volts, hertz), raw
+
+
+def swept_hertz(corner, sweep, folder, name, run=None):
+    """Frequencies of a counted sweep and its raw plot. A short or unsettled sweep runs again twice
+    as long; a ring faster than its step allows runs again at its own frequency."""
     run = run or spice.run
     retried = []
     while True:
@@ -234,7 +242,7 @@ def swept(corner, sweep, folder, name, run=None):
             retried.append("step")
             sweep = sweep.finer(STEP_MARGIN * hertz.max())
             continue
-        return model.Ring(SWEEP_VOLTS, hertz), raw
+        return hertz, raw
 
 
 def expected_after(hertz):
@@ -250,11 +258,14 @@ def expected_before(hertz):
 
 
 def sweep_every_band(corner, folder, workers=1, run=None):
-    """{band: (model.Ring, raw)} of every band. FIRST_BAND is swept from the prior; the bands above
-    it each from the band before, and those below each from the band after, the two chains side by
-    side when workers allow."""
-    found = {FIRST_BAND: swept(corner, Sweep(FIRST_BAND, np.array(FIRST_SLOWEST_MHZ) * 1e6, FIRST_FASTEST_HZ),
-                               folder, f"ring_band{FIRST_BAND}", run)}
+    """{band: (model.Ring, raw)} of every band. A short run of FIRST_BAND at the lowest vctrl, its
+    fastest, sized from the prior, sizes FIRST_BAND's sweep; the bands above it are each swept from
+    the band before, and those below each from the band after, the two chains side by side when
+    workers allow."""
+    anchor = Sweep(FIRST_BAND, np.array(FIRST_SLOWEST_MHZ[:1]) * 1e6, FIRST_FASTEST_HZ, volts=SWEEP_VOLTS[:1])
+    fastest = float(swept_hertz(corner, anchor, folder, f"ring_band{FIRST_BAND}_anchor", run)[0][0])
+    first = Sweep(FIRST_BAND, fastest * np.array(FIRST_SHAPE_LOW), STEP_MARGIN * fastest)
+    found = {FIRST_BAND: swept(corner, first, folder, f"ring_band{FIRST_BAND}", run)}
 
     def chain(bands, expect):
         before = found[FIRST_BAND][0].hertz

@@ -521,7 +521,7 @@ def test_expected_frequencies_from_the_band_before_and_from_the_screen():
     slowest, fastest = top.expected_from_screen(700e6)
     assert slowest == pytest.approx(700e6 * np.array(top.SHAPE_LOW))
     assert fastest == pytest.approx(700e6 * top.SHAPE_HIGH)
-    assert len(top.SHAPE_LOW) == len(top.SWEEP_VOLTS) == len(top.FIRST_SLOWEST_MHZ)
+    assert len(top.SHAPE_LOW) == len(top.SWEEP_VOLTS) == len(top.FIRST_SLOWEST_MHZ) == len(top.FIRST_SHAPE_LOW)
 
 
 @pytest.mark.parametrize("null", [13.3, 13.7, 0.2, 30.6])
@@ -562,12 +562,21 @@ def test_every_band_is_swept_out_from_the_first_each_from_its_neighbour(monkeypa
         asked[sweep.band] = (sweep, name)
         return model.Ring(top.SWEEP_VOLTS, curves[sweep.band]), name
 
+    def swept_hertz(corner, sweep, folder, name, run=None):
+        assert sweep.volts == (0.3,) and sweep.fastest_hz == top.FIRST_FASTEST_HZ
+        asked["anchor"] = name
+        return curves[sweep.band][:1], name
+
     monkeypatch.setattr(top, "swept", swept)
+    monkeypatch.setattr(top, "swept_hertz", swept_hertz)
     found = top.sweep_every_band(None, "folder", workers)
     assert sorted(found) == list(top.BANDS)
     assert all(found[band][1] == f"ring_band{band}" for band in top.BANDS)
+    assert asked["anchor"] == f"ring_band{top.FIRST_BAND}_anchor"
     first, _ = asked[top.FIRST_BAND]
-    assert first.fastest_hz == top.FIRST_FASTEST_HZ
+    fastest = curves[top.FIRST_BAND][0]
+    assert first.fastest_hz == pytest.approx(top.STEP_MARGIN * fastest)
+    assert first.windows == pytest.approx(top.Sweep(0, fastest * np.array(top.FIRST_SHAPE_LOW), 1e9).windows)
     for band in top.BANDS:
         sweep, _ = asked[band]
         if band > top.FIRST_BAND:
