@@ -278,3 +278,20 @@ def test_screen_deck_steps_every_band(corner):
     # b2 rises once, at the step to band 4
     at = top.SWEEP_START + 4 * top.SCREEN_STEP + selmargin.ALIGN_EDGE
     assert b2.count("1.8000") == 1 and f"{at:.4e} 1.8000" in b2
+
+
+def test_ring_sweep_sizes_its_windows_from_the_screen(monkeypatch, corner):
+    asked = []
+
+    def swept(corner, sweep, folder, name, run=None):
+        asked.append((sweep, name))
+        return model.Ring(top.SWEEP_VOLTS, np.linspace(900e6, 500e6, len(top.SWEEP_VOLTS))), None
+
+    monkeypatch.setattr(top, "swept", swept)
+    screen = np.linspace(800e6, 560e6, 8)
+    selmargin.ring_sweep(corner, "folder", screen)(5)
+    (sweep, name), = asked
+    assert name == "ring_band5" and sweep.band == 5
+    slowest, fastest = top.expected_from_screen(screen[5])
+    assert sweep.windows == pytest.approx(top.Sweep(5, slowest, fastest).windows)
+    assert sweep.fastest_hz == pytest.approx(fastest)
