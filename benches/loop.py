@@ -24,6 +24,8 @@ CARRY_ERRORS = (40e-12, abs(START_ERROR))
 # of a run near a steady carry settles within three cycles, and later cycles add points at the
 # same error.
 CARRY_CYCLES = 4
+# the carry runs launch the ring soon after the start: the blocks start from their operating point
+CARRY_LAUNCH = 4e-9
 # logic power is not simulated yet: its budget stands in until the routed logic's power exists
 LOGIC_BUDGET_W = 1.0e-3
 
@@ -146,12 +148,12 @@ def carry_points(ring, n):
 
 def carry_deck(corner, blocks, volts):
     """The analog top launched with injection on, the pump off and vctrl held."""
-    controls = dict(align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)], inj_en=1, cp_en=0)
-    stop = LAUNCH + (CARRY_CYCLES + 0.5) * T_REF
+    controls = dict(align=[(0, 1), (CARRY_LAUNCH - 3e-9, 1), (CARRY_LAUNCH - 2.9e-9, 0)], inj_en=1, cp_en=0)
+    stop = CARRY_LAUNCH + (CARRY_CYCLES + 0.5) * T_REF
     return mdll_deck(corner, f"injection carry, vctrl {volts} V", band=blocks.band, n=blocks.n, trim=blocks.trim,
                      controls=controls, extra=f"vhold hold 0 {volts:.4f}\nrhold hold vctrl 100",
                      tran=f".tran {SWEEP_MAX_STEP:.1e} {stop:.4e} 0 {SWEEP_MAX_STEP:.1e}",
-                     saves=["v(xmdll.reftap)", "v(xmdll.ph0)"])
+                     saves=["v(xmdll.reftap)", "v(xmdll.ph0)"], launch=CARRY_LAUNCH)
 
 
 def carry_errors(raw, vring, period):
@@ -160,7 +162,7 @@ def carry_errors(raw, vring, period):
     t = raw["time"]
     ref_edges = measure.crossings(t, raw["v(xmdll.reftap)"], vring / 2, "rise")
     fb_edges = measure.crossings(t, raw["v(xmdll.ph0)"], vring / 2, "rise")
-    compared = ref_edges[ref_edges > LAUNCH + T_REF / 2]
+    compared = ref_edges[ref_edges > CARRY_LAUNCH + T_REF / 2]
     if len(compared) < 3:
         raise ValueError(f"{len(compared)} reference edges after the launch, too few")
     errors = measure.phase_errors(compared, fb_edges, period / 2, allow_missing=True)

@@ -360,10 +360,10 @@ def test_carry_points_late_and_early_or_the_band_end():
 
 
 def carry_raw(errors):
-    """Reference edges from LAUNCH every 10 ns, feedback edges off them by errors, from the edge after launch."""
+    """Reference edges from the carry launch every 10 ns, feedback edges off them by errors, from the edge after launch."""
     # one more cycle at the end, whose edge closes the last pulse of each wave
     errors = np.append(errors, errors[-1])
-    ref = top.LAUNCH + top.T_REF * np.arange(len(errors) + 1)
+    ref = loop.CARRY_LAUNCH + top.T_REF * np.arange(len(errors) + 1)
     fb = np.concatenate(([ref[0]], ref[1:] + errors))
     fb = np.concatenate([np.linspace(a, b, 8)[:-1] for a, b in zip(fb[:-1], fb[1:])] + [fb[-1:]])
     t = np.arange(0, ref[-1] + 2e-9, 1e-12)
@@ -590,3 +590,13 @@ def test_every_band_is_swept_out_from_the_first_each_from_its_neighbour(monkeypa
         else:
             continue
         assert sweep.windows == pytest.approx(top.Sweep(band, slowest, 1e9).windows)
+
+
+def test_carry_deck_launches_early_with_the_pump_off(corner):
+    class Blocks:
+        band, n, trim = 3, 7, 13
+    deck = loop.carry_deck(corner, Blocks, 0.7512)
+    assert f"pulse(0 {{vdd}} {loop.CARRY_LAUNCH:.4e}" in deck
+    assert "vhold hold 0 0.7512" in deck and "vcp_en cp_en_drive 0 0.0" in deck
+    stop = float([line for line in deck.splitlines() if line.startswith(".tran")][0].split()[2])
+    assert stop == pytest.approx(loop.CARRY_LAUNCH + (loop.CARRY_CYCLES + 0.5) * top.T_REF)
