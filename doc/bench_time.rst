@@ -114,8 +114,8 @@ runs), and the trim decks' steps by 36 %; the noise estimate's are unchanged.
      - 3.5
 
 The noise estimate takes about 4 to 5 of the model's minutes at each corner. A whole run puts
-eight benches side by side on eight cores, and its CPU figures read about 1.25 times these (run G
-against the same benches run alone). ``scripts/bench_cpu.py`` prints a whole run's table.
+eight benches side by side on eight cores, and its CPU figures read 1.2 to 1.7 times these: run G
+gave tune 1.2, loop 1.4, model 1.7 and selmargin 1.7 times the same benches run alone. ``scripts/bench_cpu.py`` prints a whole run's table.
 
 .. list-table:: Totals over the three corners, CPU minutes
    :header-rows: 1
