@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from milregmdll import measure, model, spice  # noqa: E402
 from milregmdll.top import (  # noqa: E402
     F_REF, LAUNCH, N_LOOP, SWEEP_MAX_STEP, T_REF, WORKERS, Characterisation, block_figures, mdll_deck,
-    report, run, trim_charge, trim_deck,
+    report, run,
 )
 
 START_ERROR = -150e-12
@@ -20,8 +20,12 @@ PUMP_DELAY_CYCLES = 4
 # decks with the pump off and vctrl held where the free ring runs these errors off per cycle
 PUMP_SKEWS = (120e-12, 250e-12, 400e-12)
 CARRY_ERRORS = (40e-12, abs(START_ERROR))
-# a late error near half a ring period could be read against the wrong feedback edge
-CARRY_CYCLES = 6
+# a late error near half a ring period could be read against the wrong feedback edge. The error
+# of a run near a steady carry settles within three cycles, and later cycles add points at the
+# same error.
+CARRY_CYCLES = 4
+# the carry runs launch the ring soon after the start: the blocks start from their operating point
+CARRY_LAUNCH = 4e-9
 # logic power is not simulated yet: its budget stands in until the routed logic's power exists
 LOGIC_BUDGET_W = 1.0e-3
 
@@ -111,14 +115,10 @@ def step_agreement(corner, params, trace):
     return np.max(np.abs(model_run.e - trace.errors)) / np.max(np.abs(trace.errors)) * 100
 
 
-def pump_table(corner, blocks):
-    """Pump charge against detector error at the lock point, up to large errors."""
-    folder = corner.folder / "blocks"
-    skews = [sign * skew for skew in PUMP_SKEWS for sign in (1, -1)]
-    raws = spice.run_many([(trim_deck(corner, blocks.v_lock, blocks.trim, skew), folder,
-                            f"pump_skew{round(skew * 1e12)}") for skew in skews], workers=WORKERS)
-    charges = dict(zip(skews, (trim_charge(spice.read_raw(raw)) for raw in raws)))
-    return charge_table(charges | blocks.gain_charges, blocks.trim_charge)
+def pump_table(blocks):
+    """Pump charge against detector error at the lock point, up to large errors, from the
+    characterisation's gain run with PUMP_SKEWS."""
+    return charge_table(blocks.skew_charges, blocks.trim_charge)
 
 
 def charge_table(charges, at_zero):
@@ -148,12 +148,12 @@ def carry_points(ring, n):
 
 def carry_deck(corner, blocks, volts):
     """The analog top launched with injection on, the pump off and vctrl held."""
-    controls = dict(align=[(0, 1), (LAUNCH - 3e-9, 1), (LAUNCH - 2.9e-9, 0)], inj_en=1, cp_en=0)
-    stop = LAUNCH + (CARRY_CYCLES + 0.5) * T_REF
+    controls = dict(align=[(0, 1), (CARRY_LAUNCH - 3e-9, 1), (CARRY_LAUNCH - 2.9e-9, 0)], inj_en=1, cp_en=0)
+    stop = CARRY_LAUNCH + (CARRY_CYCLES + 0.5) * T_REF
     return mdll_deck(corner, f"injection carry, vctrl {volts} V", band=blocks.band, n=blocks.n, trim=blocks.trim,
                      controls=controls, extra=f"vhold hold 0 {volts:.4f}\nrhold hold vctrl 100",
                      tran=f".tran {SWEEP_MAX_STEP:.1e} {stop:.4e} 0 {SWEEP_MAX_STEP:.1e}",
-                     saves=["v(xmdll.reftap)", "v(xmdll.ph0)"])
+                     saves=["v(xmdll.reftap)", "v(xmdll.ph0)"], launch=CARRY_LAUNCH)
 
 
 def carry_errors(raw, vring, period):
@@ -162,7 +162,7 @@ def carry_errors(raw, vring, period):
     t = raw["time"]
     ref_edges = measure.crossings(t, raw["v(xmdll.reftap)"], vring / 2, "rise")
     fb_edges = measure.crossings(t, raw["v(xmdll.ph0)"], vring / 2, "rise")
-    compared = ref_edges[ref_edges > LAUNCH + T_REF / 2]
+    compared = ref_edges[ref_edges > CARRY_LAUNCH + T_REF / 2]
     if len(compared) < 3:
         raise ValueError(f"{len(compared)} reference edges after the launch, too few")
     errors = measure.phase_errors(compared, fb_edges, period / 2, allow_missing=True)
@@ -198,7 +198,8 @@ def injection_carry(corner, blocks, offset):
 
 
 def measure_corner(corner, n):
-    blocks = Characterisation(corner, n, every_band=False)
+    blocks = Characterisation(corner, n, every_band=False,
+                              skews=[sign * skew for skew in PUMP_SKEWS for sign in (1, -1)])
     figures = block_figures(blocks)
     figures.update({f"screen_band{band}_mhz": hertz / 1e6 for band, hertz in enumerate(blocks.screen)})
     raw, params, g, compared = closed_loop(corner, blocks)
@@ -206,7 +207,7 @@ def measure_corner(corner, n):
     transistors, trace = loop_figures(corner, raw, params, blocks.v_lock)
     figures.update(transistors)
     # the model of the step with the pump's large-signal charge and the carry that injection leaves
-    params = replace(params, charge=pump_table(corner, blocks),
+    params = replace(params, charge=pump_table(blocks),
                      carry=injection_carry(corner, blocks, trace.errors[-1]))
     figures["step_error_pct"] = step_agreement(corner, params, trace)
     report(figures)
