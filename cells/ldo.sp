@@ -24,9 +24,12 @@ xrm2 ms2 vss vss sky130_fd_pr__res_high_po w=1 l=22 $ mirror degeneration, 7.5 k
 xmdrv stage2 x vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4x mirror, 40 ua, area for flicker
 xmload2 stage2 biasf vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ second stage load, 40 ua, short: little drain cap to vdd18
 
-* miller compensation
-xrz x zero vss sky130_fd_pr__res_high_po w=1 l=75 $ nulling resistor, lhp zero
-xcc zero stage2 sky130_fd_pr__cap_mim_m3_1 w=118 l=118 $ miller capacitor, 28 pf
+* miller compensation, 28 pf and 27 kohm as two branches of one time constant
+xrz x za1 vss sky130_fd_pr__res_high_po w=1 l=125 $ nulling resistor, gear branch
+xrz2 za1 zero vss sky130_fd_pr__res_high_po w=1 l=175 $ nulling resistor, gear branch; shorted in the start-up gear
+xcc zero stage2 sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ miller capacitor, gear branch, 7 pf
+xrzb zbr zb vss sky130_fd_pr__res_high_po w=1 l=100 $ nulling resistor, idle branch
+xccb zb stage2 sky130_fd_pr__cap_mim_m3_1 w=102 l=102 $ miller capacitor, idle branch, 21 pf
 
 * current-mirror buffer, the pass gate follows vdd18 through the diode
 xmbuf gate stage2 bsource vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=4 ad=46.4 as=46.4 pd=322.32 ps=322.32 $ buffer transconductor, wide: saturated at 10 ma with a cold slow pass
@@ -69,9 +72,10 @@ xmbgload2 bggate bgmirror vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as
 xcbg bggate vdd18 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, dominant pole, gate follows vdd18
 xmbg1 ctat bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core source, about 5 ua
 xmbg2 ptat bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core source, about 5 ua
-xmbg3a bgout bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output source 1 of 3, a fast start into the filter
-xmbg3b bgout bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output source 2 of 3, a fast start into the filter
-xmbg3c bgout bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output source 3 of 3, a fast start into the filter
+xmbg3a bgout bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output source 1 of 4, a fast start into the filter
+xmbg3b bgout bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output source 2 of 4, a fast start into the filter
+xmbg3c bgout bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output source 3 of 4, a fast start into the filter
+xmbg3d bgout bggate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output source 4 of 4, a fast start into the filter
 xq1 vss vss ctat sky130_fd_pr__pnp_05v5_W0p68L0p68 $ unit emitter
 xq2a vss vss emitter8 sky130_fd_pr__pnp_05v5_W0p68L0p68 $ 1 of 8
 xq2b vss vss emitter8 sky130_fd_pr__pnp_05v5_W0p68L0p68 $ 2 of 8
@@ -86,15 +90,16 @@ xr1a ctat c1 vss sky130_fd_pr__res_high_po w=1 l=320 $ half of 210 kohm, sets th
 xr1b c1 vss vss sky130_fd_pr__res_high_po w=1 l=320 $ half of 210 kohm, sets the vbe share
 xr1c ptat p1 vss sky130_fd_pr__res_high_po w=1 l=320 $ half of 210 kohm, matches the ctat side
 xr1d p1 vss vss sky130_fd_pr__res_high_po w=1 l=320 $ half of 210 kohm, matches the ctat side
-xr3a bgout vss vss sky130_fd_pr__res_high_po w=1 l=393 $ sets 0.75 v, 1 of 3
-xr3b bgout vss vss sky130_fd_pr__res_high_po w=1 l=393 $ sets 0.75 v, 2 of 3
-xr3c bgout vss vss sky130_fd_pr__res_high_po w=1 l=393 $ sets 0.75 v, 3 of 3
+xr3a bgout vss vss sky130_fd_pr__res_high_po w=1 l=393 $ sets 0.75 v, 1 of 4
+xr3b bgout vss vss sky130_fd_pr__res_high_po w=1 l=393 $ sets 0.75 v, 2 of 4
+xr3c bgout vss vss sky130_fd_pr__res_high_po w=1 l=393 $ sets 0.75 v, 3 of 4
+xr3d bgout vss vss sky130_fd_pr__res_high_po w=1 l=393 $ sets 0.75 v, 4 of 4
 
 * reference start-up, quiet once the ctat side is at vbe
 xmbgpull start enable_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
 xmbgsense start ctat vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers pull-up at vbe
 xmbgstoff start enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hold low when off
-xmbgkick bggate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the reference does not overshoot
+xmbgkick bggate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: at ff it pulls bggate past its level before the amplifier has a tail
 xmbgoff bggate en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference off, long against hot leakage
 
 * reference filter, about 3 khz; res_high_po, whose noise the models carry (res_xhigh_po's body is
@@ -122,11 +127,33 @@ xrdelay en delayed vss sky130_fd_pr__res_xhigh_po w=0.35 l=220 $ 1.5 mohm delay
 xcdelay vss delayed vss vss sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 3 pf delay, reference settled at its end
 xmdinvp early delayed vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay inverter
 xmdinvn early delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay inverter
-xmbyp1 bgout en bypass vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass switch, little charge
-xmbyp2 bypass early vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass switch, little charge
-xmbyp3 bypass early l4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass tap, charges the filter's own capacitance
-xmbyp4 bypass early l8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass tap, charges the filter's own capacitance
-xmbyp5 bypass early l12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass tap, charges the filter's own capacitance
+xmbyp1 bgout en bypass vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass switch, little charge; low vt, on at 0.75 v at ss -40 c
+xmbyp2 bypass early vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass switch, little charge; low vt, on at 0.75 v at ss -40 c
+xmbyp3 bypass early l4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass tap, charges the filter's own capacitance
+xmbyp4 bypass early l8 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass tap, charges the filter's own capacitance
+xmbyp5 bypass early l12 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass tap, charges the filter's own capacitance
+
+* start-up gear: while early is high the loop runs on the gear branch alone, four times faster,
+* and a follower holds the idle branch's plate on the gear branch's, so that it joins with no step
+xmsh1p sh1 early vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gear inverter
+xmsh1n sh1 early vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gear inverter
+xmsh2p sh2 sh1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gear inverter, first edge: follower off the plate
+xmsh2n sh2 sh1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gear inverter, first edge: follower off the plate
+xmrunp run sh2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gear inverter, second edge: idle branch on
+xmrunn run sh2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gear inverter, second edge: idle branch on
+xmgearp gear run vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gear inverter, last edge: gear off
+xmgearn gear run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gear inverter, last edge: gear off
+xmrzsw za1 gear zero vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts the gear branch resistor to 1.7 times 27 kohm
+xmcbz zbr run x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ idle branch onto x, where the swing is small
+xmfbpass fbias gear ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower bias in the gear
+xmfbup fbias gear vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower bias off
+xmft1 ft1 fbias vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower tail, 20 to 40 ua in the gear
+xmfk1 ft1 ibias vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the follower alive, so that its tail does not kick zero at the release
+xmfa1 fd1 zero ft1 vdd18 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower input, on the gear branch's plate
+xmfb1 fo1 fo1 ft1 vdd18 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower feedback input
+xmfm1 fd1 fd1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower mirror diode, weak inversion: little offset
+xmfn1 fo1 fd1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower mirror output
+xmfo1 zb sh2 fo1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower onto the idle plate
 
 * shutdown
 xmeninvp enable_n en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable inverter
