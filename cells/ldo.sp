@@ -135,8 +135,8 @@ xmbyp5 bypass early l12 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.
 
 * start-up gear: while early is high the loop runs on the gear branch alone, four times faster,
 * and a follower holds the idle branch's plate on the gear branch's, so that it joins with no step
-xmsh1p sh1 early vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gear inverter
-xmsh1n sh1 early vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gear inverter
+xmsh1p sh1 early vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gear inverter, long: little crowbar on the slow early edge
+xmsh1n sh1 early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gear inverter, long: little crowbar on the slow early edge
 xmsh2p sh2 sh1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gear inverter, first edge: follower off the plate
 xmsh2n sh2 sh1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gear inverter, first edge: follower off the plate
 xmrunp run sh2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gear inverter, second edge: idle branch on
