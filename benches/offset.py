@@ -1,6 +1,5 @@
 """Static offset of detector, pump and sampler at the mux, after the trim search, at the lock point
 of N f_ref (doc/offset.rst). Usage: offset.py [N]; N is 7 unless given."""
-import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -9,260 +8,65 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from milregmdll import measure, model, spice, top  # noqa: E402
+from milregmdll import model, ringdeck, spice, top  # noqa: E402
+import offset_train as trains  # noqa: E402
 
-DECK = Path(__file__).resolve().parent / "offset.sp"
-PARAM_LINE = re.compile(r"^\.param skew=.*$", re.MULTILINE)
-# second reference cycle of the deck: input edges at 1 and 6 ns, 5 ns apart
-CYCLE = (3.6e-9, 8.6e-9)
-SECOND_EDGE = 5.5e-9
-LAST_EDGE = 8.0e-9
-VOTE_AT = 8.5e-9
-# a vote nearer mid-rail than this share of the rail is no decision
-VOTE_MARGIN = 0.2
-BITS = 5
+BITS = trains.BITS
 FIRST_CODE = 1 << (BITS - 1)
-TOP_CODE = (1 << BITS) - 1
-# first guesses from typical runs at the lock point, which only set how many runs a code takes: charge
-# per skew with the feedback edge late (the pump's dn switch stretches) and early (up stretches, at
-# code 16), lock skew per code, the placement less the skew at the mux, and the lock at code 16
-SLOPE_LATE = -1.17e-4
-SLOPE_EARLY = -1.36e-4
-TRIM_STEP = 4.3e-12
-PLACE_TO_MUX = 15e-12
-GUESS_16 = 12e-12
-# a step shorter than SETTLED ends a code; one shorter than ONE_RUN ends it too once the votes so
-# far settle the sampler's vote at the lock. The end code only sets the reach: there a step up to
-# END_ONE_RUN ends it once a secant at that code has measured the slope, since the early side's
-# slope at code 0 differs much from the search's.
-SETTLED = 0.3e-12
-ONE_RUN = 4e-12
-END_ONE_RUN = 25e-12
-RUNS_PER_CODE = 6
-UNDECIDED_NUDGE = -0.5e-12
+TOP_CODE = trains.TOP_CODE
 
+# operating point. Every ring deck of the bench takes its time step from RING_HZ, so that the band
+# screen and the sweep time their rings alike. The screen reads a band at vmid from its second
+# period on; it only ranks bands, which lie 4 to 6 % apart.
+RING_HZ = 1.0e9
+SCREEN_STEPS = 25
+SCREEN_WINDOW = 9.5e-9
+SCREEN_SETTLE = 2.5e-9
+SCREEN_CYCLES = 2
+# the sweep brackets the lock with two points SWEEP_GAP either side of an estimate from the vmid
+# reading, which assumes REL_SLOPE of relative tuning slope; a miss moves the pair by a secant
+SWEEP_STEPS = ringdeck.STEPS_PER_PERIOD
+SWEEP_GAP = 0.03
+REL_SLOPE = 0.6
+SWEEP_DECKS = 3
+SWEEP_SETTLE_PERIODS = 2.5
+SWEEP_CYCLES = 3
+SWEEP_SLACK = 1.3
 
-def early_scale(code):
-    """The early side's slope follows the up current, 64 + code half units."""
-    return (64 + code) / 80
-
-
-def fill(template, skew, code, band, v_lock):
-    if not 0 <= code <= TOP_CODE or band not in top.BANDS:
-        raise ValueError(f"trim code {code} or band {band} out of range")
-    line = f".param skew={skew:.5e} code={code} band={band} vlock={v_lock:.5f}"
-    text, count = PARAM_LINE.subn(line, template)
-    if count != 1:
-        raise ValueError(f"{DECK.name} holds {count} '.param skew=' lines, not one")
-    return text
-
-
-def offset_deck(template, skew, code, band, v_lock):
-    title, _, body = fill(template, skew, code, band, v_lock).partition("\n")
-    return f"{title}, code {code}, placement {skew * 1e12:.2f} ps\n{spice.preamble()}{body}"
-
-
-@dataclass(frozen=True)
-class Reading:
-    charge: float
-    at_mux: float
-    early: bool | None
-    single: float
-    ref_tap: float
-    fb_tap: float
-    refbuf: float
-
-
-def edge_after(t, v, level, after, name):
-    edges = measure.crossings(t, v, level, "rise")
-    edges = edges[edges > after]
-    if len(edges) == 0 or edges[0] > LAST_EDGE:
-        raise ValueError(f"no rising {name} between {after * 1e9:.2f} and {LAST_EDGE * 1e9:.2f} ns")
-    return edges[0]
-
-
-def reading(raw):
-    """Charge over the second cycle (positive into vctrl), skew at the mux, the vote and the delays."""
-    t = raw["time"]
-    rail, rail18 = raw["v(rail)"][0], raw["v(rail18)"][0]
-    if not (rail > 0 and rail18 > 0):
-        raise ValueError(f"rails at {rail:g} and {rail18:g} V")
-    charge = measure.average_power(t, raw["i(vhold)"], 1.0, *CYCLE) * (CYCLE[1] - CYCLE[0])
-    ref = edge_after(t, raw["v(refp)"] - raw["v(refn)"], 0.0, SECOND_EDGE, "reference crossing")
-    fb = edge_after(t, raw["v(fbp)"] - raw["v(fbn)"], 0.0, SECOND_EDGE, "feedback crossing")
-    vote = float(np.interp(VOTE_AT, t, raw["v(early)"])) / rail
-    if not -0.1 < vote < 1.1:
-        raise ValueError(f"sampler output at {vote:.2f} of the rail")
-    half = rail / 2
-    refp = edge_after(t, raw["v(refp)"], half, SECOND_EDGE, "refp")
-    fbp = edge_after(t, raw["v(fbp)"], half, SECOND_EDGE, "fbp")
-    return Reading(
-        charge=charge,
-        at_mux=fb - ref,
-        early=None if VOTE_MARGIN < vote < 1 - VOTE_MARGIN else bool(vote > 0.5),
-        single=fbp - refp,
-        ref_tap=edge_after(t, raw["v(reftap)"], half, SECOND_EDGE, "reftap") - ref,
-        fb_tap=edge_after(t, raw["v(fbtap)"], half, SECOND_EDGE, "fbtap") - fb,
-        refbuf=ref - edge_after(t, raw["v(ref_in)"], rail18 / 2, SECOND_EDGE, "ref_in"),
-    )
-
-
-@dataclass(frozen=True)
-class Lock:
-    skew: float
-    early: bool
-    residual: float
-    reading: Reading
-
-
-class TrimSearch:
-    """The trim search over run(code, placement) -> Reading."""
-
-    def __init__(self, run):
-        self.run = run
-        self.slope_late, self.slope_early = SLOPE_LATE, SLOPE_EARLY
-        self.trim_step, self.place_to_mux = TRIM_STEP, PLACE_TO_MUX
-        self.locks, self.order, self.votes = {}, [], []
-        self.runs = 0
-
-    def slope(self, late, code):
-        return self.slope_late if late else self.slope_early * early_scale(code)
-
-    def predict(self, code):
-        """Lock skew between the nearest visited codes on either side, else along the trim step."""
-        below = [c for c in self.locks if c < code]
-        above = [c for c in self.locks if c > code]
-        if not below and not above:
-            return GUESS_16 + (code - FIRST_CODE) * self.trim_step
-        if below and above:
-            b, a = max(below), min(above)
-            return self.locks[b].skew + (self.locks[a].skew - self.locks[b].skew) * (code - b) / (a - b)
-        if below:
-            b = max(below)
-            return self.locks[b].skew + (code - b) * self.trim_step
-        a = min(above)
-        return self.locks[a].skew - (a - code) * self.trim_step
-
-    def vote_at(self, skew):
-        """The sampler's vote at skew where the votes so far settle it, else None. Early (feedback
-        first) below the sampler's null, late above it."""
-        early = [at for at, vote in self.votes if vote]
-        late = [at for at, vote in self.votes if not vote]
-        lowest_late = min(late) if late else np.inf
-        highest_early = max(early) if early else -np.inf
-        if highest_early >= lowest_late:
-            return None
-        if skew <= highest_early:
-            return True
-        if skew >= lowest_late:
-            return False
-        return None
-
-    def step(self, reading, code):
-        """Placement step to zero charge, taking the other side's slope where it crosses zero skew."""
-        late = reading.at_mux > 0
-        slope = self.slope(late, code)
-        step = -reading.charge / slope
-        if (reading.at_mux + step > 0) != late:
-            to_zero = -reading.at_mux
-            step = to_zero - (reading.charge + slope * to_zero) / self.slope(not late, code)
-        return step
-
-    def lock(self, code, one_run=ONE_RUN, end=False):
-        if code in self.locks:
-            return self.locks[code]
-        place = self.predict(code) + self.place_to_mux
-        previous, secant_made, nudged = None, False, False
-        for _ in range(RUNS_PER_CODE):
-            now = self.run(code, place)
-            self.runs += 1
-            if not (np.isfinite(now.charge) and np.isfinite(now.at_mux)):
-                raise ValueError(f"trim code {code} gives no reading at placement {place * 1e12:.2f} ps")
-            self.place_to_mux = place - now.at_mux
-            if now.early is not None:
-                self.votes.append((now.at_mux, now.early))
-            late = now.at_mux > 0
-            # a secant step on one side of zero skew refines that side's slope
-            if previous is not None and (previous[2].at_mux > 0) == late and abs(place - previous[0]) > 1e-15:
-                secant = (now.charge - previous[2].charge) / (place - previous[0])
-                if late:
-                    self.slope_late = secant
-                else:
-                    self.slope_early = secant / early_scale(code)
-                secant_made = True
-            step = self.step(now, code)
-            skew = now.at_mux + step
-            vote = self.vote_at(skew)
-            if end:
-                done = abs(step) < SETTLED or (abs(step) < one_run and secant_made)
-            else:
-                done = abs(step) < SETTLED or (abs(step) < one_run and vote is not None)
-            if now.early is None and vote is None and not end:
-                # the sampler sat within its metastable window of the null, so either vote is
-                # right there; the next run is placed a little early to read a decision, and that
-                # decision stands for the lock, which the search then keeps as the nearer code
-                done, nudged = False, True
-                step += UNDECIDED_NUDGE
-            elif nudged and vote is None and now.early is not None and abs(step) < ONE_RUN:
-                done, vote = True, now.early
-            if done:
-                found = Lock(skew, now.early if vote is None else vote, step, now)
-                self.locks[code] = found
-                self.order.append(code)
-                return found
-            previous = (place, step, now)
-            place += step
-        raise ValueError(f"trim code {code}: the charge did not settle to zero in {RUNS_PER_CODE} runs")
-
-    def search(self):
-        """Successive approximation on the votes; early means the feedback edge leads, and the lock
-        skew rises with the code. Returns the final code and the end code."""
-        code, bit = FIRST_CODE, FIRST_CODE
-        for index in range(BITS):
-            found = self.lock(code)
-            if index == 1:
-                self.trim_step = (found.skew - self.locks[FIRST_CODE].skew) / (code - FIRST_CODE)
-            if not found.early:
-                code -= bit
-            bit //= 2
-            if index < BITS - 1:
-                code += bit
-        final = code
-        self.lock(final)
-        end = 0 if self.locks[FIRST_CODE].skew * self.trim_step > 0 else TOP_CODE
-        self.lock(end, END_ONE_RUN, end=True)
-        return final, end
-
-
-def figures(search, final, end):
-    untrimmed = search.locks[FIRST_CODE].skew
-    reach = abs(untrimmed - search.locks[end].skew)
-    if not reach > 0:
-        raise ValueError("the end code moves the lock skew by nothing")
-    last = search.locks[final].reading
-    early = [at for at, vote in search.votes if vote]
-    late = [at for at, vote in search.votes if not vote]
-    found = {
-        "trimmed_ps": abs(search.locks[final].skew) * 1e12,
-        "untrimmed_share": untrimmed / reach,
-        "untrimmed_ps": untrimmed * 1e12,
-        "offset_final_ps": search.locks[final].skew * 1e12,
-        "single_final_ps": last.single * 1e12,
-        "final_code": final,
-        "end_code": end,
-        "reach_ps": reach * 1e12,
-        "step_ps": search.trim_step * 1e12,
-        "worst_residual_ps": max(abs(lock.residual) for code, lock in search.locks.items() if code != end) * 1e12,
-        "end_residual_ps": abs(search.locks[end].residual) * 1e12,
-        "tapbuf_ref_delay_ps": last.ref_tap * 1e12,
-        "tapbuf_fb_delay_ps": last.fb_tap * 1e12,
-        "refbuf_delay_ps": last.refbuf * 1e12,
-        "runs": search.runs,
-    }
-    if early and late:
-        found["sampler_null_ps"] = (max(early) + min(late)) / 2 * 1e12
-    return found
+# trains. Coarse trains time at 15 ps steps (0.3 to 0.6 ps of skew, 0.05 fC), fine ones at 10 ps
+# (within 0.1 ps of 5 ps steps)
+COARSE_STEP = 15e-12
+FINE_STEP = 10e-12
+# placement of the feedback source less the skew at the mux, before any train has measured it
+PLACE_TO_MUX = 19.2e-12
+# code 16's train scans the sampler from late to early in 8 ps steps; it is extended by this grid
+# again on the side the null lies on, up to NULL_SPAN either side
+GRID_A = tuple(x * 1e-12 for x in (16, 8, 0, -8, -16, -24))
+GRID_SPACING = 8e-12
+NULL_SPAN = 64e-12
+# the fine null grid takes this many points inside the coarse bracket
+FINE_POINTS = 5
+FINE_WIDTH = 3e-12
+# a lock found this far beyond the placements of its code is placed again
+EXTRAPOLATED = 3e-12
+# lock placements again about an estimate, and the end code's first pair about its prior
+REFINE_HALF = 3e-12
+REFINE_SHARE = 0.15
+REFINES = 2
+END_HALF = 10e-12
+# lock skew from code 16 to code 0 and to code 31 before the end code's train has measured it
+REACH_DOWN = 95e-12
+REACH_UP = 80e-12
+# the direct reading at the final code: one more cycle past it when its step is longer than this
+DIRECT_STEP = 1.5e-12
+# decided votes may overlap by this much (the latch's hysteresis); more is a contradiction
+VOTE_OVERLAP = 0.3e-12
+# two readings nearer than this stand at one skew
+SAME_SKEW = 0.05e-12
+# a sample that has not settled in this many trains fails
+MAX_TRAINS = 9
 
 
 def cpu_seconds():
@@ -270,51 +74,466 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def operating_point(corner, n, folder):
-    """Band and lock voltage from the corner's band screen and the chosen band's ring sweep."""
-    screen = top.screen_table(spice.read_raw(spice.run(top.screen_deck(corner, n), folder, "band_screen")),
-                              corner.vring)
-    print(f"band screen at {top.VMID:.2f} V: " + " ".join(f"{f / 1e6:.1f}" for f in screen) + " MHz")
-    rings = {}
+class CpuClock:
+    """CPU seconds of the ngspice runs, booked to the part of the bench that asked for them."""
 
-    def curve(band):
-        if band not in rings:
-            raw = spice.run(top.ring_sweep_deck(corner, band), folder, f"ring_band{band}")
-            rings[band] = model.Ring(top.SWEEP_VOLTS, top.sweep_table(spice.read_raw(raw), corner.vring))
-        return rings[band]
+    def __init__(self):
+        self.parts = {"operating point": 0.0, "trim": 0.0, "null": 0.0}
 
-    band = top.choose_band({b: top.Screened(hertz) for b, hertz in zip(top.BANDS, screen)}, n, curve)
-    v_lock = model.lock_point(model.LoopParams(n=n, f_ref=top.F_REF, ring=curve(band)))
-    return band, v_lock, float(curve(band).frequency(v_lock))
+    def book(self, shares, seconds):
+        total = sum(shares.values())
+        for part, count in shares.items():
+            self.parts[part] += seconds * count / total
+
+
+# operating point
+
+class Screen:
+    """Each band at vmid on a ring alone, read when the band search first asks for it."""
+
+    def __init__(self, run_ring):
+        self.run_ring = run_ring
+        self.hertz, self.rail = {}, {}
+
+    def __contains__(self, band):
+        return band in top.BANDS
+
+    def __getitem__(self, band):
+        if band not in top.BANDS:
+            raise KeyError(band)
+        if band not in self.hertz:
+            ring = ringdeck.Ring(band, (top.VMID,), SCREEN_WINDOW)
+            found = self.run_ring(f"screen_band{band}", ring, RING_HZ, SCREEN_STEPS, SCREEN_SETTLE, SCREEN_CYCLES)
+            self.hertz[band], self.rail[band] = float(found.hertz[0]), float(found.rail[0])
+        return top.Screened(self.hertz[band])
+
+
+def sweep_estimate(points, target):
+    """vctrl for target: a secant through the two points nearest it in frequency, or, from the vmid
+    reading alone, REL_SLOPE of relative slope."""
+    volts = sorted(points)
+    if len(volts) == 1:
+        v, f = volts[0], points[volts[0]]
+        return v + (1 - target / f) / REL_SLOPE
+    nearest = sorted(volts, key=lambda v: abs(points[v] - target))[:2]
+    (v1, f1), (v2, f2) = ((v, points[v]) for v in nearest)
+    if not f1 != f2:
+        raise ValueError(f"the ring reads {f1 / 1e6:.2f} MHz at both {v1:.3f} and {v2:.3f} V")
+    return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+
+
+def sweep_pair(estimate):
+    low, high = model.VCTRL_RANGE
+    centre = min(max(estimate, low + SWEEP_GAP), high - SWEEP_GAP)
+    return round(centre - SWEEP_GAP, 4), round(centre + SWEEP_GAP, 4)
+
+
+def bracketed(points, target):
+    hertz = np.array([points[v] for v in sorted(points)])
+    return hertz.min() <= target <= hertz.max()
+
+
+class Sweep:
+    """The tuning curve of a band near N f_ref, from pairs of points that close in on it."""
+
+    def __init__(self, screen, run_ring, n):
+        self.screen, self.run_ring, self.n = screen, run_ring, n
+        self.points, self.rails, self.rings = {}, {}, {}
+
+    def __call__(self, band):
+        if band in self.rings:
+            return self.rings[band]
+        target = self.n * top.F_REF
+        f_mid = self.screen[band].frequency(top.VMID)
+        points, rails = {}, {}
+        estimate = sweep_estimate({top.VMID: f_mid}, target)
+        for attempt in range(SWEEP_DECKS):
+            pair = sweep_pair(estimate)
+            if all(v in points for v in pair):
+                break
+            # the window holds the slowest point's periods, from a linear guess of the curve
+            slowest = min(target, f_mid * (1 - REL_SLOPE * (max(pair) - top.VMID)))
+            window = (SWEEP_SETTLE_PERIODS + SWEEP_CYCLES + 1.5) * SWEEP_SLACK / max(slowest, 0.3 * target)
+            ring = ringdeck.Ring(band, pair, window)
+            fastest = max(target, f_mid * (1 - REL_SLOPE * (min(pair) - top.VMID)))
+            found = self.run_ring(f"sweep_band{band}_{attempt + 1}", ring, fastest, SWEEP_STEPS,
+                                  SWEEP_SETTLE_PERIODS / target, SWEEP_CYCLES)
+            for v, f, rail in zip(pair, found.hertz, found.rail):
+                points[v], rails[v] = float(f), float(rail)
+            if bracketed(points, target):
+                break
+            estimate = sweep_estimate(points, target)
+        self.points[band], self.rails[band] = points, rails
+        volts = sorted(points)
+        self.rings[band] = model.Ring(volts, [points[v] for v in volts])
+        return self.rings[band]
+
+    def rail_at(self, band, v):
+        volts = sorted(self.rails[band])
+        return float(np.interp(v, volts, [self.rails[band][x] for x in volts]))
+
+
+# the trim and the null
+
+@dataclass(frozen=True)
+class Lock:
+    skew: float
+    beyond: float
+
+
+class Curve:
+    """Charge per cycle against skew at the mux for one code: straight between readings, and along
+    the outermost pair beyond them. The charge falls as the feedback edge comes later."""
+
+    def __init__(self, code, readings):
+        self.code = code
+        readings = sorted(readings, key=lambda r: r.at_mux)
+        self.x = np.array([r.at_mux for r in readings])
+        self.q = np.array([r.charge for r in readings])
+        if len(self.x) < 2:
+            raise ValueError(f"code {code} has {len(self.x)} reading, a line needs two")
+        if not (np.all(np.isfinite(self.x)) and np.all(np.isfinite(self.q))):
+            raise ValueError(f"code {code} has readings that are not numbers")
+        if np.any(np.diff(self.x) <= 0.01e-12):
+            raise ValueError(f"code {code} has two readings at one skew")
+        if np.any(np.diff(self.q) >= 0):
+            at = self.x[1:][np.diff(self.q) >= 0][0]
+            raise ValueError(f"code {code}: the pump's charge does not fall with skew near {at * 1e12:.2f} ps")
+
+    def slope(self, x):
+        index = int(np.clip(np.searchsorted(self.x, x) - 1, 0, len(self.x) - 2))
+        return (self.q[index + 1] - self.q[index]) / (self.x[index + 1] - self.x[index])
+
+    def charge(self, x):
+        index = int(np.clip(np.searchsorted(self.x, x) - 1, 0, len(self.x) - 2))
+        return float(self.q[index] + self.slope(x) * (x - self.x[index]))
+
+    def lock(self, shift=0.0):
+        """Skew where charge + shift is zero, and how far it lies beyond the readings."""
+        q = self.q + shift
+        if q[0] >= 0 >= q[-1]:
+            index = int(np.flatnonzero((q[:-1] >= 0) & (q[1:] <= 0))[0])
+            x0, x1, q0, q1 = self.x[index], self.x[index + 1], q[index], q[index + 1]
+            return Lock(float(x0 + q0 * (x1 - x0) / (q0 - q1)), 0.0)
+        end = slice(0, 2) if q[0] < 0 else slice(-2, None)
+        (x0, x1), (q0, q1) = self.x[end], q[end]
+        skew = float(x0 + q0 * (x1 - x0) / (q0 - q1))
+        return Lock(skew, float(max(self.x[0] - skew, skew - self.x[-1])))
+
+
+@dataclass(frozen=True)
+class Null:
+    value: float
+    low: float
+    high: float
+    undecided: int
+
+
+def null_from(readings):
+    """The sampler's null from the votes of any codes: between the latest early and the earliest late
+    vote, or at the undecided votes between them, which the metastable window puts at the null. None
+    when every decided vote lies on one side."""
+    early = [r.at_mux for r in readings if r.early is True]
+    late = [r.at_mux for r in readings if r.early is False]
+    if not early or not late:
+        return None
+    low, high = max(early), min(late)
+    if low > high + VOTE_OVERLAP:
+        raise ValueError(f"the sampler votes early at {low * 1e12:.2f} ps and late at {high * 1e12:.2f} ps")
+    if low >= high:
+        return Null((low + high) / 2, high, low, 0)
+    undecided = [r.at_mux for r in readings if r.early is None and low < r.at_mux < high]
+    value = float(np.mean(undecided)) if undecided else (low + high) / 2
+    return Null(value, low, high, len(undecided))
+
+
+class CodeLine:
+    """Charge per cycle at one skew against the code: straight between the codes read, since each
+    trim bit adds half units of up current; along the outermost pair beyond them."""
+
+    def __init__(self, charges):
+        if len(charges) < 2:
+            raise ValueError(f"the trim line needs two codes, it has {len(charges)}")
+        self.codes = np.array(sorted(charges), dtype=float)
+        self.q = np.array([charges[c] for c in sorted(charges)])
+        if not np.all(np.isfinite(self.q)):
+            raise ValueError("the trim line holds a charge that is not a number")
+        if np.any(np.diff(self.q) <= 0):
+            raise ValueError("the pump's charge at the null does not rise with the trim code")
+
+    def per_code(self, code):
+        index = int(np.clip(np.searchsorted(self.codes, code) - 1, 0, len(self.codes) - 2))
+        return (self.q[index + 1] - self.q[index]) / (self.codes[index + 1] - self.codes[index])
+
+    def charge(self, code):
+        index = int(np.clip(np.searchsorted(self.codes, code) - 1, 0, len(self.codes) - 2))
+        return float(self.q[index] + self.per_code(code) * (code - self.codes[index]))
+
+
+def successive_approximation(early):
+    """The logic's search from code 16 on the votes: a bit stays where the code votes early (its lock
+    skew below the sampler's null). Returns the code and the codes visited."""
+    code, bit, visited = FIRST_CODE, FIRST_CODE, []
+    for index in range(BITS):
+        visited.append(code)
+        if not early(code):
+            code -= bit
+        bit //= 2
+        if index < BITS - 1:
+            code += bit
+    return code, visited
+
+
+def across(code, early):
+    """The final code's neighbour on the other side of the null, None at the end of the range."""
+    if early(code):
+        return code + 1 if code < TOP_CODE else None
+    return code - 1 if code > 0 else None
+
+
+def nearer(code, neighbour, lock_of, null):
+    """Of the final code and its neighbour across the null, the one whose lock skew is nearer it."""
+    if neighbour is None:
+        return code
+    return code if abs(lock_of(code) - null) <= abs(lock_of(neighbour) - null) else neighbour
+
+
+def end_code(untrimmed):
+    """The end of the trim toward which code 16's lock skew is trimmed toward zero."""
+    return 0 if untrimmed > 0 else TOP_CODE
+
+
+class TrimBench:
+    """Trains of one code each (a code change takes longer than a cycle to settle), the readings of
+    all of them, and the placement that puts the feedback edge at a skew at the mux."""
+
+    def __init__(self, run_train):
+        self.run_train = run_train
+        self.readings, self.trains = [], []
+
+    def place(self, mux):
+        if len(self.readings) < 2:
+            offset = PLACE_TO_MUX if not self.readings else self.readings[0].place - self.readings[0].at_mux
+            return mux + offset
+        place = np.array([r.place for r in self.readings])
+        at = np.array([r.at_mux for r in self.readings])
+        if np.ptp(at) < 1e-12:
+            return mux + float(np.mean(place - at))
+        gain, offset = np.polyfit(at, place, 1)
+        return float(gain * mux + offset)
+
+    def train(self, code, targets, purposes, step):
+        if len(self.trains) >= MAX_TRAINS:
+            raise ValueError(f"the search has not settled in {MAX_TRAINS} trains")
+        cycles = tuple(trains.Cycle(code, self.place(x)) for x in targets)
+        found = self.run_train(trains.Train(cycles, max_step=step), purposes)
+        self.trains.append((code, step, found))
+        self.readings += found
+        return found
+
+    def of(self, code):
+        return [r for r in self.readings if r.code == code]
+
+    def curve(self, code):
+        """The code's curve from its trains at the finest time step; of two readings at one skew the later."""
+        ran = [(step, found) for c, step, found in self.trains if c == code]
+        if not ran:
+            raise ValueError(f"code {code} has no readings")
+        finest = min(step for step, _ in ran)
+        readings = [r for step, found in ran if step == finest for r in found]
+        kept = [r for k, r in enumerate(readings)
+                if not any(abs(r.at_mux - later.at_mux) < SAME_SKEW for later in readings[k + 1:])]
+        return Curve(code, kept)
+
+
+def fine_grid(null):
+    """FINE_POINTS skews evenly inside the coarse bracket, or across FINE_WIDTH about a null that an
+    undecided vote or a narrower bracket already holds."""
+    low, high = null.low, null.high
+    if high - low < FINE_WIDTH:
+        low, high = null.value - FINE_WIDTH / 2, null.value + FINE_WIDTH / 2
+    return [low + (high - low) * (k + 1) / (FINE_POINTS + 1) for k in range(FINE_POINTS)]
+
+
+def fine_null(bench):
+    """The null from the fine trains' votes, or with the coarse ones where those lie on one side."""
+    fine = [r for _, step, found in bench.trains if step == FINE_STEP for r in found]
+    return null_from(fine) or null_from(bench.readings)
+
+
+def first_null(bench):
+    """Code 16 scans the sampler from late to early, and again beyond where every vote lay on one side."""
+    bench.train(FIRST_CODE, GRID_A, ["null"] * len(GRID_A), COARSE_STEP)
+    null = null_from(bench.readings)
+    while null is None:
+        late = all(r.early is False for r in bench.readings if r.early is not None)
+        skews = [r.at_mux for r in bench.of(FIRST_CODE)]
+        edge = min(skews) if late else max(skews)
+        if abs(edge) >= NULL_SPAN:
+            raise ValueError(f"the sampler votes {'late' if late else 'early'} at every skew to {edge * 1e12:.1f} ps")
+        more = [edge + (-1 if late else 1) * GRID_SPACING * k for k in range(1, 4)]
+        bench.train(FIRST_CODE, more, ["null"] * len(more), COARSE_STEP)
+        null = null_from(bench.readings)
+    return null
+
+
+def lock_near(bench, code, readings, step):
+    """A lock from readings of one code, placed again about its estimate while it lies beyond them;
+    the pair's width grows with the distance, since the charge line bends slowly."""
+    found = Curve(code, readings).lock()
+    for _ in range(REFINES):
+        if found.beyond <= EXTRAPOLATED:
+            return found.skew, readings
+        half = max(REFINE_HALF, REFINE_SHARE * found.beyond)
+        readings = readings + bench.train(code, [found.skew - half, found.skew + half], ["trim"] * 2, step)
+        found = Curve(code, readings).lock()
+    if found.beyond > EXTRAPOLATED:
+        raise ValueError(f"code {code}'s lock lies {found.beyond * 1e12:.1f} ps beyond its readings"
+                         f" after {REFINES} more pairs")
+    return found.skew, readings
+
+
+def search(bench):
+    """The trim search on the charge line at the sampler's null, and the direct reading of the final
+    code at its lock. Returns the figures and the search's path."""
+    null = first_null(bench)
+    x16, _ = lock_near(bench, FIRST_CODE, bench.of(FIRST_CODE), COARSE_STEP)
+
+    # the end code: a pair about its lock, then its charge at the null, read twice so that it is steady
+    end = end_code(x16)
+    prior = x16 - REACH_DOWN if end == 0 else x16 + REACH_UP
+    first = bench.train(end, [prior - END_HALF, prior + END_HALF, null.value, null.value], ["trim"] * 4, COARSE_STEP)
+    x_end, near_end = lock_near(bench, end, first[:2], COARSE_STEP)
+    at_null = first[3]
+    lock_side = min(near_end, key=lambda r: abs(r.at_mux - at_null.at_mux))
+    end_slope = (at_null.charge - lock_side.charge) / (at_null.at_mux - lock_side.at_mux)
+
+    def line_at(m, codes):
+        charges = {}
+        for code in codes:
+            if code == end:
+                charges[code] = at_null.charge + end_slope * (m - at_null.at_mux)
+            else:
+                charges[code] = bench.curve(code).charge(m)
+        return CodeLine(charges)
+
+    def choose(m, line, local):
+        """Search on the line at m; lock skews near m from local's curve moved along the line."""
+        def early(code):
+            return line.charge(code) < 0
+
+        code, visited = successive_approximation(early)
+        neighbour = across(code, early)
+        curve = bench.curve(local)
+
+        def lock_of(c):
+            return curve.lock(line.charge(c) - line.charge(local)).skew
+
+        return nearer(code, neighbour, lock_of, m), code, neighbour, visited, lock_of
+
+    # a first choice on the coarse null; that code scans the null finely after a reading at its lock
+    line = line_at(null.value, [FIRST_CODE, end])
+    chosen, *_, predict = choose(null.value, line, FIRST_CODE)
+    guess = predict(chosen)
+    grid = [x for x in fine_grid(null) if abs(x - guess) > 0.2e-12]
+    bench.train(chosen, [guess] + grid, ["trim"] + ["null"] * len(grid), FINE_STEP)
+    null = fine_null(bench)
+    line = line_at(null.value, sorted({FIRST_CODE, end, chosen}))
+    final, code, neighbour, visited, lock_of = choose(null.value, line, chosen)
+
+    # the final code read at its lock: a steady reading there and the local slope of its charge
+    if final != chosen:
+        guess = lock_of(final)
+        bench.train(final, [guess, guess + DIRECT_STEP], ["trim"] * 2, FINE_STEP)
+    steady = bench.trains[-1][2][0]
+    here = bench.curve(final)
+    skew = steady.at_mux + steady.charge / -here.slope(steady.at_mux)
+    if abs(skew - steady.at_mux) > DIRECT_STEP:
+        steady = bench.train(final, [skew, skew + DIRECT_STEP], ["trim"] * 2, FINE_STEP)[0]
+        here = bench.curve(final)
+        skew = steady.at_mux + steady.charge / -here.slope(steady.at_mux)
+    null = fine_null(bench)
+
+    reach = abs(x16 - x_end)
+    if not reach > 0:
+        raise ValueError("the end code moves the lock skew by nothing")
+    found = {
+        "trimmed_ps": abs(skew) * 1e12,
+        "untrimmed_share": x16 / reach,
+        "untrimmed_ps": x16 * 1e12,
+        "offset_final_ps": skew * 1e12,
+        "predicted_final_ps": predict(final) * 1e12,
+        "single_final_ps": steady.single * 1e12,
+        "final_code": final,
+        "search_code": code,
+        "end_code": end,
+        "reach_ps": reach * 1e12,
+        "step_ps": reach / abs(end - FIRST_CODE) * 1e12,
+        "final_step_ps": line.per_code(final) / -here.slope(skew) * 1e12,
+        "end_lock_ps": x_end * 1e12,
+        "sampler_null_ps": null.value * 1e12,
+        "null_bracket_ps": (null.high - null.low) * 1e12,
+        "tapbuf_ref_delay_ps": steady.ref_tap * 1e12,
+        "tapbuf_fb_delay_ps": steady.fb_tap * 1e12,
+        "refbuf_delay_ps": steady.refbuf * 1e12,
+        "runs": len(bench.trains),
+        "cycles": len(bench.readings) + len(bench.trains),
+    }
+    return found, {"visited": visited, "neighbour": neighbour}
 
 
 def measure_corner(corner, n):
-    folder = corner.folder / "blocks"
-    start = cpu_seconds()
-    band, v_lock, hertz = operating_point(corner, n, folder)
-    located = cpu_seconds()
-    template = DECK.read_text()
+    folder = corner.folder
+    ringdeck.prepare(folder)
+    clock = CpuClock()
+    template = trains.DECK.read_text()
 
-    def run(code, place):
-        name = f"offset_code{code}_run{search.runs + 1}"
-        deck = offset_deck(template, place, code, band, v_lock)
-        found = reading(spice.read_raw(spice.run(deck, corner.folder, name)))
-        print(f"run {search.runs + 1}: code {code}, placement {place * 1e12:.2f} ps, at the mux"
-              f" {found.at_mux * 1e12:.2f} ps, charge {found.charge * 1e15:.3f} fC,"
-              f" {'undecided' if found.early is None else 'early' if found.early else 'late'}")
+    def run_ring(name, ring, fastest, steps, settle, cycles):
+        start = cpu_seconds()
+        raw = spice.run(ringdeck.deck(f"offset bench {name}", [ring], fastest, steps), folder, name)
+        try:
+            found = ringdeck.read(spice.read_raw(raw), 0, ring, settle, cycles)
+        except ringdeck.ShortRun as error:
+            raise ValueError(f"{name}: {error}") from None
+        clock.book({"operating point": 1}, cpu_seconds() - start)
+        print(f"{name}: " + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz rail {r:.4f} V"
+                                      for v, f, r in zip(ring.volts, found.hertz, found.rail)))
         return found
 
-    search = TrimSearch(run)
-    final, end = search.search()
-    done = cpu_seconds()
-    print(f"cpu: operating point {located - start:.1f} s, trim search {done - located:.1f} s"
-          f" in {search.runs} runs")
-    print("codes in order: " + ", ".join(
-        f"{code} {search.locks[code].skew * 1e12:.2f} ps {'early' if search.locks[code].early else 'late'}"
-        for code in search.order))
-    found = {"n": n, "band": band, "vctrl_v": v_lock, "ring_mhz": hertz / 1e6}
-    found.update(figures(search, final, end))
-    top.report(found)
+    screen = Screen(run_ring)
+    sweep = Sweep(screen, run_ring, n)
+    band = top.choose_band(screen, n, sweep)
+    v_lock = model.lock_point(model.LoopParams(n=n, f_ref=top.F_REF, ring=sweep(band)))
+    hertz = float(sweep(band).frequency(v_lock))
+    rail = sweep.rail_at(band, v_lock)
+    print(f"operating point: band {band}, vctrl {v_lock:.4f} V, ring {hertz / 1e6:.2f} MHz, rail {rail:.4f} V")
+
+    def run_train(train, purposes):
+        start = cpu_seconds()
+        index = len(bench.trains) + 1
+        code = train.cycles[0].code
+        deck = trains.deck(template, train, band, v_lock, corner.vdd, f", train {index}, code {code}")
+        found = trains.read(spice.read_raw(spice.run(deck, folder, f"offset_train{index}_code{code}")), train)
+        shares = {}
+        for part in [purposes[0]] + list(purposes):
+            shares[part] = shares.get(part, 0) + 1
+        clock.book(shares, cpu_seconds() - start)
+        for r in found:
+            vote = "undecided" if r.early is None else "early" if r.early else "late"
+            print(f"train {index} code {code}: placement {r.place * 1e12:7.2f} ps, at the mux {r.at_mux * 1e12:7.2f} ps,"
+                  f" charge {r.charge * 1e15:8.4f} fC, {vote} ({r.vote_level:.2f})")
+        return found
+
+    bench = TrimBench(run_train)
+    found, notes = search(bench)
+    print(f"search: codes {', '.join(map(str, notes['visited']))}, ends on {found['search_code']},"
+          f" neighbour across the null {notes['neighbour']}, final {found['final_code']}")
+    print("cpu: " + ", ".join(f"{part} {seconds:.1f} s" for part, seconds in clock.parts.items()))
+    figures = {"n": n, "band": band, "vctrl_v": v_lock, "ring_mhz": hertz / 1e6, "ring_rail_v": rail}
+    figures.update(found)
+    figures.update({"cpu_point_s": clock.parts["operating point"], "cpu_trim_s": clock.parts["trim"],
+                    "cpu_null_s": clock.parts["null"]})
+    top.report(figures)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
-offset of detector, pump and sampler at one trim code and one feedback placement
-* the offset bench fills in this line for each run: feedback placement, trim code, band and lock voltage
-.param skew=0 code=16 band=0 vlock=0.75
-.param t0v={code - 2*floor(code/2)} t1v={floor(code/2) - 2*floor(code/4)} t2v={floor(code/4) - 2*floor(code/8)}
-.param t3v={floor(code/8) - 2*floor(code/16)} t4v={floor(code/16)}
+offset of detector, pump and sampler over a train of reference cycles
+* the offset bench puts its operating point, reference, feedback placements, trim code and run length here
+.param band=0 vlock=0.75
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2) - 2*floor(band/4)} bit2={floor(band/4)}
 
 * rails
@@ -13,10 +11,7 @@ vsupply18 rail18 0 {vdd}
 rsupply18 rail18 vdd18 0.5
 vhigh high 0 {vdd}
 
-* reference from a 50 ohm source at the vdd18 swing, edges at 1 and 6 ns. The period is 5 ns
-* to halve each run: the pump's charge settles within it, and the skew and charge of the
-* second cycle came within 0.3 ps of a 10 ns period's in a typical trial
-vref ref_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+* reference from a 50 ohm source at the vdd18 swing (source vref from the bench)
 rref ref_source ref_in 50
 * band bits at the vdd18 level
 vband0 band0_source 0 {bit0*vdd}
@@ -28,8 +23,8 @@ rband2 band2_source band2 100
 xref ref_in refp refn srefp srefn cell_control band0 band1 band2 vreg 0 refbuf
 
 * mux feedback node: a second refbuf, whose output stage is a ring stage with its bank, drives
-* it with a ring node's edges and source impedance; its input follows the reference by skew
-vfb fb_source 0 pulse(0 {vdd} {1n+skew} 100p 100p 2.4n 5n)
+* it with a ring node's edges and source impedance; its input (source vfb from the bench) follows
+* the reference by each cycle's placement
 rfb fb_source fb_in 50
 xfbdrive fb_in fbp fbn sfbp_drive sfbn_drive cell_control band0 band1 band2 vreg 0 refbuf
 * second mux's secondary pair and wire on each feedback node
@@ -74,11 +69,7 @@ xsample refp refn fbp fbn early vreg 0 bbsampler
 cearly early 0 3f
 
 * pump crossed as in the analog top, its bias, vctrl held at the lock voltage
-vt0 t0_source 0 {t0v*vdd}
-vt1 t1_source 0 {t1v*vdd}
-vt2 t2_source 0 {t2v*vdd}
-vt3 t3_source 0 {t3v*vdd}
-vt4 t4_source 0 {t4v*vdd}
+* trim bits (sources vt0 to vt4 from the bench)
 rt0 t0_source t0 1k
 rt1 t1_source t1 1k
 rt2 t2_source t2 1k
@@ -94,5 +85,5 @@ vhold vctrl 0 {vlock}
 
 .options method=trap
 .save i(vhold) v(rail) v(rail18) v(ref_in) v(refp) v(refn) v(fbp) v(fbn) v(reftap) v(fbtap) v(early)
-.tran 2p 8.6n 0 5p
+* cycles
 .end

@@ -78,13 +78,15 @@ def ring_lines(index, ring):
     return lines
 
 
-def deck(title, rings, fastest_hz):
+def deck(title, rings, fastest_hz, steps=STEPS_PER_PERIOD):
     """Rings side by side, each on its own rail, for as long as the longest schedule; the time step
-    gives the fastest ring STEPS_PER_PERIOD steps a cycle."""
+    gives the fastest ring steps a cycle."""
     if not rings:
         raise ValueError("a ring deck needs at least one ring")
+    if not steps >= 10:
+        raise ValueError(f"{steps} steps a cycle are too few to time a ring")
     stop = max(ring.window * len(ring.volts) for ring in rings)
-    step = 1 / (STEPS_PER_PERIOD * fastest_hz)
+    step = 1 / (steps * fastest_hz)
     lines = [title, spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"', "vlogic logic 0 {vdd}"]
     saves = []
     for index, ring in enumerate(rings):
@@ -125,7 +127,9 @@ def read(raw, index, ring, settle, cycles):
     for k, volts in enumerate(ring.volts):
         name = f"band {ring.band} at {volts:.2f} V"
         hertz.append(window_frequency(edges, bounds[k], bounds[k + 1], settle, cycles, name))
-        rail.append(measure.average_power(t, raw[f"v(vreg{index})"], 1.0, bounds[k] + settle, bounds[k + 1]))
+        # the last window ends at the run's end, which rounding may put a hair before it
+        end = min(bounds[k + 1], t[-1])
+        rail.append(measure.average_power(t, raw[f"v(vreg{index})"], 1.0, bounds[k] + settle, end))
     return Reading(np.array(hertz), np.array(rail))
 
 

@@ -3,250 +3,368 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import offset  # noqa: E402
+import offset_train as trains  # noqa: E402
+
+from milregmdll import model, top  # noqa: E402
 
 RAIL = 1.5
 RAIL18 = 1.8
+PS = 1e-12
+FC = 1e-15
 
+
+@pytest.fixture(autouse=True)
+def signoff_files(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.sp"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(path))
+
+
+# the train deck and its reading
 
 def ramp(t, at, low, high, width=200e-12):
     return low + (high - low) * np.clip((t - at) / width + 0.5, 0, 1)
 
 
-def raw_case(skew=10e-12, current=2e-6, early=True, vote_level=None):
-    """Reference pairs crossing at 6.3 ns, feedback pairs skew later, a steady current into vhold."""
-    t = np.linspace(0, 8.6e-9, 8601)
-    ref_at, fb_at = 6.3e-9, 6.3e-9 + skew
-    refp = ramp(t, 1.3e-9, 0, RAIL) - ramp(t, 3.8e-9, 0, RAIL) + ramp(t, ref_at, 0, RAIL)
-    refn = RAIL - refp
-    fbp = ramp(t, fb_at, 0, RAIL)
-    fbn = RAIL - fbp
-    level = (RAIL if early else 0.0) if vote_level is None else vote_level
+def pulses(t, edges, width, high):
+    return sum(ramp(t, at, 0, high) - ramp(t, at + width, 0, high) for at in edges)
+
+
+def raw_train(train, skews, charges, votes, refbuf=250e-12, taps=(40e-12, 50e-12), drop=None):
+    """A run of the train: reference pairs crossing refbuf after each source edge, feedback pairs
+    skew later, the pump's charge spread over 100 ps after the pulses, the vote level in each cycle."""
+    t = np.linspace(0, train.stop, int(train.stop / 1e-12) + 1)
+    starts = [trains.FIRST_EDGE + k * train.period for k in range(len(train.cycles) + 1)]
+    width = 0.5 * train.period
+    ref_at = [s + refbuf for s in starts]
+    fb_at = [at + skew for at, skew in zip(ref_at, (skews[0],) + tuple(skews))]
+    refp = pulses(t, ref_at, width, RAIL)
+    fbp = pulses(t, fb_at, width, RAIL)
+    if drop is not None:
+        fbp = np.where(np.abs(t - fb_at[drop + 1] - 1e-9) < 2e-9, 0.0, fbp)
+    current = np.zeros_like(t)
+    early = np.zeros_like(t)
+    for k, (q, level) in enumerate(zip(charges, votes)):
+        at = ref_at[k + 1] + 0.5e-9
+        current += np.where((t >= at) & (t < at + 100e-12), q / 100e-12, 0.0)
+        span = (t >= starts[k + 1] + 0.2 * train.period) & (t < starts[k + 1] + 0.9 * train.period)
+        early = np.where(span, level * RAIL, early)
     return {
         "time": t,
         "v(rail)": np.full_like(t, RAIL),
         "v(rail18)": np.full_like(t, RAIL18),
-        "v(ref_in)": ramp(t, 6.05e-9, 0, RAIL18, 100e-12),
+        "v(ref_in)": pulses(t, starts, width, RAIL18),
         "v(refp)": refp,
-        "v(refn)": refn,
+        "v(refn)": RAIL - refp,
         "v(fbp)": fbp,
-        "v(fbn)": fbn,
-        "v(reftap)": ramp(t, ref_at + 40e-12, 0, RAIL),
-        "v(fbtap)": ramp(t, fb_at + 50e-12, 0, RAIL),
-        "v(early)": np.full_like(t, level),
-        "i(vhold)": np.full_like(t, current),
+        "v(fbn)": RAIL - fbp,
+        "v(reftap)": pulses(t, [at + taps[0] for at in ref_at], width, RAIL),
+        "v(fbtap)": pulses(t, [at + taps[1] for at in fb_at], width, RAIL),
+        "v(early)": early,
+        "i(vhold)": current,
     }
 
 
-def test_reading_known_answer():
-    found = offset.reading(raw_case(skew=10e-12, current=2e-6, early=True))
-    assert found.at_mux == pytest.approx(10e-12, abs=0.05e-12)
-    assert found.charge == pytest.approx(2e-6 * 5e-9, rel=1e-6)
-    assert found.early is True
-    assert found.ref_tap == pytest.approx(40e-12, abs=0.05e-12)
-    assert found.fb_tap == pytest.approx(50e-12, abs=0.05e-12)
-    assert found.refbuf == pytest.approx(250e-12, abs=0.05e-12)
+def a_train(places=(10, -5, 30), code=16):
+    return trains.Train(tuple(trains.Cycle(code, p * PS) for p in places))
 
 
-def test_reading_feedback_first_and_late_vote():
-    found = offset.reading(raw_case(skew=-7e-12, current=-1e-6, early=False))
-    assert found.at_mux == pytest.approx(-7e-12, abs=0.05e-12)
-    assert found.charge == pytest.approx(-1e-6 * 5e-9, rel=1e-6)
-    assert found.early is False
+def test_read_known_answer():
+    train = a_train()
+    skews = (7 * PS, -12 * PS, 25 * PS)
+    found = trains.read(raw_train(train, skews, (1 * FC, -2 * FC, 0.5 * FC), (1, 0, 0.5)), train)
+    assert [r.at_mux / PS for r in found] == pytest.approx([7, -12, 25], abs=0.02)
+    assert [r.charge / FC for r in found] == pytest.approx([1, -2, 0.5], abs=0.03)
+    assert [r.early for r in found] == [True, False, None]
+    assert found[0].detector == pytest.approx(7 * PS + 10 * PS, abs=0.05 * PS)
+    assert found[0].ref_tap == pytest.approx(40 * PS, abs=0.05 * PS)
+    assert found[0].refbuf == pytest.approx(250 * PS, abs=0.05 * PS)
+    assert [r.place for r in found] == [c.place for c in train.cycles]
 
 
-def test_reading_marks_an_undecided_vote():
-    assert offset.reading(raw_case(vote_level=RAIL / 2)).early is None
-    assert offset.reading(raw_case(vote_level=0.85 * RAIL)).early is True
-    assert offset.reading(raw_case(vote_level=0.15 * RAIL)).early is False
+def test_read_fails_on_a_missing_feedback_edge():
+    train = a_train()
+    raw = raw_train(train, (0, 0, 0), (0, 0, 0), (1, 1, 1), drop=1)
+    with pytest.raises(ValueError, match="feedback crossings in cycle 2"):
+        trains.read(raw, train)
 
 
-def test_reading_fails_on_a_vote_off_the_rails():
+def test_read_fails_on_a_vote_off_the_rails_and_a_short_run():
+    train = a_train()
+    raw = raw_train(train, (0, 0, 0), (0, 0, 0), (1, 1.4, 1))
     with pytest.raises(ValueError, match="of the rail"):
-        offset.reading(raw_case(vote_level=1.3 * RAIL))
+        trains.read(raw, train)
+    raw = raw_train(train, (0, 0, 0), (0, 0, 0), (1, 1, 1))
+    cut = raw["time"] < train.stop - 1e-9
+    with pytest.raises(ValueError, match="ends at"):
+        trains.read({name: values[cut] for name, values in raw.items()}, train)
 
 
-def test_reading_fails_without_feedback_edge():
-    raw = raw_case()
-    raw["v(fbp)"] = np.zeros_like(raw["time"])
-    raw["v(fbn)"] = np.full_like(raw["time"], RAIL)
-    with pytest.raises(ValueError, match="feedback crossing"):
-        offset.reading(raw)
-
-
-def test_reading_fails_on_missing_vector():
-    raw = raw_case()
-    del raw["i(vhold)"]
-    with pytest.raises(KeyError):
-        offset.reading(raw)
-
-
-def test_reading_fails_on_garbled_values():
-    raw = raw_case()
-    raw["i(vhold)"][100] = np.nan
+def test_read_fails_on_garbled_values():
+    train = a_train()
+    raw = raw_train(train, (0, 0, 0), (0, 0, 0), (1, 1, 1))
+    raw["i(vhold)"][5000] = np.nan
     with pytest.raises(ValueError):
-        offset.reading(raw)
+        trains.read(raw, train)
 
 
-TEMPLATE = "title\n.param skew=0 code=16 band=0 vlock=0.75\nvx a 0 1\n.end\n"
-
-
-def test_fill_sets_the_run():
-    text = offset.fill(TEMPLATE, 12.5e-12, 21, 3, 0.7301)
-    assert ".param skew=1.25000e-11 code=21 band=3 vlock=0.73010" in text
-    assert text.count(".param") == 1
-
-
-def test_fill_fails_on_garbled_template():
-    with pytest.raises(ValueError, match="not one"):
-        offset.fill("title\nvx a 0 1\n", 0, 16, 0, 0.7)
-    with pytest.raises(ValueError, match="not one"):
-        offset.fill(TEMPLATE + ".param skew=1\n", 0, 16, 0, 0.7)
-    with pytest.raises(ValueError, match="out of range"):
-        offset.fill(TEMPLATE, 0, 32, 0, 0.7)
-
-
-def test_the_deck_file_has_one_run_line():
-    text = offset.fill(offset.DECK.read_text(), 0, 16, 0, 0.7)
-    assert ".control" not in text
+def test_deck_places_every_cycle_and_holds_the_code():
+    train = a_train((10, -5))
+    text = trains.deck(trains.DECK.read_text(), train, 3, 0.7301, 1.8)
+    assert ".param band=3 vlock=0.73010" in text
+    assert "* cycles" not in text
+    fb = next(line for line in text.splitlines() if line.startswith("vfb "))
+    values = [float(v) for v in fb[fb.index("(") + 1:-1].split()]
+    rises = [values[k] for k in range(2, len(values) - 2, 2) if values[k + 1] == 0.0 and values[k + 3] > 0]
+    assert rises == pytest.approx([1e-9 + 10 * PS, 6e-9 + 10 * PS, 11e-9 - 5 * PS])
+    assert "vt4 t4_source 0 1.8000" in text and "vt0 t0_source 0 0.0000" in text
+    assert f".tran 2p {train.stop:.5e} 0 5.0e-12" in text
     assert "xsample refp refn fbp fbn early vreg 0 bbsampler" in text
 
 
+def test_deck_and_train_refuse_bad_input():
+    with pytest.raises(ValueError, match="not 0 to 31"):
+        a_train(code=32)
+    with pytest.raises(ValueError, match="tenth of the period"):
+        a_train((10, 600))
+    with pytest.raises(ValueError, match="not one"):
+        trains.deck("title\nvx a 0 1\n", a_train(), 0, 0.7, 1.8)
+    with pytest.raises(ValueError, match="band"):
+        trains.deck(trains.DECK.read_text(), a_train(), 8, 0.7, 1.8)
+
+
+# fitting
+
+def reading(x, q, early=None, code=16, place=None):
+    return trains.Reading(code=code, place=x + 19 * PS if place is None else place, charge=q, at_mux=x,
+                          detector=x, early=early, vote_level=0.5 if early is None else float(early),
+                          single=x, ref_tap=0, fb_tap=0, refbuf=0)
+
+
+def test_curve_interpolates_across_a_kink():
+    # slope 0.14 fC/ps early of -6 ps, 0.11 late of it
+    def q(x):
+        return (1.0 - (0.14 if x < -6 else 0.11) * (x + 6)) * FC
+
+    curve = offset.Curve(16, [reading(x * PS, q(x)) for x in (16, 8, 0, -8, -16)])
+    truth = -6 + 1.0 / 0.11
+    found = curve.lock()
+    assert found.beyond == 0
+    assert found.skew / PS == pytest.approx(truth, abs=1e-9)
+    assert curve.charge(-12 * PS) == pytest.approx(q(-12))
+
+
+def test_curve_extrapolates_and_says_how_far():
+    curve = offset.Curve(0, [reading(x * PS, (-2 - 0.1 * (x + 70)) * FC, code=0) for x in (-70, -60)])
+    found = curve.lock()
+    assert found.skew / PS == pytest.approx(-90)
+    assert found.beyond / PS == pytest.approx(20)
+
+
+def test_curve_fails_when_it_cannot_be_fitted():
+    with pytest.raises(ValueError, match="a line needs two"):
+        offset.Curve(16, [reading(0, 1 * FC)])
+    with pytest.raises(ValueError, match="does not fall"):
+        offset.Curve(16, [reading(0, 1 * FC), reading(5 * PS, 1.2 * FC)])
+    with pytest.raises(ValueError, match="one skew"):
+        offset.Curve(16, [reading(0, 1 * FC), reading(0, 0.8 * FC)])
+
+
+def test_code_line_and_search():
+    # charge at the null rises 0.55 fC a code and crosses zero at code 11.4
+    line = offset.CodeLine({16: 2.53 * FC, 0: -6.27 * FC})
+    assert line.charge(8) / FC == pytest.approx(-1.87)
+    code, visited = offset.successive_approximation(lambda c: line.charge(c) < 0)
+    assert code == 11 and visited == [16, 8, 12, 10, 11]
+    assert offset.across(11, lambda c: line.charge(c) < 0) == 12
+    with pytest.raises(ValueError, match="does not rise"):
+        offset.CodeLine({16: 1 * FC, 0: 2 * FC})
+
+
+@pytest.mark.parametrize("lock, code", [(lambda c: -100 + c, 31), (lambda c: 100 + c, 0)])
+def test_search_at_the_ends(lock, code):
+    found, _ = offset.successive_approximation(lambda c: lock(c) < 0)
+    assert found == code
+    assert offset.across(found, lambda c: lock(c) < 0) is None
+
+
+def test_nearer_code_rule():
+    def lock_of(c):
+        return (c - 11.4) * 4 * PS
+
+    assert offset.nearer(11, 12, lock_of, 0.0) == 11
+    assert offset.nearer(11, 12, lock_of, 2.0 * PS) == 12
+    assert offset.nearer(0, None, lock_of, 0.0) == 0
+    assert offset.end_code(3 * PS) == 0 and offset.end_code(-3 * PS) == 31
+
+
+def test_null_from_votes():
+    votes = [reading(x * PS, 0, early) for x, early in ((-10, True), (-6, True), (-2, False), (4, False))]
+    found = offset.null_from(votes)
+    assert (found.value / PS, found.low / PS, found.high / PS) == pytest.approx((-4, -6, -2))
+    assert offset.null_from(votes[:2]) is None
+
+
+def test_null_at_an_undecided_vote():
+    votes = [reading(x * PS, 0, early) for x, early in ((-6, True), (-4.9, None), (-2, False), (-20, None))]
+    found = offset.null_from(votes)
+    assert found.value / PS == pytest.approx(-4.9) and found.undecided == 1
+
+
+def test_null_from_contradicting_votes():
+    small = [reading(-4.0 * PS, 0, True), reading(-4.2 * PS, 0, False)]
+    assert offset.null_from(small).value / PS == pytest.approx(-4.1)
+    with pytest.raises(ValueError, match="votes early"):
+        offset.null_from([reading(-2 * PS, 0, True), reading(-4 * PS, 0, False)])
+
+
+# operating point
+
+def test_sweep_estimate_and_pair():
+    assert offset.sweep_estimate({0.75: 720e6}, 700e6) == pytest.approx(0.75 + (1 - 700 / 720) / 0.6)
+    assert offset.sweep_estimate({0.7: 710e6, 0.76: 690e6}, 700e6) == pytest.approx(0.73)
+    assert offset.sweep_pair(0.77) == (0.74, 0.8)
+    assert offset.sweep_pair(0.1) == (0.3, 0.36)
+    assert offset.bracketed({0.7: 710e6, 0.76: 690e6}, 700e6)
+    assert not offset.bracketed({0.7: 710e6, 0.76: 705e6}, 700e6)
+
+
+class RingPlant:
+    """Bands that scale one falling curve; run_ring returns a reading at each of a ring's volts."""
+
+    def __init__(self, scale):
+        self.scale, self.decks = scale, []
+
+    def hertz(self, band, v):
+        return self.scale * 1.0e9 * (1 - 0.5 * (v - 0.3)) * 0.95 ** band
+
+    def __call__(self, name, ring, fastest, steps, settle, cycles):
+        self.decks.append((name, ring.band, ring.volts))
+
+        class Found:
+            hertz = np.array([self.hertz(ring.band, v) for v in ring.volts])
+            rail = np.full(len(ring.volts), 1.49)
+
+        return Found
+
+
+@pytest.mark.parametrize("scale", [0.93, 1.0, 1.1])
+def test_operating_point_from_rings_alone(scale):
+    plant = RingPlant(scale)
+    screen = offset.Screen(plant)
+    sweep = offset.Sweep(screen, plant, 7)
+    band = top.choose_band(screen, 7, sweep)
+    bands = {b: model.Ring(top.SWEEP_VOLTS, [plant.hertz(b, v) for v in top.SWEEP_VOLTS]) for b in top.BANDS}
+    assert band == top.choose_band(bands, 7)
+    v_lock = model.lock_point(model.LoopParams(n=7, ring=sweep(band)))
+    truth = brentq(lambda v: plant.hertz(band, v) - 700e6, 0.3, 1.2)
+    assert v_lock == pytest.approx(truth, abs=2e-3)
+    screened = [name for name, _, _ in plant.decks if name.startswith("screen")]
+    assert len(screened) <= 5 and len(plant.decks) <= len(screened) + 2
+
+
+# the whole search on a plant
+
 class Plant:
-    """Detector and pump whose lock skew at the mux rises along the code, charge piecewise linear
-    in the skew with a kink at zero, placement ahead of the mux by a fixed delay, sampler null at null."""
+    """Detector, pump and sampler: the feedback edge reaches the mux delay before its placement, the
+    charge falls with skew at a slope that differs on each side of the kink and softens away from it,
+    rises 0.55 fC a code, and the sampler votes early below its null, undecided within window of it."""
 
-    def __init__(self, lock, null, delay=15e-12, late=-1.0e-4, early=-1.4e-4):
-        self.lock, self.null, self.delay = lock, null, delay
-        self.late, self.early = late, early
-        self.runs = []
+    def __init__(self, q16=1.2, null=-7.0, kink=-6.0, delay=19.0, window=0.0, per_code=0.55):
+        self.q16, self.null, self.kink, self.delay, self.window = q16, null, kink, delay, window
+        self.per_code, self.trains = per_code, []
 
-    def side(self, x, code):
-        return x * (self.late if x > 0 else self.early * offset.early_scale(code))
+    def charge(self, x, code):
+        """fC at x ps."""
+        d = x - self.kink
+        slope = (0.135 * (57 + code) / 73 if d < 0 else 0.115) * (1 - 0.002 * min(abs(d), 100))
+        return self.q16 + self.per_code * (code - 16) - slope * d
 
-    def __call__(self, code, place):
-        x = place - self.delay
-        self.runs.append((code, place))
-        charge = self.side(x, code) - self.side(self.lock(code), code)
-        return offset.Reading(charge, x, x < self.null, x - 3e-12, 40e-12, 40e-12, 250e-12)
+    def lock(self, code):
+        return brentq(lambda x: self.charge(x, code), -400, 400)
 
-
-def expected_code(lock, null):
-    code, bit = 16, 16
-    for index in range(5):
-        if not lock(code) < null:
-            code -= bit
-        bit //= 2
-        if index < 4:
-            code += bit
-    return code
-
-
-@pytest.mark.parametrize("start, step, null", [
-    (20e-12, 4.1e-12, 0.0),
-    (-30e-12, 3.8e-12, 2e-12),
-    (55e-12, 4.4e-12, -5e-12),
-])
-def test_search_known_answer(start, step, null):
-    def lock(code):
-        return start + step * (code - 16)
-
-    plant = Plant(lock, null)
-    search = offset.TrimSearch(plant)
-    final, end = search.search()
-    assert final == expected_code(lock, null)
-    assert end == (0 if start > 0 else 31)
-    assert search.locks[final].skew == pytest.approx(lock(final), abs=0.3e-12)
-    assert search.locks[16].skew == pytest.approx(start, abs=0.3e-12)
-    found = offset.figures(search, final, end)
-    reach = abs(start - lock(end))
-    assert found["untrimmed_share"] == pytest.approx(start / reach, abs=0.01)
-    assert found["trimmed_ps"] == pytest.approx(abs(lock(final)) * 1e12, abs=0.3)
-    assert found["reach_ps"] == pytest.approx(reach * 1e12, abs=0.5)
-    assert found["runs"] == len(plant.runs) <= 12
-
-
-class UndecidedPlant(Plant):
-    """A sampler with a metastable window of 0.2 ps about its null, where it gives no decision."""
-
-    def __call__(self, code, place):
-        found = super().__call__(code, place)
-        if abs(found.at_mux - self.null) < 0.2e-12:
-            return offset.Reading(found.charge, found.at_mux, None, *list(vars(found).values())[3:])
+    def __call__(self, train, purposes):
+        self.trains.append(train)
+        found = []
+        for cycle in train.cycles:
+            x = cycle.place / PS - self.delay - 0.005 * cycle.place / PS
+            early = None if abs(x - self.null) < self.window else bool(x < self.null)
+            found.append(reading(x * PS, self.charge(x, cycle.code) * FC, early, cycle.code, cycle.place))
         return found
 
-
-def test_search_reads_again_past_an_undecided_vote():
-    # code 21's lock falls 0.1 ps from the null, as in a failed sample before the nudge
-    def lock(code):
-        return -20e-12 + 4e-12 * (code - 16) - 0.1e-12
-
-    plant = UndecidedPlant(lock, 0.0)
-    search = offset.TrimSearch(plant)
-    final, end = search.search()
-    assert final == expected_code(lock, 0.0)
-    assert all(early is not None for _, early in search.votes)
-    assert any(abs(place - plant.delay - lock(21)) < 0.2e-12 for code, place in plant.runs if code == 21)
-    assert search.locks[final].skew == pytest.approx(lock(final), abs=0.6e-12)
+    def final(self):
+        code, _ = offset.successive_approximation(lambda c: self.lock(c) < self.null)
+        neighbour = offset.across(code, lambda c: self.lock(c) < self.null)
+        return offset.nearer(code, neighbour, self.lock, self.null)
 
 
-def test_search_ends_on_the_code_nearest_the_null():
-    def lock(code):
-        return 20e-12 + 4e-12 * (code - 16)
-
-    search = offset.TrimSearch(Plant(lock, 1e-12))
-    final, _ = search.search()
-    # lock skews 1.0 ps at code 11 and -3 ps at code 10: the null (1 ps) lies at code 11's lock, and
-    # the search keeps the highest code whose lock votes early
-    assert final == expected_code(lock, 1e-12)
-    assert abs(lock(final) - 1e-12) <= 4e-12
-
-
-def test_vote_at_in_both_orders():
-    search = offset.TrimSearch(None)
-    search.votes = [(-3e-12, True), (5e-12, False)]
-    assert search.vote_at(-4e-12) is True
-    assert search.vote_at(6e-12) is False
-    assert search.vote_at(1e-12) is None
-    search.votes = [(5e-12, False), (-3e-12, True)]
-    assert search.vote_at(-4e-12) is True
-    assert search.vote_at(6e-12) is False
-    # contradicting votes settle nothing
-    search.votes = [(5e-12, True), (-3e-12, False)]
-    assert search.vote_at(-4e-12) is None
-
-
-def test_worst_residual_in_both_orders():
-    def build(residuals):
-        search = offset.TrimSearch(None)
-        reading = offset.Reading(0, 0, True, 0, 0, 0, 0)
-        for code, residual in zip((16, 24, 0), residuals):
-            search.locks[code] = offset.Lock(10e-12 if code == 16 else -50e-12, True, residual, reading)
-        return offset.figures(search, 24, 0)
-
-    assert build((0.1e-12, -0.25e-12, 9e-12))["worst_residual_ps"] == pytest.approx(0.25)
-    assert build((-0.25e-12, 0.1e-12, 9e-12))["worst_residual_ps"] == pytest.approx(0.25)
-    assert build((-0.25e-12, 0.1e-12, 9e-12))["end_residual_ps"] == pytest.approx(9)
+@pytest.mark.parametrize("q16, null, kink", [
+    (1.2, -7.0, -6.0),
+    (-3.0, -2.0, -9.0),
+    (7.0, -12.0, -4.0),
+    (-6.5, 3.0, -6.0),
+    (4.0, -15.5, -2.0),
+    (0.3, -30.0, -6.0),
+])
+def test_search_known_answer(q16, null, kink):
+    plant = Plant(q16, null, kink)
+    bench = offset.TrimBench(plant)
+    found, path = offset.search(bench)
+    final = plant.final()
+    assert found["final_code"] == final
+    assert found["offset_final_ps"] == pytest.approx(plant.lock(final), abs=0.1)
+    assert found["trimmed_ps"] == pytest.approx(abs(plant.lock(final)), abs=0.1)
+    end = 0 if plant.lock(16) > 0 else 31
+    reach = abs(plant.lock(16) - plant.lock(end))
+    assert found["end_code"] == end
+    assert found["untrimmed_ps"] == pytest.approx(plant.lock(16), abs=0.3)
+    assert found["reach_ps"] == pytest.approx(reach, abs=0.6)
+    assert found["untrimmed_share"] == pytest.approx(plant.lock(16) / reach, abs=0.01)
+    assert found["sampler_null_ps"] == pytest.approx(null, abs=0.8)
+    assert found["runs"] == len(plant.trains) <= 6
+    # one code a train
+    assert all(len({c.code for c in train.cycles}) == 1 for train in plant.trains)
 
 
-def test_search_fails_when_the_charge_never_settles():
-    calls = []
-
-    def run(code, place):
-        calls.append(place)
-        return offset.Reading(1e-15 * len(calls), place, True, 0, 0, 0, 0)
-
-    with pytest.raises(ValueError, match="did not settle"):
-        offset.TrimSearch(run).search()
-    assert len(calls) == offset.RUNS_PER_CODE
+def test_search_with_undecided_votes_at_the_null():
+    plant = Plant(2.0, -7.3, -6.0, window=0.4)
+    found, _ = offset.search(offset.TrimBench(plant))
+    assert found["final_code"] == plant.final()
+    assert found["sampler_null_ps"] == pytest.approx(-7.3, abs=0.4)
 
 
-def test_search_fails_on_a_missing_reading():
-    def run(code, place):
-        return offset.Reading(np.nan, place, True, 0, 0, 0, 0)
+def test_search_fails_when_the_sampler_never_votes_early():
+    with pytest.raises(ValueError, match="votes late at every skew"):
+        offset.search(offset.TrimBench(Plant(null=-200.0)))
 
-    with pytest.raises(ValueError, match="no reading"):
-        offset.TrimSearch(run).search()
+
+def test_search_fails_when_the_charge_rises_with_skew():
+    class Backward(Plant):
+        def charge(self, x, code):
+            return -super().charge(x, code)
+
+    with pytest.raises(ValueError, match="does not fall"):
+        offset.search(offset.TrimBench(Backward()))
+
+
+def test_search_stops_after_its_trains():
+    class Stubborn(Plant):
+        def __call__(self, train, purposes):
+            found = super().__call__(train, purposes)
+            return [r if r.early is not False else reading(r.at_mux, r.charge, True, r.code, r.place) for r in found]
+
+    with pytest.raises(ValueError):
+        offset.search(offset.TrimBench(Stubborn(null=-7.0)))
+
+
+def test_fine_grid_inside_the_bracket_or_about_a_held_null():
+    grid = offset.fine_grid(offset.Null(-4 * PS, -8 * PS, 0.0, 0))
+    assert [x / PS for x in grid] == pytest.approx([-8 + 8 * k / 6 for k in range(1, 6)])
+    grid = offset.fine_grid(offset.Null(-4.9 * PS, -5 * PS, -4.8 * PS, 1))
+    assert [x / PS for x in grid] == pytest.approx([-6.4 + 3 * k / 6 for k in range(1, 6)])
