@@ -35,10 +35,9 @@ SWEEP_SETTLE_PERIODS = 2.5
 SWEEP_CYCLES = 3
 SWEEP_SLACK = 1.3
 
-# trains. Coarse trains time at 15 ps steps (0.3 to 0.6 ps of skew, 0.05 fC), fine ones at 10 ps
-# (within 0.1 ps of 5 ps steps)
-COARSE_STEP = 15e-12
-FINE_STEP = 10e-12
+# time step of the trains: within 0.3 ps of 5 ps steps at code 13 and 0.4 ps at code 0 (tt); 15 ps
+# steps put code 0's lock 2.4 ps early
+STEP = 10e-12
 # placement of the feedback source less the skew at the mux, before any train has measured it
 PLACE_TO_MUX = 19.2e-12
 # code 16's train scans the sampler from late to early in 8 ps steps; it is extended by this grid
@@ -322,12 +321,12 @@ class TrimBench:
         gain, offset = np.polyfit(at, place, 1)
         return float(gain * mux + offset)
 
-    def train(self, code, targets, purposes, step):
+    def train(self, code, targets, purposes):
         if len(self.trains) >= MAX_TRAINS:
             raise ValueError(f"the search has not settled in {MAX_TRAINS} trains")
         cycles = tuple(trains.Cycle(code, self.place(x)) for x in targets)
-        found = self.run_train(trains.Train(cycles, max_step=step), purposes)
-        self.trains.append((code, step, found))
+        found = self.run_train(trains.Train(cycles, max_step=STEP), purposes)
+        self.trains.append((code, found))
         self.readings += found
         return found
 
@@ -335,12 +334,8 @@ class TrimBench:
         return [r for r in self.readings if r.code == code]
 
     def curve(self, code):
-        """The code's curve from its trains at the finest time step; of two readings at one skew the later."""
-        ran = [(step, found) for c, step, found in self.trains if c == code]
-        if not ran:
-            raise ValueError(f"code {code} has no readings")
-        finest = min(step for step, _ in ran)
-        readings = [r for step, found in ran if step == finest for r in found]
+        """The code's curve; of two readings at one skew, the later."""
+        readings = self.of(code)
         kept = [r for k, r in enumerate(readings)
                 if not any(abs(r.at_mux - later.at_mux) < SAME_SKEW for later in readings[k + 1:])]
         return Curve(code, kept)
@@ -355,15 +350,9 @@ def fine_grid(null):
     return [low + (high - low) * (k + 1) / (FINE_POINTS + 1) for k in range(FINE_POINTS)]
 
 
-def fine_null(bench):
-    """The null from the fine trains' votes, or with the coarse ones where those lie on one side."""
-    fine = [r for _, step, found in bench.trains if step == FINE_STEP for r in found]
-    return null_from(fine) or null_from(bench.readings)
-
-
 def first_null(bench):
     """Code 16 scans the sampler from late to early, and again beyond where every vote lay on one side."""
-    bench.train(FIRST_CODE, GRID_A, ["null"] * len(GRID_A), COARSE_STEP)
+    bench.train(FIRST_CODE, GRID_A, ["null"] * len(GRID_A))
     null = null_from(bench.readings)
     while null is None:
         late = all(r.early is False for r in bench.readings if r.early is not None)
@@ -372,12 +361,12 @@ def first_null(bench):
         if abs(edge) >= NULL_SPAN:
             raise ValueError(f"the sampler votes {'late' if late else 'early'} at every skew to {edge * 1e12:.1f} ps")
         more = [edge + (-1 if late else 1) * GRID_SPACING * k for k in range(1, 4)]
-        bench.train(FIRST_CODE, more, ["null"] * len(more), COARSE_STEP)
+        bench.train(FIRST_CODE, more, ["null"] * len(more))
         null = null_from(bench.readings)
     return null
 
 
-def lock_near(bench, code, readings, step):
+def lock_near(bench, code, readings):
     """A lock from readings of one code, placed again about its estimate while it lies beyond them;
     the pair's width grows with the distance, since the charge line bends slowly."""
     found = Curve(code, readings).lock()
@@ -385,7 +374,7 @@ def lock_near(bench, code, readings, step):
         if found.beyond <= EXTRAPOLATED:
             return found.skew, readings
         half = max(REFINE_HALF, REFINE_SHARE * found.beyond)
-        readings = readings + bench.train(code, [found.skew - half, found.skew + half], ["trim"] * 2, step)
+        readings = readings + bench.train(code, [found.skew - half, found.skew + half], ["trim"] * 2)
         found = Curve(code, readings).lock()
     if found.beyond > EXTRAPOLATED:
         raise ValueError(f"code {code}'s lock lies {found.beyond * 1e12:.1f} ps beyond its readings"
@@ -397,13 +386,13 @@ def search(bench):
     """The trim search on the charge line at the sampler's null, and the direct reading of the final
     code at its lock. Returns the figures and the search's path."""
     null = first_null(bench)
-    x16, _ = lock_near(bench, FIRST_CODE, bench.of(FIRST_CODE), COARSE_STEP)
+    x16, _ = lock_near(bench, FIRST_CODE, bench.of(FIRST_CODE))
 
     # the end code: a pair about its lock, then its charge at the null, read twice so that it is steady
     end = end_code(x16)
     prior = x16 - REACH_DOWN if end == 0 else x16 + REACH_UP
-    first = bench.train(end, [prior - END_HALF, prior + END_HALF, null.value, null.value], ["trim"] * 4, COARSE_STEP)
-    x_end, near_end = lock_near(bench, end, first[:2], COARSE_STEP)
+    first = bench.train(end, [prior - END_HALF, prior + END_HALF, null.value, null.value], ["trim"] * 4)
+    x_end, near_end = lock_near(bench, end, first[:2])
     at_null = first[3]
     lock_side = min(near_end, key=lambda r: abs(r.at_mux - at_null.at_mux))
     end_slope = (at_null.charge - lock_side.charge) / (at_null.at_mux - lock_side.at_mux)
@@ -436,23 +425,23 @@ def search(bench):
     chosen, *_, predict = choose(null.value, line, FIRST_CODE)
     guess = predict(chosen)
     grid = [x for x in fine_grid(null) if abs(x - guess) > 0.2e-12]
-    bench.train(chosen, [guess] + grid, ["trim"] + ["null"] * len(grid), FINE_STEP)
-    null = fine_null(bench)
+    bench.train(chosen, [guess] + grid, ["trim"] + ["null"] * len(grid))
+    null = null_from(bench.readings)
     line = line_at(null.value, sorted({FIRST_CODE, end, chosen}))
     final, code, neighbour, visited, lock_of = choose(null.value, line, chosen)
 
     # the final code read at its lock: a steady reading there and the local slope of its charge
     if final != chosen:
         guess = lock_of(final)
-        bench.train(final, [guess, guess + DIRECT_STEP], ["trim"] * 2, FINE_STEP)
-    steady = bench.trains[-1][2][0]
+        bench.train(final, [guess, guess + DIRECT_STEP], ["trim"] * 2)
+    steady = bench.trains[-1][1][0]
     here = bench.curve(final)
     skew = steady.at_mux + steady.charge / -here.slope(steady.at_mux)
     if abs(skew - steady.at_mux) > DIRECT_STEP:
-        steady = bench.train(final, [skew, skew + DIRECT_STEP], ["trim"] * 2, FINE_STEP)[0]
+        steady = bench.train(final, [skew, skew + DIRECT_STEP], ["trim"] * 2)[0]
         here = bench.curve(final)
         skew = steady.at_mux + steady.charge / -here.slope(steady.at_mux)
-    null = fine_null(bench)
+    null = null_from(bench.readings)
 
     reach = abs(x16 - x_end)
     if not reach > 0:
