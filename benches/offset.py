@@ -17,17 +17,14 @@ BITS = trains.BITS
 FIRST_CODE = 1 << (BITS - 1)
 TOP_CODE = trains.TOP_CODE
 
-# operating point. Every ring deck of the bench takes its time step from RING_HZ, so that the band
-# screen and the sweep time their rings alike. The screen reads a band at vmid from its second
-# period on; it only ranks bands, which lie 4 to 6 % apart.
+# band screen: a band at vmid on a ring alone, its time step from RING_HZ (1.1 GHz is the fastest
+# band at vmid, ff)
 RING_HZ = 1.0e9
-SCREEN_STEPS = 25
 SCREEN_WINDOW = 9.5e-9
 SCREEN_SETTLE = 2.5e-9
 SCREEN_CYCLES = 2
 # the sweep brackets the lock with two points SWEEP_GAP either side of an estimate from the vmid
 # reading, which assumes REL_SLOPE of relative tuning slope; a miss moves the pair by a secant
-SWEEP_STEPS = ringdeck.STEPS_PER_PERIOD
 SWEEP_GAP = 0.03
 REL_SLOPE = 0.6
 SWEEP_DECKS = 3
@@ -102,7 +99,7 @@ class Screen:
             raise KeyError(band)
         if band not in self.hertz:
             ring = ringdeck.Ring(band, (top.VMID,), SCREEN_WINDOW)
-            found = self.run_ring(f"screen_band{band}", ring, RING_HZ, SCREEN_STEPS, SCREEN_SETTLE, SCREEN_CYCLES)
+            found = self.run_ring(f"screen_band{band}", ring, RING_HZ, SCREEN_SETTLE, SCREEN_CYCLES)
             self.hertz[band], self.rail[band] = float(found.hertz[0]), float(found.rail[0])
         return top.Screened(self.hertz[band])
 
@@ -155,7 +152,7 @@ class Sweep:
             window = (SWEEP_SETTLE_PERIODS + SWEEP_CYCLES + 1.5) * SWEEP_SLACK / max(slowest, 0.3 * target)
             ring = ringdeck.Ring(band, pair, window)
             fastest = max(target, f_mid * (1 - REL_SLOPE * (min(pair) - top.VMID)))
-            found = self.run_ring(f"sweep_band{band}_{attempt + 1}", ring, fastest, SWEEP_STEPS,
+            found = self.run_ring(f"sweep_band{band}_{attempt + 1}", ring, fastest,
                                   SWEEP_SETTLE_PERIODS / target, SWEEP_CYCLES)
             for v, f, rail in zip(pair, found.hertz, found.rail):
                 points[v], rails[v] = float(f), float(rail)
@@ -477,9 +474,9 @@ def measure_corner(corner, n):
     clock = CpuClock()
     template = trains.DECK.read_text()
 
-    def run_ring(name, ring, fastest, steps, settle, cycles):
+    def run_ring(name, ring, fastest, settle, cycles):
         start = cpu_seconds()
-        raw = spice.run(ringdeck.deck(f"offset bench {name}", [ring], fastest, steps), folder, name)
+        raw = spice.run(ringdeck.deck(f"offset bench {name}", [ring], fastest), folder, name)
         try:
             found = ringdeck.read(spice.read_raw(raw), 0, ring, settle, cycles)
         except ringdeck.ShortRun as error:

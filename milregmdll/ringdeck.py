@@ -78,15 +78,13 @@ def ring_lines(index, ring):
     return lines
 
 
-def deck(title, rings, fastest_hz, steps=STEPS_PER_PERIOD):
+def deck(title, rings, fastest_hz):
     """Rings side by side, each on its own rail, for as long as the longest schedule; the time step
-    gives the fastest ring steps a cycle."""
+    gives the fastest ring STEPS_PER_PERIOD steps a cycle."""
     if not rings:
         raise ValueError("a ring deck needs at least one ring")
-    if not steps >= 10:
-        raise ValueError(f"{steps} steps a cycle are too few to time a ring")
     stop = max(ring.window * len(ring.volts) for ring in rings)
-    step = 1 / (steps * fastest_hz)
+    step = 1 / (STEPS_PER_PERIOD * fastest_hz)
     lines = [title, spice.preamble(), f'.include "{ROOT / "blocks" / "ring.sp"}"', "vlogic logic 0 {vdd}"]
     saves = []
     for index, ring in enumerate(rings):

@@ -244,7 +244,7 @@ class RingPlant:
     def hertz(self, band, v):
         return self.scale * 1.0e9 * (1 - 0.5 * (v - 0.3)) * 0.95 ** band
 
-    def __call__(self, name, ring, fastest, steps, settle, cycles):
+    def __call__(self, name, ring, fastest, settle, cycles):
         self.decks.append((name, ring.band, ring.volts))
 
         class Found:
