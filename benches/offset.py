@@ -30,7 +30,7 @@ REL_SLOPE = 0.6
 SWEEP_DECKS = 3
 SWEEP_SETTLE_PERIODS = 2.5
 SWEEP_CYCLES = 3
-SWEEP_SLACK = 1.3
+SWEEP_SLACK = 1.1
 
 # time step of the trains: within 0.3 ps of 5 ps steps at code 13 and 0.4 ps at code 0 (tt); 15 ps
 # steps put code 0's lock 2.4 ps early
@@ -385,12 +385,12 @@ def search(bench):
     null = first_null(bench)
     x16, _ = lock_near(bench, FIRST_CODE, bench.of(FIRST_CODE))
 
-    # the end code: a pair about its lock, then its charge at the null, read twice so that it is steady
+    # the end code: a pair about its lock, then its charge at the null
     end = end_code(x16)
     prior = x16 - REACH_DOWN if end == 0 else x16 + REACH_UP
-    first = bench.train(end, [prior - END_HALF, prior + END_HALF, null.value, null.value], ["trim"] * 4)
+    first = bench.train(end, [prior - END_HALF, prior + END_HALF, null.value], ["trim"] * 3)
     x_end, near_end = lock_near(bench, end, first[:2])
-    at_null = first[3]
+    at_null = first[2]
     lock_side = min(near_end, key=lambda r: abs(r.at_mux - at_null.at_mux))
     end_slope = (at_null.charge - lock_side.charge) / (at_null.at_mux - lock_side.at_mux)
 
@@ -427,17 +427,19 @@ def search(bench):
     line = line_at(null.value, sorted({FIRST_CODE, end, chosen}))
     final, code, neighbour, visited, lock_of = choose(null.value, line, chosen)
 
-    # the final code read at its lock: a steady reading there and the local slope of its charge
+    # the final code read at its lock: a steady reading there and the local slope of the charge,
+    # the chosen code's where the final code has one reading (a code moves it by 1.4 % at most)
     if final != chosen:
-        guess = lock_of(final)
-        bench.train(final, [guess, guess + DIRECT_STEP], ["trim"] * 2)
+        bench.train(final, [lock_of(final)], ["trim"])
     steady = bench.trains[-1][1][0]
-    here = bench.curve(final)
-    skew = steady.at_mux + steady.charge / -here.slope(steady.at_mux)
+
+    def slope():
+        return bench.curve(final if len(bench.of(final)) > 1 else chosen).slope(steady.at_mux)
+
+    skew = steady.at_mux + steady.charge / -slope()
     if abs(skew - steady.at_mux) > DIRECT_STEP:
-        steady = bench.train(final, [skew, skew + DIRECT_STEP], ["trim"] * 2)[0]
-        here = bench.curve(final)
-        skew = steady.at_mux + steady.charge / -here.slope(steady.at_mux)
+        steady = bench.train(final, [skew], ["trim"])[0]
+        skew = steady.at_mux + steady.charge / -slope()
     null = null_from(bench.readings)
 
     reach = abs(x16 - x_end)
@@ -455,7 +457,7 @@ def search(bench):
         "end_code": end,
         "reach_ps": reach * 1e12,
         "step_ps": reach / abs(end - FIRST_CODE) * 1e12,
-        "final_step_ps": line.per_code(final) / -here.slope(skew) * 1e12,
+        "final_step_ps": line.per_code(final) / -slope() * 1e12,
         "end_lock_ps": x_end * 1e12,
         "sampler_null_ps": null.value * 1e12,
         "null_bracket_ps": (null.high - null.low) * 1e12,

@@ -3,26 +3,107 @@ Offset bench
 
 The ``offset`` bench measures the static offset of the detector, the pump and the sampler at the
 mux, where injection replaces the ring's edge, and the trim search that nulls it. It runs once for
-each mismatch sample at each corner.
+each mismatch sample at each corner (N = 7; ``offset_n5`` at N = 5). Every sample carries its own
+mismatch through the rings of its operating point and through refbuf, the tap buffers, the
+detector, the pump and the sampler.
 
-Each sample first finds its own operating point. It runs the analog top's band screen at vmid
-(0.75 V), takes the band that the loop's band search leaves, or the neighbour that acquisition
-moves to, sweeps that band's ring, and places vctrl where the ring runs at N times the reference
-(N = 7, or 5 for ``offset_n5``). It prints the band, vctrl and the ring frequency.
+Operating point
+---------------
 
-The offset deck (``benches/offset.sp``) then holds band and vctrl at that point and runs refbuf, a
-second refbuf whose ring-stage output stands for the mux feedback node, stage one's mux and cell,
-the tap buffers with the counter's tap loads, the detector, the differential sampler and the pump.
-One run takes a trim code and a placement of the feedback edge, and gives the pump's charge over
-the second reference cycle, the skew at the mux (differential crossing of fbp and fbn less that of
-refp and refn) and the sampler's vote.
+From rings alone, each on its own rail (``milregmdll/ringdeck.py``), at the ring decks' own time
+step (50 steps a period of 1 GHz at the screen):
 
-For each code that the search visits, the lock skew is the skew at which the charge is zero. The
-charge is linear in the skew on each side of zero, so one run at the predicted lock gives it when
-the step it asks for is short and the votes of the runs so far settle the vote there; otherwise a
-secant step runs again. The search visits code 16 and keeps or clears each lower bit on the vote,
-as the logic does, then runs the final code and the end code on the untrimmed side for the reach.
-A vote within the sampler's metastable window is read again 0.5 ps early.
+1. Band screen. The band search of the logic (``top.band_search``) asks for a band at vmid
+   (0.75 V); each band it asks for runs as one ring for 9.5 ns and is read over two periods after
+   2.5 ns. The search reads three to five bands.
+2. Sweep. The chosen band (``top.choose_band``, which moves to the neighbour that acquisition
+   would reach when the range runs out) runs at two vctrl points 30 mV either side of an estimate
+   from its vmid reading (relative slope 0.6 per volt assumed). When the pair does not bracket
+   N f_ref, a secant through the points moves it, up to three pairs. The lock is interpolated on
+   the points (``model.lock_point``).
+
+The bench prints band, vctrl, the ring frequency there and the ring's mean rail.
+
+Trains of reference cycles
+--------------------------
+
+``benches/offset.sp`` holds refbuf, a second refbuf whose ring-stage output stands for the mux
+feedback node, stage one's mux and cell, the tap buffers with the counter's tap loads, the
+detector, the differential sampler and the pump, with band and vctrl at the operating point.
+``benches/offset_train.py`` fills in a train: reference edges every 5 ns, one feedback placement a
+cycle, one trim code for the whole train, and a first cycle that repeats the first placement and is
+not read. Each cycle gives the pump's charge into vctrl over the cycle, the skew at the mux
+(differential crossing of fbp and fbn less that of refp and refn), the skew at the detector and the
+sampler's vote. Time step 10 ps at most.
+
+What a train may share was checked at tt_027C_1v80 without mismatch (band 2, 0.7713 V), against
+separate runs of one placement each at 5 ps steps, as the previous bench made them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Train
+     - Separate runs
+   * - lock skew at code 16 (ps)
+     - 3.80
+     - 4.12
+   * - lock skew at code 0 (ps)
+     - -91.08
+     - -90.95
+   * - lock skew at code 13 (ps)
+     - -7.51
+     - -7.77
+   * - sampler null (ps)
+     - -7.07, bracket 1.45
+     - -7.51, bracket 0.2
+
+- Placements share a train. A cycle keeps about 3 % of the previous cycle's charge (after a step of
+  60 ps, 0.18 fC of 5.5 fC), so placements change in small steps and a lock is read where the charge
+  is small. The first cycle after the operating point reads 12 % apart from a steady one, so every
+  train repeats its first cycle.
+- Codes do not share a train. After a code change the pump's charge takes more than three cycles
+  to settle: from code 16 to 31 at one placement, -37.7, -23.6 and -5.0 fC against a steady 1.40 fC,
+  and from 31 back to 16, -0.81, 4.53 and 5.16 against 0.03 fC.
+- A 3 ns period moved the null by about 1 ps, a 10 ns one by none against 5 ns (charge 0.02 fC).
+  A 15 ps time step put code 0's lock 2.4 ps early.
+
+The trim search
+---------------
+
+At one skew the pump's charge rises along the code by the same amount a code (tt, at 3.8 ps:
+0.553, 0.540, 0.543 and 0.533 fC a code from code 0 to 8, 8 to 16, 16 to 24 and 24 to 31), because
+each trim bit adds half units of up current. The lock skew is not straight in the code: the charge
+falls with skew more slowly far from zero (0.119 fC/ps near code 16's lock, 0.097 at 70 ps late),
+and early of the detector's zero its slope follows the up current. At tt the lock moves 4.3 ps a
+code near the null and 5.9 ps a code on average from code 16 to code 0. The search therefore works
+on the charge at the sampler's null:
+
+1. Code 16 scans the sampler from 16 to -24 ps at the mux in 8 ps steps (scanned further in 8 ps
+   steps while every vote lies on one side, up to 64 ps). The scan brackets the null and gives
+   code 16's charge line; its lock is interpolated on it, or read again with a pair about it when
+   it lies beyond the scan.
+2. The end code (0 when code 16 locks late of zero, else 31) is read with a pair about its
+   expected lock (code 16's less 95 ps, or plus 80 ps), placed again while the lock lies beyond the
+   pair, and twice at the null.
+3. The charge line. Charge at the null against the code, straight between the codes read. A
+   code's vote is early where its charge at the null is negative (its lock lies below the null).
+   The logic's successive approximation from code 16 runs on these votes; of its final code and
+   the neighbour across the null, the code whose lock lies nearer the null is kept (the rule of
+   the logic's vote count under symmetric jitter). Lock skews near the null come from the chosen
+   code's own charge line moved along the code line.
+4. The code chosen on the coarse null is read at its expected lock and then scans the null's
+   bracket with five more placements. The search runs again on the refined null.
+5. The final code is read at its lock: a steady reading there and the local slope of its charge
+   give ``trimmed_ps``. A final code that was not read, or a reading more than 1.5 ps from its lock,
+   gets a train of its own.
+
+A sample takes four to six trains. A vote inside the sampler's metastable window (output between
+0.2 and 0.8 of the rail) is no decision; between the latest early and the earliest late vote it
+lies at the null, and the null is taken there. A failed run, an edge not found once in its cycle,
+a charge that does not fall with skew or rise with the code, votes that contradict each other by
+more than 0.3 ps, a lock beyond its readings after two more pairs, or more than nine trains end the
+sample with its reason.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -31,24 +112,45 @@ A vote within the sampler's metastable window is read again 0.5 ps early.
      - Meaning
    * - ``trimmed_ps``
      - magnitude of the lock skew at the final code (row ``offset_trimmed``)
+   * - ``offset_final_ps``, ``predicted_final_ps``
+     - lock skew at the final code, read and as the line predicted it from code 16's train
    * - ``untrimmed_share``
      - lock skew at code 16 over the reach on its side (row ``trim_reach``, three sigma)
+   * - ``untrimmed_ps``, ``end_lock_ps``
+     - lock skew at code 16 and at the end code
    * - ``reach_ps``, ``step_ps``
-     - lock skew from code 16 to the end code, and per code
-   * - ``sampler_null_ps``
-     - skew at the mux between the latest early and the earliest late vote
-   * - ``band``, ``vctrl_v``, ``ring_mhz``
+     - lock skew from code 16 to the end code, and that over the codes between them
+   * - ``final_step_ps``
+     - lock skew a code at the final code
+   * - ``final_code``, ``search_code``, ``end_code``
+     - the code kept, the successive approximation's last code, the end code
+   * - ``sampler_null_ps``, ``null_bracket_ps``
+     - the sampler's null and the width of the bracket of votes about it
+   * - ``single_final_ps``
+     - single-ended crossing of fbp less that of refp at the final code's reading
+   * - ``tapbuf_ref_delay_ps``, ``tapbuf_fb_delay_ps``, ``refbuf_delay_ps``
+     - delays at the final code's reading
+   * - ``band``, ``vctrl_v``, ``ring_mhz``, ``ring_rail_v``
      - the operating point
-   * - ``runs``
-     - transient runs of the offset deck in the sample
+   * - ``runs``, ``cycles``
+     - trains and reference cycles in the sample, first cycles included
+   * - ``cpu_point_s``, ``cpu_trim_s``, ``cpu_null_s``
+     - CPU seconds of the operating point, the trim readings and the null scans
 
-Results at N = 5
+Results at N = 7
 ----------------
 
-``offset_n5`` runs outside the whole run (``make offset-n5``). One run was made, at every corner with
-12 samples (schematic, ``make offset-n5`` on the circuits and benches of run E, 2026-12-23). Three
-sigma of the untrimmed share is computed here from the 12 samples' figures, with the sample standard
-deviation, since no row holds this bench.
+RESULTS_N7
+
+Results at N = 5 (previous bench)
+---------------------------------
+
+These figures are of the previous bench (operating point on the whole analog top, one run a
+placement, the search ending on the code that votes early); the bench above has not yet run at
+N = 5 at every corner. ``offset_n5`` runs outside the whole run (``make offset-n5``). One run was
+made, at every corner with 12 samples (schematic, ``make offset-n5`` on the circuits and benches of
+run E, 2026-12-23). Three sigma of the untrimmed share is computed here from the 12 samples'
+figures, with the sample standard deviation, since no row holds this bench.
 
 .. list-table::
    :header-rows: 1
