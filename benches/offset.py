@@ -55,8 +55,10 @@ END_HALF = 10e-12
 # lock skew from code 16 to code 0 and to code 31 before the end code's train has measured it
 REACH_DOWN = 95e-12
 REACH_UP = 80e-12
-# the direct reading at the final code: one more cycle past it when its step is longer than this
+# the final code's reading is placed again when it lies further than DIRECT_STEP from the lock;
+# the slope there comes from readings within SLOPE_SPAN
 DIRECT_STEP = 1.5e-12
+SLOPE_SPAN = 4e-12
 # decided votes may overlap by this much (the latch's hysteresis); more is a contradiction
 VOTE_OVERLAP = 0.3e-12
 # two readings nearer than this stand at one skew
@@ -338,6 +340,21 @@ class TrimBench:
         return Curve(code, kept)
 
 
+def slope_near(readings, reading):
+    """Charge per skew about a reading: a straight fit to the other readings within SLOPE_SPAN of it,
+    of any code (a code moves the slope by 1.4 % at most), else the nearest pair."""
+    others = [r for r in readings if r is not reading and abs(r.at_mux - reading.at_mux) > SAME_SKEW]
+    near = [r for r in others if abs(r.at_mux - reading.at_mux) <= SLOPE_SPAN]
+    if len(near) < 2:
+        near = sorted(others, key=lambda r: abs(r.at_mux - reading.at_mux))[:2]
+    if len(near) < 2:
+        raise ValueError(f"code {reading.code} has no two readings about its lock to give a slope")
+    slope = np.polyfit([r.at_mux for r in near], [r.charge for r in near], 1)[0]
+    if not slope < 0:
+        raise ValueError(f"code {reading.code}: the pump's charge does not fall with skew about its lock")
+    return float(slope)
+
+
 def fine_grid(null):
     """FINE_POINTS skews evenly inside the coarse bracket, or across FINE_WIDTH about a null that an
     undecided vote or a narrower bracket already holds."""
@@ -417,28 +434,30 @@ def search(bench):
 
         return nearer(code, neighbour, lock_of, m), code, neighbour, visited, lock_of
 
-    # a first choice on the coarse null; that code scans the null finely after a reading at its lock
+    # a first choice on the coarse null; that code scans the null finely, toward its expected lock,
+    # and is read there last, after cycles of small charge
     line = line_at(null.value, [FIRST_CODE, end])
     chosen, *_, predict = choose(null.value, line, FIRST_CODE)
     guess = predict(chosen)
-    grid = [x for x in fine_grid(null) if abs(x - guess) > 0.2e-12]
-    bench.train(chosen, [guess] + grid, ["trim"] + ["null"] * len(grid))
+    grid = sorted((x for x in fine_grid(null) if abs(x - guess) > 0.5e-12),
+                  key=lambda x: x if guess > null.value else -x)
+    bench.train(chosen, grid + [guess], ["null"] * len(grid) + ["trim"])
     null = null_from(bench.readings)
     line = line_at(null.value, sorted({FIRST_CODE, end, chosen}))
     final, code, neighbour, visited, lock_of = choose(null.value, line, chosen)
 
-    # the final code read at its lock: a steady reading there and the local slope of the charge,
-    # the chosen code's where the final code has one reading (a code moves it by 1.4 % at most)
+    # the final code read at its lock: the last reading there and the local slope of the charge
     if final != chosen:
-        bench.train(final, [lock_of(final)], ["trim"])
-    steady = bench.trains[-1][1][0]
+        guess = lock_of(final)
+        bench.train(final, [guess, guess], ["trim"] * 2)
+    steady = bench.trains[-1][1][-1]
 
     def slope():
-        return bench.curve(final if len(bench.of(final)) > 1 else chosen).slope(steady.at_mux)
+        return slope_near(bench.of(final) + ([] if final == chosen else bench.of(chosen)), steady)
 
     skew = steady.at_mux + steady.charge / -slope()
     if abs(skew - steady.at_mux) > DIRECT_STEP:
-        steady = bench.train(final, [skew], ["trim"])[0]
+        steady = bench.train(final, [skew, skew], ["trim"] * 2)[-1]
         skew = steady.at_mux + steady.charge / -slope()
     null = null_from(bench.readings)
 

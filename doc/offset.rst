@@ -85,7 +85,7 @@ on the charge at the sampler's null:
    it lies beyond the scan.
 2. The end code (0 when code 16 locks late of zero, else 31) is read with a pair about its
    expected lock (code 16's less 95 ps, or plus 80 ps), placed again while the lock lies beyond the
-   pair, and twice at the null.
+   pair, and once at the null.
 3. The charge line. Charge at the null against the code, straight between the codes read. A
    code's vote is early where its charge at the null is negative (its lock lies below the null).
    The logic's successive approximation from code 16 runs on these votes; of its final code and
@@ -94,9 +94,10 @@ on the charge at the sampler's null:
    code's own charge line moved along the code line.
 4. The code chosen on the coarse null is read at its expected lock and then scans the null's
    bracket with five more placements. The search runs again on the refined null.
-5. The final code is read at its lock: a steady reading there and the local slope of its charge
-   give ``trimmed_ps``. A final code that was not read, or a reading more than 1.5 ps from its lock,
-   gets a train of its own.
+5. The final code is read at its lock: a steady reading there (the second cycle at that
+   placement) and the local slope of its charge give ``trimmed_ps``. A final code that was not read
+   gets a train of its own at its expected lock, with the slope of the neighbouring code's line
+   (one code moves it by 1.4 % at most); a reading more than 1.5 ps from its lock is placed again.
 
 A sample takes four to six trains. A vote inside the sampler's metastable window (output between
 0.2 and 0.8 of the rail) is no decision; between the latest early and the earliest late vote it

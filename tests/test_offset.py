@@ -368,3 +368,14 @@ def test_fine_grid_inside_the_bracket_or_about_a_held_null():
     assert [x / PS for x in grid] == pytest.approx([-8 + 8 * k / 6 for k in range(1, 6)])
     grid = offset.fine_grid(offset.Null(-4.9 * PS, -5 * PS, -4.8 * PS, 1))
     assert [x / PS for x in grid] == pytest.approx([-6.4 + 3 * k / 6 for k in range(1, 6)])
+
+
+def test_slope_about_a_reading_leaves_the_reading_out():
+    steady = reading(-14.24 * PS, -0.2841 * FC, code=14)
+    grid = [reading(x * PS, (-0.2 - 0.13 * (x + 14.5)) * FC, code=14) for x in (-17.2, -15.6, -14.5, -13.4, -9.0)]
+    assert offset.slope_near(grid + [steady], steady) == pytest.approx(-0.13 * FC / PS)
+    with pytest.raises(ValueError, match="no two readings"):
+        offset.slope_near([steady, grid[0]], steady)
+    rising = [reading(x * PS, 0.1 * x * FC) for x in (-15, -13)]
+    with pytest.raises(ValueError, match="does not fall"):
+        offset.slope_near(rising + [steady], steady)
