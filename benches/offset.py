@@ -59,7 +59,7 @@ REACH_UP = 80e-12
 # the slope there comes from readings within SLOPE_SPAN
 DIRECT_STEP = 1.5e-12
 SLOPE_SPAN = 4e-12
-# decided votes may overlap by this much (the latch's hysteresis); more is a contradiction
+# decided votes may overlap by this much (timing noise of the runs); more is a contradiction
 VOTE_OVERLAP = 0.3e-12
 # two readings nearer than this stand at one skew
 SAME_SKEW = 0.05e-12
@@ -340,14 +340,18 @@ class TrimBench:
         return Curve(code, kept)
 
 
-def slope_near(readings, reading):
-    """Charge per skew about a reading: a straight fit to the other readings within SLOPE_SPAN of it,
-    of any code (a code moves the slope by 1.4 % at most), else the nearest pair."""
-    others = [r for r in readings if r is not reading and abs(r.at_mux - reading.at_mux) > SAME_SKEW]
-    near = [r for r in others if abs(r.at_mux - reading.at_mux) <= SLOPE_SPAN]
-    if len(near) < 2:
+def slope_near(reading, *groups):
+    """Charge per skew about a reading: a straight fit to the first group of one code's readings that
+    holds two within SLOPE_SPAN of it (the reading left out), else to its nearest pair. A code moves
+    the slope by 1.4 % at most, but the charge by a whole code's, so codes are never fitted together."""
+    for readings in groups:
+        others = [r for r in readings if r is not reading and abs(r.at_mux - reading.at_mux) > SAME_SKEW]
+        near = [r for r in others if abs(r.at_mux - reading.at_mux) <= SLOPE_SPAN]
+        if len(near) >= 2:
+            break
+    else:
         near = sorted(others, key=lambda r: abs(r.at_mux - reading.at_mux))[:2]
-    if len(near) < 2:
+    if len(near) < 2 or len({r.at_mux for r in near}) < 2:
         raise ValueError(f"code {reading.code} has no two readings about its lock to give a slope")
     slope = np.polyfit([r.at_mux for r in near], [r.charge for r in near], 1)[0]
     if not slope < 0:
@@ -453,7 +457,7 @@ def search(bench):
     steady = bench.trains[-1][1][-1]
 
     def slope():
-        return slope_near(bench.of(final) + ([] if final == chosen else bench.of(chosen)), steady)
+        return slope_near(steady, bench.of(final), bench.of(chosen))
 
     skew = steady.at_mux + steady.charge / -slope()
     if abs(skew - steady.at_mux) > DIRECT_STEP:

@@ -373,9 +373,17 @@ def test_fine_grid_inside_the_bracket_or_about_a_held_null():
 def test_slope_about_a_reading_leaves_the_reading_out():
     steady = reading(-14.24 * PS, -0.2841 * FC, code=14)
     grid = [reading(x * PS, (-0.2 - 0.13 * (x + 14.5)) * FC, code=14) for x in (-17.2, -15.6, -14.5, -13.4, -9.0)]
-    assert offset.slope_near(grid + [steady], steady) == pytest.approx(-0.13 * FC / PS)
+    assert offset.slope_near(steady, grid + [steady]) == pytest.approx(-0.13 * FC / PS)
     with pytest.raises(ValueError, match="no two readings"):
-        offset.slope_near([steady, grid[0]], steady)
+        offset.slope_near(steady, [steady, grid[0]])
     rising = [reading(x * PS, 0.1 * x * FC) for x in (-15, -13)]
     with pytest.raises(ValueError, match="does not fall"):
-        offset.slope_near(rising + [steady], steady)
+        offset.slope_near(steady, rising + [steady])
+
+
+def test_slope_from_one_code_only():
+    # the final code read alone twice at one skew; its neighbour's line, a code's charge apart
+    steady = reading(-10.52 * PS, 0.0287 * FC, code=16)
+    alone = [reading(-10.52 * PS, 0.02 * FC, code=16), steady]
+    neighbour = [reading(x * PS, (-0.55 - 0.14 * (x + 10.5)) * FC, code=15) for x in (-10.5, -11.8, -13.1, -14.5)]
+    assert offset.slope_near(steady, alone, neighbour) == pytest.approx(-0.14 * FC / PS)
