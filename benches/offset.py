@@ -17,9 +17,10 @@ BITS = trains.BITS
 FIRST_CODE = 1 << (BITS - 1)
 TOP_CODE = trains.TOP_CODE
 
-# band screen: a band at vmid on a ring alone, its time step from RING_HZ (1.1 GHz is the fastest
-# band at vmid, ff)
+# every ring deck takes its time step from RING_HZ: steps made for a 700 MHz ring left 0.2 % of
+# period noise at ff (the fastest band at vmid runs at 1.1 GHz there)
 RING_HZ = 1.0e9
+# band screen: a band at vmid on a ring alone
 SCREEN_WINDOW = 9.5e-9
 SCREEN_SETTLE = 2.5e-9
 SCREEN_CYCLES = 2
@@ -39,11 +40,11 @@ STEP = 10e-12
 PLACE_TO_MUX = 19.2e-12
 # code 16's train scans the sampler from late to early in 8 ps steps; it is extended by this grid
 # again on the side the null lies on, up to NULL_SPAN either side
-GRID_A = tuple(x * 1e-12 for x in (16, 8, 0, -8, -16, -24))
+GRID_A = tuple(x * 1e-12 for x in (8, 0, -8, -16, -24))
 GRID_SPACING = 8e-12
 NULL_SPAN = 64e-12
 # the fine null grid takes this many points inside the coarse bracket
-FINE_POINTS = 5
+FINE_POINTS = 4
 FINE_WIDTH = 3e-12
 # a lock found this far beyond the placements of its code is placed again
 EXTRAPOLATED = 3e-12
@@ -55,10 +56,11 @@ END_HALF = 10e-12
 # lock skew from code 16 to code 0 and to code 31 before the end code's train has measured it
 REACH_DOWN = 95e-12
 REACH_UP = 80e-12
-# the final code's reading is placed again when it lies further than DIRECT_STEP from the lock;
-# the slope there comes from readings within SLOPE_SPAN
-DIRECT_STEP = 1.5e-12
-SLOPE_SPAN = 4e-12
+# the final code's lock lies between two of its readings no more than BRACKET apart; pairs of
+# readings PAIR_HALF either side of an estimate, up to FINAL_TRAINS trains
+BRACKET = 2e-12
+PAIR_HALF = 0.6e-12
+FINAL_TRAINS = 3
 # decided votes may overlap by this much (timing noise of the runs); more is a contradiction
 VOTE_OVERLAP = 0.3e-12
 # two readings nearer than this stand at one skew
@@ -153,8 +155,7 @@ class Sweep:
             slowest = min(target, f_mid * (1 - REL_SLOPE * (max(pair) - top.VMID)))
             window = (SWEEP_SETTLE_PERIODS + SWEEP_CYCLES + 1.5) * SWEEP_SLACK / max(slowest, 0.3 * target)
             ring = ringdeck.Ring(band, pair, window)
-            fastest = max(target, f_mid * (1 - REL_SLOPE * (min(pair) - top.VMID)))
-            found = self.run_ring(f"sweep_band{band}_{attempt + 1}", ring, fastest,
+            found = self.run_ring(f"sweep_band{band}_{attempt + 1}", ring, RING_HZ,
                                   SWEEP_SETTLE_PERIODS / target, SWEEP_CYCLES)
             for v, f, rail in zip(pair, found.hertz, found.rail):
                 points[v], rails[v] = float(f), float(rail)
@@ -186,6 +187,7 @@ class Curve:
     def __init__(self, code, readings):
         self.code = code
         readings = sorted(readings, key=lambda r: r.at_mux)
+        self.readings = readings
         self.x = np.array([r.at_mux for r in readings])
         self.q = np.array([r.charge for r in readings])
         if len(self.x) < 2:
@@ -340,23 +342,34 @@ class TrimBench:
         return Curve(code, kept)
 
 
-def slope_near(reading, *groups):
-    """Charge per skew about a reading: a straight fit to the first group of one code's readings that
-    holds two within SLOPE_SPAN of it (the reading left out), else to its nearest pair. A code moves
-    the slope by 1.4 % at most, but the charge by a whole code's, so codes are never fitted together."""
-    for readings in groups:
-        others = [r for r in readings if r is not reading and abs(r.at_mux - reading.at_mux) > SAME_SKEW]
-        near = [r for r in others if abs(r.at_mux - reading.at_mux) <= SLOPE_SPAN]
-        if len(near) >= 2:
-            break
-    else:
-        near = sorted(others, key=lambda r: abs(r.at_mux - reading.at_mux))[:2]
-    if len(near) < 2 or len({r.at_mux for r in near}) < 2:
-        raise ValueError(f"code {reading.code} has no two readings about its lock to give a slope")
-    slope = np.polyfit([r.at_mux for r in near], [r.charge for r in near], 1)[0]
-    if not slope < 0:
-        raise ValueError(f"code {reading.code}: the pump's charge does not fall with skew about its lock")
-    return float(slope)
+def bracket(curve):
+    """Lock skew between adjacent readings that bracket zero charge no more than BRACKET apart, and
+    those readings, the nearer first; None where no such pair exists."""
+    for index in range(len(curve.x) - 1):
+        (x0, x1), (q0, q1) = curve.x[index:index + 2], curve.q[index:index + 2]
+        if q0 >= 0 >= q1 and x1 - x0 <= BRACKET:
+            skew = float(x0 + q0 * (x1 - x0) / (q0 - q1))
+            pair = [curve.readings[index], curve.readings[index + 1]]
+            return skew, tuple(sorted(pair, key=lambda r: abs(r.at_mux - skew)))
+    return None
+
+
+def final_lock(bench, code, guess):
+    """The final code's lock between two of its own readings close about it: pairs placed at the
+    estimate until they bracket it."""
+    for _ in range(FINAL_TRAINS):
+        distinct = {round(r.at_mux / SAME_SKEW) for r in bench.of(code)}
+        if len(distinct) >= 2:
+            found = bracket(bench.curve(code))
+            if found:
+                return found
+            guess = bench.curve(code).lock().skew
+        bench.train(code, [guess - PAIR_HALF, guess + PAIR_HALF], ["trim"] * 2)
+    found = bracket(bench.curve(code))
+    if not found:
+        raise ValueError(f"code {code}'s lock is not bracketed within {BRACKET * 1e12:.1f} ps"
+                         f" after {FINAL_TRAINS} pairs")
+    return found
 
 
 def fine_grid(null):
@@ -438,31 +451,19 @@ def search(bench):
 
         return nearer(code, neighbour, lock_of, m), code, neighbour, visited, lock_of
 
-    # a first choice on the coarse null; that code scans the null finely, toward its expected lock,
-    # and is read there last, after cycles of small charge
+    # a first choice on the coarse null; that code scans the null finely and reads a pair about its
+    # expected lock, in one sweep of small steps
     line = line_at(null.value, [FIRST_CODE, end])
     chosen, *_, predict = choose(null.value, line, FIRST_CODE)
-    guess = predict(chosen)
-    grid = sorted((x for x in fine_grid(null) if abs(x - guess) > 0.5e-12),
-                  key=lambda x: x if guess > null.value else -x)
-    bench.train(chosen, grid + [guess], ["null"] * len(grid) + ["trim"])
+    pair = [predict(chosen) - PAIR_HALF, predict(chosen) + PAIR_HALF]
+    grid = [x for x in fine_grid(null) if min(abs(x - p) for p in pair) > 0.5e-12]
+    targets = sorted(grid + pair)
+    bench.train(chosen, targets, ["trim" if x in pair else "null" for x in targets])
     null = null_from(bench.readings)
     line = line_at(null.value, sorted({FIRST_CODE, end, chosen}))
     final, code, neighbour, visited, lock_of = choose(null.value, line, chosen)
-
-    # the final code read at its lock: the last reading there and the local slope of the charge
-    if final != chosen:
-        guess = lock_of(final)
-        bench.train(final, [guess, guess], ["trim"] * 2)
-    steady = bench.trains[-1][1][-1]
-
-    def slope():
-        return slope_near(steady, bench.of(final), bench.of(chosen))
-
-    skew = steady.at_mux + steady.charge / -slope()
-    if abs(skew - steady.at_mux) > DIRECT_STEP:
-        steady = bench.train(final, [skew, skew], ["trim"] * 2)[-1]
-        skew = steady.at_mux + steady.charge / -slope()
+    skew, (near, _) = final_lock(bench, final, lock_of(final))
+    slope = bench.curve(final).slope(skew)
     null = null_from(bench.readings)
 
     reach = abs(x16 - x_end)
@@ -474,19 +475,19 @@ def search(bench):
         "untrimmed_ps": x16 * 1e12,
         "offset_final_ps": skew * 1e12,
         "predicted_final_ps": predict(final) * 1e12,
-        "single_final_ps": steady.single * 1e12,
+        "single_final_ps": near.single * 1e12,
         "final_code": final,
         "search_code": code,
         "end_code": end,
         "reach_ps": reach * 1e12,
         "step_ps": reach / abs(end - FIRST_CODE) * 1e12,
-        "final_step_ps": line.per_code(final) / -slope() * 1e12,
+        "final_step_ps": line.per_code(final) / -slope * 1e12,
         "end_lock_ps": x_end * 1e12,
         "sampler_null_ps": null.value * 1e12,
         "null_bracket_ps": (null.high - null.low) * 1e12,
-        "tapbuf_ref_delay_ps": steady.ref_tap * 1e12,
-        "tapbuf_fb_delay_ps": steady.fb_tap * 1e12,
-        "refbuf_delay_ps": steady.refbuf * 1e12,
+        "tapbuf_ref_delay_ps": near.ref_tap * 1e12,
+        "tapbuf_fb_delay_ps": near.fb_tap * 1e12,
+        "refbuf_delay_ps": near.refbuf * 1e12,
         "runs": len(bench.trains),
         "cycles": len(bench.readings) + len(bench.trains),
     }

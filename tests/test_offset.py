@@ -365,25 +365,56 @@ def test_search_stops_after_its_trains():
 
 def test_fine_grid_inside_the_bracket_or_about_a_held_null():
     grid = offset.fine_grid(offset.Null(-4 * PS, -8 * PS, 0.0, 0))
-    assert [x / PS for x in grid] == pytest.approx([-8 + 8 * k / 6 for k in range(1, 6)])
+    assert [x / PS for x in grid] == pytest.approx([-8 + 8 * k / 5 for k in range(1, 5)])
     grid = offset.fine_grid(offset.Null(-4.9 * PS, -5 * PS, -4.8 * PS, 1))
-    assert [x / PS for x in grid] == pytest.approx([-6.4 + 3 * k / 6 for k in range(1, 6)])
+    assert [x / PS for x in grid] == pytest.approx([-6.4 + 3 * k / 5 for k in range(1, 5)])
 
 
-def test_slope_about_a_reading_leaves_the_reading_out():
-    steady = reading(-14.24 * PS, -0.2841 * FC, code=14)
-    grid = [reading(x * PS, (-0.2 - 0.13 * (x + 14.5)) * FC, code=14) for x in (-17.2, -15.6, -14.5, -13.4, -9.0)]
-    assert offset.slope_near(steady, grid + [steady]) == pytest.approx(-0.13 * FC / PS)
-    with pytest.raises(ValueError, match="no two readings"):
-        offset.slope_near(steady, [steady, grid[0]])
-    rising = [reading(x * PS, 0.1 * x * FC) for x in (-15, -13)]
-    with pytest.raises(ValueError, match="does not fall"):
-        offset.slope_near(steady, rising + [steady])
+def test_bracket_needs_close_readings_across_zero():
+    def q(x):
+        return (-0.1 - (0.16 if x < -15 else 0.075) * (x + 15)) * FC
+
+    close = offset.Curve(13, [reading(x * PS, q(x), code=13) for x in (-18.0, -16.9, -15.8, -14.7)])
+    skew, (near, far) = offset.bracket(close)
+    assert -15.8 * PS < skew < -14.7 * PS
+    assert abs(near.at_mux - skew) <= abs(far.at_mux - skew)
+    wide = offset.Curve(13, [reading(x * PS, q(x), code=13) for x in (-19.0, -14.0)])
+    assert offset.bracket(wide) is None
 
 
-def test_slope_from_one_code_only():
-    # the final code read alone twice at one skew; its neighbour's line, a code's charge apart
-    steady = reading(-10.52 * PS, 0.0287 * FC, code=16)
-    alone = [reading(-10.52 * PS, 0.02 * FC, code=16), steady]
-    neighbour = [reading(x * PS, (-0.55 - 0.14 * (x + 10.5)) * FC, code=15) for x in (-10.5, -11.8, -13.1, -14.5)]
-    assert offset.slope_near(steady, alone, neighbour) == pytest.approx(-0.14 * FC / PS)
+class KinkedPlant:
+    """One code whose charge bends at a kink near its lock (slopes 0.16 and 0.075 fC/ps)."""
+
+    def __init__(self, lock, kink):
+        self.lock, self.kink, self.trains = lock, kink, []
+
+    def charge(self, x):
+        low, high = sorted((self.lock, x))
+        if low < self.kink < high:
+            span = 0.16 * (self.kink - low) + 0.075 * (high - self.kink)
+        else:
+            span = (0.16 if high <= self.kink else 0.075) * (high - low)
+        return -span if x > self.lock else span
+
+    def __call__(self, train, purposes):
+        self.trains.append(train)
+        return [reading(c.place / PS * PS - 19 * PS, self.charge(c.place / PS - 19) * FC, code=c.code, place=c.place)
+                for c in train.cycles]
+
+
+@pytest.mark.parametrize("lock, kink, guess", [(-14.3, -15.5, -12.2), (-14.3, -13.0, -15.9), (3.0, 2.5, 3.4)])
+def test_final_lock_between_close_readings(lock, kink, guess):
+    plant = KinkedPlant(lock, kink)
+    bench = offset.TrimBench(plant)
+    skew, _ = offset.final_lock(bench, 14, guess * PS)
+    assert skew / PS == pytest.approx(lock, abs=0.15)
+    assert len(plant.trains) <= 3
+
+
+def test_final_lock_fails_when_never_bracketed():
+    class Flat(KinkedPlant):
+        def charge(self, x):
+            return 1.0 - 1e-4 * x
+
+    with pytest.raises(ValueError):
+        offset.final_lock(offset.TrimBench(Flat(0, 0)), 14, 0.0)
