@@ -24,9 +24,10 @@ RING_HZ = 1.0e9
 SCREEN_WINDOW = 9.5e-9
 SCREEN_SETTLE = 2.5e-9
 SCREEN_CYCLES = 2
-# the sweep brackets the lock with two points SWEEP_GAP either side of an estimate from the vmid
-# reading, which assumes REL_SLOPE of relative tuning slope; a miss moves the pair by a secant
+# the sweep brackets the lock with two points about an estimate from the vmid reading, which
+# assumes REL_SLOPE of relative tuning slope; a miss moves the pair by a secant
 SWEEP_GAP = 0.03
+SWEEP_REACH = 1.35
 REL_SLOPE = 0.6
 SWEEP_DECKS = 3
 SWEEP_SETTLE_PERIODS = 2.5
@@ -122,10 +123,20 @@ def sweep_estimate(points, target):
     return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
 
 
-def sweep_pair(estimate):
+def sweep_pair(estimate, first=False):
+    """Two vctrl points about an estimate. The first pair reaches from half to SWEEP_REACH times the
+    estimate's distance from vmid, which covers relative slopes of 0.45 to 1.2 per volt."""
     low, high = model.VCTRL_RANGE
-    centre = min(max(estimate, low + SWEEP_GAP), high - SWEEP_GAP)
-    return round(centre - SWEEP_GAP, 4), round(centre + SWEEP_GAP, 4)
+    a, b = estimate - SWEEP_GAP, estimate + SWEEP_GAP
+    if first:
+        d = estimate - top.VMID
+        a, b = sorted((top.VMID + 0.5 * d, top.VMID + SWEEP_REACH * d))
+        if b - a < 2 * SWEEP_GAP:
+            a, b = (a + b) / 2 - SWEEP_GAP, (a + b) / 2 + SWEEP_GAP
+    a, b = max(a, low), min(b, high)
+    if b - a < 2 * SWEEP_GAP:
+        a, b = (low, low + 2 * SWEEP_GAP) if a <= low else (high - 2 * SWEEP_GAP, high)
+    return round(a, 4), round(b, 4)
 
 
 def bracketed(points, target):
@@ -148,7 +159,7 @@ class Sweep:
         points, rails = {}, {}
         estimate = sweep_estimate({top.VMID: f_mid}, target)
         for attempt in range(SWEEP_DECKS):
-            pair = sweep_pair(estimate)
+            pair = sweep_pair(estimate, first=attempt == 0)
             if all(v in points for v in pair):
                 break
             # the window holds the slowest point's periods, from a linear guess of the curve

@@ -231,6 +231,11 @@ def test_sweep_estimate_and_pair():
     assert offset.sweep_estimate({0.7: 710e6, 0.76: 690e6}, 700e6) == pytest.approx(0.73)
     assert offset.sweep_pair(0.77) == (0.74, 0.8)
     assert offset.sweep_pair(0.1) == (0.3, 0.36)
+    assert offset.sweep_pair(1.3) == (1.14, 1.2)
+    # the first pair: half to 1.35 times the estimate's distance from vmid, at least 60 mV wide
+    assert offset.sweep_pair(0.925, first=True) == (0.8375, 0.9863)
+    assert offset.sweep_pair(0.62, first=True) == (0.5745, 0.685)
+    assert offset.sweep_pair(0.776, first=True) == (0.744, 0.8041)
     assert offset.bracketed({0.7: 710e6, 0.76: 690e6}, 700e6)
     assert not offset.bracketed({0.7: 710e6, 0.76: 705e6}, 700e6)
 
