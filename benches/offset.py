@@ -34,9 +34,11 @@ SWEEP_SETTLE_PERIODS = 2.5
 SWEEP_CYCLES = 3
 SWEEP_SLACK = 1.1
 
-# time step of the trains: within 0.3 ps of 5 ps steps at code 13 and 0.4 ps at code 0 (tt); 15 ps
-# steps put code 0's lock 2.4 ps early
-STEP = 10e-12
+# time steps: trains that find the null's bracket and the locks of code 16 and the end code at
+# 10 ps (0.3 to 0.5 ps from 5 ps, with jumps of 0.1 fC where the two sources' edges near each
+# other at ff), those that read the null and the final lock at 5 ps
+COARSE = 10e-12
+FINE = 5e-12
 # placement of the feedback source less the skew at the mux, before any train has measured it
 PLACE_TO_MUX = 19.2e-12
 # code 16's train scans the sampler from late to early in 8 ps steps; it is extended by this grid
@@ -45,7 +47,7 @@ GRID_A = tuple(x * 1e-12 for x in (8, 0, -8, -16, -24))
 GRID_SPACING = 8e-12
 NULL_SPAN = 64e-12
 # the fine null grid takes this many points inside the coarse bracket
-FINE_POINTS = 4
+FINE_POINTS = 3
 FINE_WIDTH = 3e-12
 # a lock found this far beyond the placements of its code is placed again
 EXTRAPOLATED = 3e-12
@@ -320,7 +322,7 @@ class TrimBench:
 
     def __init__(self, run_train):
         self.run_train = run_train
-        self.readings, self.trains = [], []
+        self.readings, self.trains, self.cycles = [], [], 0
 
     def place(self, mux):
         if len(self.readings) < 2:
@@ -333,12 +335,15 @@ class TrimBench:
         gain, offset = np.polyfit(at, place, 1)
         return float(gain * mux + offset)
 
-    def train(self, code, targets, purposes):
+    def train(self, code, targets, purposes, step=COARSE, warm_up=True):
         if len(self.trains) >= MAX_TRAINS:
             raise ValueError(f"the search has not settled in {MAX_TRAINS} trains")
         cycles = tuple(trains.Cycle(code, self.place(x)) for x in targets)
-        found = self.run_train(trains.Train(cycles, max_step=STEP), purposes)
-        self.trains.append((code, found))
+        if warm_up:
+            purposes = [purposes[0]] + list(purposes)
+        found = self.run_train(trains.Train(cycles, max_step=step, warm_up=warm_up), purposes)
+        self.cycles += len(purposes)
+        self.trains.append((code, step, found))
         self.readings += found
         return found
 
@@ -346,11 +351,21 @@ class TrimBench:
         return [r for r in self.readings if r.code == code]
 
     def curve(self, code):
-        """The code's curve; of two readings at one skew, the later."""
-        readings = self.of(code)
+        """The code's curve from its settled readings at its finest time step; of two readings at
+        one skew, the later."""
+        ran = [(step, found) for c, step, found in self.trains if c == code]
+        if not ran:
+            raise ValueError(f"code {code} has no readings")
+        finest = min(step for step, _ in ran)
+        readings = [r for step, found in ran if step == finest for r in found if r.settled]
         kept = [r for k, r in enumerate(readings)
                 if not any(abs(r.at_mux - later.at_mux) < SAME_SKEW for later in readings[k + 1:])]
         return Curve(code, kept)
+
+    def null(self):
+        """The null from the fine trains' votes, or with the coarse ones where those lie on one side."""
+        fine = [r for _, step, found in self.trains if step == FINE for r in found]
+        return null_from(fine) or null_from(self.readings)
 
 
 def bracket(curve):
@@ -369,13 +384,13 @@ def final_lock(bench, code, guess):
     """The final code's lock between two of its own readings close about it: pairs placed at the
     estimate until they bracket it."""
     for _ in range(FINAL_TRAINS):
-        distinct = {round(r.at_mux / SAME_SKEW) for r in bench.of(code)}
+        distinct = {round(r.at_mux / SAME_SKEW) for r in bench.of(code) if r.settled}
         if len(distinct) >= 2:
             found = bracket(bench.curve(code))
             if found:
                 return found
             guess = bench.curve(code).lock().skew
-        bench.train(code, [guess - PAIR_HALF, guess + PAIR_HALF], ["trim"] * 2)
+        bench.train(code, [guess - PAIR_HALF, guess + PAIR_HALF], ["trim"] * 2, FINE)
     found = bracket(bench.curve(code))
     if not found:
         raise ValueError(f"code {code}'s lock is not bracketed within {BRACKET * 1e12:.1f} ps"
@@ -394,7 +409,7 @@ def fine_grid(null):
 
 def first_null(bench):
     """Code 16 scans the sampler from late to early, and again beyond where every vote lay on one side."""
-    bench.train(FIRST_CODE, GRID_A, ["null"] * len(GRID_A))
+    bench.train(FIRST_CODE, GRID_A, ["null"] * len(GRID_A), warm_up=False)
     null = null_from(bench.readings)
     while null is None:
         late = all(r.early is False for r in bench.readings if r.early is not None)
@@ -428,7 +443,7 @@ def search(bench):
     """The trim search on the charge line at the sampler's null, and the direct reading of the final
     code at its lock. Returns the figures and the search's path."""
     null = first_null(bench)
-    x16, _ = lock_near(bench, FIRST_CODE, bench.of(FIRST_CODE))
+    x16, _ = lock_near(bench, FIRST_CODE, [r for r in bench.of(FIRST_CODE) if r.settled])
 
     # the end code: a pair about its lock, then its charge at the null
     end = end_code(x16)
@@ -468,14 +483,15 @@ def search(bench):
     chosen, *_, predict = choose(null.value, line, FIRST_CODE)
     pair = [predict(chosen) - PAIR_HALF, predict(chosen) + PAIR_HALF]
     grid = [x for x in fine_grid(null) if min(abs(x - p) for p in pair) > 0.5e-12]
-    targets = sorted(grid + pair)
-    bench.train(chosen, targets, ["trim" if x in pair else "null" for x in targets])
-    null = null_from(bench.readings)
+    # the sweep starts at the grid's end far from the pair, whose first charge is not read
+    targets = sorted(grid + pair, key=lambda x: x if pair[0] > null.value else -x)
+    bench.train(chosen, targets, ["trim" if x in pair else "null" for x in targets], FINE, warm_up=False)
+    null = bench.null()
     line = line_at(null.value, sorted({FIRST_CODE, end, chosen}))
     final, code, neighbour, visited, lock_of = choose(null.value, line, chosen)
     skew, (near, _) = final_lock(bench, final, lock_of(final))
     slope = bench.curve(final).slope(skew)
-    null = null_from(bench.readings)
+    null = bench.null()
 
     reach = abs(x16 - x_end)
     if not reach > 0:
@@ -500,7 +516,7 @@ def search(bench):
         "tapbuf_fb_delay_ps": near.fb_tap * 1e12,
         "refbuf_delay_ps": near.refbuf * 1e12,
         "runs": len(bench.trains),
-        "cycles": len(bench.readings) + len(bench.trains),
+        "cycles": bench.cycles,
     }
     return found, {"visited": visited, "neighbour": neighbour}
 
@@ -538,7 +554,7 @@ def measure_corner(corner, n):
         deck = trains.deck(template, train, band, v_lock, corner.vdd, f", train {index}, code {code}")
         found = trains.read(spice.read_raw(spice.run(deck, folder, f"offset_train{index}_code{code}")), train)
         shares = {}
-        for part in [purposes[0]] + list(purposes):
+        for part in purposes:
             shares[part] = shares.get(part, 0) + 1
         clock.book(shares, cpu_seconds() - start)
         for r in found:

@@ -44,6 +44,7 @@ class Reading:
     detector: float
     early: bool | None
     vote_level: float
+    settled: bool
     single: float
     ref_tap: float
     fb_tap: float
@@ -52,10 +53,13 @@ class Reading:
 
 @dataclass(frozen=True)
 class Train:
-    """Cycles after a first cycle that repeats the first of them, the period, the longest time step."""
+    """Cycles, the period and the longest time step. With warm_up a first cycle repeats the first
+    of them unread; without, the first cycle's charge is read from the operating point and is marked
+    unsettled (it reads about 12 % apart from a steady cycle), its vote stands."""
     cycles: tuple
     period: float = 5e-9
     max_step: float = 5e-12
+    warm_up: bool = True
 
     def __post_init__(self):
         if not self.cycles:
@@ -68,11 +72,11 @@ class Train:
 
     @property
     def all_cycles(self):
-        return (self.cycles[0],) + tuple(self.cycles)
+        return ((self.cycles[0],) if self.warm_up else ()) + tuple(self.cycles)
 
     def edge(self, index):
-        """Source edge of measured cycle index (0 is the first after the warm-up cycle)."""
-        return FIRST_EDGE + (index + 1) * self.period
+        """Source edge of measured cycle index (0 is the first after the warm-up cycle, if any)."""
+        return FIRST_EDGE + (index + int(self.warm_up)) * self.period
 
     @property
     def stop(self):
@@ -144,8 +148,9 @@ def read(raw, train):
     readings = []
     for index, cycle in enumerate(train.cycles):
         edge = train.edge(index)
-        start = edge - WINDOW_BEFORE * train.period
-        charge = measure.average_power(t, raw["i(vhold)"], 1.0, start, start + train.period) * train.period
+        start, stop = edge - WINDOW_BEFORE * train.period, edge + (1 - WINDOW_BEFORE) * train.period
+        start = max(start, t[0])
+        charge = measure.average_power(t, raw["i(vhold)"], 1.0, start, stop) * (stop - start)
         if not np.isfinite(charge):
             raise ValueError(f"cycle {index + 1}: the pump's charge is not a number")
         span = (edge - SEARCH_BEFORE, edge + SEARCH_AFTER * train.period)
@@ -168,6 +173,7 @@ def read(raw, train):
             detector=fb_tap - ref_tap,
             early=None if VOTE_MARGIN < vote < 1 - VOTE_MARGIN else bool(vote > 0.5),
             vote_level=vote,
+            settled=train.warm_up or index > 0,
             single=at(raw["v(fbp)"], half, "fbp edges") - at(raw["v(refp)"], half, "refp edges"),
             ref_tap=ref_tap - ref,
             fb_tap=fb_tap - fb,

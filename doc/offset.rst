@@ -10,17 +10,19 @@ detector, the pump and the sampler.
 Operating point
 ---------------
 
-From rings alone, each on its own rail (``milregmdll/ringdeck.py``), at the ring decks' own time
-step (50 steps a period of 1 GHz at the screen):
+From rings alone, each on its own rail (``milregmdll/ringdeck.py``), at one time step in every ring
+deck (50 steps a period of 1 GHz; steps set for a 700 MHz ring left 0.2 % of period noise at ff):
 
 1. Band screen. The band search of the logic (``top.band_search``) asks for a band at vmid
    (0.75 V); each band it asks for runs as one ring for 9.5 ns and is read over two periods after
    2.5 ns. The search reads three to five bands.
 2. Sweep. The chosen band (``top.choose_band``, which moves to the neighbour that acquisition
-   would reach when the range runs out) runs at two vctrl points 30 mV either side of an estimate
-   from its vmid reading (relative slope 0.6 per volt assumed). When the pair does not bracket
-   N f_ref, a secant through the points moves it, up to three pairs. The lock is interpolated on
-   the points (``model.lock_point``).
+   would reach when the range runs out) runs at two vctrl points. From its vmid reading and a
+   relative slope of 0.6 per volt the lock lies at some distance from vmid; the first pair reaches
+   from half to 1.35 times that distance (relative slopes of 0.45 to 1.2 per volt, which spans ss
+   and ff), at least 60 mV wide. When the pair does not bracket N f_ref, a secant through the
+   points places a pair 30 mV either side of its estimate, up to three pairs. The lock is
+   interpolated on the points (``model.lock_point``).
 
 The bench prints band, vctrl, the ring frequency there and the ring's mean rail.
 
@@ -37,36 +39,44 @@ not read. Each cycle gives the pump's charge into vctrl over the cycle, the skew
 sampler's vote. Time step 10 ps at most.
 
 What a train may share was checked at tt_027C_1v80 without mismatch (band 2, 0.7713 V), against
-separate runs of one placement each at 5 ps steps, as the previous bench made them:
+one placement repeated in a train of its own at the same time step, and against separate runs of
+one placement each at 5 ps steps, as the previous bench made them:
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Train
-     - Separate runs
+     - This bench
+     - One placement repeated, 10 ps
+     - Separate runs, 5 ps
    * - lock skew at code 16 (ps)
-     - 3.80
+     - VAL16
+     - 3.93
      - 4.12
    * - lock skew at code 0 (ps)
-     - -91.08
+     - VAL0
+     - -91.1
      - -90.95
    * - lock skew at code 13 (ps)
-     - -7.51
+     - VAL13
+     - -7.40
      - -7.77
    * - sampler null (ps)
-     - -7.07, bracket 1.45
+     - VALNULL
+     - not read
      - -7.51, bracket 0.2
 
 - Placements share a train. A cycle keeps about 3 % of the previous cycle's charge (after a step of
   60 ps, 0.18 fC of 5.5 fC), so placements change in small steps and a lock is read where the charge
   is small. The first cycle after the operating point reads 12 % apart from a steady one, so every
   train repeats its first cycle.
-- Codes do not share a train. After a code change the pump's charge takes more than three cycles
-  to settle: from code 16 to 31 at one placement, -37.7, -23.6 and -5.0 fC against a steady 1.40 fC,
-  and from 31 back to 16, -0.81, 4.53 and 5.16 against 0.03 fC.
-- A 3 ns period moved the null by about 1 ps, a 10 ns one by none against 5 ns (charge 0.02 fC).
-  A 15 ps time step put code 0's lock 2.4 ps early.
+- Codes do not share a train. From code 16 to 31 at one placement (3.8 ps at the mux) the next six
+  cycles read -15.2, 0.5, 6.2, 9.5, 11.3 and 11.6 fC, where a train at code 31 from its operating
+  point reads 8.07 fC: turning the trim gates on shares their charge with the up mirrors' gate
+  (vbp rises 75 mV), and the replica loop has not restored it 30 ns later.
+- Against a 5 ns period, a 10 ns one moved neither the null nor the charge (0.02 fC), a 4 ns one
+  moved the null 0.3 ps and a 3 ns one about 1 ps. A 15 ps time step put code 0's lock 2.4 ps
+  early.
 
 The trim search
 ---------------
@@ -79,10 +89,10 @@ and early of the detector's zero its slope follows the up current. At tt the loc
 code near the null and 5.9 ps a code on average from code 16 to code 0. The search therefore works
 on the charge at the sampler's null:
 
-1. Code 16 scans the sampler from 16 to -24 ps at the mux in 8 ps steps (scanned further in 8 ps
+1. Code 16 scans the sampler from 8 to -24 ps at the mux in 8 ps steps (scanned further in 8 ps
    steps while every vote lies on one side, up to 64 ps). The scan brackets the null and gives
-   code 16's charge line; its lock is interpolated on it, or read again with a pair about it when
-   it lies beyond the scan.
+   code 16's charge line; its lock is interpolated on it, or read again with a pair about it while
+   it lies beyond the readings.
 2. The end code (0 when code 16 locks late of zero, else 31) is read with a pair about its
    expected lock (code 16's less 95 ps, or plus 80 ps), placed again while the lock lies beyond the
    pair, and once at the null.
@@ -92,19 +102,22 @@ on the charge at the sampler's null:
    the neighbour across the null, the code whose lock lies nearer the null is kept (the rule of
    the logic's vote count under symmetric jitter). Lock skews near the null come from the chosen
    code's own charge line moved along the code line.
-4. The code chosen on the coarse null is read at its expected lock and then scans the null's
-   bracket with five more placements. The search runs again on the refined null.
-5. The final code is read at its lock: a steady reading there (the second cycle at that
-   placement) and the local slope of its charge give ``trimmed_ps``. A final code that was not read
-   gets a train of its own at its expected lock, with the slope of the neighbouring code's line
-   (one code moves it by 1.4 % at most); a reading more than 1.5 ps from its lock is placed again.
+4. The code chosen on the coarse null scans the null's bracket with four placements and reads a
+   pair 0.6 ps either side of its expected lock, in one sweep. The search runs again on the refined
+   null.
+5. The final code is read at its lock: ``trimmed_ps`` is interpolated between two of its own
+   readings that bracket zero charge no more than 2 ps apart. A final code without such a pair gets
+   a train of a pair about its estimate, up to three. The charge bends at the detector's zero (at ff
+   its slope is 0.16 fC/ps on one side and 0.075 on the other), so a lock is never taken from one
+   reading and a slope.
 
-A sample takes four to six trains. A vote inside the sampler's metastable window (output between
+A sample takes three to six trains. A vote inside the sampler's metastable window (output between
 0.2 and 0.8 of the rail) is no decision; between the latest early and the earliest late vote it
 lies at the null, and the null is taken there. A failed run, an edge not found once in its cycle,
 a charge that does not fall with skew or rise with the code, votes that contradict each other by
-more than 0.3 ps, a lock beyond its readings after two more pairs, or more than nine trains end the
-sample with its reason.
+more than 0.3 ps, a lock beyond its readings after two more pairs, a final lock not bracketed after
+three pairs, or more than nine trains end the sample with its reason. The time-out (8 minutes a
+sample) is about five times a sample's CPU time.
 
 .. list-table:: Figures
    :header-rows: 1

@@ -141,10 +141,10 @@ def test_deck_and_train_refuse_bad_input():
 
 # fitting
 
-def reading(x, q, early=None, code=16, place=None):
+def reading(x, q, early=None, code=16, place=None, settled=True):
     return trains.Reading(code=code, place=x + 19 * PS if place is None else place, charge=q, at_mux=x,
                           detector=x, early=early, vote_level=0.5 if early is None else float(early),
-                          single=x, ref_tap=0, fb_tap=0, refbuf=0)
+                          settled=settled, single=x, ref_tap=0, fb_tap=0, refbuf=0)
 
 
 def test_curve_interpolates_across_a_kink():
@@ -297,10 +297,13 @@ class Plant:
     def __call__(self, train, purposes):
         self.trains.append(train)
         found = []
-        for cycle in train.cycles:
+        for index, cycle in enumerate(train.cycles):
             x = cycle.place / PS - self.delay - 0.005 * cycle.place / PS
             early = None if abs(x - self.null) < self.window else bool(x < self.null)
-            found.append(reading(x * PS, self.charge(x, cycle.code) * FC, early, cycle.code, cycle.place))
+            # a first cycle read from the operating point reads 12 % apart
+            settled = train.warm_up or index > 0
+            q = self.charge(x, cycle.code) * (1 if settled else 0.88)
+            found.append(reading(x * PS, q * FC, early, cycle.code, cycle.place, settled))
         return found
 
     def final(self):
@@ -370,9 +373,9 @@ def test_search_stops_after_its_trains():
 
 def test_fine_grid_inside_the_bracket_or_about_a_held_null():
     grid = offset.fine_grid(offset.Null(-4 * PS, -8 * PS, 0.0, 0))
-    assert [x / PS for x in grid] == pytest.approx([-8 + 8 * k / 5 for k in range(1, 5)])
+    assert [x / PS for x in grid] == pytest.approx([-8 + 8 * k / 4 for k in range(1, 4)])
     grid = offset.fine_grid(offset.Null(-4.9 * PS, -5 * PS, -4.8 * PS, 1))
-    assert [x / PS for x in grid] == pytest.approx([-6.4 + 3 * k / 5 for k in range(1, 5)])
+    assert [x / PS for x in grid] == pytest.approx([-6.4 + 3 * k / 4 for k in range(1, 4)])
 
 
 def test_bracket_needs_close_readings_across_zero():
@@ -423,3 +426,17 @@ def test_final_lock_fails_when_never_bracketed():
 
     with pytest.raises(ValueError):
         offset.final_lock(offset.TrimBench(Flat(0, 0)), 14, 0.0)
+
+
+def test_train_without_warm_up():
+    train = trains.Train((trains.Cycle(16, 10 * PS), trains.Cycle(16, 12 * PS)), warm_up=False)
+    assert train.all_cycles == train.cycles
+    assert train.edge(0) == trains.FIRST_EDGE
+    fb = next(line for line in trains.cycle_lines(train, 1.8) if line.startswith("vfb "))
+    assert fb.count("1.8000") == 2 * len(train.cycles)
+    # the plant's unsettled first reading stays out of the code's curve
+    plant = Plant()
+    bench = offset.TrimBench(plant)
+    bench.train(16, [x * PS for x in (-8, -6, -4)], ["null"] * 3, offset.FINE, warm_up=False)
+    assert [r.settled for r in bench.of(16)] == [False, True, True]
+    assert len(bench.curve(16).x) == 2
