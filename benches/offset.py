@@ -66,8 +66,6 @@ PAIR_HALF = 0.6e-12
 FINAL_TRAINS = 3
 # decided votes may overlap by this much (timing noise of the runs); more is a contradiction
 VOTE_OVERLAP = 0.3e-12
-# two readings nearer than this stand at one skew
-SAME_SKEW = 0.05e-12
 # a sample that has not settled in this many trains fails
 MAX_TRAINS = 9
 
@@ -351,16 +349,14 @@ class TrimBench:
         return [r for r in self.readings if r.code == code]
 
     def curve(self, code):
-        """The code's curve from its settled readings at its finest time step; of two readings at
-        one skew, the later."""
-        ran = [(step, found) for c, step, found in self.trains if c == code]
+        """The code's curve from one train: of its trains at its finest time step, the one with the
+        most settled readings, the later on a tie. Trains are not mixed (see final_lock)."""
+        ran = [(step, [r for r in found if r.settled]) for c, step, found in self.trains if c == code]
         if not ran:
             raise ValueError(f"code {code} has no readings")
         finest = min(step for step, _ in ran)
-        readings = [r for step, found in ran if step == finest for r in found if r.settled]
-        kept = [r for k, r in enumerate(readings)
-                if not any(abs(r.at_mux - later.at_mux) < SAME_SKEW for later in readings[k + 1:])]
-        return Curve(code, kept)
+        readings = max((found for step, found in reversed(ran) if step == finest), key=len)
+        return Curve(code, readings)
 
     def null(self):
         """The null from the fine trains' votes, or with the coarse ones where those lie on one side."""
@@ -369,33 +365,42 @@ class TrimBench:
 
 
 def bracket(curve):
-    """Lock skew between adjacent readings that bracket zero charge no more than BRACKET apart, and
-    those readings, the nearer first; None where no such pair exists."""
+    """Lock skew between adjacent readings that bracket zero charge no more than BRACKET apart, the
+    nearer of them and the slope between them; None where no such pair exists."""
     for index in range(len(curve.x) - 1):
         (x0, x1), (q0, q1) = curve.x[index:index + 2], curve.q[index:index + 2]
         if q0 >= 0 >= q1 and x1 - x0 <= BRACKET:
             skew = float(x0 + q0 * (x1 - x0) / (q0 - q1))
             pair = [curve.readings[index], curve.readings[index + 1]]
-            return skew, tuple(sorted(pair, key=lambda r: abs(r.at_mux - skew)))
+            return skew, min(pair, key=lambda r: abs(r.at_mux - skew)), float((q1 - q0) / (x1 - x0))
     return None
 
 
 def final_lock(bench, code, guess):
-    """The final code's lock between two of its own readings close about it: pairs placed at the
-    estimate until they bracket it."""
-    for _ in range(FINAL_TRAINS):
-        distinct = {round(r.at_mux / SAME_SKEW) for r in bench.of(code) if r.settled}
-        if len(distinct) >= 2:
-            found = bracket(bench.curve(code))
+    """The final code's lock between two readings of one train close about it: pairs placed at the
+    estimate until one brackets it. Readings of different trains are not mixed, since a train's
+    first reading sits a few hundredths of a fC from a later one's at the same skew."""
+    for attempt in range(FINAL_TRAINS + 1):
+        ran = [[r for r in found if r.settled] for c, step, found in reversed(bench.trains)
+               if c == code and step == FINE]
+        for readings in ran:
+            try:
+                found = bracket(Curve(code, readings))
+            except ValueError:
+                continue
             if found:
                 return found
-            guess = bench.curve(code).lock().skew
+        if attempt == FINAL_TRAINS:
+            break
+        for readings in ran:
+            try:
+                guess = Curve(code, readings).lock().skew
+                break
+            except ValueError:
+                continue
         bench.train(code, [guess - PAIR_HALF, guess + PAIR_HALF], ["trim"] * 2, FINE)
-    found = bracket(bench.curve(code))
-    if not found:
-        raise ValueError(f"code {code}'s lock is not bracketed within {BRACKET * 1e12:.1f} ps"
-                         f" after {FINAL_TRAINS} pairs")
-    return found
+    raise ValueError(f"code {code}'s lock is not bracketed within {BRACKET * 1e12:.1f} ps"
+                     f" after {FINAL_TRAINS} pairs")
 
 
 def fine_grid(null):
@@ -424,14 +429,15 @@ def first_null(bench):
 
 
 def lock_near(bench, code, readings):
-    """A lock from readings of one code, placed again about its estimate while it lies beyond them;
-    the pair's width grows with the distance, since the charge line bends slowly."""
+    """A lock from readings of one code, placed again with a pair about its estimate while it lies
+    beyond them; the pair's width grows with the distance, since the charge line bends slowly.
+    Each estimate comes from one train's readings."""
     found = Curve(code, readings).lock()
     for _ in range(REFINES):
         if found.beyond <= EXTRAPOLATED:
             return found.skew, readings
         half = max(REFINE_HALF, REFINE_SHARE * found.beyond)
-        readings = readings + bench.train(code, [found.skew - half, found.skew + half], ["trim"] * 2)
+        readings = bench.train(code, [found.skew - half, found.skew + half], ["trim"] * 2)
         found = Curve(code, readings).lock()
     if found.beyond > EXTRAPOLATED:
         raise ValueError(f"code {code}'s lock lies {found.beyond * 1e12:.1f} ps beyond its readings"
@@ -489,8 +495,7 @@ def search(bench):
     null = bench.null()
     line = line_at(null.value, sorted({FIRST_CODE, end, chosen}))
     final, code, neighbour, visited, lock_of = choose(null.value, line, chosen)
-    skew, (near, _) = final_lock(bench, final, lock_of(final))
-    slope = bench.curve(final).slope(skew)
+    skew, near, slope = final_lock(bench, final, lock_of(final))
     null = bench.null()
 
     reach = abs(x16 - x_end)

@@ -33,10 +33,15 @@ Trains of reference cycles
 feedback node, stage one's mux and cell, the tap buffers with the counter's tap loads, the
 detector, the differential sampler and the pump, with band and vctrl at the operating point.
 ``benches/offset_train.py`` fills in a train: reference edges every 5 ns, one feedback placement a
-cycle, one trim code for the whole train, and a first cycle that repeats the first placement and is
-not read. Each cycle gives the pump's charge into vctrl over the cycle, the skew at the mux
+cycle and one trim code for the whole train. A first cycle that repeats the first placement and is
+not read settles the pump; where only votes count the first cycle is read instead and its charge is
+left out. Each cycle gives the pump's charge into vctrl over the cycle, the skew at the mux
 (differential crossing of fbp and fbn less that of refp and refn), the skew at the detector and the
-sampler's vote. Time step 10 ps at most.
+sampler's vote. Trains that only bracket the null and find the locks of code 16 and the end code
+take 10 ps time steps at most; those that read the null and the final lock take 5 ps. At 10 ps the
+skew at the mux and the charge are 0.3 to 0.5 ps apart from 5 ps at ff, and jump by up to 0.1 fC
+(about 0.8 ps) where the reference and feedback sources' edges come within about 20 ps of each
+other; at 5 ps the same scan is smooth.
 
 What a train may share was checked at tt_027C_1v80 without mismatch (band 2, 0.7713 V), against
 one placement repeated in a train of its own at the same time step, and against separate runs of
@@ -50,19 +55,19 @@ one placement each at 5 ps steps, as the previous bench made them:
      - One placement repeated, 10 ps
      - Separate runs, 5 ps
    * - lock skew at code 16 (ps)
-     - VAL16
+     - 3.99
      - 3.93
      - 4.12
    * - lock skew at code 0 (ps)
-     - VAL0
+     - -91.00
      - -91.1
      - -90.95
    * - lock skew at code 13 (ps)
-     - VAL13
+     - -7.72
      - -7.40
      - -7.77
    * - sampler null (ps)
-     - VALNULL
+     - -7.73, bracket 1.20
      - not read
      - -7.51, bracket 0.2
 
@@ -76,7 +81,7 @@ one placement each at 5 ps steps, as the previous bench made them:
   (vbp rises 75 mV), and the replica loop has not restored it 30 ns later.
 - Against a 5 ns period, a 10 ns one moved neither the null nor the charge (0.02 fC), a 4 ns one
   moved the null 0.3 ps and a 3 ns one about 1 ps. A 15 ps time step put code 0's lock 2.4 ps
-  early.
+  early; LTE control (trtol 1) with 10 or 20 ps steps made the scan rougher, not smoother.
 
 The trim search
 ---------------
@@ -91,7 +96,8 @@ on the charge at the sampler's null:
 
 1. Code 16 scans the sampler from 8 to -24 ps at the mux in 8 ps steps (scanned further in 8 ps
    steps while every vote lies on one side, up to 64 ps). The scan brackets the null and gives
-   code 16's charge line; its lock is interpolated on it, or read again with a pair about it while
+   code 16's charge line (from 0 ps on; the first cycle's charge is not read); its lock is
+   interpolated on it, or read again with a pair about it, 15 % of the distance either side, while
    it lies beyond the readings.
 2. The end code (0 when code 16 locks late of zero, else 31) is read with a pair about its
    expected lock (code 16's less 95 ps, or plus 80 ps), placed again while the lock lies beyond the
@@ -102,16 +108,17 @@ on the charge at the sampler's null:
    the neighbour across the null, the code whose lock lies nearer the null is kept (the rule of
    the logic's vote count under symmetric jitter). Lock skews near the null come from the chosen
    code's own charge line moved along the code line.
-4. The code chosen on the coarse null scans the null's bracket with four placements and reads a
-   pair 0.6 ps either side of its expected lock, in one sweep. The search runs again on the refined
-   null.
+4. The code chosen on the coarse null scans the null's bracket with three placements and reads a
+   pair 0.6 ps either side of its expected lock, in one sweep at 5 ps steps. The null is taken from
+   these votes (and those of later 5 ps trains) where they bracket it, and the search runs again on
+   it.
 5. The final code is read at its lock: ``trimmed_ps`` is interpolated between two of its own
    readings that bracket zero charge no more than 2 ps apart. A final code without such a pair gets
    a train of a pair about its estimate, up to three. The charge bends at the detector's zero (at ff
    its slope is 0.16 fC/ps on one side and 0.075 on the other), so a lock is never taken from one
    reading and a slope.
 
-A sample takes three to six trains. A vote inside the sampler's metastable window (output between
+A sample takes three to six trains, 15 to 25 reference cycles. A vote inside the sampler's metastable window (output between
 0.2 and 0.8 of the rail) is no decision; between the latest early and the earliest late vote it
 lies at the null, and the null is taken there. A failed run, an edge not found once in its cycle,
 a charge that does not fall with skew or rise with the code, votes that contradict each other by

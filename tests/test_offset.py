@@ -383,9 +383,10 @@ def test_bracket_needs_close_readings_across_zero():
         return (-0.1 - (0.16 if x < -15 else 0.075) * (x + 15)) * FC
 
     close = offset.Curve(13, [reading(x * PS, q(x), code=13) for x in (-18.0, -16.9, -15.8, -14.7)])
-    skew, (near, far) = offset.bracket(close)
+    skew, near, slope = offset.bracket(close)
     assert -15.8 * PS < skew < -14.7 * PS
-    assert abs(near.at_mux - skew) <= abs(far.at_mux - skew)
+    assert near.at_mux == -15.8 * PS
+    assert slope == pytest.approx((q(-14.7) - q(-15.8)) / (1.1 * PS))
     wide = offset.Curve(13, [reading(x * PS, q(x), code=13) for x in (-19.0, -14.0)])
     assert offset.bracket(wide) is None
 
@@ -414,7 +415,7 @@ class KinkedPlant:
 def test_final_lock_between_close_readings(lock, kink, guess):
     plant = KinkedPlant(lock, kink)
     bench = offset.TrimBench(plant)
-    skew, _ = offset.final_lock(bench, 14, guess * PS)
+    skew, _, _ = offset.final_lock(bench, 14, guess * PS)
     assert skew / PS == pytest.approx(lock, abs=0.15)
     assert len(plant.trains) <= 3
 
@@ -440,3 +441,19 @@ def test_train_without_warm_up():
     bench.train(16, [x * PS for x in (-8, -6, -4)], ["null"] * 3, offset.FINE, warm_up=False)
     assert [r.settled for r in bench.of(16)] == [False, True, True]
     assert len(bench.curve(16).x) == 2
+
+
+def test_final_lock_keeps_trains_apart():
+    # two trains whose readings 0.07 ps apart differ by 0.03 fC (a first reading against a later one):
+    # together they do not fall with skew, but the second train brackets the lock alone
+    class Stepped(KinkedPlant):
+        def __call__(self, train, purposes):
+            found = super().__call__(train, purposes)
+            if len(self.trains) == 1:
+                return [reading(x * PS, q * FC, code=14) for x, q in ((-5.39, 0.1463), (-4.19, 0.0495))]
+            return [reading(x * PS, q * FC, code=14) for x, q in ((-4.26, 0.0221), (-3.04, -0.0684))]
+
+    plant = Stepped(-4.0, -10.0)
+    skew, near, _ = offset.final_lock(offset.TrimBench(plant), 14, -4.79 * PS)
+    assert skew / PS == pytest.approx(-4.26 + 0.0221 * 1.22 / 0.0905)
+    assert near.at_mux == -4.26 * PS
