@@ -161,7 +161,64 @@ sample) is about five times a sample's CPU time.
 Results at N = 7
 ----------------
 
-RESULTS_N7
+One run at each corner with 12 samples: extracted delay line (dcell, injmux, capbank), other
+cells schematic, on the circuits of commit c9e3567; ``signoff sim signoff/milregmdll.toml offset
+--corner NAME --samples 12 -j 2``. Three sigma uses the sample standard deviation, as
+``trim_reach`` does. CPU is the run folders' ``cpu_seconds`` (``scripts/bench_cpu.py``), on a
+machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl (V)
+     - Worst trimmed (ps, limit 15)
+     - Untrimmed share, mean and three sigma (limit -1 to 1)
+     - Untrimmed mean, sigma (ps)
+     - Sampler null mean, sigma (ps)
+     - Reach (ps)
+     - Step, at the final code (ps)
+     - CPU a sample, mean and range (s)
+   * - tt_027C_1v80
+     - 2 (10), 3 (2); 0.723 to 0.776
+     - 15.88 (missed, sample 4, null -14.2)
+     - -0.14, -0.98 to 0.70
+     - -9.0, 22.3
+     - -8.07, 4.19
+     - 63.6 to 92.5
+     - 4.24 to 5.78, 3.4 to 7.8
+     - 75.0, 63.9 to 86.8
+   * - ss_125C_1v71
+     - 0; 0.598 to 0.612
+     - 12.77
+     - -0.11, -0.99 to 0.77
+     - -7.5, 25.8
+     - -6.45, 4.05
+     - 71.2 to 117.4
+     - 4.75 to 7.34, 4.0 to 6.6
+     - 78.2, 58.4 to 92.0
+   * - ff_n40C_1v89
+     - 7; 0.847 to 0.854
+     - 13.97
+     - -0.08, -0.89 to 0.74
+     - -4.0, 20.0
+     - -6.60, 4.86
+     - 56.2 to 83.2
+     - 3.75 to 5.20, 3.2 to 7.4
+     - 91.3, 73.5 to 117.2
+
+The 36 samples took 48.9 CPU-minutes (15.0, 15.6 and 18.3), against 217.3 for the previous bench
+in a whole run. Every sample ran. Every final lock lies within half a step of its sampler's null (2.4 ps at
+most), so the null's mean of -6.5 to -8.1 ps and its sigma of 4.1 to 4.9 ps set the row; the one
+miss (tt sample 4) has a null of -14.2 ps. ``trim_reach`` is met with 0.01 to 0.11 to spare, on the
+side toward code 31.
+
+Against the previous bench at tt_027C_1v80 without mismatch (``--samples 0``): band 2 at 0.7693 V
+against 0.7721 V, final code 13 in both, trimmed 7.71 against 7.72 ps, untrimmed 4.17 against 3.99
+ps, reach 95.0 against 95.0 ps, sampler null between -7.78 and -3.80 ps (-5.79) against -7.73 ps
+(bracket 1.2 ps), and 293.3 against 92.2 CPU seconds. Its step (4.45 ps) was measured from code 16
+to code 8; this bench's ``step_ps`` is the reach over its 16 codes (5.94 ps) and its
+``final_step_ps`` the step at the final code (4.6 ps).
 
 Results at N = 5 (previous bench)
 ---------------------------------
@@ -211,5 +268,4 @@ figures, with the sample standard deviation, since no row holds this bench.
 
 The trimmed offset holds at N = 5, but the trim's reach does not cover three sigma of the
 untrimmed offset at any corner (pending ``offset.n5_reach``). Every sample ran, the one that had
-stopped on an undecided vote before the fix among them. The figures at N = 7 are those of the whole
-run in the README.
+stopped on an undecided vote before the fix among them.
