@@ -216,16 +216,64 @@ side toward code 31.
 Against the previous bench at tt_027C_1v80 without mismatch (``--samples 0``): band 2 at 0.7693 V
 against 0.7721 V, final code 13 in both, trimmed 7.71 against 7.72 ps, untrimmed 4.17 against 3.99
 ps, reach 95.0 against 95.0 ps, sampler null between -7.78 and -3.80 ps (-5.79) against -7.73 ps
-(bracket 1.2 ps), and 293.3 against 92.2 CPU seconds. Its step (4.45 ps) was measured from code 16
+(bracket 1.2 ps), and 293.3 against 94.7 CPU seconds. Its step (4.45 ps) was measured from code 16
 to code 8; this bench's ``step_ps`` is the reach over its 16 codes (5.94 ps) and its
 ``final_step_ps`` the step at the final code (4.6 ps).
+
+Results at N = 5
+----------------
+
+``offset_n5`` runs outside the whole run. One run at each corner with 12 samples, as at N = 7
+(``signoff sim signoff/milregmdll.toml offset_n5 --corner NAME --samples 12 -j 2``); no row holds
+this bench, so three sigma is computed here from the samples' figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl (V)
+     - Worst trimmed (ps, limit 15)
+     - Untrimmed share, mean and three sigma (limit -1 to 1)
+     - Untrimmed mean, sigma (ps)
+     - Sampler null mean, sigma (ps)
+     - Reach (ps)
+     - CPU a sample, mean (s)
+   * - tt_027C_1v80
+     - 7; 0.900 to 0.909
+     - 15.74 (1 of 12 over 15)
+     - -0.23, -1.24 to 0.78 (missed)
+     - -14.2, 25.2
+     - -7.89, 7.03
+     - 59.2 to 90.5
+     - 87.5
+   * - ss_125C_1v71
+     - 5; 0.728 to 0.736
+     - 16.91 (2 of 12 over 15)
+     - -0.21, -1.32 to 0.90 (missed)
+     - -14.4, 30.2
+     - -9.06, 5.72
+     - 66.9 to 100.2
+     - 77.8
+   * - ff_n40C_1v89
+     - none
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - 25
+
+At ff_n40C_1v89 no sample has a lock point at N = 5: band 7 at 1.2 V runs at 509 to 514 MHz on the
+ring alone, above 500 MHz, so every sample ends with that reason (the range finding of the design
+review's D1). At N = 5 three sigma of the untrimmed offset (sigma 25 to 30 ps, mean -14 ps) exceeds the trim's
+reach toward code 31 (59 to 72 ps at tt), and the sampler's null spreads more than at N = 7 (sigma
+5.7 to 7.0 ps).
 
 Results at N = 5 (previous bench)
 ---------------------------------
 
 These figures are of the previous bench (operating point on the whole analog top, one run a
-placement, the search ending on the code that votes early); the bench above has not yet run at
-N = 5 at every corner. ``offset_n5`` runs outside the whole run (``make offset-n5``). One run was
+placement, the search ending on the code that votes early), on the circuits of run E. ``offset_n5`` runs outside the whole run (``make offset-n5``). One run was
 made, at every corner with 12 samples (schematic, ``make offset-n5`` on the circuits and benches of
 run E, 2026-12-23). Three sigma of the untrimmed share is computed here from the 12 samples'
 figures, with the sample standard deviation, since no row holds this bench.
