@@ -118,13 +118,13 @@ on the charge at the sampler's null:
    its slope is 0.16 fC/ps on one side and 0.075 on the other), so a lock is never taken from one
    reading and a slope.
 
-A sample takes three to six trains, 15 to 25 reference cycles. A vote inside the sampler's metastable window (output between
-0.2 and 0.8 of the rail) is no decision; between the latest early and the earliest late vote it
-lies at the null, and the null is taken there. A failed run, an edge not found once in its cycle,
-a charge that does not fall with skew or rise with the code, votes that contradict each other by
-more than 0.3 ps, a lock beyond its readings after two more pairs, a final lock not bracketed after
-three pairs, or more than nine trains end the sample with its reason. The time-out (8 minutes a
-sample) is about five times a sample's CPU time.
+A sample takes three to seven trains, 12 to 26 reference cycles. A vote inside the sampler's
+metastable window (output between 0.2 and 0.8 of the rail) is no decision; between the latest early
+and the earliest late vote it lies at the null, and the null is taken there. A failed run, an edge
+not found once in its cycle, a charge that does not fall with skew or rise with the code, votes that
+contradict each other by more than 0.3 ps, a lock beyond its readings after two more pairs, a final
+lock not bracketed after three pairs, or more than nine trains end the sample with its reason. The
+time-out (8 minutes a sample) is about five times a sample's CPU time.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -207,11 +207,11 @@ machine shared with other runs.
      - 3.75 to 5.20, 3.2 to 7.4
      - 91.3, 73.5 to 117.2
 
-The 36 samples took 48.9 CPU-minutes (15.0, 15.6 and 18.3), against 217.3 for the previous bench
-in a whole run. Every sample ran. Every final lock lies within half a step of its sampler's null (2.4 ps at
-most), so the null's mean of -6.5 to -8.1 ps and its sigma of 4.1 to 4.9 ps set the row; the one
-miss (tt sample 4) has a null of -14.2 ps. ``trim_reach`` is met with 0.01 to 0.11 to spare, on the
-side toward code 31.
+The 36 samples took 48.9 CPU-minutes (15.0, 15.6 and 18.3), against 217.3 for the previous bench in
+a whole run. Every sample ran. Every final lock lies within half a step of its sampler's null (2.4
+ps at most), so the null's mean of -6.5 to -8.1 ps and its sigma of 4.1 to 4.9 ps set the row; the
+one miss (tt sample 4) has a null of -14.2 ps. ``trim_reach`` is met with 0.01 to 0.11 to spare, on
+the side toward code 31.
 
 Against the previous bench at tt_027C_1v80 without mismatch (``--samples 0``): band 2 at 0.7693 V
 against 0.7721 V, final code 13 in both, trimmed 7.71 against 7.72 ps, untrimmed 4.17 against 3.99
@@ -265,18 +265,19 @@ this bench, so three sigma is computed here from the samples' figures.
 
 At ff_n40C_1v89 no sample has a lock point at N = 5: band 7 at 1.2 V runs at 509 to 514 MHz on the
 ring alone, above 500 MHz, so every sample ends with that reason (the range finding of the design
-review's D1). At N = 5 three sigma of the untrimmed offset (sigma 25 to 30 ps, mean -14 ps) exceeds the trim's
-reach toward code 31 (59 to 72 ps at tt), and the sampler's null spreads more than at N = 7 (sigma
-5.7 to 7.0 ps).
+review's D1). At N = 5 three sigma of the untrimmed offset (sigma 25 to 30 ps, mean -14 ps)
+exceeds the trim's reach toward code 31 (59 to 72 ps at tt), and the sampler's null spreads more
+than at N = 7 (sigma 5.7 to 7.0 ps).
 
 Results at N = 5 (previous bench)
 ---------------------------------
 
 These figures are of the previous bench (operating point on the whole analog top, one run a
-placement, the search ending on the code that votes early), on the circuits of run E. ``offset_n5`` runs outside the whole run (``make offset-n5``). One run was
-made, at every corner with 12 samples (schematic, ``make offset-n5`` on the circuits and benches of
-run E, 2026-12-23). Three sigma of the untrimmed share is computed here from the 12 samples'
-figures, with the sample standard deviation, since no row holds this bench.
+placement, the search ending on the code that votes early), on the circuits of run E. ``offset_n5``
+runs outside the whole run (``make offset-n5``). One run was made, at every corner with 12 samples
+(schematic, ``make offset-n5`` on the circuits and benches of run E, 2026-12-23). Three sigma of the
+untrimmed share is computed here from the 12 samples' figures, with the sample standard deviation,
+since no row holds this bench.
 
 .. list-table::
    :header-rows: 1
