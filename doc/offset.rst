@@ -113,7 +113,8 @@ on the charge at the sampler's null:
    these votes (and those of later 5 ps trains) where they bracket it, and the search runs again on
    it.
 5. The final code is read at its lock: ``trimmed_ps`` is interpolated between two of its own
-   readings that bracket zero charge no more than 2 ps apart. A final code without such a pair gets
+   readings, of one train, that bracket zero charge no more than 2 ps apart (readings of two
+   trains at one skew differ by a few hundredths of a fC). A final code without such a pair gets
    a train of a pair about its estimate, up to three. The charge bends at the detector's zero (at ff
    its slope is 0.16 fC/ps on one side and 0.075 on the other), so a lock is never taken from one
    reading and a slope.
