@@ -140,7 +140,9 @@ def read(raw, index, ring, settle, cycles):
     for k, volts in enumerate(ring.volts):
         name = f"band {ring.band} at {volts:.2f} V"
         hertz.append(window_frequency(edges, bounds[k], bounds[k + 1], settle, cycles, name))
-        rail.append(measure.average_power(t, raw[f"v(vreg{index})"], 1.0, bounds[k] + settle, bounds[k + 1]))
+        # the last window ends at the run's end, which rounding may put a hair before it
+        end = min(bounds[k + 1], t[-1])
+        rail.append(measure.average_power(t, raw[f"v(vreg{index})"], 1.0, bounds[k] + settle, end))
     return Reading(np.array(hertz), np.array(rail))
 
 
