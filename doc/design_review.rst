@@ -318,3 +318,81 @@ itself, so ``make crossings`` now runs ``signoff sim`` with ``--at temp=...`` an
 on the ss and ff corners; and ``benches/loop.py`` held two benches and every deck builder, so the
 model bench is now ``benches/model.py`` and the analog-top decks and the characterisation that
 both use are in ``milregmdll/top.py``.
+
+The drawn delay line (commit 8a97333) was reviewed by a clean-clone ``.ci/run`` with an empty
+HOME, its run folders and the bench CPU table, by one-ring decks and by a ``.noise`` deck of the
+regulator. Findings D1 to D6 follow. D1 is mended only in its benches here, D2 and D5 come with
+the range-over-temperature repairs, and their rows name what is pending. Run I is the project's CI
+(``.ci/run``) on the submission of commit 95f7442: 1414 s and 155.8 CPU minutes of ngspice, exit
+status 2 only because ``sel_injected`` was met under its pending row. Run J is the whole run
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The tune bench's ten rings shared one rail behind 0.5 ohm and read 2 to 4 % slow at ff
+       (vreg about 21 mV low), so band 7 at 1.2 V read 489.7 MHz at ff_n40C_1v89 and met
+       ``range_low``, where the ring on its own rail runs at 510.3 MHz; the cold start at N = 5
+       fails there for lack of range, not at the pump's compliance.
+     - serious
+     - Every ring of a bench on its own rail with the regulator's output capacitance, each rail
+       printed (``milregmdll/ringdeck.py``, used by tune, the model's and offset's operating
+       points). The band plan is not redone yet: ``range_low`` and ``lock_time`` stay pending at
+       ff.
+     - ``tune`` at every corner: band 7 at 1.2 V 399.5, 335.9 and 510.3 MHz at tt, ss and ff
+       (design runs, extracted; run I gives 335.9 to 510.3); the failure record corrected (Design failures, 'No lock at N = 5 at ff with the
+       wider cells').
+   * - D2
+     - The range's low end does not hold over temperature: at ff 125 C 1.71 V band 7 at 1.2 V runs
+       at 655.7 MHz, and the bank sets only 1.34 of range at tt.
+     - serious
+     - Not made here: a load that is off at high vctrl at every temperature, a flatter curve and a
+       bank ratio near 2 come with the range-over-temperature repairs.
+     - Pending: ``range_low_crossings`` and ``range_high_crossings`` (the ends bench is not built).
+   * - D3
+     - D3_CASE
+     - serious
+     - D3_FIX
+     - D3_RUN
+   * - D4
+     - The offset bench cost 217 CPU-minutes of the run's 446: every sample found the same
+       operating point on the whole analog top, then made about ten transient runs; one sample
+       reached the 10-minute time-out in run G.
+     - serious for CI
+     - Operating point from rings alone (band screen and a sweep of two to six vctrl points, each
+       ring on its own rail); trains of reference cycles, one feedback placement a cycle and one
+       code a train; the trim from the pump's charge at the sampler's null, which is linear in the
+       code; the null from the votes of one train bracketing it (``doc/offset.rst``). Every sample
+       keeps its own mismatch through refbuf, tap buffers, detector, pump and sampler.
+     - Bench CPU table: offset 53.0 CPU-minutes for 36 samples in run I (1.0 to 2.0 a sample), the
+       whole run 155.8 CPU-minutes and 1414 s on eight cores; run J in the README.
+   * - D5
+     - The period spread at ss rose to 26.3 ps on the drawn cells, 12 % from its limit, with a
+       fixed pattern by position in the window: at ss sel opens after the secondary reference's
+       edge.
+     - serious
+     - Not made here: sel a tap earlier at ss and a printed deviation of the mean period by window
+       position come with the range-over-temperature repairs.
+     - Pending: ``loop.window_period``. ``sel_injected`` is met at ss in run I with a thin margin
+       (Design failures, 'Sel window late with the wider mux').
+   * - D6
+     - The random-jitter estimate left out the regulator, whose cell gave 1231 to 1273 µV rms on
+       vreg (10 kHz to 50 MHz), 94 % from the error amplifier's nmos mirror magnified by the
+       input pair's 40 kohm degeneration: 4.4 to 6.2 ps rms through the ring's rail sensitivity.
+     - serious
+     - A low-noise error amplifier (undegenerated low-vt input pair, long degenerated mirror),
+       reference filter and divider in res_high_po, a filtered bias, a pass for 10 mA and a
+       start-up gear (Design failures, 'Regulator noise ten times its budget' and 'Regulator
+       start-up slowed by the quiet loop'); own row ``ldo_noise`` at most 150 µV at 10 mA; the
+       estimate carries the regulator's part from ``.noise`` of the regulator and the ring's
+       measured rail sensitivity (``doc/noise.rst``).
+     - ``ldo_noise`` at every corner: 98.9, 108.1 and 91.0 µV (design runs, schematic); model at
+       ss: ``rj_rms_ps`` 0.565 ps in run I, and 0.419 ps of it from the regulator in a design
+       run of the model bench (an estimate).

@@ -574,20 +574,28 @@ Attempts (signoff sim, selmargin at ss_125C_1v71, extracted delay line, other ce
 Cause of what is left: at ss the window opens after the secondary reference's edge, which runs one
 stage ahead of the reference, so injection only partly removes a late error, and with vctrl held
 the error grows from 25 to 53 ps over four windows. Opening the window a tap earlier (ph3 and ph7)
-would clear it, but moves the counter's clock and its dummy loads; ``sel_injected`` stays pending
+would clear it, but moves the counter's clock and its dummy loads; ``sel_injected`` stayed pending
 at ss.
+
+Later, with the tune and loop benches on rings alone (entry 'Rings on one rail read slow') the
+loop's lock point at ss moved, and window 4's reference tap came 44.1 ps before ph0 against 50
+(``signoff sim signoff/milregmdll.toml selmargin --corner ss_125C_1v71``, extracted delay line,
+other cells schematic); run I then met ``sel_injected`` at every corner. The cause above is not
+mended and the margin is thin; design review D5 keeps it open (pending ``loop.window_period``).
 
 
 No lock at N = 5 at ff with the wider cells
 -------------------------------------------
 
 In run G (the whole run of the wider cells) the model bench's cold start at ff_n40C_1v89 did not
-lock at N = 5: band 7 reaches 500 MHz only near vctrl 1.17 V (520.4 MHz at 1.1 V and 489.7 MHz at
-1.2 V, tune, extracted), and the pump drove vctrl to its compliance with the ring at 508.6 MHz, so
-``lock_time`` has no value there. The wider dcell is faster at every control voltage, and the bank
-was not grown with it. The tune bench's range_low, read at 1.2 V, is met at 489.7 MHz and does not
-show that the loop cannot reach it. Not mended yet: the next step is bank units about a tenth
-larger, in the bank's schematic and layout together (``lock_time`` pending at ff).
+lock at N = 5, so ``lock_time`` has no value there. The wider dcell is faster at every control
+voltage, and the bank was not grown with it. This was first read as the pump reaching its
+compliance, from a tune bench whose ten rings shared one rail and read band 7 at 1.2 V at
+489.7 MHz. With each ring on its own rail (entry 'Rings on one rail read slow') band 7 at 1.2 V
+runs at 510.3 MHz, so no band reaches 500 MHz inside 0.3 to 1.2 V and the cause is range (design
+review D1); the loop bench's own sweep of the analog top gives 508.6 MHz there. Not mended yet:
+the band plan is redone with the range-over-temperature repairs, in the bank's schematic and
+layout together (``range_low`` and ``lock_time`` pending at ff).
 
 
 Offset after trim above 15 ps with the wider cells
@@ -595,9 +603,9 @@ Offset after trim above 15 ps with the wider cells
 
 In run G the offset bench left some samples above 15 ps after trim: up to 16.81 ps at tt and
 16.76 ps at ss (13.97 at ff), where the first drawing's worst was 14.96 ps (run F); all on the
-extracted delay line, other cells schematic. The cause is not found yet: the wider cells and the
-counter's larger tap gates changed both the ring's offset and the taps' loads, and neither was
-looked at apart. Not mended (``offset_trimmed`` pending).
+extracted delay line, other cells schematic. The trim was not the cause: the sampler's own null
+sets the trimmed offset (entry 'Sampler null from the edge shapes of its two pairs', design
+review D3).
 
 
 Offset sample stopped by its time-out
@@ -605,6 +613,105 @@ Offset sample stopped by its time-out
 
 In run G sample 12 of the offset bench at ff was stopped after the bench's 10 minutes: a sample
 of the wider cells takes 5 to 7.6 CPU minutes, and the whole run shares eight cores among more
-runs than that. Fix: the offset benches' time-out is 20 minutes; no whole run has yet shown it
-enough.
+runs than that. The time-out was first raised to 20 minutes. The lean offset bench (design review
+D4, ``doc/offset.rst``) takes 1.0 to 2.0 CPU minutes a sample in run I (53.0 minutes for its 36
+samples) against its time-out of 8, and no sample of run I stopped.
 
+
+Rings on one rail read slow
+---------------------------
+
+The tune bench ran the ten rings of a band in one deck behind one 0.5 ohm rail. At ff they draw
+about 43 mA, so vreg sagged about 21 mV and every ring read 2 to 4 % slow: band 7 at 1.2 V read
+489.7 MHz at ff_n40C_1v89 and met ``range_low``, where the ring on its own rail runs at
+510.3 MHz (design review D1). Every bench that needs a ring's frequency now builds its rings with
+``milregmdll/ringdeck.py``, one ring a deck, each on its own rail with the regulator's output
+capacitance and its mean rail printed. ``range_low`` at ff is pending until the band plan is
+redone.
+
+
+Regulator noise ten times its budget
+------------------------------------
+
+``.noise`` of the ldo cell gave 1242, 1294 and 1196 µV rms on vreg from 10 kHz to 50 MHz at tt,
+ss and ff (4 mA), and 1340 µV at 10 mA at tt, against a budget of 150 µV (design review D6):
+94 % came from the error amplifier's nmos mirror, whose noise the 40 kohm source degeneration
+of the input pair magnified. Through the ring's rail sensitivity this gave 4.4 ps rms of the
+random-jitter estimate at ss. Fixes, all in ``cells/ldo.sp``:
+
+- an undegenerated input pair of low-vt pfets near weak inversion (160/1), and a long nmos mirror
+  (16/8) with 7.5 kohm degeneration, so that the pair's gain sets the noise;
+- the reference's filter and the feedback divider in res_high_po. The first quiet reference used
+  res_xhigh_po, whose body in the kit's models is a behavioural resistor that ``.noise`` leaves
+  silent, so its figure was too good; the divider is compensated with mim capacitors against
+  kT/C;
+- a filter on the bias of the tail and the second-stage load, since the bias cell's current noise
+  reached vreg through them; it is small so that charging it at start-up does not starve ibias,
+  and a switch bypasses it while early is high;
+- a pass device of eight 1000/0.35 pfets, so that 10 mA (the ring alone draws 7.45 mA in band 0 at
+  0.3 V at ff) stays in saturation in the 0.19 V dropout at 1.71 V; the benches and rows run to
+  10 mA.
+
+Row ``ldo_noise`` (at most 150 µV, at 10 mA): 98.9, 108.1 and 91.0 µV at tt, ss and ff
+(``signoff sim signoff/milregmdll.toml ldo_noise``, schematic), 113 µV at ff 125 C 1.71 V in a
+design run; the regulator's part of the estimate fell to 0.42 ps at ss (``doc/noise.rst``).
+
+
+Regulator start-up slowed by the quiet loop
+-------------------------------------------
+
+The low-noise regulator (entry above) settled 1.75 us after en at tt and not within the ldo
+bench's 2.4 us window at ss and at ff 125 C 1.71 V (design runs of the ldo bench), and that time
+feeds the lock time. Its 28 pF Miller capacitor wound
+up while the reference climbed, and the 3 kHz reference filter and the bias filter each had to
+charge first. The cell now has a start-up gear: while early is high the loop runs on one branch of
+the Miller capacitor alone, four times faster, and a follower holds the idle branch's plate on the
+gear branch's so that it joins without a step; a fourth output source charges the reference
+filter, the reference kick is weaker, and a low-vt switch bypasses the filter. A gear inverter of
+minimum length drew crowbar current on early's slow edge; it is long now. The loop bench's
+regulator deck settles in 0.62 to 1.39 us (``regulator_settle``); at ff vreg peaks at 1.602 V for
+about 0.1 us during start-up.
+
+
+Hold released before a drift
+----------------------------
+
+The trim hold of design review M4 released a held move after a fixed run of one-sided windows.
+With the nearer-code rule (design review D3) a drift toward the held code at 0.94 ps/us with the
+ss fit failed at 3 of 12 seeds (the trim moved before the drift: the hold let go on chance
+windows). The release run now matures: 2 windows for a
+young hold, 10 once it has stood 16 windows, 16 and 32 after a retry met back
+(``rtl/mdll_ctrl.sv``). The 0.94 ps/us drift passes at all twelve seeds at ss (case
+``drift_after_hold_seeds``) and ``trim_hold`` makes 3 moves in 10,000 cycles (``doc/logic.rst``).
+
+
+Drift after a hold too fast to follow (open)
+--------------------------------------------
+
+The logic bench's ``drift_after_hold`` at 3.75 ps/us with the ss fit ends with the trim 3.78 to
+4.10 codes behind the null over twelve seeds (limit 2), and the loop then restarts on slip. The
+held code's windows are one-sided by chance at a midway null (probability 0.27 a window at ss), so
+no release run short enough to follow 0.32 codes a window also keeps the hold that ``trim_hold``
+needs. Attempts: 1, the nearer-code hold alone (lag 2.18 codes at the bench's seed); 2, the
+maturing release run above (the product); 3, near-miss escalation and a score-based release in a
+model of the rule, which worsened ff and tt. The case stays in the bench as a listed miss
+(``doc/logic.rst``; pending ``logic.listed_misses``).
+
+
+Unsettled windows in the lean benches
+-------------------------------------
+
+Sizing the benches by a count of cycles (``doc/bench_time.rst``) showed three ways a short window
+reads wrong:
+
+- The counted sweeps held vctrl through the 100 ohm of the other decks, which takes about two
+  more periods to settle after a step, so a window of seven cycles read part of the step. The hold
+  now drives vctrl through 10 ohm and settles within the period.
+- Gain runs that changed the skew from cycle to cycle in one run read the pump's charge 1 to 2 %
+  larger than runs of one skew each, since a cycle keeps some of the previous cycle's charge; the
+  loop bench keeps one skew a run, and the offset bench steps its placements in small steps and
+  reads a lock only where the charge is small.
+- In the offset bench codes cannot share a train: turning the trim gates on shares their charge
+  with the up mirrors' gate (vbp rises 75 mV), and the replica loop has not restored it 30 ns
+  later, so the six cycles after a change read -15.2 to 11.6 fC where a fresh train reads
+  8.07 fC. Each code has a train of its own.

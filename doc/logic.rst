@@ -266,11 +266,27 @@ Bench
 (``cocotb_tools.runner``), runs the cases of ``benches/logic/test_logic.py`` around the plant, then
 the reset test ``benches/logic/reset_tb.sv`` in Icarus alone. Builds go under ``$SIGNOFF_DIR/logic``,
 else ``build/logic``. It prints ``failures``, ``cases`` (the cocotb cases plus the reset test) and
-``unknown_outputs`` (output bits seen x or z at any checked edge from reset on) and ``trim_moves``
+``unknown_outputs`` (output bits seen x or z at any checked edge from reset on), ``listed_misses``
+and ``trim_moves``
 (trim moves of the trim_hold case, which writes it to a figures file; no line when that case did not
 lock, whose failure is counted), and exits 2 if the simulator, cocotb, a results file or the figures
 file is missing or unreadable. ``lock_time_us(fit_file, n)`` in the same file runs the cold-start
 case with a fit and returns the time from reset to lock.
+
+A case that fails and stays in is a listed miss: ``LISTED_MISSES`` in ``benches/logic.py`` names
+it with its reason, the bench prints it as ``listed miss: NAME: REASON`` and counts it in
+``listed_misses``, not in ``failures``, and ``signoff/pending`` holds it
+(``logic.listed_misses``). A listed case that passes, or that does not run, counts as a failure,
+so the list cannot outlive its miss or hide a case that was dropped.
+
+.. list-table:: Listed misses
+   :header-rows: 1
+
+   * - Case
+     - Why it fails
+   * - drift_after_hold/rate=1.0 (3.75 ps/us)
+     - after a hold at a midway null the ss fit's held windows show the drift too late to follow
+       within 2 codes (Results, and Design failures, 'Drift after a hold too fast to follow')
 
 Every cold start checks: lock within 20 us; the band kept by the search against the search rule on
 the plant's counts at vmid; the ring within 0.2 % of N·100 MHz in lock; the mean phase error of the
@@ -427,7 +443,8 @@ The four div counts, band_unreachable and the reset test pass.
 Release run: a single ``signoff sim signoff/milregmdll.toml logic --out build/logic_sim`` run on
 commit 6b387f3 (RTL logic around the plant model, the model bench's fits) gave failures = 1,
 cases = 32, unknown_outputs = 0, trim_moves = 3. The failure is drift_after_hold at 3.75 ps/us,
-a listed miss (below). Lock times and the trims of the lock cases are those of the nearer-code
+a listed miss (below); the same command on commit 497c623, which lists it, gave failures = 0,
+listed_misses = 1, cases = 32, unknown_outputs = 0, trim_moves = 3. Lock times and the trims of the lock cases are those of the nearer-code
 table above (worst 11.40, 12.97 and 12.89 us at tt, ss and ff); the neighbour case locks in
 18.25 us, the relock after the frequency step takes 8.69 us and after the change of N 9.45 us.
 

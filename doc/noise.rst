@@ -225,58 +225,54 @@ The design review gives 6.2 and 4.4 ps for the last row. Flat to 50 MHz the clos
 same rms spread flat gives about 9.1 ps where the regulator's own shape gives 4.5 to 6.2,
 because most of its noise lies below 1 MHz, where the loop removes it.
 
-.. list-table:: vreg noise of the ldo cell in cells/ldo.sp (schematic, bias cell, 4 mA)
+.. list-table:: vreg noise of the ldo cell in cells/ldo.sp (``signoff sim signoff/milregmdll.toml ldo_noise --corner C``, schematic, bias cell, 10 kHz to 50 MHz)
    :header-rows: 1
 
    * - Corner
-     - vreg at the operating point
-     - 10 kHz to 50 MHz
-     - 50 to 500 MHz
-     - density at 1 MHz
+     - vreg at 4 mA
+     - at 4 mA
+     - at 10 mA (row ``ldo_noise``)
+     - density at 1 MHz, 4 mA
    * - tt_027C_1v80
-     - 1.5094 V
-     - 1242 µV
-     - 104.7 µV
-     - 583 nV/√Hz
+     - 1.5058 V
+     - 92.3 µV
+     - 98.9 µV
+     - 37.3 nV/√Hz
    * - ss_125C_1v71
-     - 1.5049 V
-     - 1294 µV
-     - 95.7 µV
-     - 606 nV/√Hz
+     - 1.4996 V
+     - 102.4 µV
+     - 108.1 µV
+     - 42.9 nV/√Hz
    * - ff_n40C_1v89
-     - 1.5023 V
-     - 1196 µV
-     - 105.0 µV
-     - 552 nV/√Hz
+     - 1.4991 V
+     - 85.2 µV
+     - 91.0 µV
+     - 31.2 nV/√Hz
 
-The density falls from 9.3 µV/√Hz at 1 kHz to 606 nV/√Hz at 1 MHz, 96 nV/√Hz at 10 MHz and
-2.4 nV/√Hz at 100 MHz (ss). The design review's ideal 10 µA bias gave 1231, 1273 and 1169 µV;
-the bias cell adds about 2 %.
+The cell before the redesign of design review D6 gave 1242, 1294 and 1196 µV at 4 mA (583 nV/√Hz
+at 1 MHz at tt) and a regulator part of 4.42 ps at ss; Design failures, 'Regulator noise ten
+times its budget', gives the cause and the fix.
 
-.. list-table:: Model bench at ss_125C_1v71 (``signoff sim signoff/milregmdll.toml model --corner ss_125C_1v71 -j 2``; model fitted to the extracted delay line, other cells schematic; an estimate)
+.. list-table:: Model bench at ss_125C_1v71 (``signoff sim signoff/milregmdll.toml model --corner ss_125C_1v71 -j 2`` on the regulator of commit bea4524; model fitted to the extracted delay line, other cells schematic; an estimate)
    :header-rows: 1
 
    * - Figure
      - Value
    * - rj_rms_ps (joint run)
-     - 4.44 ps
+     - 0.565 ps
    * - rj_regulator_ps
-     - 4.42 ps
+     - 0.419 ps
    * - rj_ring_white_ps, rj_ring_flicker_ps, rj_pump_ps
-     - 0.372, 0.010, 0.065 ps
+     - 0.373, 0.010, 0.065 ps
    * - rj_rail_period_ps (each period's deviation, 1 kHz to N·f_ref/2, images folded)
-     - 2.91 ps
-   * - vreg_noise_uv, vreg_noise_high_uv
-     - 1294, 95.7 µV
-   * - vreg_sensitivity_per_v at the lock point (band 0, 0.596 V)
+     - 0.336 ps
+   * - vreg_noise_uv, vreg_noise_high_uv (10 kHz to 50 MHz, 50 to 500 MHz)
+     - 102.2, 0.98 µV
+   * - vreg_sensitivity_per_v at the lock point
      - 1.47
-   * - G at the lock point, G·f_ref/2π
-     - 0.113, 1.80 MHz
 
-The closed form with the same density, sensitivity and G gives 4.39 ps. vreg above 50 MHz adds
-0.45 ps in power (4.40 ps with the table cut at 50 MHz). The regulator's part scales with vreg's
-rms at a fixed shape, so 150 µV of the same shape would leave about 0.5 ps; a new error amplifier
-changes the shape as well, and its figure comes from its own run.
+The regulator's part is still the largest, but the total lies far inside the 6 ps stretch row.
+The whole run's figures are in the README.
 
 Left out
 --------
