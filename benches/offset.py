@@ -1,5 +1,6 @@
 """Static offset of detector, pump and sampler at the mux, after the trim search, at the lock point
 of N f_ref (doc/offset.rst). Usage: offset.py [N]; N is 7 unless given."""
+import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -10,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from milregmdll import model, ringdeck, spice, top  # noqa: E402
+from milregmdll import measure, model, ringdeck, spice, top  # noqa: E402
 import offset_train as trains  # noqa: E402
 
 BITS = trains.BITS
@@ -40,7 +41,13 @@ SWEEP_SLACK = 1.1
 COARSE = 10e-12
 FINE = 5e-12
 # placement of the feedback source less the skew at the mux, before any train has measured it
-PLACE_TO_MUX = 19.2e-12
+PLACE_TO_MUX = 70e-12
+# the ring whose out3 and out2 the feedback stage replays runs at the lock point for this long from
+# its kick, at 5 ps steps; its last full period is replayed
+REPLAY_WINDOW = 9e-9
+REPLAY_HZ = 4e9
+# the replay's grid, one for all four sources, at the coarse trains' time step
+REPLAY_STEP = 10e-12
 # code 16's train scans the sampler from late to early in 8 ps steps; it is extended by this grid
 # again on the side the null lies on, up to NULL_SPAN either side
 GRID_A = tuple(x * 1e-12 for x in (8, 0, -8, -16, -24))
@@ -183,6 +190,44 @@ class Sweep:
         return float(np.interp(v, volts, [self.rails[band][x] for x in volts]))
 
 
+# the replayed ring
+
+def replay_from(raw, ring_period):
+    """The feedback stage's inputs from a ring run: out3 and out2 about the last rising crossing of
+    the feedback pair that has a full period of the run before it."""
+    t = raw["time"]
+    edges = measure.crossings(t, raw["v(fbp_0)"] - raw["v(fbn_0)"], 0.0, "rise")
+    edges = edges[edges < t[-1] - 0.5 * ring_period]
+    if len(edges) < 4:
+        raise ValueError(f"the replayed ring made {len(edges)} rising edges, four are needed")
+    periods = np.diff(edges[-4:])
+    if np.ptp(periods) > ringdeck.STEADY * periods.mean():
+        raise ValueError(f"the replayed ring has not settled, its last periods spread {np.ptp(periods) * 1e12:.2f} ps")
+    t0, period = edges[-1], float(periods.mean())
+    times, volts = {}, {}
+    for node in trains.REPLAYED.values():
+        other = node[:-1] + ("p" if node.endswith("n") else "n")
+        v = raw[f"v(xring0.{node})"]
+        crossings = np.sort(np.concatenate([measure.crossings(t, v - raw[f"v(xring0.{other})"], 0.0, edge)
+                                            for edge in ("rise", "fall")]))
+        # the crossing that leads t0 by less than half a period is this edge's; the window starts
+        # half way between the two crossings a period before it
+        lead = crossings[(crossings < t0) & (crossings > t0 - 0.5 * period)]
+        if len(lead) != 1:
+            raise ValueError(f"{node} crosses {len(lead)} times in the half period before the feedback edge")
+        before = crossings[crossings < lead[0] - 0.25 * period]
+        if len(before) < 2:
+            raise ValueError(f"{node} has too few crossings before the replayed edge")
+        # all four on one grid from t0, so that their corners fall on common time steps
+        first = np.ceil(((before[-1] + before[-2]) / 2 - t0) / REPLAY_STEP)
+        grid = t0 + REPLAY_STEP * (first + np.arange(int(round(period / REPLAY_STEP)) + 1))
+        if grid[0] < t[0] or grid[-1] > t[-1]:
+            raise ValueError(f"the replay of {node} runs outside the ring run")
+        times[node] = grid - t0
+        volts[node] = np.interp(grid, t, v)
+    return trains.Replay(times, volts), period
+
+
 # the trim and the null
 
 @dataclass(frozen=True)
@@ -318,8 +363,9 @@ class TrimBench:
     """Trains of one code each (a code change takes longer than a cycle to settle), the readings of
     all of them, and the placement that puts the feedback edge at a skew at the mux."""
 
-    def __init__(self, run_train):
+    def __init__(self, run_train, replay):
         self.run_train = run_train
+        self.replay = replay
         self.readings, self.trains, self.cycles = [], [], 0
 
     def place(self, mux):
@@ -339,7 +385,7 @@ class TrimBench:
         cycles = tuple(trains.Cycle(code, self.place(x)) for x in targets)
         if warm_up:
             purposes = [purposes[0]] + list(purposes)
-        found = self.run_train(trains.Train(cycles, max_step=step, warm_up=warm_up), purposes)
+        found = self.run_train(trains.Train(cycles, self.replay, max_step=step, warm_up=warm_up), purposes)
         self.cycles += len(purposes)
         self.trains.append((code, step, found))
         self.readings += found
@@ -413,7 +459,10 @@ def fine_grid(null):
 
 
 def first_null(bench):
-    """Code 16 scans the sampler from late to early, and again beyond where every vote lay on one side."""
+    """Code 16 scans the sampler from late to early, and again beyond where every vote lay on one side.
+    A first cycle of its own measures where a placement lands at the mux, which the replayed ring's
+    edge does not share with refbuf's delay (40 ps apart from corner to corner)."""
+    bench.train(FIRST_CODE, [0.0], ["null"], warm_up=False)
     bench.train(FIRST_CODE, GRID_A, ["null"] * len(GRID_A), warm_up=False)
     null = null_from(bench.readings)
     while null is None:
@@ -552,6 +601,17 @@ def measure_corner(corner, n):
     rail = sweep.rail_at(band, v_lock)
     print(f"operating point: band {band}, vctrl {v_lock:.4f} V, ring {hertz / 1e6:.2f} MHz, rail {rail:.4f} V")
 
+    start = cpu_seconds()
+    ring = ringdeck.Ring(band, (v_lock,), REPLAY_WINDOW)
+    text = ringdeck.deck("offset bench replayed ring", [ring], REPLAY_HZ)
+    inner = " ".join(f"v(xring0.{node[:-1]}{side})" for node in trains.REPLAYED.values() for side in "pn")
+    text, count = re.subn(r"^\.save ", f".save {inner} ", text, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError("the ring deck holds no .save line")
+    replay, replay_period = replay_from(spice.read_raw(spice.run(text, folder, "replay_ring")), 1 / hertz)
+    clock.book({"operating point": 1}, cpu_seconds() - start)
+    print(f"replayed ring: period {replay_period * 1e12:.2f} ps")
+
     def run_train(train, purposes):
         start = cpu_seconds()
         index = len(bench.trains) + 1
@@ -568,7 +628,7 @@ def measure_corner(corner, n):
                   f" charge {r.charge * 1e15:8.4f} fC, {vote} ({r.vote_level:.2f})")
         return found
 
-    bench = TrimBench(run_train)
+    bench = TrimBench(run_train, replay)
     found, notes = search(bench)
     print(f"search: codes {', '.join(map(str, notes['visited']))}, ends on {found['search_code']},"
           f" neighbour across the null {notes['neighbour']}, final {found['final_code']}")

@@ -22,14 +22,25 @@ vband2 band2_source 0 {bit2*vdd}
 rband2 band2_source band2 100
 xref ref_in refp refn srefp srefn cell_control band0 band1 band2 vreg 0 refbuf
 
-* mux feedback node: a second refbuf, whose output stage is a ring stage with its bank, drives
-* it with a ring node's edges and source impedance; its input (source vfb from the bench) follows
-* the reference by each cycle's placement
-rfb fb_source fb_in 50
-xfbdrive fb_in fbp fbn sfbp_drive sfbn_drive cell_control band0 band1 band2 vreg 0 refbuf
-* second mux's secondary pair and wire on each feedback node
-cfbp fbp 0 10f
-cfbn fbn 0 10f
+* mux feedback node: stage four of the delay line, whose mux's inputs replay the out3 and out2
+* pairs of a ring at the lock point (sources bfbp, bfbn, bsfbp and bsfbn from the bench), so that
+* fbp and fbn carry a ring node's edge into a ring node's loads; each cycle's placement moves them
+xfbmux fbsrc_p fbsrc_n sfbsrc_p sfbsrc_n 0 0 0 0 0 fbi_p fbi_n fbsi_p fbsi_n vreg 0 injmux
+xfbcell fbi_p fbi_n fbsi_p fbsi_n fbp fbn cell_control vreg 0 dcell
+cw_fbi_p fbi_p 0 1f
+cw_fbi_n fbi_n 0 1f
+cw_fbsi_p fbsi_p 0 1f
+cw_fbsi_n fbsi_n 0 1f
+xfbbankp fbp band0 band1 band2 0 capbank
+xfbbankn fbn band0 band1 band2 0 capbank
+* route as in the ring, and the secondary pair of the mux two stages on
+cw_fbp fbp 0 15.6f
+cw_fbn fbn 0 15.6f
+xfbsec 0 0 fbp fbn 0 0 0 0 0 fbs_a fbs_b fbs_p fbs_n vreg 0 injmux
+xfbsecp vreg fbs_p vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfbsecn vreg fbs_n vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_fbs_p fbs_p 0 1f
+cw_fbs_n fbs_n 0 1f
 
 * stage one's mux and cell, injecting: the next stage of refbuf and of the feedback node
 vsel sel_source 0 {vring}

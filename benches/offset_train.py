@@ -14,7 +14,7 @@ BITS = 5
 TOP_CODE = (1 << BITS) - 1
 # first reference edge at the source; the first cycle only brings detector, sampler and pump from
 # their operating point to the state that a cycle leaves
-FIRST_EDGE = 1e-9
+FIRST_EDGE = 2.5e-9
 EDGE = 100e-12
 # a cycle's charge is counted from this share of the period before its source edge; the refbuf
 # and tap delays put the pump's pulses 0.8 to 1.3 ns after it
@@ -27,6 +27,13 @@ VOTE_AFTER = 0.5
 VOTE_MARGIN = 0.2
 # the run goes on a little past the last window, so that rounding never cuts it
 TAIL = 20e-12
+# the feedback stage's inputs replay a ring's, placed so that its feedback edge comes this long
+# after the feedback placement from the cycle's source edge, about refbuf's delay
+REPLAY_LEAD = 0.5e-9
+# the deck's sources for the feedback stage's mux and the ring nodes they replay (fbp is out4_n);
+# they are behavioural, since every corner of a pwl source is a breakpoint, after which ngspice
+# restarts at a tenth of the gap to the next (three times the steps on a 10 ps grid)
+REPLAYED = {"bfbp fbsrc_p": "out3_n", "bfbn fbsrc_n": "out3_p", "bsfbp sfbsrc_p": "out2_n", "bsfbn sfbsrc_n": "out2_p"}
 
 
 @dataclass(frozen=True)
@@ -52,11 +59,34 @@ class Reading:
 
 
 @dataclass(frozen=True)
+class Replay:
+    """A ring's out3 and out2 pairs over one period each, in time from a rising crossing of its
+    feedback pair: each pair from the midpoint between two of its crossings to one period later, so
+    that a cycle's window starts and ends at one level and is held between cycles."""
+    time: dict
+    volts: dict
+
+    def __post_init__(self):
+        for node in REPLAYED.values():
+            t, v = np.asarray(self.time[node]), np.asarray(self.volts[node])
+            if t.ndim != 1 or t.shape != v.shape or len(t) < 10 or np.any(np.diff(t) <= 0):
+                raise ValueError(f"the replay of {node} needs ten or more points at rising times")
+            if not (np.all(np.isfinite(v)) and abs(v[-1] - v[0]) < 0.05):
+                raise ValueError(f"the replay of {node} starts at {v[0]:.3f} V and ends at {v[-1]:.3f} V")
+
+    @property
+    def span(self):
+        return (min(float(self.time[n][0]) for n in REPLAYED.values()),
+                max(float(self.time[n][-1]) for n in REPLAYED.values()))
+
+
+@dataclass(frozen=True)
 class Train:
     """Cycles, the period and the longest time step. With warm_up a first cycle repeats the first
     of them unread; without, the first cycle's charge is read from the operating point and is marked
     unsettled (it reads about 12 % apart from a steady cycle), its vote stands."""
     cycles: tuple
+    replay: Replay
     period: float = 5e-9
     max_step: float = 5e-12
     warm_up: bool = True
@@ -69,6 +99,10 @@ class Train:
                 raise ValueError(f"trim code {cycle.code} is not 0 to {TOP_CODE}")
             if not abs(cycle.place) < 0.1 * self.period:
                 raise ValueError(f"placement {cycle.place * 1e12:.1f} ps is not within a tenth of the period")
+        early, late = self.replay.span
+        if not (FIRST_EDGE + REPLAY_LEAD - 0.1 * self.period + early > 0
+                and late - early < 0.8 * self.period):
+            raise ValueError("the replayed ring period does not fit a cycle of the train")
 
     @property
     def all_cycles(self):
@@ -91,11 +125,14 @@ def pwl(name, points):
 def cycle_lines(train, vdd):
     width = (1 - WINDOW_BEFORE) * train.period - 2 * EDGE
     lines = [f"vref ref_source 0 pulse(0 {vdd:.4f} {FIRST_EDGE:.4e} {EDGE:.1e} {EDGE:.1e} {width:.4e} {train.period:.4e})"]
-    points = [(0.0, 0.0)]
-    for index, cycle in enumerate(train.all_cycles):
-        at = FIRST_EDGE + index * train.period + cycle.place
-        points += [(at, 0.0), (at + EDGE, vdd), (at + EDGE + width, vdd), (at + 2 * EDGE + width, 0.0)]
-    lines.append(pwl("vfb fb_source 0", points))
+    for line, node in REPLAYED.items():
+        times, volts = train.replay.time[node], train.replay.volts[node]
+        points = [(0.0, float(volts[0]))]
+        for index, cycle in enumerate(train.all_cycles):
+            at = FIRST_EDGE + index * train.period + cycle.place + REPLAY_LEAD
+            points += [(at + float(t), float(v)) for t, v in zip(times, volts)]
+        text = ", ".join(f"{t:.6e}, {v:.4f}" for t, v in points)
+        lines.append(f"{line} 0 v = pwl(time, {text})")
     # a code takes effect 0.4 of a period after the source edge of the cycle before, after its pulses
     for bit in range(BITS):
         level = [((cycle.code >> bit) & 1) * vdd for cycle in train.all_cycles]

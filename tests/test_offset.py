@@ -28,6 +28,21 @@ def signoff_files(tmp_path, monkeypatch):
 
 # the train deck and its reading
 
+RING_PERIOD = 1.4e-9
+
+
+def a_replay(period=RING_PERIOD, points=141):
+    """Sines for a ring's out3 and out2 pairs, one period each, as the bench reads them."""
+    times, volts = {}, {}
+    for node, lead in (("out3_n", 0.125), ("out3_p", 0.125), ("out2_n", 0.25), ("out2_p", 0.25)):
+        t = np.linspace(-lead - 0.75, 0.25 - lead, points) * period
+        sign = 1 if node.endswith("n") else -1
+        times[node], volts[node] = t, 0.75 + sign * 0.7 * np.sin(2 * np.pi * (t / period + lead))
+    return trains.Replay(times, volts)
+
+
+REPLAY = a_replay()
+
 def ramp(t, at, low, high, width=200e-12):
     return low + (high - low) * np.clip((t - at) / width + 0.5, 0, 1)
 
@@ -72,7 +87,7 @@ def raw_train(train, skews, charges, votes, refbuf=250e-12, taps=(40e-12, 50e-12
 
 
 def a_train(places=(10, -5, 30), code=16):
-    return trains.Train(tuple(trains.Cycle(code, p * PS) for p in places))
+    return trains.Train(tuple(trains.Cycle(code, p * PS) for p in places), REPLAY)
 
 
 def test_read_known_answer():
@@ -119,10 +134,14 @@ def test_deck_places_every_cycle_and_holds_the_code():
     text = trains.deck(trains.DECK.read_text(), train, 3, 0.7301, 1.8)
     assert ".param band=3 vlock=0.73010" in text
     assert "* cycles" not in text
-    fb = next(line for line in text.splitlines() if line.startswith("vfb "))
-    values = [float(v) for v in fb[fb.index("(") + 1:-1].split()]
-    rises = [values[k] for k in range(2, len(values) - 2, 2) if values[k + 1] == 0.0 and values[k + 3] > 0]
-    assert rises == pytest.approx([1e-9 + 10 * PS, 6e-9 + 10 * PS, 11e-9 - 5 * PS])
+    for line, node in trains.REPLAYED.items():
+        fb = next(x for x in text.splitlines() if x.startswith(f"{line} 0 v = pwl(time, "))
+        times = [float(v) for v in fb[fb.index("time, ") + 6:-1].split(", ")[0::2]]
+        n = len(REPLAY.time[node])
+        assert len(times) == 1 + 3 * n
+        starts = [times[1 + k * n] - REPLAY.time[node][0] - trains.REPLAY_LEAD for k in range(3)]
+        edge = trains.FIRST_EDGE
+        assert starts == pytest.approx([edge + 10 * PS, edge + 5e-9 + 10 * PS, edge + 10e-9 - 5 * PS], abs=1e-15)
     assert "vt4 t4_source 0 1.8000" in text and "vt0 t0_source 0 0.0000" in text
     assert f".tran 2p {train.stop:.5e} 0 5.0e-12" in text
     assert "xsample refp refn fbp fbn early vreg 0 bbsampler" in text
@@ -322,7 +341,7 @@ class Plant:
 ])
 def test_search_known_answer(q16, null, kink):
     plant = Plant(q16, null, kink)
-    bench = offset.TrimBench(plant)
+    bench = offset.TrimBench(plant, REPLAY)
     found, path = offset.search(bench)
     final = plant.final()
     assert found["final_code"] == final
@@ -342,14 +361,14 @@ def test_search_known_answer(q16, null, kink):
 
 def test_search_with_undecided_votes_at_the_null():
     plant = Plant(2.0, -7.3, -6.0, window=0.4)
-    found, _ = offset.search(offset.TrimBench(plant))
+    found, _ = offset.search(offset.TrimBench(plant, REPLAY))
     assert found["final_code"] == plant.final()
     assert found["sampler_null_ps"] == pytest.approx(-7.3, abs=0.4)
 
 
 def test_search_fails_when_the_sampler_never_votes_early():
     with pytest.raises(ValueError, match="votes late at every skew"):
-        offset.search(offset.TrimBench(Plant(null=-200.0)))
+        offset.search(offset.TrimBench(Plant(null=-200.0), REPLAY))
 
 
 def test_search_fails_when_the_charge_rises_with_skew():
@@ -358,7 +377,7 @@ def test_search_fails_when_the_charge_rises_with_skew():
             return -super().charge(x, code)
 
     with pytest.raises(ValueError, match="does not fall"):
-        offset.search(offset.TrimBench(Backward()))
+        offset.search(offset.TrimBench(Backward(), REPLAY))
 
 
 def test_search_stops_after_its_trains():
@@ -368,7 +387,7 @@ def test_search_stops_after_its_trains():
             return [r if r.early is not False else reading(r.at_mux, r.charge, True, r.code, r.place) for r in found]
 
     with pytest.raises(ValueError):
-        offset.search(offset.TrimBench(Stubborn(null=-7.0)))
+        offset.search(offset.TrimBench(Stubborn(null=-7.0), REPLAY))
 
 
 def test_fine_grid_inside_the_bracket_or_about_a_held_null():
@@ -414,7 +433,7 @@ class KinkedPlant:
 @pytest.mark.parametrize("lock, kink, guess", [(-14.3, -15.5, -12.2), (-14.3, -13.0, -15.9), (3.0, 2.5, 3.4)])
 def test_final_lock_between_close_readings(lock, kink, guess):
     plant = KinkedPlant(lock, kink)
-    bench = offset.TrimBench(plant)
+    bench = offset.TrimBench(plant, REPLAY)
     skew, _, _ = offset.final_lock(bench, 14, guess * PS)
     assert skew / PS == pytest.approx(lock, abs=0.15)
     assert len(plant.trains) <= 3
@@ -426,18 +445,18 @@ def test_final_lock_fails_when_never_bracketed():
             return 1.0 - 1e-4 * x
 
     with pytest.raises(ValueError):
-        offset.final_lock(offset.TrimBench(Flat(0, 0)), 14, 0.0)
+        offset.final_lock(offset.TrimBench(Flat(0, 0), REPLAY), 14, 0.0)
 
 
 def test_train_without_warm_up():
-    train = trains.Train((trains.Cycle(16, 10 * PS), trains.Cycle(16, 12 * PS)), warm_up=False)
+    train = trains.Train((trains.Cycle(16, 10 * PS), trains.Cycle(16, 12 * PS)), REPLAY, warm_up=False)
     assert train.all_cycles == train.cycles
     assert train.edge(0) == trains.FIRST_EDGE
-    fb = next(line for line in trains.cycle_lines(train, 1.8) if line.startswith("vfb "))
-    assert fb.count("1.8000") == 2 * len(train.cycles)
+    fb = next(line for line in trains.cycle_lines(train, 1.8) if line.startswith("bfbp fbsrc_p 0 "))
+    assert len(fb[fb.index("time, ") + 6:-1].split(", ")) == 2 * (1 + len(train.cycles) * len(REPLAY.time["out3_n"]))
     # the plant's unsettled first reading stays out of the code's curve
     plant = Plant()
-    bench = offset.TrimBench(plant)
+    bench = offset.TrimBench(plant, REPLAY)
     bench.train(16, [x * PS for x in (-8, -6, -4)], ["null"] * 3, offset.FINE, warm_up=False)
     assert [r.settled for r in bench.of(16)] == [False, True, True]
     assert len(bench.curve(16).x) == 2
@@ -454,6 +473,30 @@ def test_final_lock_keeps_trains_apart():
             return [reading(x * PS, q * FC, code=14) for x, q in ((-4.26, 0.0221), (-3.04, -0.0684))]
 
     plant = Stepped(-4.0, -10.0)
-    skew, near, _ = offset.final_lock(offset.TrimBench(plant), 14, -4.79 * PS)
+    skew, near, _ = offset.final_lock(offset.TrimBench(plant, REPLAY), 14, -4.79 * PS)
     assert skew / PS == pytest.approx(-4.26 + 0.0221 * 1.22 / 0.0905)
     assert near.at_mux == -4.26 * PS
+
+
+def test_replay_from_a_ring_run():
+    # a ring whose pairs are sines: out3 leads the feedback pair by an eighth of a period, out2 by a
+    # quarter; each window starts half way between two crossings and holds one period
+    period = 1.43e-9
+    t = np.arange(0, 9e-9, 1e-12)
+    raw = {"time": t}
+
+    fbp = 0.75 + 0.7 * np.sin(2 * np.pi * t / period)
+    raw["v(fbp_0)"], raw["v(fbn_0)"] = fbp, 1.5 - fbp
+    for node, lead in (("out3", 0.125), ("out2", 0.25)):
+        wave = 0.75 + 0.7 * np.sin(2 * np.pi * (t / period + lead))
+        raw[f"v(xring0.{node}_n)"], raw[f"v(xring0.{node}_p)"] = wave, 1.5 - wave
+    replay, found = offset.replay_from(raw, period)
+    assert found == pytest.approx(period, rel=1e-4)
+    for node, start in (("out3_n", -0.875), ("out3_p", -0.875), ("out2_n", -1.0), ("out2_p", -1.0)):
+        times, volts = replay.time[node], replay.volts[node]
+        assert times[0] == pytest.approx(start * period, abs=1.01 * offset.REPLAY_STEP)
+        assert times[-1] - times[0] == pytest.approx(period, abs=0.51 * offset.REPLAY_STEP)
+        sign = 1 if node.endswith("n") else -1
+        lead = 0.125 if node.startswith("out3") else 0.25
+        expected = 0.75 + sign * 0.7 * np.sin(2 * np.pi * (times / period + lead))
+        assert volts == pytest.approx(expected, abs=2e-3)
