@@ -101,7 +101,7 @@ class Train:
                 raise ValueError(f"placement {cycle.place * 1e12:.1f} ps is not within a tenth of the period")
         early, late = self.replay.span
         if not (FIRST_EDGE + REPLAY_LEAD - 0.1 * self.period + early > 0
-                and late - early < 0.8 * self.period):
+                and late - early < 0.8 * self.period and FIRST_EDGE >= WINDOW_BEFORE * self.period + EDGE - 1e-15):
             raise ValueError("the replayed ring period does not fit a cycle of the train")
 
     @property
@@ -124,7 +124,11 @@ def pwl(name, points):
 
 def cycle_lines(train, vdd):
     width = (1 - WINDOW_BEFORE) * train.period - 2 * EDGE
-    lines = [f"vref ref_source 0 pulse(0 {vdd:.4f} {FIRST_EDGE:.4e} {EDGE:.1e} {EDGE:.1e} {width:.4e} {train.period:.4e})"]
+    # the reference starts high and falls where the cycle before would have, so that the first
+    # cycle meets refbuf in the state a cycle leaves (from the operating point its crossing came
+    # 5 ps late at ss against the replayed feedback edge)
+    low = train.period - width - 2 * EDGE
+    lines = [f"vref ref_source 0 pulse({vdd:.4f} 0 {max(FIRST_EDGE - EDGE - low, 0.0):.4e} {EDGE:.1e} {EDGE:.1e} {low:.4e} {train.period:.4e})"]
     for line, node in REPLAYED.items():
         times, volts = train.replay.time[node], train.replay.volts[node]
         points = [(0.0, float(volts[0]))]

@@ -2,13 +2,13 @@
 * the mux switches where fbp crosses fbn, so the pair compares the two differential signals:
 * one side takes refn and fbp, the other refp and fbn, and the sides balance where
 * refp - refn equals fbp - fbn while both pairs are still switching
-* tail clock: one inverter on refn, with a strong pfet so that it trips early on the falling refn
-* and the tail turns on soon after the reference crossing, while all four inputs still conduct.
-* Fired later, the falling inputs are off and the pair compares refp with fbp alone, whose levels
-* differ with each pair's common mode. A copy on refp, its output idle, loads refp as refn.
-xcp clk_sense refn vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ strong, high threshold, drives the tail
+* tail clock: one inverter on refn, with a strong low-threshold pfet so that it trips early on
+* the falling refn. Its gate load also shapes refp and refn, and is sized so that the sampler,
+* which decides after the crossing, balances the reference edge against a ring node's at zero skew.
+* A copy on refp, its output idle, loads refp as refn.
+xcp clk_sense refn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=9.5 l=0.35 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ low vt, trips early; load sets the null
 xcn clk_sense refn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, high threshold
-xcdp idle refp vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same load as the clock
+xcdp idle refp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=9.5 l=0.35 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ same load as the clock
 xcdn idle refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same load as the clock
 * sense amplifier
 xtail tail clk_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast evaluation
