@@ -42,9 +42,9 @@ COARSE = 10e-12
 FINE = 5e-12
 # placement of the feedback source less the skew at the mux, before any train has measured it
 PLACE_TO_MUX = 70e-12
-# the ring whose out3 and out2 the feedback stage replays runs at the lock point for this long from
-# its kick, at 5 ps steps; its last full period is replayed
-REPLAY_WINDOW = 9e-9
+# the ring whose out3 and out2 the feedback stage replays runs at the lock point for this many of its
+# cycles from its kick, at 5 ps steps; its last full period is replayed
+REPLAY_CYCLES = 6.3
 REPLAY_HZ = 4e9
 # the replay's grid, one for all four sources, at the coarse trains' time step
 REPLAY_STEP = 10e-12
@@ -602,7 +602,7 @@ def measure_corner(corner, n):
     print(f"operating point: band {band}, vctrl {v_lock:.4f} V, ring {hertz / 1e6:.2f} MHz, rail {rail:.4f} V")
 
     start = cpu_seconds()
-    ring = ringdeck.Ring(band, (v_lock,), REPLAY_WINDOW)
+    ring = ringdeck.Ring(band, (v_lock,), REPLAY_CYCLES / hertz)
     text = ringdeck.deck("offset bench replayed ring", [ring], REPLAY_HZ)
     inner = " ".join(f"v(xring0.{node[:-1]}{side})" for node in trains.REPLAYED.values() for side in "pn")
     text, count = re.subn(r"^\.save ", f".save {inner} ", text, flags=re.MULTILINE)

@@ -324,7 +324,7 @@ HOME, its run folders and the bench CPU table, by one-ring decks and by a ``.noi
 regulator. Findings D1 to D6 follow. D1 is mended only in its benches here, D2 and D5 come with
 the range-over-temperature repairs, and their rows name what is pending. Run I is the project's CI
 (``.ci/run``) on the submission of commit 95f7442: 1414 s and 155.8 CPU minutes of ngspice, exit
-status 2 only because ``sel_injected`` was met under its pending row. Run J is the whole run
+status 2 only because ``sel_injected`` was met under its pending row. Run K is the whole run
 named in the README.
 
 .. list-table::
@@ -357,10 +357,23 @@ named in the README.
        bank ratio near 2 come with the range-over-temperature repairs.
      - Pending: ``range_low_crossings`` and ``range_high_crossings`` (the ends bench is not built).
    * - D3
-     - D3_CASE
+     - ``offset_trimmed`` failed on its mean, not on a tail: the sampler's null averaged -7.8, -5.9
+       and -6.8 ps at tt, ss and ff (sigma 4.4 to 4.7 ps over 12 samples), every sample's trim
+       ended 0.2 to 5 ps early of it, and three samples exceeded 15 ps. The bench's feedback node,
+       a second refbuf's output, was itself no ring node's edge, so it understated the null.
      - serious
-     - D3_FIX
-     - D3_RUN
+     - The search and ``rtl/mdll_ctrl.sv`` keep the code of the final pair nearer the null
+       (``nearer_code`` cases fail on the old rule). The offset deck's feedback node is stage four
+       of the delay line, its mux replaying out3 and out2 of a ring at the sample's lock point,
+       so it carries a ring node's edge into a ring node's loads; there the null was -16.8 ps at
+       tt. The sampler's tail clock is a low-vt pfet whose gate load on refp and refn (and its
+       dummy's) slows the reference edge and whose earlier trip moves the decision, sized so that
+       the null sits at zero skew at every corner. This balances the edge-shape difference, it
+       does not remove it; chopping, seven sampler topologies and a refbuf of ring stages did not
+       (Design failures, 'Sampler null from the edge shapes of its two pairs').
+     - ``offset``, 12 samples at every corner: null mean -1.10, -2.55 and -1.50 ps (sigma 5.88,
+       6.65, 5.03), worst trimmed 9.25, 13.97 and 8.19 ps (run K); ``make offset-n5``
+       (``doc/offset.rst``); logic ``nearer_code``.
    * - D4
      - The offset bench cost 217 CPU-minutes of the run's 446: every sample found the same
        operating point on the whole analog top, then made about ten transient runs; one sample
@@ -372,7 +385,7 @@ named in the README.
        code; the null from the votes of one train bracketing it (``doc/offset.rst``). Every sample
        keeps its own mismatch through refbuf, tap buffers, detector, pump and sampler.
      - Bench CPU table: offset 53.0 CPU-minutes for 36 samples in run I (1.0 to 2.0 a sample), the
-       whole run 155.8 CPU-minutes and 1414 s on eight cores; run J in the README.
+       whole run 155.8 CPU-minutes and 1414 s on eight cores; run K in the README.
    * - D5
      - The period spread at ss rose to 26.3 ps on the drawn cells, 12 % from its limit, with a
        fixed pattern by position in the window: at ss sel opens after the secondary reference's

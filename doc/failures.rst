@@ -715,3 +715,44 @@ reads wrong:
   with the up mirrors' gate (vbp rises 75 mV), and the replica loop has not restored it 30 ns
   later, so the six cycles after a change read -15.2 to 11.6 fC where a fresh train reads
   8.07 fC. Each code has a train of its own.
+
+
+Sampler null from the edge shapes of its two pairs
+--------------------------------------------------
+
+With the nearer-code rule in the search the trimmed offset still followed the sampler's null,
+-8.07, -6.45 and -6.60 ps on average at tt, ss and ff (sigma 4.19, 4.05, 4.86; offset bench, 12
+samples, commit c9e3567), and one sample at tt kept 15.88 ps. The sampler decides 45 to 140 ps
+after the reference crossing, when the refn and fbn devices are off, so it compares refp with fbp
+alone and reads the gap between the two pairs' crossing common modes, about 0.3 ps a millivolt;
+refbuf's output stage takes srefp on both its pairs, so its edge is sharper (17.1 against
+13.1 mV/ps at tt) and crosses about 50 mV higher than a ring node's. The bench's feedback node, a
+second refbuf's output, shared the reference's shape and understated the null: with a ring
+stage fed by a replayed ring the present circuits gave -16.8 ps at tt and -15.4 at ff (without
+mismatch).
+
+Attempts:
+
+1. The sampler: seven topologies and resizings (a 4x input quad cut its device sigma from 2.9 to
+   1.8 ps but not the mean), and chopping its inputs, which does not cancel a shape difference
+   that travels with the signal (-7.9 and -6.8 ps chopped).
+2. The search: the code nearer the null in the bench and the logic (design review D3), worth up to
+   half a step.
+3. The reference's edge: a refbuf of three and four ring stages with a ring node's loads matched
+   the slope within 4 % but not the crossing (57 to 66 mV high at tt, and a chain of muxed
+   stages alternated 0.44, 0.97 and 0.62 V); a ring stage fed from refbuf's outputs did not
+   converge to a ring node's edge either (64 mV low at tt, nulls -26.5, -15.7 and -30.1 ps); a
+   clock from the early reference pair fired before the crossing; a low-vt nfet clock with a
+   driver fired 91 ps late (null -41 ps); RC delays on the sampler's inputs moved the null
+   little at tt and ff.
+4. The product: the tail clock's pfet and its dummy low-vt 9.5/0.35 (12/0.15 regular before). Its
+   gate load slows refp and refn and its earlier trip moves the decision, so the null balances at
+   zero skew: +1.01, -1.89 and -0.86 ps without mismatch at tt, ss and ff (a 12 um low-vt pfet
+   gave +9.0, +8.3 and +6.2, an 8 um one -2.95 at tt). The 12 samples give a null of -1.10, -2.55
+   and -1.50 ps on average (sigma 5.88, 6.65, 5.03: the deck now carries the feedback stage's own
+   mismatch) and a worst trimmed offset of 9.25, 13.97 and 8.19 ps.
+
+The shapes still differ (crossing about 0.72 V against 0.77 V, slope about 16 against 13.4 mV/ps
+at tt), so the balance is sized, not matched, and was set at N = 7; ``make offset-n5`` holds it at
+N = 5 (``doc/offset.rst``). The low-vt pfet has no model at l = 0.15 in the kit; 0.35 is its
+shortest length.

@@ -29,9 +29,20 @@ The bench prints band, vctrl, the ring frequency there and the ring's mean rail.
 Trains of reference cycles
 --------------------------
 
-``benches/offset.sp`` holds refbuf, a second refbuf whose ring-stage output stands for the mux
-feedback node, stage one's mux and cell, the tap buffers with the counter's tap loads, the
-detector, the differential sampler and the pump, with band and vctrl at the operating point.
+``benches/offset.sp`` holds refbuf, the mux feedback node, stage one's mux and cell, the tap
+buffers with the counter's tap loads, the detector, the differential sampler and the pump, with
+band and vctrl at the operating point. The feedback node is stage four of the delay line: a mux
+(primary one stage back, secondary two back), a dcell, its banks, the 15.6 fF route, the secondary
+pair of the mux two stages on, the two tap buffers, the sampler and stage one's mux. Its mux
+inputs replay out3 and out2 of a ring that each sample runs alone at its lock point for 6.3 of its
+cycles (5 ps steps; the last full period, on one 10 ps grid, held between cycles, through
+behavioural sources: plain pwl sources tripled the time steps). At tt the fed node crosses at
+0.766 V against 0.770 V of a free-running ring node, with 13.40 against 13.37 mV/ps. A first
+train of one cycle measures where a placement lands at the mux, since the replayed edge does not
+share refbuf's delay (40 ps apart over the corners), and the reference starts high and falls where
+the cycle before would have. The feedback node of the earlier bench was a second refbuf's output,
+which shared the reference's edge shape and understated the sampler's null by about 10 ps (Design
+failures, 'Sampler null from the edge shapes of its two pairs').
 ``benches/offset_train.py`` fills in a train: reference edges every 5 ns, one feedback placement a
 cycle and one trim code for the whole train. A first cycle that repeats the first placement and is
 not read settles the pump; where only votes count the first cycle is read instead and its charge is
@@ -43,7 +54,8 @@ skew at the mux and the charge are 0.3 to 0.5 ps apart from 5 ps at ff, and jump
 (about 0.8 ps) where the reference and feedback sources' edges come within about 20 ps of each
 other; at 5 ps the same scan is smooth.
 
-What a train may share was checked at tt_027C_1v80 without mismatch (band 2, 0.7713 V), against
+What a train may share was checked on the earlier bench (feedback from a second refbuf) at
+tt_027C_1v80 without mismatch (band 2, 0.7713 V), against
 one placement repeated in a train of its own at the same time step, and against separate runs of
 one placement each at 5 ps steps, as the previous bench made them:
 
