@@ -18,8 +18,7 @@ BITS = trains.BITS
 FIRST_CODE = 1 << (BITS - 1)
 TOP_CODE = trains.TOP_CODE
 
-# every ring deck takes its time step from RING_HZ: steps made for a 700 MHz ring left 0.2 % of
-# period noise at ff (the fastest band at vmid runs at 1.1 GHz there)
+# ring decks' time step, set for the fastest band at vmid at ff (doc/offset.rst)
 RING_HZ = 1.0e9
 # band screen: a band at vmid on a ring alone
 SCREEN_WINDOW = 9.5e-9
@@ -35,9 +34,8 @@ SWEEP_SETTLE_PERIODS = 2.5
 SWEEP_CYCLES = 3
 SWEEP_SLACK = 1.1
 
-# time steps: trains that find the null's bracket and the locks of code 16 and the end code at
-# 10 ps (0.3 to 0.5 ps from 5 ps, with jumps of 0.1 fC where the two sources' edges near each
-# other at ff), those that read the null and the final lock at 5 ps
+# time steps: coarse for the null's bracket and the locks of code 16 and the end code, fine for
+# the null and the final lock (doc/offset.rst)
 COARSE = 10e-12
 FINE = 5e-12
 # placement of the feedback source less the skew at the mux, before any train has measured it
@@ -460,8 +458,8 @@ def fine_grid(null):
 
 def first_null(bench):
     """Code 16 scans the sampler from late to early, and again beyond where every vote lay on one side.
-    A first cycle of its own measures where a placement lands at the mux, which the replayed ring's
-    edge does not share with refbuf's delay (40 ps apart from corner to corner)."""
+    A first cycle of its own measures where a placement lands at the mux, since the replayed ring's
+    edge does not share refbuf's delay."""
     bench.train(FIRST_CODE, [0.0], ["null"], warm_up=False)
     bench.train(FIRST_CODE, GRID_A, ["null"] * len(GRID_A), warm_up=False)
     null = null_from(bench.readings)

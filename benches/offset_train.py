@@ -32,7 +32,7 @@ TAIL = 20e-12
 REPLAY_LEAD = 0.5e-9
 # the deck's sources for the feedback stage's mux and the ring nodes they replay (fbp is out4_n);
 # they are behavioural, since every corner of a pwl source is a breakpoint, after which ngspice
-# restarts at a tenth of the gap to the next (three times the steps on a 10 ps grid)
+# restarts at a tenth of the gap to the next
 REPLAYED = {"bfbp fbsrc_p": "out3_n", "bfbn fbsrc_n": "out3_p", "bsfbp sfbsrc_p": "out2_n", "bsfbn sfbsrc_n": "out2_p"}
 
 
@@ -84,7 +84,7 @@ class Replay:
 class Train:
     """Cycles, the period and the longest time step. With warm_up a first cycle repeats the first
     of them unread; without, the first cycle's charge is read from the operating point and is marked
-    unsettled (it reads about 12 % apart from a steady cycle), its vote stands."""
+    unsettled, its vote stands."""
     cycles: tuple
     replay: Replay
     period: float = 5e-9
@@ -125,8 +125,7 @@ def pwl(name, points):
 def cycle_lines(train, vdd):
     width = (1 - WINDOW_BEFORE) * train.period - 2 * EDGE
     # the reference starts high and falls where the cycle before would have, so that the first
-    # cycle meets refbuf in the state a cycle leaves (from the operating point its crossing came
-    # 5 ps late at ss against the replayed feedback edge)
+    # cycle meets refbuf in the state a cycle leaves
     low = train.period - width - 2 * EDGE
     lines = [f"vref ref_source 0 pulse({vdd:.4f} 0 {max(FIRST_EDGE - EDGE - low, 0.0):.4e} {EDGE:.1e} {EDGE:.1e} {low:.4e} {train.period:.4e})"]
     for line, node in REPLAYED.items():

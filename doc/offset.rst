@@ -40,7 +40,8 @@ behavioural sources: plain pwl sources tripled the time steps). At tt the fed no
 0.766 V against 0.770 V of a free-running ring node, with 13.40 against 13.37 mV/ps. A first
 train of one cycle measures where a placement lands at the mux, since the replayed edge does not
 share refbuf's delay (40 ps apart over the corners), and the reference starts high and falls where
-the cycle before would have. The feedback node of the earlier bench was a second refbuf's output,
+the cycle before would have (from the operating point its first crossing came 5 ps late at ss
+against the replayed edge). The feedback node of the earlier bench was a second refbuf's output,
 which shared the reference's edge shape and understated the sampler's null by about 10 ps (Design
 failures, 'Sampler null from the edge shapes of its two pairs').
 ``benches/offset_train.py`` fills in a train: reference edges every 5 ns, one feedback placement a
