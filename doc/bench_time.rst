@@ -138,3 +138,8 @@ gave tune 1.2, loop 1.4, model 1.7 and selmargin 1.7 times the same benches run 
    * - all four
      - 161.0
      - 86.7
+
+In run K (the README's whole run, eight cores, nothing else running) the benches took tune 9.2,
+offset 68.9, loop 30.9, model 48.6, selmargin 11.2 and the regulator and filter benches 3.9
+CPU-minutes, 172.7 in all, in 1553 s. The offset bench's figure includes the replayed feedback
+stage of design review D3 (``doc/offset.rst``).

@@ -385,7 +385,9 @@ named in the README.
        code; the null from the votes of one train bracketing it (``doc/offset.rst``). Every sample
        keeps its own mismatch through refbuf, tap buffers, detector, pump and sampler.
      - Bench CPU table: offset 53.0 CPU-minutes for 36 samples in run I (1.0 to 2.0 a sample), the
-       whole run 155.8 CPU-minutes and 1414 s on eight cores; run K in the README.
+       whole run 155.8 CPU-minutes and 1414 s on eight cores. With D3's replayed feedback stage,
+       run K (README): offset 68.9, above its 60 (pending ``offset.cpu``), the whole run 172.7
+       CPU-minutes and 1553 s.
    * - D5
      - The period spread at ss rose to 26.3 ps on the drawn cells, 12 % from its limit, with a
        fixed pattern by position in the window: at ss sel opens after the secondary reference's
@@ -406,6 +408,5 @@ named in the README.
        start-up slowed by the quiet loop'); own row ``ldo_noise`` at most 150 µV at 10 mA; the
        estimate carries the regulator's part from ``.noise`` of the regulator and the ring's
        measured rail sensitivity (``doc/noise.rst``).
-     - ``ldo_noise`` at every corner: 98.9, 108.1 and 91.0 µV (design runs, schematic); model at
-       ss: ``rj_rms_ps`` 0.565 ps in run I, and 0.419 ps of it from the regulator in a design
-       run of the model bench (an estimate).
+     - ``ldo_noise`` at every corner: 98.9, 108.1 and 91.0 µV (run K, schematic); model at
+       ss: ``rj_rms_ps`` 0.565 ps, 0.419 ps of it from the regulator (run K; an estimate).

@@ -175,11 +175,60 @@ time-out (8 minutes a sample) is about five times a sample's CPU time.
 Results at N = 7
 ----------------
 
-One run at each corner with 12 samples: extracted delay line (dcell, injmux, capbank), other
-cells schematic, on the circuits of commit c9e3567; ``signoff sim signoff/milregmdll.toml offset
---corner NAME --samples 12 -j 2``. Three sigma uses the sample standard deviation, as
-``trim_reach`` does. CPU is the run folders' ``cpu_seconds`` (``scripts/bench_cpu.py``), on a
-machine shared with other runs.
+Run K (the README's whole run, commit 7607f1a): ``offset`` with 12 samples at each corner,
+extracted delay line (dcell, injmux, capbank), other cells schematic. Three sigma uses the sample
+standard deviation, as ``trim_reach`` does. CPU is the run folders' ``cpu_seconds``
+(``scripts/bench_cpu.py``) in the whole run, eight benches side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl (V)
+     - Worst trimmed (ps, limit 15)
+     - Untrimmed share, mean and three sigma (limit -1 to 1)
+     - Untrimmed mean, sigma (ps)
+     - Sampler null mean, sigma (ps)
+     - Reach (ps)
+     - Step, at the final code (ps)
+     - CPU a sample, mean and range (s)
+   * - tt_027C_1v80
+     - 2 (10), 3 (2); 0.723 to 0.776
+     - 9.25
+     - -0.03, -0.91 to 0.84
+     - -0.5, 23.6
+     - -1.10, 5.88
+     - 71.0 to 97.1
+     - 4.73 to 6.07, 2.6 to 6.3
+     - 101.3, 78.4 to 126.1
+   * - ss_125C_1v71
+     - 0; 0.598 to 0.612
+     - 13.97
+     - -0.01, -0.95 to 0.92
+     - 1.4, 27.8
+     - -2.55, 6.65
+     - 78.0 to 107.8
+     - 5.20 to 6.74, 3.2 to 8.6
+     - 107.3, 87.6 to 138.5
+   * - ff_n40C_1v89
+     - 7; 0.847 to 0.854
+     - 8.19
+     - 0.01, -0.81 to 0.82
+     - 2.4, 20.4
+     - -1.50, 5.03
+     - 64.2 to 85.3
+     - 4.28 to 5.33, 3.2 to 6.3
+     - 135.6, 104.6 to 159.5
+
+The 36 samples took 68.9 CPU-minutes, above the 60 of design review D4 (pending ``offset.cpu``):
+the replayed ring (about 7 CPU-s a sample) and the one-cycle probe train (about 5) are new, and
+the trains carry a larger deck. Every sample ran. The sampler's null now averages within 2.6 ps of
+zero; its sigma rose from 4.1 to 4.9 ps to 5.0 to 6.7 ps, since the feedback stage's own mismatch
+is in the deck now, as it is in the ring. ``trim_reach`` is met with 0.05 to 0.19 to spare.
+
+Before the fix of design review D3 (commit c9e3567: feedback from a second refbuf, the sampler's
+clock a 12/0.15 pfet; ``signoff sim signoff/milregmdll.toml offset --corner NAME --samples 12 -j
+2``, the same cells extracted and schematic):
 
 .. list-table::
    :header-rows: 1
@@ -237,9 +286,11 @@ to code 8; this bench's ``step_ps`` is the reach over its 16 codes (5.94 ps) and
 Results at N = 5
 ----------------
 
-``offset_n5`` runs outside the whole run. One run at each corner with 12 samples, as at N = 7
-(``signoff sim signoff/milregmdll.toml offset_n5 --corner NAME --samples 12 -j 2``); no row holds
-this bench, so three sigma is computed here from the samples' figures.
+``offset_n5`` runs outside the whole run. ``make offset-n5``'s command with ``-j 6`` (``signoff sim
+signoff/milregmdll.toml offset_n5 --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 12``)
+on the circuits of commit 7b49b49, with the sampler's clock of design review D3 and the replayed
+feedback stage; extracted delay line, other cells schematic. No row holds this bench, so three
+sigma is computed here from the samples' figures.
 
 .. list-table::
    :header-rows: 1
@@ -254,20 +305,20 @@ this bench, so three sigma is computed here from the samples' figures.
      - CPU a sample, mean (s)
    * - tt_027C_1v80
      - 7; 0.900 to 0.909
-     - 15.74 (1 of 12 over 15)
-     - -0.23, -1.24 to 0.78 (missed)
-     - -14.2, 25.2
-     - -7.89, 7.03
-     - 59.2 to 90.5
-     - 87.5
+     - 14.40
+     - -0.08, -1.13 to 0.97 (missed)
+     - -3.1, 26.7
+     - 2.12, 6.64
+     - 63.2 to 96.0
+     - 120.2
    * - ss_125C_1v71
      - 5; 0.728 to 0.736
-     - 16.91 (2 of 12 over 15)
-     - -0.21, -1.32 to 0.90 (missed)
-     - -14.4, 30.2
-     - -9.06, 5.72
-     - 66.9 to 100.2
-     - 77.8
+     - 13.86
+     - -0.06, -1.18 to 1.07 (missed)
+     - -1.4, 31.8
+     - 2.23, 7.34
+     - 72.2 to 104.0
+     - 117.8
    * - ff_n40C_1v89
      - none
      - not measured
@@ -275,16 +326,22 @@ this bench, so three sigma is computed here from the samples' figures.
      - not measured
      - not measured
      - not measured
-     - 25
+     - not measured
 
 At ff_n40C_1v89 no sample has a lock point at N = 5: band 7 at 1.2 V runs at 509 to 514 MHz on the
-ring alone, above 500 MHz, so every sample ends with that reason (the range finding of the design
-review's D1). At N = 5 three sigma of the untrimmed offset (sigma 25 to 30 ps, mean -14 ps)
-exceeds the trim's reach toward code 31 (59 to 72 ps at tt), and the sampler's null spreads more
-than at N = 7 (sigma 5.7 to 7.0 ps).
+ring alone, above 500 MHz, so every sample ends with that reason (design review D1). The trimmed
+offset holds at tt and ss, with less margin than at N = 7: the sampler's balance was sized at
+N = 7, and at N = 5 its null sits 2 ps late on average (+2.79 and +3.94 ps without mismatch at tt
+and ss). Three sigma of the untrimmed offset (sigma 27 to 32 ps) exceeds the trim's reach on both
+sides (pending ``offset.n5_reach``). The CPU figures come from a machine shared with other runs.
 
-Results at N = 5 (previous bench)
----------------------------------
+The same command on the circuits of commit c9e3567 (feedback from a second refbuf, sampler clock
+before D3) gave: tt band 7, worst trimmed 15.74 ps (1 of 12 over 15), share -0.23 and -1.24 to 0.78,
+sampler null -7.89 and 7.03 ps; ss band 5, worst trimmed 16.91 ps (2 of 12 over 15), share -0.21
+and -1.32 to 0.90, sampler null -9.06 and 5.72 ps; ff no lock point.
+
+Results at N = 5 (bench before design review D4)
+-------------------------------------------------
 
 These figures are of the previous bench (operating point on the whole analog top, one run a
 placement, the search ending on the code that votes early), on the circuits of run E. ``offset_n5``

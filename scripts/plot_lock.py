@@ -20,7 +20,7 @@ def main(csv_path, png_path):
     bottom.plot(data["cycle"], 1e3 * data["vctrl_v"], "o-", markersize=3, color="tab:red")
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("reference cycle")
-    top.set_title(Path(csv_path).parent.name + ", N = 7, schematic")
+    top.set_title(Path(csv_path).parent.name + ", N = 7, extracted delay line, other cells schematic")
     figure.tight_layout()
     figure.savefig(png_path)
 

@@ -31,56 +31,52 @@ realigns the ring, trims the pump and watches lock.
 
 dcell, injmux and capbank are drawn and extracted (capacitance only), and every bench that uses
 them simulates their extracted netlists; the other cells are still schematic. All figures below
-come from run (G): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
-configuration and of the whole configuration) on a clean clone of commit 8594c4f, with an empty
-HOME and the shared lock beside it, on 2026-12-23. It ended `SIGNOFF PASS` for the drawn delay line
-and `SIGNOFF FAIL` for the whole design, exit status 2, in 3905 s, with 477 unit tests passed and
-all four planted faults caught. The whole design failed on rows that were not yet on the pending
-list: lock_time at ff, offset_trimmed at tt and ss, and one offset sample at ff stopped by the
-bench's 10-minute time-out (offset_trimmed and trim_reach there). The commits after 8594c4f put
-lock_time and offset_trimmed on the pending list and raise that time-out to 20 minutes; they change
-no circuit. A whole run of 1ad81b6 (run H) was still running when this README was written, so no
-whole run has shown the final commit green.
+come from run (K): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
+configuration and of the whole configuration) on a clean clone of commit 7607f1a, with an empty
+HOME and the shared lock beside it, on 2026-12-24, on eight cores with nothing else running. It
+ended `SIGNOFF PASS` for the drawn delay line and `SIGNOFF OPEN` for the whole design, exit status
+0, in 1553 s, with 546 unit tests passed, 34 of 44 rows met and all four planted faults caught.
+The commits after 7607f1a change documents, `signoff/pending` (the offset bench's CPU, the N = 5
+figures) and the lock plot's title; they change no circuit, bench or logic.
 
-The delay cell and the mux were drawn a second time at wider sizes, after the first drawing ran
-at 595.4 MHz at ss against 700 (`doc/failures.rst`, 'Extracted ring too slow at ss'); the loop
-now locks at N = 7 at every corner on the extracted cells. Two rows stay open from that repair:
-at ss one sel window of four is counted uninjected (`sel_injected`; 'Sel window late with the
-wider mux'), and at ff the model's cold start at N = 5 does not lock, because band 7 reaches
-500 MHz only beyond the pump's compliance (`lock_time`; 'No lock at N = 5 at ff with the wider
-cells'). Some offset samples also keep more than 15 ps after trim at tt and ss (`offset_trimmed`,
-not analysed yet). The table is written by `scripts/results_table.py` from run (G)'s folder; a row's
-Status is `pending` where `signoff/pending` lists it, with its reason, and `met` otherwise. The
-Status of trim_reach was set by hand, since its sample 12 at ff errored in run (G) and the row is
-not pending.
+Open rows, each in `signoff/pending` with its reason: range_low at ff (band 7 at 1.2 V runs at
+510.3 MHz with each ring on its own rail, design review D1) and with it lock_time at ff (no lock at
+N = 5 there); range_low_crossings and range_high_crossings (the ends bench of the
+range-over-temperature repairs); supply_jitter (the ripple bench); the five flow rows. The rows met
+in this change: offset_trimmed (worst 9.25, 13.97 and 8.19 ps after the sampler's fix, design
+review D3), sel_injected at ss, and the new ldo_noise (design review D6). The table is written by
+`scripts/results_table.py` from run (K)'s folder; a row's Status is `pending` where
+`signoff/pending` lists it, and `met` otherwise.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Figure | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 387.7 | 328.9 | 489.7 | tune.f_low_mhz | extracted delay line, other cells schematic | met |
-| range_high | at least 700 MHz | 1018 | 775.1 | 1359 | tune.f_high_mhz | extracted delay line, other cells schematic | met |
-| band_overlap | at least 10 % | 92.7 | 89.1 | 94.7 | tune.overlap_min_pct | extracted delay line, other cells schematic | met |
+| range_low | at most 500 MHz | 399.5 | 335.9 | 510.3 | tune.f_low_mhz | extracted delay line, other cells schematic | pending |
+| range_high | at least 700 MHz | 1036 | 785.7 | 1390 | tune.f_high_mhz | extracted delay line, other cells schematic | met |
+| band_overlap | at least 10 % | 92.5 | 88.8 | 94.5 | tune.overlap_min_pct | extracted delay line, other cells schematic | met |
 | monotonic | at most 0 | 0 | 0 | 0 | tune.wrong_steps | extracted delay line, other cells schematic | met |
-| gain_spread | at most 4 | 3.232 | 2.932 | 3.204 | tune.gain_spread | extracted delay line, other cells schematic | met |
-| period_spread | at most 30 ps | 17.48 | 26.34 | 13.87 | loop.period_spread_ps | extracted delay line, other cells schematic | met |
-| lock_typical | at most 50 ps | 0.6864 |  |  | loop.lock_error_ps | extracted delay line, other cells schematic | met |
-| lock_corners | at most 50 ps | 0.6864 | 1.065 | 1.379 | loop.lock_error_ps | extracted delay line, other cells schematic | met |
-| lock_start | at least 100 ps | 136.9 | 140.5 | 149.6 | loop.start_error_ps | extracted delay line, other cells schematic | met |
-| lock_settled | at most 5 mV | 0.06349 | 0.07 | 0.07881 | loop.vctrl_drift_mv | extracted delay line, other cells schematic | met |
-| offset_trimmed | at most 15 ps | 3.447 to 16.81 (log) | 3.422 to 16.76 (log) | 0.06494 to 13.97 (log) | offset.trimmed_ps | extracted delay line, other cells schematic | pending |
-| trim_reach | at least -1, at most 1 | -0.6595 to 0.3817 (log) | -0.7025 to 0.4178 (log) | -0.5481 to 0.1924 (log) | offset.untrimmed_share | extracted delay line, other cells schematic | errored at ff (sample 12 stopped by the time-out) |
+| gain_spread | at most 4 | 3.096 | 2.823 | 3.021 | tune.gain_spread | extracted delay line, other cells schematic | met |
+| range_low_crossings | at most 500 MHz | not measured | not measured | not measured | ends.f_low_mhz |  | pending |
+| range_high_crossings | at least 700 MHz | not measured | not measured | not measured | ends.f_high_mhz |  | pending |
+| period_spread | at most 30 ps | 17.69 | 26.13 | 14.06 | loop.period_spread_ps | extracted delay line, other cells schematic | met |
+| lock_typical | at most 50 ps | 0.513 |  |  | loop.lock_error_ps | extracted delay line, other cells schematic | met |
+| lock_corners | at most 50 ps | 0.513 | 0.2126 | 1.964 | loop.lock_error_ps | extracted delay line, other cells schematic | met |
+| lock_start | at least 100 ps | 147.7 | 151.7 | 150.9 | loop.start_error_ps | extracted delay line, other cells schematic | met |
+| lock_settled | at most 5 mV | 0.01959 | 0.06816 | 0.2702 | loop.vctrl_drift_mv | extracted delay line, other cells schematic | met |
+| offset_trimmed | at most 15 ps | 9.245 | 13.97 | 8.188 | offset.trimmed_ps | extracted delay line, other cells schematic | met |
+| trim_reach | at least -1, at most 1 | -0.9065 to 0.8403 | -0.9453 to 0.9171 | -0.8053 to 0.8213 | offset.untrimmed_share | extracted delay line, other cells schematic | met |
 | supply_jitter | at most 40 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | pending |
 | supply_jitter_stretch | at most 20 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | stretch, gates nothing |
-| random_jitter | at most 8 ps |  | 0.3775 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | met |
-| random_jitter_stretch | at most 6 ps |  | 0.3775 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | stretch, gates nothing |
-| lock_time | at most 20 us | 10.96 (log) | 11.63 (log) | not measured | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | pending |
-| bandwidth_low | at least 1 MHz | 3.418 | 1.667 | 4.883 | model.bw_min_mhz | model fitted to the extracted delay line, other cells schematic | met |
-| bandwidth_high | at most 8 MHz | 4.429 | 3.272 | 6.266 | model.bw_max_mhz | model fitted to the extracted delay line, other cells schematic | met |
-| model_agreement | at most 20 % | 9.883 | 11.15 | 6.248 | loop.step_error_pct | extracted delay line, other cells schematic and model | met |
-| power | at most 12 mW | 9.061 |  |  | loop.power_mw | extracted delay line, other cells schematic | met |
-| vreg_low | at least 1.455 V | 1.506 | 1.493 | 1.5 | ldo.vreg_min_v | schematic | met |
-| vreg_high | at most 1.545 V | 1.51 | 1.512 | 1.502 | ldo.vreg_max_v | schematic | met |
+| random_jitter | at most 8 ps |  | 0.5652 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | met |
+| random_jitter_stretch | at most 6 ps |  | 0.5652 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | stretch, gates nothing |
+| lock_time | at most 20 us | 11.45 (log) | 12.13 (log) | not measured | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | pending |
+| bandwidth_low | at least 1 MHz | 3.415 | 1.64 | 4.895 | model.bw_min_mhz | model fitted to the extracted delay line, other cells schematic | met |
+| bandwidth_high | at most 8 MHz | 4.376 | 3.201 | 6.258 | model.bw_max_mhz | model fitted to the extracted delay line, other cells schematic | met |
+| model_agreement | at most 20 % | 10.78 | 9.867 | 6.764 | loop.step_error_pct | extracted delay line, other cells schematic and model | met |
+| power | at most 12 mW | 9.071 |  |  | loop.power_mw | extracted delay line, other cells schematic | met |
+| vreg_low | at least 1.455 V | 1.494 | 1.472 | 1.495 | ldo.vreg_min_v | schematic | met |
+| vreg_high | at most 1.545 V | 1.507 | 1.505 | 1.499 | ldo.vreg_max_v | schematic | met |
 | logic_failures | at most 0 | 0 |  |  | logic.failures | RTL and plant model | met |
-| logic_cases | at least 6 | 27 |  |  | logic.cases | RTL and plant model | met |
+| logic_cases | at least 6 | 32 |  |  | logic.cases | RTL and plant model | met |
 | logic_reset | at most 0 | 0 |  |  | logic.unknown_outputs | RTL and plant model | met |
 | flow_setup | at least 0 ns | not measured |  |  | flow.setup_slack_ns |  | pending |
 | flow_hold | at least 0 ns | not measured |  |  | flow.hold_slack_ns |  | pending |
@@ -89,24 +85,27 @@ not pending.
 | flow_period | at most 10 ns | not measured |  |  | flow.period_ns |  | pending |
 | div_count | at most 0 | 0 | 0 | 0 | model.div_count_error | extracted delay line, other cells schematic | met |
 | loop_cap | at least 3.5, at most 5.5 pF | 4.589 | 5.152 | 4.056 | lfilter.c_loop_pf | schematic | met |
-| ldo_rejection | at least 30 dB | 40.01 | 34.61 | 40.52 | ldo.rejection_db | schematic | met |
-| ldo_margin_light | at least 45 deg | 60.89 | 62.83 | 58.26 | ldo_pm.pm_light_deg | schematic | met |
-| ldo_margin_heavy | at least 45 deg | 80.84 | 85.14 | 79.39 | ldo_pm.pm_heavy_deg | schematic | met |
-| sel_open | at least 100 ps | 248.7 | 112.1 | 338.9 | selmargin.sel_open_margin_ps | extracted delay line, other cells schematic | met |
-| sel_close | at least 100 ps | 456.8 | 555.9 | 369.9 | selmargin.sel_close_margin_ps | extracted delay line, other cells schematic | met |
-| sel_injected | at most 0 | 0 | 1 | 0 | selmargin.uninjected_windows | extracted delay line, other cells schematic | pending |
+| ldo_rejection | at least 30 dB | 37.68 | 35.84 | 34.81 | ldo.rejection_db | schematic | met |
+| ldo_margin_light | at least 45 deg | 56.05 | 58.96 | 53.76 | ldo_pm.pm_light_deg | schematic | met |
+| ldo_margin_heavy | at least 45 deg | 71.32 | 74.63 | 69.86 | ldo_pm.pm_heavy_deg | schematic | met |
+| ldo_noise | at most 150 uV | 98.93 | 108.1 | 91 | ldo_noise.noise_uv_rms | schematic | met |
+| sel_open | at least 100 ps | 256.2 | 120.5 | 340.4 | selmargin.sel_open_margin_ps | extracted delay line, other cells schematic | met |
+| sel_close | at least 100 ps | 448.6 | 548.5 | 368.3 | selmargin.sel_close_margin_ps | extracted delay line, other cells schematic | met |
+| sel_injected | at most 0 | 0 | 0 | 0 | selmargin.uninjected_windows | extracted delay line, other cells schematic | met |
 | align_stop | at most 0 | 0 | 0 | 0 | selmargin.aligned_ph0_rises | extracted delay line, other cells schematic | met |
 | window_count_low | at least 7 | 7 | 7 | 7 | selmargin.window_count_min | extracted delay line, other cells schematic | met |
 | window_count_high | at most 7 | 7 | 7 | 7 | selmargin.window_count_max | extracted delay line, other cells schematic | met |
-| trim_hold | at most 8 | 6 |  |  | logic.trim_moves | RTL and plant model | met |
+| trim_hold | at most 8 | 3 |  |  | logic.trim_moves | RTL and plant model | met |
 
 The rows from div_count on are the project's own, from the design review and the architecture's
-budgets. The planted faults were each caught in run (G): the quarter loop capacitor by loop_cap,
+budgets. The planted faults were each caught in run (K): the quarter loop capacitor by loop_cap,
 the band bit set from the wrong sign by logic_failures, the slipped Miller capacitor of the
 regulator by ldo_margin_light, and the bank switch drawn at half width by LVS of the drawn delay
-line. Random jitter is an estimate from .noise of the delay cell and pump and the impulse
-sensitivity of the ring, propagated through the loop model (`doc/noise.rst`); ngspice's devices are
-silent in transient.
+line. Random jitter is an estimate from .noise of the delay cell, the pump and the regulator and
+the impulse sensitivity of the ring, propagated through the loop model (`doc/noise.rst`); ngspice's
+devices are silent in transient. Of the 0.565 ps at ss, 0.419 ps is the regulator's (vreg noise
+102.2 uV over 10 kHz to 50 MHz at 4 mA, rail sensitivity 1.47 per volt at the lock point); the
+estimate is 0.534 and 0.522 ps at tt and ff.
 
 ### Drawn delay line
 
@@ -116,7 +115,7 @@ silent in transient.
 | injmux | 20.00 x 10.05 | 201.0 | 61.42 | fbp, fbn 1.51; sfbp, sfbn 1.45; outp, outn 1.07; soutp, soutn 1.04 |
 | capbank | 8.02 x 16.00 | 128.32 | 16.92 | node 6.5, of it 4.9 to the bottom plates |
 
-`CELL.area_um2` and `CELL.wiring_fF` (the sum over all of a cell's nets) are run (G)'s, from
+`CELL.area_um2` and `CELL.wiring_fF` (the sum over all of a cell's nets) are run (K)'s, from
 `signoff run signoff/dline.toml`, where each cell has no DRC error in the kit's KLayout deck and in
 Magic's full rules and matches its schematic in netgen; the per-net figures are sums over the
 extracted netlist of the same configuration. The dline row, ring_fast (band 0 at 0.3 V,
@@ -131,40 +130,72 @@ tile (`doc/floorplan.rst`). Pictures, ports and the layout fault are in `doc/lay
 ### Loop on the extracted cells
 
 The loop locks at tt in band 2 at vctrl 0.769 V with trim code 13, an effective pump current of
-115 uA and a loop gain of 0.219 per cycle; at ss in band 0 at 0.596 V (gain 0.113); at ff in band 7
-at 0.844 V (gain 0.322), all at trim code 13 (run G). Bandwidth is 3.42 to 4.43 MHz at tt, 1.67 to
-3.27 at ss and 4.88 to 6.27 at ff, inside 1 to 8 MHz. The pump current and capacitor are
-unchanged; the loop, bandwidth and lock point come from the extracted tuning curves that the model
-and loop benches measure at each corner. Power at tt is 9.06 mW (8.06 mW analog and the logic's
-1.0 mW budget), up from 8.21 with the first drawing. The regulator settles within 2 mV 1.14 us
-(tt), 1.84 us (ss) and 1.39 us (ff) after en in the loop bench's regulator deck; it does not feed
-the ring yet (pending `regulator.feeds_ring`). The counter's sel pull-up is three times its first
-size, for the wider mux's select load.
+115 uA and a loop gain of 0.216 per cycle; at ss in band 0 at 0.595 V (gain 0.112); at ff in band 7
+at 0.844 V (gain 0.322), all at trim code 13 (run K). Bandwidth is 3.42 to 4.38 MHz at tt, 1.64 to
+3.20 at ss and 4.90 to 6.26 at ff, inside 1 to 8 MHz. The loop, bandwidth and lock point come from
+the extracted tuning curves that the model and loop benches measure at each corner, with each ring
+on its own rail (`milregmdll/ringdeck.py`). Power at tt is 9.07 mW (8.07 mW analog and the logic's
+1.0 mW budget). The regulator settles within 2 mV 1.25 us (tt), 1.39 us (ss) and 0.62 us (ff)
+after en in the loop bench's regulator deck; it does not feed the ring yet (pending
+`regulator.feeds_ring`).
 
 The corner crossings (`make crossings`) and the loop at N = 5 and 6 (`make loop-n`) were run on the
 schematic cells before they were drawn (run E's circuits), not on the extracted ones
 (`corners.crossings` in `signoff/pending`, `doc/loop_n5_n6.rst`).
 
-Bench time in run (G), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
+### Sampler and offset trim
+
+The sampler compares refp with fbn against refn with fbp and decides after the reference crossing,
+so its null follows the shapes of the two pairs' edges. The offset bench's feedback node is now a
+ring stage whose mux replays a ring at each sample's lock point, and there the sampler's null was
+-16.8 ps at tt; its tail clock is now a low-vt pfet whose load on refp and refn and earlier trip
+balance the null at zero skew (design review D3, Design failures, 'Sampler null from the edge
+shapes of its two pairs'). Sampler null mean and sigma over 12 samples (run K; `doc/offset.rst`):
+
+| Corner | Null before (earlier bench), ps | Null after, ps | Worst trimmed, ps |
+|---|---|---|---|
+| tt_027C_1v80 | -8.07, 4.19 | -1.10, 5.88 | 9.25 |
+| ss_125C_1v71 | -6.45, 4.05 | -2.55, 6.65 | 13.97 |
+| ff_n40C_1v89 | -6.60, 4.86 | -1.50, 5.03 | 8.19 |
+
+The trim search and `mdll_ctrl` keep the code of the final pair nearer the null. At N = 5
+(`make offset-n5`, 12 samples, commit 7b49b49) the worst trimmed offset is 14.40 ps at tt and
+13.86 at ss; three sigma of the untrimmed share is -1.13 to 0.97 and -1.18 to 1.07, beyond the
+trim's reach (pending `offset.n5_reach`), and ff has no N = 5 lock point (D1).
+
+### Regulator
+
+The error amplifier was redesigned for noise (design review D6): an undegenerated low-vt input
+pair, a long degenerated mirror, the reference filter and divider in res_high_po, a filtered bias
+and a pass sized for 10 mA, with a start-up gear for the slower loop (Design failures, 'Regulator
+noise ten times its budget'). vreg noise over 10 kHz to 50 MHz at 10 mA is 98.9, 108.1 and 91.0 uV
+at tt, ss and ff (row ldo_noise, at most 150); vreg stays within 1.472 to 1.507 V from 0.5 to
+10 mA, with 34.8 to 37.7 dB of rejection at 20 MHz and phase margins of 53.8 to 59.0 degrees light
+and 69.9 to 74.6 heavy (run K, schematic).
+
+Bench time in run (K), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
 summed over the corners and samples.
 
-| Bench | tune | offset | loop | model | selmargin | ldo, ldo_pm, lfilter, logic |
-|---|---|---|---|---|---|---|
-| Minutes | 83.9 | 212.6 | 51.9 | 76.7 | 16.3 | 4.6 |
+| Bench | tune | offset | loop | model | selmargin | ldo, ldo_noise, ldo_pm, lfilter | whole run |
+|---|---|---|---|---|---|---|---|
+| Minutes | 9.2 | 68.9 | 30.9 | 48.6 | 11.2 | 3.9 | 172.7 |
 
-Run (G) took 3905 s, against the 30 minutes budgeted (pending `ci.time`); `make lock` ran beside it for its first 24 minutes.
+Run (K) took 1553 s on eight cores, within the 30 minutes, and 172.7 CPU minutes, within the 180
+that let the run end in about 100 minutes on two cores. The offset bench's 68.9 minutes are above
+the 60 that design review D4 sets for it (pending `offset.cpu`): the replayed feedback stage of D3
+added about 12 CPU-s a sample.
 
 ![lock transient](doc/lock_transient.png)
 
 `doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of `make lock`
-on a clean clone of commit 8594c4f, whose circuits are run (G)'s (tt, extracted delay line). It shows the per-cycle detector error of the transistor run
-from the first cycle with the pump on, the model started from the same error, and vctrl before each
-reference edge.
+on a clean clone of commit 7b49b49, whose circuits are run (K)'s (tt, extracted delay line, other
+cells schematic). It shows the per-cycle detector error of the transistor run from the first cycle
+with the pump on, the model started from the same error, and vctrl before each reference edge.
 
 ![tuning curves](doc/tuning_curves.png)
 
-`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (G): every
-band at every corner against vctrl (extracted delay line).
+`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (K): every
+band at every corner against vctrl (extracted delay line, each ring on its own rail).
 
 ## Commands
 
@@ -185,9 +216,9 @@ ngspice, Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit under `$PDK_R
 the delay line's cells first (`make layout`). Only a last line of `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI
 accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
-if it is missing and runs `make check`. On clean clones with an empty HOME, `make check` ran as
-run (G) (exit status 2, above), and `make lock` on commit 8594c4f (the circuits of run H), with only PATH, PDK_ROOT and
-PDK set, ended with exit status 0 in 1429 s, on cores shared with another whole run.
+if it is missing and runs `make check`. On clean clones with an empty HOME and only PATH, PDK_ROOT,
+PDK and PYTHON_EXE set, `make check` ran as run (K) (exit status 0, above), and `make lock` on
+commit 7b49b49 (run K's circuits) ended with exit status 0 in 593 s.
 
 | Target | Does |
 |---|---|
