@@ -366,7 +366,7 @@ named in the README.
        (``nearer_code`` cases fail on the old rule). The offset deck's feedback node is stage four
        of the delay line, its mux replaying out3 and out2 of a ring at the sample's lock point,
        so it carries a ring node's edge into a ring node's loads; there the null was -16.8 ps at
-       tt. The sampler's tail clock is a low-vt pfet whose gate load on refp and refn (and its
+       tt (design run on a draft of that deck, no mismatch). The sampler's tail clock is a low-vt pfet whose gate load on refp and refn (and its
        dummy's) slows the reference edge and whose earlier trip moves the decision, sized so that
        the null sits at zero skew at every corner. This balances the edge-shape difference, it
        does not remove it; chopping, seven sampler topologies and a refbuf of ring stages did not

@@ -670,7 +670,7 @@ gear branch's so that it joins without a step; a fourth output source charges th
 filter, the reference kick is weaker, and a low-vt switch bypasses the filter. A gear inverter of
 minimum length drew crowbar current on early's slow edge; it is long now. The loop bench's
 regulator deck settles in 0.62 to 1.39 us (``regulator_settle``); at ff vreg peaks at 1.602 V for
-about 0.1 us during start-up.
+about 0.1 us during start-up (a design run of the ldo bench).
 
 
 Hold released before a drift
@@ -729,7 +729,8 @@ refbuf's output stage takes srefp on both its pairs, so its edge is sharper (17.
 13.1 mV/ps at tt) and crosses about 50 mV higher than a ring node's. The bench's feedback node, a
 second refbuf's output, shared the reference's shape and understated the null: with a ring
 stage fed by a replayed ring the present circuits gave -16.8 ps at tt and -15.4 at ff (without
-mismatch).
+mismatch; design runs on a draft of the deck with plain pwl sources, not run again on the
+committed bench).
 
 Attempts:
 

@@ -138,7 +138,7 @@ and the earliest late vote it lies at the null, and the null is taken there. A f
 not found once in its cycle, a charge that does not fall with skew or rise with the code, votes that
 contradict each other by more than 0.3 ps, a lock beyond its readings after two more pairs, a final
 lock not bracketed after three pairs, or more than nine trains end the sample with its reason. The
-time-out (8 minutes a sample) is about five times a sample's CPU time.
+time-out (8 minutes a sample) is three to six times a sample's CPU time in run K (78 to 160 s).
 
 .. list-table:: Figures
    :header-rows: 1

@@ -148,9 +148,11 @@ schematic cells before they were drawn (run E's circuits), not on the extracted 
 The sampler compares refp with fbn against refn with fbp and decides after the reference crossing,
 so its null follows the shapes of the two pairs' edges. The offset bench's feedback node is now a
 ring stage whose mux replays a ring at each sample's lock point, and there the sampler's null was
--16.8 ps at tt; its tail clock is now a low-vt pfet whose load on refp and refn and earlier trip
+-16.8 ps at tt (a design run on a draft of that deck, schematic and extracted, no mismatch); its tail clock is now a low-vt pfet whose load on refp and refn and earlier trip
 balance the null at zero skew (design review D3, Design failures, 'Sampler null from the edge
-shapes of its two pairs'). Sampler null mean and sigma over 12 samples (run K; `doc/offset.rst`):
+shapes of its two pairs'). Sampler null mean and sigma over 12 samples: before, design runs of the
+earlier bench on commit c9e3567; after, run K (extracted delay line, other cells schematic;
+`doc/offset.rst`):
 
 | Corner | Null before (earlier bench), ps | Null after, ps | Worst trimmed, ps |
 |---|---|---|---|
