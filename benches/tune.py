@@ -20,8 +20,7 @@ BAND0_SLOWEST_MHZ = (655, 635, 610, 585, 555, 520, 485, 450, 425, 405)
 FASTEST_HZ = 1.6e9
 # a band runs at no less than this share of the band before it at any vctrl
 NEIGHBOUR_SHARE = 0.92
-# a ring faster than its time step allows runs again at its own frequency and this margin
-STEP_MARGIN = 1.02
+COUNT = ringdeck.Count(MEASURED_CYCLES, SETTLE_EDGES, START_EDGES)
 
 
 def expected(band, rows):
@@ -33,47 +32,9 @@ def expected(band, rows):
     return before * NEIGHBOUR_SHARE, float(before.max())
 
 
-def band_ring(band, slowest, length=1):
-    windows = ringdeck.counted_windows(slowest, MEASURED_CYCLES, SETTLE_EDGES, START_EDGES)
-    return ringdeck.Ring(band, tuple(float(v) for v in VOLTS), tuple(length * w for w in windows))
-
-
-def read(raw, ring):
-    return ringdeck.read_counted(raw, 0, ring, MEASURED_CYCLES, SETTLE_EDGES, START_EDGES)
-
-
-def measure_band(folder, band, slowest, fastest, run=spice.run):
-    """The band's reading from one ring on its own rail. A short or unsettled run goes again twice
-    as long, then twice as long at half the step; a ring faster than its step allows goes again at
-    its own frequency."""
-    length, step_hz, runs = 1, fastest, []
-    while True:
-        ring = band_ring(band, slowest, length)
-        name = f"tune_band{band}" + "".join(f"_{r}" for r in runs)
-        raw = run(ringdeck.deck(f"tune band {band}", [ring], step_hz), folder, name)
-        try:
-            reading = read(spice.read_raw(raw), ring)
-        except ringdeck.ShortRun as error:
-            if "long" not in runs:
-                runs.append("long")
-                length = 2
-            elif "fine" not in runs:
-                runs.append("fine")
-                step_hz *= 2
-            else:
-                raise
-            print(f"retry of band {band}, {runs[-1]}: {error}")
-            continue
-        except (spice.RawError, KeyError, ValueError) as error:
-            raise SystemExit(f"tune: band {band}: unreadable result ({error})")
-        if reading.hertz.max() > step_hz:
-            if "step" in runs:
-                raise SystemExit(f"tune: band {band} outran its time step twice")
-            runs.append("step")
-            step_hz = STEP_MARGIN * float(reading.hertz.max())
-            print(f"retry of band {band}, step: {reading.hertz.max() / 1e6:.1f} MHz is faster than its time step allows")
-            continue
-        return reading
+def measure_band(folder, band, slowest, fastest, run=None):
+    """The band's reading from one ring on its own rail, with ringdeck's retries."""
+    return ringdeck.measure_band(folder, f"tune_band{band}", band, VOLTS, slowest, fastest, COUNT, run)
 
 
 def main():
@@ -87,9 +48,7 @@ def main():
     try:
         for band in BANDS:
             rows[band] = measure_band(folder, band, *expected(band, rows))
-    except ringdeck.ShortRun as error:
-        raise SystemExit(f"tune: {error}")
-    except spice.SpiceError as error:
+    except (ringdeck.ShortRun, ringdeck.BadReading, spice.SpiceError) as error:
         raise SystemExit(f"tune: {error}")
 
     frequencies = [rows[band].hertz / 1e6 for band in BANDS]

@@ -186,3 +186,61 @@ def read_counted(raw, index, ring, cycles, settle_edges, start_edges):
         hertz.append(1 / periods.mean())
         rail.append(measure.average_power(t, raw[f"v(vreg{index})"], 1.0, used[0], used[-1]))
     return Reading(np.array(hertz), np.array(rail))
+
+
+@dataclass(frozen=True)
+class Count:
+    """Edges of counted windows: cycles measured, edges skipped after a step and after the kick."""
+    cycles: int
+    settle_edges: int
+    start_edges: int
+
+
+class BadReading(RuntimeError):
+    """A ring run that can't be read, or a ring that outran its time step twice."""
+
+
+# a ring faster than its time step allows runs again at its own frequency and this margin
+STEP_MARGIN = 1.02
+
+
+def counted_ring(band, volts, slowest_hz, count, length=1):
+    """One ring over volts, its windows sized from the slowest frequency expected at each step and
+    made length times as long."""
+    windows = counted_windows(slowest_hz, count.cycles, count.settle_edges, count.start_edges)
+    return Ring(band, tuple(float(v) for v in volts), tuple(length * w for w in windows))
+
+
+def measure_band(folder, name, band, volts, slowest_hz, fastest_hz, count, run=None):
+    """The band's reading at volts from one ring a deck on its own rail. A short or unsettled run goes
+    again twice as long, then twice as long at half the step; a ring faster than its step allows goes
+    again at its own frequency. Runs are named name, name_long, name_long_fine, name_step."""
+    run = run or spice.run
+    length, step_hz, runs = 1, float(fastest_hz), []
+    while True:
+        ring = counted_ring(band, volts, slowest_hz, count, length)
+        raw = run(deck(f"{name}: band {band}, its own rail", [ring], step_hz), folder,
+                  name + "".join(f"_{r}" for r in runs))
+        try:
+            reading = read_counted(spice.read_raw(raw), 0, ring, count.cycles, count.settle_edges, count.start_edges)
+        except ShortRun as error:
+            if "long" not in runs:
+                runs.append("long")
+                length = 2
+            elif "fine" not in runs:
+                runs.append("fine")
+                step_hz *= 2
+            else:
+                raise
+            print(f"retry of band {band}, {runs[-1]}: {error}")
+            continue
+        except (spice.RawError, KeyError, ValueError) as error:
+            raise BadReading(f"band {band}: unreadable result ({error})") from error
+        if reading.hertz.max() > step_hz:
+            if "step" in runs:
+                raise BadReading(f"band {band} outran its time step twice")
+            runs.append("step")
+            step_hz = STEP_MARGIN * float(reading.hertz.max())
+            print(f"retry of band {band}, step: {reading.hertz.max() / 1e6:.1f} MHz is faster than its time step allows")
+            continue
+        return reading

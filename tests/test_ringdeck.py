@@ -109,3 +109,93 @@ def test_read_counted_refuses_an_unsettled_window():
            "v(vreg0)": np.full_like(t, 1.5)}
     with pytest.raises(ringdeck.ShortRun, match="not settled"):
         ringdeck.read_counted(raw, 0, ring, cycles=4, settle_edges=1, start_edges=3)
+
+
+COUNT = ringdeck.Count(cycles=4, settle_edges=1, start_edges=3)
+
+
+def test_counted_ring_sizes_each_window_from_its_slowest_frequency():
+    ring = ringdeck.counted_ring(4, (0.3, 0.6), [1e9, 0.5e9], COUNT)
+    assert ring.volts == (0.3, 0.6)
+    assert ring.windows() == pytest.approx([8e-9, 12e-9])
+    assert ringdeck.counted_ring(4, (0.3, 0.6), [1e9, 0.5e9], COUNT, 2).windows() == pytest.approx([16e-9, 24e-9])
+
+
+def reading(hertz):
+    return ringdeck.Reading(np.asarray(hertz, dtype=float), np.full(len(hertz), 1.5))
+
+
+def scripted(monkeypatch, outcomes):
+    """measure_band's run recording each deck with its name, time step and stop, and its reading
+    giving outcomes in turn."""
+    monkeypatch.setattr(ringdeck.spice, "read_raw", lambda raw: raw)
+    runs, outcomes = [], list(outcomes)
+
+    def run(deck, folder, name):
+        tran = [line for line in deck.splitlines() if line.startswith(".tran")][0].split()
+        runs.append((name, float(tran[1]), float(tran[2]), deck))
+        return name
+
+    def read_counted(raw, index, ring, cycles, settle_edges, start_edges):
+        assert (index, cycles, settle_edges, start_edges) == (0, 4, 1, 3)
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return reading(outcome)
+
+    monkeypatch.setattr(ringdeck, "read_counted", read_counted)
+    return runs, run
+
+
+def measure(run, band=5, fastest=1.1e9):
+    return ringdeck.measure_band("folder", f"bench_band{band}", band, (0.3, 0.6), [0.5e9, 0.5e9], fastest, COUNT, run)
+
+
+def test_a_band_is_one_ring_in_its_own_deck_on_its_own_rail(monkeypatch):
+    runs, run = scripted(monkeypatch, [[1.0e9, 0.8e9]])
+    assert measure(run, band=2, fastest=1.3e9).hertz == pytest.approx([1.0e9, 0.8e9])
+    (name, step, stop, deck), = runs
+    assert name == "bench_band2"
+    assert sum(line.startswith("xring") for line in deck.splitlines()) == 1
+    assert "rring0 rail_pin0 vreg0 0.5" in deck and "cring0 vreg0 0 200p" in deck
+    assert "vlogic logic 0 {vdd}" in deck and "rb1_0 logic b1_0" in deck
+    assert step == pytest.approx(1 / (50 * 1.3e9), rel=1e-3)
+    assert stop == pytest.approx(16e-9 + 12e-9 + step, rel=1e-3)
+
+
+def test_a_short_band_runs_twice_as_long_then_at_half_the_step(monkeypatch):
+    short = ringdeck.ShortRun("band 5 at 0.60 V made 3 rising edges")
+    runs, run = scripted(monkeypatch, [short, short, [1.0e9, 0.5e9]])
+    assert measure(run).hertz[0] == pytest.approx(1.0e9)
+    assert [name for name, *_ in runs] == ["bench_band5", "bench_band5_long", "bench_band5_long_fine"]
+    assert runs[1][2] == pytest.approx(2 * runs[0][2], rel=1e-3)
+    assert runs[2][1] == pytest.approx(runs[1][1] / 2, rel=1e-3)
+    assert runs[2][2] == pytest.approx(runs[1][2], rel=1e-3)
+
+
+def test_a_band_short_three_times_fails(monkeypatch):
+    short = ringdeck.ShortRun("no oscillation")
+    _, run = scripted(monkeypatch, [short, short, short])
+    with pytest.raises(ringdeck.ShortRun):
+        measure(run)
+
+
+def test_a_ring_faster_than_its_step_runs_again_at_its_own(monkeypatch):
+    fast = [1.2e9, 0.6e9]
+    runs, run = scripted(monkeypatch, [fast, fast])
+    measure(run)
+    assert [name for name, *_ in runs] == ["bench_band5", "bench_band5_step"]
+    assert runs[1][1] == pytest.approx(1 / (50 * ringdeck.STEP_MARGIN * 1.2e9), rel=1e-3)
+
+
+def test_a_ring_that_outruns_its_step_twice_fails(monkeypatch):
+    _, run = scripted(monkeypatch, [[1.2e9, 0.6e9], [1.3e9, 0.6e9]])
+    with pytest.raises(ringdeck.BadReading, match="outran its time step twice"):
+        measure(run)
+
+
+@pytest.mark.parametrize("error", [KeyError("v(fbp_0)"), ValueError("time is not strictly increasing")])
+def test_an_unreadable_run_fails(monkeypatch, error):
+    _, run = scripted(monkeypatch, [error])
+    with pytest.raises(ringdeck.BadReading, match="band 5: unreadable result"):
+        measure(run)

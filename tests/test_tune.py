@@ -156,12 +156,11 @@ def test_band_zero_prior_lies_below_the_slowest_corner_with_room():
 def test_windows_hold_the_counted_edges_at_the_expected_frequency():
     bench = tune_bench()
     slowest = np.full(len(bench.VOLTS), 500e6)
-    ring = bench.band_ring(4, slowest)
+    ring = bench.ringdeck.counted_ring(4, bench.VOLTS, slowest, bench.COUNT)
     assert ring.volts == tuple(bench.VOLTS)
     first = (bench.START_EDGES + bench.MEASURED_CYCLES + 1) / 500e6
     later = (bench.SETTLE_EDGES + bench.MEASURED_CYCLES + 1) / 500e6
     assert ring.windows() == pytest.approx([first] + [later] * (len(bench.VOLTS) - 1))
-    assert bench.band_ring(4, slowest, 2).windows() == pytest.approx(2 * ring.windows())
 
 
 def test_a_band_deck_holds_one_ring_on_its_own_rail(monkeypatch):
@@ -174,7 +173,7 @@ def test_a_band_deck_holds_one_ring_on_its_own_rail(monkeypatch):
         return name
 
     monkeypatch.setattr(bench.spice, "read_raw", lambda raw: raw)
-    monkeypatch.setattr(bench, "read", lambda raw, ring: reading(np.linspace(1.2e9, 0.6e9, 10)))
+    monkeypatch.setattr(bench.ringdeck, "read_counted", lambda raw, *rest: reading(np.linspace(1.2e9, 0.6e9, 10)))
     bench.measure_band("folder", 2, np.full(10, 0.5e9), 1.3e9, run=run)
     (deck, name), = decks
     assert name == "tune_band2"
@@ -182,54 +181,3 @@ def test_a_band_deck_holds_one_ring_on_its_own_rail(monkeypatch):
     assert "rring0 rail_pin0 vreg0 0.5" in deck and "cring0 vreg0 0 200p" in deck
     step = float([line for line in deck.splitlines() if line.startswith(".tran")][0].split()[1])
     assert step == pytest.approx(1 / (50 * 1.3e9), rel=1e-3)
-
-
-def scripted(monkeypatch, bench, outcomes):
-    """measure_band with run recording each deck's name and time step, and read giving outcomes in turn."""
-    monkeypatch.setattr(bench.ringdeck.spice, "preamble", lambda: "* kit\n")
-    monkeypatch.setattr(bench.spice, "read_raw", lambda raw: raw)
-    runs, outcomes = [], list(outcomes)
-
-    def run(deck, folder, name):
-        tran = [line for line in deck.splitlines() if line.startswith(".tran")][0].split()
-        runs.append((name, float(tran[1]), float(tran[2])))
-        return name
-
-    def read(raw, ring):
-        outcome = outcomes.pop(0)
-        if isinstance(outcome, Exception):
-            raise outcome
-        return reading(outcome)
-
-    monkeypatch.setattr(bench, "read", read)
-    return runs, run
-
-
-def test_a_short_band_runs_twice_as_long_then_at_half_the_step(monkeypatch):
-    bench = tune_bench()
-    short = bench.ringdeck.ShortRun("band 5 at 1.20 V made 3 rising edges")
-    runs, run = scripted(monkeypatch, bench, [short, short, np.linspace(1.0e9, 0.5e9, 10)])
-    result = bench.measure_band("folder", 5, np.full(10, 0.5e9), 1.1e9, run=run)
-    assert result.hertz[0] == pytest.approx(1.0e9)
-    names = [name for name, _, _ in runs]
-    assert names == ["tune_band5", "tune_band5_long", "tune_band5_long_fine"]
-    assert runs[1][2] == pytest.approx(2 * runs[0][2], rel=1e-3)
-    assert runs[2][1] == pytest.approx(runs[1][1] / 2, rel=1e-3)
-    assert runs[2][2] == pytest.approx(runs[1][2], rel=1e-3)
-
-
-def test_a_band_short_three_times_fails(monkeypatch):
-    bench = tune_bench()
-    short = bench.ringdeck.ShortRun("no oscillation")
-    _, run = scripted(monkeypatch, bench, [short, short, short])
-    with pytest.raises(bench.ringdeck.ShortRun):
-        bench.measure_band("folder", 5, np.full(10, 0.5e9), 1.1e9, run=run)
-
-
-def test_a_ring_faster_than_its_step_runs_again_at_its_own(monkeypatch):
-    bench = tune_bench()
-    fast = np.linspace(1.2e9, 0.6e9, 10)
-    runs, run = scripted(monkeypatch, bench, [fast, fast])
-    bench.measure_band("folder", 1, np.full(10, 0.5e9), 1.1e9, run=run)
-    assert [name for name, _, _ in runs] == ["tune_band1", "tune_band1_step"]
-    assert runs[1][1] == pytest.approx(1 / (50 * bench.STEP_MARGIN * 1.2e9), rel=1e-3)
