@@ -31,12 +31,41 @@ def lock_points(blocks):
     return found
 
 
+def chosen_lock_points(blocks):
+    """{N: (band, vctrl)} in the band that the search chooses, and {N: reason} for each N that has
+    no lock point there."""
+    found, missed = {}, {}
+    for n in NSEL:
+        chosen, _ = band_search(blocks.rings, n)
+        try:
+            found[n] = (chosen, model.lock_point(blocks.params(n, chosen)))
+        except ValueError as error:
+            missed[n] = f"band {chosen}: {error}"
+    return found, missed
+
+
+def lock_range_figures(blocks):
+    """Lowest and highest lock point over every N in the band that the search chooses. An N without
+    one there is named and leaves both unprinted, so that their rows fail."""
+    found, missed = chosen_lock_points(blocks)
+    for n, (band, v) in found.items():
+        print(f"lock point: N = {n} in band {band} at {v:.4f} V")
+    for n, reason in missed.items():
+        print(f"lock point: N = {n} has none in the band that the search chooses, {reason}")
+    figures = {f"vlock_n{n}_v": v for n, (band, v) in found.items()}
+    if not missed:
+        figures["vlock_min_v"] = min(v for band, v in found.values())
+        figures["vlock_max_v"] = max(v for band, v in found.values())
+    return figures
+
+
 def model_figures(blocks, fit_path):
     points = lock_points(blocks)
     if not points:
         raise ValueError("no lock point at any N")
     bandwidths = [model.bandwidth_3db_hz(model.gain(blocks.params(n, band), v), F_REF) for n, band, v in points]
     figures = {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6, "lock_points": len(points)}
+    figures.update(lock_range_figures(blocks))
     # cold start of the logic around the fitted model, worst over N; an N that does not lock
     # leaves lock_time_us unprinted, so that its row fails
     lock_times = {}
