@@ -10,12 +10,12 @@ xmsec2 outn sinp vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * crossing strength set by vctrl
 xmnx1 outp outn tailp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide so the tail limits; gain at high vctrl
 xmnx2 outn outp tailn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide so the tail limits; gain at high vctrl
-xmnt1 tailp vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ low vt, gain from mid range
-xmnt2 tailn vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ low vt, gain from mid range
+xmnt1 tailp vctrl vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ standard vt flattens the band's curve; sets gain at high vctrl
+xmnt2 tailn vctrl vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ standard vt flattens the band's curve; sets gain at high vctrl
 
 * load resistance set by vctrl
-xmpl1 outp vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ low vt, on up to 1.2 v; speed at 0.3 v with the wire load
-xmpl2 outn vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ low vt, on up to 1.2 v; speed at 0.3 v with the wire load
+xmpl1 outp vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low vt, on up to 1.2 v; wide for band 0 at ss with the larger bank
+xmpl2 outn vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low vt, on up to 1.2 v; wide for band 0 at ss with the larger bank
 
 * cross-coupled loads
 xmpx1 outp outn vreg vreg sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ differential mode

@@ -34,20 +34,26 @@ proc v1 {x y} {
     m m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     m via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
-set H 8.21
 # nfet diffusion tops, pfet diffusion bottoms (the gap between holds the output bar)
 set NT 3.05
 set PB 4.2
 # pfets with their gates on top sit lower
 set PB2 3.9
+# tail width, drawn as two fingers under the top of the nfet row (2.4 to 2.8 fit)
+set WT 2.6
+set TB [expr {$NT - $WT / 2}]
+# load finger width; the load tops set the height
+set WL 4.0
+set PT [expr {$PB2 + $WL}]
+set H [expr {$PT + 1.11}]
 
 # devices; w is per finger in the generator. Every strip is li with one mcon at one end:
 # outputs at the gap end, sources at the rail end; the source strips get metal1 below.
 pair xmin nfet_01v8_lvt 4.24 [expr {$NT - 2.1}] 0.44 0 w 2.1 l 0.15 nf 3 topc 1 botc 0 viadrn -1 viasrc +1
-pair xmnt nfet_01v8_lvt 5.9 [expr {$NT - 1.6}] 0.44 0 w 1.6 l 0.15 nf 1 topc 0 botc 1 viadrn +1 viasrc +1
+pair xmnt nfet_01v8 6.16 $TB 0.44 0 w [expr {$WT / 2}] l 0.15 nf 2 topc 0 botc 1 viadrn +1 viasrc -1
 pair xmnx nfet_01v8 8.2 [expr {$NT - 2.0}] 0.44 0 w 2 l 0.15 nf 4 topc 1 botc 0 viadrn +1 viasrc -1
 pair xmpo pfet_01v8 3.2 $PB2 0.31 1 w 0.68 l 0.15 nf 1 topc 1 botc 0 viadrn +1 viasrc -1
-pair xmpl pfet_01v8_lvt 5.675 $PB2 0.31 0 w 3.2 l 0.35 nf 4 topc 1 botc 0 viadrn -1 viasrc +1
+pair xmpl pfet_01v8_lvt 5.675 $PB2 0.31 0 w $WL l 0.35 nf 4 topc 1 botc 0 viadrn -1 viasrc +1
 pair xmsec pfet_01v8 8.0 $PB2 0.5 0 w 2 l 0.15 nf 2 topc 1 botc 0 viadrn -1 viasrc +1
 pair xmpx pfet_01v8 9.315 $PB 0.5 0 w 0.8 l 0.15 nf 1 topc 0 botc 1 viadrn +1 viasrc -1
 
@@ -61,10 +67,15 @@ proc cut {x1 y1 x2 y2} {
         erase $layer
     }
 }
-foreach name {xmin1 xmin2 xmnx1 xmnx2 xmsec1 xmsec2} {flatten -doinplace $name}
+foreach name {xmin1 xmin2 xmnt1 xmnt2 xmnx1 xmnx2 xmsec1 xmsec2} {flatten -doinplace $name}
 cut 3.3 0.45 5.2 [expr {$NT - 2.1 - 0.11}]
 cut 6.8 0.55 9.2 [expr {$NT - 2.0 - 0.11}]
 cut 7.55 [expr {$PB2 - 0.55}] 7.97 [expr {$PB2 - 0.11}]
+# the tail's two gates meet in a poly bar at the bottom; its top head goes
+cut 6.2 [expr {$NT + 0.11}] 6.6 [expr {$NT + 0.45}]
+m poly 6.325 $NT 6.475 [expr {$NT + 0.13}]
+m poly 5.755 [expr {$TB - 0.44}] 6.475 [expr {$TB - 0.11}]
+m poly 6.325 [expr {$TB - 0.44}] 6.475 $TB
 # the crossed pair's gates are joined by the poly bar; only its inner top contact is kept
 foreach layer {pc li} {
     box [i 7.78] [i 3.2] [i 8.14] [i 3.45]
@@ -98,12 +109,13 @@ for {set x 0.415} {$x < 19.5} {set x [expr {$x + 0.5}]} {
 r m1 0 [expr {$H - 0.48}] 20 $H
 
 # nfet sources to vss
-foreach {x y} {4.0 1.28 4.96 1.28 5.68 1.78} {m m1 [expr {$x - 0.115}] 0.4 [expr {$x + 0.115}] $y}
-# tail strap under the crossed pair
-m m1 6.005 0.62 9.275 0.85
-foreach {x y} {6.12 1.78 7.24 1.38 8.2 1.38 9.16 1.38} {m m1 [expr {$x - 0.115}] 0.62 [expr {$x + 0.115}] $y}
+foreach {x y} {4.0 1.28 4.96 1.28} {m m1 [expr {$x - 0.115}] 0.4 [expr {$x + 0.115}] $y}
+# tail strap under the crossed pair, over to the top of the tail's middle strip
+m m1 7.125 0.62 9.275 0.85
+foreach {x y} {8.2 1.38 9.16 1.38} {m m1 [expr {$x - 0.115}] 0.62 [expr {$x + 0.115}] $y}
+m m1 6.045 [expr {$NT - 0.375}] 7.355 [expr {$NT - 0.085}]
 # pfet sources to vreg
-foreach {x y} [list 2.98 [expr {$PB2 + 0.35}] 4.395 [expr {$PB2 + 2.87}] 5.675 [expr {$PB2 + 2.87}] 6.955 [expr {$PB2 + 2.87}] \
+foreach {x y} [list 2.98 [expr {$PB2 + 0.35}] 4.395 [expr {$PT - 0.33}] 5.675 [expr {$PT - 0.33}] 6.955 [expr {$PT - 0.33}] \
         7.52 [expr {$PB2 + 1.67}] 8.48 [expr {$PB2 + 1.67}] 9.535 [expr {$PB + 0.47}]] {
     m m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$H - 0.4}]
 }
@@ -117,8 +129,9 @@ proc strap {x y1 y2 c1 c2} {
     }
 }
 foreach x {4.0 4.96} {strap $x 0.4 2.78 1.455 2.535}
-strap 5.68 0.4 2.78 1.955 2.315
-foreach x {4.395 5.675 6.955} {strap $x 3.98 [expr {$H - 0.4}] 4.04 6.2}
+foreach x {5.68 6.64} {strap $x 0.4 2.5 [expr {$TB + 0.51}] 2.26}
+strap 7.24 0.62 [expr {$NT - 0.085}] 1.595 2.675
+foreach x {4.395 5.675 6.955} {strap $x 3.98 [expr {$H - 0.4}] 4.04 [expr {$PT - 0.9}]}
 foreach x {7.52 8.48} {strap $x 3.98 [expr {$H - 0.4}] 4.04 5.12}
 
 # output bar in the gap, metal1 stubs from the output strips
@@ -148,21 +161,21 @@ r mcon 9.715 3.24 9.885 3.41
 
 # vctrl: the tail gate drops to a metal3 line over the vss rail; the load gates rise to short
 # metal3 lines over the vreg rail that run down both edges to it
-m li 5.735 1.09 6.665 1.26
-m mcon 6.495 1.09 6.665 1.26
-m m1 6.42 1.045 6.74 1.305
-m via1 6.45 1.045 6.71 1.305
-m m2 6.42 1.045 6.74 1.305
-m m2 6.43 0.05 6.73 1.305
-m m2 6.395 0.05 6.765 0.33
-m via2 6.44 0.05 6.72 0.33
+m li 5.755 [expr {$TB - 0.36}] 6.245 [expr {$TB - 0.19}]
+m mcon 6.075 [expr {$TB - 0.36}] 6.245 [expr {$TB - 0.19}]
+m m1 6.0 [expr {$TB - 0.405}] 6.32 [expr {$TB - 0.145}]
+m via1 6.03 [expr {$TB - 0.405}] 6.29 [expr {$TB - 0.145}]
+m m2 6.0 [expr {$TB - 0.405}] 6.32 [expr {$TB - 0.145}]
+m m2 6.01 0.05 6.31 [expr {$TB - 0.145}]
+m m2 5.975 0.05 6.345 0.33
+m via2 6.02 0.05 6.3 0.33
 r m3 0 0.02 20 0.36
-m li 2.3 [expr {$PB2 + 3.435}] 6.81 [expr {$PB2 + 3.605}]
-m mcon 2.415 [expr {$PB2 + 3.435}] 2.585 [expr {$PB2 + 3.605}]
-m m1 2.34 [expr {$PB2 + 3.39}] 2.66 [expr {$PB2 + 3.65}]
-m via1 2.37 [expr {$PB2 + 3.39}] 2.63 [expr {$PB2 + 3.65}]
-m m2 2.34 [expr {$PB2 + 3.39}] 2.66 [expr {$PB2 + 3.65}]
-m m2 2.35 [expr {$PB2 + 3.39}] 2.65 [expr {$H - 0.05}]
+m li 2.3 [expr {$PT + 0.235}] 6.81 [expr {$PT + 0.405}]
+m mcon 2.415 [expr {$PT + 0.235}] 2.585 [expr {$PT + 0.405}]
+m m1 2.34 [expr {$PT + 0.19}] 2.66 [expr {$PT + 0.45}]
+m via1 2.37 [expr {$PT + 0.19}] 2.63 [expr {$PT + 0.45}]
+m m2 2.34 [expr {$PT + 0.19}] 2.66 [expr {$PT + 0.45}]
+m m2 2.35 [expr {$PT + 0.19}] 2.65 [expr {$H - 0.05}]
 m m2 2.315 [expr {$H - 0.33}] 2.685 [expr {$H - 0.05}]
 m via2 2.36 [expr {$H - 0.33}] 2.64 [expr {$H - 0.05}]
 m m3 0 [expr {$H - 0.36}] 2.7 [expr {$H - 0.02}]
