@@ -10,7 +10,7 @@ models configuration every bench that uses these cells simulates their extracted
 that places the cells is not drawn; its routes between cells carry the floor plan's estimate
 (Ring floor plan). ``make layout-png`` writes the pictures below with ``scripts/plot_layout.py``.
 
-.. list-table:: Cells (DRC, LVS and pex of the drawn delay line's configuration in run G, commit 8594c4f)
+.. list-table:: Cells (DRC, LVS and pex of a design run of the drawn delay line's configuration, commit 6377c3c)
    :header-rows: 1
 
    * - Cell
@@ -19,20 +19,21 @@ that places the cells is not drawn; its routes between cells carry the floor pla
      - Wiring (fF, all nets)
      - Devices matched
    * - dcell
-     - 20.00 x 8.21
-     - 164.20
-     - 38.25
-     - 14 (32 fingers)
+     - 20.00 x 9.01
+     - 180.20
+     - 41.83
+     - 14 (34 fingers)
    * - injmux
      - 20.00 x 10.05
      - 201.00
      - 61.42
      - 38 after parallel pairs are merged
    * - capbank
-     - 8.02 x 16.00
-     - 128.32
-     - 16.92
-     - 10, and one dummy unit with both plates on vss, which LVS drops as shorted
+     - 10.52 x 21.30
+     - 224.08
+     - 26.30
+     - 10 (switch fingers 4, 2 and 1), and one dummy unit with both plates on vss, which LVS drops
+       as shorted
 
 .. list-table:: Ports
    :header-rows: 1
@@ -69,10 +70,12 @@ that places the cells is not drawn; its routes between cells carry the floor pla
 Symmetry: the outn half of dcell and the n half of injmux are mirror images of their p halves,
 except for the two crossing wires of dcell's cross-coupled pair; the seven bank units sit at one
 pitch in two columns of four, the eighth place holding the dummy so that every unit has the same
-surroundings on the metal3 plate.
+surroundings on the metal3 plate. The bank switches are drawn in fingers of 1.25 um, one a unit
+(four for b2, two for b1, one for b0). dcell's tail pair is two fingers under the top of the nfet
+row; its width is one variable of the script, and 2.4 to 2.8 um pass DRC and LVS as drawn.
 
 Extracted wire on the ring's nets, per net (sums over the pex netlists of a design run of the drawn
-delay line's configuration on the GDS of run G, capacitance only):
+delay line's configuration, commit 6377c3c, capacitance only):
 
 .. list-table::
    :header-rows: 1
@@ -80,23 +83,26 @@ delay line's configuration on the GDS of run G, capacitance only):
    * - Net
      - fF
    * - dcell outp, outn
-     - 6.27, 6.27
+     - 6.60, 6.60
    * - dcell inp, inn; sinp, sinn
-     - 1.48; 0.85
+     - 1.59; 0.95
    * - injmux fbp, fbn; sfbp, sfbn
-     - 1.51; 1.45
+     - 1.51; 1.44
    * - injmux outp, outn; soutp, soutn
      - 1.07; 1.04
-   * - capbank node (of it to the bottom plates)
-     - 6.50 (4.94)
+   * - capbank node (of it to the bottom plates; to vss)
+     - 11.78 (9.63; 2.13)
+   * - capbank bot0, bot1, bot2 to vss
+     - 1.96, 2.56, 4.43
 
 Results on the drawn cells are in the README and in Extracted ring speed. dcell and injmux were
 drawn a second time at wider sizes, and dcell's source strips carry metal1, after the first
 drawing missed 700 MHz at the slow corner (Design failures, 'Extracted ring too slow at ss').
 
 Planted layout fault ``bank_switch_width`` (``tests/faults/bank_switch_width.patch``): the b2
-switch drawn at w 1 in place of 2. The narrower device no longer reaches the drain contact, so
-LVS fails on the bot2 connection (a net count of 9 against 8) before the width.
+switch drawn in fingers of w 0.625 in place of 1.25 (w 2.5 in place of 5). The shorter fingers no
+longer reach the drain bar, so LVS fails on the bot2 connection (10 nets against 8, the two drain
+strips apart) before the width.
 
 .. image:: layout_dcell.png
 .. image:: layout_injmux.png
