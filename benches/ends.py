@@ -28,7 +28,7 @@ class End:
 
 
 ENDS = (
-    End("low", band=7, volts=1.2, slowest_hz=180e6, fastest_hz=800e6),
+    End("low", band=7, volts=1.2, slowest_hz=110e6, fastest_hz=800e6),
     End("high", band=0, volts=0.3, slowest_hz=600e6, fastest_hz=1.6e9),
 )
 

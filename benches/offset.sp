@@ -34,8 +34,8 @@ cw_fbsi_n fbsi_n 0 1f
 xfbbankp fbp band0 band1 band2 0 capbank
 xfbbankn fbn band0 band1 band2 0 capbank
 * route as in the ring, and the secondary pair of the mux two stages on
-cw_fbp fbp 0 15.6f
-cw_fbn fbn 0 15.6f
+cw_fbp fbp 0 16.2f
+cw_fbn fbn 0 16.2f
 xfbsec 0 0 fbp fbn 0 0 0 0 0 fbs_a fbs_b fbs_p fbs_n vreg 0 injmux
 xfbsecp vreg fbs_p vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfbsecn vreg fbs_n vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

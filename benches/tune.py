@@ -14,12 +14,13 @@ MEASURED_CYCLES = 4
 # a ring settles within a period of a vctrl step and within two of its kick
 SETTLE_EDGES = 1
 START_EDGES = 3
-# band 0 at each step, below what any corner or crossing gives; it sizes band 0's windows only
-BAND0_SLOWEST_MHZ = (655, 635, 610, 585, 555, 520, 485, 450, 425, 405)
+# band 0 at each step, below what any corner gives; it sizes band 0's windows only, and the slower
+# ring of ss at -40 C runs again twice as long
+BAND0_SLOWEST_MHZ = (653, 634, 611, 583, 553, 519, 478, 435, 400, 375)
 # band 0 at 0.3 V, above what any corner gives; it sets band 0's time step only
 FASTEST_HZ = 1.6e9
 # a band runs at no less than this share of the band before it at any vctrl
-NEIGHBOUR_SHARE = 0.92
+NEIGHBOUR_SHARE = 0.85
 COUNT = ringdeck.Count(MEASURED_CYCLES, SETTLE_EDGES, START_EDGES)
 
 

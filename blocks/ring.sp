@@ -44,16 +44,16 @@ xtap5 out1_n out1_p ph5 vreg vss tapbuf
 xtap6 out2_n out2_p ph6 vreg vss tapbuf
 xtap7 out3_n out3_p ph7 vreg vss tapbuf
 
-* routes between the drawn cells, from the floor plan: 78 um a node of channel, tile and tap
+* routes between the drawn cells, from the floor plan: 81 um a node of channel, tile and tap
 * runs, and 5 um from each mux output to its cell; the wire inside each cell is extracted
-cw_out1_p out1_p vss 15.6f $ 78 um at 0.2 ff/um
-cw_out1_n out1_n vss 15.6f $ 78 um at 0.2 ff/um
-cw_out2_p out2_p vss 15.6f $ 78 um at 0.2 ff/um
-cw_out2_n out2_n vss 15.6f $ 78 um at 0.2 ff/um
-cw_out3_p out3_p vss 15.6f $ 78 um at 0.2 ff/um
-cw_out3_n out3_n vss 15.6f $ 78 um at 0.2 ff/um
-cw_out4_p out4_p vss 15.6f $ 78 um at 0.2 ff/um
-cw_out4_n out4_n vss 15.6f $ 78 um at 0.2 ff/um
+cw_out1_p out1_p vss 16.2f $ 81 um at 0.2 ff/um
+cw_out1_n out1_n vss 16.2f $ 81 um at 0.2 ff/um
+cw_out2_p out2_p vss 16.2f $ 81 um at 0.2 ff/um
+cw_out2_n out2_n vss 16.2f $ 81 um at 0.2 ff/um
+cw_out3_p out3_p vss 16.2f $ 81 um at 0.2 ff/um
+cw_out3_n out3_n vss 16.2f $ 81 um at 0.2 ff/um
+cw_out4_p out4_p vss 16.2f $ 81 um at 0.2 ff/um
+cw_out4_n out4_n vss 16.2f $ 81 um at 0.2 ff/um
 cw_in1_p in1_p vss 1f $ 5 um at 0.2 ff/um
 cw_in1_n in1_n vss 1f $ 5 um at 0.2 ff/um
 cw_sin1_p sin1_p vss 1f $ 5 um at 0.2 ff/um

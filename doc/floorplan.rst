@@ -39,11 +39,11 @@ nodes beyond them.
      - Place
    * - stage tile (injmux over dcell)
      - 4
-     - 20 x 18.26 drawn (16 x 16 planned)
+     - 20 x 19.06 drawn (16 x 16 planned)
      - quad, ring order 1, 2, 3, 4 clockwise; dcell output pins face the channel
    * - capbank
      - 8
-     - 8.02 x 16 drawn (11 x 16 planned)
+     - 10.52 x 21.3 drawn (11 x 16 planned)
      - two beside each stage on the quad's outer side, p inner, n outer
    * - tapbuf
      - 8
@@ -54,8 +54,9 @@ nodes beyond them.
      - 6 wide
      - cross between the tiles; eight node tracks and the vctrl and band lines
 
-The quad is 46 x 42.5 um and the whole delay line about 78 x 55 um. Stage pitch is 26 um across
-and 24.3 um down, so every node takes one step of each from its stage to the stage two ahead.
+The quad is 46 x 48.6 um and the whole delay line about 88 x 61 um. Stage pitch is 26 um across
+and 27.3 um down (the bank, taller than the tile, sets the row), so every node takes one step of
+each from its stage to the stage two ahead.
 
 Ring nodes
 ----------
@@ -74,19 +75,19 @@ of both tracks of a pair.
    * - dcell output to the channel
      - 3
    * - channel to the primary input of the next stage's mux
-     - 26 (across) or 24.3 (down)
+     - 26 (across) or 27.3 (down)
    * - on to the secondary input of the mux two stages ahead
-     - 24.3 (down) or 26 (across)
+     - 27.3 (down) or 26 (across)
    * - across the own tile to the own bank
      - 20
    * - top-plate strap over the bank's seven units
-     - 10
+     - 14
    * - bank to tap buffer
      - 6
    * - jog at the wrap (every pair gets the same jog, so the lengths stay equal)
      - 2
    * - total
-     - 91
+     - 98
 
 .. list-table:: Wire loads at 0.2 fF/um
    :header-rows: 1
@@ -96,12 +97,12 @@ of both tracks of a pair.
      - Wire (fF)
      - In
    * - each ring node outK_p, outK_n: dcell output to the channel, bank strap
-     - 13
+     - 17
      - extracted
      - dcell and capbank layouts
    * - each ring node: channel, tile and tap runs, jog
-     - 78
-     - 15.6
+     - 81
+     - 16.2
      - ring netlist ``cw_out`` lines
    * - each mux output (outp, outn, soutp, soutn) to its dcell's gates
      - 5
@@ -113,8 +114,10 @@ The first drawn cells (run F, commit f8f242d) made a tile of 17.2 x 14.75 um, an
 13 um a node (7.6 fF on each dcell output, 6.5 fF on each bank node, 1.8 fF on each mux output),
 and the ring was too slow at ss (Design failures, 'Extracted ring too slow at ss'). The wider cells
 that mended it make a tile of 20 x 18.26 um, so the pitch and the across-tile run grew and the
-routes between cells are now 78 um (15.6 fF) a node. The wire inside the cells is in Layout,
-'Cells'.
+routes between cells became 78 um (15.6 fF) a node. The band plan's larger bank (units of
+3.2 x 3.2 um, a bank of 10.52 x 21.3 um) is taller than the tile of 20 x 19.06 um, so it sets the
+row pitch at 27.3 um and the routes between cells are 81 um (16.2 fF) a node. The wire inside the
+cells is in Layout, 'Cells'.
 
 Sense loads
 -----------

@@ -34,15 +34,15 @@ COUNT_STEADY = 0.02
 # SWEEP_VOLTS lies above FIRST_SLOWEST_MHZ and below FIRST_FASTEST_HZ at any corner or crossing;
 # they size its windows and its time step only
 FIRST_BAND = 4
-FIRST_SLOWEST_MHZ = (535, 505, 470, 430, 385, 345, 320)
+FIRST_SLOWEST_MHZ = (470, 420, 360, 300, 250, 210, 170)
 FIRST_FASTEST_HZ = 1.36e9
 # a band's frequency at each of SWEEP_VOLTS over its frequency at the lowest, at least
-FIRST_SHAPE_LOW = (0.98, 0.88, 0.79, 0.69, 0.585, 0.50, 0.45)
+FIRST_SHAPE_LOW = (0.96, 0.86, 0.75, 0.64, 0.54, 0.47, 0.40)
 # a band runs at no less than this share of the band before it at any vctrl
-NEIGHBOUR_SHARE = 0.92
+NEIGHBOUR_SHARE = 0.85
 # a band's frequency at each of SWEEP_VOLTS over its frequency at VMID, at least and at most
-SHAPE_LOW = (1.16, 1.10, 1.04, 0.96, 0.81, 0.70, 0.63)
-SHAPE_HIGH = 1.45
+SHAPE_LOW = (1.16, 1.10, 1.04, 0.96, 0.80, 0.66, 0.56)
+SHAPE_HIGH = 1.5
 # a ring faster than its time step allows runs again at its own frequency and this margin
 STEP_MARGIN = 1.02
 # band screen: the analog top at VMID with the band code stepping, as the band search reads it

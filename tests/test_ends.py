@@ -88,10 +88,10 @@ def test_windows_from_the_slowest_expected_and_steps_from_the_fastest(bench):
         assert float(stop) == pytest.approx(window + float(step), rel=1e-3)
 
 
-# the ends bench on the extracted delay line at every corner, -40 and 125 C, 1.71 V: band 7 at 1.2 V
-# from 208.8 MHz (ss, -40 C) to 655.2 MHz (ff, 125 C), band 0 at 0.3 V from 783.7 MHz (ss, -40 C)
-# to 1389.7 MHz (ff, -40 C)
-CHECKED = {"low": (208.8e6, 655.2e6), "high": (783.7e6, 1389.7e6)}
+# the ends bench on the extracted delay line of the band plan at every corner, -40 and 125 C, 1.71 V:
+# band 7 at 1.2 V from 129.9 MHz (ss, -40 C) to 452.5 MHz (ff, 125 C), band 0 at 0.3 V from
+# 777.3 MHz (ss, 125 C) to 1385.9 MHz (ff, -40 C)
+CHECKED = {"low": (129.9e6, 452.5e6), "high": (777.3e6, 1385.9e6)}
 
 
 def test_the_checked_runs_fit_one_run_each(bench):
@@ -101,11 +101,11 @@ def test_the_checked_runs_fit_one_run_each(bench):
 
 
 def test_a_ring_slower_than_expected_runs_twice_as_long(bench, capsys):
-    rings = Rings(ends(150e6, 900e6))
+    rings = Rings(ends(100e6, 900e6))
     bench.main(rings.run)
     out = capsys.readouterr().out
     assert "retry of band 7, long" in out
-    assert figures(out)["f_low_mhz"] == pytest.approx(150.0)
+    assert figures(out)["f_low_mhz"] == pytest.approx(100.0)
     assert [name for name, _ in rings.decks] == ["ends_band7", "ends_band7_long", "ends_band0"]
 
 

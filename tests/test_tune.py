@@ -7,8 +7,8 @@ from milregmdll import tune
 
 # band 0 of the tune bench at ss (the slowest corner) and band 0 at 0.3 V at ff (the fastest ring),
 # extracted delay line, one ring a deck on its own rail
-SS_BAND0_MHZ = (785.7, 761.2, 732.6, 702.0, 668.9, 629.2, 585.4, 545.0, 513.6, 491.9)
-FF_FASTEST_MHZ = 1389.7
+SS_BAND0_MHZ = (777.3, 755.3, 726.9, 693.8, 658.9, 617.4, 568.5, 517.6, 475.6, 446.9)
+FF_FASTEST_MHZ = 1385.8
 
 
 # three bands of straight lines: steps of -100, -70 and -50 MHz
