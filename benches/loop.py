@@ -97,6 +97,8 @@ def loop_figures(corner, raw, params, v_lock):
         "start_error_ps": abs(compared_errors[0]) * 1e12,
         "vctrl_drift_mv": measure.drift(t, raw["v(vctrl)"], last_ten) * 1e3,
         "period_spread_ps": measure.period_spread(out_edges, hold_from) * 1e12,
+        # position counted from each compared reference edge, over the period spread's cycles
+        "period_pattern_ps": measure.period_pattern(out_edges, hold_from, compared_edges, params.n) * 1e12,
         "power_mw": (analog + LOGIC_BUDGET_W) * 1e3,
         "power_analog_mw": analog * 1e3,
     }
@@ -104,15 +106,18 @@ def loop_figures(corner, raw, params, v_lock):
 
 
 def step_agreement(corner, params, trace):
-    """The model from the transistors' first compared error and vctrl, with their settled error as
-    its offset: its largest difference from the transistors over their largest error."""
-    fitted = replace(params, offset=trace.errors[-1])
-    model_run = model.simulate(fitted, trace.vctrl[0], len(trace.errors), first_error=trace.errors[0])
+    """The model from the transistors' first compared error and vctrl, with the block benches' offset
+    and carry: its largest difference from the transistors over their largest error. The model's error
+    is the detector's, the taps' error plus the offset, so it starts from the first error plus the
+    offset and gives the taps' error less it."""
+    start = trace.errors[0] + params.offset
+    model_run = model.simulate(params, trace.vctrl[0], len(trace.errors), first_error=start)
+    predicted = model_run.e - params.offset
     table = np.column_stack([np.arange(len(trace.errors)), trace.edges * 1e9, trace.errors * 1e12,
-                             trace.vctrl, model_run.e * 1e12])
+                             trace.vctrl, predicted * 1e12])
     np.savetxt(corner.folder / "lock.csv", table, delimiter=",", fmt="%.6g",
                header="cycle,t_ref_ns,error_ps,vctrl_v,model_error_ps", comments="")
-    return np.max(np.abs(model_run.e - trace.errors)) / np.max(np.abs(trace.errors)) * 100
+    return np.max(np.abs(predicted - trace.errors)) / np.max(np.abs(trace.errors)) * 100
 
 
 def pump_table(blocks):
@@ -177,8 +182,8 @@ def carry_errors(raw, vring, period):
 
 def carry_table(runs, offset):
     """model.Table of the error that injection leaves into the next cycle, against the error, from
-    pump-off runs [(errors, drift)]: each error less the free ring's drift of that cycle is what the
-    one before it left."""
+    pump-off runs [(detector errors, drift)] around offset: each error less the free ring's drift of
+    that cycle is what the one before it left."""
     before, left = [], []
     for errors, drift in runs:
         errors = np.asarray(errors) - offset
@@ -188,12 +193,15 @@ def carry_table(runs, offset):
 
 
 def injection_carry(corner, blocks, offset):
+    """The carry table from the pump-off runs, the taps' errors taken as the detector sees them, with
+    the offset of the trimmed pump added, and read around that offset."""
     points = carry_points(blocks.rings[blocks.band], blocks.n)
     folder = corner.folder / "blocks"
     raws = spice.run_many([(carry_deck(corner, blocks, volts), folder, f"carry{index}")
                            for index, volts in enumerate(points)], workers=WORKERS)
     period = 1 / (blocks.n * F_REF)
-    runs = [(carry_errors(spice.read_raw(raw), corner.vring, period), drift) for raw, drift in zip(raws, points.values())]
+    runs = [(carry_errors(spice.read_raw(raw), corner.vring, period) + offset, drift)
+            for raw, drift in zip(raws, points.values())]
     return carry_table(runs, offset)
 
 
@@ -206,9 +214,10 @@ def measure_corner(corner, n):
     figures.update(loop_gain=g, cycles=compared)
     transistors, trace = loop_figures(corner, raw, params, blocks.v_lock)
     figures.update(transistors)
-    # the model of the step with the pump's large-signal charge and the carry that injection leaves
-    params = replace(params, charge=pump_table(blocks),
-                     carry=injection_carry(corner, blocks, trace.errors[-1]))
+    # the model of the step from the block benches alone: the trimmed pump's residual as its offset,
+    # the pump's large-signal charge and the carry that injection leaves
+    params = replace(params, offset=blocks.offset, charge=pump_table(blocks),
+                     carry=injection_carry(corner, blocks, blocks.offset))
     figures["step_error_pct"] = step_agreement(corner, params, trace)
     report(figures)
 

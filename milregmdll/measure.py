@@ -84,6 +84,44 @@ def period_spread(edges, t_from):
     return spans.max() - spans.min()
 
 
+def period_by_position(edges, t_from, marks, n):
+    """Mean period at each position 0 .. n - 1 of the n-cycle windows that start at marks, over the
+    periods that start at or after t_from. A period's position is the number of edges from the first
+    edge at or after the last mark up to its start; every window that ends inside the edges must
+    hold n periods."""
+    edges = increasing("edges", edges, 2)
+    marks = increasing("marks", marks, 1)
+    if n < 1:
+        raise ValueError(f"n must be at least 1, not {n}")
+    starts, spans = edges[:-1], np.diff(edges)
+    kept = starts >= t_from
+    window = np.searchsorted(marks, starts, side="right") - 1
+    if np.any(window[kept] < 0):
+        raise ValueError(f"periods start at or after {t_from:g} before the first mark at {marks[0]:g}")
+    first = np.searchsorted(edges, marks)
+    position = np.arange(len(starts)) - first[np.maximum(window, 0)]
+    if np.any(position[kept] >= n):
+        raise ValueError(f"a window from a mark holds more than {n} periods")
+    for begin, end in zip(marks[:-1], marks[1:]):
+        if begin >= t_from and end <= edges[-1]:
+            count = np.count_nonzero((edges >= begin) & (edges < end))
+            if count != n:
+                raise ValueError(f"the window from {begin:g} holds {count} edges, not {n}")
+    means = []
+    for k in range(n):
+        at = spans[kept & (position == k)]
+        if len(at) == 0:
+            raise ValueError(f"no period at position {k} starts at or after {t_from:g}")
+        means.append(at.mean())
+    return np.array(means)
+
+
+def period_pattern(edges, t_from, marks, n):
+    """Largest deviation of the mean period at a window position from the mean over the n positions."""
+    means = period_by_position(edges, t_from, marks, n)
+    return np.max(np.abs(means - means.mean()))
+
+
 def drift(t, v, sample_times):
     t, v = waveform(t, v)
     sample_times = finite("sample times", sample_times)

@@ -1,4 +1,5 @@
 import importlib.util
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -240,8 +241,11 @@ def loop_raw(errors, vctrl_slope, long_period_at):
     ref = top.LAUNCH + top.T_REF * np.arange(cycles + 1)
     fb_at_ref = ref + np.concatenate((np.zeros(loop.PUMP_DELAY_CYCLES), errors, [0.0]))
     fb = np.concatenate([np.linspace(a, b, top.N_LOOP + 1)[:-1] for a, b in zip(fb_at_ref[:-1], fb_at_ref[1:])])
+    # the output lags the reference by a buffer delay and ends 2 ns after the last reference edge,
+    # as in the loop deck
     out_period = top.T_REF / top.N_LOOP
-    out = top.LAUNCH + out_period * np.arange(top.N_LOOP * (cycles + 1))
+    out = top.LAUNCH + 0.3e-9 + out_period * np.arange(top.N_LOOP * (cycles + 1))
+    out = out[out < ref[-2] + 2e-9]
     out[out > long_period_at] += 20e-12
     return {
         "time": t,
@@ -272,6 +276,8 @@ def test_loop_figures_known_answers(tmp_path, peak, trough):
     assert figures["lock_error_ps"] == pytest.approx(30, abs=1.5)
     assert figures["vctrl_drift_mv"] == pytest.approx(10, rel=0.01)
     assert figures["period_spread_ps"] == pytest.approx(20, abs=1.5)
+    # one long period among the twenty windows at its position, against the mean of the seven
+    assert figures["period_pattern_ps"] == pytest.approx(20 / 20 * 6 / 7, abs=0.1)
     assert figures["power_analog_mw"] == pytest.approx(5.4, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(6.4, rel=1e-3)
 
@@ -600,3 +606,21 @@ def test_carry_deck_launches_early_with_the_pump_off(corner):
     assert "vhold hold 0 0.7512" in deck and "vcp_en cp_en_drive 0 0.0" in deck
     stop = float([line for line in deck.splitlines() if line.startswith(".tran")][0].split()[2])
     assert stop == pytest.approx(loop.CARRY_LAUNCH + (loop.CARRY_CYCLES + 0.5) * top.T_REF)
+
+
+def test_step_agreement_takes_the_offset_from_the_blocks_not_from_the_run(tmp_path):
+    share = model.Table([-100e-12, 100e-12], [-20e-12, 30e-12])
+    params = replace(locked_params(), offset=-3e-12, carry=share)
+    v0 = model.lock_point(params) + 0.02
+    run = model.simulate(params, v0, 60)
+    # the taps' error is the detector's less the offset: the run settles 3 ps late at the taps
+    taps = run.e - params.offset
+    assert taps[-1] == pytest.approx(3e-12, abs=0.05e-12)
+    trace = loop.Trace(top.LAUNCH + top.T_REF * np.arange(60), taps, run.v)
+    assert loop.step_agreement(Corner(tmp_path), params, trace) == pytest.approx(0.0, abs=1e-3)
+    written = np.loadtxt(tmp_path / "lock.csv", delimiter=",", skiprows=1)
+    assert written[:, 4] == pytest.approx(taps * 1e12, abs=1e-3)
+    # a run that settles elsewhere than the blocks' offset gives is not fitted to it
+    settled_off = loop.Trace(trace.edges, taps + np.where(np.arange(60) > 30, 4e-12, 0.0), run.v)
+    expected = 4e-12 / np.max(np.abs(settled_off.errors)) * 100
+    assert loop.step_agreement(Corner(tmp_path), params, settled_off) == pytest.approx(expected, rel=1e-3)

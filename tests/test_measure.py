@@ -188,3 +188,75 @@ def test_average_power_voltage_waveform():
 def test_average_power_rejects_bad_input(current, volts, window, message):
     with pytest.raises(ValueError, match=message):
         measure.average_power([0.0, 1.0, 2.0], current, volts, *window)
+
+
+def windowed(pattern, windows, start=5e-9, lag=0.3e-9):
+    """Edges of a clock whose k-th period after each mark is pattern[k], the marks lag of a period
+    before each window's first edge."""
+    spans = np.tile(pattern, windows)
+    edges = start + np.concatenate(([0.0], np.cumsum(spans)))
+    marks = edges[:-1:len(pattern)] - lag
+    return edges, marks
+
+
+def test_period_pattern_known_answer():
+    pattern = T + np.array([20, -5, -10, -5, 0]) * 1e-12
+    edges, marks = windowed(pattern, 6)
+    assert measure.period_by_position(edges, marks[1], marks, 5) == pytest.approx(pattern, abs=1e-18)
+    assert measure.period_pattern(edges, marks[1], marks, 5) == pytest.approx(20e-12, abs=1e-18)
+
+
+def test_period_pattern_counts_from_the_mark():
+    pattern = T + np.array([-12, 3, 3, 3, 3]) * 1e-12
+    edges, marks = windowed(pattern, 6)
+    # the same edges with the marks a period later put the short period at the last position
+    later = measure.period_by_position(edges, marks[1], marks + T, 5)
+    assert later[-1] == pytest.approx(pattern[0], abs=1e-18)
+    assert measure.period_pattern(edges, marks[1], marks + T, 5) == pytest.approx(12e-12, abs=1e-18)
+
+
+def test_period_pattern_of_a_steady_clock_is_zero():
+    edges, marks = windowed(np.full(7, T), 5)
+    assert measure.period_pattern(edges, marks[0], marks, 7) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_period_pattern_weighs_each_position_once():
+    # a partial last window adds periods at the first positions only
+    pattern = T + np.array([10, -10, 0]) * 1e-12
+    edges, marks = windowed(pattern, 4)
+    edges = np.append(edges, edges[-1] + pattern[0])
+    marks = np.append(marks, edges[-2] - 0.3e-9)
+    assert measure.period_by_position(edges, marks[0], marks, 3) == pytest.approx(pattern, abs=1e-18)
+    assert measure.period_pattern(edges, marks[0], marks, 3) == pytest.approx(10e-12, abs=1e-18)
+
+
+def test_period_pattern_only_from_t_from():
+    pattern = T + np.array([10, -10, 0]) * 1e-12
+    edges, marks = windowed(pattern, 4)
+    # earlier periods, far off the pattern, start before t_from
+    edges = np.concatenate((edges[0] - np.array([2.5, 1.2]) * T, edges))
+    assert measure.period_pattern(edges, marks[0], marks, 3) == pytest.approx(10e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize(
+    "extra, message", [(+1, "holds 4 edges|more than 3"), (-1, "holds 2 edges")],
+)
+def test_period_pattern_rejects_a_window_with_a_wrong_count(extra, message):
+    pattern = T + np.array([10, -10, 0]) * 1e-12
+    edges, marks = windowed(pattern, 5)
+    if extra > 0:
+        edges = np.sort(np.append(edges, edges[7] + T / 2))
+    else:
+        edges = np.delete(edges, 7)
+    with pytest.raises(ValueError, match=message):
+        measure.period_pattern(edges, marks[0], marks, 3)
+
+
+def test_period_pattern_needs_a_mark_before_the_periods_and_every_position():
+    edges, marks = windowed(T + np.array([10, -10, 0]) * 1e-12, 4)
+    with pytest.raises(ValueError, match="before the first mark"):
+        measure.period_pattern(edges, edges[0], marks[1:], 3)
+    with pytest.raises(ValueError, match="no period at position 0"):
+        measure.period_pattern(edges, edges[-3], marks, 3)
+    with pytest.raises(ValueError, match="at least 1"):
+        measure.period_pattern(edges, edges[0], marks, 0)
