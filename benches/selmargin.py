@@ -42,9 +42,9 @@ INJECTED_SKEW = 50e-12
 # parts of the aligned run that count: from this long after a reference edge to the next edge
 ALIGN_SETTLE = 2e-9
 MAX_STEP = 10e-12
-# the counter's taps (clk ph1, early ph4, late ph0) and both sides of the two tap buffers that feed
+# the counter's taps (clk ph0, early ph3, late ph7) and both sides of the two tap buffers that feed
 # the detector, for their delays
-NODES = ["refp", "refn", "reftap", "stage1", "fbp", "fbn", "sel", "fbwin", "ph0", "ph1", "ph4"]
+NODES = ["refp", "refn", "reftap", "stage1", "fbp", "fbn", "sel", "fbwin", "ph0", "ph1", "ph3", "ph7"]
 
 
 def nearest_band(hertz, target=TARGET):

@@ -6,18 +6,19 @@ xtapref refp refn reftap vreg vss tapbuf
 
 * delay line
 xring refp refn srefp srefn sel b0 b1 b2 vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 stage1 fbp fbn vreg vss ring
-* counter clocked from ph1, sel opened by the early tap ph4 and closed by the late tap ph0
-xcount ph1 ph4 ph0 stage1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
+* counter clocked from ph0, sel opened by the early tap ph3 and closed by the late tap ph7, an
+* eighth of a period before the feedback edge's own taps (ph4, ph0), so that at ss sel opens ahead
+* of the secondary reference's edge
+xcount ph0 ph3 ph7 stage1 nsel0 nsel1 align inj_en sel fbwin div vreg vss tspc_counter
 
 * detector on the taps; sampler where the mux sees the edges (refp, refn against fbp, fbn),
 * ahead of the tap buffers, so the trim search nulls their skew
 xpfd reftap ph0 fbwin up upb dn dnb vreg vss pfd
-* dummy load, idle: ph0 also drives the counter's late-tap gates (xmpsela, pfet 18 um, and
-* xmnsela, nfet 4 um, both at l 0.15), so reftap carries a copy of the two gates, with sources
-* and drains where the counter's sit outside the window (pfet at vreg, nfet at vss), and the
-* detector's two inputs stay equally loaded
-xmlatedummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmlatedummyn vss reftap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummy load, idle: ph0 also clocks the counter (sixteen pfet gates, 10.08 um in all, and sixteen
+* nfet gates, 9.12 um, all at l 0.15), so reftap carries a copy of them, with sources and drains
+* at the rails, and the detector's two inputs stay equally loaded
+xmclkdummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
+xmclkdummyn vss reftap vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=0.15 ad=2.645 as=2.645 pd=18.82 ps=18.82
 xsample refp refn fbp fbn early vreg vss bbsampler
 
 * ring gain is negative: reference first (pfd up) discharges vctrl to speed the ring

@@ -8,8 +8,10 @@ xmnskip6a skip6 nsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xmnskip6b skip6 nsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high when n is 5
 xmpskip7 skip7 nsel1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ high when n is below 7
 xmnskip7 skip7 nsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high when n is below 7
-* one-hot shift, held at bit0 under align: align sets the d inputs for the next clk edge and forces
-* the register outputs too, so the aligned state holds even when the ring has not moved under align
+* one-hot shift, held at bit1 under align: align sets the d inputs for the next clk edge and forces
+* the register outputs too, so the aligned state holds even when the ring has not moved under align.
+* The clock tap sits high while align stops the ring, so the launch brings no clk edge until a
+* period later; holding bit1 puts bit0 N - 1 clk edges after the launch
 xmnany0a any0_s0 bit0b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bits 0 to 2 set
 xmnany0b any0_s1 bit1b any0_s0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bits 0 to 2 set
 xmnany0c any0 bit2b any0_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bits 0 to 2 set
@@ -22,17 +24,18 @@ xmnany1c any1 bit5b any1_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xmpany1a any1 bit3b vreg vreg sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ bits 3 to 5 set
 xmpany1b any1 bit4b vreg vreg sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ bits 3 to 5 set
 xmpany1c any1 bit5b vreg vreg sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ bits 3 to 5 set
-* bit0 enters when all bits are clear, or under align
-xmpd0a d0_s any0 vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pull-up
-xmpd0b d0 any1 d0_s vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pull-up
-xmpd0c d0 alignb vreg vreg sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ align pull-up
-xmnd0a d0 any0 d0_t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ any bit set
-xmnd0b d0 any1 d0_t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ any bit set
-xmnd0c d0_t alignb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ align foot
-xmpd1a d1_s0 bit0b vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shift, cleared by align
-xmpd1b d1 align d1_s0 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shift, cleared by align
-xmnd1a d1 bit0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shift, cleared by align
-xmnd1b d1 align vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shift, cleared by align
+* bit0 enters when all bits are clear, never under align
+xmpd0a d0_s0 any0 vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pull-up
+xmpd0b d0_s1 any1 d0_s0 vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pull-up
+xmpd0c d0 align d0_s1 vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pull-up, cleared by align
+xmnd0a d0 any0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ any bit set
+xmnd0b d0 any1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ any bit set
+xmnd0c d0 align vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cleared by align
+* bit1 follows bit0, or align
+xmpd1a d1 bit0b vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shift
+xmpd1b d1 alignb vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set by align
+xmnd1a d1 bit0b d1_s0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-down, twice the inverter
+xmnd1b d1_s0 alignb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-down, twice the inverter
 xmpd2a d2_s0 bit1b vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shift, cleared by align
 xmpd2b d2 align d2_s0 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shift, cleared by align
 xmnd2a d2 bit1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shift, cleared by align
@@ -63,7 +66,7 @@ xmnbit03 bit0_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xmpbit04 bit0b bit0_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnbit04 bit0b clk bit0_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnbit05 bit0_n bit0_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
-xmnbit06 bit0b align vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit0 set under align, with no clk edge needed
+xmpbit06 bit0b alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0 clear under align, with no clk edge needed
 * count bit 1, active low
 xmpbit11 bit1_p d1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
 xmpbit12 bit1_x clk bit1_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
@@ -74,7 +77,7 @@ xmnbit13 bit1_m clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 xmpbit14 bit1b bit1_y vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output pull-up
 xmnbit14 bit1b clk bit1_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output clock gate
 xmnbit15 bit1_n bit1_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ output pull-down
-xmpbit16 bit1b alignb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 clear under align, with no clk edge needed
+xmnbit16 bit1b align vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit1 set under align, with no clk edge needed
 * count bit 2, active low
 xmpbit21 bit2_p d2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch data pull-up
 xmpbit22 bit2_x clk bit2_p vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch clock gate
