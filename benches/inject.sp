@@ -44,14 +44,16 @@ cph0 ph0 0 10f
 creftap reftap 0 10f
 cph4 ph4 0 10f
 * the counter's tap gates, as idle copies (pfet sources and drains at vreg, nfet at ground), as the
-* analog top loads the taps: late tap on ph0 (xmpsela, xmnsela) with its dummy on reftap, and
-* early tap on ph4 (xmpearlyb, xmnearlyb)
-xmlatep vreg ph0 vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmlaten 0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlatedummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmlatedummyn 0 reftap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmearlyp vreg ph4 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmearlyn 0 ph4 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* analog top loads the taps: the counter's clock on ph0 with its copy on reftap, the early tap on
+* ph3 and the late tap on ph7
+xmclkp vreg ph0 vreg vreg sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
+xmclkn 0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=9.12 l=0.15 ad=2.645 as=2.645 pd=18.82 ps=18.82
+xmclkdummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
+xmclkdummyn 0 reftap 0 0 sky130_fd_pr__nfet_01v8 w=9.12 l=0.15 ad=2.645 as=2.645 pd=18.82 ps=18.82
+xmearlyp vreg ph3 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmearlyn 0 ph3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlatep vreg ph7 vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmlaten 0 ph7 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsample refp refn fbp fbn early vreg 0 bbsampler
 * diagnosis only (diagnose=1, not part of the design): a second mux and cell take out4
 * while sel is open, so it keeps the load that stage one's mux drops (out3 is not a port);

@@ -57,19 +57,18 @@ xcell in_p in_n sin_p sin_n out_p out_n cell_control vreg 0 dcell
 cout_p out_p 0 20f
 cout_n out_n 0 20f
 
-* tap buffers and detector as in the analog top; the feedback node's second tap buffer (ph4)
+* tap buffers and detector as in the analog top; the feedback node's second tap buffer (ph4),
+* which feeds the output buffer
 xtapref refp refn reftap vreg 0 tapbuf
 xtapfb fbp fbn fbtap vreg 0 tapbuf
 xtapfb4 fbn fbp ph4 vreg 0 tapbuf
 cph4 ph4 0 20f
-* counter gates on the taps, idle as outside the window: early-tap gates on ph4, late-tap
-* gates on fbtap, and their copy on reftap as the analog top carries it
-xmearlyn 0 ph4 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmearlyp vreg ph4 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmlatep vreg fbtap vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmlaten 0 fbtap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlatedummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmlatedummyn 0 reftap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the counter's clock gates on fbtap (ph0), with sources and drains at the rails, and their copy on
+* reftap as the analog top carries it
+xmclkp vreg fbtap vreg vreg sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
+xmclkn 0 fbtap 0 0 sky130_fd_pr__nfet_01v8 w=9.12 l=0.15 ad=2.645 as=2.645 pd=18.82 ps=18.82
+xmclkdummyp vreg reftap vreg vreg sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
+xmclkdummyn 0 reftap 0 0 sky130_fd_pr__nfet_01v8 w=9.12 l=0.15 ad=2.645 as=2.645 pd=18.82 ps=18.82
 * detector enable (fbwin) rises at 0.5 ns, after the operating point, and stays high
 vfbwin fbwin_source 0 pwl(0 0 0.5n 0 0.55n {vring})
 rfbwin fbwin_source fbwin 1k
