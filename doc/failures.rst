@@ -391,8 +391,8 @@ ss_125C_1v71 rose from 705.2 MHz (run D, at the old 1.425 V rail) to 758.4 MHz a
 rail, and to 761.1 MHz at ss -40 C 1.71 V (tune bench, single runs). The 800 MHz that extraction
 needs is not reached (next entry).
 
-Delay cell re-sized for headroom (open)
----------------------------------------
+Delay cell re-sized for headroom
+--------------------------------
 
 Three re-sized delay cells were tried against band 0 at 0.3 V of at least 800 MHz at ss 125 C and
 at ss -40 C 1.71 V, with the gain spread within 4 everywhere (``ring_range`` for screening, which
@@ -415,15 +415,18 @@ so the top steps come from the tail alone, which as a low-vt device is near its 
 the smallest step is band 7 from 1.1 to 1.2 V (11.9 MHz) and the largest band 0 from 0.4 to 0.5 V
 (76.6 MHz). The delay cell is unchanged from run D. The band plan must first bring band 7 at 1.2 V
 below 500 MHz at ff 125 C 1.71 V (next entry); the tail can then be set for the cold spread, where
-attempt 2's 2 um tail did best.
+attempt 2's 2 um tail did best. The drawn cells took this path: the band plan of entry 'Range low
+end moves with temperature' has a 2.6 um standard-vt tail, and the spread at ss -40 C is recorded
+by ``make crossings``.
 
-Range low end missed at ff 125 C 1.71 V (open)
-----------------------------------------------
+Range low end missed at ff 125 C 1.71 V
+---------------------------------------
 
 With the ring at the ff corner's 1.545 V (the regulator no longer lowers the ring's rail with the
 pin), band 7 at 1.2 V runs at 545.2 MHz at ff 125 C 1.71 V against the 500 MHz end of the range
 (tune bench, single run). The earlier crossing run had the ring at 5/6 of 1.71 V (1.425 V) and gave
-443.1 MHz. A faster cell makes it worse. The bank ratio or its units must change.
+443.1 MHz. A faster cell makes it worse. The bank ratio or its units must change. Mended by the
+band plan of entry 'Range low end moves with temperature'.
 
 Tune bench stopped on a settled ring
 ------------------------------------
@@ -581,7 +584,8 @@ Later, with the tune and loop benches on rings alone (entry 'Rings on one rail r
 loop's lock point at ss moved, and window 4's reference tap came 44.1 ps before ph0 against 50
 (``signoff sim signoff/milregmdll.toml selmargin --corner ss_125C_1v71``, extracted delay line,
 other cells schematic); run I then met ``sel_injected`` at every corner. The cause above is not
-mended and the margin is thin; design review D5 keeps it open (pending ``loop.window_period``).
+mended and the margin is thin; design review D5 kept it open. Mended by the tap plan of entry
+'Sel window after the secondary reference at ss'.
 
 
 No lock at N = 5 at ff with the wider cells
@@ -757,3 +761,75 @@ The shapes still differ (crossing about 0.72 V against 0.77 V, slope about 16 ag
 at tt), so the balance is sized, not matched, and was set at N = 7; ``make offset-n5`` holds it at
 N = 5 (``doc/offset.rst``). The low-vt pfet has no model at l = 0.15 in the kit; 0.35 is its
 shortest length.
+
+
+Range low end moves with temperature
+------------------------------------
+
+At ff 125 C 1.71 V band 7 at 1.2 V ran at 655.2 MHz against at most 500, 28 % faster than at
+ff -40 C (511.0), because the bank set only 1.34 of the range (band 0 over band 7 at equal vctrl)
+and vctrl alone had to carry process and temperature (``signoff sim`` of the ends bench on the
+drawn cells of run K, design review D2). The vctrl loads were not the cause: with standard-vt
+loads, off above about 0.7 V, band 7 at 1.2 V at ff 125 C still ran at 621 MHz. At high vctrl the
+crossing pair sets the delay, and it weakens when hot.
+
+Design runs screened each attempt on one ring on its own rail at tt, ss and ff and at both
+crossings (schematic devices with the first drawing's extracted wiring, bands 0 and 7, vctrl 0.3
+to 1.2 V):
+
+1. Standard-vt loads, or low-vt loads at l = 1: the hot band 7 stayed at 621 to 624 MHz, and
+   band 0 at ss fell to 614 and 624 MHz.
+2. A bank of 3 x 3 um units (ratio 1.6 to 2.0): band 7 at 1.2 V at ff 125 C 506 MHz, but the gain
+   spread 4.21 at tt, because the curve within a band kept its spread of 2.4.
+3. Longer loads (l 0.5 to 1) with that bank: flatter within a band only with a slower band 0
+   (ss -40 C at 0.3 V, 620 to 694 MHz against 700).
+4. The product: a standard-vt crossing tail of 2.6 um, which flattens the curve within a band to
+   about 2.0, loads of 16/0.35 low-vt, and units of 3.2 x 3.2 um with switches of 1.25, 2.5 and
+   5 um (bank ratio 1.75 at 0.3 V to 1.99 at 1.2 V at tt). Drawn and extracted, it meets the
+   range at every corner and at both crossings (ends bench; band 7 at 1.2 V at ff 125 C
+   452.5 MHz, band 0 at 0.3 V no lower than 777.3 MHz at ss 125 C) with the gain spread at 3.29,
+   3.35 and 3.07 (tune, tt, ss and ff).
+
+The curve is still steeper at -40 C on slow devices (band 7 at 1.2 V at ss -40 C runs at
+129.9 MHz), so the gain spread at the crossings is larger than at the corners (``make crossings``).
+
+
+Capacitor bank of larger units against the metal rules
+------------------------------------------------------
+
+The first drawing of the 3.2 um units kept the 0.3 um gap between the two columns and broke the
+0.4 um metal3 spacing that plates wider than 3 um need (m3.3cd in the kit's KLayout deck,
+met3.3d in Magic); the gap is 0.4 um. Cutting the generator's top gate contacts from the wider
+switches also cut the odd gates' end caps to 0.11 um (poly.8); the end caps are kept whole. The
+switches, 8.75 um in all, no longer fit on their sides below the units and stand upright in
+fingers of 1.25 um, one a unit.
+
+
+Sel window after the secondary reference at ss
+----------------------------------------------
+
+On the drawn cells the period spread at ss rose from 13.0 ps (run E, schematic) to 26.1 ps, with
+the same mean period by position in every window: 1443.6, 1426.5, 1425.4, 1417.5, 1419.5,
+1430.0 and 1437.6 ps, a pattern of 15.0 ps (loop bench at ss on the circuits of run K, design
+review D5). The counter was clocked from ph1 and formed sel from ph4 and ph0; its enable reached
+the early-tap stage only about 25 ps before ph4, so sel opened about 133 ps before the feedback
+edge, after the secondary reference's edge, and closed after out3_n's fall, which delayed the
+secondary input in the injected cycle. vctrl ripple and the rail current's change over the window
+account for about 1 ps each.
+
+Fix: the counter clocked from ph0, sel opened by ph3 and closed by ph7, an eighth of a period
+earlier; ph0 sits high while align stops the ring, so the counter holds bit1 under align and bit0
+comes N - 1 clock edges after the launch. reftap's dummy copies the counter's clock gates on ph0.
+With this the ss loop gave a period spread of 12.84 ps and a pattern of 6.00 ps (design run before
+the next entry's fix).
+
+
+Stray sel pulse from a wider enable pull-up
+-------------------------------------------
+
+Doubling the counter's enable pull-up (to open sel after ph3 without waiting on enable) slowed
+enable's fall through its 0.42 um pull-down, so enable fell 93 to 116 ps after the next early-tap
+rise; in the loop bench's first carry deck at ss this made a full second sel pulse (peak 1.19 V),
+where selmargin and the closed loop showed only 0.10 V. Enable must fall before the early tap
+rises: bit0's enable pull-down is 1.68 um, its fall leads by 140 to 163 ps, and the same carry deck
+shows no pulse (peak 0.058 V).

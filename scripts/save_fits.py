@@ -13,7 +13,7 @@ def saved(fit, source, run):
     fit = dict(fit)
     fit.pop("synthetic", None)
     fit["note"] = (f"written by scripts/save_fits.py from {source}, the model bench of {run}"
-                   " (schematic); the logic bench's corner fits")
+                   " (extracted delay line, other cells schematic); the logic bench's corner fits")
     return fit
 
 

@@ -19,7 +19,7 @@ realigns the ring, trims the pump and watches lock.
                    |        +-> bbsampler (refp, fbn against refn, fbp) -> early  +-- fb (out4_n) <-------+
                    +-> tapbuf -> pfd <- tapbuf <- fb                                                      |
                    |            +-> cpump (level shifters, trim, acquisition) -> lfilter (vctrl, 4.6 pF)   |
- tspc_counter <- taps ph1, ph4, ph0 and stage one (launch latch) <---------------------------------------+
+ tspc_counter <- taps ph0, ph3, ph7 and stage one (launch latch) <---------------------------------------+
    +-> sel, fbwin, div                                                                                    |
  outbuf <- tapbuf (ph4) <--------------------------------------------------------------------------------+
    +-> clk_out (300 fF)             bias -> cpump, ldo, lfilter (vmid)
@@ -263,8 +263,10 @@ and the ring brings out `out1_p`, `out4_n` and `out4_p`. A ring node carries a s
 real one: the sampler's inputs on out4_n and out4_p, and the counter's start input (minimum size)
 on out1_p with its copy on out1_n (`doc/floorplan.rst`). The sampler is `bbsampler refp refn fbp
 fbn early vreg vss`, with refp and fbn on one side of its sense amplifier and refn and fbp on the
-other, clocked from refn. The counter is clocked from ph1 and forms sel from ph4 and ph0; reftap
-carries a dummy of the counter's late-tap gates, so the detector's two inputs are equally loaded.
+other, clocked from refn. The counter is clocked from ph0 and forms sel from ph3 and ph7, an eighth
+of a period ahead of the feedback edge's taps; it holds bit1 under align, since ph0 sits high while
+the ring is stopped. reftap carries a copy of the counter's clock gates, so the detector's two
+inputs are equally loaded.
 
 ## Control logic
 
