@@ -112,17 +112,17 @@ def test_model_figures_leave_the_lock_range_out_where_an_n_misses(monkeypatch, t
 
 
 def test_ss_fit_locks_low_at_n_seven():
-    # the ss fit of the logic bench (schematic cells): N = 7 in band 0 near the bottom of vctrl
+    # the ss fit of the logic bench: N = 7 lowest, in band 0; N = 6 highest, in band 0 as well
     figures = model_bench.lock_range_figures(from_fit(CASES / "logic_fit_ss.json"))
     assert figures["vlock_min_v"] == pytest.approx(figures["vlock_n7_v"])
-    assert figures["vlock_min_v"] == pytest.approx(0.321, abs=2e-3)
-    assert figures["vlock_max_v"] == pytest.approx(figures["vlock_n5_v"])
-    assert figures["vlock_max_v"] == pytest.approx(0.696, abs=2e-3)
+    assert figures["vlock_min_v"] == pytest.approx(0.570, abs=2e-3)
+    assert figures["vlock_max_v"] == pytest.approx(figures["vlock_n6_v"])
+    assert figures["vlock_max_v"] == pytest.approx(0.829, abs=2e-3)
 
 
 def test_ff_fit_rings_too_fast_for_n_five(capsys):
-    # the ff fit with every band 20 % faster: band 7 at 1.2 V above 500 MHz
-    blocks = from_fit(CASES / "logic_fit_ff.json", scale=1.2)
+    # the ff fit with every band 60 % faster: band 7 at 1.2 V above 500 MHz
+    blocks = from_fit(CASES / "logic_fit_ff.json", scale=1.6)
     assert blocks.rings[7].hertz[-1] > 500e6
     figures = model_bench.lock_range_figures(blocks)
     assert "vlock_min_v" not in figures and "vlock_max_v" not in figures

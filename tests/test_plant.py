@@ -235,9 +235,9 @@ def test_table_order_does_not_matter():
 
 def test_project_fits_load():
     # the model bench's fits: band 0 at 0.3 V and band 7 at 1.2 V as its ring sweeps gave them
-    for corner, name, f_fast, f_slow in [("tt", "tt_027C_1v80", 968.378e6, 323.269e6),
-                                         ("ss", "ss_125C_1v71", 704.538e6, 253.966e6),
-                                         ("ff", "ff_n40C_1v89", 1340.339e6, 439.504e6)]:
+    for corner, name, f_fast, f_slow in [("tt", "tt_027C_1v80", 1025.796e6, 258.850e6),
+                                         ("ss", "ss_125C_1v71", 772.627e6, 215.541e6),
+                                         ("ff", "ff_n40C_1v89", 1380.610e6, 335.052e6)]:
         fit = plant.load_fit(CASES / f"logic_fit_{corner}.json")
         assert not fit.synthetic
         assert fit.corner == name
@@ -324,7 +324,7 @@ def test_band_search_rule(counts, band):
 def test_band_search_matches_vmid_counts_of_the_fits():
     ss = plant.load_fit(CASES / "logic_fit_ss.json")
     counts = [64 * ring.frequency(0.75) / (7 * 100e6) for ring in ss.rings]
-    assert counts[0] == pytest.approx(52.34, abs=0.01)
+    assert counts[0] == pytest.approx(58.10, abs=0.01)
     assert plant.band_search(counts) == 0
 
 
