@@ -123,12 +123,13 @@ window was then at c + 1). It keeps the code whose early count lies nearer 16 (`
 the distance \|votes − 16\|.
 
 - With jitter σ the share of early votes at a code d short of the null is about Φ(d/σ), σ a little
-  above the per-edge jitter as the loop carries part of each error over. The fits give 0.71 to
-  1.04 ps a cycle against the 3.75 ps step, so within about 2σ of the null the
+  above the per-edge jitter as the loop carries part of each error over. The fits give 0.57 to
+  0.79 ps a cycle against the 3.75 ps step (0.71 to 1.04 ps in the fits before those of commit
+  375adaa), so within about 2σ of the null the
   count is an analog measure of the distance, and of two neighbours the one whose count lies nearer
   16 is the nearer code.
 - Both windows one-sided (32 and 0) put the null more than about 2σ from both codes, near midway,
-  where either code is within about half a step (3.75 ps − 2σ = 1.7 to 2.3 ps).
+  where either code is within about half a step (3.75 ps − 2σ = 2.2 to 2.6 ps).
 - A tie keeps the search's code c. Equal distances say that neither code is measurably nearer, so
   either is within about half a step; keeping c means the extra window changes the result only on
   evidence. Without jitter both windows are one-sided and tie, so the cases without noise trim as
@@ -141,7 +142,7 @@ Trim hold in lock
 -----------------
 
 With the null (the code at which the pump's offset is zero) between two codes and the jitter of
-the fits (0.71 to 1.04 ps a cycle against a 3.75 ps step), a vote window at either code is one-sided
+the fits (0.57 to 0.79 ps a cycle against a 3.75 ps step), a vote window at either code is one-sided
 toward the other, so the plain rule moves the code every other window: a square wave of static
 phase at clk_out. The hold stops it and still follows a drift.
 
@@ -181,11 +182,13 @@ Level (``release_level``)                       Run   Entered
   in scratch runs of the bench's harness on commit c239989), and a run of r such windows comes
   about once in (1 − p^r)/((1 − p)·p^r) windows: at ss once in 17 windows for r = 2, 260 for r = 4
   and 7·10^5 for r = 10; at ff once in 61 windows for r = 10, 330 for r = 16 and 2.7·10^4 for
-  r = 32.
+  r = 32. With the fits of commit 375adaa p is 0.72 at ss, 0.93 at tt and 0.96 at ff (Fits of
+  commit 375adaa, below): at ss a run of 10 comes once in 92 windows, 16 once in 680.
 - A young hold (fewer than 16 windows) may be one made by noise while the trim follows a drift, so
   it leaves after 2 windows. A hold that has stood 16 windows is taken for a null near midway: a run
   of 10 at ss comes less than once in 4096 windows, so the hold stands until the wait, and a drift
-  of 0.94 ps/us is still followed within 2 codes (results below).
+  of 0.94 ps/us is still followed within 2 codes (results below). With the fits of commit 375adaa
+  it comes once in about 92 windows, and the drift cases fail (Fits of commit 375adaa, below).
 - The run that the hold has when a drift begins sets the lag: half a code at the start, plus the
   drift until the held code's windows are one-sided (the null about a code from it), plus the
   drift over the run. At 0.94 ps/us (0.08 codes a window) and a run of 10 this is about 1.7 codes.
@@ -252,8 +255,10 @@ synthetic   —         optional, true for a fit that no simulation made
 =========== ========= ===================================================================================
 
 ``tests/cases/logic_fit_tt.json``, ``logic_fit_ss.json`` and ``logic_fit_ff.json`` are the model
-bench's fits (schematic), written by ``scripts/save_fits.py`` from single ``signoff sim`` runs of the
-model bench at each corner on the circuits of commit a837bc4; each file's note names its source.
+bench's fits (delay line extracted, capacitance only; other cells schematic), written by
+``scripts/save_fits.py`` from single ``signoff sim`` runs of the model bench at each corner on
+commit 375adaa (the band plan's delay cell and bank, the circuits of commit 0afc21d); each file's
+note names its source.
 They carry the 4.6 pF capacitor as the filter bench measures it at each corner (4.59, 5.15 and
 4.05 pF) and both acquisition currents. ``tests/cases/logic_fit_weak_acquisition.json`` is
 synthetic (the first synthetic typical curve with 12.4 pF), for a unit test that a weak
@@ -503,3 +508,96 @@ copy of 6b387f3; ``python3 benches/logic.py`` on a patched copy (a temporary fol
 fault run) gave failures = 26 of 32: the 25 of before and drift_after_hold_seeds. The four div
 counts, band_unreachable and the reset test pass. On a copy of the tree with the RTL of c9e3567 the
 nearer_code cases fail as before at tt with the null two thirds above 21 (the search ended on 21).
+
+Fits of commit 375adaa: a single ``signoff sim signoff/milregmdll.toml logic --corner tt_027C_1v80
+--out build/logic_sim`` run on commit 9a6a5f5 (RTL of commit 0afc21d around the plant model, the
+model bench's fits of commit 375adaa) gave failures = 2, listed_misses = 1, cases = 32,
+unknown_outputs = 0, trim_moves = 5; an earlier run of the same fits on 0afc21d printed the same
+lines. The failures are drift_after_hold at 0.94 ps/us and drift_after_hold_seeds.
+
+====== ============================ ============================ ============================
+Key    tt, before → now             ss, before → now             ff, before → now
+====== ============================ ============================ ============================
+jitter 0.84 → 0.61 ps               1.04 → 0.79 ps               0.71 → 0.57 ps
+i_cp   115.0 → 114.9 uA             119.5 → 127.0 uA             110.7 → 110.3 uA
+offset 1.33 → 1.69 ps               −5.03 → 0.78 ps              −0.40 → 1.04 ps
+settle 1.72 → 1.25 us               1.51 → 1.39 us               1.69 → 0.62 us
+bands  968 → 1026 MHz, 323 → 259    705 → 773, 254 → 216         1340 → 1381, 440 → 335
+====== ============================ ============================ ============================
+
+Bands: band 0 at 0.3 V, band 7 at 1.2 V.
+
+====== ==== ==== ===== ======= ============
+Fit    N    Band Trim  vctrl   Lock time
+====== ==== ==== ===== ======= ============
+tt     5    4    16    0.784 V 12.12 us
+tt     6    2    16    0.787 V 12.12 us
+tt     7    1    16    0.745 V 11.40 us
+ss     5    2    16    0.729 V 11.40 us
+ss     6    0    16    0.829 V 12.85 us
+ss     7    0    16    0.570 V 13.60 us
+ff     5    7    17    0.879 V 12.95 us
+ff     6    6    17    0.773 V 11.40 us
+ff     7    4    17    0.756 V 10.66 us
+====== ==== ==== ===== ======= ============
+
+The nulls lie at codes 16.45, 16.21 and 16.28; at ff the trim is the farther of the pair (no
+jitter, the pair window ties). The neighbour case locks in 15.28 us, the relock after the frequency
+step takes 9.43 us and after the change of N 9.45 us. trim_hold: 5 moves; lock_held_with_noise: 5
+at ss and 14 at ff; hold_retry_after_wait: 9 moves in 151,072 cycles, the held move tried again
+131,104 cycles (4097 windows) after the hold began. The slow drift, the fast drift and the
+frequency step gave 1506, 130 and 127 cycles. nearer_code: the search ended on the nearer code in
+all four, the trim there for 2872 (tt) and 2936 (ss) of 3000 cycles.
+
+- drift_after_hold at 0.94 ps/us (seed 11): the hold at 21 (null 21.5) was at release level 1, a
+  retry having been met by a window back 2647 cycles before the drift. Its tenth all-early window
+  in a row was the last window before the drift, and the trim moved to 22 twenty-two cycles before
+  it: the trim was not held in the 1500 cycles before the drift. The drift was then followed (at
+  most 0.88 codes behind, lost at trim 0 after 8841 cycles, no slip).
+- drift_after_hold_seeds: seed 5 the same way, the run of 10 coming 1857 cycles after lock. Seeds 1
+  to 6 were at most 1.08 to 1.56 codes behind.
+- The listed miss at 3.75 ps/us fails in this run on the same move before the drift; its 0.90
+  codes behind say nothing of a drift after a hold, as there was none.
+
+The fit key that moves these cases is the jitter. Scratch runs of the bench's harness with the
+drift case's checks (ss, 0.94 ps/us, RTL of 0afc21d, not bench cases):
+
+=============================== ===== ==================== ============ ====================
+Fit                             Seeds Fail                 Largest lag  p
+=============================== ===== ==================== ============ ====================
+ss of 375adaa                   1-24  7 (6 not held, 1     0.84 to 2.12 0.72
+                                      lag: 2.12)
+ss of 375adaa, jitter 1.04 ps   1-12  0                    1.16 to 1.72 0.23
+ss before, jitter 0.79 ps       1-12  4 (4 not held, one   0.96 to 2.60 0.74
+                                      also 2.60 behind)
+tt of 375adaa                   1-12  11                   0.92 to 3.32 0.93
+ff of 375adaa                   1-12  11                   1.60 to 3.32 0.96
+=============================== ===== ==================== ============ ====================
+
+p is the share of held windows (at the held code, the hold older than one window, before the
+drift) all one-sided toward the held move. At a midway null the held code sits half a step
+(1.875 ps) from the null; at 0.79 ps a window lacks any vote the other way 72 % of the time (23
+to 27 % at 1.04 ps), so the run of 10 of a mature hold comes by chance once in about 92 windows,
+and at 6 of 24 seeds it came within the 1500 cycles before the drift.
+
+No rule on these votes meets the drift after a hold at 0.94 ps/us with margin at this jitter. The
+held code's windows are the only evidence of a drift toward the held move, and a window gives it
+only by lacking a vote the other way. Following 0.08 codes a window within 2 codes needs the move
+within about 16 one-sided windows (half a code at the start, about two windows until the windows
+are one-sided, then the run: 0.5 + 0.08·(2 + r) ≤ 2), and a run of 16 comes by chance once in
+about 680 windows at p = 0.72, at about 7 % of seeds within the 47 windows before the drift. A
+probe of the other code instead costs two moves a try and would need one every 16 windows, about
+40 moves in the 312 windows of trim_hold against its 8. Two variants of the release run at level 1
+(scratch RTL, not committed; the same harness, ss, 0.94 ps/us, seeds 1 to 24) trace the trade:
+
+=========== =========================== ============ ==============================
+Level 1 run Fail                        Largest lag  Bench seeds (1 to 6, 11) failed
+=========== =========================== ============ ==============================
+10 (RTL)    7 (6 not held, 1 lag)       2.12         5, 11
+13          3 (3 not held)              1.88         5
+16          3 (2 not held, 1 at 2.00)   2.00         5
+=========== =========================== ============ ==============================
+
+The RTL is unchanged and the two cases fail with these fits. What would meet them lies outside the
+rule: a trim step nearer the jitter with the reach kept (the dead zone at a midway null is half a
+step against σ), or a change of the cases.
