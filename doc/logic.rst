@@ -601,7 +601,7 @@ Level 1 run Fail                        Largest lag  Bench seeds (1 to 6, 11) fa
 The hold itself has less margin with these fits. trim_hold over seeds 1 to 12 (the same harness,
 10,000 cycles from lock): 4 to 8 moves at ss against the case's 8 (1 to 3 on 6b387f3 with the fits
 before), and for information 9 to 14 at tt and 13 to 18 at ff (3 to 6 and 4 to 8 before), where a
-run of 32 comes by chance once in about 100 windows (p = 0.93, 0.96).
+run of 32 comes by chance once in about 130 and 70 windows (p = 0.93 and 0.96).
 
 The RTL is unchanged and the two cases fail with these fits. What would meet them lies outside the
 rule: a trim step nearer the jitter with the reach kept (the dead zone at a midway null is half a
