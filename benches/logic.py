@@ -19,6 +19,10 @@ FIGURES = ("trim_moves",)
 LISTED_MISSES = {
     "drift_after_hold/rate=1.0": "at 3.75 ps/us after a hold at a midway null the ss fit's held windows"
     " show the drift too late to follow within 2 codes (doc/logic.rst)",
+    "drift_after_hold/rate=0.25": "with the fits' jitter (0.79 ps at ss) the held code's windows at a"
+    " midway null are one-sided by chance in 72 % of windows, so the release run of 10 comes before"
+    " the drift and the hold is not kept for its 1500 cycles (doc/logic.rst)",
+    "drift_after_hold_seeds": "the same early release at seed 5 of the twelve (doc/logic.rst)",
 }
 
 

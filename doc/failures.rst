@@ -833,3 +833,21 @@ rise; in the loop bench's first carry deck at ss this made a full second sel pul
 where selmargin and the closed loop showed only 0.10 V. Enable must fall before the early tap
 rises: bit0's enable pull-down is 1.68 um, its fall leads by 140 to 163 ps, and the same carry deck
 shows no pulse (peak 0.058 V).
+
+
+Drift after a hold with the lower jitter of the band plan (open)
+----------------------------------------------------------------
+
+With the logic bench's fits taken from the band plan's model bench (``signoff sim`` of the model
+at each corner on commit 375adaa), ``drift_after_hold`` at 0.94 ps/us and
+``drift_after_hold_seeds`` failed: at seeds 11 and 5 the trim moved off its hold just before the
+drift, so it was not held for the 1500 cycles the case asks. The lag behind the drift itself stayed
+within 0.88 to 1.56 codes. Cause: the fits' jitter fell (1.04 to 0.79 ps at ss), and with the
+held code half a step from a midway null a window is one-sided toward the held move by chance in
+72 % of windows against 27 % before, so the release run of 10 comes about once in 92 windows.
+Following 0.94 ps/us within 2 codes needs a release run of about 16 windows or fewer, and that run
+also comes by chance at this jitter. Attempts, all in the bench's harness at ss over seeds 1 to 24:
+1, the fits as they are (7 of 24 seeds fail); 2, a level-1 release run of 16 (3 fail, one at a lag
+of 2.00); 3, a run of 13 (3 fail). Neither variant was taken; the two cases stay in the bench as
+listed misses (``doc/logic.rst``; pending ``logic.listed_misses``). A trim step nearer the jitter
+with the reach kept (about 2 ps at ff, an estimate, not a design run) would lower the chance runs.

@@ -292,6 +292,13 @@ so the list cannot outlive its miss or hide a case that was dropped.
    * - drift_after_hold/rate=1.0 (3.75 ps/us)
      - after a hold at a midway null the ss fit's held windows show the drift too late to follow
        within 2 codes (Results, and Design failures, 'Drift after a hold too fast to follow')
+   * - drift_after_hold/rate=0.25 (0.94 ps/us)
+     - with the fits' jitter (0.79 ps at ss) the held code's windows at a midway null are
+       one-sided by chance in 72 % of windows, so the release run of 10 comes before the drift
+       and the hold is not kept for its 1500 cycles (Results, fits of commit 375adaa, and Design
+       failures, 'Drift after a hold with the lower jitter of the band plan')
+   * - drift_after_hold_seeds
+     - the same early release at seed 5 of the twelve
 
 Every cold start checks: lock within 20 us; the band kept by the search against the search rule on
 the plant's counts at vmid; the ring within 0.2 % of N·100 MHz in lock; the mean phase error of the
