@@ -12,10 +12,10 @@ xcdp idle refp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=9.5 l=0.35 ad=2.755 as=2.
 xcdn idle refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same load as the clock
 * sense amplifier
 xtail tail clk_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast evaluation
-xinfp side_a fbp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched quad, 15 ff on the node
-xinrn side_a refn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched quad, 15 ff on the node
-xinrp side_b refp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched quad, 15 ff on the node
-xinfn side_b fbn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched quad, 15 ff on the node
+xinfp side_a fbp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched quad, 8 ff on the node
+xinrn side_a refn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched quad, 8 ff on the node
+xinrp side_b refp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched quad, 8 ff on the node
+xinfn side_b fbn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched quad, 8 ff on the node
 xcn1 sense_a sense_b side_a vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration
 xcn2 sense_b sense_a side_b vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration
 xcp1 sense_a sense_b vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration, matched
