@@ -10,40 +10,41 @@ tspc counter on ideal taps at 700 mhz and at the fastest ring rate, n of 5, 6 an
 
 * The ring as the counter sees it. Under align stage k follows the reference k/8 of a period
 * late; from the launch it runs free, stage k rising at tlaunch + k t/8 + m t. start is stage
-* one's raw node (out1_p), the taps lag their nodes by dtap: clk ph1 (out1_p), early tap ph4
-* (out4_p), late tap ph0 (out4_n, the feedback node, rising at tlaunch + m t). Each wave is an
-* aligned part and a free part in series.
+* one's raw node (out1_p), the taps lag their nodes by dtap: clk ph0 (out4_n, the feedback node,
+* rising at tlaunch + m t), early tap ph3 (out3_p) and late tap ph7 (out3_n), an eighth of a
+* period ahead of the feedback edge's taps. Each wave is an aligned part and a free part in series.
 .subckt ideal_ring start clk early late params: t=1n
 vstart_al start_al 0 pwl(0 0 {2n+t/8-raw_edge/2} 0 {2n+t/8+raw_edge/2} {vring} {7n+t/8-raw_edge/2} {vring} {7n+t/8+raw_edge/2} 0 {12n+t/8-raw_edge/2} 0 {12n+t/8+raw_edge/2} {vring} {17n+t/8-raw_edge/2} {vring} {17n+t/8+raw_edge/2} 0)
 vstart_run start start_al pulse(0 {vring} {tlaunch+t/8-raw_edge/2} {raw_edge} {raw_edge} {t/2-raw_edge} {t})
-vclk_al clk_al 0 pwl(0 0 {2n+t/8+dtap-edge/2} 0 {2n+t/8+dtap+edge/2} {vring} {7n+t/8+dtap-edge/2} {vring} {7n+t/8+dtap+edge/2} 0 {12n+t/8+dtap-edge/2} 0 {12n+t/8+dtap+edge/2} {vring} {17n+t/8+dtap-edge/2} {vring} {17n+t/8+dtap+edge/2} 0)
-vclk_run clk clk_al pulse(0 {vring} {tlaunch+t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
-vearly_al early_al 0 pwl(0 0 {2n+4*t/8+dtap-edge/2} 0 {2n+4*t/8+dtap+edge/2} {vring} {7n+4*t/8+dtap-edge/2} {vring} {7n+4*t/8+dtap+edge/2} 0 {12n+4*t/8+dtap-edge/2} 0 {12n+4*t/8+dtap+edge/2} {vring} {17n+4*t/8+dtap-edge/2} {vring} {17n+4*t/8+dtap+edge/2} 0)
-vearly_run early early_al pulse(0 {vring} {tlaunch+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
-vlate_al late_al 0 pwl(0 {vring} {2n+4*t/8+dtap-edge/2} {vring} {2n+4*t/8+dtap+edge/2} 0 {7n+4*t/8+dtap-edge/2} 0 {7n+4*t/8+dtap+edge/2} {vring} {12n+4*t/8+dtap-edge/2} {vring} {12n+4*t/8+dtap+edge/2} 0 {17n+4*t/8+dtap-edge/2} 0 {17n+4*t/8+dtap+edge/2} {vring})
-vlate_run late late_al pulse(0 {-vring} {tlaunch+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vclk_al clk_al 0 pwl(0 {vring} {2n+4*t/8+dtap-edge/2} {vring} {2n+4*t/8+dtap+edge/2} 0 {7n+4*t/8+dtap-edge/2} 0 {7n+4*t/8+dtap+edge/2} {vring} {12n+4*t/8+dtap-edge/2} {vring} {12n+4*t/8+dtap+edge/2} 0 {17n+4*t/8+dtap-edge/2} 0 {17n+4*t/8+dtap+edge/2} {vring})
+vclk_run clk clk_al pulse(0 {-vring} {tlaunch+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vearly_al early_al 0 pwl(0 0 {2n+3*t/8+dtap-edge/2} 0 {2n+3*t/8+dtap+edge/2} {vring} {7n+3*t/8+dtap-edge/2} {vring} {7n+3*t/8+dtap+edge/2} 0 {12n+3*t/8+dtap-edge/2} 0 {12n+3*t/8+dtap+edge/2} {vring} {17n+3*t/8+dtap-edge/2} {vring} {17n+3*t/8+dtap+edge/2} 0)
+vearly_run early early_al pulse(0 {vring} {tlaunch+3*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vlate_al late_al 0 pwl(0 {vring} {2n+3*t/8+dtap-edge/2} {vring} {2n+3*t/8+dtap+edge/2} 0 {7n+3*t/8+dtap-edge/2} 0 {7n+3*t/8+dtap+edge/2} {vring} {12n+3*t/8+dtap-edge/2} {vring} {12n+3*t/8+dtap+edge/2} 0 {17n+3*t/8+dtap-edge/2} 0 {17n+3*t/8+dtap+edge/2} {vring})
+vlate_run late late_al pulse(0 {-vring} {tlaunch+3*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
 .ends ideal_ring
 
 * a ring stopped from t = 0 that first moves on the launch, as in the loop bench: no clk edge
 * reaches the counter under align. Stopped with stage one low, ph0 to ph3 sit at 1, 0, 0, 0 and
-* ph4 to ph7 at 0, 1, 1, 1, so the early tap (ph4) is low and the late tap (ph0) high until the launch
+* ph4 to ph7 at 0, 1, 1, 1, so clk (ph0) and the late tap (ph7) are high and the early tap (ph3)
+* low until the launch
 .subckt stopped_ring start clk early late params: t=1n
 vstart_al start_al 0 0
 vstart_run start start_al pulse(0 {vring} {tlaunch+t/8-raw_edge/2} {raw_edge} {raw_edge} {t/2-raw_edge} {t})
-vclk_al clk_al 0 0
-vclk_run clk clk_al pulse(0 {vring} {tlaunch+t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vclk_al clk_al 0 {vring}
+vclk_run clk clk_al pulse(0 {-vring} {tlaunch+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
 vearly_al early_al 0 0
-vearly_run early early_al pulse(0 {vring} {tlaunch+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vearly_run early early_al pulse(0 {vring} {tlaunch+3*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
 vlate_al late_al 0 {vring}
-vlate_run late late_al pulse(0 {-vring} {tlaunch+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vlate_run late late_al pulse(0 {-vring} {tlaunch+3*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
 .ends stopped_ring
 
 * a ring running from t = 0, for the band search: no align, injection off
 .subckt free_ring start clk early late params: t=1n
 vstart start 0 pulse(0 {vring} {t+t/8-raw_edge/2} {raw_edge} {raw_edge} {t/2-raw_edge} {t})
-vclk clk 0 pulse(0 {vring} {t+t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
-vearly early 0 pulse(0 {vring} {t+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
-vlate late 0 pulse({vring} 0 {t+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vclk clk 0 pulse({vring} 0 {t+4*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vearly early 0 pulse(0 {vring} {t+3*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
+vlate late 0 pulse({vring} 0 {t+3*t/8+dtap-edge/2} {edge} {edge} {t/2-edge} {t})
 .ends free_ring
 
 * align, and the control levels of the logic
@@ -162,10 +163,12 @@ cdiv_free div_free 0 5f $ level shifter input
 
 * launch: sel closes after stage one rises (start at tlaunch + t/8), long before the ring's
 * first feedback edge at the mux (tlaunch + t/2). Windows k = 1, 2 after the launch replace the
-* feedback edges at tlaunch + k n t; they open on the early tap (ph4, half a period before the
-* edge) and close on the late tap (ph0, on the edge), both dtap behind their ring node; sel must
-* stay low between the windows, measured from half a period after a window's late tap edge
-* (tlaunch + k n t + dtap) to 0.2 t before the next window's early tap edge.
+* feedback edges at tlaunch + k n t; they open on the early tap (ph3, five eighths of a period
+* before the edge) and close on the late tap (ph7, an eighth before), both dtap behind their ring
+* node; sel must stay low between the windows, measured from half a period after a window's late
+* tap edge (tlaunch + k n t - t/8 + dtap) to 0.2 t before the next window's early tap edge. fbwin
+* falls on the clk edge (ph0) that carries the window's feedback edge to the detector;
+* fbwin_hold_ps is its fall behind that edge at the counter's clk pin.
 * n5_700
 .meas tran c0_n5_700 when v(sel_n5_700)={vring/2} fall=1 td={tlaunch}
 .meas tran launch_release_ps_n5_700 param='(c0_n5_700-(tlaunch+tslow/8))*1e12'
@@ -190,10 +193,12 @@ cdiv_free div_free 0 5f $ level shifter input
 .meas tran fbwin_rise_margin_ps_n5_700 param='(tlaunch+5*tslow-tslow/4-w1_n5_700)*1e12'
 .meas tran fbwin_fall_margin_ps_n5_700 param='(v1_n5_700-(tlaunch+5*tslow+tslow/4))*1e12'
 .meas tran fbwin_next_margin_ps_n5_700 param='(tlaunch+5*tslow+tslow-v1_n5_700)*1e12'
+.meas tran k1_n5_700 when v(clk_n5_700)={vring/2} rise=5 td={tlaunch}
+.meas tran fbwin_hold_ps_n5_700 param='(v1_n5_700-k1_n5_700)*1e12'
 .meas tran fm_n5_700 max v(fbwin_n5_700) from=3n to={tlaunch+4*tslow}
 .meas tran fbwin_align_max_mv_n5_700 param='fm_n5_700*1e3'
-.meas tran sa_n5_700 max v(sel_n5_700) from={tlaunch+dtap+tslow/2} to={tlaunch+5*tslow+dtap-0.7*tslow}
-.meas tran sb_n5_700 max v(sel_n5_700) from={tlaunch+5*tslow+dtap+tslow/2} to={tlaunch+2*5*tslow+dtap-0.7*tslow}
+.meas tran sa_n5_700 max v(sel_n5_700) from={tlaunch+dtap+3*tslow/8} to={tlaunch+5*tslow+dtap-0.825*tslow}
+.meas tran sb_n5_700 max v(sel_n5_700) from={tlaunch+5*tslow+dtap+3*tslow/8} to={tlaunch+2*5*tslow+dtap-0.825*tslow}
 .meas tran sel_stray_mv_n5_700 param='max(sa_n5_700,sb_n5_700)*1e3'
 .meas tran ia_n5_700 avg i(vreg_n5_700) from={tlaunch+tslow} to={tlaunch+tslow+2*5*tslow}
 .meas tran power_uw_n5_700 param='-ia_n5_700*vdd*1e6'
@@ -221,10 +226,12 @@ cdiv_free div_free 0 5f $ level shifter input
 .meas tran fbwin_rise_margin_ps_n6_700 param='(tlaunch+6*tslow-tslow/4-w1_n6_700)*1e12'
 .meas tran fbwin_fall_margin_ps_n6_700 param='(v1_n6_700-(tlaunch+6*tslow+tslow/4))*1e12'
 .meas tran fbwin_next_margin_ps_n6_700 param='(tlaunch+6*tslow+tslow-v1_n6_700)*1e12'
+.meas tran k1_n6_700 when v(clk_n6_700)={vring/2} rise=6 td={tlaunch}
+.meas tran fbwin_hold_ps_n6_700 param='(v1_n6_700-k1_n6_700)*1e12'
 .meas tran fm_n6_700 max v(fbwin_n6_700) from=3n to={tlaunch+5*tslow}
 .meas tran fbwin_align_max_mv_n6_700 param='fm_n6_700*1e3'
-.meas tran sa_n6_700 max v(sel_n6_700) from={tlaunch+dtap+tslow/2} to={tlaunch+6*tslow+dtap-0.7*tslow}
-.meas tran sb_n6_700 max v(sel_n6_700) from={tlaunch+6*tslow+dtap+tslow/2} to={tlaunch+2*6*tslow+dtap-0.7*tslow}
+.meas tran sa_n6_700 max v(sel_n6_700) from={tlaunch+dtap+3*tslow/8} to={tlaunch+6*tslow+dtap-0.825*tslow}
+.meas tran sb_n6_700 max v(sel_n6_700) from={tlaunch+6*tslow+dtap+3*tslow/8} to={tlaunch+2*6*tslow+dtap-0.825*tslow}
 .meas tran sel_stray_mv_n6_700 param='max(sa_n6_700,sb_n6_700)*1e3'
 .meas tran ia_n6_700 avg i(vreg_n6_700) from={tlaunch+tslow} to={tlaunch+tslow+2*6*tslow}
 .meas tran power_uw_n6_700 param='-ia_n6_700*vdd*1e6'
@@ -252,10 +259,12 @@ cdiv_free div_free 0 5f $ level shifter input
 .meas tran fbwin_rise_margin_ps_n7_700 param='(tlaunch+7*tslow-tslow/4-w1_n7_700)*1e12'
 .meas tran fbwin_fall_margin_ps_n7_700 param='(v1_n7_700-(tlaunch+7*tslow+tslow/4))*1e12'
 .meas tran fbwin_next_margin_ps_n7_700 param='(tlaunch+7*tslow+tslow-v1_n7_700)*1e12'
+.meas tran k1_n7_700 when v(clk_n7_700)={vring/2} rise=7 td={tlaunch}
+.meas tran fbwin_hold_ps_n7_700 param='(v1_n7_700-k1_n7_700)*1e12'
 .meas tran fm_n7_700 max v(fbwin_n7_700) from=3n to={tlaunch+6*tslow}
 .meas tran fbwin_align_max_mv_n7_700 param='fm_n7_700*1e3'
-.meas tran sa_n7_700 max v(sel_n7_700) from={tlaunch+dtap+tslow/2} to={tlaunch+7*tslow+dtap-0.7*tslow}
-.meas tran sb_n7_700 max v(sel_n7_700) from={tlaunch+7*tslow+dtap+tslow/2} to={tlaunch+2*7*tslow+dtap-0.7*tslow}
+.meas tran sa_n7_700 max v(sel_n7_700) from={tlaunch+dtap+3*tslow/8} to={tlaunch+7*tslow+dtap-0.825*tslow}
+.meas tran sb_n7_700 max v(sel_n7_700) from={tlaunch+7*tslow+dtap+3*tslow/8} to={tlaunch+2*7*tslow+dtap-0.825*tslow}
 .meas tran sel_stray_mv_n7_700 param='max(sa_n7_700,sb_n7_700)*1e3'
 .meas tran ia_n7_700 avg i(vreg_n7_700) from={tlaunch+tslow} to={tlaunch+tslow+2*7*tslow}
 .meas tran power_uw_n7_700 param='-ia_n7_700*vdd*1e6'
@@ -283,10 +292,12 @@ cdiv_free div_free 0 5f $ level shifter input
 .meas tran fbwin_rise_margin_ps_n5_fast param='(tlaunch+5*tfast-tfast/4-w1_n5_fast)*1e12'
 .meas tran fbwin_fall_margin_ps_n5_fast param='(v1_n5_fast-(tlaunch+5*tfast+tfast/4))*1e12'
 .meas tran fbwin_next_margin_ps_n5_fast param='(tlaunch+5*tfast+tfast-v1_n5_fast)*1e12'
+.meas tran k1_n5_fast when v(clk_n5_fast)={vring/2} rise=5 td={tlaunch}
+.meas tran fbwin_hold_ps_n5_fast param='(v1_n5_fast-k1_n5_fast)*1e12'
 .meas tran fm_n5_fast max v(fbwin_n5_fast) from=3n to={tlaunch+4*tfast}
 .meas tran fbwin_align_max_mv_n5_fast param='fm_n5_fast*1e3'
-.meas tran sa_n5_fast max v(sel_n5_fast) from={tlaunch+dtap+tfast/2} to={tlaunch+5*tfast+dtap-0.7*tfast}
-.meas tran sb_n5_fast max v(sel_n5_fast) from={tlaunch+5*tfast+dtap+tfast/2} to={tlaunch+2*5*tfast+dtap-0.7*tfast}
+.meas tran sa_n5_fast max v(sel_n5_fast) from={tlaunch+dtap+3*tfast/8} to={tlaunch+5*tfast+dtap-0.825*tfast}
+.meas tran sb_n5_fast max v(sel_n5_fast) from={tlaunch+5*tfast+dtap+3*tfast/8} to={tlaunch+2*5*tfast+dtap-0.825*tfast}
 .meas tran sel_stray_mv_n5_fast param='max(sa_n5_fast,sb_n5_fast)*1e3'
 .meas tran ia_n5_fast avg i(vreg_n5_fast) from={tlaunch+tfast} to={tlaunch+tfast+2*5*tfast}
 .meas tran power_uw_n5_fast param='-ia_n5_fast*vdd*1e6'
@@ -314,10 +325,12 @@ cdiv_free div_free 0 5f $ level shifter input
 .meas tran fbwin_rise_margin_ps_n6_fast param='(tlaunch+6*tfast-tfast/4-w1_n6_fast)*1e12'
 .meas tran fbwin_fall_margin_ps_n6_fast param='(v1_n6_fast-(tlaunch+6*tfast+tfast/4))*1e12'
 .meas tran fbwin_next_margin_ps_n6_fast param='(tlaunch+6*tfast+tfast-v1_n6_fast)*1e12'
+.meas tran k1_n6_fast when v(clk_n6_fast)={vring/2} rise=6 td={tlaunch}
+.meas tran fbwin_hold_ps_n6_fast param='(v1_n6_fast-k1_n6_fast)*1e12'
 .meas tran fm_n6_fast max v(fbwin_n6_fast) from=3n to={tlaunch+5*tfast}
 .meas tran fbwin_align_max_mv_n6_fast param='fm_n6_fast*1e3'
-.meas tran sa_n6_fast max v(sel_n6_fast) from={tlaunch+dtap+tfast/2} to={tlaunch+6*tfast+dtap-0.7*tfast}
-.meas tran sb_n6_fast max v(sel_n6_fast) from={tlaunch+6*tfast+dtap+tfast/2} to={tlaunch+2*6*tfast+dtap-0.7*tfast}
+.meas tran sa_n6_fast max v(sel_n6_fast) from={tlaunch+dtap+3*tfast/8} to={tlaunch+6*tfast+dtap-0.825*tfast}
+.meas tran sb_n6_fast max v(sel_n6_fast) from={tlaunch+6*tfast+dtap+3*tfast/8} to={tlaunch+2*6*tfast+dtap-0.825*tfast}
 .meas tran sel_stray_mv_n6_fast param='max(sa_n6_fast,sb_n6_fast)*1e3'
 .meas tran ia_n6_fast avg i(vreg_n6_fast) from={tlaunch+tfast} to={tlaunch+tfast+2*6*tfast}
 .meas tran power_uw_n6_fast param='-ia_n6_fast*vdd*1e6'
@@ -345,10 +358,12 @@ cdiv_free div_free 0 5f $ level shifter input
 .meas tran fbwin_rise_margin_ps_n7_fast param='(tlaunch+7*tfast-tfast/4-w1_n7_fast)*1e12'
 .meas tran fbwin_fall_margin_ps_n7_fast param='(v1_n7_fast-(tlaunch+7*tfast+tfast/4))*1e12'
 .meas tran fbwin_next_margin_ps_n7_fast param='(tlaunch+7*tfast+tfast-v1_n7_fast)*1e12'
+.meas tran k1_n7_fast when v(clk_n7_fast)={vring/2} rise=7 td={tlaunch}
+.meas tran fbwin_hold_ps_n7_fast param='(v1_n7_fast-k1_n7_fast)*1e12'
 .meas tran fm_n7_fast max v(fbwin_n7_fast) from=3n to={tlaunch+6*tfast}
 .meas tran fbwin_align_max_mv_n7_fast param='fm_n7_fast*1e3'
-.meas tran sa_n7_fast max v(sel_n7_fast) from={tlaunch+dtap+tfast/2} to={tlaunch+7*tfast+dtap-0.7*tfast}
-.meas tran sb_n7_fast max v(sel_n7_fast) from={tlaunch+7*tfast+dtap+tfast/2} to={tlaunch+2*7*tfast+dtap-0.7*tfast}
+.meas tran sa_n7_fast max v(sel_n7_fast) from={tlaunch+dtap+3*tfast/8} to={tlaunch+7*tfast+dtap-0.825*tfast}
+.meas tran sb_n7_fast max v(sel_n7_fast) from={tlaunch+7*tfast+dtap+3*tfast/8} to={tlaunch+2*7*tfast+dtap-0.825*tfast}
 .meas tran sel_stray_mv_n7_fast param='max(sa_n7_fast,sb_n7_fast)*1e3'
 .meas tran ia_n7_fast avg i(vreg_n7_fast) from={tlaunch+tfast} to={tlaunch+tfast+2*7*tfast}
 .meas tran power_uw_n7_fast param='-ia_n7_fast*vdd*1e6'
@@ -390,10 +405,12 @@ cdiv_free div_free 0 5f $ level shifter input
 .meas tran fbwin_rise_margin_ps_n7_cold param='(tlaunch+7*tslow-tslow/4-w1_n7_cold)*1e12'
 .meas tran fbwin_fall_margin_ps_n7_cold param='(v1_n7_cold-(tlaunch+7*tslow+tslow/4))*1e12'
 .meas tran fbwin_next_margin_ps_n7_cold param='(tlaunch+7*tslow+tslow-v1_n7_cold)*1e12'
+.meas tran k1_n7_cold when v(clk_n7_cold)={vring/2} rise=7 td={tlaunch}
+.meas tran fbwin_hold_ps_n7_cold param='(v1_n7_cold-k1_n7_cold)*1e12'
 .meas tran fm_n7_cold max v(fbwin_n7_cold) from=3n to={tlaunch+6*tslow}
 .meas tran fbwin_align_max_mv_n7_cold param='fm_n7_cold*1e3'
-.meas tran sa_n7_cold max v(sel_n7_cold) from={tlaunch+dtap+tslow/2} to={tlaunch+7*tslow+dtap-0.7*tslow}
-.meas tran sb_n7_cold max v(sel_n7_cold) from={tlaunch+7*tslow+dtap+tslow/2} to={tlaunch+2*7*tslow+dtap-0.7*tslow}
+.meas tran sa_n7_cold max v(sel_n7_cold) from={tlaunch+dtap+3*tslow/8} to={tlaunch+7*tslow+dtap-0.825*tslow}
+.meas tran sb_n7_cold max v(sel_n7_cold) from={tlaunch+7*tslow+dtap+3*tslow/8} to={tlaunch+2*7*tslow+dtap-0.825*tslow}
 .meas tran sel_stray_mv_n7_cold param='max(sa_n7_cold,sb_n7_cold)*1e3'
 .meas tran ia_n7_cold avg i(vreg_n7_cold) from={tlaunch+tslow} to={tlaunch+tslow+2*7*tslow}
 .meas tran power_uw_n7_cold param='-ia_n7_cold*vdd*1e6'
