@@ -37,9 +37,9 @@ def cell(values, failure, name, limit, sense):
     return f"{value:.3g}" + ("" if met else " (missed)")
 
 
-def table(runs, corners, ns, source="make loop-n"):
+def table(runs, corners, ns, source="make loop-n", netlist="schematic"):
     lines = ["Closed loop at N = 5 and 6", "==========================", "",
-             f"This file is written by scripts/loop_table.py from the runs of {source} (schematic, the"
+             f"This file is written by scripts/loop_table.py from the runs of {source} ({netlist}, the"
              " loop bench's whole transistor deck at each N and corner). A missed figure is marked, and a run that"
              " ended without figures says why.", "", ".. list-table::", "   :header-rows: 1", "", "   * - N", "     - Corner", "     - Band",
              "     - vctrl (V)"]
@@ -55,8 +55,8 @@ def table(runs, corners, ns, source="make loop-n"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        raise SystemExit("usage: loop_table.py SIM_FOLDER_ROOT OUTPUT.rst [RUN]")
+    if len(sys.argv) not in (3, 4, 5):
+        raise SystemExit("usage: loop_table.py SIM_FOLDER_ROOT OUTPUT.rst [RUN [NETLIST]]")
     root, output = Path(sys.argv[1]), Path(sys.argv[2])
     corners = ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
     text = table(root, corners, (5, 6), *sys.argv[3:])
