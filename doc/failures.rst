@@ -851,3 +851,41 @@ also comes by chance at this jitter. Attempts, all in the bench's harness at ss 
 of 2.00); 3, a run of 13 (3 fail). Neither variant was taken; the two cases stay in the bench as
 listed misses (``doc/logic.rst``; pending ``logic.listed_misses``). A trim step nearer the jitter
 with the reach kept (about 2 ps at ff, an estimate, not a design run) would lower the chance runs.
+
+
+Sampler null still sets the trimmed offset on the band plan (open)
+------------------------------------------------------------------
+
+On the band plan's cells sample 1 of the offset bench at ss trimmed to 15.38 ps (null +13.95 ps;
+``signoff sim`` of the offset bench on commit 375adaa, four samples a corner). Cause, from that
+sample's train deck with one cell's mismatch zeroed at a time (a copy of the kit's model whose
+mismatch term is multiplied by zero but still drawn, so the draws keep their order; the run
+folder's ``.spiceinit`` must be in the working directory, or ngspice takes another compatibility
+mode and the null reads 2.6 ps): the sampler's input quad moves the null by -6.8 ps (its fbp device
+alone -6.0), the whole sampler by about -10.7, refbuf by -4.1 and the feedback stage by -3.7; the
+latch, the clock, the tap buffers and the detector move it by nothing. The sampler decides 90 to
+160 ps after the reference crossing, when refn and fbn are below threshold and refp and fbp are
+near their tops (1.5 to 2.5 mV/ps against 6 at the crossing), so mismatch of devices and of the
+two halves' edges turns into skew at 0.5 to 1 ps a millivolt.
+
+Attempts: 1, the tail clock pfet at 9.0 um (worst ss 22.72, ff 18.34 ps of 12 samples); 2, an
+input quad of 6/0.3 (commit 78a9b40): null sigma 6.34, 7.18 and 7.10 ps at tt, ss and ff, worst
+trimmed 12.19, 21.79 and 18.64 ps, the nominal null at ff 6 ps below tt and ss, and out4 about
+7.5 fF a side heavier, so it was reverted. Clock pfets of 11.5 to 16 um, a longer clock nfet and a
+tail of 8 um moved sample 1's mismatch term from 17.1 ps down to 13.7 ps at most, only by moving the
+nominal null by up to 21 ps. Not mended: a sampler whose tail turns on at the crossing, while both
+pairs still switch, compares the two differential signals where they are steep.
+
+
+Period spread at ff at N = 5 and 6 (open)
+-----------------------------------------
+
+``make loop-n`` on the band plan (commit 0afc21d, ``doc/loop_n5_n6.rst``) gave a period spread at
+ff of 38.9 ps at N = 5 and 30.3 ps at N = 6, against 30; the injected position holds the long
+period (1999.3, 1997.1, 1992.6, 1986.2, 2024.8 ps by position at N = 5). With sel opened by ph3 and
+closed by ph7 the late tap sits an eighth of a period before the edge, which grows with the period,
+while the select path's delay does not: a scratch selmargin at N = 5 gave sel_close 293, 210 and
+116 ps at ss, tt and ff, and the loop's pattern follows it (4.6, 13.1 and 24.8 ps); this is a
+correlation, not yet shown by moving the window. A scratch copy with the late tap on ph0 did not
+move the close, since sel is ph3's and falls as ph7 rises, and broke the loop (spread 101.6 ps at
+ff). Not mended: sel's taps chosen by N, or a window set by ph3 and reset by ph0.
