@@ -139,7 +139,17 @@ gave tune 1.2, loop 1.4, model 1.7 and selmargin 1.7 times the same benches run 
      - 161.0
      - 86.7
 
-In run K (the README's whole run, eight cores, nothing else running) the benches took tune 9.2,
+In run K (eight cores, nothing else running, the cells before the band plan) the benches took tune 9.2,
 offset 68.9, loop 30.9, model 48.6, selmargin 11.2 and the regulator and filter benches 3.9
 CPU-minutes, 172.7 in all, in 1553 s. The offset bench's figure includes the replayed feedback
 stage of design review D3 (``doc/offset.rst``).
+
+In run L (the README's whole run, commit 483c286, the band plan's cells) they took tune 15.5, ends
+3.0, offset 94.3, loop 47.8, model 75.2, selmargin 17.7 and the regulator and filter benches 4.1
+CPU-minutes, 257.5 in all, in 2238 s, above the 180 (pending ``ci.cpu``). The band plan's low end is
+slower, so the windows that a count of cycles sizes are longer: the model's sweep of band 7 at tt
+takes 6677 time points against 5669 for run K's cells and, the two decks run one after the other,
+1.24 times the CPU; the tune bench's band 7 at ss 1.16 times. The rest of the rise is the load of eight runs side by side: the
+same sweep took 143.7 CPU-s in run L and 83.6 beside fewer runs, and a carry deck of the loop bench
+cost the same on both cells run side by side (44.8 and 46.8 CPU-s) where runs K and L read 31.1 and
+58.1.

@@ -321,11 +321,12 @@ both use are in ``milregmdll/top.py``.
 
 The drawn delay line (commit 8a97333) was reviewed by a clean-clone ``.ci/run`` with an empty
 HOME, its run folders and the bench CPU table, by one-ring decks and by a ``.noise`` deck of the
-regulator. Findings D1 to D6 follow. D1 is mended only in its benches here, D2 and D5 come with
-the range-over-temperature repairs, and their rows name what is pending. Run I is the project's CI
+regulator. Findings D1 to D6 follow. D1, D2 and D5 were mended with the range-over-temperature
+repairs. Run I is the project's CI
 (``.ci/run``) on the submission of commit 95f7442: 1414 s and 155.8 CPU minutes of ngspice, exit
 status 2 only because ``sel_injected`` was met under its pending row. Run K is the whole run
-named in the README.
+of the drawn delay line before the repairs; run L (``.ci/run`` on a clean clone of commit 483c286,
+2238 s and 257.5 CPU minutes) is the one the README names.
 
 .. list-table::
    :header-rows: 1
@@ -343,19 +344,27 @@ named in the README.
        fails there for lack of range, not at the pump's compliance.
      - serious
      - Every ring of a bench on its own rail with the regulator's output capacitance, each rail
-       printed (``milregmdll/ringdeck.py``, used by tune, the model's and offset's operating
-       points). The band plan is not redone yet: ``range_low`` and ``lock_time`` stay pending at
-       ff.
-     - ``tune`` at every corner: band 7 at 1.2 V 399.5, 335.9 and 510.3 MHz at tt, ss and ff
-       (design runs, extracted; run I gives 335.9 to 510.3); the failure record corrected (Design failures, 'No lock at N = 5 at ff with the
-       wider cells').
+       printed (``milregmdll/ringdeck.py``, used by tune, ends, the model's and offset's operating
+       points), and the band plan redone from the corrected curves (D2).
+     - ``tune`` at every corner: band 7 at 1.2 V 259.4, 216.0 and 335.7 MHz at tt, ss and ff, ``range_low``
+       met (run L); the failure record corrected (Design failures, 'Rings on one rail read
+       slow').
    * - D2
      - The range's low end does not hold over temperature: at ff 125 C 1.71 V band 7 at 1.2 V runs
        at 655.7 MHz, and the bank sets only 1.34 of range at tt.
      - serious
-     - Not made here: a load that is off at high vctrl at every temperature, a flatter curve and a
-       bank ratio near 2 come with the range-over-temperature repairs.
-     - Pending: ``range_low_crossings`` and ``range_high_crossings`` (the ends bench is not built).
+     - A new band plan drawn and extracted: a standard-vt crossing tail that flattens the curve
+       within a band to about 2.0, low-vt loads of 16/0.35, and a bank of 3.2 um units (ratio
+       1.75 to 1.99 at tt); three earlier attempts (standard-vt or long loads, a larger bank
+       alone) are in Design failures, 'Range low end moves with temperature'. The ``ends`` bench
+       runs band 7 at 1.2 V and band 0 at 0.3 V, each ring on its own rail, at -40 and 125 C and
+       1.71 V on every corner; own rows ``lock_point_low`` and ``lock_point_high`` hold the lock
+       points of N = 5, 6 and 7 in the chosen band within 0.4 to 1.1 V.
+     - ``ends`` at six conditions (run L): ``f_low_mhz`` 129.9 to 452.5 MHz (ss -40 C to ff 125 C), ``f_high_mhz`` 777.3 to 1385.9 MHz
+       (ss 125 C to ff -40 C);
+       ``model.vlock_min_v`` and ``vlock_max_v`` 0.570 to 0.878 V (run L); ``tune`` gain spread
+       3.282, 3.352 and 3.075 at tt, ss and ff (run L); ``make crossings`` on commit 0afc21d: gain spread 6.045 at ss -40 C and 4.934 at
+       ff 125 C, missed (pending ``corners.crossings``).
    * - D3
      - ``offset_trimmed`` failed on its mean, not on a tail: the sampler's null averaged -7.8, -5.9
        and -6.8 ps at tt, ss and ff (sigma 4.4 to 4.7 ps over 12 samples), every sample's trim
@@ -373,7 +382,10 @@ named in the README.
        (Design failures, 'Sampler null from the edge shapes of its two pairs').
      - ``offset``, 12 samples at every corner: null mean -1.10, -2.55 and -1.50 ps (sigma 5.88,
        6.65, 5.03), worst trimmed 9.25, 13.97 and 8.19 ps (run K); ``make offset-n5``
-       (``doc/offset.rst``); logic ``nearer_code``.
+       (``doc/offset.rst``); logic ``nearer_code``. On the band plan's cells (run L) the null
+       is -0.92, -3.17 and -7.24 ps on average (sigma 6.76, 8.13, 7.13) and the worst trimmed
+       13.12, 21.92 and 17.44 ps: ``offset_trimmed`` is pending again after two attempts (Design
+       failures, 'Sampler null still sets the trimmed offset on the band plan').
    * - D4
      - The offset bench cost 217 CPU-minutes of the run's 446: every sample found the same
        operating point on the whole analog top, then made about ten transient runs; one sample
@@ -387,16 +399,24 @@ named in the README.
      - Bench CPU table: offset 53.0 CPU-minutes for 36 samples in run I (1.0 to 2.0 a sample), the
        whole run 155.8 CPU-minutes and 1414 s on eight cores. With D3's replayed feedback stage,
        run K (README): offset 68.9, above its 60 (pending ``offset.cpu``), the whole run 172.7
-       CPU-minutes and 1553 s.
+       CPU-minutes and 1553 s. On the band plan's cells, run L: offset 94.3, the whole run 257.5
+       CPU-minutes and 2238 s, above the 180 (pending ``ci.cpu``).
    * - D5
      - The period spread at ss rose to 26.3 ps on the drawn cells, 12 % from its limit, with a
        fixed pattern by position in the window: at ss sel opens after the secondary reference's
        edge.
      - serious
-     - Not made here: sel a tap earlier at ss and a printed deviation of the mean period by window
-       position come with the range-over-temperature repairs.
-     - Pending: ``loop.window_period``. ``sel_injected`` is met at ss in run I with a thin margin
-       (Design failures, 'Sel window late with the wider mux').
+     - The counter is clocked from ph0 and sel is opened by ph3 and closed by ph7, a tap earlier,
+       with the counter's clock gates copied on reftap and the offset and injection decks' tap
+       loads moved with them; the enable pull-up and pull-down resized for the earlier tap (Design
+       failures, 'Sel window after the secondary reference at ss' and 'Stray sel pulse from a wider
+       enable pull-up'). The loop bench prints ``period_pattern_ps``, and its ``step_agreement``
+       takes the model's offset from the block benches' trimmed pump residual.
+     - ``selmargin`` at every corner (run L): ``sel_open`` 472.5, 361.0 and 530.2 ps, ``sel_injected`` 0;
+       ``loop``: ``period_spread_ps`` 11.99, 10.99 and 19.49 ps, ``period_pattern_ps`` 6.05, 5.08 and 9.19 ps (run L);
+       ``make crossings`` on commit 0afc21d: ``sel_open`` 168.5 and 542.8 ps, no window
+       uninjected; at N = 5 and 6 the period spread at ff misses (pending
+       ``loop_n.period_spread``).
    * - D6
      - The random-jitter estimate left out the regulator, whose cell gave 1231 to 1273 µV rms on
        vreg (10 kHz to 50 MHz), 94 % from the error amplifier's nmos mirror magnified by the

@@ -1,7 +1,7 @@
 Extracted ring speed
 ====================
 
-Written by ``scripts/speed_ratio.py`` from two tune runs: the schematic tune bench of commit bec7c00 at the three corners (signoff sim --schematic) and the extracted tune bench of run F (.ci/run on a clean clone of commit f8f242d).
+Written by ``scripts/speed_ratio.py`` from two tune runs: the schematic tune bench on the circuits of commit 483c286 at the three corners (signoff sim tune --schematic, each ring on its own rail) and the extracted tune bench of run L (.ci/run on a clean clone of commit 483c286).
 The ratio is the extracted ring's frequency over the schematic's at the same band and
 control voltage. Both carry the floor plan's estimate for the routes between cells; only the
 extracted ring carries the wire inside dcell, injmux and capbank.
@@ -17,60 +17,60 @@ extracted ring carries the wire inside dcell, injmux and capbank.
      - ff_n40C_1v89 at 0.3 V
      - ff_n40C_1v89 at 1.2 V
    * - 0
-     - 0.761
-     - 0.772
-     - 0.761
-     - 0.773
-     - 0.765
-     - 0.765
+     - 0.882
+     - 0.870
+     - 0.895
+     - 0.896
+     - 0.871
+     - 0.819
    * - 1
-     - 0.771
-     - 0.786
-     - 0.772
-     - 0.787
-     - 0.774
-     - 0.777
+     - 0.889
+     - 0.883
+     - 0.902
+     - 0.909
+     - 0.878
+     - 0.830
    * - 2
-     - 0.777
-     - 0.793
-     - 0.777
-     - 0.795
-     - 0.779
-     - 0.783
+     - 0.889
+     - 0.886
+     - 0.901
+     - 0.912
+     - 0.878
+     - 0.832
    * - 3
-     - 0.788
-     - 0.808
-     - 0.789
-     - 0.809
-     - 0.790
-     - 0.797
+     - 0.898
+     - 0.899
+     - 0.909
+     - 0.925
+     - 0.887
+     - 0.845
    * - 4
-     - 0.794
-     - 0.815
-     - 0.795
-     - 0.817
-     - 0.795
-     - 0.804
+     - 0.899
+     - 0.902
+     - 0.911
+     - 0.929
+     - 0.889
+     - 0.848
    * - 5
-     - 0.804
-     - 0.827
-     - 0.804
-     - 0.828
-     - 0.804
-     - 0.815
+     - 0.906
+     - 0.911
+     - 0.916
+     - 0.937
+     - 0.896
+     - 0.857
    * - 6
-     - 0.812
-     - 0.837
-     - 0.812
-     - 0.838
-     - 0.812
-     - 0.825
+     - 0.910
+     - 0.917
+     - 0.919
+     - 0.942
+     - 0.901
+     - 0.862
    * - 7
-     - 0.823
-     - 0.850
-     - 0.822
-     - 0.850
-     - 0.823
-     - 0.838
+     - 0.918
+     - 0.927
+     - 0.926
+     - 0.951
+     - 0.909
+     - 0.872
 
-Lowest ratio over every band, control voltage and corner: 0.759.
+Lowest ratio over every band, control voltage and corner: 0.819.

@@ -8,9 +8,10 @@ kit's KLayout deck and Magic's full rules, LVS in netgen, extraction of capacita
 dline bench, the ring of the extracted cells in band 0 at vctrl 0.3 V with injection off. In the
 models configuration every bench that uses these cells simulates their extracted netlists. The ring
 that places the cells is not drawn; its routes between cells carry the floor plan's estimate
-(Ring floor plan). ``make layout-png`` writes the pictures below with ``scripts/plot_layout.py``.
+(Ring floor plan). ``make layout-png`` writes the pictures below with ``scripts/plot_layout.py``;
+the pictures are drawn from the GDS of run L (``.ci/run`` on a clean clone of commit 483c286).
 
-.. list-table:: Cells (DRC, LVS and pex of a design run of the drawn delay line's configuration, commit 6377c3c)
+.. list-table:: Cells (DRC, LVS and pex of the drawn delay line's configuration: a design run on commit 6377c3c, and run L with the same area and wiring)
    :header-rows: 1
 
    * - Cell

@@ -31,48 +31,50 @@ realigns the ring, trims the pump and watches lock.
 
 dcell, injmux and capbank are drawn and extracted (capacitance only), and every bench that uses
 them simulates their extracted netlists; the other cells are still schematic. All figures below
-come from run (K): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
-configuration and of the whole configuration) on a clean clone of commit 7607f1a, with an empty
+come from run (L): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
+configuration and of the whole configuration) on a clean clone of commit 483c286, with an empty
 HOME and the shared lock beside it, on 2026-12-24, on eight cores with nothing else running. It
 ended `SIGNOFF PASS` for the drawn delay line and `SIGNOFF OPEN` for the whole design, exit status
-0, in 1553 s, with 546 unit tests passed, 34 of 44 rows met and all four planted faults caught.
-The commits after 7607f1a change documents, `signoff/pending` (the offset bench's CPU, the N = 5
-figures) and the lock plot's title; they change no circuit, bench or logic.
+0, in 2238 s, with 577 unit tests passed, 39 of 46 rows met and all four planted faults caught.
+The commits after 483c286 change documents, plots and `signoff/pending`; they change no circuit,
+bench or logic. Run (K) is the same run on commit 7607f1a, before the band plan.
 
-Open rows, each in `signoff/pending` with its reason: range_low at ff (band 7 at 1.2 V runs at
-510.3 MHz with each ring on its own rail, design review D1) and with it lock_time at ff (no lock at
-N = 5 there); range_low_crossings and range_high_crossings (the ends bench of the
-range-over-temperature repairs); supply_jitter (the ripple bench); the five flow rows. The rows met
-in this change: offset_trimmed (worst 9.25, 13.97 and 8.19 ps after the sampler's fix, design
-review D3), sel_injected at ss, and the new ldo_noise (design review D6). The table is written by
-`scripts/results_table.py` from run (K)'s folder; a row's Status is `pending` where
-`signoff/pending` lists it, and `met` otherwise.
+This run carries the band plan of the range-over-temperature repairs (design review D1, D2 and
+D5): a delay cell with a standard-vt crossing tail and wider low-vt loads, a bank of larger units,
+the ends bench, the lock point rows and sel opened a tap earlier. Met in this change:
+range_low at ff, lock_time at every corner, range_low_crossings and range_high_crossings at all
+six conditions, lock_point_low and lock_point_high. Open rows, each in `signoff/pending` with its
+reason: offset_trimmed at ss and ff (the sampler's null spread over mismatch rose on the band
+plan's cells; two attempts), supply_jitter (the ripple bench) and the five flow rows. The whole
+run's bench CPU, 257.5 CPU-minutes, is above the 180 that lets it end on two cores (pending
+`ci.cpu`). The table is written by `scripts/results_table.py` from run (L)'s folder; a row's
+Status is `pending` where `signoff/pending` lists it, and `met` otherwise.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Figure | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 399.5 | 335.9 | 510.3 | tune.f_low_mhz | extracted delay line, other cells schematic | pending |
-| range_high | at least 700 MHz | 1036 | 785.7 | 1390 | tune.f_high_mhz | extracted delay line, other cells schematic | met |
-| band_overlap | at least 10 % | 92.5 | 88.8 | 94.5 | tune.overlap_min_pct | extracted delay line, other cells schematic | met |
+| range_low | at most 500 MHz | 259.4 | 216 | 335.7 | tune.f_low_mhz | extracted delay line, other cells schematic | met |
+| range_high | at least 700 MHz | 1032 | 777.3 | 1386 | tune.f_high_mhz | extracted delay line, other cells schematic | met |
+| band_overlap | at least 10 % | 86.4 | 80.6 | 89.7 | tune.overlap_min_pct | extracted delay line, other cells schematic | met |
 | monotonic | at most 0 | 0 | 0 | 0 | tune.wrong_steps | extracted delay line, other cells schematic | met |
-| gain_spread | at most 4 | 3.096 | 2.823 | 3.021 | tune.gain_spread | extracted delay line, other cells schematic | met |
-| range_low_crossings | at most 500 MHz | not measured | not measured | not measured | ends.f_low_mhz |  | pending |
-| range_high_crossings | at least 700 MHz | not measured | not measured | not measured | ends.f_high_mhz |  | pending |
-| period_spread | at most 30 ps | 17.69 | 26.13 | 14.06 | loop.period_spread_ps | extracted delay line, other cells schematic | met |
-| lock_typical | at most 50 ps | 0.513 |  |  | loop.lock_error_ps | extracted delay line, other cells schematic | met |
-| lock_corners | at most 50 ps | 0.513 | 0.2126 | 1.964 | loop.lock_error_ps | extracted delay line, other cells schematic | met |
-| lock_start | at least 100 ps | 147.7 | 151.7 | 150.9 | loop.start_error_ps | extracted delay line, other cells schematic | met |
-| lock_settled | at most 5 mV | 0.01959 | 0.06816 | 0.2702 | loop.vctrl_drift_mv | extracted delay line, other cells schematic | met |
-| offset_trimmed | at most 15 ps | 9.245 | 13.97 | 8.188 | offset.trimmed_ps | extracted delay line, other cells schematic | met |
-| trim_reach | at least -1, at most 1 | -0.9065 to 0.8403 | -0.9453 to 0.9171 | -0.8053 to 0.8213 | offset.untrimmed_share | extracted delay line, other cells schematic | met |
+| gain_spread | at most 4 | 3.282 | 3.352 | 3.075 | tune.gain_spread | extracted delay line, other cells schematic | met |
+| range_low_crossings | at most 500 MHz | 316.5 | 216 | 452.5 | ends.f_low_mhz | extracted delay line, other cells schematic | met |
+| range_high_crossings | at least 700 MHz | 963.8 | 777.3 | 1185 | ends.f_high_mhz | extracted delay line, other cells schematic | met |
+| period_spread | at most 30 ps | 11.99 | 10.99 | 19.49 | loop.period_spread_ps | extracted delay line, other cells schematic | met |
+| lock_typical | at most 50 ps | 3.422 |  |  | loop.lock_error_ps | extracted delay line, other cells schematic | met |
+| lock_corners | at most 50 ps | 3.422 | 3.904 | 1.485 | loop.lock_error_ps | extracted delay line, other cells schematic | met |
+| lock_start | at least 100 ps | 169.5 | 180.3 | 162.3 | loop.start_error_ps | extracted delay line, other cells schematic | met |
+| lock_settled | at most 5 mV | 0.05201 | 0.195 | 0.01756 | loop.vctrl_drift_mv | extracted delay line, other cells schematic | met |
+| offset_trimmed | at most 15 ps | 13.12 | 21.92 | 17.44 | offset.trimmed_ps | extracted delay line, other cells schematic | pending |
+| trim_reach | at least -1, at most 1 | -0.5484 to 0.7016 | -0.5071 to 0.7216 | -0.5754 to 0.7509 | offset.untrimmed_share | extracted delay line, other cells schematic | met |
 | supply_jitter | at most 40 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | pending |
 | supply_jitter_stretch | at most 20 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | stretch, gates nothing |
-| random_jitter | at most 8 ps |  | 0.5652 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | met |
-| random_jitter_stretch | at most 6 ps |  | 0.5652 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | stretch, gates nothing |
-| lock_time | at most 20 us | 11.45 (log) | 12.13 (log) | not measured | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | pending |
-| bandwidth_low | at least 1 MHz | 3.415 | 1.64 | 4.895 | model.bw_min_mhz | model fitted to the extracted delay line, other cells schematic | met |
-| bandwidth_high | at most 8 MHz | 4.376 | 3.201 | 6.258 | model.bw_max_mhz | model fitted to the extracted delay line, other cells schematic | met |
-| model_agreement | at most 20 % | 10.78 | 9.867 | 6.764 | loop.step_error_pct | extracted delay line, other cells schematic and model | met |
-| power | at most 12 mW | 9.071 |  |  | loop.power_mw | extracted delay line, other cells schematic | met |
+| random_jitter | at most 8 ps |  | 0.565 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | met |
+| random_jitter_stretch | at most 6 ps |  | 0.565 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | stretch, gates nothing |
+| lock_time | at most 20 us | 12.12 | 13.6 | 12.95 | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | met |
+| bandwidth_low | at least 1 MHz | 3.248 | 2.007 | 4.707 | model.bw_min_mhz | model fitted to the extracted delay line, other cells schematic | met |
+| bandwidth_high | at most 8 MHz | 5.003 | 3.866 | 7.553 | model.bw_max_mhz | model fitted to the extracted delay line, other cells schematic | met |
+| model_agreement | at most 20 % | 8.448 | 9.482 | 10.34 | loop.step_error_pct | extracted delay line, other cells schematic and model | met |
+| power | at most 12 mW | 9.957 |  |  | loop.power_mw | extracted delay line, other cells schematic | met |
 | vreg_low | at least 1.455 V | 1.494 | 1.472 | 1.495 | ldo.vreg_min_v | schematic | met |
 | vreg_high | at most 1.545 V | 1.507 | 1.505 | 1.499 | ldo.vreg_max_v | schematic | met |
 | logic_failures | at most 0 | 0 |  |  | logic.failures | RTL and plant model | met |
@@ -85,63 +87,88 @@ review D3), sel_injected at ss, and the new ldo_noise (design review D6). The ta
 | flow_period | at most 10 ns | not measured |  |  | flow.period_ns |  | pending |
 | div_count | at most 0 | 0 | 0 | 0 | model.div_count_error | extracted delay line, other cells schematic | met |
 | loop_cap | at least 3.5, at most 5.5 pF | 4.589 | 5.152 | 4.056 | lfilter.c_loop_pf | schematic | met |
+| lock_point_low | at least 0.4 V | 0.7451 | 0.5703 | 0.7559 | model.vlock_min_v | extracted delay line, other cells schematic | met |
+| lock_point_high | at most 1.1 V | 0.7872 | 0.8294 | 0.8784 | model.vlock_max_v | extracted delay line, other cells schematic | met |
 | ldo_rejection | at least 30 dB | 37.68 | 35.84 | 34.81 | ldo.rejection_db | schematic | met |
 | ldo_margin_light | at least 45 deg | 56.05 | 58.96 | 53.76 | ldo_pm.pm_light_deg | schematic | met |
 | ldo_margin_heavy | at least 45 deg | 71.32 | 74.63 | 69.86 | ldo_pm.pm_heavy_deg | schematic | met |
 | ldo_noise | at most 150 uV | 98.93 | 108.1 | 91 | ldo_noise.noise_uv_rms | schematic | met |
-| sel_open | at least 100 ps | 256.2 | 120.5 | 340.4 | selmargin.sel_open_margin_ps | extracted delay line, other cells schematic | met |
-| sel_close | at least 100 ps | 448.6 | 548.5 | 368.3 | selmargin.sel_close_margin_ps | extracted delay line, other cells schematic | met |
+| sel_open | at least 100 ps | 472.5 | 361 | 530.2 | selmargin.sel_open_margin_ps | extracted delay line, other cells schematic | met |
+| sel_close | at least 100 ps | 229.9 | 315.4 | 168.8 | selmargin.sel_close_margin_ps | extracted delay line, other cells schematic | met |
 | sel_injected | at most 0 | 0 | 0 | 0 | selmargin.uninjected_windows | extracted delay line, other cells schematic | met |
 | align_stop | at most 0 | 0 | 0 | 0 | selmargin.aligned_ph0_rises | extracted delay line, other cells schematic | met |
 | window_count_low | at least 7 | 7 | 7 | 7 | selmargin.window_count_min | extracted delay line, other cells schematic | met |
 | window_count_high | at most 7 | 7 | 7 | 7 | selmargin.window_count_max | extracted delay line, other cells schematic | met |
-| trim_hold | at most 8 | 3 |  |  | logic.trim_moves | RTL and plant model | met |
+| trim_hold | at most 8 | 5 |  |  | logic.trim_moves | RTL and plant model | met |
 
 The rows from div_count on are the project's own, from the design review and the architecture's
-budgets. The planted faults were each caught in run (K): the quarter loop capacitor by loop_cap,
+budgets. The planted faults were each caught in run (L): the quarter loop capacitor by loop_cap,
 the band bit set from the wrong sign by logic_failures, the slipped Miller capacitor of the
 regulator by ldo_margin_light, and the bank switch drawn at half width by LVS of the drawn delay
 line. Random jitter is an estimate from .noise of the delay cell, the pump and the regulator and
 the impulse sensitivity of the ring, propagated through the loop model (`doc/noise.rst`); ngspice's
-devices are silent in transient. Of the 0.565 ps at ss, 0.419 ps is the regulator's (vreg noise
-102.2 uV over 10 kHz to 50 MHz at 4 mA, rail sensitivity 1.47 per volt at the lock point); the
-estimate is 0.534 and 0.522 ps at tt and ff.
+devices are silent in transient. Of the 0.565 ps at ss, 0.405 ps is the regulator's (vreg noise
+102.2 uV over 10 kHz to 50 MHz at 4 mA, rail sensitivity 1.44 per volt at the lock point); the
+estimate is 0.514 and 0.469 ps at tt and ff. The loop's power at ff_n40C_1v89 is 12.77 mW, above
+the 12 mW that the row sets at tt (9.96 mW), with the logic's 1.0 mW budget in both.
 
 ### Drawn delay line
 
 | Cell | Size (um) | area_um2 | wiring_fF | Extracted wire on its ring nets (fF) |
 |---|---|---|---|---|
-| dcell | 20.00 x 8.21 | 164.2 | 38.25 | outp, outn 6.27; inp, inn 1.48; sinp, sinn 0.85 |
-| injmux | 20.00 x 10.05 | 201.0 | 61.42 | fbp, fbn 1.51; sfbp, sfbn 1.45; outp, outn 1.07; soutp, soutn 1.04 |
-| capbank | 8.02 x 16.00 | 128.32 | 16.92 | node 6.5, of it 4.9 to the bottom plates |
+| dcell | 20.00 x 9.01 | 180.2 | 41.83 | outp, outn 6.60; inp, inn 1.59; sinp, sinn 0.95 |
+| injmux | 20.00 x 10.05 | 201.0 | 61.42 | fbp, fbn 1.51; sfbp, sfbn 1.44; outp, outn 1.07; soutp, soutn 1.04 |
+| capbank | 10.52 x 21.30 | 224.08 | 26.30 | node 11.78, of it 9.63 to the bottom plates |
 
-`CELL.area_um2` and `CELL.wiring_fF` (the sum over all of a cell's nets) are run (K)'s, from
+`CELL.area_um2` and `CELL.wiring_fF` (the sum over all of a cell's nets) are run (L)'s, from
 `signoff run signoff/dline.toml`, where each cell has no DRC error in the kit's KLayout deck and in
 Magic's full rules and matches its schematic in netgen; the per-net figures are sums over the
-extracted netlist of the same configuration. The dline row, ring_fast (band 0 at 0.3 V,
-injection off, tap buffers and sampler schematic), gives 1036.1 MHz at tt, 785.9 at ss and 1390.7 at ff against at least 700.
-With wire resistance extracted as well (a design run outside CI, parasitics rc) the ring gives
-693.8 MHz at ss, so the margin at ss rests on capacitance-only extraction (pending
-`dline.rc_speed`). `doc/extracted_speed.rst` holds the ratio of extracted to schematic ring speed
-of the first drawing (0.76 to 0.85, run F); it was not run again for the wider cells. The
-schematic carries only the floor plan's routes between cells, now 78 um a node for the wider
-tile (`doc/floorplan.rst`). Pictures, ports and the layout fault are in `doc/layout.rst`.
+extracted netlist of a design run of the same configuration on commit 6377c3c, whose cells are
+drawn as in run (L) (`doc/layout.rst`). The dline row, ring_fast (band 0 at 0.3 V, injection off,
+tap buffers and sampler schematic), gives 1032.2 MHz at tt, 777.6 at ss and 1386.9 at ff against
+at least 700. With wire resistance extracted as well the first drawing's ring gave 693.8 MHz at
+ss (a design run outside CI on the cells before the band plan, not run again since), so the margin
+at ss rests on capacitance-only extraction (pending `dline.rc_speed`). `doc/extracted_speed.rst`
+holds the ratio of extracted to schematic ring speed of the cells as drawn, 0.819 to 0.951 over
+every band, control voltage and corner (run L against a schematic tune of the same commit). The
+schematic carries only the floor plan's routes between cells, 81 um a node for the taller bank
+(`doc/floorplan.rst`). Pictures, ports and the layout fault are in `doc/layout.rst`.
 
 ### Loop on the extracted cells
 
-The loop locks at tt in band 2 at vctrl 0.769 V with trim code 13, an effective pump current of
-115 uA and a loop gain of 0.216 per cycle; at ss in band 0 at 0.595 V (gain 0.112); at ff in band 7
-at 0.844 V (gain 0.322), all at trim code 13 (run K). Bandwidth is 3.42 to 4.38 MHz at tt, 1.64 to
-3.20 at ss and 4.90 to 6.26 at ff, inside 1 to 8 MHz. The loop, bandwidth and lock point come from
-the extracted tuning curves that the model and loop benches measure at each corner, with each ring
-on its own rail (`milregmdll/ringdeck.py`). Power at tt is 9.07 mW (8.07 mW analog and the logic's
-1.0 mW budget). The regulator settles within 2 mV 1.25 us (tt), 1.39 us (ss) and 0.62 us (ff)
-after en in the loop bench's regulator deck; it does not feed the ring yet (pending
+The loop locks at tt in band 1 at vctrl 0.745 V with trim code 13, an effective pump current of
+115 uA and a loop gain of 0.212 per cycle; at ss in band 0 at 0.571 V (gain 0.118, code 13); at ff
+in band 4 at 0.756 V (gain 0.279, code 12) (run L). Bandwidth is 3.25 to 5.00 MHz at tt, 2.01 to
+3.87 at ss and 4.71 to 7.55 at ff, inside 1 to 8 MHz, and the lock points of N = 5, 6 and 7 lie
+within 0.570 to 0.878 V. The loop, bandwidth and lock point come from the extracted tuning curves
+that the model and loop benches measure at each corner, with each ring on its own rail
+(`milregmdll/ringdeck.py`). Power at tt is 9.96 mW (8.96 mW analog and the logic's 1.0 mW
+budget). The largest deviation of the mean period by window position is 6.05, 5.08 and 9.19 ps
+at tt, ss and ff (`loop.period_pattern_ps`), with sel opening 472.5, 361.0 and 530.2 ps before the
+reference edge (selmargin). The regulator settles within 2 mV 1.25 us (tt), 1.39 us (ss) and
+0.62 us (ff) after en in the loop bench's regulator deck; it does not feed the ring yet (pending
 `regulator.feeds_ring`).
 
-The corner crossings (`make crossings`) and the loop at N = 5 and 6 (`make loop-n`) were run on the
-schematic cells before they were drawn (run E's circuits), not on the extracted ones
-(`corners.crossings` in `signoff/pending`, `doc/loop_n5_n6.rst`).
+The corner crossings (`make crossings`) and the loop at N = 5 and 6 (`make loop-n`) ran on the
+circuits of commit 0afc21d (extracted delay line, other cells schematic), outside the whole run:
+
+| Figure | ss -40 C 1.71 V | ff 125 C 1.71 V |
+|---|---|---|
+| tune f_low, f_high (MHz) | 129.9, 798.8 | 452.5, 1185.3 |
+| tune gain_spread (at most 4) | 6.045, missed | 4.934, missed |
+| tune band_overlap (%) | 89.5 | 79.0 |
+| selmargin sel_open, sel_close (ps) | 168.5, 276.5 | 542.8, 188.7 |
+| selmargin uninjected windows | 0 | 0 |
+| loop band, vctrl (V) | 0, 0.424 | 5, 0.796 |
+| loop lock error, period spread (ps) | 2.24, 22.57 | 1.48, 7.79 |
+| loop period_pattern_ps | 13.64 | 3.67 |
+| loop power (mW) | 9.92 | 13.55 |
+| ldo vreg (V), rejection (dB) | 1.480 to 1.505, 33.4 | 1.502 to 1.509, 34.1 |
+| ldo_pm light, heavy (deg) | 60.6, 71.5 | 49.0, 74.7 |
+
+The gain spread misses at both crossings (pending `corners.crossings`). At N = 5 and 6 the period
+spread at ff is 38.9 and 30.3 ps against 30 (pending `loop_n.period_spread`, `doc/loop_n5_n6.rst`);
+every other figure of those runs is met.
 
 ### Sampler and offset trim
 
@@ -150,18 +177,20 @@ so its null follows the shapes of the two pairs' edges. The offset bench's feedb
 ring stage whose mux replays a ring at each sample's lock point, and there the sampler's null was
 -16.8 ps at tt (a design run on a draft of that deck, schematic and extracted, no mismatch); its tail clock is now a low-vt pfet whose load on refp and refn and earlier trip
 balance the null at zero skew (design review D3, Design failures, 'Sampler null from the edge
-shapes of its two pairs'). Sampler null mean and sigma over 12 samples: before, design runs of the
-earlier bench on commit c9e3567; after, run K (extracted delay line, other cells schematic;
-`doc/offset.rst`):
+shapes of its two pairs'). On the band plan's cells the null's spread over mismatch rose and its
+mean at ff moved, and offset_trimmed misses at ss and ff (pending; Design failures, 'Sampler null
+still sets the trimmed offset on the band plan'). Sampler null mean and sigma over 12 samples:
+the earlier bench, design runs on commit c9e3567; run K's cells before the band plan; run L
+(extracted delay line, other cells schematic; `doc/offset.rst`):
 
-| Corner | Null before (earlier bench), ps | Null after, ps | Worst trimmed, ps |
-|---|---|---|---|
-| tt_027C_1v80 | -8.07, 4.19 | -1.10, 5.88 | 9.25 |
-| ss_125C_1v71 | -6.45, 4.05 | -2.55, 6.65 | 13.97 |
-| ff_n40C_1v89 | -6.60, 4.86 | -1.50, 5.03 | 8.19 |
+| Corner | Null, earlier bench (ps) | Null, run K (ps) | Worst trimmed, run K (ps) | Null, run L (ps) | Worst trimmed, run L (ps) |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | -8.07, 4.19 | -1.10, 5.88 | 9.25 | -0.92, 6.76 | 13.12 |
+| ss_125C_1v71 | -6.45, 4.05 | -2.55, 6.65 | 13.97 | -3.17, 8.13 | 21.92 |
+| ff_n40C_1v89 | -6.60, 4.86 | -1.50, 5.03 | 8.19 | -7.24, 7.13 | 17.44 |
 
 The trim search and `mdll_ctrl` keep the code of the final pair nearer the null. At N = 5
-(`make offset-n5`, 12 samples, commit 7b49b49) the worst trimmed offset is 14.40 ps at tt and
+(`make offset-n5`, 12 samples, commit 7b49b49, the cells before the band plan; not run since) the worst trimmed offset is 14.40 ps at tt and
 13.86 at ss; three sigma of the untrimmed share is -1.13 to 0.97 and -1.18 to 1.07, beyond the
 trim's reach (pending `offset.n5_reach`), and ff has no N = 5 lock point (D1).
 
@@ -173,30 +202,33 @@ and a pass sized for 10 mA, with a start-up gear for the slower loop (Design fai
 noise ten times its budget'). vreg noise over 10 kHz to 50 MHz at 10 mA is 98.9, 108.1 and 91.0 uV
 at tt, ss and ff (row ldo_noise, at most 150); vreg stays within 1.472 to 1.507 V from 0.5 to
 10 mA, with 34.8 to 37.7 dB of rejection at 20 MHz and phase margins of 53.8 to 59.0 degrees light
-and 69.9 to 74.6 heavy (run K, schematic).
+and 69.9 to 74.6 heavy (run L, schematic).
 
-Bench time in run (K), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
-summed over the corners and samples.
+Bench time in run (L), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
+summed over the corners and samples, against run (K) on the cells before the band plan.
 
-| Bench | tune | offset | loop | model | selmargin | ldo, ldo_noise, ldo_pm, lfilter | whole run |
-|---|---|---|---|---|---|---|---|
-| Minutes | 9.2 | 68.9 | 30.9 | 48.6 | 11.2 | 3.9 | 172.7 |
+| Bench | tune | ends | offset | loop | model | selmargin | ldo, ldo_noise, ldo_pm, lfilter | whole run |
+|---|---|---|---|---|---|---|---|---|
+| Run (L) | 15.5 | 3.0 | 94.3 | 47.8 | 75.2 | 17.7 | 4.1 | 257.5 |
+| Run (K) | 9.2 |  | 68.9 | 30.9 | 48.6 | 11.2 | 3.9 | 172.7 |
 
-Run (K) took 1553 s on eight cores, within the 30 minutes, and 172.7 CPU minutes, within the 180
-that let the run end in about 100 minutes on two cores. The offset bench's 68.9 minutes are above
-the 60 that design review D4 sets for it (pending `offset.cpu`): the replayed feedback stage of D3
-added about 12 CPU-s a sample.
+Run (L) took 2238 s on eight cores and 257.5 CPU minutes, above the 180 that let the run end within
+120 minutes on two cores (pending `ci.cpu`), and the offset bench's 94.3 are above the 60 that
+design review D4 sets for it (pending `offset.cpu`). The band plan's slower low end lengthens every
+window that a bench sizes by a count of cycles (run one after the other on this machine, a deck of
+the band plan takes 1.16 to 1.24 times the CPU of run K's), and eight runs side by side raise the CPU of a deck further: the
+model's sweep of band 7 at tt took 143.7 CPU-s in run (L) and 83.6 beside fewer other runs.
 
 ![lock transient](doc/lock_transient.png)
 
 `doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of `make lock`
-on a clean clone of commit 7b49b49, whose circuits are run (K)'s (tt, extracted delay line, other
+on a clean clone of commit 483c286, whose circuits are run (L)'s (tt, extracted delay line, other
 cells schematic). It shows the per-cycle detector error of the transistor run from the first cycle
 with the pump on, the model started from the same error, and vctrl before each reference edge.
 
 ![tuning curves](doc/tuning_curves.png)
 
-`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (K): every
+`doc/tuning_curves.png` is written by `scripts/plot_tuning.py` from the tune runs of run (L): every
 band at every corner against vctrl (extracted delay line, each ring on its own rail).
 
 ## Commands
@@ -219,8 +251,8 @@ the delay line's cells first (`make layout`). Only a last line of `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI
 accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
 if it is missing and runs `make check`. On clean clones with an empty HOME and only PATH, PDK_ROOT,
-PDK and PYTHON_EXE set, `make check` ran as run (K) (exit status 0, above), and `make lock` on
-commit 7b49b49 (run K's circuits) ended with exit status 0 in 593 s.
+PDK and PYTHON_EXE set, `make check` ran as run (L) (exit status 0, above), and `make lock` on
+commit 483c286 (run L's circuits) ended with exit status 0 in 716 s.
 
 | Target | Does |
 |---|---|
@@ -289,7 +321,11 @@ sequence and the fit format of its bench. Its register block:
 The `logic` bench runs it in Icarus under cocotb around the edge-by-edge plant model
 (`milregmdll/plant.py`, built on `milregmdll/model.py`), self-checking, and the reset test fails on
 any unknown output. Its corner fits `tests/cases/logic_fit_tt.json`, `_ss` and `_ff` are the model
-bench's fits of run (D) (schematic), written by `scripts/save_fits.py`; each file's note names its run.
+bench's fits on commit 375adaa (the band plan's circuits, extracted delay line, other cells
+schematic), written by `scripts/save_fits.py`; each file's note names its run. With their lower
+jitter two drift cases fail and are kept as listed misses beside the one at 3.75 ps/us (pending
+`logic.listed_misses`, Design failures, 'Drift after a hold with the lower jitter of the band
+plan').
 `logic_fit_weak_acquisition.json` is synthetic and says so, for a unit test of the acquisition.
 In lock the trim holds a code once a move has been met by a window back, so that it does not dither
 between two codes when the null lies between them (`doc/logic.rst`, 'Trim hold in lock'); the row
