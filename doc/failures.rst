@@ -873,8 +873,16 @@ input quad of 6/0.3 (commit 78a9b40): null sigma 6.34, 7.18 and 7.10 ps at tt, s
 trimmed 12.19, 21.79 and 18.64 ps, the nominal null at ff 6 ps below tt and ss, and out4 about
 7.5 fF a side heavier, so it was reverted. Clock pfets of 11.5 to 16 um, a longer clock nfet and a
 tail of 8 um moved sample 1's mismatch term from 17.1 ps down to 13.7 ps at most, only by moving the
-nominal null by up to 21 ps. Not mended: a sampler whose tail turns on at the crossing, while both
-pairs still switch, compares the two differential signals where they are steep.
+nominal null by up to 21 ps. Attempt 3 (branch h/samp3, commit 4288d04, not taken): each pair on
+its own tail, a 0.42/2 trickle tail beside a 2/0.15 clocked tail each, and precharge gated by refp,
+so that a pair that has switched gives its side its tail's current whatever its levels. Nulls
+without mismatch of +6.40, +8.51 and -1.86 ps at tt, ss and ff; four samples at ss and ff gave null
+means of 13.46 and 3.97 ps and sigmas of 4.51 and 1.82 ps (four samples settle no sigma), and ss
+sample 3 trimmed to 19.33 ps. No stack gated by refp, refn, fbp or fbn conducts at the crossing on
+the 1.455 V rail at ss (both pairs cross near 0.77 V), so no window centred on the crossing can be
+built from the sampler's ports; the trickle tails also draw 23 to 62 uA while the reference is low.
+Still open: a way to centre the separate-tail sampler's nulls at every corner, and 12 samples to
+settle its sigma.
 
 
 Period spread at ff at N = 5 and 6 (open)
