@@ -384,7 +384,7 @@ of the drawn delay line before the repairs; run L (``.ci/run`` on a clean clone 
        6.65, 5.03), worst trimmed 9.25, 13.97 and 8.19 ps (run K); ``make offset-n5``
        (``doc/offset.rst``); logic ``nearer_code``. On the band plan's cells (run L) the null
        is -0.92, -3.17 and -7.24 ps on average (sigma 6.76, 8.13, 7.13) and the worst trimmed
-       13.12, 21.92 and 17.44 ps: ``offset_trimmed`` is pending again after two attempts (Design
+       13.12, 21.92 and 17.44 ps: ``offset_trimmed`` is pending again after three attempts (Design
        failures, 'Sampler null still sets the trimmed offset on the band plan').
    * - D4
      - The offset bench cost 217 CPU-minutes of the run's 446: every sample found the same

@@ -45,7 +45,7 @@ the ends bench, the lock point rows and sel opened a tap earlier. Met in this ch
 range_low at ff, lock_time at every corner, range_low_crossings and range_high_crossings at all
 six conditions, lock_point_low and lock_point_high. Open rows, each in `signoff/pending` with its
 reason: offset_trimmed at ss and ff (the sampler's null spread over mismatch rose on the band
-plan's cells; two attempts), supply_jitter (the ripple bench) and the five flow rows. The whole
+plan's cells; three attempts), supply_jitter (the ripple bench) and the five flow rows. The whole
 run's bench CPU, 257.5 CPU-minutes, is above the 180 that lets it end on two cores (pending
 `ci.cpu`). The table is written by `scripts/results_table.py` from run (L)'s folder; a row's
 Status is `pending` where `signoff/pending` lists it, and `met` otherwise.
