@@ -175,7 +175,7 @@ time-out (8 minutes a sample) is three to six times a sample's CPU time in run K
 Results at N = 7
 ----------------
 
-Run K (the README's whole run, commit 7607f1a): ``offset`` with 12 samples at each corner,
+Run K (commit 7607f1a, the cells before the band plan): ``offset`` with 12 samples at each corner,
 extracted delay line (dcell, injmux, capbank), other cells schematic. Three sigma uses the sample
 standard deviation, as ``trim_reach`` does. CPU is the run folders' ``cpu_seconds``
 (``scripts/bench_cpu.py``) in the whole run, eight benches side by side.
@@ -225,6 +225,44 @@ the replayed ring (about 7 CPU-s a sample) and the one-cycle probe train (about 
 the trains carry a larger deck. Every sample ran. The sampler's null now averages within 2.6 ps of
 zero; its sigma rose from 4.1 to 4.9 ps to 5.0 to 6.7 ps, since the feedback stage's own mismatch
 is in the deck now, as it is in the ring. ``trim_reach`` is met with 0.05 to 0.19 to spare.
+
+Run L (the README's whole run, commit 483c286, the band plan's cells), the same bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl (V)
+     - Worst trimmed (ps, limit 15)
+     - Untrimmed share, mean and three sigma
+     - Untrimmed mean, sigma (ps)
+     - Sampler null mean, sigma (ps)
+     - CPU a sample, mean and range (s)
+   * - tt_027C_1v80
+     - 1; 0.745 to 0.754
+     - 13.12
+     - 0.08, -0.55 to 0.70
+     - 8.6, 18.8
+     - -0.92, 6.76
+     - 151.8, 113.2 to 209.5
+   * - ss_125C_1v71
+     - 0; 0.575 to 0.589
+     - 21.92
+     - 0.11, -0.51 to 0.72
+     - 12.9, 21.1
+     - -3.17, 8.13
+     - 164.5, 112.4 to 235.6
+   * - ff_n40C_1v89
+     - 4; 0.757 to 0.763
+     - 17.44
+     - 0.09, -0.58 to 0.75
+     - 8.2, 17.8
+     - -7.24, 7.13
+     - 155.2, 120.1 to 223.7
+
+On the band plan's cells the sampler's null spreads further and its mean at ff moved, so
+``offset_trimmed`` misses at ss and ff (pending; Design failures, 'Sampler null still sets the
+trimmed offset on the band plan'). The 36 samples took 94.3 CPU-minutes (pending ``offset.cpu``).
 
 Before the fix of design review D3 (commit c9e3567: feedback from a second refbuf, the sampler's
 clock a 12/0.15 pfet; ``signoff sim signoff/milregmdll.toml offset --corner NAME --samples 12 -j
