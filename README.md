@@ -213,7 +213,9 @@ summed over the corners and samples, against run (K) on the cells before the ban
 | Run (K) | 9.2 |  | 68.9 | 30.9 | 48.6 | 11.2 | 3.9 | 172.7 |
 
 Run (L) took 2238 s on eight cores and 257.5 CPU minutes, above the 180 that let the run end within
-120 minutes on two cores (pending `ci.cpu`), and the offset bench's 94.3 are above the 60 that
+120 minutes on two cores (pending `ci.cpu`); the same `.ci/run` on a clean clone of commit 7bc5574
+held to two cores (`taskset -c 0,1`) ended with exit status 0 in 6656 s, 9 minutes inside the 120,
+with 215.5 CPU minutes, and the offset bench's 94.3 are above the 60 that
 design review D4 sets for it (pending `offset.cpu`). The band plan's slower low end lengthens every
 window that a bench sizes by a count of cycles (run one after the other on this machine, a deck of
 the band plan takes 1.16 to 1.24 times the CPU of run K's), and eight runs side by side raise the CPU of a deck further: the
