@@ -291,7 +291,9 @@ so the list cannot outlive its miss or hide a case that was dropped.
      - Why it fails
    * - drift_after_hold/rate=1.0 (3.75 ps/us)
      - after a hold at a midway null the ss fit's held windows show the drift too late to follow
-       within 2 codes (Results, and Design failures, 'Drift after a hold too fast to follow')
+       within 2 codes (fits of run D; Results, and Design failures, 'Drift after a hold too fast to
+       follow); with the fits of commit 375adaa it fails earlier, on the same early release as
+       rate=0.25, before the drift (the bench's printed reason still gives the run D cause)
    * - drift_after_hold/rate=0.25 (0.94 ps/us)
      - with the fits' jitter (0.79 ps at ss) the held code's windows at a midway null are
        one-sided by chance in 72 % of windows, so the release run of 10 comes before the drift
