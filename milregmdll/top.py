@@ -86,18 +86,25 @@ def logic(name, level):
     return f"v{name} {name}_drive 0 {level}\nr{name} {name}_drive {name} 1k\n"
 
 
-def logic_pwl(name, points):
-    text = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+def logic_pwl(name, points, digits=4):
+    text = " ".join(f"{t:.{digits}e} {v:.4f}" for t, v in points)
     return f"v{name} {name}_drive 0 pwl({text})\nr{name} {name}_drive {name} 1k\n"
+
+
+def supply(parameter, ramp=None):
+    """A supply source's value: the corner's parameter, or a rise to it from 0 V over ramp."""
+    return f"{{{parameter}}}" if ramp is None else f"pwl(0 0 {ramp:.6e} {{{parameter}}})"
 
 
 def bits(name, count, code):
     return [(f"{name}{bit}", (code >> bit) & 1) for bit in range(count)]
 
 
-def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves, launch=LAUNCH):
-    """Whole analog top at the corner; controls maps a logic input to a level or a pwl. The first
-    reference edge comes at launch."""
+def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves, launch=LAUNCH, ramp=None,
+              pwl_digits=4):
+    """Whole analog top at the corner; controls maps a logic input to a level or a pwl, whose times
+    carry pwl_digits decimals. The first reference edge comes at launch. With ramp, vdd18 and the
+    ring rail rise from 0 V over ramp."""
     nsel0, nsel1 = NSEL[n]
     levels = dict(bits("b", 3, band) + bits("t", 5, trim))
     levels.update(nsel0=nsel0, nsel1=nsel1, en=1, acq_up=0, acq_dn=0, preset=0)
@@ -106,9 +113,9 @@ def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves, lau
              f'.include "{ROOT / "blocks" / "mdll.sp"}"']
     lines += [
         "* supplies, the ring rail with its regulator's output capacitance",
-        "vdd vdd_pin 0 {vdd}",
+        f"vdd vdd_pin 0 {supply('vdd', ramp)}",
         "rvdd vdd_pin vdd18 0.5",
-        "vring vring_pin 0 {vring}",
+        f"vring vring_pin 0 {supply('vring', ramp)}",
         "rring vring_pin vreg 0.5",
         "cring vreg 0 200p",
         "* reference, real edges through a source impedance",
@@ -118,7 +125,7 @@ def mdll_deck(corner, title, *, band, n, trim, controls, extra, tran, saves, lau
     ]
     for name, level in levels.items():
         if isinstance(level, list):
-            lines.append(logic_pwl(name, [(t, v * corner.vdd) for t, v in level]))
+            lines.append(logic_pwl(name, [(t, v * corner.vdd) for t, v in level], pwl_digits))
         else:
             lines.append(logic(name, level * corner.vdd))
     lines += [
