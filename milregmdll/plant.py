@@ -157,7 +157,6 @@ class Plant:
     f_ref: float = F_REF
     noise: bool = False
     seed: int = 1
-    start_phase: float = 0.0
     offset_drift: float = 0.0
     # offset drift and frequency step begin here
     drift_start: float = math.inf
@@ -171,10 +170,8 @@ class Plant:
     clamped: int = 0
 
     def __post_init__(self):
-        for name in ("start_phase", "phase_at_align"):
-            value = getattr(self, name)
-            if value is not None and not 0 <= value < 1:
-                raise ValueError(f"{name} is a fraction of a div period, not {value}")
+        if self.phase_at_align is not None and not 0 <= self.phase_at_align < 1:
+            raise ValueError(f"phase_at_align is a fraction of a div period, not {self.phase_at_align}")
         self.random = np.random.default_rng(self.seed)
         self.feedback = None
         self.running = False
@@ -230,9 +227,10 @@ class Plant:
 
         injected, error, early, edges = False, None, 0, []
         stopped = self.previous is not None and self.previous.align
-        if self.en_time is not None and t >= self.en_time + self.fit.settle and not self.running:
+        settled = self.en_time is not None and t >= self.en_time + self.fit.settle
+        if settled and stopped and not controls.align:
+            # the ring powers up latched in common mode; only the fall of an align launches it
             self.running = True
-            self.feedback = t + (1 + self.start_phase) * n / self.frequency(controls.band)
         if self.running and controls.align and not stopped and self.phase_at_align is not None:
             # the ring's phase when align rises, in div periods after this edge
             self.feedback = t + self.phase_at_align * n / self.frequency(controls.band)

@@ -45,6 +45,12 @@ def edges(cycles):
     return np.array([t for cycle in cycles for t in cycle.div_edges])
 
 
+def launch(p, **controls):
+    """Settle, then an align pulse: its fall at the next edge launches the ring."""
+    run(p, 2, en=1, preset=1, **controls)
+    p.edge(Controls(en=1, preset=1, align=1, **controls))
+
+
 @pytest.mark.parametrize("nsel0, nsel1, n", [(0, 0, 5), (1, 0, 6), (0, 1, 7), (1, 1, 7)])
 def test_nsel_coding(nsel0, nsel1, n):
     assert plant.n_from_nsel(nsel0, nsel1) == n
@@ -53,6 +59,7 @@ def test_nsel_coding(nsel0, nsel1, n):
 @pytest.mark.parametrize("nsel0, nsel1, spacing", [(1, 0, 10e-9), (0, 0, 5 / 600e6), (0, 1, 7 / 600e6)])
 def test_free_ring_div_spacing(nsel0, nsel1, spacing):
     p = make_plant()
+    launch(p, nsel0=nsel0, nsel1=nsel1)
     times = edges(run(p, 60, en=1, preset=1, nsel0=nsel0, nsel1=nsel1))
     assert len(times) > 20
     assert np.diff(times) == pytest.approx(np.full(len(times) - 1, spacing), rel=1e-9)
@@ -60,18 +67,36 @@ def test_free_ring_div_spacing(nsel0, nsel1, spacing):
 
 def test_slower_band_gives_fewer_edges():
     fast, slow = make_plant(), make_plant()
+    launch(fast, band=0)
+    launch(slow, band=3)
     count_fast = len(edges(run(fast, 74, en=1, preset=1, band=0)[10:]))
     count_slow = len(edges(run(slow, 74, en=1, preset=1, band=3)[10:]))
     assert count_fast == pytest.approx(64 * 6.0 / 5, abs=1)
     assert count_slow == pytest.approx(64 * 6.0 / 5 / 1.6, abs=1)
 
 
-def test_no_edges_before_regulator_settles():
+def test_ring_stays_stopped_until_an_align_after_the_settle():
     p = Plant(plant.fit_from_dict(fit_data(settle=200e-9)))
-    cycles = run(p, 40, en=1, preset=1)
-    assert edges(cycles[:20]).size == 0
-    assert edges(cycles[20:]).size > 0
+    assert edges(run(p, 40, en=1, preset=1)).size == 0
+    # an align that falls before the settle launches nothing
+    q = Plant(plant.fit_from_dict(fit_data(settle=200e-9)))
+    run(q, 5, en=1, preset=1)
+    run(q, 2, en=1, preset=1, align=1)
+    assert edges(run(q, 30, en=1, preset=1)).size == 0
+    t_launch = q.k * T_REF
+    run(q, 2, en=1, preset=1, align=1)
+    assert edges(run(q, 30, en=1, preset=1))[0] == pytest.approx(t_launch + 2 * T_REF + 5 / 600e6 + plant.DIV_DELAY)
     assert edges(run(make_plant(), 40, en=0, preset=1)).size == 0
+
+
+def test_en_low_stops_the_ring_until_the_next_align():
+    p = make_plant()
+    launch(p)
+    assert edges(run(p, 10, en=1, preset=1)).size > 10
+    run(p, 2, en=0, preset=1)
+    assert edges(run(p, 20, en=1, preset=1)).size == 0
+    run(p, 1, en=1, preset=1, align=1)
+    assert edges(run(p, 10, en=1, preset=1)).size > 10
 
 
 @pytest.mark.parametrize("up, dn, sign", [(1, 0, 1), (0, 1, -1)])
@@ -111,6 +136,7 @@ def test_preset_and_compliance():
 
 def start_locked(p, v0, trim=16):
     # settle, align, enable injection under align, launch, then pump four cycles later
+    launch(p, nsel0=1)
     run(p, 3, en=1, preset=1, nsel0=1)
     p.vctrl = v0
     p.edge(Controls(en=1, preset=0, nsel0=1, align=1, trim=trim))
@@ -146,6 +172,7 @@ def test_trim_moves_the_locked_edge(trim, early, error):
 
 def test_align_stops_and_launches_the_ring():
     p = make_plant()
+    launch(p, nsel0=1)
     run(p, 5, en=1, preset=1, nsel0=1)
     t_align = p.k * T_REF
     held = run(p, 3, en=1, preset=1, nsel0=1, align=1)
@@ -157,8 +184,11 @@ def test_align_stops_and_launches_the_ring():
 
 
 def test_reference_outside_sel_is_dropped():
-    p = make_plant(start_phase=0.5)
+    p = make_plant()
+    launch(p, nsel0=1)
     run(p, 5, en=1, preset=1, nsel0=1)
+    # the ring half a div period from the reference
+    p.feedback += 5e-9
     p.edge(Controls(en=1, preset=0, nsel0=1))
     v = p.vctrl
     cycles = run(p, 10, en=1, preset=0, nsel0=1, inj_en=1, cp_en=1)
@@ -285,16 +315,17 @@ def test_garbled_controls_fail(changes):
         make_plant().edge(Controls(**changes))
 
 
-def test_start_phase_range():
-    with pytest.raises(ValueError, match="start_phase"):
-        make_plant(start_phase=1.0)
+def test_phase_at_align_range():
     with pytest.raises(ValueError, match="phase_at_align"):
         make_plant(phase_at_align=-0.1)
+    with pytest.raises(ValueError, match="phase_at_align"):
+        make_plant(phase_at_align=1.0)
 
 
 @pytest.mark.parametrize("phase, count", [(0.25, 1), (0.75, 0)])
 def test_phase_at_align(phase, count):
     p = make_plant(phase_at_align=phase)
+    launch(p, nsel0=1)
     run(p, 5, en=1, preset=1, nsel0=1)
     t = p.k * T_REF
     held = edges(run(p, 1, en=1, preset=1, nsel0=1, align=1))
@@ -336,6 +367,7 @@ def test_band_search_rejects_garbled_counts(counts):
 
 def test_free_ring_votes_walk():
     p = make_plant()
+    launch(p, nsel0=1, band=1)
     run(p, 5, en=1, preset=1, nsel0=1, band=1)
     p.vctrl = 0.7
     votes = [c.early for c in run(p, 400, en=1, preset=0, nsel0=1, band=1)]

@@ -124,7 +124,7 @@ class Bench:
                     self.timing_faults += 1
                     delay = 1
                 cocotb.start_soon(self.pulse(delay, max(1, round(out.div_width * 1e12))))
-            record.update(vctrl=self.plant.vctrl, error=out.error, injected=out.injected)
+            record.update(vctrl=self.plant.vctrl, error=out.error, injected=out.injected, running=self.plant.running)
         self.trace.append(record)
         self.cycles += 1
         return record
@@ -147,8 +147,8 @@ class Bench:
         return value
 
 
-async def cold_start(dut, fit, n, *, noise=False, seed=1, start_phase=0.0, max_cycles=3000, **plant_options):
-    bench = Bench(dut, Plant(fit, noise=noise, seed=seed, start_phase=start_phase, **plant_options))
+async def cold_start(dut, fit, n, *, noise=False, seed=1, max_cycles=3000, **plant_options):
+    bench = Bench(dut, Plant(fit, noise=noise, seed=seed, **plant_options))
     await bench.start()
     # the register block leaves reset two edges after rst_n
     await bench.run(3)
@@ -175,6 +175,7 @@ def band_after_search(bench):
 def check_lock(bench, fit, n, failures, limit_us=LOCK_LIMIT_US):
     """limit_us None leaves the lock time to be judged by its row."""
     p = bench.plant
+    check_launched(bench, failures)
     if bench.locked_at is None:
         failures.append(f"no lock in {len(bench.trace)} cycles (state {STATES.get(bench.trace[-1]['state'])}, "
                         f"band_err {bench.trace[-1]['band_err']}, band {bench.trace[-1]['controls'].band})")
@@ -197,6 +198,13 @@ def check_lock(bench, fit, n, failures, limit_us=LOCK_LIMIT_US):
     elif abs(sum(errors) / len(errors)) > plant.TRIM_STEP + 0.5e-12:
         failures.append(f"static phase error {sum(errors) / len(errors) * 1e12:.2f} ps at lock, more than a trim step")
     check_clean(bench, failures)
+
+
+def check_launched(bench, failures):
+    """The ring runs through every band-search cycle, as the status register shows the state."""
+    stopped = [r["k"] for r in bench.trace if r["state"] == 1 and not r.get("running")]
+    if stopped:
+        failures.append(f"ring stopped in {len(stopped)} band-search cycles, the first at cycle {stopped[0]}")
 
 
 def check_clean(bench, failures):

@@ -8,7 +8,7 @@ from cocotb.utils import get_sim_time
 
 from harness import (
     ADDRESS_CONTROL, ADDRESS_COUNT, ADDRESS_N, ADDRESS_RESTARTS, ADDRESS_WINDOWS, FITS, STATES, T_REF_PS, WINDOW, Bench, band_after_search,
-    check_clean, check_lock, cold_start, model, plant, scaled, summary,
+    check_clean, check_launched, check_lock, cold_start, model, plant, scaled, summary,
 )
 
 HALF_STEP_OFFSET = 5.5 * plant.TRIM_STEP
@@ -124,7 +124,7 @@ async def start_phases(dut):
     failures, phases = [], []
     chosen = fit("tt")
     for index in range(16):
-        bench = await cold_start(dut, chosen, 6, start_phase=index / 16, phase_at_align=index / 16)
+        bench = await cold_start(dut, chosen, 6, phase_at_align=index / 16)
         phases.append(round(float(bench.plant.align_phases[0]), 3) if bench.plant.align_phases else None)
         case = []
         check_lock(bench, chosen, 6, case)
@@ -489,6 +489,35 @@ async def n_change_restarts(dut):
                 failures.append(f"ring at {f / 1e6:.1f} MHz after relock")
         if await bench.read(ADDRESS_RESTARTS) != restarts + 1:
             failures.append("restart count did not move by one")
+        check_clean(bench, failures)
+    fail_on(failures, dut)
+
+
+@cocotb.test()
+async def reset_relaunches(dut):
+    """reset in lock: en falls and the ring stops, and the next start launches it before the band search"""
+    chosen = fit("tt")
+    bench = await cold_start(dut, chosen, 7)
+    failures = []
+    check_lock(bench, chosen, 7, failures)
+    if bench.locked_at is not None:
+        await bench.run(50)
+        dut.rst_n.value = 0
+        await bench.run(4)
+        dut.rst_n.value = 1
+        start = len(bench.trace)
+        await bench.run(3)
+        bench.write(ADDRESS_N, 7)
+        record = await bench.run(3000, until=lambda r: r["lock"] == 1 or r["band_err"] == 1)
+        after = bench.trace[start:]
+        if any(r["running"] for r in after[:200]):
+            failures.append("the ring ran through the reset's start wait, so the case shows no relaunch")
+        if record is None or not record["lock"]:
+            failures.append(f"no lock after the reset (band_err {after[-1]['band_err']}, band {after[-1]['controls'].band})")
+        else:
+            relock = record["k"] - after[0]["k"]
+            dut._log.info(f"relock at N 7 after {relock * T_REF_PS / 1e6:.2f} us from the reset's release")
+        check_launched(bench, failures)
         check_clean(bench, failures)
     fail_on(failures, dut)
 
