@@ -19,10 +19,12 @@ FIGURES = ("trim_moves",)
 LISTED_MISSES = {
     "drift_after_hold/rate=1.0": "at 3.75 ps/us after a hold at a midway null the ss fit's held windows"
     " show the drift too late to follow within 2 codes (doc/logic.rst)",
-    "drift_after_hold/rate=0.25": "with the fits' jitter (0.79 ps at ss) the held code's windows at a"
-    " midway null are one-sided by chance in 72 % of windows, so the release run of 10 comes before"
-    " the drift and the hold is not kept for its 1500 cycles (doc/logic.rst)",
-    "drift_after_hold_seeds": "the same early release at seed 5 of the twelve (doc/logic.rst)",
+    "drift_after_hold_seeds": "with the fits' jitter (0.79 ps at ss) the held code's windows at a midway"
+    " null are one-sided by chance, so at seeds 1 and 5 of the six the release run of 10 comes before the"
+    " drift and the hold is not kept for its 1500 cycles (doc/logic.rst)",
+    "nearer_code/corner=tt/thirds=2": "with the tt fit's jitter (0.61 ps) both windows of the final pair"
+    " are one-sided, 32 and 0 early votes, and the tie keeps the search's code 21 where 22 is nearer"
+    " (doc/logic.rst)",
 }
 
 

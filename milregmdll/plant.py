@@ -207,7 +207,8 @@ class Plant:
             self.flag("pump with preset or acquisition")
         if controls.acq_up and controls.acq_dn:
             self.flag("acquisition both ways")
-        if before is None:
+        # a reset takes en low with the rest, and the ring stops with the bias
+        if before is None or not controls.en:
             return
         if controls.inj_en != before.inj_en and not (controls.align and before.align):
             self.flag("inj_en moved without align")

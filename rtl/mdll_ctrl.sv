@@ -174,6 +174,7 @@ module mdll_ctrl (
   logic [2:0]                 slip_run;
   logic                       slip_early;
   logic                       held, held_up, move_up, retry;
+  logic                       cold;
   logic [1:0]                 since_move;
   logic [1:0]                 release_level;
   logic [5:0]                 toward_run;
@@ -253,6 +254,7 @@ module mdll_ctrl (
       lost            <= 1'b0;
       slip            <= 1'b0;
       restarts        <= '0;
+      cold            <= 1'b1;
       band            <= 3'd0;
       band_final      <= 3'd0;
       final_size      <= '0;
@@ -302,9 +304,10 @@ module mdll_ctrl (
             en     <= 1'b1;
             preset <= 1'b1;
             timer  <= timer + 1'b1;
+            // the ring powers up latched in common mode, so the start passes the align pulse of stop
             if (timer == START_WAIT) begin
               state <= STATE_STOP;
-              phase <= 3'd4;
+              phase <= '0;
             end
           end
 
@@ -313,14 +316,14 @@ module mdll_ctrl (
             phase <= phase + 1'b1;
             case (phase)
               3'd0: begin
-                // the start enters at phase 4, so this counts restarts only
                 align <= 1'b1;
-                if (restarts != 8'hff) restarts <= restarts + 1'b1;
+                if (!cold && restarts != 8'hff) restarts <= restarts + 1'b1;
               end
               3'd1: inj_en <= 1'b0;
               3'd2: align  <= 1'b0;
               3'd3: ;
               default: begin
+                cold            <= 1'b0;
                 n_active        <= n_request;
                 preset          <= 1'b1;
                 band_err        <= 1'b0;

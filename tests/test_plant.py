@@ -213,6 +213,16 @@ def test_protocol_flags():
     assert q.violations == {"N moved with injection on": 1}
 
 
+def test_reset_moves_are_no_protocol_fault():
+    p = make_plant()
+    start_locked(p, 0.75)
+    run(p, 3, en=1, preset=0, nsel0=1, inj_en=1, cp_en=1)
+    p.edge(Controls(en=0, preset=1))
+    assert p.violations == {} and not p.running
+    p.edge(Controls(en=1, preset=1, inj_en=1))
+    assert p.violations == {"inj_en moved without align": 1}
+
+
 def early_share(null, trim, cycles=3200, seed=5):
     # pumped loop with 1 ps of jitter, the null at code null
     offset = (null - plant.TRIM_NOMINAL) * plant.TRIM_STEP
