@@ -66,7 +66,7 @@ Addr Name     Bits   Reset Function
 0x5  count    [7:0]  0     div edges in the last 64-cycle window, low byte
 0x6  count_hi [0]    0     same, bit 8
 0x7  votes    [5:0]  0     early votes in the last 32-vote window
-0x8  restarts [7:0]  0     restarts at band search, saturating
+0x8  restarts [7:0]  0     restarts at band search, saturating; the cold start is not one
 0x9  windows  [7:0]  0     count windows finished, wrapping
 0xa  —        —      0     0xa to 0xf read 0
 ==== ======== ====== ===== =======================================================================
@@ -77,8 +77,9 @@ Sequence
 ===== ======== =============================================================================== ================
 Code  State    Action                                                                          Cycles
 ===== ======== =============================================================================== ================
-0     start    en high, preset on, wait for the regulator and bias                             200
-8     stop     cp_en off; align up, inj_en off, align down; load N into nsel                   4
+0     start    en high, preset on, wait for the regulator and bias, then stop                  200
+8     stop     cp_en off; align up, inj_en off, align down, which launches the ring; load N    4
+               into nsel
 1     band     preset on. Three windows set b2, b1, b0 from the sign of the count error        5 × 72
                against 64 (a count above 64 sets the bit, a slower band). The final code is
                measured, then its neighbour on the side of the error; the nearer is kept
@@ -104,10 +105,13 @@ Code  State    Action                                                           
 10    hold     preset on, injection off, windows back to back (bench and test use)             —
 ===== ======== =============================================================================== ================
 
-Every restart passes through stop, so inj_en falls only under align and the pump is off first. The
-div counter leaves reset on its second edge, so the first count window after div starts reads
-short; the band search waits 8 cycles after every band change and the windows begin after the
-200-cycle start.
+Every restart passes through stop, so inj_en falls only under align and the pump is off first.
+The start passes through stop too, because the ring powers up latched in common mode (both
+outputs of stages one and three near the rail, of two and four low) and does not run while sel is
+closed: align holds sel open, stage one follows the reference, and the fall of align launches the
+ring before the band search, after every reset. The div counter leaves reset on its second edge,
+so the first count window after div starts reads short; the band search waits 8 cycles after
+every band change and the windows begin after the start and stop.
 
 Nearer code
 -----------
@@ -205,7 +209,8 @@ toward the held move), ``hold_wait`` (12, held windows; its count also marks a y
 ``pair_distance`` (5, \|votes − 16\| of the window at the code before the last move): 31 flops.
 The search's pair window uses ``move_up`` and ``pair_distance`` too, and ``phase`` 1 marks it. A
 generic Yosys synthesis (``yosys -p "read_slang rtl/*.sv; synth -top mdll_ctrl; stat"``, no
-Liberty) counts 247 flops and 1643 cells, against 245 and 1619 before the release run (commit
+Liberty) counts 248 flops and 1648 cells (247 and 1643 before the start passed stop's align
+pulse), against 245 and 1619 before the release run (commit
 c239989), 240 and 1504 before the nearer code and 216 and 1366 before the hold; the mapped area
 above was not made again.
 
@@ -227,7 +232,9 @@ returns the cycle's div edges and the sampler vote.
   launches ring and count, the first div edge N ring periods later.
 - preset sets vctrl to 0.75 V; acq_up and acq_dn move it ±I_cp/32 · 10 ns / C (14.06 mV at 90 uA and
   2 pF) a cycle; vctrl is held within 0.3 to 1.2 V.
-- The ring runs from the regulator settle time after en; div follows each feedback edge by 2 ns.
+- The ring powers up stopped, as the analog top does on transistors (``coldstart`` bench), and
+  runs from the first fall of align after the regulator settle time; en low stops it again until
+  the next align. div follows each feedback edge by 2 ns.
 - With noise on, each feedback edge gets Gaussian jitter of the fit's rms value from a fixed seed.
 - For the bench, the offset can drift linearly and the ring frequency can step from a given time.
 - It counts protocol faults: inj_en moved without align, pump without injection, pump with preset
@@ -246,7 +253,8 @@ bands       —         list of 8 objects, band 0 first, each {"vctrl": [V], "fr
 i_cp        A         pump current
 c           F         loop capacitor
 offset      s         static offset at trim 16, as ``model.LoopParams.offset``
-settle      s         regulator and bias settle time after en; no div edges before it
+settle      s         regulator and bias settle time after en; an align that falls before it
+                      launches no ring
 jitter      s rms     optional, per reference cycle, default 3 ps
 i_acq_up    A         optional, acquisition current up; else i_acq, else 3 i_cp / 32
 i_acq_dn    A         optional, acquisition current down; else i_acq, else 3 i_cp / 32
@@ -291,21 +299,23 @@ so the list cannot outlive its miss or hide a case that was dropped.
      - Why it fails
    * - drift_after_hold/rate=1.0 (3.75 ps/us)
      - after a hold at a midway null the ss fit's held windows show the drift too late to follow
-       within 2 codes (fits of run D; Results, and Design failures, 'Drift after a hold too fast to
-       follow); with the fits of commit 375adaa it fails earlier, on the same early release as
-       rate=0.25, before the drift (the bench's printed reason still gives the run D cause)
-   * - drift_after_hold/rate=0.25 (0.94 ps/us)
-     - with the fits' jitter (0.79 ps at ss) the held code's windows at a midway null are
-       one-sided by chance in 72 % of windows, so the release run of 10 comes before the drift
-       and the hold is not kept for its 1500 cycles (Results, fits of commit 375adaa, and Design
-       failures, 'Drift after a hold with the lower jitter of the band plan')
+       within 2 codes: 2.50 codes behind (Results, 'Launch in the start', and Design failures, 'Drift
+       after a hold too fast to follow')
    * - drift_after_hold_seeds
-     - the same early release at seed 5 of the twelve
+     - with the fits' jitter (0.79 ps at ss) the held code's windows at a midway null are
+       one-sided by chance, so at seeds 1 and 5 of the six the release run of 10 comes before the
+       drift and the hold is not kept for its 1500 cycles (Design failures, 'Drift after a hold with
+       the lower jitter of the band plan')
+   * - nearer_code/corner=tt/thirds=2
+     - with the tt fit's jitter (0.61 ps) both windows of the final pair are one-sided (32 and 0
+       early votes), and the tie keeps the search's code 21 where 22 is nearer; 4 of 12 noise seeds
+       tie (Results, 'Launch in the start')
 
 Every cold start checks: lock within 20 us; the band kept by the search against the search rule on
 the plant's counts at vmid; the ring within 0.2 % of N·100 MHz in lock; the mean phase error of the
 last 32 cycles within a trim step; no protocol fault; no reference dropped with injection on; cp_en
-four cycles after the launch; the pump never at the compliance.
+four cycles after the launch; the pump never at the compliance; the ring running in every cycle of
+the band search.
 
 ========================== ===========================================================================
 Case                       Checks
@@ -339,6 +349,9 @@ frequency_step_loses_lock  tt, N = 7, ring 10 % fast from a cycle in lock: refer
 nearer_code (4)            tt and ss at N = 7, the fit's jitter, null a third and two thirds of a step above
                            code 21: the search ends on the nearer code (21, 22) and the trim is there for at
                            least 90 % of 3000 cycles in lock; lock, lost and slip clean
+reset_relaunches           tt, lock at N = 7, rst_n low for 4 cycles: the ring stops with en and stays
+                           stopped through the start wait, then runs through the band search; relock
+                           at 700 MHz
 n_change_restarts          tt, lock at N = 6, N written to 7: band search within 10 cycles, lock at
                            700 MHz, restart count up by one
 reset test                 Icarus: 4,000 cycles with register traffic and a second reset; any x or z on
@@ -615,3 +628,42 @@ run of 32 comes by chance once in about 130 and 70 windows (p = 0.93 and 0.96).
 The RTL is unchanged and the two cases fail with these fits. What would meet them lies outside the
 rule: a trim step nearer the jitter with the reach kept (the dead zone at a midway null is half a
 step against σ), or a change of the cases.
+
+Launch in the start
+-------------------
+
+``python3 benches/logic.py`` on commit 70573fa (RTL logic around the plant model, the fits of
+commit 375adaa) gave failures = 0, listed_misses = 3, cases = 33, unknown_outputs = 0,
+trim_moves = 4.
+
+====== ==== ==== ===== ======= ============
+Fit    N    Band Trim  vctrl   Lock time
+====== ==== ==== ===== ======= ============
+tt     5    4    16    0.784 V 12.16 us
+tt     6    2    16    0.787 V 12.16 us
+tt     7    1    16    0.745 V 11.44 us
+ss     5    2    16    0.729 V 11.44 us
+ss     6    0    16    0.829 V 12.89 us
+ss     7    0    16    0.570 V 12.18 us
+ff     5    7    17    0.879 V 12.94 us
+ff     6    6    17    0.773 V 12.16 us
+ff     7    4    17    0.756 V 11.44 us
+====== ==== ==== ===== ======= ============
+
+Bands, trims and lock points are those of the fits' table above. The start takes four reference
+cycles more; beyond that the launch moves the plant's count windows and its noise draws, so some
+searches and acquisitions end a window earlier or later (ss at N = 7 locks 1.42 us sooner, ff at
+N = 6 and 7 0.76 us later). The neighbour case locks in 15.32 us, the relock after the frequency
+step takes 9.43 us, after the change of N 9.45 us and after a reset 11.44 us. trim_hold: 4 moves;
+hold_retry_after_wait: 8 moves in 151,072 cycles, the held move tried again 131,104 cycles after
+the hold began.
+
+- drift_after_hold at 0.94 ps/us (seed 11) now holds through the 1500 cycles and follows the drift
+  (at most 1.00 code behind, lost at trim 31), so it has left the listed misses; the early release
+  that it showed is unchanged and drift_after_hold_seeds shows it at seeds 1 and 5 (seed 5 then
+  3.16 codes behind). At 3.75 ps/us the trim falls 2.50 codes behind the null.
+- nearer_code at tt with the null two thirds above 21: the search's window at 21 read 32 early votes
+  and the pair window at 22 read 0, a tie, so the search kept 21 (the lock then moved to 22 and held
+  it for 2967 of 3000 cycles). Over noise seeds 1 to 12 of the bench's harness (scratch runs, not
+  bench cases) the search ended on 21 at 4 seeds on this commit and at 5 on commit 069e7d0, before
+  the change, where seed 11 ended on 22; the case met its check before by its seed.
