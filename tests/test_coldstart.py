@@ -13,10 +13,16 @@ spec.loader.exec_module(coldstart)
 
 T_REF = coldstart.T_REF
 VRING = 1.5
-# the testbench's records: of the shipped RTL, whose start skips the align pulse, and of a copy
-# whose start enters STOP at phase 0, so that align pulses before the band search
-UNLAUNCHED = (CASES / "coldstart_sequence_unlaunched.txt").read_text()
-LAUNCHED = (CASES / "coldstart_sequence_launched.txt").read_text()
+
+
+def record(name):
+    """A testbench record from tests/cases, without its note."""
+    return "".join(line for line in (CASES / name).read_text().splitlines(keepends=True) if not line.startswith("# "))
+
+
+# the testbench's records of the RTL before the start passed stop's align pulse, and of the RTL now
+UNLAUNCHED = record("coldstart_sequence_unlaunched.txt")
+LAUNCHED = record("coldstart_sequence_launched.txt")
 
 
 def edited(text, old, new, count=1):
