@@ -224,19 +224,6 @@ def test_stage_levels_fail_on_a_missing_node():
         coldstart.stage_levels(raw)
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{name.lower()}.spice"
-        path.write_text("* stand-in\n")
-        monkeypatch.setenv(name, str(path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_027C_1v80")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_VRING", str(VRING))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return coldstart.top.Corner("coldstart")
-
-
 def test_deck_powers_up_from_zero_with_the_sequence(corner):
     deck = coldstart.coldstart_deck(corner, coldstart.parse_sequence(LAUNCHED))
     lines = deck.splitlines()

@@ -483,19 +483,6 @@ def test_counted_sweep_short_of_edges_is_a_short_run():
         sweep.table(counted_raw(sweep, hertz), VRING)
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{name.lower()}.spice"
-        path.write_text("* stand-in\n")
-        monkeypatch.setenv(name, str(path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_027C_1v80")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_VRING", str(VRING))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return top.Corner()
-
-
 def test_swept_runs_a_short_band_twice_as_long_and_a_fast_one_at_its_own_step(monkeypatch, corner):
     hertz = np.linspace(900e6, 520e6, len(top.SWEEP_VOLTS))
     monkeypatch.setattr(top.spice, "read_raw", lambda raw: raw)

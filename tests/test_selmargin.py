@@ -247,19 +247,6 @@ def test_stop_time_covers_a_slow_ring():
     assert selmargin.stop_time(500e6) == pytest.approx(selmargin.LAUNCH + selmargin.WINDOWS * 14e-9 + 4e-9)
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{name.lower()}.spice"
-        path.write_text("* stand-in\n")
-        monkeypatch.setenv(name, str(path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_027C_1v80")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_VRING", "1.5")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return top.Corner()
-
-
 def test_sel_deck_holds_the_lock_point(corner):
     deck = selmargin.sel_deck(corner, 5, 0.71234)
     assert "vhold hold 0 0.71234" in deck
