@@ -63,6 +63,15 @@ How each bench is sized
        closed transistor loop until the fitted G has brought 150 ps below 2 ps, then 20 cycles.
    * - ``selmargin``
      - Band screen, one sweep sized from the screen, the sel run.
+   * - ``coldstart``
+     - One deck: the analog top from a 20 ns supply ramp through the logic's sequence to the end of
+       the first 16 cycles of the first band-search window, about 2.37 us. Only these 16 cycles are
+       counted, not the window's 64, which would add about 75 % to the run. While the ring is
+       stopped the truncation error sets the step under 1 ns, and the reference edges alone take
+       about 58 steps a reference cycle (some 13,000 points of the run's 22,000 to 23,500); from
+       the fall of align three sines on their own 1 pF nodes hold the step near 30 ps, since
+       ngspice keeps one largest step for a whole run, and the bench fails a run with fewer than
+       20 steps in any 714 ps after it.
 
 Run time per corner
 -------------------

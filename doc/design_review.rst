@@ -430,3 +430,21 @@ of the drawn delay line before the repairs; run L (``.ci/run`` on a clean clone 
        measured rail sensitivity (``doc/noise.rst``).
      - ``ldo_noise`` at every corner: 98.9, 108.1 and 91.0 µV (run K, schematic); model at
        ss: ``rj_rms_ps`` 0.565 ps, 0.419 ps of it from the regulator (run K; an estimate).
+
+A later finding, from the analog top powered up from zero on transistors:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The ring powers up latched in common mode; the start skipped align, so the band search
+       counted a stopped ring.
+     - serious
+     - The start passes stop's align pulse.
+     - ``cold_start`` at every corner and crossing; logic bench.

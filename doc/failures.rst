@@ -897,3 +897,29 @@ while the select path's delay does not: a scratch selmargin at N = 5 gave sel_cl
 correlation, not yet shown by moving the window. A scratch copy with the late tap on ph0 did not
 move the close, since sel is ph3's and falls as ph7 rises, and broke the loop (spread 101.6 ps at
 ff). Not mended: sel's taps chosen by N, or a window set by ph3 and reset by ph0.
+
+
+Ring latched in common mode at power-up
+---------------------------------------
+
+Powered up from zero with no initial condition and driven by the logic's own sequence
+(``coldstart`` bench, extracted delay line, other cells schematic, design runs of ``signoff sim``
+on commit d33c848, whose RTL is that of commit 069e7d0), the ring never ran. Stages one and three
+settled with both outputs near the rail (1.44 to 1.52 V) and stages two and four with both at 0.06
+to 0.23 V, and ph0 did not rise once in the first 16 cycles of the first band-search window at tt,
+ss and ff, at ss -40 C and at ff 125 C 1.71 V. Four pseudo-differential stages make an even number
+of common-mode inversions, so the common-mode state is a latch, and the cross-coupled pairs, each
+behind its own vctrl tail, have too little differential gain to leave it while sel is closed. The
+start entered stop past its align pulse, so nothing launched the ring before the band search. With
+the plant holding the ring stopped until an align (commit d250729) the logic bench failed 24 of 33
+cases: every cold start searched down to band 0 on empty windows and ended with band_err. The
+benches had not shown it, because every transistor bench launched the ring with align held from
+time zero or from an initial condition, and the plant ran the ring from the bias settle time.
+
+Fix (commit 70573fa): the start enters stop at phase 0, so align holds sel open for two reference
+cycles and its fall launches the ring before band 4 is set; every reset passes the same pulse, and
+the cold start is not counted as a restart. On commit 35dbe48 the bench counted 83, 68 and 109 ph0
+rises at tt, ss and ff, 46 at ss -40 C and 125 at ff 125 C 1.71 V (design runs, as above), and the
+logic bench gave failures = 0 with three listed misses. A delay cell that cannot hold the
+common-mode state was not tried, since the launch leaves the ring, its dual-delay path, the mux and
+the bank as they are.

@@ -30,25 +30,27 @@ realigns the ring, trims the pump and watches lock.
 ## Results
 
 dcell, injmux and capbank are drawn and extracted (capacitance only), and every bench that uses
-them simulates their extracted netlists; the other cells are still schematic. All figures below
-come from run (L): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
-configuration and of the whole configuration) on a clean clone of commit 483c286, with an empty
-HOME and the shared lock beside it, on 2026-12-24, on eight cores with nothing else running. It
+them simulates their extracted netlists; the other cells are still schematic. The table comes
+from run (M): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
+configuration and of the whole configuration) on a clean clone of commit 6560cdb, with an empty
+HOME and the shared lock beside it, on 2026-12-25, on eight cores with nothing else running. It
 ended `SIGNOFF PASS` for the drawn delay line and `SIGNOFF OPEN` for the whole design, exit status
-0, in 2238 s, with 577 unit tests passed, 39 of 46 rows met and all four planted faults caught.
-The commits after 483c286 change documents, plots and `signoff/pending`; they change no circuit,
-bench or logic. Run (K) is the same run on commit 7607f1a, before the band plan.
+0, in 2401 s, with 630 unit tests passed, 40 of 47 rows met and all four planted faults caught.
+The commits after 6560cdb change documents and `signoff/pending` only. Run (M)'s circuits are
+those of run (L) (commit 483c286, the band plan of design review D1, D2 and D5), and every figure
+of the two runs is the same but lock_time, logic_cases and trim_hold, which follow the logic, and
+the new row cold_start; so the figures below that name run (L) hold for run (M). Run (K) is the
+same run on commit 7607f1a, before the band plan.
 
-This run carries the band plan of the range-over-temperature repairs (design review D1, D2 and
-D5): a delay cell with a standard-vt crossing tail and wider low-vt loads, a bank of larger units,
-the ends bench, the lock point rows and sel opened a tap earlier. Met in this change:
-range_low at ff, lock_time at every corner, range_low_crossings and range_high_crossings at all
-six conditions, lock_point_low and lock_point_high. Open rows, each in `signoff/pending` with its
-reason: offset_trimmed at ss and ff (the sampler's null spread over mismatch rose on the band
-plan's cells; three attempts), supply_jitter (the ripple bench) and the five flow rows. The whole
-run's bench CPU, 257.5 CPU-minutes, is above the 180 that lets it end on two cores (pending
-`ci.cpu`). The table is written by `scripts/results_table.py` from run (L)'s folder; a row's
-Status is `pending` where `signoff/pending` lists it, and `met` otherwise.
+Run (M) carries the launch in the start (design review C1): the ring powers up latched in common
+mode, so the start now passes the align pulse of the stop state before the band search, the
+`coldstart` bench powers the analog top up from zero with the RTL's own sequence (row cold_start),
+and the logic bench's plant holds the ring stopped until an align. Open rows, each in
+`signoff/pending` with its reason: offset_trimmed at ss and ff (the sampler's null spread over
+mismatch on the band plan's cells; three attempts), supply_jitter (the ripple bench) and the five
+flow rows. The whole run's bench CPU, 281.1 CPU-minutes, is above the 180 that lets it end on two
+cores (pending `ci.cpu`). The table is written by `scripts/results_table.py` from run (M)'s folder;
+a row's Status is `pending` where `signoff/pending` lists it, and `met` otherwise.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Figure | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +72,7 @@ Status is `pending` where `signoff/pending` lists it, and `met` otherwise.
 | supply_jitter_stretch | at most 20 ps | not measured | not measured | not measured | ripple.tie_pp_ps |  | stretch, gates nothing |
 | random_jitter | at most 8 ps |  | 0.565 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | met |
 | random_jitter_stretch | at most 6 ps |  | 0.565 |  | model.rj_rms_ps | model fitted to the extracted delay line, other cells schematic | stretch, gates nothing |
-| lock_time | at most 20 us | 12.12 | 13.6 | 12.95 | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | met |
+| lock_time | at most 20 us | 12.16 | 12.89 | 12.94 | model.lock_time_us | model fitted to the extracted delay line, other cells schematic | met |
 | bandwidth_low | at least 1 MHz | 3.248 | 2.007 | 4.707 | model.bw_min_mhz | model fitted to the extracted delay line, other cells schematic | met |
 | bandwidth_high | at most 8 MHz | 5.003 | 3.866 | 7.553 | model.bw_max_mhz | model fitted to the extracted delay line, other cells schematic | met |
 | model_agreement | at most 20 % | 8.448 | 9.482 | 10.34 | loop.step_error_pct | extracted delay line, other cells schematic and model | met |
@@ -78,7 +80,7 @@ Status is `pending` where `signoff/pending` lists it, and `met` otherwise.
 | vreg_low | at least 1.455 V | 1.494 | 1.472 | 1.495 | ldo.vreg_min_v | schematic | met |
 | vreg_high | at most 1.545 V | 1.507 | 1.505 | 1.499 | ldo.vreg_max_v | schematic | met |
 | logic_failures | at most 0 | 0 |  |  | logic.failures | RTL and plant model | met |
-| logic_cases | at least 6 | 32 |  |  | logic.cases | RTL and plant model | met |
+| logic_cases | at least 6 | 33 |  |  | logic.cases | RTL and plant model | met |
 | logic_reset | at most 0 | 0 |  |  | logic.unknown_outputs | RTL and plant model | met |
 | flow_setup | at least 0 ns | not measured |  |  | flow.setup_slack_ns |  | pending |
 | flow_hold | at least 0 ns | not measured |  |  | flow.hold_slack_ns |  | pending |
@@ -99,10 +101,11 @@ Status is `pending` where `signoff/pending` lists it, and `met` otherwise.
 | align_stop | at most 0 | 0 | 0 | 0 | selmargin.aligned_ph0_rises | extracted delay line, other cells schematic | met |
 | window_count_low | at least 7 | 7 | 7 | 7 | selmargin.window_count_min | extracted delay line, other cells schematic | met |
 | window_count_high | at most 7 | 7 | 7 | 7 | selmargin.window_count_max | extracted delay line, other cells schematic | met |
-| trim_hold | at most 8 | 5 |  |  | logic.trim_moves | RTL and plant model | met |
+| trim_hold | at most 8 | 4 |  |  | logic.trim_moves | RTL and plant model | met |
+| cold_start | at least 20 | 83 | 68 | 109 | coldstart.window_edges | extracted delay line, other cells schematic | met |
 
 The rows from div_count on are the project's own, from the design review and the architecture's
-budgets. The planted faults were each caught in run (L): the quarter loop capacitor by loop_cap,
+budgets. The planted faults were each caught in run (M): the quarter loop capacitor by loop_cap,
 the band bit set from the wrong sign by logic_failures, the slipped Miller capacitor of the
 regulator by ldo_margin_light, and the bank switch drawn at half width by LVS of the drawn delay
 line. Random jitter is an estimate from .noise of the delay cell, the pump and the regulator and
@@ -165,8 +168,11 @@ circuits of commit 0afc21d (extracted delay line, other cells schematic), outsid
 | loop power (mW) | 9.92 | 13.55 |
 | ldo vreg (V), rejection (dB) | 1.480 to 1.505, 33.4 | 1.502 to 1.509, 34.1 |
 | ldo_pm light, heavy (deg) | 60.6, 71.5 | 49.0, 74.7 |
+| coldstart window_edges (at least 20) | 46 | 125 |
 
-The gain spread misses at both crossings (pending `corners.crossings`). At N = 5 and 6 the period
+The coldstart row is from `signoff sim` design runs of that bench alone at the two crossings on
+commit 35dbe48 (the RTL that launches the ring in the start, extracted delay line, other cells
+schematic). The gain spread misses at both crossings (pending `corners.crossings`). At N = 5 and 6 the period
 spread at ff is 38.9 and 30.3 ps against 30 (pending `loop_n.period_spread`, `doc/loop_n5_n6.rst`);
 every other figure of those runs is met.
 
@@ -204,19 +210,24 @@ at tt, ss and ff (row ldo_noise, at most 150); vreg stays within 1.472 to 1.507 
 10 mA, with 34.8 to 37.7 dB of rejection at 20 MHz and phase margins of 53.8 to 59.0 degrees light
 and 69.9 to 74.6 heavy (run L, schematic).
 
-Bench time in run (L), from `scripts/bench_cpu.py`: CPU minutes of each bench's ngspice runs,
-summed over the corners and samples, against run (K) on the cells before the band plan.
+Bench time in runs (M), (L) and (K), from `scripts/bench_cpu.py`: CPU minutes of each bench's
+ngspice runs, summed over the corners and samples.
 
-| Bench | tune | ends | offset | loop | model | selmargin | ldo, ldo_noise, ldo_pm, lfilter | whole run |
-|---|---|---|---|---|---|---|---|---|
-| Run (L) | 15.5 | 3.0 | 94.3 | 47.8 | 75.2 | 17.7 | 4.1 | 257.5 |
-| Run (K) | 9.2 |  | 68.9 | 30.9 | 48.6 | 11.2 | 3.9 | 172.7 |
+| Bench | tune | ends | offset | loop | model | selmargin | ldo, ldo_noise, ldo_pm, lfilter | coldstart | whole run |
+|---|---|---|---|---|---|---|---|---|---|
+| Run (M) | 13.1 | 2.2 | 96.8 | 47.4 | 75.2 | 17.6 | 4.2 | 24.4 | 281.1 |
+| Run (L) | 15.5 | 3.0 | 94.3 | 47.8 | 75.2 | 17.7 | 4.1 |  | 257.5 |
+| Run (K) | 9.2 |  | 68.9 | 30.9 | 48.6 | 11.2 | 3.9 |  | 172.7 |
 
-Run (L) took 2238 s on eight cores and 257.5 CPU minutes, above the 180 that let the run end within
-120 minutes on two cores (pending `ci.cpu`); the same `.ci/run` on a clean clone of commit 7bc5574
-held to two cores (`taskset -c 0,1`) ended with exit status 0 in 6656 s, 9 minutes inside the 120,
-with 215.5 CPU minutes, and the offset bench's 94.3 are above the 60 that
-design review D4 sets for it (pending `offset.cpu`). The band plan's slower low end lengthens every
+Run (M) took 2401 s on eight cores and 281.1 CPU minutes, above the 180 that let the run end within
+120 minutes on two cores (pending `ci.cpu`); the coldstart bench adds 24.4 of them (7.6 to 8.7 a
+corner side by side with the others, 5.2 to 6.6 three at a time in design runs on commit
+35dbe48), and more than half of its time steps lie in the 2 us start wait, where every reference
+edge still moves the reference path (`doc/bench_time.rst`). The same `.ci/run`
+on a clean clone of commit 7bc5574 (run L's circuits, no coldstart bench) held to two cores
+(`taskset -c 0,1`) ended with exit status 0 in 6656 s, 9 minutes inside the 120, with 215.5 CPU
+minutes, and the offset bench's 96.8 are above the 60 that design review D4 sets for it (pending
+`offset.cpu`). The band plan's slower low end lengthens every
 window that a bench sizes by a count of cycles (run one after the other on this machine, a deck of
 the band plan takes 1.16 to 1.24 times the CPU of run K's), and eight runs side by side raise the CPU of a deck further: the
 model's sweep of band 7 at tt took 143.7 CPU-s in run (L) and 83.6 beside fewer other runs.
@@ -224,8 +235,8 @@ model's sweep of band 7 at tt took 143.7 CPU-s in run (L) and 83.6 beside fewer 
 ![lock transient](doc/lock_transient.png)
 
 `doc/lock_transient.png` is written by `scripts/plot_lock.py` from the `lock.csv` of `make lock`
-on a clean clone of commit 483c286, whose circuits are run (L)'s (tt, extracted delay line, other
-cells schematic). It shows the per-cycle detector error of the transistor run from the first cycle
+on a clean clone of commit 6560cdb, run (M)'s commit (tt, extracted delay line, other cells
+schematic). It shows the per-cycle detector error of the transistor run from the first cycle
 with the pump on, the model started from the same error, and vctrl before each reference edge.
 
 ![tuning curves](doc/tuning_curves.png)
@@ -253,8 +264,8 @@ the delay line's cells first (`make layout`). Only a last line of `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI
 accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
 if it is missing and runs `make check`. On clean clones with an empty HOME and only PATH, PDK_ROOT,
-PDK and PYTHON_EXE set, `make check` ran as run (L) (exit status 0, above), and `make lock` on
-commit 483c286 (run L's circuits) ended with exit status 0 in 716 s.
+PDK and PYTHON_EXE set, `make check` ran as run (M) (exit status 0, above), and `make lock` on
+commit 6560cdb ended with exit status 0 in 769 s.
 
 | Target | Does |
 |---|---|
@@ -263,7 +274,7 @@ commit 483c286 (run L's circuits) ended with exit status 0 in 716 s.
 | `make loop-n` | closed transistor loop at N = 5 and 6 at every corner, outside the whole run; writes `doc/loop_n5_n6.rst` |
 | `make tune` | tuning curves at the typical corner |
 | `make offset-n5` | offset bench at the N = 5 lock point at every corner, 12 samples, outside the whole run (`doc/offset.rst`) |
-| `make crossings` | tune, selmargin, the closed loop, ldo and ldo_pm at ss -40 C and ff 125 C, both at 1.71 V, by `signoff sim --at` with signoff's own corner headers (vring stays the corner's), outside the whole run; `scripts/crossing.py` prints each crossing's rows and fails on a failed bench or a missing file |
+| `make crossings` | tune, selmargin, the closed loop, ldo, ldo_pm and coldstart at ss -40 C and ff 125 C, both at 1.71 V, by `signoff sim --at` with signoff's own corner headers (vring stays the corner's), outside the whole run; `scripts/crossing.py` prints each crossing's rows and fails on a failed bench or a missing file |
 
 ## Analog top
 
@@ -306,7 +317,13 @@ inputs are equally loaded.
 
 `mdll_ctrl` (`rtl/`) is synthesisable SystemVerilog on the reference clock, with a Gray-coded
 div counter in the div domain and two-flop synchronisers. `doc/logic.rst` gives its ports, its
-sequence and the fit format of its bench. Its register block:
+sequence and the fit format of its bench. The ring powers up latched in common mode (both outputs
+of stages one and three high, of two and four low) and runs only once align has held stage one to
+the reference, so the start passes the align pulse of the stop state, whose fall launches the ring
+before the band search, after every reset. The `coldstart` bench powers the analog top up from
+zero with the RTL's own sequence and counts the ring's edges in the first 16 cycles of the first
+band-search window (row cold_start, at least 20), and the logic bench's plant holds the ring
+stopped until an align. Its register block:
 
 | Addr | Name | Bits | Reset | Function |
 |---|---|---|---|---|
