@@ -334,17 +334,19 @@ stopped until an align. Its register block:
 | 0x4 | trim | [4:0] | 16 | trim code in use |
 | 0x5, 0x6 | count | [8:0] | 0 | div edges in the last 64-cycle window |
 | 0x7 | votes | [5:0] | 0 | early votes in the last 32-vote window |
-| 0x8 | restarts | [7:0] | 0 | restarts at band search, saturating |
+| 0x8 | restarts | [7:0] | 0 | restarts at band search, saturating; the cold start is not one |
 | 0x9 | windows | [7:0] | 0 | count windows finished |
 
 The `logic` bench runs it in Icarus under cocotb around the edge-by-edge plant model
 (`milregmdll/plant.py`, built on `milregmdll/model.py`), self-checking, and the reset test fails on
 any unknown output. Its corner fits `tests/cases/logic_fit_tt.json`, `_ss` and `_ff` are the model
 bench's fits on commit 375adaa (the band plan's circuits, extracted delay line, other cells
-schematic), written by `scripts/save_fits.py`; each file's note names its run. With their lower
-jitter two drift cases fail and are kept as listed misses beside the one at 3.75 ps/us (pending
-`logic.listed_misses`, Design failures, 'Drift after a hold with the lower jitter of the band
-plan').
+schematic), written by `scripts/save_fits.py`; each file's note names its run. Three cases fail
+and are kept as listed misses (pending `logic.listed_misses`, `doc/logic.rst`): the drift after a
+hold at 3.75 ps/us, the slow drift after a hold at two of its six noise seeds (Design failures,
+'Drift after a hold with the lower jitter of the band plan'), and the nearer code at tt with the
+null two thirds of a step above a code, where both windows of the search's final pair are
+one-sided and the tie keeps the search's code.
 `logic_fit_weak_acquisition.json` is synthetic and says so, for a unit test of the acquisition.
 In lock the trim holds a code once a move has been met by a window back, so that it does not dither
 between two codes when the null lies between them (`doc/logic.rst`, 'Trim hold in lock'); the row
