@@ -658,12 +658,11 @@ step takes 9.43 us, after the change of N 9.45 us and after a reset 11.44 us. tr
 hold_retry_after_wait: 8 moves in 151,072 cycles, the held move tried again 131,104 cycles after
 the hold began.
 
-- drift_after_hold at 0.94 ps/us (seed 11) now holds through the 1500 cycles and follows the drift
-  (at most 1.00 code behind, lost at trim 31), so it has left the listed misses; the early release
-  that it showed is unchanged and drift_after_hold_seeds shows it at seeds 1 and 5 (seed 5 then
-  3.16 codes behind). At 3.75 ps/us the trim falls 2.50 codes behind the null.
+- drift_after_hold at 0.94 ps/us (seed 11) holds through the 1500 cycles and follows the drift (at
+  most 1.00 code behind, lost at trim 31). The early release by chance of a held midway code shows
+  in drift_after_hold_seeds at seeds 1 and 5 (seed 5 then 3.16 codes behind). At 3.75 ps/us the
+  trim falls 2.50 codes behind the null.
 - nearer_code at tt with the null two thirds above 21: the search's window at 21 read 32 early votes
   and the pair window at 22 read 0, a tie, so the search kept 21 (the lock then moved to 22 and held
   it for 2967 of 3000 cycles). Over noise seeds 1 to 12 of the bench's harness (scratch runs, not
-  bench cases) the search ended on 21 at 4 seeds on this commit and at 5 on commit 069e7d0, before
-  the change, where seed 11 ended on 22; the case met its check before by its seed.
+  bench cases) the search ended on 21 at 4 seeds, 1, 3, 11 and 12.
