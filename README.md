@@ -223,10 +223,10 @@ Run (M) took 2401 s on eight cores and 281.1 CPU minutes, above the 180 that let
 120 minutes on two cores (pending `ci.cpu`); the coldstart bench adds 24.4 of them (7.6 to 8.7 a
 corner side by side with the others, 5.2 to 6.6 three at a time in design runs on commit
 35dbe48), and more than half of its time steps lie in the 2 us start wait, where every reference
-edge still moves the reference path (`doc/bench_time.rst`). The same `.ci/run`
-on a clean clone of commit 7bc5574 (run L's circuits, no coldstart bench) held to two cores
-(`taskset -c 0,1`) ended with exit status 0 in 6656 s, 9 minutes inside the 120, with 215.5 CPU
-minutes, and the offset bench's 96.8 are above the 60 that design review D4 sets for it (pending
+edge still moves the reference path (`doc/bench_time.rst`). The same `.ci/run` on a clean clone of
+commit 6560cdb held to two cores (`taskset -c 0,1`, empty HOME) ended with exit status 0 in 6384 s,
+13.6 minutes inside the 120, with 204.3 CPU minutes (coldstart 15.7) and the same rows as run (M),
+and the offset bench's 96.8 are above the 60 that design review D4 sets for it (pending
 `offset.cpu`). The band plan's slower low end lengthens every
 window that a bench sizes by a count of cycles (run one after the other on this machine, a deck of
 the band plan takes 1.16 to 1.24 times the CPU of run K's), and eight runs side by side raise the CPU of a deck further: the
