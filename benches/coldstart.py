@@ -17,7 +17,7 @@ TESTBENCH = ROOT / "benches" / "coldstart_tb.sv"
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 T_REF = top.T_REF
-# supplies rise from 0 V; rst_n rises three cycles later, halfway between edges, as a power-on
+# supplies rise from 0 V; rst_n rises 35 ns after the ramp, halfway between edges, as a power-on
 # reset would
 RAMP = 20e-9
 RELEASE = 55e-9

@@ -68,7 +68,8 @@ How each bench is sized
        the first 16 cycles of the first band-search window, about 2.37 us. Only these 16 cycles are
        counted, not the window's 64, which would add about 75 % to the run. While the ring is
        stopped the truncation error sets the step under 1 ns, and the reference edges alone take
-       about 58 steps a reference cycle (some 13,000 points of the run's 22,000 to 23,500); from
+       about 58 steps a reference cycle (some 13,000 points of the run's 22,000 to 23,500 in design
+       runs on commit 35dbe48); from
        the fall of align three sines on their own 1 pF nodes hold the step near 30 ps, since
        ngspice keeps one largest step for a whole run, and the bench fails a run with fewer than
        20 steps in any 714 ps after it.

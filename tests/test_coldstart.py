@@ -316,6 +316,8 @@ def test_shipped_rtl_gives_a_whole_record(tmp_path):
     assert sequence.end == pytest.approx(sequence.window + 16 * T_REF)
     assert sequence.window > coldstart.RELEASE
     assert (80e-9, "en", 1) in [(round(at, 12), name, value) for at, name, value in sequence.changes]
+    # the start's align pulse launches the ring before the first band window
+    assert coldstart.ring_start(sequence) < sequence.window
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

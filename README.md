@@ -37,10 +37,11 @@ HOME and the shared lock beside it, on 2026-12-25, on eight cores with nothing e
 ended `SIGNOFF PASS` for the drawn delay line and `SIGNOFF OPEN` for the whole design, exit status
 0, in 2401 s, with 630 unit tests passed, 40 of 47 rows met and all four planted faults caught.
 The commits after 6560cdb change documents and `signoff/pending` only. Run (M)'s circuits are
-those of run (L) (commit 483c286, the band plan of design review D1, D2 and D5), and every figure
-of the two runs is the same but lock_time, logic_cases and trim_hold, which follow the logic, and
-the new row cold_start; so the figures below that name run (L) hold for run (M). Run (K) is the
-same run on commit 7607f1a, before the band plan.
+those of run (L) (commit 483c286, the band plan of design review D1, D2 and D5), and every row of
+the two runs reads the same but lock_time, logic_cases and trim_hold, which follow the logic, and
+the new row cold_start. Of the figures below that name run (L), the noise estimate's parts, the
+power at ff and the loop's lock point at tt were compared with run (M)'s logs and are the same;
+the others were not compared. Run (K) is the same run on commit 7607f1a, before the band plan.
 
 Run (M) carries the launch in the start (design review C1): the ring powers up latched in common
 mode, so the start now passes the align pulse of the stop state before the band search, the
