@@ -58,7 +58,7 @@ offset-n5: venv layout
 # corner headers, outside the whole run; the ring rail stays the corner's, as the regulator holds it.
 # signoff sim exits 1 on a missed row as on a failed run, so its status goes to a file, and the
 # reader fails the target on a failed bench, a missing file or an exit other than 0 or 1
-CROSSING_BENCHES := tune selmargin loop ldo ldo_pm coldstart
+CROSSING_BENCHES := tune selmargin loop ldo ldo_pm ldo_rearm coldstart
 CROSSING_OUT := build/crossings
 crossings: venv layout
 	mkdir -p $(CROSSING_OUT)
