@@ -13,6 +13,10 @@ cbreak xldo.feedback break 1
 vbreak break 0 dc 0 ac 0
 iinject 0 vreg dc 0 ac 0
 
+* the start-up delay sits at the pin with en high; without the hint, the operating point at ss with
+* 10 ma fell back to a transient start and came out with no loop gain
+.nodeset v(xldo.delayed)={vdd}
+
 .control
 * feedback factor with the loop closed, then forward gain with the input forced
 * light load, 0.5 ma

@@ -125,6 +125,7 @@ xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pf, little to charge at 
 * start-up bypass of the filter for about 2 us after en rises
 xrdelay en delayed vss sky130_fd_pr__res_xhigh_po w=0.35 l=220 $ 1.5 mohm delay
 xcdelay vss delayed vss vss sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 3 pf delay, reference settled at its end
+xmdclear delayed enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the delay while en is low, within the logic's shortest reset
 xmdinvp early delayed vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay inverter
 xmdinvn early delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay inverter
 xmbyp1 bgout en bypass vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass switch, little charge; low vt, on at 0.75 v at ss -40 c
