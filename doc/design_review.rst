@@ -431,7 +431,7 @@ of the drawn delay line before the repairs; run L (``.ci/run`` on a clean clone 
      - ``ldo_noise`` at every corner: 98.9, 108.1 and 91.0 µV (run K, schematic); model at
        ss: ``rj_rms_ps`` 0.565 ps, 0.419 ps of it from the regulator (run K; an estimate).
 
-A later finding, from the analog top powered up from zero on transistors:
+Later findings, from power-up and power-down on transistors:
 
 .. list-table::
    :header-rows: 1
@@ -448,3 +448,9 @@ A later finding, from the analog top powered up from zero on transistors:
      - serious
      - The start passes stop's align pulse.
      - ``cold_start`` at every corner and crossing; logic bench.
+   * - C2
+     - After a short power-down the regulator's start-up bypass opened before vref recovered, so
+       vreg stayed low for tens of microseconds.
+     - moderate
+     - The bypass delay empties while en is low.
+     - ``ldo_rearm`` and ``ldo_rearm_short`` at every corner and crossing.

@@ -923,3 +923,27 @@ rises at tt, ss and ff, 46 at ss -40 C and 125 at ff 125 C 1.71 V (design runs, 
 logic bench gave failures = 0 with three listed misses. A delay cell that cannot hold the
 common-mode state was not tried, since the launch leaves the ring, its dual-delay path, the mux and
 the bank as they are.
+
+
+Regulator bypass not re-armed after a short power-down
+------------------------------------------------------
+
+With the pin held and en low for 3 us, vreg was still outside 1.455 to 1.545 V at the end of the
+``ldo_rearm`` bench's window at tt, ss and ss -40 C 1.71 V (1.410, 1.422 and 0.852 V 6 us after
+en returned; 0.46 us at ff; design runs on commit 5cbcc56, bias cell feeding, 750 ohm load). The
+bypass delay (1.5 Mohm into 3 pF) emptied only back through its resistor while en was low, so its
+node still sat at 0.70 to 0.72 V when en returned and the bypass opened again about 0.4 us later,
+before vref had recovered; vref then came back through the 16 Mohm reference filter (about 48 us).
+Every regulator bench had started from a cold pin with empty capacitors.
+
+Fix (commit d79c596): an nfet (w=1 l=0.15) gated by enable_n empties the delay within 10 to 20 ns
+of en falling, so every return of en gets the whole bypass and the start-up gear; the logic's
+shortest en low is 20 ns (two edges of the reset synchroniser). Row ``ldo_rearm`` reads 0.54, 0.89
+and 0.48 us at tt, ss and ff, 0.74 at ss -40 C 1.71 V and 0.53 at ff 125 C 1.71 V; row
+``ldo_rearm_short`` (en low 20 ns) 0.20, 0.27 and 1.51 us, 0.38 and 0.25 (design runs on commit
+d79c596). Copies of the bench with one power-down of 5 ns to 30 us gave at most 1.58 us (ff, 40
+ns). At ff the 20 ns reset lifts vreg to 1.83 V for 0.45 us and then drops it to 1.38 V: bgout
+overshoots to 0.88 V as the reference restarts, and the re-armed bypass passes it to vref. The
+circuit of commit 5cbcc56 took 2.03 us at ff after the same reset (a design run of the present
+bench). The ``ldo_pm`` deck hints the delay node at the pin (``.nodeset``), since with the added
+nfet its operating point at ss with 10 mA fell back to a transient start with no loop gain.

@@ -170,10 +170,12 @@ circuits of commit 0afc21d (extracted delay line, other cells schematic), outsid
 | ldo vreg (V), rejection (dB) | 1.480 to 1.505, 33.4 | 1.502 to 1.509, 34.1 |
 | ldo_pm light, heavy (deg) | 60.6, 71.5 | 49.0, 74.7 |
 | coldstart window_edges (at least 20) | 46 | 125 |
+| ldo_rearm after 3 us, 20 ns low (us, at most 2) | 0.742, 0.375 | 0.532, 0.254 |
 
 The coldstart row is from `signoff sim` design runs of that bench alone at the two crossings on
 commit 35dbe48 (the RTL that launches the ring in the start, extracted delay line, other cells
-schematic). The gain spread misses at both crossings (pending `corners.crossings`). At N = 5 and 6 the period
+schematic). The ldo_rearm row is from design runs of that bench on commit d79c596
+(schematic). The gain spread misses at both crossings (pending `corners.crossings`). At N = 5 and 6 the period
 spread at ff is 38.9 and 30.3 ps against 30 (pending `loop_n.period_spread`, `doc/loop_n5_n6.rst`);
 every other figure of those runs is met.
 
@@ -209,7 +211,13 @@ and a pass sized for 10 mA, with a start-up gear for the slower loop (Design fai
 noise ten times its budget'). vreg noise over 10 kHz to 50 MHz at 10 mA is 98.9, 108.1 and 91.0 uV
 at tt, ss and ff (row ldo_noise, at most 150); vreg stays within 1.472 to 1.507 V from 0.5 to
 10 mA, with 34.8 to 37.7 dB of rejection at 20 MHz and phase margins of 53.8 to 59.0 degrees light
-and 69.9 to 74.6 heavy (run L, schematic).
+and 69.9 to 74.6 heavy (run L, schematic). Every fall of en empties the start-up delay, so the reference
+filter's bypass and the gear run again after a power-down of any length (Design failures,
+'Regulator bypass not re-armed after a short power-down'): with the pin held, vreg is back inside
+1.455 to 1.545 V within 0.48 to 0.89 us of en returning after 3 us low, and within 0.20 to 1.51 us
+after the logic's shortest reset of 20 ns (rows ldo_rearm and ldo_rearm_short, design runs on
+commit d79c596, schematic). After that short reset at ff vreg rises to 1.83 V for 0.45 us, as
+the reference's restart overshoot reaches vref through the bypass.
 
 Bench time in runs (M), (L) and (K), from `scripts/bench_cpu.py`: CPU minutes of each bench's
 ngspice runs, summed over the corners and samples.
@@ -275,7 +283,7 @@ commit 6560cdb ended with exit status 0 in 769 s.
 | `make loop-n` | closed transistor loop at N = 5 and 6 at every corner, outside the whole run; writes `doc/loop_n5_n6.rst` |
 | `make tune` | tuning curves at the typical corner |
 | `make offset-n5` | offset bench at the N = 5 lock point at every corner, 12 samples, outside the whole run (`doc/offset.rst`) |
-| `make crossings` | tune, selmargin, the closed loop, ldo, ldo_pm and coldstart at ss -40 C and ff 125 C, both at 1.71 V, by `signoff sim --at` with signoff's own corner headers (vring stays the corner's), outside the whole run; `scripts/crossing.py` prints each crossing's rows and fails on a failed bench or a missing file |
+| `make crossings` | tune, selmargin, the closed loop, ldo, ldo_pm, ldo_rearm and coldstart at ss -40 C and ff 125 C, both at 1.71 V, by `signoff sim --at` with signoff's own corner headers (vring stays the corner's), outside the whole run; `scripts/crossing.py` prints each crossing's rows and fails on a failed bench or a missing file |
 
 ## Analog top
 
