@@ -31,26 +31,31 @@ realigns the ring, trims the pump and watches lock.
 
 dcell, injmux and capbank are drawn and extracted (capacitance only), and every bench that uses
 them simulates their extracted netlists; the other cells are still schematic. The table comes
-from run (M): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
-configuration and of the whole configuration) on a clean clone of commit 6560cdb, with an empty
+from run (N): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
+configuration and of the whole configuration) on a clean clone of commit 172e57b, with an empty
 HOME and the shared lock beside it, on 2026-12-25, on eight cores with nothing else running. It
 ended `SIGNOFF PASS` for the drawn delay line and `SIGNOFF OPEN` for the whole design, exit status
-0, in 2401 s, with 630 unit tests passed, 40 of 47 rows met and all four planted faults caught.
-The commits after 6560cdb change documents and `signoff/pending` only. Run (M)'s circuits are
+0, in 2471 s, with 630 unit tests passed, 42 of 49 rows met and all four planted faults caught.
+The commits after 172e57b change documents and `signoff/pending` only. Run (N)'s circuits are
+those of run (M) (commit 6560cdb) but the regulator's start-up delay, and every row of the two
+runs reads the same but ldo_margin_heavy at ss (74.64 against 74.63 deg, after the operating-point
+hint in the ldo_pm deck) and the new rows ldo_rearm and ldo_rearm_short. Run (M)'s circuits are
 those of run (L) (commit 483c286, the band plan of design review D1, D2 and D5), and every row of
 the two runs reads the same but lock_time, logic_cases and trim_hold, which follow the logic, and
 the new row cold_start. Of the figures below that name run (L), the noise estimate's parts, the
 power at ff and the loop's lock point at tt were compared with run (M)'s logs and are the same;
 the others were not compared. Run (K) is the same run on commit 7607f1a, before the band plan.
 
-Run (M) carries the launch in the start (design review C1): the ring powers up latched in common
+Run (N) carries the regulator's re-arm (design review C2): every fall of en empties the start-up
+delay, and the ldo_rearm bench takes en low for 3 us and for 20 ns with the pin held. Run (M)
+carried the launch in the start (design review C1): the ring powers up latched in common
 mode, so the start now passes the align pulse of the stop state before the band search, the
 `coldstart` bench powers the analog top up from zero with the RTL's own sequence (row cold_start),
 and the logic bench's plant holds the ring stopped until an align. Open rows, each in
 `signoff/pending` with its reason: offset_trimmed at ss and ff (the sampler's null spread over
 mismatch on the band plan's cells; three attempts), supply_jitter (the ripple bench) and the five
-flow rows. The whole run's bench CPU, 281.1 CPU-minutes, is above the 180 that lets it end on two
-cores (pending `ci.cpu`). The table is written by `scripts/results_table.py` from run (M)'s folder;
+flow rows. The whole run's bench CPU, 286.8 CPU-minutes, is above the 180 that lets it end on two
+cores (pending `ci.cpu`). The table is written by `scripts/results_table.py` from run (N)'s folder;
 a row's Status is `pending` where `signoff/pending` lists it, and `met` otherwise.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Figure | Source | Status |
@@ -94,7 +99,7 @@ a row's Status is `pending` where `signoff/pending` lists it, and `met` otherwis
 | lock_point_high | at most 1.1 V | 0.7872 | 0.8294 | 0.8784 | model.vlock_max_v | extracted delay line, other cells schematic | met |
 | ldo_rejection | at least 30 dB | 37.68 | 35.84 | 34.81 | ldo.rejection_db | schematic | met |
 | ldo_margin_light | at least 45 deg | 56.05 | 58.96 | 53.76 | ldo_pm.pm_light_deg | schematic | met |
-| ldo_margin_heavy | at least 45 deg | 71.32 | 74.63 | 69.86 | ldo_pm.pm_heavy_deg | schematic | met |
+| ldo_margin_heavy | at least 45 deg | 71.32 | 74.64 | 69.86 | ldo_pm.pm_heavy_deg | schematic | met |
 | ldo_noise | at most 150 uV | 98.93 | 108.1 | 91 | ldo_noise.noise_uv_rms | schematic | met |
 | sel_open | at least 100 ps | 472.5 | 361 | 530.2 | selmargin.sel_open_margin_ps | extracted delay line, other cells schematic | met |
 | sel_close | at least 100 ps | 229.9 | 315.4 | 168.8 | selmargin.sel_close_margin_ps | extracted delay line, other cells schematic | met |
@@ -104,9 +109,11 @@ a row's Status is `pending` where `signoff/pending` lists it, and `met` otherwis
 | window_count_high | at most 7 | 7 | 7 | 7 | selmargin.window_count_max | extracted delay line, other cells schematic | met |
 | trim_hold | at most 8 | 4 |  |  | logic.trim_moves | RTL and plant model | met |
 | cold_start | at least 20 | 83 | 68 | 109 | coldstart.window_edges | extracted delay line, other cells schematic | met |
+| ldo_rearm | at most 2 us | 0.5362 | 0.8889 | 0.4756 | ldo_rearm.rearm_us | schematic | met |
+| ldo_rearm_short | at most 2 us | 0.1986 | 0.265 | 1.508 | ldo_rearm.rearm_short_us | schematic | met |
 
 The rows from div_count on are the project's own, from the design review and the architecture's
-budgets. The planted faults were each caught in run (M): the quarter loop capacitor by loop_cap,
+budgets. The planted faults were each caught in run (N): the quarter loop capacitor by loop_cap,
 the band bit set from the wrong sign by logic_failures, the slipped Miller capacitor of the
 regulator by ldo_margin_light, and the bank switch drawn at half width by LVS of the drawn delay
 line. Random jitter is an estimate from .noise of the delay cell, the pump and the regulator and
@@ -205,41 +212,43 @@ trim's reach (pending `offset.n5_reach`), and ff has no N = 5 lock point (D1).
 
 ### Regulator
 
-The error amplifier was redesigned for noise (design review D6): an undegenerated low-vt input
-pair, a long degenerated mirror, the reference filter and divider in res_high_po, a filtered bias
-and a pass sized for 10 mA, with a start-up gear for the slower loop (Design failures, 'Regulator
-noise ten times its budget'). vreg noise over 10 kHz to 50 MHz at 10 mA is 98.9, 108.1 and 91.0 uV
-at tt, ss and ff (row ldo_noise, at most 150); vreg stays within 1.472 to 1.507 V from 0.5 to
-10 mA, with 34.8 to 37.7 dB of rejection at 20 MHz and phase margins of 53.8 to 59.0 degrees light
-and 69.9 to 74.6 heavy (run L, schematic). Every fall of en empties the start-up delay, so the reference
-filter's bypass and the gear run again after a power-down of any length (Design failures,
-'Regulator bypass not re-armed after a short power-down'): with the pin held, vreg is back inside
-1.455 to 1.545 V within 0.48 to 0.89 us of en returning after 3 us low, and within 0.20 to 1.51 us
-after the logic's shortest reset of 20 ns (rows ldo_rearm and ldo_rearm_short, design runs on
-commit d79c596, schematic). After that short reset at ff vreg rises to 1.83 V for 0.45 us, as
-the reference's restart overshoot reaches vref through the bypass.
+The error amplifier was redesigned for noise (design review D6): an undegenerated low-vt input pair,
+a long degenerated mirror, the reference filter and divider in res_high_po, a filtered bias and a
+pass sized for 10 mA, with a start-up gear for the slower loop (Design failures, 'Regulator noise
+ten times its budget'). vreg noise over 10 kHz to 50 MHz at 10 mA is 98.9, 108.1 and 91.0 uV at tt,
+ss and ff (row ldo_noise, at most 150); vreg stays within 1.472 to 1.507 V from 0.5 to 10 mA, with
+34.8 to 37.7 dB of rejection at 20 MHz and phase margins of 53.8 to 59.0 degrees light and 69.9 to
+74.6 heavy (run N, schematic; the same in run L). Every fall of en empties the start-up delay, so
+the reference filter's bypass and the gear run again after a power-down of any length (Design
+failures, 'Regulator bypass not re-armed after a short power-down'): with the pin held, vreg is back
+inside 1.455 to 1.545 V within 0.48 to 0.89 us of en returning after 3 us low, and within 0.20 to
+1.51 us after the logic's shortest reset of 20 ns (rows ldo_rearm and ldo_rearm_short, run N,
+schematic). After that short reset at ff vreg rises to 1.83 V for 0.45 us, as the reference's
+restart overshoot reaches vref through the bypass.
 
-Bench time in runs (M), (L) and (K), from `scripts/bench_cpu.py`: CPU minutes of each bench's
+Bench time in runs (N), (M), (L) and (K), from `scripts/bench_cpu.py`: CPU minutes of each bench's
 ngspice runs, summed over the corners and samples.
 
-| Bench | tune | ends | offset | loop | model | selmargin | ldo, ldo_noise, ldo_pm, lfilter | coldstart | whole run |
+| Bench | tune | ends | offset | loop | model | selmargin | ldo, ldo_noise, ldo_pm, ldo_rearm, lfilter | coldstart | whole run |
 |---|---|---|---|---|---|---|---|---|---|
+| Run (N) | 12.8 | 2.5 | 96.3 | 46.7 | 78.4 | 18.5 | 5.1 | 26.5 | 286.8 |
 | Run (M) | 13.1 | 2.2 | 96.8 | 47.4 | 75.2 | 17.6 | 4.2 | 24.4 | 281.1 |
 | Run (L) | 15.5 | 3.0 | 94.3 | 47.8 | 75.2 | 17.7 | 4.1 |  | 257.5 |
 | Run (K) | 9.2 |  | 68.9 | 30.9 | 48.6 | 11.2 | 3.9 |  | 172.7 |
 
-Run (M) took 2401 s on eight cores and 281.1 CPU minutes, above the 180 that let the run end within
-120 minutes on two cores (pending `ci.cpu`); the coldstart bench adds 24.4 of them (7.6 to 8.7 a
-corner side by side with the others, 5.2 to 6.6 three at a time in design runs on commit
-35dbe48), and more than half of its time steps lie in the 2 us start wait, where every reference
-edge still moves the reference path (`doc/bench_time.rst`). The same `.ci/run` on a clean clone of
-commit 6560cdb held to two cores (`taskset -c 0,1`, empty HOME) ended with exit status 0 in 6384 s,
-13.6 minutes inside the 120, with 204.3 CPU minutes (coldstart 15.7) and the same rows as run (M),
-and the offset bench's 96.8 are above the 60 that design review D4 sets for it (pending
-`offset.cpu`). The band plan's slower low end lengthens every
-window that a bench sizes by a count of cycles (run one after the other on this machine, a deck of
-the band plan takes 1.16 to 1.24 times the CPU of run K's), and eight runs side by side raise the CPU of a deck further: the
-model's sweep of band 7 at tt took 143.7 CPU-s in run (L) and 83.6 beside fewer other runs.
+Run (N) took 2471 s on eight cores and 286.8 CPU minutes (ldo_rearm 0.5 of them), and run (M) 2401 s
+and 281.1, above the 180 that let the run end within 120 minutes on two cores (pending `ci.cpu`);
+the coldstart bench adds 24.4 of run (M)'s (7.6 to 8.7 a corner side by side with the others, 5.2 to
+6.6 three at a time in design runs on commit 35dbe48), and more than half of its time steps lie in
+the 2 us start wait, where every reference edge still moves the reference path
+(`doc/bench_time.rst`). The same `.ci/run` on a clean clone of commit 6560cdb held to two cores
+(`taskset -c 0,1`, empty HOME) ended with exit status 0 in 6384 s, 13.6 minutes inside the 120, with
+204.3 CPU minutes (coldstart 15.7) and the same rows as run (M), and the offset bench's 96.8 are
+above the 60 that design review D4 sets for it (pending `offset.cpu`). The band plan's slower low
+end lengthens every window that a bench sizes by a count of cycles (run one after the other on this
+machine, a deck of the band plan takes 1.16 to 1.24 times the CPU of run K's), and eight runs side
+by side raise the CPU of a deck further: the model's sweep of band 7 at tt took 143.7 CPU-s in run
+(L) and 83.6 beside fewer other runs.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -273,7 +282,7 @@ the delay line's cells first (`make layout`). Only a last line of `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, and CI
 accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
 if it is missing and runs `make check`. On clean clones with an empty HOME and only PATH, PDK_ROOT,
-PDK and PYTHON_EXE set, `make check` ran as run (M) (exit status 0, above), and `make lock` on
+PDK and PYTHON_EXE set, `make check` ran as run (N) (exit status 0, above), and `make lock` on
 commit 6560cdb ended with exit status 0 in 769 s.
 
 | Target | Does |
