@@ -29,22 +29,23 @@ realigns the ring, trims the pump and watches lock.
 
 ## Results
 
-dcell, injmux and capbank are drawn and extracted (capacitance only), and every bench that uses
-them simulates their extracted netlists; the other cells are still schematic. The table comes
-from run (N): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's
-configuration and of the whole configuration) on a clean clone of commit 172e57b, with an empty
-HOME and the shared lock beside it, on 2026-12-25, on eight cores with nothing else running. It
-ended `SIGNOFF PASS` for the drawn delay line and `SIGNOFF OPEN` for the whole design, exit status
-0, in 2471 s, with 630 unit tests passed, 42 of 49 rows met and all four planted faults caught.
-The commits after 172e57b change documents and `signoff/pending` only. Run (N)'s circuits are
-those of run (M) (commit 6560cdb) but the regulator's start-up delay, and every row of the two
-runs reads the same but ldo_margin_heavy at ss (74.64 against 74.63 deg, after the operating-point
-hint in the ldo_pm deck) and the new rows ldo_rearm and ldo_rearm_short. Run (M)'s circuits are
-those of run (L) (commit 483c286, the band plan of design review D1, D2 and D5), and every row of
-the two runs reads the same but lock_time, logic_cases and trim_hold, which follow the logic, and
-the new row cold_start. Of the figures below that name run (L), the noise estimate's parts, the
-power at ff and the loop's lock point at tt were compared with run (M)'s logs and are the same;
-the others were not compared. Run (K) is the same run on commit 7607f1a, before the band plan.
+dcell, injmux and capbank are drawn and extracted (capacitance only), and every bench that uses them
+simulates their extracted netlists; the other cells are still schematic. The table comes from run
+(N): `.ci/run` (`make check`: unit tests, then `signoff run` of the drawn delay line's configuration
+and of the whole configuration) on a clean clone of commit 172e57b, with an empty HOME and the
+shared lock beside it, on 2026-12-25, on eight cores with nothing else running. It ended `SIGNOFF
+PASS` for the drawn delay line and `SIGNOFF OPEN` for the whole design, exit status 0, in 2471 s,
+with 630 unit tests passed, 42 of 49 rows met and all four planted faults caught. The commits after
+172e57b change documents and `signoff/pending`, and make `ldo_rearm` read 0 where vreg never leaves
+the window (it read a negative time there). Run (N)'s circuits are those of run (M) (commit 6560cdb)
+but the regulator's start-up delay, and every row of the two runs reads the same but
+ldo_margin_heavy at ss (74.64 against 74.63 deg, after the operating-point hint in the ldo_pm deck)
+and the new rows ldo_rearm and ldo_rearm_short. Run (M)'s circuits are those of run (L) (commit
+483c286, the band plan of design review D1, D2 and D5), and every row of the two runs reads the same
+but lock_time, logic_cases and trim_hold, which follow the logic, and the new row cold_start. Of the
+figures below that name run (L), the noise estimate's parts, the power at ff and the loop's lock
+point at tt were compared with run (M)'s logs and are the same; the others were not compared. Run
+(K) is the same run on commit 7607f1a, before the band plan.
 
 Run (N) carries the regulator's re-arm (design review C2): every fall of en empties the start-up
 delay, and the ldo_rearm bench takes en low for 3 us and for 20 ns with the pin held. Run (M)
