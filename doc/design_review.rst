@@ -431,7 +431,7 @@ of the drawn delay line before the repairs; run L (``.ci/run`` on a clean clone 
      - ``ldo_noise`` at every corner: 98.9, 108.1 and 91.0 µV (run K, schematic); model at
        ss: ``rj_rms_ps`` 0.565 ps, 0.419 ps of it from the regulator (run K; an estimate).
 
-Later findings, from power-up and power-down on transistors:
+Later findings, from runs on transistors:
 
 .. list-table::
    :header-rows: 1
@@ -454,3 +454,9 @@ Later findings, from power-up and power-down on transistors:
      - moderate
      - The bypass delay empties while en is low.
      - ``ldo_rearm`` and ``ldo_rearm_short`` at every corner and crossing.
+   * - C3
+     - At N = 5 on fast devices at 125 C the loop bandwidth reaches 8 MHz at 1.71 V and exceeds
+       it at 1.89 V.
+     - serious
+     - None yet.
+     - Pending ``corners.crossings``; the model bench is not run at the crossings.

@@ -179,13 +179,17 @@ circuits of commit 0afc21d (extracted delay line, other cells schematic), outsid
 | ldo_pm light, heavy (deg) | 60.6, 71.5 | 49.0, 74.7 |
 | coldstart window_edges (at least 20) | 46 | 125 |
 | ldo_rearm after 3 us, 20 ns low (us, at most 2) | 0.742, 0.375 | 0.532, 0.254 |
+| loop bandwidth (at most 8 MHz) | not measured | at the limit at N = 5; fails at 1.89 V |
 
 The coldstart row is from `signoff sim` design runs of that bench alone at the two crossings on
 commit 35dbe48 (the RTL that launches the ring in the start, extracted delay line, other cells
-schematic). The ldo_rearm row is from design runs of that bench on commit d79c596
-(schematic). The gain spread misses at both crossings (pending `corners.crossings`). At N = 5 and 6 the period
-spread at ff is 38.9 and 30.3 ps against 30 (pending `loop_n.period_spread`, `doc/loop_n5_n6.rst`);
-every other figure of those runs is met.
+schematic). The ldo_rearm row is from design runs of that bench on commit d79c596 (schematic). The
+bandwidth row is from closed-loop transistor runs at N = 5 outside `make crossings` (trim 16, ring
+rail 1.545 V), read from the start error's decay; the model bench, which gives bandwidth_high, was
+not run at the crossings. The gain spread misses at both crossings, and the bandwidth on fast
+devices at 125 C (pending `corners.crossings`). At N = 5 and 6 the period spread at ff is 38.9 and
+30.3 ps against 30 (pending `loop_n.period_spread`, `doc/loop_n5_n6.rst`); every other figure of
+those runs is met.
 
 ### Sampler and offset trim
 
