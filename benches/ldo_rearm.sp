@@ -31,9 +31,9 @@ let short_outside = time*outside*(time gt 13.02u)
 meas tran cold_last max cold_outside from=20n to=6u
 meas tran rearm_last max rearm_outside from=9u to=13u
 meas tran short_last max short_outside from=13.02u to=17u
-let cold_us = 1e6*abs(cold_last - 20n)*(cold_last gt 20n)
-let rearm_us = 1e6*abs(rearm_last - 9u)*(rearm_last gt 9u)
-let rearm_short_us = 1e6*abs(short_last - 13.02u)*(short_last gt 13.02u)
+let cold_us = 1e6*(cold_last - 20n)*(cold_last gt 20n)
+let rearm_us = 1e6*(rearm_last - 9u)*(rearm_last gt 9u)
+let rearm_short_us = 1e6*(short_last - 13.02u)*(short_last gt 13.02u)
 echo "cold_us = $&cold_us"
 echo "rearm_us = $&rearm_us"
 echo "rearm_short_us = $&rearm_short_us"

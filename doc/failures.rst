@@ -942,8 +942,9 @@ shortest en low is 20 ns (two edges of the reset synchroniser). Row ``ldo_rearm`
 and 0.48 us at tt, ss and ff, 0.74 at ss -40 C 1.71 V and 0.53 at ff 125 C 1.71 V; row
 ``ldo_rearm_short`` (en low 20 ns) 0.20, 0.27 and 1.51 us, 0.38 and 0.25 (design runs on commit
 d79c596). Copies of the bench with one power-down of 5 ns to 30 us gave at most 1.58 us (ff, 40
-ns). At ff the 20 ns reset lifts vreg to 1.83 V for 0.45 us and then drops it to 1.38 V: bgout
-overshoots to 0.88 V as the reference restarts, and the re-armed bypass passes it to vref. The
-circuit of commit 5cbcc56 took 2.03 us at ff after the same reset (a design run of the present
-bench). The ``ldo_pm`` deck hints the delay node at the pin (``.nodeset``), since with the added
-nfet its operating point at ss with 10 mA fell back to a transient start with no loop gain.
+ns). At ff the 20 ns reset lifts vreg to 1.83 V for 0.45 us and then drops it to 1.38 V (design run
+on commit d79c596): bgout overshoots to 0.88 V as the reference restarts, and the re-armed bypass
+passes it to vref. The circuit of commit 5cbcc56 took 2.03 us at ff after the same reset (a design
+run of the present bench). The ``ldo_pm`` deck hints the delay node at the pin (``.nodeset``), since
+with the added nfet its operating point at ss with 10 mA fell back to a transient start with no loop
+gain.

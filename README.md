@@ -229,7 +229,8 @@ failures, 'Regulator bypass not re-armed after a short power-down'): with the pi
 inside 1.455 to 1.545 V within 0.48 to 0.89 us of en returning after 3 us low, and within 0.20 to
 1.51 us after the logic's shortest reset of 20 ns (rows ldo_rearm and ldo_rearm_short, run N,
 schematic). After that short reset at ff vreg rises to 1.83 V for 0.45 us, as the reference's
-restart overshoot reaches vref through the bypass.
+restart overshoot reaches vref through the bypass (a design run of ldo_rearm on commit d79c596,
+schematic).
 
 Bench time in runs (N), (M), (L) and (K), from `scripts/bench_cpu.py`: CPU minutes of each bench's
 ngspice runs, summed over the corners and samples.
@@ -288,7 +289,7 @@ means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pen
 accepts it at this stage of the work. `.ci/run` installs Icarus Verilog from the system's packages
 if it is missing and runs `make check`. On clean clones with an empty HOME and only PATH, PDK_ROOT,
 PDK and PYTHON_EXE set, `make check` ran as run (N) (exit status 0, above), and `make lock` on
-commit 6560cdb ended with exit status 0 in 769 s.
+commit 265bd74 ended with exit status 0 in 1191 s.
 
 | Target | Does |
 |---|---|
